@@ -51,7 +51,7 @@ lock-tt: setup all
 # longer runs outside CI, each recording its results in doc/
 loop-swaps: setup all
 	signoff sim signoff/rawtide.toml loop --corner tt
-	$(PYTHON) -m model.swaps
+	$(PYTHON) -m benches.swaps
 
 clean:
 	rm -rf build

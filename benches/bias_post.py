@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model.measure import MeasureError, load_columns, power_mw, print_figure
+from benches.measure import MeasureError, load_columns, power_mw, print_figure
 
 FAST_RAMP_END = 1e-6
 FAST_SETTLED = 20e-6

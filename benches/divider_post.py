@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model.measure import MeasureError, crossings, load_columns, power_mw, print_figure
+from benches.measure import MeasureError, crossings, load_columns, power_mw, print_figure
 
 RATIO_BITS = ("p0_wave", "p1_wave", "p2_wave", "p3_wave")
 COLUMNS = ("time", "clock_wave", "out_wave", *RATIO_BITS, "supply_current", "supply_wave")

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model.measure import MeasureError, crossings, load_columns, power_mw, print_figure, transitions
+from benches.measure import MeasureError, crossings, load_columns, power_mw, print_figure, transitions
 
 FIRST_CODE_EDGE = 2
 CODES = 128

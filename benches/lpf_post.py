@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model.measure import MeasureError, crossings, load_columns, print_figure
+from benches.measure import MeasureError, crossings, load_columns, print_figure
 
 FIT_LOW = 1e3
 FIT_HIGH = 100e6

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model.measure import (MeasureError, band_overlap_pct, crossings, frequency, load_columns, power_mw,
+from benches.measure import (MeasureError, band_overlap_pct, crossings, frequency, load_columns, power_mw,
                            print_figure)
 
 BANDS = range(16)

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model.measure import MeasureError, crossings, following, load_columns, power_mw, print_figure, transitions
+from benches.measure import MeasureError, crossings, following, load_columns, power_mw, print_figure, transitions
 
 WINDOW = (6e-9, 12e-9)
 COLUMNS = ("time", "in_wave", "out_wave", "supply_current", "supply_wave")

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model.measure import MeasureError, crossings, load_columns, mismatch_pct, power_mw, print_figure
+from benches.measure import MeasureError, crossings, load_columns, mismatch_pct, power_mw, print_figure
 
 # whole reference cycles averaged at the end of each hold, after at least one cycle of settling
 CYCLES = 4

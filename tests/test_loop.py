@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from model import loop
-from model.measure import MeasureError
+from benches import loop
+from benches.measure import MeasureError
 
 VDD = 1.8
 

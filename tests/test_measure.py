@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from model import measure
-from model.measure import MeasureError
+from benches import measure
+from benches.measure import MeasureError
 
 
 # crossings

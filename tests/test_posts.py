@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.measure import MeasureError
+from benches.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.8

@@ -12,7 +12,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from model.measure import load_wrdata
+from benches.measure import load_wrdata
 
 RUN = ROOT / "build/signoff/rawtide.sim.loop/spec/loop/tt/settle"
 

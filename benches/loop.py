@@ -21,7 +21,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import measure
+from benches import measure
 
 ROOT = Path(__file__).resolve().parents[1]
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"

@@ -1,6 +1,6 @@
 # Closed loop
 
-The loop bench (`signoff sim signoff/rawtide.toml loop --corner tt`, command `python3 -m model.loop`) closes the whole PLL in ngspice at N = 18, F = 0.25, which is 912.5 MHz from 50 MHz. At this word the accumulator runs 0.25, 0.5, 0.75, 0, so without the DTC the detector would see a sawtooth of 0.75 of a ring period (822 ps). The modulator's RTL runs inside the deck through d_cosim (Icarus), and its outputs reach the analog blocks through the kit's sky130_fd_sc_hd__buf_2 cells of the IP top (spice/top.spice). The run's log carries the image's own start line, and the bench fails without it.
+The loop bench (`signoff sim signoff/rawtide.toml loop --corner tt`, command `python3 -m benches.loop`) closes the whole PLL in ngspice at N = 18, F = 0.25, which is 912.5 MHz from 50 MHz. At this word the accumulator runs 0.25, 0.5, 0.75, 0, so without the DTC the detector would see a sawtooth of 0.75 of a ring period (822 ps). The modulator's RTL runs inside the deck through d_cosim (Icarus), and its outputs reach the analog blocks through the kit's sky130_fd_sc_hd__buf_2 cells of the IP top (spice/top.spice). The run's log carries the image's own start line, and the bench fails without it.
 
 ## Presets
 
