@@ -1,0 +1,344 @@
+"""The control reference against hand-worked cases of the logic's design note."""
+
+from pathlib import Path
+
+import pytest
+
+from model import control
+from model.control import Control, TableError, parse_tables, read_tables
+
+CASES = Path(__file__).resolve().parent / "cases"
+TABLES = CASES / "rawtide_tables.svh"
+
+
+@pytest.fixture(scope="module")
+def tables():
+    return read_tables(TABLES)
+
+
+def running(tables, band_override=None, fraction=None, gain_preset=0):
+    """A reference out of reset in both domains, with writes made at the first running ref_clk edge."""
+    logic = Control(tables)
+    for _ in range(2):
+        logic.clock(ref=True, div=False)
+        logic.clock(div=True)
+    writes = []
+    if fraction is not None:
+        writes.append((control.FREQ, (18 << 20) | fraction))
+    if band_override is not None:
+        writes.append((control.CTRL, control.RESET_CTRL | 1 << 4 | band_override << 5 | gain_preset << 12))
+    for write in writes:
+        logic.clock(ref=True, write=write)
+        logic.clock(div=True)
+    return logic
+
+
+def cycle(logic, bb_early=0, skip_div=False):
+    logic.clock(ref=True)
+    if not skip_div:
+        logic.clock(div=True, bb_early=bb_early)
+
+
+def run_to(logic, state, limit, bb_early=lambda logic: 0):
+    for _ in range(limit):
+        if logic.state == state:
+            return
+        cycle(logic, bb_early(logic))
+    raise AssertionError(f"never reached {control.STATE_NAMES[state]}, in {control.STATE_NAMES[logic.state]}")
+
+
+# tables include
+
+def test_tables_read(tables):
+    coarse, gain = tables
+    assert len(coarse) == 16 and all(len(row) == 5 for row in coarse)
+    assert coarse[0][0] == 3 and coarse[8][2] == 2 and coarse[15][4] == 0
+    assert gain[2] == (105, 99, 94, 89, 87)
+    assert gain[3][4] == 69
+
+
+def test_tables_hex_and_plain_literals():
+    text = TABLES.read_text().replace("8'd105", "8'h69").replace("2'd3, 2'd3, 2'd3, 2'd3, 2'd3},\n    '{2'd3", "3, 3, 3, 3, 3},\n    '{2'd3", 1)
+    coarse, gain = parse_tables(text)
+    assert gain[2][0] == 105 and coarse[0] == (3, 3, 3, 3, 3)
+
+
+@pytest.mark.parametrize("damage", [
+    lambda text: text.replace("'{8'd84,  8'd79,  8'd75,  8'd71,  8'd69}", ""),
+    lambda text: text.replace("8'd87}", "8'd87, 8'd1}"),
+    lambda text: text.replace("8'd99", "8'dx9"),
+    lambda text: text.replace("GAIN_TABLE [4][5]", "GAIN_TABLE [5][4]"),
+    lambda text: text.replace("2'd2, 2'd2, 2'd2, 2'd2, 2'd2},\n    '{2'd1", "2'd2, 2'd2, 2'd2, 2'd2, 2'd2},\n    '{2'd5", 1),
+    lambda text: text.replace("localparam logic [1:0] COARSE_TABLE", "localparam logic [1:0] OTHER_TABLE"),
+])
+def test_tables_garbled_fail(damage):
+    with pytest.raises(TableError):
+        parse_tables(damage(TABLES.read_text()))
+
+
+def test_tables_missing_file_fails(tmp_path):
+    with pytest.raises(TableError):
+        read_tables(tmp_path / "rawtide_tables.svh")
+
+
+# word rules
+
+def test_gray_round_trip():
+    for value in range(1024):
+        gray = control.to_gray(value)
+        assert control.from_gray(gray) == value
+        assert bin(gray ^ control.to_gray((value + 1) & 1023)).count("1") == 1
+
+
+@pytest.mark.parametrize("word, expected", [
+    ((15, 0x80000), (16, 0)), ((20, 1), (20, 0)), ((21, 0), (20, 0)), ((20, 0), (20, 0)),
+    ((16, 0), (16, 0)), ((19, 0xFFFFF), (19, 0xFFFFF)),
+])
+def test_word_saturation(word, expected):
+    assert control.saturate_word(*word) == expected
+
+
+def test_near_integer_and_calibration_words():
+    assert not control.is_near_integer(0)
+    assert control.is_near_integer(1) and control.is_near_integer((1 << 14) - 1)
+    assert not control.is_near_integer(1 << 14)
+    assert control.is_near_integer((1 << 20) - (1 << 14) + 1)
+    assert not control.is_near_integer((1 << 20) - (1 << 14))
+    assert control.calibration_word(18, 1) == (18, (1 << 17) + 1)
+    nineteen_99 = round(0.99 * (1 << 20))
+    assert control.calibration_word(19, nineteen_99) == (19, nineteen_99 - (1 << 17))
+    assert control.calibration_word(19, (1 << 20) - 1) == (19, (1 << 20) - 1 - (1 << 17))
+    assert control.calibration_word(17, (1 << 20) - 5) == (18, (1 << 17) - 5)
+
+
+# modulator and code
+
+def test_codes_at_quarter(tables):
+    logic = Control(tables)
+    assert logic.outputs()["p"] == 2 and logic.outputs()["code"] == 95
+    logic.clock(div=True)
+    logic.clock(div=True)
+    seen = []
+    for _ in range(8):
+        logic.clock(div=True)
+        outputs = logic.outputs()
+        seen.append((outputs["p"], outputs["code"]))
+    # G = 95: 95 (1 - a) for a = 0.25, 0.5, 0.75, 0, rounded half up, and N + 1 with the carry
+    assert seen == [(2, 71), (2, 48), (2, 24), (3, 95)] * 2
+
+
+def test_code_clamp_and_rounding():
+    assert control.dtc_code(control.G_MAX, 0) == 127
+    assert control.dtc_code(100 << 8, 1 << 19) == 50
+    assert control.dtc_code((100 << 8) + 1, 1 << 19) == 50
+    assert control.dtc_code(101 << 8, 1 << 19) == 51
+    assert control.dtc_code(0x5F80, 0) == 96
+
+
+def test_integer_word_holds_accumulator(tables):
+    logic = running(tables, fraction=0)
+    for _ in range(6):
+        cycle(logic)
+    assert logic.div.accumulator == 0
+    assert logic.outputs()["code"] == 95 and logic.outputs()["p"] == 2
+
+
+# calibration
+
+def judged_sign(logic):
+    return logic.div.accumulator_1 >> 19
+
+
+def test_lms_sign_and_step(tables):
+    """bb_early equal to s of the judged value raises G by 64 at each enabled update, unequal lowers it."""
+    for agree, direction in ((True, 1), (False, -1)):
+        logic = running(tables, band_override=8)
+        run_to(logic, control.CAL, 400)
+        for _ in range(4):
+            cycle(logic, 0)
+        assert logic.div.calibrating
+        steps = []
+        for _ in range(24):
+            before = logic.gain
+            sign = judged_sign(logic)
+            cycle(logic, sign if agree else 1 - sign)
+            steps.append(logic.gain - before)
+        assert set(steps) <= {0, 64 * direction}
+        assert steps.count(64 * direction) >= 18
+
+
+def test_bbtrim_fast_phase(tables):
+    logic = running(tables, band_override=8)
+    run_to(logic, control.CAL, 400)
+    while not logic.div.calibrating:
+        cycle(logic, 0)
+    assert logic.div.bbtrim == 64
+    for _ in range(10):
+        cycle(logic, 1)
+    assert logic.div.bbtrim == 54
+    for _ in range(4):
+        cycle(logic, 0)
+    assert logic.div.bbtrim == 58
+
+
+def test_calibration_ends_and_reports(tables):
+    logic = running(tables, band_override=8)
+    run_to(logic, control.CAL, 400)
+    run_to(logic, control.LOCKWAIT, 600, bb_early=lambda logic: 1 - judged_sign(logic) if logic.div.calibrating else 0)
+    assert logic.div.cal_done == 1
+    assert control.DRIFT_LOW <= logic.gain <= control.DRIFT_HIGH
+
+
+def test_clamp_moves_coarse(tables):
+    """G driven up to G_MAX steps the coarse range up and presets G from the gain table."""
+    logic = running(tables, band_override=8, gain_preset=120)
+    run_to(logic, control.CAL, 400)
+    while not logic.div.calibrating:
+        cycle(logic, 0)
+    assert logic.div.coarse == 2 and logic.gain == 120 << 8
+    for _ in range(600):
+        cycle(logic, judged_sign(logic))
+        if logic.div.coarse_moves:
+            break
+    assert logic.div.coarse == 3
+    assert logic.gain == tables[1][3][2] << 8
+
+
+# band search
+
+def search(tables, rates):
+    """Search with div_clk at rates[band] times ref_clk, returning the bands tried and the one kept."""
+    logic = running(tables)
+    phase = 0.0
+    tried = []
+    started = None
+    for cycles in range(1000):
+        logic.clock(ref=True)
+        if not tried or tried[-1] != logic.ref.band:
+            tried.append(logic.ref.band)
+        phase += rates[logic.ref.band]
+        while phase >= 1:
+            phase -= 1
+            logic.clock(div=True)
+        if logic.state == control.SEARCH and started is None:
+            started = cycles
+        if logic.state == control.ACQUIRE:
+            return tried, logic.ref.band, cycles - started
+    raise AssertionError("search did not end")
+
+
+def test_search_choice(tables):
+    # bands up to 3 count 62 or less in 64 cycles and the others 65 or more, so the binary search
+    # tries 8, 4, 2, 3 and ends at 3; the comparison then keeps the band nearer 256 counts
+    rates = {band: 0.90 + 0.02 * band if band < 4 else 1.10 + 0.02 * band for band in range(16)}
+    rates[3] = 0.96
+    rates[4] = 1.03
+    tried, kept, cycles = search(tables, rates)
+    assert tried == [0, 8, 4, 2, 3, 4]
+    assert kept == 4
+    assert cycles == 4 * (4 + 64) + 2 * (4 + 256)
+
+    rates[4] = 1.06
+    tried, kept, _ = search(tables, rates)
+    assert tried == [0, 8, 4, 2, 3, 4, 3]
+    assert kept == 3
+
+
+def test_search_at_top_band_skips_comparison(tables):
+    tried, kept, cycles = search(tables, {band: 0.9 for band in range(16)})
+    assert tried == [0, 8, 12, 14, 15]
+    assert kept == 15 and cycles == 4 * (4 + 64)
+
+
+# lock
+
+def locked(tables):
+    logic = running(tables, band_override=8)
+    run_to(logic, control.CAL, 400)
+    run_to(logic, control.LOCKWAIT, 600, bb_early=lambda logic: 1 - judged_sign(logic) if logic.div.calibrating else 0)
+    return logic
+
+
+def test_lock_window(tables):
+    logic = locked(tables)
+    cycles = 0
+    while not logic.outputs()["lock"]:
+        cycle(logic)
+        cycles += 1
+    assert cycles == 256
+    assert logic.read(control.STATUS) & 1
+
+
+def test_lock_window_restarts_on_drift(tables):
+    logic = locked(tables)
+    for _ in range(100):
+        cycle(logic)
+    cycle(logic, skip_div=True)
+    cycle(logic, skip_div=True)
+    cycles = 0
+    while not logic.outputs()["lock"]:
+        cycle(logic)
+        cycles += 1
+    assert 256 <= cycles <= 260
+
+
+def test_single_slip_sets_loss_after_64_cycles(tables):
+    logic = locked(tables)
+    while not logic.outputs()["lock"]:
+        cycle(logic)
+    cycle(logic, skip_div=True)
+    cycles = 0
+    while logic.outputs()["lock"]:
+        cycle(logic)
+        cycles += 1
+        assert cycles < 100
+    assert 63 <= cycles <= 67
+    assert logic.read(control.STATUS) >> 1 & 1
+
+
+def test_two_counts_set_loss_at_once(tables):
+    logic = locked(tables)
+    while not logic.outputs()["lock"]:
+        cycle(logic)
+    for _ in range(2):
+        cycle(logic, skip_div=True)
+    for _ in range(4):
+        cycle(logic)
+    assert not logic.outputs()["lock"]
+    assert logic.read(control.STATUS) >> 1 & 1
+
+
+def test_reference_stop_drops_lock(tables):
+    logic = locked(tables)
+    while not logic.outputs()["lock"]:
+        cycle(logic)
+    for _ in range(7):
+        logic.clock(div=True)
+    assert logic.outputs()["lock"]
+    for _ in range(3):
+        logic.clock(div=True)
+    assert not logic.outputs()["lock"]
+    for _ in range(6):
+        cycle(logic)
+    assert logic.read(control.STATUS) >> 1 & 1
+    assert not logic.outputs()["lock"]
+
+
+# registers
+
+def test_registers_after_reset(tables):
+    logic = Control(tables)
+    assert logic.read(control.FREQ) == (18 << 20) | 0x40000
+    assert logic.read(control.CTRL) == 0xB
+    assert logic.read(control.GAIN) == 95 << 8
+    status = logic.read(control.STATUS)
+    assert status >> 9 & 3 == 2 and status >> 11 & 0x7F == 64 and status >> 18 & 0xFF == 95
+    assert logic.read(5) == 0
+
+
+def test_freq_write_saturates(tables):
+    logic = running(tables)
+    logic.clock(ref=True, write=(control.FREQ, 21 << 20 | 5))
+    assert logic.read(control.FREQ) == 20 << 20
+    logic.clock(ref=True, write=(control.FREQ, 0xFE000000 | 19 << 20 | 7))
+    assert logic.read(control.FREQ) == 19 << 20 | 7
