@@ -1,0 +1,334 @@
+"""Logic bench cases: rawtide_ctrl around the plant, each case checking its own outcome."""
+
+import dataclasses
+
+import cocotb
+import numpy as np
+
+from model import control
+from model.control import CTRL, FREQ
+from tb.harness import Harness
+from tests.cases.tt_parameters import parameters as tt_parameters
+
+F_REF = 50e6
+FULL_SCALE = 1 << 20
+LOCK_CYCLES = 2200
+SETTLE_CYCLES = 300
+FREQUENCY_TOLERANCE = 10e-6
+STATIC_ERROR_LIMIT = 40e-12
+GAIN_TOLERANCE = 1.5
+
+
+def word_for(frequency):
+    value = round(frequency / F_REF * FULL_SCALE)
+    return value >> 20, value & (FULL_SCALE - 1)
+
+
+def ratio(word):
+    return word[0] + word[1] / FULL_SCALE
+
+
+async def begin(dut, name, word=None, parameters=None, ctrl=None, seed=1):
+    bench = Harness(dut, name, parameters or tt_parameters(), seed)
+    await bench.start()
+    if ctrl is not None:
+        bench.write(CTRL, ctrl)
+    if word is not None:
+        bench.write(FREQ, word[0] << 20 | word[1])
+    return bench
+
+
+def ideal_gain(bench, word):
+    """Codes in one output period at the device's coarse setting, from the plant's DTC."""
+    coarse = bench.device["coarse"]
+    step = (bench.plant.dtc(coarse, 127) - bench.plant.dtc(coarse, 0)) / 127
+    return 1 / (F_REF * ratio(word)) / step
+
+
+def check_frequency(bench, word, name="locked frequency"):
+    target = F_REF * ratio(word)
+    measured = bench.output_frequency()
+    bench.check(name, abs(measured / target - 1) < FREQUENCY_TOLERANCE,
+                f"{measured / 1e6:.6f} MHz against {target / 1e6:.6f} MHz")
+
+
+def check_gain(bench, word):
+    gain, ideal = bench.gain(), ideal_gain(bench, word)
+    bench.check("G converged", gain is not None and abs(gain - ideal) < GAIN_TOLERANCE,
+                f"G {gain} against {ideal:.2f} codes a period")
+
+
+def check_flags(bench, cal_done=1):
+    flags = {"loss_of_lock": bench.status(1), "cal_done": bench.status(2), "cal_error": bench.status(3),
+             "search_fail": bench.status(4)}
+    expected = {"loss_of_lock": 0, "cal_done": cal_done, "cal_error": 0, "search_fail": 0}
+    bench.check("status flags", flags == expected, f"{flags}")
+
+
+async def lock_at(bench, word, since=0.0):
+    """Lock, settle, then the locked frequency, the static error and the lock pin."""
+    if not await bench.until_locked(LOCK_CYCLES):
+        return False
+    taken = bench.plant.time - since
+    bench.check("lock time within 40 us", taken < 40e-6, f"{taken * 1e6:.2f} us")
+    await bench.run_cycles(SETTLE_CYCLES)
+    check_frequency(bench, word)
+    error = bench.detector_mean()
+    bench.check("static phase error", abs(error) < STATIC_ERROR_LIMIT, f"{error * 1e12:.2f} ps")
+    bench.check("lock held", bench.device["lock"] == 1)
+    return True
+
+
+# lock at ordinary words (R2)
+
+async def lock_case(dut, name, word):
+    bench = await begin(dut, name, word)
+    if await lock_at(bench, word):
+        check_flags(bench)
+        if word[1]:
+            check_gain(bench, word)
+    bench.finish()
+    return bench
+
+
+@cocotb.test()
+async def lock_16_0(dut):
+    await lock_case(dut, "lock_16_0", (16, 0))
+
+
+@cocotb.test()
+async def lock_18_25(dut):
+    await lock_case(dut, "lock_18_25", (18, 1 << 18))
+
+
+@cocotb.test()
+async def lock_20_0(dut):
+    await lock_case(dut, "lock_20_0", (20, 0))
+
+
+@cocotb.test()
+async def lock_band_overlap(dut):
+    """940 MHz lies in the overlap of bands 8 and 9 at tt; the loop must settle inside 0.45 to 1.25 V."""
+    word = word_for(940e6)
+    bench = await begin(dut, "lock_band_overlap", word)
+    if await lock_at(bench, word):
+        check_flags(bench)
+        bench.check("band 8 or 9", bench.device["band"] in (8, 9), f"band {bench.device['band']}")
+        bench.check("vtune within 0.45 to 1.25 V", 0.45 <= bench.plant.vtune <= 1.25, f"{bench.plant.vtune:.3f} V")
+    bench.finish()
+
+
+# lock detection (R3)
+
+@cocotb.test()
+async def frequency_offset_no_lock(dut):
+    """Every band capped 1.5 % below 912.5 MHz: the divider runs slow and lock must never be asserted."""
+    word = (18, 1 << 18)
+    cap = 0.985 * F_REF * ratio(word)
+    parameters = tt_parameters()
+    curves = {band: (voltages, np.minimum(freqs, cap)) for band, (voltages, freqs) in parameters.band_curves.items()}
+    bench = await begin(dut, "frequency_offset_no_lock", word, dataclasses.replace(parameters, band_curves=curves))
+    await bench.run_cycles(2600)
+    bench.check("lock never asserted", not bench.lock_cycles, f"lock at cycles {bench.lock_cycles}")
+    measured = bench.output_frequency() / (F_REF * ratio(word)) - 1
+    bench.check("output 1.5 % low", abs(measured + 0.015) < 0.001, f"{measured * 100:.3f} %")
+    bench.finish()
+
+
+@cocotb.test()
+async def cycle_slip(dut):
+    """A reference edge dropped in lock (a step of one period) must set loss_of_lock."""
+    word = (18, 1 << 18)
+    bench = await begin(dut, "cycle_slip", word)
+    if await bench.until_locked(LOCK_CYCLES):
+        await bench.run_cycles(100)
+        bench.plant.reference.phase_step(1 / F_REF)
+        await bench.run_cycles(400)
+        bench.check("loss_of_lock set", bench.status(1) == 1, f"STATUS {bench.registers.get(control.STATUS)}")
+        bench.check("lock pin low", bench.device["lock"] == 0)
+    bench.finish()
+
+
+# integer, half and near-integer words (R7)
+
+@cocotb.test()
+async def integer_word(dut):
+    word = (17, 0)
+    bench = await begin(dut, "integer_word", word)
+    if await lock_at(bench, word):
+        check_flags(bench)
+        preset = bench.reference.gain_table[bench.device["coarse"]][1]
+        bench.check("G held at its preset", bench.gain() == preset, f"G {bench.gain()}, preset {preset}")
+    bench.finish()
+
+
+@cocotb.test()
+async def half_word(dut):
+    await lock_case(dut, "half_word", (18, 1 << 19))
+
+
+@cocotb.test()
+async def near_integer_word(dut):
+    await lock_case(dut, "near_integer_word", (17, FULL_SCALE - 100))
+
+
+# near-integer words lock only at the requested word (S3)
+
+async def requested_word_case(dut, name, word):
+    bench = await begin(dut, name, word)
+    if await bench.until_locked(LOCK_CYCLES):
+        check_frequency(bench, word, "frequency when lock is asserted")
+        await bench.run_cycles(SETTLE_CYCLES)
+        check_frequency(bench, word)
+        check_flags(bench)
+        check_gain(bench, word)
+    bench.finish()
+
+
+@cocotb.test()
+async def near_integer_18(dut):
+    await requested_word_case(dut, "near_integer_18", (18, 1))
+
+
+@cocotb.test()
+async def near_integer_19_99(dut):
+    await requested_word_case(dut, "near_integer_19_99", word_for(19.99 * F_REF))
+
+
+# bbpd offset and jitter (S1)
+
+@cocotb.test()
+async def offset_and_jitter(dut):
+    """150 nA drawn from vctrl holds the loop 30 ps off (150 nA x 20 ns / 100 uA), with 10 ps rms at the bbpd."""
+    word = (18, 1 << 18)
+    parameters = dataclasses.replace(tt_parameters(), pump_leak_a=-150e-9, bbpd_jitter_s=10e-12)
+    bench = await begin(dut, "offset_and_jitter", word, parameters, seed=3)
+    if await bench.until_locked(LOCK_CYCLES):
+        await bench.run_cycles(SETTLE_CYCLES)
+        check_frequency(bench, word)
+        error = bench.detector_mean()
+        bench.check("lock offset about 30 ps", 25e-12 < error < 35e-12, f"{error * 1e12:.2f} ps")
+        check_gain(bench, word)
+        trim = bench.status(11, 7)
+        bench.check("bbtrim moved onto the offset", trim is not None and 88 <= trim <= 100, f"bbtrim {trim}")
+    bench.finish()
+
+
+# DTC drift after lock (S4)
+
+@cocotb.test()
+async def dtc_drift(dut):
+    """The DTC's gain drifts up 5 % after lock at a near-integer word; G must follow from the wraps."""
+    word = (18, (1 << 14) - 1)
+    ctrl = control.RESET_CTRL | 3 << 2
+    bench = await begin(dut, "dtc_drift", word, ctrl=ctrl)
+    if await bench.until_locked(LOCK_CYCLES):
+        await bench.run_cycles(100)
+        start_gain = bench.gain()
+        start = bench.cycles
+
+        def drift(bench):
+            bench.plant.dtc_gain_scale = 1 + 0.05 * min(1.0, (bench.cycles - start) / 2000)
+
+        bench.hooks.append(drift)
+        await bench.run_cycles(9600)
+        expected = start_gain / 1.05
+        bench.check("G followed the drift", abs(bench.gain() - expected) < 1.0,
+                    f"G {bench.gain()} against {expected:.2f}")
+        bench.check("lock held", bench.device["lock"] == 1 and bench.status(1) == 0)
+    bench.finish()
+
+
+# FREQ writes (S5, V2)
+
+async def relock(bench, word):
+    bench.write(FREQ, word[0] << 20 | word[1])
+    written = bench.plant.time
+    await bench.run_cycles(3)
+    bench.check(f"lock dropped by the write of {ratio(word):.4f}", bench.device["lock"] == 0)
+    if await lock_at(bench, word, since=written):
+        check_flags(bench)
+
+
+@cocotb.test()
+async def frequency_sweep(dut):
+    """0.8 GHz, 1.0 GHz and back, each relocking as from power-up."""
+    bench = await begin(dut, "frequency_sweep", (16, 0))
+    if await lock_at(bench, (16, 0)):
+        await relock(bench, (20, 0))
+        await relock(bench, (16, 0))
+    bench.finish()
+
+
+@cocotb.test()
+async def frequency_steps(dut):
+    """Writes in 1 MHz steps from 900 MHz, each after lock."""
+    first = word_for(900e6)
+    bench = await begin(dut, "frequency_steps", first)
+    if await lock_at(bench, first):
+        for megahertz in (901, 902, 903):
+            await relock(bench, word_for(megahertz * 1e6))
+    bench.finish()
+
+
+# calibration that cannot succeed
+
+@cocotb.test()
+async def calibration_error(dut):
+    """The DTC at half its range cannot span the 1096 ps period of 912.5 MHz, so G ends at its clamp and
+    cal_error must be set. At tt no reference within the ring's reach gives a period beyond the DTC's
+    four settings, so the DTC is shortened instead. The schedule moves G by 24 codes at most, so
+    calibration ends inside the drift window with cal_done set, and the clamp is reached in tracking."""
+    word = (18, 1 << 18)
+    bench = await begin(dut, "calibration_error", word)
+    bench.plant.dtc_gain_scale = 0.5
+    passed = await bench.until(lambda bench: bench.status(3) == 1, 4000, "cal_error set")
+    if passed:
+        bench.check("G at G_MAX", bench.gain() == control.G_MAX / 256, f"G {bench.gain()}")
+    bench.finish()
+
+
+# reset and reference loss
+
+@cocotb.test()
+async def reset_mid_run(dut):
+    """Reset during calibration, then a lock at the reset word (912.5 MHz) as from power-up."""
+    word = word_for(950e6)
+    bench = await begin(dut, "reset_mid_run", word)
+    if await bench.until(lambda bench: bench.reference.state == control.CAL, LOCK_CYCLES, "calibration reached"):
+        await bench.run_cycles(30)
+        outputs = await bench.reset_pulse(2)
+        released = bench.plant.time
+        bench.check("reset values", (outputs["band"], outputs["coarse"], outputs["bbtrim"], outputs["code"],
+                                     outputs["hold"], outputs["lock"]) == (control.RESET_BAND, 2, 64, 95, 1, 0),
+                    f"{outputs}")
+        await bench.run_cycles(10)
+        bench.check("FREQ back at reset", bench.registers.get(FREQ) == 18 << 20 | 1 << 18,
+                    f"{bench.registers.get(FREQ)}")
+        if await lock_at(bench, (18, 1 << 18), since=released):
+            check_flags(bench)
+    bench.finish()
+
+
+@cocotb.test()
+async def reference_stop(dut):
+    """The reference stops for 1 us in lock: the lock pin drops at once and loss_of_lock is set once it runs again."""
+    word = (18, 1 << 18)
+    bench = await begin(dut, "reference_stop", word)
+    if await bench.until_locked(LOCK_CYCLES):
+        await bench.run_cycles(100)
+        bench.plant.reference.stop()
+        stopped = bench.plant.time
+        dropped = None
+        while bench.plant.time < stopped + 1e-6:
+            await bench.step()
+            if dropped is None and not bench.device["lock"]:
+                dropped = bench.plant.time - stopped
+        bench.check("lock pin low within 12 divider periods", dropped is not None and dropped < 12 / F_REF,
+                    f"after {dropped}")
+        last = bench.plant.reference.last_rise
+        bench.plant.reference.restart(last + round((bench.plant.time - last) / 20e-9 + 1) * 20e-9)
+        await bench.run_cycles(20)
+        bench.check("loss_of_lock set", bench.status(1) == 1, f"STATUS {bench.registers.get(control.STATUS)}")
+        bench.check("lock pin low", bench.device["lock"] == 0)
+    bench.finish()
