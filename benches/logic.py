@@ -1,8 +1,4 @@
-"""Logic bench: the cocotb cases of rawtide_ctrl around the plant, and the Icarus reset test.
-
-Prints failures (failed checks of the cocotb cases) and unknown_outputs (from the reset test).
-Exits non-zero when either part cannot run, so that neither row can pass on a bench that did not.
-"""
+"""Logic bench: the cocotb cases of rawtide_ctrl around the plant, and the Icarus reset test."""
 
 import argparse
 import json
@@ -161,6 +157,7 @@ def main(argv=None):
         print(f"failures = {failures}")
     if unknown is not None:
         print(f"unknown_outputs = {unknown}")
+    # A part that could not run fails the command, so neither row can pass on a bench that did not.
     for problem in problems:
         print(f"logic: cannot run: {problem}")
     return 1 if problems else 0

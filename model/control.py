@@ -277,7 +277,7 @@ class DivDomain:
 
 
 class Control:
-    """rawtide_ctrl as doc/logic.md gives it, advanced by clock() one edge (or a coincident pair) at a time."""
+    """rawtide_ctrl as the Logic design note gives it, advanced by clock() one edge (or a coincident pair) at a time."""
 
     def __init__(self, tables=None):
         if tables is None:
