@@ -63,8 +63,6 @@ TRACKING_STATES = (LOCKWAIT, LOCKED)
 FREQ, CTRL, STATUS, GAIN = range(4)
 CTRL_MASK = (1 << 28) - 1
 
-OUTPUTS = ("p", "code", "coarse", "bbtrim", "band", "pump_enable", "hold", "lock")
-
 
 class TableError(ValueError):
     """A tables include that cannot be read."""

@@ -149,13 +149,13 @@ class Plant:
     the logic's outputs to drive(), which take effect at that instant.
     """
 
-    def __init__(self, parameters, seed=1, first_reference=None, vtune=None):
+    def __init__(self, parameters, seed=1, vtune=None):
         self.parameters = parameters
         self.filter = Filter(parameters)
         self.ring = Ring(parameters)
         self.random = np.random.default_rng(seed)
         period = 1 / parameters.f_ref_hz
-        self.reference = Reference(period, period / 4 if first_reference is None else first_reference)
+        self.reference = Reference(period, period / 4)
 
         start = parameters.vpreset_v if vtune is None else vtune
         self.state = [start, start, start]

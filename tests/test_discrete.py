@@ -1,6 +1,5 @@
 """Spur measurement on known records, and the closed loop of plant and control reference at tt."""
 
-import dataclasses
 from pathlib import Path
 
 import numpy as np
