@@ -1,0 +1,233 @@
+`timescale 1ps / 1ps
+
+// DTC gain calibration on div_clk: sign-LMS on G, coarse moves and the calibration flags. Each
+// update pairs bb_early with the accumulator value that set the judged reference edge's code,
+// which is the one held one edge before the present register. A calibration starts from the
+// tables' presets and runs a fixed step schedule; after it, G tracks the DTC at a smaller step.
+module rawtide_cal (
+    input  logic        div_clk,
+    input  logic        rst_n,
+    input  logic        calibrate,
+    input  logic        track,
+    input  logic        cal_enable,
+    input  logic [1:0]  lms_step,
+    input  logic        near_integer,
+    input  logic [4:0]  ratio_integer,
+    input  logic [19:0] ratio_fraction,
+    input  logic [3:0]  band,
+    input  logic        coarse_override,
+    input  logic [1:0]  coarse_value,
+    input  logic [7:0]  gain_preset,
+    input  logic        clear_flags,
+    input  logic [19:0] accumulator,
+    input  logic        bb_early,
+    output logic [15:0] gain,
+    output logic [1:0]  coarse,
+    output logic        start,
+    output logic        update,
+    output logic        schedule_done,
+    output logic        cal_done,
+    output logic        cal_error
+);
+
+`include "rawtide_tables.svh"
+
+    localparam logic [15:0] GAIN_RESET  = 16'h5F00;
+    localparam logic [1:0]  COARSE_RESET = 2'd2;
+    localparam logic [15:0] G_MIN       = 16'h4000;
+    localparam logic [15:0] G_MAX       = 16'h7FFF;
+    localparam logic [15:0] WINDOW_LOW  = 16'h4800;
+    localparam logic [15:0] WINDOW_HIGH = 16'h7800;
+    localparam logic [7:0]  GEAR_A_UPDATES = 8'd64;
+    localparam logic [7:0]  SCHEDULE_UPDATES = 8'd192;
+    localparam logic [15:0] GEAR_A_STEP = 16'd64;
+    localparam logic [15:0] GEAR_B_STEP = 16'd16;
+    localparam logic [1:0]  MAX_COARSE_MOVES = 2'd3;
+    localparam logic [10:0] CLAMP_ERROR_UPDATES = 11'd1024;
+    localparam logic [7:0]  AGE_LIMIT = 8'd255;
+
+    // integer preset to Q8.8, inside the clamps
+    function automatic logic [15:0] preset_gain(input logic [7:0] value);
+        if (value < 8'd64) begin
+            return G_MIN;
+        end else if (value > 8'd127) begin
+            return G_MAX;
+        end else begin
+            return {value, 8'd0};
+        end
+    endfunction
+
+    logic        calibrate_previous;
+    logic        calibrating;
+    logic        tracking;
+    logic [19:0] judged;
+    logic [19:0] judged_previous;
+    logic [7:0]  low_age;
+    logic [7:0]  high_age;
+    logic [7:0]  low_age_next;
+    logic [7:0]  high_age_next;
+    logic [7:0]  step_count;
+    logic [1:0]  moves;
+    logic [10:0] clamp_run;
+    logic [10:0] clamp_run_next;
+
+    logic        sign;
+    logic        jump;
+    logic        both_signs;
+    logic        fraction_zero;
+    logic        enabled;
+    logic        counted;
+    logic [15:0] step;
+    logic [16:0] raised;
+    logic [16:0] lowered;
+    logic [16:0] sum;
+    logic        over;
+    logic        under;
+    logic [15:0] stepped;
+    logic [15:0] gain_after;
+    logic        clamp_move;
+    logic        schedule_end;
+    logic        window_high;
+    logic        window_low;
+    logic        window_move;
+    logic        move;
+    logic        move_up;
+    logic [1:0]  coarse_moved;
+    logic [15:0] gain_moved;
+    logic [15:0] gain_next;
+    logic [2:0]  column;
+    logic [1:0]  coarse_preset;
+    logic [7:0]  table_gain;
+
+    // modes
+    assign start       = calibrate && !calibrate_previous;
+    assign calibrating = calibrate && calibrate_previous && !schedule_done;
+    assign tracking    = track && !calibrate;
+    assign update      = (calibrating || tracking) && cal_enable;
+
+    // presets
+    assign column        = (ratio_integer > 5'd20) ? 3'd4 : 3'(ratio_integer - 5'd16);
+    assign coarse_preset = coarse_override ? coarse_value : COARSE_TABLE[(band * 5 + column) * 2 +: 2];
+    assign table_gain    = GAIN_TABLE[(coarse_preset * 5 + column) * 8 +: 8];
+
+    // judged value and its sign
+    assign sign = judged[19];
+    assign jump = (judged >= judged_previous) ? (judged - judged_previous >= 20'h8_0000)
+                                              : (judged_previous - judged >= 20'h8_0000);
+
+    // both-signs gate
+    assign low_age_next  = !sign ? 8'd0 : (low_age == AGE_LIMIT) ? AGE_LIMIT : low_age + 8'd1;
+    assign high_age_next = sign ? 8'd0 : (high_age == AGE_LIMIT) ? AGE_LIMIT : high_age + 8'd1;
+    assign both_signs    = (low_age_next != AGE_LIMIT) && (high_age_next != AGE_LIMIT);
+
+    assign fraction_zero = (ratio_fraction == '0);
+    assign enabled = update && !fraction_zero && ((tracking && near_integer) ? jump : both_signs);
+    assign counted = calibrating && cal_enable && (enabled || fraction_zero);
+
+    // sign-LMS step and clamps
+    assign step = tracking ? (16'd1 << lms_step)
+                : (step_count < GEAR_A_UPDATES) ? GEAR_A_STEP : GEAR_B_STEP;
+
+    assign raised  = {1'b0, gain} + {1'b0, step};
+    assign lowered = {1'b0, gain} - {1'b0, step};
+    assign sum     = (bb_early == sign) ? raised : lowered;
+    assign over    = !sum[16] && (sum[15:0] > G_MAX);
+    assign under   = sum[16] || (sum[15:0] < G_MIN);
+    assign stepped = over ? G_MAX : under ? G_MIN : sum[15:0];
+    assign gain_after = enabled ? stepped : gain;
+
+    // coarse moves, on a clamp or outside the drift window at the end of the schedule
+    assign clamp_move = calibrating && enabled && (moves != MAX_COARSE_MOVES)
+                        && ((over && coarse != 2'd3) || (under && coarse != 2'd0));
+
+    assign schedule_end = counted && !clamp_move && (step_count == SCHEDULE_UPDATES - 8'd1);
+    assign window_high  = gain_after > WINDOW_HIGH;
+    assign window_low   = gain_after < WINDOW_LOW;
+    assign window_move  = schedule_end && !fraction_zero && (moves != MAX_COARSE_MOVES)
+                          && ((window_high && coarse != 2'd3) || (window_low && coarse != 2'd0));
+
+    assign move         = clamp_move || window_move;
+    assign move_up      = clamp_move ? over : window_high;
+    assign coarse_moved = move_up ? coarse + 2'd1 : coarse - 2'd1;
+    assign gain_moved   = preset_gain(GAIN_TABLE[(coarse_moved * 5 + column) * 8 +: 8]);
+    assign gain_next    = move ? gain_moved : gain_after;
+
+    // clamp run for cal_error
+    assign clamp_run_next = (gain_next == G_MIN || gain_next == G_MAX)
+                            ? ((clamp_run == CLAMP_ERROR_UPDATES) ? clamp_run : clamp_run + 11'd1)
+                            : 11'd0;
+
+    always_ff @(posedge div_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            calibrate_previous <= 1'b0;
+            judged             <= '0;
+            judged_previous    <= '0;
+            gain               <= GAIN_RESET;
+            coarse             <= COARSE_RESET;
+            moves              <= '0;
+            step_count         <= '0;
+            low_age            <= AGE_LIMIT;
+            high_age           <= AGE_LIMIT;
+            clamp_run          <= '0;
+            schedule_done      <= 1'b0;
+            cal_done           <= 1'b0;
+            cal_error          <= 1'b0;
+        end else begin
+            calibrate_previous <= calibrate;
+            judged             <= accumulator;
+            judged_previous    <= judged;
+
+            if (start) begin
+                gain          <= gain_preset != 8'd0 ? preset_gain(gain_preset) : preset_gain(table_gain);
+                coarse        <= coarse_preset;
+                moves         <= '0;
+                step_count    <= '0;
+                low_age       <= AGE_LIMIT;
+                high_age      <= AGE_LIMIT;
+                clamp_run     <= '0;
+                schedule_done <= !cal_enable;
+                cal_done      <= 1'b0;
+            end else begin
+                if (!calibrate) begin
+                    schedule_done <= 1'b0;
+                end else if (calibrating && !cal_enable) begin
+                    schedule_done <= 1'b1;
+                end
+
+                if (update) begin
+                    low_age  <= low_age_next;
+                    high_age <= high_age_next;
+                end
+
+                if (move) begin
+                    coarse     <= coarse_moved;
+                    moves      <= moves + 2'd1;
+                    step_count <= '0;
+                end else if (counted) begin
+                    step_count <= step_count + 8'd1;
+                end
+                gain <= gain_next;
+
+                if (schedule_end && !window_move) begin
+                    schedule_done <= 1'b1;
+                    cal_done      <= fraction_zero || (gain_after != G_MIN && gain_after != G_MAX);
+                end
+
+                if (enabled) begin
+                    clamp_run <= clamp_run_next;
+                    if (clamp_run_next == CLAMP_ERROR_UPDATES) begin
+                        cal_error <= 1'b1;
+                    end
+                end
+            end
+
+            // a FREQ write clears the flags until the next calibration starts
+            if (clear_flags) begin
+                cal_done  <= 1'b0;
+                cal_error <= 1'b0;
+                clamp_run <= '0;
+            end
+        end
+    end
+
+endmodule

@@ -1,0 +1,231 @@
+`timescale 1ps / 1ps
+
+// Start-up sequencer on ref_clk. It brings the PLL from reset through bias start-up, band search
+// with the loop held open, loop closing with band retries, calibration and lock, and restarts at
+// the search on a FREQ write. Near-integer words are calibrated at a word 1/8 away, then moved to
+// the requested word before the lock window starts.
+module rawtide_sequencer (
+    input  logic       ref_clk,
+    input  logic       rst_n,
+    input  logic       enable,
+    input  logic       band_override,
+    input  logic       freq_write,
+    input  logic       near_integer,
+    input  logic       search_done,
+    input  logic       compare_done,
+    input  logic       drift,
+    input  logic       drift_up,
+    input  logic       window_pass,
+    input  logic       loss,
+    input  logic       schedule_done,
+    input  logic       word_sent,
+    input  logic       ref_lost_event,
+    output logic [3:0] state,
+    output logic [1:0] retries,
+    output logic       lock,
+    output logic       loss_of_lock,
+    output logic       search_fail,
+    output logic       hold,
+    output logic       pump_enable,
+    output logic       calibrate,
+    output logic       track,
+    output logic       freq_written,
+    output logic       search_start,
+    output logic       band_load,
+    output logic       band_step_up,
+    output logic       band_step_down,
+    output logic       close,
+    output logic       window_begin
+);
+
+    localparam logic [3:0] OFF      = 4'd0;
+    localparam logic [3:0] BIAS     = 4'd1;
+    localparam logic [3:0] SEARCH   = 4'd2;
+    localparam logic [3:0] COMPARE  = 4'd3;
+    localparam logic [3:0] PRESET   = 4'd4;
+    localparam logic [3:0] ACQUIRE  = 4'd5;
+    localparam logic [3:0] CAL      = 4'd6;
+    localparam logic [3:0] MOVE     = 4'd7;
+    localparam logic [3:0] LOCKWAIT = 4'd8;
+    localparam logic [3:0] LOCKED   = 4'd9;
+    localparam logic [3:0] FAIL     = 4'd10;
+
+    localparam logic [7:0] BIAS_CYCLES = 8'd100;
+    localparam logic [7:0] RETRY_PRESET_CYCLES = 8'd128;
+    localparam logic [7:0] ACQUIRE_CYCLES = 8'd200;
+    localparam logic [7:0] MOVE_CYCLES = 8'd150;
+    localparam logic [1:0] MAX_RETRIES = 2'd2;
+
+    logic [3:0] state_next;
+    logic [7:0] timer;
+    logic [7:0] timer_next;
+    logic [1:0] retries_next;
+    logic       restart;
+    logic       lock_set;
+    logic       lock_clear;
+    logic       fail_set;
+
+    // A FREQ write in OFF or BIAS only changes the word, since the bias is not up yet.
+    assign restart = freq_write && (state != OFF) && (state != BIAS);
+
+    always_comb begin
+        state_next     = state;
+        timer_next     = timer + 8'd1;
+        retries_next   = retries;
+        search_start   = 1'b0;
+        band_load      = 1'b0;
+        band_step_up   = 1'b0;
+        band_step_down = 1'b0;
+        close          = 1'b0;
+        window_begin   = 1'b0;
+        lock_set       = 1'b0;
+        lock_clear     = 1'b0;
+        fail_set       = 1'b0;
+
+        if (!enable) begin
+            state_next = OFF;
+            timer_next = '0;
+        end else if (restart || (state == BIAS && timer == BIAS_CYCLES - 8'd1)) begin
+            // search start, or straight to the loop under band override
+            timer_next   = '0;
+            retries_next = '0;
+            if (band_override) begin
+                band_load  = 1'b1;
+                close      = 1'b1;
+                state_next = ACQUIRE;
+            end else begin
+                search_start = 1'b1;
+                state_next   = SEARCH;
+            end
+        end else begin
+            case (state)
+                OFF: begin
+                    state_next = BIAS;
+                    timer_next = '0;
+                end
+
+                SEARCH: begin
+                    if (search_done) begin
+                        state_next = COMPARE;
+                    end
+                end
+
+                COMPARE: begin
+                    if (compare_done) begin
+                        state_next = ACQUIRE;
+                        timer_next = '0;
+                        close      = 1'b1;
+                    end
+                end
+
+                PRESET: begin
+                    if (timer == RETRY_PRESET_CYCLES - 8'd1) begin
+                        state_next = ACQUIRE;
+                        timer_next = '0;
+                        close      = 1'b1;
+                    end
+                end
+
+                ACQUIRE: begin
+                    if (drift && retries == MAX_RETRIES) begin
+                        state_next = FAIL;
+                        fail_set   = 1'b1;
+                    end else if (drift) begin
+                        retries_next   = retries + 2'd1;
+                        band_step_up   = drift_up;
+                        band_step_down = !drift_up;
+                        state_next     = PRESET;
+                        timer_next     = '0;
+                    end else if (timer == ACQUIRE_CYCLES - 8'd1) begin
+                        state_next = CAL;
+                    end
+                end
+
+                CAL: begin
+                    if (schedule_done) begin
+                        state_next   = near_integer ? MOVE : LOCKWAIT;
+                        timer_next   = '0;
+                        window_begin = !near_integer;
+                    end
+                end
+
+                // counts only once the requested word has been launched
+                MOVE: begin
+                    if (!word_sent) begin
+                        timer_next = timer;
+                    end else if (timer == MOVE_CYCLES - 8'd1) begin
+                        state_next   = LOCKWAIT;
+                        window_begin = 1'b1;
+                    end
+                end
+
+                LOCKWAIT: begin
+                    if (window_pass) begin
+                        state_next = LOCKED;
+                        lock_set   = 1'b1;
+                    end
+                end
+
+                LOCKED: begin
+                    if (loss) begin
+                        lock_clear = 1'b1;
+                    end
+                end
+
+                default: ;
+            endcase
+        end
+    end
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state        <= OFF;
+            timer        <= '0;
+            retries      <= '0;
+            lock         <= 1'b0;
+            loss_of_lock <= 1'b0;
+            search_fail  <= 1'b0;
+            hold         <= 1'b1;
+            pump_enable  <= 1'b0;
+            calibrate    <= 1'b0;
+            track        <= 1'b0;
+            freq_written <= 1'b0;
+        end else begin
+            state   <= state_next;
+            timer   <= timer_next;
+            retries <= retries_next;
+
+            // outputs of the next state, registered because they cross or drive switches
+            hold        <= (state_next <= PRESET);
+            pump_enable <= (state_next >= ACQUIRE);
+            calibrate   <= (state_next == CAL);
+            track       <= (state_next == LOCKWAIT) || (state_next == LOCKED);
+
+            if (!enable || restart || lock_clear || ref_lost_event) begin
+                lock <= 1'b0;
+            end else if (lock_set) begin
+                lock <= 1'b1;
+            end
+
+            // sticky bits; a FREQ write wins over a set in the same cycle
+            if (freq_write) begin
+                loss_of_lock <= 1'b0;
+                search_fail  <= 1'b0;
+            end else begin
+                if (lock_clear || ref_lost_event) begin
+                    loss_of_lock <= 1'b1;
+                end
+                if (fail_set) begin
+                    search_fail <= 1'b1;
+                end
+            end
+
+            if (freq_write) begin
+                freq_written <= 1'b1;
+            end else if (state_next == CAL && state != CAL) begin
+                freq_written <= 1'b0;
+            end
+        end
+    end
+
+endmodule
