@@ -19,16 +19,33 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sch) $(w
 	cd xschem && xschem --rcfile xschemrc -n -s -q -x --tcl 'set undo_type memory' -o ../build/netlist $*.sch
 	@if grep -Eqw 'net[0-9]+' $@; then echo "$@: unlabelled net (a pin touches no label)"; grep -Ew 'net[0-9]+' $@; rm -f $@; exit 1; fi
 
-rtl: build/rtl/rawtide_mod.vvp rtl-testbench
+# Icarus image of the logic, which ngspice's d_cosim (ivlng) loads, and the logic's testbenches
+RTL_SOURCES := $(RTL) rtl/rawtide_tables.svh
+IVERILOG := iverilog -g2012 -Wall -I rtl
+RTL_TESTBENCHES := rawtide_mod_tb rawtide_cal_tb rawtide_lock_tb rawtide_handshake_tb rawtide_ctrl_tb
 
-# Icarus image that ngspice's d_cosim (ivlng) loads, and the testbench of the modulator
-build/rtl/rawtide_mod.vvp: rtl/rawtide_mod.sv
+rtl: build/rtl/rawtide_ctrl.vvp build/rtl/rawtide_ctrl_reset_tb.vvp $(RTL_TESTBENCHES:%=build/rtl/%.vvp)
+
+build/rtl/rawtide_ctrl.vvp: $(RTL_SOURCES)
 	@mkdir -p build/rtl
-	iverilog -g2012 -Wall -s rawtide_mod -o $@ $<
+	$(IVERILOG) -s rawtide_ctrl -o $@ $(RTL)
 
-.PHONY: rtl-testbench
-rtl-testbench: build/rtl/rawtide_mod.vvp
-	iverilog -g2012 -Wall -s rawtide_mod_tb -o build/rtl/rawtide_mod_tb.vvp tests/cases/rawtide_mod_tb.sv rtl/rawtide_mod.sv
+build/rtl/rawtide_ctrl_reset_tb.vvp: tb/rawtide_ctrl_reset_tb.sv $(RTL_SOURCES)
+	@mkdir -p build/rtl
+	$(IVERILOG) -s rawtide_ctrl_reset_tb -o $@ $< $(RTL)
+
+build/rtl/rawtide_ctrl_tb.vvp: tests/cases/rawtide_ctrl_tb.sv tests/cases/rawtide_ring_model.sv $(RTL_SOURCES)
+	@mkdir -p build/rtl
+	$(IVERILOG) -s rawtide_ctrl_tb -o $@ tests/cases/rawtide_ctrl_tb.sv tests/cases/rawtide_ring_model.sv $(RTL)
+
+build/rtl/%_tb.vvp: tests/cases/%_tb.sv $(RTL_SOURCES)
+	@mkdir -p build/rtl
+	$(IVERILOG) -s $*_tb -o $@ $< $(RTL)
+
+# the Icarus reset test, which prints unknown_outputs and fails on any unknown output bit
+.PHONY: rtl-reset
+rtl-reset: build/rtl/rawtide_ctrl_reset_tb.vvp
+	vvp -n $<
 
 # Python packages of the benches, the model and the tests
 setup:

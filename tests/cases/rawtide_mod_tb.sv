@@ -7,14 +7,10 @@ module rawtide_mod_tb;
     logic        rst_n = 1'b1;
     logic [4:0]  ratio_integer;
     logic [19:0] ratio_fraction;
-    logic [7:0]  gain;
-    logic [7:0]  offset;
-    logic [3:0]  band_select;
-    logic [1:0]  coarse_select;
+    logic [15:0] gain;
     logic [3:0]  p;
     logic [6:0]  code;
-    logic [3:0]  band;
-    logic [1:0]  coarse;
+    logic [19:0] accumulator;
 
     int edges;
     int reset_edge;
@@ -23,10 +19,10 @@ module rawtide_mod_tb;
     rawtide_mod dut (.*);
 
     task automatic show(input string tag, input int index);
-        $display("%s %0d p %0d code %0d band %0d coarse %0d", tag, index, p, code, band, coarse);
+        $display("%s %0d p %0d code %0d accumulator %0d", tag, index, p, code, accumulator);
     endtask
 
-    // Pulse rst_n low and print the outputs while it is held, since the reset is asynchronous.
+    // The reset is asynchronous, so the outputs are printed while it is held.
     task automatic pulse_reset(input int index);
         rst_n = 1'b0;
         #1 show("reset", index);
@@ -36,20 +32,13 @@ module rawtide_mod_tb;
     initial begin
         ratio_integer = 5'd18;
         ratio_fraction = 20'h4_0000;
-        gain = 8'd100;
-        offset = 8'd0;
-        band_select = 4'd5;
-        coarse_select = 2'd2;
+        gain = 16'h6400;
         edges = 8;
         reset_edge = -1;
 
-        // settings
         if ($value$plusargs("ratio_integer=%d", value)) ratio_integer = value[4:0];
         if ($value$plusargs("ratio_fraction=%d", value)) ratio_fraction = value[19:0];
-        if ($value$plusargs("gain=%d", value)) gain = value[7:0];
-        if ($value$plusargs("offset=%d", value)) offset = value[7:0];
-        if ($value$plusargs("band=%d", value)) band_select = value[3:0];
-        if ($value$plusargs("coarse=%d", value)) coarse_select = value[1:0];
+        if ($value$plusargs("gain=%d", value)) gain = value[15:0];
         void'($value$plusargs("edges=%d", edges));
         void'($value$plusargs("reset_edge=%d", reset_edge));
 
