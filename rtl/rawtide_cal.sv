@@ -3,7 +3,7 @@
 // DTC gain calibration on div_clk: sign-LMS on G, coarse moves and the calibration flags. Each
 // update pairs bb_early with the accumulator value that set the judged reference edge's code,
 // which is the one held one edge before the present register. A calibration starts from the
-// tables' presets and runs a fixed step schedule; after it, G tracks the DTC at a smaller step.
+// tables' presets and runs a fixed step schedule, and after it G tracks the DTC at a smaller step.
 module rawtide_cal (
     input  logic        div_clk,
     input  logic        rst_n,

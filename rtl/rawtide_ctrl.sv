@@ -1,9 +1,10 @@
 `timescale 1ps / 1ps
 
 // The PLL's digital side. div_clk carries the modulator, the DTC code, the bbpd offset loop and
-// the LMS on G; ref_clk carries the registers, the sequencer, the band search and the lock
+// the LMS on G, and ref_clk carries the registers, the sequencer, the band search and the lock
 // detector. The domains meet only through two-flop synchronizers, the Gray-coded edge count and
-// two toggle handshakes: the active word and settings to div_clk, a STATUS snapshot to ref_clk.
+// two toggle handshakes, which carry the active word and settings to div_clk and a STATUS
+// snapshot to ref_clk.
 module rawtide_ctrl (
     input  logic        rst_n,
     input  logic        ref_clk,
@@ -28,6 +29,12 @@ module rawtide_ctrl (
         5'd18, 20'h4_0000, 1'b0, 4'd8, 1'b1, 2'd2, 1'b0, 2'd0, 8'd0, 1'b0, 7'd0, 1'b0
     };
     localparam int SNAPSHOT_WIDTH = 27;
+    localparam logic [3:0] SEARCH = 4'd2;
+    localparam logic [3:0] COMPARE = 4'd3;
+    localparam logic [3:0] ACQUIRE = 4'd5;
+    localparam logic [3:0] CAL = 4'd6;
+    localparam logic [3:0] LOCKWAIT = 4'd8;
+    localparam logic [3:0] LOCKED = 4'd9;
     localparam logic [SNAPSHOT_WIDTH-1:0] SNAPSHOT_RESET = {16'h5F00, 2'd2, 7'd64, 1'b0, 1'b0};
 
     // resets
@@ -121,7 +128,7 @@ module rawtide_ctrl (
 
     rawtide_search search (
         .ref_clk, .rst_n(ref_rst_n),
-        .searching(state == 4'd2), .comparing(state == 4'd3),
+        .searching(state == SEARCH), .comparing(state == COMPARE),
         .start(search_start), .load(band_load), .load_value(ctrl[8:5]),
         .step_up(band_step_up), .step_down(band_step_down), .count(edge_count),
         .band, .search_done, .compare_done
@@ -129,8 +136,8 @@ module rawtide_ctrl (
 
     rawtide_lock lock_detector (
         .ref_clk, .rst_n(ref_rst_n), .count(edge_count), .close,
-        .counting(state >= 4'd5), .window_begin, .waiting(state == 4'd8),
-        .checking(state == 4'd9 && ref_lock),
+        .counting(state >= ACQUIRE), .window_begin, .waiting(state == LOCKWAIT),
+        .checking(state == LOCKED && ref_lock),
         .drift, .drift_up, .window_pass, .loss
     );
 
@@ -144,7 +151,7 @@ module rawtide_ctrl (
     );
 
     // settings to div_clk: the active word, near-integer flag, band and CTRL's calibration fields
-    assign use_calibration_word = (state == 4'd5) || (state == 4'd6);
+    assign use_calibration_word = (state == ACQUIRE) || (state == CAL);
     assign settings = {
         use_calibration_word ? calibration_integer : ratio_integer,
         use_calibration_word ? calibration_fraction : ratio_fraction,

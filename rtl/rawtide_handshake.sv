@@ -1,8 +1,8 @@
 `timescale 1ps / 1ps
 
 // Toggle handshake that carries a word from one clock domain to the other. The sender holds the
-// word and toggles req; the receiver copies it when its synchronized req changes and toggles ack
-// back. Nothing new is launched until the synchronized ack matches req, so the receiver never
+// word and toggles req, and the receiver copies it when its synchronized req changes and toggles
+// ack back. Nothing new is launched until the synchronized ack matches req, so the receiver never
 // copies a word that is changing.
 module rawtide_handshake #(
     parameter int WIDTH = 8,

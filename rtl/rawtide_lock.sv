@@ -2,7 +2,7 @@
 
 // Edge counter D and the lock detector. D counts ref_clk edges minus synchronized div_clk edges
 // from the cycle the loop closes, so it stays constant in lock. Lock needs a 256-cycle window with
-// D within 1 of its value at the window's start; in lock, a move of 2 from D_lock or any
+// D within 1 of its value at the window's start. In lock, a move of 2 from D_lock or any
 // difference that lasts 64 cycles is a loss.
 module rawtide_lock (
     input  logic       ref_clk,

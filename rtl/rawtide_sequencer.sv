@@ -207,7 +207,7 @@ module rawtide_sequencer (
                 lock <= 1'b1;
             end
 
-            // sticky bits; a FREQ write wins over a set in the same cycle
+            // Sticky bits. A FREQ write wins over a set in the same cycle.
             if (freq_write) begin
                 loss_of_lock <= 1'b0;
                 search_fail  <= 1'b0;

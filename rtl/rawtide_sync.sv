@@ -1,6 +1,6 @@
 `timescale 1ps / 1ps
 
-// Two-flop synchronizer; a multi-bit input must change one bit at a time (Gray code)
+// Two-flop synchronizer for levels and Gray-coded counts
 module rawtide_sync #(
     parameter int WIDTH = 1,
     parameter logic [WIDTH-1:0] RESET_VALUE = '0

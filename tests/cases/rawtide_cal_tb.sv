@@ -1,7 +1,6 @@
 `timescale 1ps / 1ps
 
-// Modulator, LMS and offset loop on div_clk alone, with a bbpd that judges the code set two
-// edges before it is sampled. The calibrate and track levels are driven directly.
+// Modulator, LMS and offset loop on div_clk alone, with the mode levels driven directly
 module rawtide_cal_tb;
 
     logic        div_clk = 1'b0;

@@ -1,7 +1,6 @@
 `timescale 1ps / 1ps
 
-// Toggle handshake between two unrelated clocks. Every word launched is {k, ~k}, so a receiver
-// that copied a word while it changed would show a pair that does not match, or skip a k.
+// Toggle handshake between two unrelated clocks
 module rawtide_handshake_tb;
 
     localparam int WIDTH = 32;
@@ -30,6 +29,8 @@ module rawtide_handshake_tb;
         .receive_clk, .receive_rst_n(rst_n), .data_out
     );
 
+    // Every word is {k, ~k}, so a word copied while it changed shows a pair that does not match,
+    // or a skipped k.
     assign data_in = {next, ~next};
 
     always #(send_period / 2) send_clk = ~send_clk;

@@ -1,7 +1,6 @@
 `timescale 1ps / 1ps
 
-// Lock detector driven with a synchronized edge count that the test steers cycle by cycle.
-// The count gains one edge a cycle, less the edges a scenario removes at chosen cycles.
+// Lock detector with an edge count that each scenario steers cycle by cycle
 module rawtide_lock_tb;
 
     logic       ref_clk = 1'b0;
@@ -25,8 +24,7 @@ module rawtide_lock_tb;
     rawtide_lock dut (.ref_clk, .rst_n, .count, .close, .counting, .window_begin, .waiting, .checking,
                       .drift, .drift_up, .window_pass, .loss);
 
-    // edges removed from the count (negative adds edges) at a cycle after the window begins or
-    // after lock
+    // The count gains one edge a cycle, less those removed here (a negative count adds edges).
     function automatic int removed(input int at);
         int since_begin = at - begin_cycle;
         int since_lock = (lock_cycle < 0) ? -1 : at - lock_cycle;

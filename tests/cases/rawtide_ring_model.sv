@@ -1,9 +1,6 @@
 `timescale 1ps / 1ps
 
-// Ring and divider stand-in for the logic's directed tests. With hold on, band b runs at
-// BAND_ZERO_HZ * BAND_STEP^b; with the pump on, the ring runs at the target clamped to the band's
-// reach (+-BAND_SPAN), and the first divider edge after the loop closes is put LOCK_DELAY_PS
-// after a reference edge, which stands in for an ideal acquisition.
+// Ring and divider stand-in for the logic's directed tests
 module rawtide_ring_model #(
     parameter real BAND_ZERO_HZ = 600.0e6,
     parameter real BAND_STEP = 1.059,
@@ -24,6 +21,8 @@ module rawtide_ring_model #(
     real next_edge = 20000.0;
     bit  pump_previous = 1'b0;
 
+    // band b runs at BAND_ZERO_HZ * BAND_STEP^b with the pump off, and at the target with it on,
+    // as far as the band reaches (+-BAND_SPAN)
     function automatic real ring_hz();
         real center;
         real target;
@@ -35,7 +34,8 @@ module rawtide_ring_model #(
         return target;
     endfunction
 
-    // loop closing
+    // An ideal acquisition: the first divider edge after the loop closes comes LOCK_DELAY_PS after
+    // a reference edge.
     always @(posedge ref_clk) begin
         if (pump_enable && !pump_previous) next_edge = $realtime + LOCK_DELAY_PS;
         pump_previous = pump_enable;
