@@ -162,7 +162,7 @@ Every crossing is a two-flop synchronizer in the receiving domain, fed from a re
 - to div_clk, the settings: the active word (N, F), whether the requested word is near-integer, the band, CTRL's cal_enable, lms_step, coarse_override, coarse_value, gain_preset, bbtrim_override and bbtrim_value, and a flag that is set by a FREQ write and cleared at the edge that enters CAL. The div_clk domain takes the coarse and gain presets from the tables with these at calibration start, and holds cal_done, cal_error and the clamp count at zero while the flag it holds is set. The sender launches at every edge where the bundle it would send differs from the one it holds and the last one has been acknowledged.
 - to ref_clk: the STATUS snapshot of G, coarse, bbtrim, cal_done and cal_error, republished every time the last one has been acknowledged.
 
-Both ends of a handshake start from the reset values, so nothing crosses until something changes. The div_clk edge count crosses in Gray code.
+Both ends of a handshake start from the reset values, so the settings cross only when something changes, while the snapshot is republished from the start. The div_clk edge count crosses in Gray code.
 
 ## Constants
 
