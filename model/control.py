@@ -49,7 +49,7 @@ RESET_CTRL = 0x0000000B
 RESET_GAIN = 95 << 8
 RESET_COARSE = 2
 RESET_BBTRIM = 64
-RESET_BAND = 0
+RESET_BAND = 8
 
 # sequencer states
 OFF, BIAS, SEARCH, COMPARE, PRESET, ACQUIRE, CAL, MOVE, LOCKWAIT, LOCKED, FAIL = range(11)
@@ -69,47 +69,40 @@ class TableError(ValueError):
 
 
 def parse_tables(text):
-    """COARSE_TABLE[16][5] and GAIN_TABLE[4][5] from the SystemVerilog localparams."""
+    """COARSE_TABLE[16][5] and GAIN_TABLE[4][5], as rows indexed by N - 16, from the packed vectors of the include."""
     text = re.sub(r"//[^\n]*", "", text)
     text = re.sub(r"/\*.*?\*/", "", text, flags=re.S)
     tables = {}
     for name, rows, columns, width in (("COARSE_TABLE", 16, 5, 2), ("GAIN_TABLE", 4, 5, 8)):
-        pattern = (r"localparam\s+(?:(?:bit|logic|int\s+unsigned|int)\s*)?(?:\[\s*(\d+)\s*:\s*0\s*\]\s*)?"
-                   + name + r"\s*\[\s*(\d+)\s*\]\s*\[\s*(\d+)\s*\]\s*=\s*'\{(.*?)\}\s*;")
+        pattern = r"localparam\s+logic\s*\[\s*0\s*:\s*(\d+)\s*\]\s*" + name + r"\s*=\s*\{(.*?)\}\s*;"
         found = re.findall(pattern, text, flags=re.S)
         if len(found) != 1:
-            raise TableError(f"{name}: expected one localparam, found {len(found)}")
-        msb, declared_rows, declared_columns, body = found[0]
-        if (int(declared_rows), int(declared_columns)) != (rows, columns):
-            raise TableError(f"{name}: declared [{declared_rows}][{declared_columns}], expected [{rows}][{columns}]")
-        if msb and int(msb) + 1 != width:
-            raise TableError(f"{name}: elements of {int(msb) + 1} bits, expected {width}")
-        groups = re.findall(r"'\{([^{}]*)\}", body)
-        if len(groups) != rows:
-            raise TableError(f"{name}: {len(groups)} rows, expected {rows}")
-        table = []
-        for group in groups:
-            items = [item.strip() for item in group.split(",")]
-            if len(items) != columns:
-                raise TableError(f"{name}: a row of {len(items)} entries, expected {columns}")
-            row = [_literal(item, name) for item in items]
-            if any(value >= 1 << width for value in row):
-                raise TableError(f"{name}: entry wider than {width} bits in {row}")
-            table.append(tuple(row))
-        tables[name] = tuple(table)
+            raise TableError(f"{name}: expected one packed localparam, found {len(found)}")
+        top, body = found[0]
+        if int(top) + 1 != rows * columns * width:
+            raise TableError(f"{name}: declared [0:{top}], expected [0:{rows * columns * width - 1}]")
+        items = [item.strip() for item in body.split(",")]
+        if len(items) != rows * columns:
+            raise TableError(f"{name}: {len(items)} elements, expected {rows * columns}")
+        values = [_literal(item, name, width) for item in items]
+        tables[name] = tuple(tuple(values[row * columns:(row + 1) * columns]) for row in range(rows))
     return tables["COARSE_TABLE"], tables["GAIN_TABLE"]
 
 
-def _literal(item, name):
-    match = re.fullmatch(r"(?:(\d+)?'([bdhBDH]))?([0-9a-fA-F_]+)", item)
+def _literal(item, name, width):
+    match = re.fullmatch(r"(\d+)\s*'\s*([bdhBDH])\s*([0-9a-fA-F_]+)", item)
     if not match:
-        raise TableError(f"{name}: cannot read entry {item!r}")
-    _, base, digits = match.groups()
-    radix = {"b": 2, "d": 10, "h": 16, None: 10}[base.lower() if base else None]
+        raise TableError(f"{name}: cannot read element {item!r}")
+    size, base, digits = match.groups()
+    if int(size) != width:
+        raise TableError(f"{name}: element {item!r} is not {width} bits wide")
     try:
-        return int(digits.replace("_", ""), radix)
+        value = int(digits.replace("_", ""), {"b": 2, "d": 10, "h": 16}[base.lower()])
     except ValueError as error:
-        raise TableError(f"{name}: cannot read entry {item!r}") from error
+        raise TableError(f"{name}: cannot read element {item!r}") from error
+    if value >= 1 << width:
+        raise TableError(f"{name}: element {item!r} does not fit in {width} bits")
+    return value
 
 
 def read_tables(path=TABLES):
@@ -159,27 +152,59 @@ def dtc_code(gain, accumulator):
     return min(code, 127)
 
 
-@dataclass
-class WordBundle:
+def preset_gain(value):
+    """Integer preset to Q8.8, inside G_MIN and G_MAX."""
+    return min(G_MAX, max(G_MIN, value << 8))
+
+
+@dataclass(frozen=True)
+class Settings:
     integer: int = RESET_INTEGER
     fraction: int = RESET_FRACTION
     near: int = 0
-    coarse: int = RESET_COARSE
-    gain: int = RESET_GAIN
+    band: int = RESET_BAND
     cal_enable: int = 1
     lms_step: int = 2
+    coarse_override: int = 0
+    coarse_value: int = 0
+    gain_preset: int = 0
     bbtrim_override: int = 0
     bbtrim_value: int = 0
-    clear: int = 0
+    freq_written: int = 0
 
 
-@dataclass
+@dataclass(frozen=True)
 class Snapshot:
     gain: int = RESET_GAIN
     coarse: int = RESET_COARSE
     bbtrim: int = RESET_BBTRIM
     cal_done: int = 0
     cal_error: int = 0
+
+
+class Search:
+    """Band register and search counters (ref_clk)."""
+
+    def __init__(self):
+        self.band = RESET_BAND
+        self.timer = 0
+        self.bit_index = 0
+        self.result = 0
+        self.upper = 0
+        self.window_start = 0
+        self.lower_count = 0
+
+
+class LockDetector:
+    """Edge counter D, lock window and loss tests (ref_clk)."""
+
+    def __init__(self):
+        self.count_previous = 0
+        self.difference = 0
+        self.window_reference = 0
+        self.window_count = 0
+        self.difference_locked = 0
+        self.slip_count = 0
 
 
 class RefDomain:
@@ -193,31 +218,22 @@ class RefDomain:
         self.ctrl = RESET_CTRL
         self.state = OFF
         self.timer = 0
-        self.band = RESET_BAND
-        self.search_bit = 3
-        self.search_result = 0
-        self.window_start = 0
-        self.compare_count = 0
-        self.compare_high = 0
-        self.count_sync = [0, 0]
-        self.last_count = 0
-        self.difference = 0
+        self.retries = 0
         self.lock = 0
         self.loss_of_lock = 0
         self.search_fail = 0
-        self.retries = 0
-        self.window_reference = 0
-        self.window_count = 0
-        self.difference_locked = 0
-        self.slip_count = 0
+        self.freq_written = 0
+        self.search = Search()
+        self.detector = LockDetector()
+        self.count_sync = [0, 0]
         self.schedule_sync = [0, 0]
-        self.lost_sync = [0, 0]
+        self.ref_lost_sync = [0, 0]
+        self.loss_toggle_sync = [0, 0]
+        self.loss_toggle_previous = 0
         self.toggle = 0
-        self.word_bundle = WordBundle()
-        self.word_request = 0
-        self.word_ack_sync = [0, 0]
-        self.send_pending = 0
-        self.pending_clear = 0
+        self.settings_held = Settings()
+        self.settings_request = 0
+        self.settings_ack_sync = [0, 0]
         self.snapshot = Snapshot()
         self.snapshot_ack = 0
         self.snapshot_request_sync = [0, 0]
@@ -225,6 +241,10 @@ class RefDomain:
     @property
     def running(self):
         return self.reset_sync[1] == 1
+
+    @property
+    def band(self):
+        return self.search.band
 
     def field(self, low, width):
         return (self.ctrl >> low) & ((1 << width) - 1)
@@ -236,35 +256,36 @@ class DivDomain:
 
     def reset(self):
         self.reset_sync = [0, 0]
-        self.word = WordBundle()
-        self.word_request_sync = [0, 0]
-        self.word_ack = 0
+        self.settings = Settings()
+        self.settings_request_sync = [0, 0]
+        self.settings_ack = 0
         self.accumulator = 0
-        self.accumulator_1 = 0
-        self.accumulator_2 = 0
         self.carry = 0
+        self.judged = 0
+        self.judged_previous = 0
         self.gain = RESET_GAIN
         self.coarse = RESET_COARSE
-        self.bbtrim = RESET_BBTRIM
-        self.trim_count = 0
-        self.fast_updates = 0
-        self.since_low = SINCE_SATURATED
-        self.since_high = SINCE_SATURATED
-        self.schedule_count = 0
         self.coarse_moves = 0
-        self.clamp_count = 0
+        self.schedule_count = 0
+        self.low_age = SINCE_SATURATED
+        self.high_age = SINCE_SATURATED
+        self.clamp_run = 0
+        self.schedule_done = 0
         self.cal_done = 0
         self.cal_error = 0
-        self.calibrating = 0
-        self.schedule_done = 0
+        self.bbtrim = RESET_BBTRIM
+        self.fast_updates = 0
+        self.trim_count = 0
         self.cal_sync = [0, 0]
         self.cal_previous = 0
         self.tracking_sync = [0, 0]
         self.gray = 0
         self.toggle_sync = [0, 0]
         self.toggle_previous = 0
-        self.lost_count = 0
+        self.quiet = 0
+        self.changes = 0
         self.ref_lost = 0
+        self.loss_toggle = 0
         self.snapshot = Snapshot()
         self.snapshot_request = 0
         self.snapshot_ack_sync = [0, 0]
@@ -272,6 +293,11 @@ class DivDomain:
     @property
     def running(self):
         return self.reset_sync[1] == 1
+
+    @property
+    def calibrating(self):
+        """True when the next edge is an edge of calibration, after its start."""
+        return bool(self.cal_sync[1] and self.cal_previous and not self.schedule_done)
 
 
 class Control:
@@ -311,12 +337,13 @@ class Control:
 
     def _ref_view(self):
         ref = self.ref
-        return (ref.word_request, ref.word_bundle, self._cal_level(), self._tracking_level(),
+        return (ref.settings_request, ref.settings_held, self._cal_level(), self._tracking_level(),
                 ref.toggle, ref.snapshot_ack)
 
     def _div_view(self):
         div = self.div
-        return (div.gray, div.schedule_done, div.ref_lost, div.word_ack, div.snapshot_request, div.snapshot)
+        return (div.gray, div.schedule_done, div.ref_lost, div.loss_toggle, div.settings_ack,
+                div.snapshot_request, div.snapshot)
 
     def _cal_level(self):
         return 1 if self.ref.state == CAL else 0
@@ -333,228 +360,216 @@ class Control:
         if not ref.running:
             ref.reset_sync = [1, ref.reset_sync[0]]
             return
-        gray, schedule_done, ref_lost, word_ack, snapshot_request, snapshot = view
+        gray, schedule_done, ref_lost, loss_toggle, settings_ack, snapshot_request, snapshot = view
 
-        # synchronizers
-        count_now = from_gray(ref.count_sync[1])
+        # synchronizer outputs before this edge, then the shift
+        count = from_gray(ref.count_sync[1])
         schedule_synced = ref.schedule_sync[1]
-        lost_synced = ref.lost_sync[1]
-        word_idle = ref.word_ack_sync[1] == ref.word_request
+        loss_event = ref.loss_toggle_sync[1] != ref.loss_toggle_previous
+        settings_idle = ref.settings_ack_sync[1] == ref.settings_request
         snapshot_new = ref.snapshot_request_sync[1] != ref.snapshot_ack
+        ref.loss_toggle_previous = ref.loss_toggle_sync[1]
         ref.count_sync = [gray, ref.count_sync[0]]
         ref.schedule_sync = [schedule_done, ref.schedule_sync[0]]
-        ref.lost_sync = [ref_lost, ref.lost_sync[0]]
-        ref.word_ack_sync = [word_ack, ref.word_ack_sync[0]]
+        ref.ref_lost_sync = [ref_lost, ref.ref_lost_sync[0]]
+        ref.loss_toggle_sync = [loss_toggle, ref.loss_toggle_sync[0]]
+        ref.settings_ack_sync = [settings_ack, ref.settings_ack_sync[0]]
         ref.snapshot_request_sync = [snapshot_request, ref.snapshot_request_sync[0]]
         ref.toggle ^= 1
 
+        # settings to div_clk, from the registers before this edge
+        settings = self._settings()
+        word_sent = (ref.settings_held.integer, ref.settings_held.fraction) == (ref.integer, ref.fraction)
+        if settings != ref.settings_held and settings_idle:
+            ref.settings_held = settings
+            ref.settings_request ^= 1
+
         # status snapshot from div_clk
         if snapshot_new:
-            ref.snapshot = Snapshot(**vars(snapshot))
+            ref.snapshot = snapshot
             ref.snapshot_ack ^= 1
 
-        # edge counter
-        arrived = (count_now - ref.last_count) & COUNT_MASK
-        difference_before = ref.difference
-        ref.difference = _signed10(ref.difference + 1 - arrived)
-        ref.last_count = count_now
+        # sequencer, search and lock detector on the registers before this edge
+        freq_write = write is not None and write[0] == FREQ
+        self._sequence(count, schedule_synced, word_sent, loss_event, freq_write)
 
         # registers
-        enable_before = ref.field(0, 1)
-        ctrl_before = ref.ctrl
-        freq_written = False
         if write is not None:
             address, data = write
             if address == FREQ:
                 ref.integer, ref.fraction = saturate_word((data >> 20) & 0x1F, data & FRACTION_MASK)
-                freq_written = True
             elif address == CTRL:
                 ref.ctrl = data & CTRL_MASK
 
-        # sequencer
-        send = self._sequence(count_now, difference_before, schedule_synced, enable_before, ctrl_before,
-                              freq_written) or freq_written
-
-        if lost_synced:
-            ref.loss_of_lock = 1
-            ref.lock = 0
-
-        # word handshake to div_clk
-        if freq_written:
-            ref.pending_clear = 1
-        if send:
-            ref.send_pending = 1
-        if ref.send_pending and word_idle:
-            ref.word_bundle = self._compose_word(ref.pending_clear)
-            ref.word_request ^= 1
-            ref.send_pending = 0
-            ref.pending_clear = 0
-
-    def _sequence(self, count_now, difference, schedule_synced, enable, ctrl, freq_written):
-        ref = self.ref
-        state = ref.state
-        band_override = (ctrl >> 4) & 1
-        band_value = (ctrl >> 5) & 0xF
-
-        if freq_written:
-            ref.lock = 0
-            ref.loss_of_lock = 0
-            ref.search_fail = 0
-
-        if not enable:
-            if state != OFF:
-                ref.state = OFF
-                ref.timer = 0
-                ref.lock = 0
-            return False
-
-        if freq_written and state not in (OFF, BIAS):
-            ref.retries = 0
-            return self._start_search(band_override, band_value)
-
-        if state == OFF:
-            self._enter(BIAS)
-        elif state == BIAS:
-            if ref.timer == BIAS_CYCLES - 1:
-                ref.retries = 0
-                return self._start_search(band_override, band_value)
-            ref.timer += 1
-        elif state == SEARCH:
-            count = self._window(count_now, SEARCH_CYCLES)
-            if count is not None:
-                if count <= SEARCH_CYCLES:
-                    ref.search_result = ref.band
-                if ref.search_bit == 0:
-                    if ref.search_result == 15:
-                        ref.band = 15
-                        return self._enter_acquire()
-                    ref.band = ref.search_result
-                    ref.compare_high = 0
-                    self._enter(COMPARE)
-                else:
-                    ref.search_bit -= 1
-                    ref.band = ref.search_result | (1 << ref.search_bit)
-                    ref.timer = 0
-        elif state == COMPARE:
-            count = self._window(count_now, COMPARE_CYCLES)
-            if count is not None:
-                if not ref.compare_high:
-                    ref.compare_count = count
-                    ref.compare_high = 1
-                    ref.band = ref.search_result + 1
-                    ref.timer = 0
-                else:
-                    if abs(count - COMPARE_CYCLES) < abs(ref.compare_count - COMPARE_CYCLES):
-                        ref.band = ref.search_result + 1
-                    else:
-                        ref.band = ref.search_result
-                    return self._enter_acquire()
-        elif state == PRESET:
-            if ref.timer == RETRY_PRESET_CYCLES - 1:
-                return self._enter_acquire()
-            ref.timer += 1
-        elif state == ACQUIRE:
-            if difference > ACQUIRE_LIMIT or difference < -ACQUIRE_LIMIT:
-                if ref.retries == MAX_RETRIES:
-                    ref.search_fail = 1
-                    self._enter(FAIL)
-                else:
-                    ref.retries += 1
-                    step = 1 if difference > 0 else -1
-                    ref.band = min(15, max(0, ref.band + step))
-                    self._enter(PRESET)
-            elif ref.timer == ACQUIRE_CYCLES - 1:
-                self._enter(CAL)
-            else:
-                ref.timer += 1
-        elif state == CAL:
-            if schedule_synced:
-                if is_near_integer(ref.fraction):
-                    self._enter(MOVE)
-                    return True
-                self._enter_lockwait(difference)
-        elif state == MOVE:
-            if ref.timer == MOVE_CYCLES - 1:
-                self._enter_lockwait(difference)
-            else:
-                ref.timer += 1
-        elif state == LOCKWAIT:
-            if abs(difference - ref.window_reference) > LOCK_TOLERANCE:
-                ref.window_reference = difference
-                ref.window_count = 0
-            elif ref.window_count == LOCK_WINDOW - 1:
-                ref.lock = 1
-                ref.difference_locked = difference
-                ref.slip_count = 0
-                self._enter(LOCKED)
-            else:
-                ref.window_count += 1
-        elif state == LOCKED:
-            if ref.lock:
-                offset = difference - ref.difference_locked
-                if abs(offset) >= LOSS_LIMIT:
-                    self._lose_lock()
-                elif offset != 0:
-                    if ref.slip_count == SLIP_CYCLES - 1:
-                        self._lose_lock()
-                    else:
-                        ref.slip_count += 1
-                else:
-                    ref.slip_count = 0
-        return False
-
-    def _enter(self, state):
-        self.ref.state = state
-        self.ref.timer = 0
-
-    def _start_search(self, band_override, band_value):
-        ref = self.ref
-        if band_override:
-            ref.band = band_value
-            return self._enter_acquire()
-        ref.search_bit = 3
-        ref.search_result = 0
-        ref.band = 8
-        self._enter(SEARCH)
-        return True
-
-    def _enter_acquire(self):
-        self.ref.difference = 0
-        self._enter(ACQUIRE)
-        return True
-
-    def _enter_lockwait(self, difference):
-        self.ref.window_reference = difference
-        self.ref.window_count = 0
-        self._enter(LOCKWAIT)
-
-    def _lose_lock(self):
-        self.ref.loss_of_lock = 1
-        self.ref.lock = 0
-
-    def _window(self, count_now, cycles):
-        """Count of one search window: sampled SEARCH_SETTLE cycles after the band was set and cycles later."""
-        ref = self.ref
-        if ref.timer == SEARCH_SETTLE - 1:
-            ref.window_start = count_now
-        if ref.timer == SEARCH_SETTLE + cycles - 1:
-            return (count_now - ref.window_start) & COUNT_MASK
-        ref.timer += 1
-        return None
-
-    def _compose_word(self, clear):
+    def _settings(self):
         ref = self.ref
         integer, fraction = ref.integer, ref.fraction
         near = is_near_integer(fraction)
         if near and ref.state in CALIBRATION_WORD_STATES:
             integer, fraction = calibration_word(integer, fraction)
-        index = integer - 16
-        coarse = ref.field(10, 2) if ref.field(9, 1) else self.coarse_table[ref.band][index]
-        gain_preset = ref.field(12, 8)
-        gain = (gain_preset if gain_preset else self.gain_table[coarse][index]) << 8
-        return WordBundle(integer=integer, fraction=fraction, near=int(near), coarse=coarse, gain=gain,
-                          cal_enable=ref.field(1, 1), lms_step=ref.field(2, 2),
-                          bbtrim_override=ref.field(20, 1), bbtrim_value=ref.field(21, 7), clear=clear)
+        return Settings(integer=integer, fraction=fraction, near=int(near), band=ref.band,
+                        cal_enable=ref.field(1, 1), lms_step=ref.field(2, 2), coarse_override=ref.field(9, 1),
+                        coarse_value=ref.field(10, 2), gain_preset=ref.field(12, 8),
+                        bbtrim_override=ref.field(20, 1), bbtrim_value=ref.field(21, 7),
+                        freq_written=ref.freq_written)
+
+    def _sequence(self, count, schedule_synced, word_sent, loss_event, freq_write):
+        ref = self.ref
+        search, detector = ref.search, ref.detector
+        state = ref.state
+        enable = ref.field(0, 1)
+        band_override = ref.field(4, 1)
+        restart = freq_write and state not in (OFF, BIAS)
+
+        # search and lock detector outputs
+        window = (count - search.window_start) & COUNT_MASK
+        step_end = state == SEARCH and search.timer == SEARCH_SETTLE + SEARCH_CYCLES - 1
+        result_next = search.band if window <= SEARCH_CYCLES else search.result
+        search_done = step_end and search.bit_index == 0
+        search_top = search_done and result_next == 15
+        compare_end = state == COMPARE and search.timer == SEARCH_SETTLE + COMPARE_CYCLES - 1
+        compare_done = compare_end and search.upper
+
+        difference = detector.difference
+        drift = difference > ACQUIRE_LIMIT or difference < -ACQUIRE_LIMIT
+        window_offset = _signed10(difference - detector.window_reference)
+        window_pass = (state == LOCKWAIT and abs(window_offset) <= LOCK_TOLERANCE
+                       and detector.window_count == LOCK_WINDOW - 1)
+        lock_offset = _signed10(difference - detector.difference_locked)
+        checking = state == LOCKED and ref.lock
+        loss = checking and (abs(lock_offset) >= LOSS_LIMIT
+                             or (lock_offset != 0 and detector.slip_count == SLIP_CYCLES - 1))
+
+        # next state
+        next_state, timer = state, (ref.timer + 1) & 0xFF
+        retries = ref.retries
+        search_start = band_load = close = window_begin = False
+        band_step = 0
+        lock_set = lock_clear = fail_set = False
+        if not enable:
+            next_state, timer = OFF, 0
+        elif restart or (state == BIAS and ref.timer == BIAS_CYCLES - 1):
+            timer, retries = 0, 0
+            if band_override:
+                band_load = close = True
+                next_state = ACQUIRE
+            else:
+                search_start = True
+                next_state = SEARCH
+        elif state == OFF:
+            next_state, timer = BIAS, 0
+        elif state == SEARCH:
+            if search_top:
+                next_state, timer, close = ACQUIRE, 0, True
+            elif search_done:
+                next_state = COMPARE
+        elif state == COMPARE:
+            if compare_done:
+                next_state, timer, close = ACQUIRE, 0, True
+        elif state == PRESET:
+            if ref.timer == RETRY_PRESET_CYCLES - 1:
+                next_state, timer, close = ACQUIRE, 0, True
+        elif state == ACQUIRE:
+            if drift and ref.retries == MAX_RETRIES:
+                next_state, fail_set = FAIL, True
+            elif drift:
+                retries = ref.retries + 1
+                band_step = 1 if difference > 0 else -1
+                next_state, timer = PRESET, 0
+            elif ref.timer == ACQUIRE_CYCLES - 1:
+                next_state = CAL
+        elif state == CAL:
+            if schedule_synced:
+                near = is_near_integer(ref.fraction)
+                next_state, timer = (MOVE if near else LOCKWAIT), 0
+                window_begin = not near
+        elif state == MOVE:
+            if not word_sent:
+                timer = ref.timer
+            elif ref.timer == MOVE_CYCLES - 1:
+                next_state, window_begin = LOCKWAIT, True
+        elif state == LOCKWAIT:
+            if window_pass:
+                next_state, lock_set = LOCKED, True
+        elif state == LOCKED:
+            lock_clear = loss
+
+        # band register and search counters
+        self._search_edge(count, window, step_end, result_next, search_start, band_load, band_step)
+
+        # edge counter and lock window
+        if close:
+            detector.difference = 0
+        elif state >= ACQUIRE:
+            detector.difference = _signed10(difference + 1 - ((count - detector.count_previous) & COUNT_MASK))
+        detector.count_previous = count
+        if window_begin:
+            detector.window_reference = difference
+            detector.window_count = 0
+        elif state == LOCKWAIT:
+            if abs(window_offset) > LOCK_TOLERANCE:
+                detector.window_reference = difference
+                detector.window_count = 0
+            elif detector.window_count == LOCK_WINDOW - 1:
+                detector.difference_locked = difference
+                detector.slip_count = 0
+            else:
+                detector.window_count += 1
+        if checking:
+            detector.slip_count = (detector.slip_count + 1) % SLIP_CYCLES if lock_offset != 0 else 0
+
+        # sequencer registers
+        if not enable or restart or lock_clear or loss_event:
+            ref.lock = 0
+        elif lock_set:
+            ref.lock = 1
+        if freq_write:
+            ref.loss_of_lock = 0
+            ref.search_fail = 0
+        else:
+            if lock_clear or loss_event:
+                ref.loss_of_lock = 1
+            if fail_set:
+                ref.search_fail = 1
+        if freq_write:
+            ref.freq_written = 1
+        elif next_state == CAL and state != CAL:
+            ref.freq_written = 0
+        ref.state, ref.timer, ref.retries = next_state, timer, retries
+
+    def _search_edge(self, count, window, step_end, result_next, start, load, band_step):
+        ref = self.ref
+        search = ref.search
+        state = ref.state
+        if start:
+            search.band, search.result, search.bit_index, search.timer = 8, 0, 3, 0
+        elif load:
+            search.band = ref.field(5, 4)
+        elif band_step:
+            search.band = _clamp(search.band + band_step, 0, 15)
+        elif state in (SEARCH, COMPARE):
+            timer = search.timer
+            search.timer = (timer + 1) & 0x1FF
+            if timer == SEARCH_SETTLE - 1:
+                search.window_start = count
+            if step_end:
+                search.timer = 0
+                search.result = result_next
+                if search.bit_index == 0:
+                    search.band = result_next
+                    search.upper = 0
+                else:
+                    search.band = result_next | 1 << (search.bit_index - 1)
+                    search.bit_index -= 1
+            if state == COMPARE and timer == SEARCH_SETTLE + COMPARE_CYCLES - 1:
+                search.timer = 0
+                if not search.upper:
+                    search.lower_count = window
+                    search.upper = 1
+                    search.band = search.result + 1
+                else:
+                    nearer = abs(window - COMPARE_CYCLES) < abs(search.lower_count - COMPARE_CYCLES)
+                    search.band = search.result + 1 if nearer else search.result
 
     # div_clk domain
 
@@ -565,17 +580,15 @@ class Control:
         if not div.running:
             div.reset_sync = [1, div.reset_sync[0]]
             return
-        word_request, word_bundle, cal_level, tracking_level, toggle, snapshot_ack = view
+        settings_request, settings_held, cal_level, tracking_level, toggle, snapshot_ack = view
 
-        # synchronizers
-        word_new = div.word_request_sync[1] != div.word_ack
-        cal_synced = div.cal_sync[1]
-        cal_start = cal_synced and not div.cal_previous
-        tracking = div.tracking_sync[1]
+        # synchronizer outputs before this edge, then the shift
+        settings_new = div.settings_request_sync[1] != div.settings_ack
+        calibrate = div.cal_sync[1]
+        track = div.tracking_sync[1]
         toggled = div.toggle_sync[1] != div.toggle_previous
         snapshot_idle = div.snapshot_ack_sync[1] == div.snapshot_request
-        div.word_request_sync = [word_request, div.word_request_sync[0]]
-        div.cal_previous = cal_synced
+        div.settings_request_sync = [settings_request, div.settings_request_sync[0]]
         div.cal_sync = [cal_level, div.cal_sync[0]]
         div.tracking_sync = [tracking_level, div.tracking_sync[0]]
         div.toggle_previous = div.toggle_sync[1]
@@ -587,164 +600,149 @@ class Control:
             div.snapshot = Snapshot(div.gain, div.coarse, div.bbtrim, div.cal_done, div.cal_error)
             div.snapshot_request ^= 1
 
-        # reference watch
-        if toggled:
-            div.lost_count = 0
-            div.ref_lost = 0
-        elif div.lost_count == REF_LOST_CYCLES - 1:
-            div.ref_lost = 1
-        else:
-            div.lost_count += 1
-
+        self._watch_reference(toggled)
         div.gray = to_gray((from_gray(div.gray) + 1) & COUNT_MASK)
 
-        # loops, on the registers before this edge
-        word = div.word
-        judged = div.accumulator_1
-        judged_before = div.accumulator_2
-        self._loops(word, judged, judged_before, bb_early, cal_synced, cal_start, tracking)
-
-        # modulator
-        div.accumulator_2 = div.accumulator_1
-        div.accumulator_1 = div.accumulator
-        if word.fraction == 0:
-            div.accumulator = 0
-            div.carry = 0
+        # calibration, offset loop and modulator on the registers before this edge
+        settings = div.settings
+        start, update = self._calibrate(settings, bb_early, calibrate, track)
+        self._offset_loop(settings, bb_early, start, update)
+        div.cal_previous = calibrate
+        div.judged_previous = div.judged
+        div.judged = div.accumulator
+        if settings.fraction == 0:
+            div.accumulator, div.carry = 0, 0
         else:
-            total = div.accumulator + word.fraction
-            div.carry = total >> 20
-            div.accumulator = total & FRACTION_MASK
+            total = div.accumulator + settings.fraction
+            div.accumulator, div.carry = total & FRACTION_MASK, total >> 20
 
-        # word handshake from ref_clk
-        if word_new:
-            div.word = word_bundle
-            div.word_ack ^= 1
-            if word_bundle.clear:
-                div.cal_done = 0
-                div.cal_error = 0
+        # settings from ref_clk
+        if settings_new:
+            div.settings = settings_held
+            div.settings_ack ^= 1
 
-    def _loops(self, word, judged, judged_before, bb_early, cal_synced, cal_start, tracking):
+    def _watch_reference(self, toggled):
+        """ref_lost after REF_LOST_CYCLES div_clk edges without a reference toggle, cleared after as many toggles."""
         div = self.div
-        if word.bbtrim_override:
-            div.bbtrim = word.bbtrim_value
+        if toggled:
+            div.quiet = 0
+            if div.ref_lost:
+                div.changes += 1
+                if div.changes == REF_LOST_CYCLES:
+                    div.ref_lost, div.changes = 0, 0
+        elif div.quiet != REF_LOST_CYCLES:
+            div.quiet += 1
+            if div.quiet == REF_LOST_CYCLES and not div.ref_lost:
+                div.ref_lost = 1
+                div.loss_toggle ^= 1
+                div.changes = 0
 
-        if not cal_synced:
-            div.schedule_done = 0
-            div.calibrating = 0
+    def _calibrate(self, settings, bb_early, calibrate, track):
+        """Sign-LMS on G, coarse moves and the calibration flags; returns (start, update) for the offset loop."""
+        div = self.div
+        start = calibrate and not div.cal_previous
+        calibrating = calibrate and div.cal_previous and not div.schedule_done
+        tracking = track and not calibrate
+        update = (calibrating or tracking) and settings.cal_enable
+        column = min(settings.integer - 16, 4)
 
-        if cal_start:
-            div.coarse = word.coarse
-            div.gain = word.gain
-            div.bbtrim = word.bbtrim_value if word.bbtrim_override else RESET_BBTRIM
-            div.trim_count = 0
-            div.fast_updates = 0
-            div.since_low = SINCE_SATURATED
-            div.since_high = SINCE_SATURATED
-            div.schedule_count = 0
-            div.coarse_moves = 0
-            div.clamp_count = 0
-            div.cal_done = 0
-            div.calibrating = word.cal_enable
-            div.schedule_done = 0 if word.cal_enable else 1
-            return
+        # judged value, its sign and the both-signs gate
+        sign = div.judged >> 19
+        jump = abs(div.judged - div.judged_previous) >= HALF
+        low_age = 0 if not sign else min(div.low_age + 1, SINCE_SATURATED)
+        high_age = 0 if sign else min(div.high_age + 1, SINCE_SATURATED)
+        both_signs = low_age < SINCE_SATURATED and high_age < SINCE_SATURATED
+        fraction_zero = settings.fraction == 0
+        enabled = update and not fraction_zero and (jump if tracking and settings.near else both_signs)
+        counted = calibrating and settings.cal_enable and (enabled or fraction_zero)
 
-        calibrating = div.calibrating and cal_synced
-        if not (calibrating or tracking) or not word.cal_enable:
-            return
-
-        sign = judged >> 19
-        both_seen = div.since_low < SINCE_SATURATED and div.since_high < SINCE_SATURATED
-        if sign:
-            div.since_high = 0
-            div.since_low = min(div.since_low + 1, SINCE_SATURATED)
+        # sign-LMS step and clamps
+        if tracking:
+            step = 1 << settings.lms_step
         else:
-            div.since_low = 0
-            div.since_high = min(div.since_high + 1, SINCE_SATURATED)
+            step = GEAR_A_STEP if div.schedule_count < GEAR_A_UPDATES else GEAR_B_STEP
+        total = div.gain + step if bb_early == sign else div.gain - step
+        over, under = total > G_MAX, total < G_MIN
+        gain_after = _clamp(total, G_MIN, G_MAX) if enabled else div.gain
 
-        # bbpd offset loop
-        if not word.bbtrim_override:
-            if calibrating and div.fast_updates < FAST_TRIM_UPDATES:
+        # coarse moves, on a clamp or outside the drift window at the end of the schedule
+        moves_left = div.coarse_moves != MAX_COARSE_MOVES
+        clamp_move = (calibrating and enabled and moves_left
+                      and ((over and div.coarse != 3) or (under and div.coarse != 0)))
+        schedule_end = counted and not clamp_move and div.schedule_count == GEAR_A_UPDATES + GEAR_B_UPDATES - 1
+        window_high, window_low = gain_after > DRIFT_HIGH, gain_after < DRIFT_LOW
+        window_move = (schedule_end and not fraction_zero and moves_left
+                       and ((window_high and div.coarse != 3) or (window_low and div.coarse != 0)))
+        move = clamp_move or window_move
+        move_up = over if clamp_move else window_high
+        coarse_moved = div.coarse + (1 if move_up else -1)
+        gain_next = preset_gain(self.gain_table[coarse_moved][column]) if move else gain_after
+        at_clamp = gain_next in (G_MIN, G_MAX)
+        clamp_run = min(div.clamp_run + 1, CLAMP_ERROR_UPDATES) if at_clamp else 0
+
+        if start:
+            coarse = settings.coarse_value if settings.coarse_override else self.coarse_table[settings.band][column]
+            preset = settings.gain_preset or self.gain_table[coarse][column]
+            div.gain = preset_gain(preset)
+            div.coarse = coarse
+            div.coarse_moves = 0
+            div.schedule_count = 0
+            div.low_age = div.high_age = SINCE_SATURATED
+            div.clamp_run = 0
+            div.schedule_done = 0 if settings.cal_enable else 1
+            div.cal_done = 0
+        else:
+            if not calibrate:
+                div.schedule_done = 0
+            elif calibrating and not settings.cal_enable:
+                div.schedule_done = 1
+            if update:
+                div.low_age, div.high_age = low_age, high_age
+            if move:
+                div.coarse = coarse_moved
+                div.coarse_moves += 1
+                div.schedule_count = 0
+            elif counted:
+                div.schedule_count += 1
+            div.gain = gain_next
+            if schedule_end and not window_move:
+                div.schedule_done = 1
+                div.cal_done = 1 if fraction_zero or gain_after not in (G_MIN, G_MAX) else 0
+            if enabled:
+                div.clamp_run = clamp_run
+                if clamp_run == CLAMP_ERROR_UPDATES:
+                    div.cal_error = 1
+
+        # A FREQ write holds the flags at zero until the next calibration starts.
+        if settings.freq_written:
+            div.cal_done = div.cal_error = div.clamp_run = 0
+        return start, update
+
+    def _offset_loop(self, settings, bb_early, start, update):
+        div = self.div
+        if start:
+            div.bbtrim = settings.bbtrim_value if settings.bbtrim_override else RESET_BBTRIM
+            div.fast_updates = div.trim_count = 0
+        elif settings.bbtrim_override:
+            div.bbtrim = settings.bbtrim_value
+        elif update:
+            if div.fast_updates != FAST_TRIM_UPDATES:
                 div.fast_updates += 1
                 div.bbtrim = _clamp(div.bbtrim + (-1 if bb_early else 1), 0, 127)
             else:
                 count = div.trim_count + (1 if bb_early else -1)
                 if count == TRIM_COUNT_LIMIT:
-                    div.bbtrim = _clamp(div.bbtrim - 1, 0, 127)
-                    count = 0
+                    div.bbtrim, count = _clamp(div.bbtrim - 1, 0, 127), 0
                 elif count == -TRIM_COUNT_LIMIT:
-                    div.bbtrim = _clamp(div.bbtrim + 1, 0, 127)
-                    count = 0
+                    div.bbtrim, count = _clamp(div.bbtrim + 1, 0, 127), 0
                 div.trim_count = count
-
-        # sign-LMS on G
-        if calibrating:
-            if word.fraction == 0:
-                self._schedule_step(word, None)
-                return
-            if not both_seen:
-                return
-            step = GEAR_A_STEP if div.schedule_count < GEAR_A_UPDATES else GEAR_B_STEP
-        else:
-            if word.fraction == 0:
-                return
-            if word.near:
-                jump = abs(judged - judged_before) >= HALF
-                if not jump:
-                    return
-            elif not both_seen:
-                return
-            step = 1 << word.lms_step
-
-        gain = div.gain + step if bb_early == sign else div.gain - step
-        clamp = 0
-        if gain > G_MAX:
-            gain, clamp = G_MAX, 1
-        elif gain < G_MIN:
-            gain, clamp = G_MIN, -1
-        div.gain = gain
-        if calibrating:
-            if not (clamp and self._move_coarse(word, clamp)):
-                self._schedule_step(word, gain)
-        if div.gain in (G_MIN, G_MAX):
-            div.clamp_count += 1
-            if div.clamp_count >= CLAMP_ERROR_UPDATES:
-                div.clamp_count = CLAMP_ERROR_UPDATES
-                div.cal_error = 1
-        else:
-            div.clamp_count = 0
-
-    def _schedule_step(self, word, gain):
-        div = self.div
-        div.schedule_count += 1
-        if div.schedule_count < GEAR_A_UPDATES + GEAR_B_UPDATES:
-            return
-        if gain is not None:
-            if gain > DRIFT_HIGH and self._move_coarse(word, 1):
-                return
-            if gain < DRIFT_LOW and self._move_coarse(word, -1):
-                return
-        div.calibrating = 0
-        div.schedule_done = 1
-        div.cal_done = 1 if gain is None or G_MIN < gain < G_MAX else 0
-
-    def _move_coarse(self, word, direction):
-        """Step the coarse range toward the side that frees G, preset G and restart the schedule."""
-        div = self.div
-        coarse = div.coarse + direction
-        if div.coarse_moves >= MAX_COARSE_MOVES or not 0 <= coarse <= 3:
-            return False
-        div.coarse = coarse
-        div.coarse_moves += 1
-        div.gain = self.gain_table[coarse][word.integer - 16] << 8
-        div.schedule_count = 0
-        return True
 
     # outputs
 
     def outputs(self):
         div, ref = self.div, self.ref
         return {
-            "p": (div.word.integer - 16 + div.carry) & 0xF,
+            "p": (div.settings.integer - 16 + div.carry) & 0xF,
             "code": dtc_code(div.gain, div.accumulator),
             "coarse": div.coarse,
             "bbtrim": div.bbtrim,
@@ -756,17 +754,19 @@ class Control:
 
     def read(self, address):
         """reg_rdata for reg_addr, combinational."""
-        ref, div = self.ref, self.div
+        ref = self.ref
         snapshot = ref.snapshot
         if address == FREQ:
             return (ref.integer << 20) | ref.fraction
         if address == CTRL:
             return ref.ctrl
         if address == STATUS:
-            lock = ref.lock & (div.ref_lost ^ 1)
-            return (lock | ref.loss_of_lock << 1 | snapshot.cal_done << 2 | snapshot.cal_error << 3
-                    | ref.search_fail << 4 | ref.band << 5 | snapshot.coarse << 9 | snapshot.bbtrim << 11
-                    | (snapshot.gain >> 8) << 18 | ref.state << 26 | ref.retries << 30)
+            lock = ref.lock & (ref.ref_lost_sync[1] ^ 1)
+            fresh = ref.freq_written ^ 1
+            return (lock | ref.loss_of_lock << 1 | (snapshot.cal_done & fresh) << 2
+                    | (snapshot.cal_error & fresh) << 3 | ref.search_fail << 4 | ref.band << 5
+                    | snapshot.coarse << 9 | snapshot.bbtrim << 11 | (snapshot.gain >> 8) << 18
+                    | ref.state << 26 | ref.retries << 30)
         if address == GAIN:
             return snapshot.gain
         return 0

@@ -31,6 +31,7 @@ module rawtide_ctrl (
     localparam int SNAPSHOT_WIDTH = 27;
     localparam logic [3:0] SEARCH = 4'd2;
     localparam logic [3:0] COMPARE = 4'd3;
+    localparam logic [3:0] PRESET = 4'd4;
     localparam logic [3:0] ACQUIRE = 4'd5;
     localparam logic [3:0] CAL = 4'd6;
     localparam logic [3:0] LOCKWAIT = 4'd8;
@@ -68,6 +69,7 @@ module rawtide_ctrl (
     logic        close;
     logic        window_begin;
     logic        search_done;
+    logic        search_top;
     logic        compare_done;
     logic        drift;
     logic        drift_up;
@@ -119,7 +121,7 @@ module rawtide_ctrl (
     rawtide_sequencer sequencer (
         .ref_clk, .rst_n(ref_rst_n),
         .enable(ctrl[0]), .band_override(ctrl[4]), .freq_write, .near_integer,
-        .search_done, .compare_done, .drift, .drift_up, .window_pass, .loss,
+        .search_done, .search_top, .compare_done, .drift, .drift_up, .window_pass, .loss,
         .schedule_done(schedule_done_synced), .word_sent, .ref_lost_event(lost_event),
         .state, .retries, .lock(ref_lock), .loss_of_lock, .search_fail,
         .hold, .pump_enable, .calibrate, .track, .freq_written,
@@ -131,7 +133,7 @@ module rawtide_ctrl (
         .searching(state == SEARCH), .comparing(state == COMPARE),
         .start(search_start), .load(band_load), .load_value(ctrl[8:5]),
         .step_up(band_step_up), .step_down(band_step_down), .count(edge_count),
-        .band, .search_done, .compare_done
+        .band, .search_done, .search_top, .compare_done
     );
 
     rawtide_lock lock_detector (
@@ -151,7 +153,7 @@ module rawtide_ctrl (
     );
 
     // settings to div_clk: the active word, near-integer flag, band and CTRL's calibration fields
-    assign use_calibration_word = (state == ACQUIRE) || (state == CAL);
+    assign use_calibration_word = (state == PRESET) || (state == ACQUIRE) || (state == CAL);
     assign settings = {
         use_calibration_word ? calibration_integer : ratio_integer,
         use_calibration_word ? calibration_fraction : ratio_fraction,
@@ -210,11 +212,12 @@ module rawtide_ctrl (
 
     rawtide_sync schedule_sync (.clk(ref_clk), .rst_n(ref_rst_n), .d(schedule_done), .q(schedule_done_synced));
 
-    // STATUS
+    // STATUS. cal_done and cal_error are masked from a FREQ write to the next calibration, because
+    // the snapshot shows the write's clear only some cycles later.
     assign status = {
         retries, state, snapshot_received[26:19], snapshot_received[8:2], snapshot_received[10:9],
-        band, search_fail, snapshot_received[0], snapshot_received[1], loss_of_lock,
-        ref_lock && !ref_lost_synced
+        band, search_fail, snapshot_received[0] && !freq_written, snapshot_received[1] && !freq_written,
+        loss_of_lock, ref_lock && !ref_lost_synced
     };
 
     // The lock pin drops at once when the reference stops, because the ref_clk domain freezes.

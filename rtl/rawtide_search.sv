@@ -3,7 +3,8 @@
 // Band register and band search. The search is binary over the four band bits from the top, each
 // step counting div_clk over 64 ref_clk cycles after a 4-cycle wait and keeping the bit when the
 // count is 64 or less. The two bands that bracket the target are then counted over 256 cycles and
-// the one nearer 256 is kept. The sequencer's SEARCH and COMPARE states say which phase runs.
+// the one nearer 256 is kept, unless the search ends at band 15, which has no faster neighbour.
+// The sequencer's SEARCH and COMPARE states say which phase runs.
 module rawtide_search (
     input  logic       ref_clk,
     input  logic       rst_n,
@@ -17,6 +18,7 @@ module rawtide_search (
     input  logic [9:0] count,
     output logic [3:0] band,
     output logic       search_done,
+    output logic       search_top,
     output logic       compare_done
 );
 
@@ -45,12 +47,12 @@ module rawtide_search (
     assign keep        = (window <= 10'(SEARCH_CYCLES));
     assign result_next = keep ? band : result;
     assign search_done = step_end && (bit_index == 2'd0);
+    assign search_top  = search_done && (result_next == 4'd15);
 
     // final comparison, ties to the slower band
     assign lower_error  = (lower_count >= 10'd256) ? lower_count - 10'd256 : 10'd256 - lower_count;
     assign upper_error  = (window >= 10'd256) ? window - 10'd256 : 10'd256 - window;
-    assign compare_done = comparing && (timer == SEARCH_SETTLE + COMPARE_CYCLES - 9'd1)
-                          && (upper || result == 4'd15);
+    assign compare_done = comparing && (timer == SEARCH_SETTLE + COMPARE_CYCLES - 9'd1) && upper;
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -92,7 +94,7 @@ module rawtide_search (
 
             if (comparing && timer == SEARCH_SETTLE + COMPARE_CYCLES - 9'd1) begin
                 timer <= '0;
-                if (!upper && result != 4'd15) begin
+                if (!upper) begin
                     lower_count <= window;
                     upper       <= 1'b1;
                     band        <= result + 4'd1;

@@ -12,6 +12,7 @@ module rawtide_sequencer (
     input  logic       freq_write,
     input  logic       near_integer,
     input  logic       search_done,
+    input  logic       search_top,
     input  logic       compare_done,
     input  logic       drift,
     input  logic       drift_up,
@@ -105,7 +106,11 @@ module rawtide_sequencer (
                 end
 
                 SEARCH: begin
-                    if (search_done) begin
+                    if (search_top) begin
+                        state_next = ACQUIRE;
+                        timer_next = '0;
+                        close      = 1'b1;
+                    end else if (search_done) begin
                         state_next = COMPARE;
                     end
                 end

@@ -15,7 +15,8 @@ ROOT = Path(__file__).resolve().parents[1]
 COMPARED = ("p", "code", "coarse", "bbtrim", "band", "pump_enable", "hold", "lock", "reg_rdata")
 # reg_addr walks over these between writes, so every register is compared, and an unused address too
 READ_ADDRESSES = (control.FREQ, control.CTRL, control.STATUS, control.GAIN, 5)
-MISMATCHES_LOGGED = 5
+# the first mismatch of each signal is logged
+MISMATCHES_LOGGED = len(COMPARED)
 RESET_START_PS = 1000
 RESET_END_PS = 3000
 
@@ -48,6 +49,7 @@ class Harness:
         self.hooks = []
         self.mismatches = 0
         self.mismatch_log = []
+        self.mismatched = set()
         self.checks = []
         self.device = {}
         self.registers = {}
@@ -147,8 +149,11 @@ class Harness:
                 device[name] = None
             if device[name] != expected[name]:
                 self.mismatches += 1
-                if len(self.mismatch_log) < MISMATCHES_LOGGED:
-                    self.mismatch_log.append(f"{self.now_ps} ps, {name}: device {value}, reference {expected[name]}")
+                if name not in self.mismatched and len(self.mismatch_log) < MISMATCHES_LOGGED:
+                    self.mismatched.add(name)
+                    self.mismatch_log.append(f"{self.now_ps} ps, {name}: device {value}, reference {expected[name]}"
+                                             f" (sequencer {control.STATE_NAMES[self.reference.state]},"
+                                             f" address {self.address})")
         self.registers[self.address] = device["reg_rdata"]
         if device["lock"] and not self.device.get("lock"):
             self.lock_cycles.append(self.cycles)

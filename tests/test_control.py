@@ -57,19 +57,36 @@ def test_tables_read(tables):
     assert gain[3][4] == 69
 
 
-def test_tables_hex_and_plain_literals():
-    text = TABLES.read_text().replace("8'd105", "8'h69").replace("2'd3, 2'd3, 2'd3, 2'd3, 2'd3},\n    '{2'd3", "3, 3, 3, 3, 3},\n    '{2'd3", 1)
+def test_tables_element_order(tables):
+    """Element [row][column] sits at bits (row * 5 + column) * WIDTH of the vector."""
+    text = TABLES.read_text().replace("8'd84, 8'd79", "8'd84, 8'd80", 1)
+    _, gain = parse_tables(text)
+    assert gain[3][:2] == (84, 80) and gain[2][4] == 87
+
+
+def test_tables_hex_and_binary_literals():
+    text = TABLES.read_text().replace("8'd105", "8'h69").replace("2'd1, 2'd1", "2'b01, 2'd1", 1)
     coarse, gain = parse_tables(text)
-    assert gain[2][0] == 105 and coarse[0] == (3, 3, 3, 3, 3)
+    assert gain[2][0] == 105 and coarse[11][0] == 1
+
+
+def test_tables_of_the_rtl_read():
+    coarse, gain = read_tables()
+    assert len(coarse) == 16 and all(len(row) == 5 for row in coarse)
+    assert len(gain) == 4 and all(len(row) == 5 for row in gain)
 
 
 @pytest.mark.parametrize("damage", [
-    lambda text: text.replace("'{8'd84,  8'd79,  8'd75,  8'd71,  8'd69}", ""),
-    lambda text: text.replace("8'd87}", "8'd87, 8'd1}"),
+    lambda text: text.replace("8'd84, 8'd79, 8'd75, 8'd71, 8'd69", "8'd84, 8'd79, 8'd75, 8'd71"),
+    lambda text: text.replace("8'd87,", "8'd87, 8'd1,"),
     lambda text: text.replace("8'd99", "8'dx9"),
-    lambda text: text.replace("GAIN_TABLE [4][5]", "GAIN_TABLE [5][4]"),
-    lambda text: text.replace("2'd2, 2'd2, 2'd2, 2'd2, 2'd2},\n    '{2'd1", "2'd2, 2'd2, 2'd2, 2'd2, 2'd2},\n    '{2'd5", 1),
-    lambda text: text.replace("localparam logic [1:0] COARSE_TABLE", "localparam logic [1:0] OTHER_TABLE"),
+    lambda text: text.replace("8'd99", "99"),
+    lambda text: text.replace("8'd99", "7'd99"),
+    lambda text: text.replace("8'd99", "8'd299"),
+    lambda text: text.replace("logic [0:159] GAIN_TABLE", "logic [0:158] GAIN_TABLE"),
+    lambda text: text.replace("2'd1, 2'd1", "2'd5, 2'd1", 1),
+    lambda text: text.replace("localparam logic [0:159] COARSE_TABLE", "localparam logic [0:159] OTHER_TABLE"),
+    lambda text: text + text[text.index("localparam logic [0:159] GAIN_TABLE"):],
 ])
 def test_tables_garbled_fail(damage):
     with pytest.raises(TableError):
@@ -146,7 +163,7 @@ def test_integer_word_holds_accumulator(tables):
 # calibration
 
 def judged_sign(logic):
-    return logic.div.accumulator_1 >> 19
+    return logic.div.judged >> 19
 
 
 def test_lms_sign_and_step(tables):
@@ -234,19 +251,19 @@ def test_search_choice(tables):
     rates[3] = 0.96
     rates[4] = 1.03
     tried, kept, cycles = search(tables, rates)
-    assert tried == [0, 8, 4, 2, 3, 4]
+    assert tried == [8, 4, 2, 3, 4]
     assert kept == 4
     assert cycles == 4 * (4 + 64) + 2 * (4 + 256)
 
     rates[4] = 1.06
     tried, kept, _ = search(tables, rates)
-    assert tried == [0, 8, 4, 2, 3, 4, 3]
+    assert tried == [8, 4, 2, 3, 4, 3]
     assert kept == 3
 
 
 def test_search_at_top_band_skips_comparison(tables):
     tried, kept, cycles = search(tables, {band: 0.9 for band in range(16)})
-    assert tried == [0, 8, 12, 14, 15]
+    assert tried == [8, 12, 14, 15]
     assert kept == 15 and cycles == 4 * (4 + 64)
 
 

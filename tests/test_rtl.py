@@ -12,6 +12,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from model.control import TableError, read_tables
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 BUILD = ROOT / "build" / "rtl"
@@ -79,23 +81,6 @@ def compile_copy(tmp_path, top, testbench, replacements):
 
 # tables
 
-def read_tables(path=TABLES):
-    """The two tables of the include file as lists of rows, [row][N - 16]."""
-    text = path.read_text()
-    tables = {}
-    for name, rows, width in (("COARSE_TABLE", 16, 2), ("GAIN_TABLE", 4, 8)):
-        match = re.search(rf"localparam logic \[0:(\d+)\] {name} = \{{(.*?)\}};", text, re.S)
-        if match is None:
-            raise ValueError(f"{name} is missing from {path}")
-        values = [int(value) for value in re.findall(rf"\b{width}'d(\d+)\b", match.group(2))]
-        if int(match.group(1)) + 1 != rows * 5 * width or len(values) != rows * 5:
-            raise ValueError(f"{name} in {path} does not hold {rows} rows of 5")
-        if any(value >= 1 << width for value in values):
-            raise ValueError(f"{name} in {path} holds a value wider than {width} bits")
-        tables[name] = [values[row * 5:(row + 1) * 5] for row in range(rows)]
-    return tables["COARSE_TABLE"], tables["GAIN_TABLE"]
-
-
 def preset_gain(value):
     """Integer preset to Q8.8 inside the clamps."""
     return min(G_MAX, max(G_MIN, value * 256))
@@ -112,11 +97,11 @@ def test_tables_reader_refuses_a_garbled_file(tmp_path):
     text = TABLES.read_text()
     short = tmp_path / "short.svh"
     short.write_text(text.replace("8'd70\n", "\n", 1))
-    with pytest.raises(ValueError):
+    with pytest.raises(TableError):
         read_tables(short)
     missing = tmp_path / "missing.svh"
     missing.write_text(text.replace("GAIN_TABLE", "GAINS"))
-    with pytest.raises(ValueError):
+    with pytest.raises(TableError):
         read_tables(missing)
 
 
