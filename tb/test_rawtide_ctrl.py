@@ -332,3 +332,36 @@ async def reference_stop(dut):
         bench.check("loss_of_lock set", bench.status(1) == 1, f"STATUS {bench.registers.get(control.STATUS)}")
         bench.check("lock pin low", bench.device["lock"] == 0)
     bench.finish()
+
+
+# register traffic
+
+@cocotb.test()
+async def register_traffic(dut):
+    """Seeded FREQ and CTRL writes and reference stops in every state, which only the edge-by-edge
+    comparison judges: overrides, cal_enable, enable and stops outside lock that no other case reaches."""
+    random = np.random.default_rng(7)
+    parameters = dataclasses.replace(tt_parameters(), bbpd_jitter_s=5e-12)
+    bench = await begin(dut, "register_traffic", parameters=parameters, seed=5)
+    for _ in range(30):
+        await bench.run_cycles(int(random.integers(50, 2500)))
+        choice = random.random()
+        if choice < 0.35:
+            integer = int(random.integers(16, 21))
+            fraction = int(random.choice([0, 1, (1 << 14) - 1, FULL_SCALE - 3, int(random.integers(0, FULL_SCALE))]))
+            bench.write(FREQ, integer << 20 | fraction)
+        elif choice < 0.9:
+            ctrl = (int(random.random() < 0.9) | int(random.random() < 0.8) << 1 | int(random.integers(0, 4)) << 2
+                    | int(random.random() < 0.2) << 4 | int(random.integers(0, 16)) << 5
+                    | int(random.random() < 0.3) << 9 | int(random.integers(0, 4)) << 10
+                    | (int(random.integers(0, 256)) if random.random() < 0.5 else 0) << 12
+                    | int(random.random() < 0.2) << 20 | int(random.integers(0, 128)) << 21)
+            bench.write(CTRL, ctrl)
+        else:
+            bench.plant.reference.stop()
+            stopped = bench.plant.time
+            while bench.plant.time < stopped + float(random.uniform(0.05e-6, 0.5e-6)):
+                await bench.step()
+            last = bench.plant.reference.last_rise
+            bench.plant.reference.restart(last + round((bench.plant.time - last) / 20e-9 + 1) * 20e-9)
+    bench.finish()
