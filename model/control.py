@@ -267,6 +267,8 @@ class DivDomain:
         self.coarse = RESET_COARSE
         self.coarse_moves = 0
         self.schedule_count = 0
+        self.raised_seen = 0
+        self.lowered_seen = 0
         self.low_age = SINCE_SATURATED
         self.high_age = SINCE_SATURATED
         self.clamp_run = 0
@@ -489,7 +491,7 @@ class Control:
             elif ref.timer == MOVE_CYCLES - 1:
                 next_state, window_begin = LOCKWAIT, True
         elif state == LOCKWAIT:
-            if window_pass:
+            if window_pass and not loss_event:
                 next_state, lock_set = LOCKED, True
         elif state == LOCKED:
             lock_clear = loss
@@ -527,7 +529,7 @@ class Control:
             ref.loss_of_lock = 0
             ref.search_fail = 0
         else:
-            if lock_clear or loss_event:
+            if lock_clear or (loss_event and checking):
                 ref.loss_of_lock = 1
             if fail_set:
                 ref.search_fail = 1
@@ -661,17 +663,24 @@ class Control:
             step = 1 << settings.lms_step
         else:
             step = GEAR_A_STEP if div.schedule_count < GEAR_A_UPDATES else GEAR_B_STEP
-        total = div.gain + step if bb_early == sign else div.gain - step
+        rise = bb_early == sign
+        total = div.gain + step if rise else div.gain - step
         over, under = total > G_MAX, total < G_MIN
         gain_after = _clamp(total, G_MIN, G_MAX) if enabled else div.gain
 
-        # coarse moves, on a clamp or outside the drift window at the end of the schedule
+        # directions seen in gear B, this update included
+        fine_update = calibrating and enabled and div.schedule_count >= GEAR_A_UPDATES
+        both_ways = (div.raised_seen or (fine_update and rise)) and (div.lowered_seen or (fine_update and not rise))
+
+        # coarse moves, on a clamp or outside the drift window at the end of the schedule, and the
+        # restart of a schedule that has not converged
         moves_left = div.coarse_moves != MAX_COARSE_MOVES
         clamp_move = (calibrating and enabled and moves_left
                       and ((over and div.coarse != 3) or (under and div.coarse != 0)))
         schedule_end = counted and not clamp_move and div.schedule_count == GEAR_A_UPDATES + GEAR_B_UPDATES - 1
+        restart = schedule_end and not fraction_zero and not both_ways and moves_left
         window_high, window_low = gain_after > DRIFT_HIGH, gain_after < DRIFT_LOW
-        window_move = (schedule_end and not fraction_zero and moves_left
+        window_move = (schedule_end and not fraction_zero and both_ways and moves_left
                        and ((window_high and div.coarse != 3) or (window_low and div.coarse != 0)))
         move = clamp_move or window_move
         move_up = over if clamp_move else window_high
@@ -687,6 +696,7 @@ class Control:
             div.coarse = coarse
             div.coarse_moves = 0
             div.schedule_count = 0
+            div.raised_seen = div.lowered_seen = 0
             div.low_age = div.high_age = SINCE_SATURATED
             div.clamp_run = 0
             div.schedule_done = 0 if settings.cal_enable else 1
@@ -698,16 +708,23 @@ class Control:
                 div.schedule_done = 1
             if update:
                 div.low_age, div.high_age = low_age, high_age
-            if move:
-                div.coarse = coarse_moved
+            if move or restart:
+                if move:
+                    div.coarse = coarse_moved
                 div.coarse_moves += 1
                 div.schedule_count = 0
-            elif counted:
-                div.schedule_count += 1
+                div.raised_seen = div.lowered_seen = 0
+            else:
+                if counted:
+                    div.schedule_count += 1
+                if fine_update:
+                    div.raised_seen |= rise
+                    div.lowered_seen |= not rise
             div.gain = gain_next
-            if schedule_end and not window_move:
+            if schedule_end and not window_move and not restart:
                 div.schedule_done = 1
-                div.cal_done = 1 if fraction_zero or gain_after not in (G_MIN, G_MAX) else 0
+                converged = both_ways and gain_after not in (G_MIN, G_MAX)
+                div.cal_done = 1 if fraction_zero or converged else 0
             if enabled:
                 div.clamp_run = clamp_run
                 if clamp_run == CLAMP_ERROR_UPDATES:

@@ -4,6 +4,8 @@
 // update pairs bb_early with the accumulator value that set the judged reference edge's code,
 // which is the one held one edge before the present register. A calibration starts from the
 // tables' presets and runs a fixed step schedule, and after it G tracks the DTC at a smaller step.
+// The schedule ends only when its fine gear has moved G both ways; otherwise it restarts from the
+// coarse gear, which counts against the same limit of three as a coarse move.
 module rawtide_cal (
     input  logic        div_clk,
     input  logic        rst_n,
@@ -68,6 +70,8 @@ module rawtide_cal (
     logic [7:0]  high_age_next;
     logic [7:0]  step_count;
     logic [1:0]  moves;
+    logic        raised_seen;
+    logic        lowered_seen;
     logic [10:0] clamp_run;
     logic [10:0] clamp_run_next;
 
@@ -78,6 +82,9 @@ module rawtide_cal (
     logic        enabled;
     logic        counted;
     logic [15:0] step;
+    logic        rise;
+    logic        fine_update;
+    logic        both_ways;
     logic [16:0] raised;
     logic [16:0] lowered;
     logic [16:0] sum;
@@ -90,6 +97,7 @@ module rawtide_cal (
     logic        window_high;
     logic        window_low;
     logic        window_move;
+    logic        restart;
     logic        move;
     logic        move_up;
     logic [1:0]  coarse_moved;
@@ -128,22 +136,29 @@ module rawtide_cal (
     assign step = tracking ? (16'd1 << lms_step)
                 : (step_count < GEAR_A_UPDATES) ? GEAR_A_STEP : GEAR_B_STEP;
 
+    assign rise    = (bb_early == sign);
     assign raised  = {1'b0, gain} + {1'b0, step};
     assign lowered = {1'b0, gain} - {1'b0, step};
-    assign sum     = (bb_early == sign) ? raised : lowered;
+    assign sum     = rise ? raised : lowered;
     assign over    = !sum[16] && (sum[15:0] > G_MAX);
     assign under   = sum[16] || (sum[15:0] < G_MIN);
     assign stepped = over ? G_MAX : under ? G_MIN : sum[15:0];
     assign gain_after = enabled ? stepped : gain;
 
-    // coarse moves, on a clamp or outside the drift window at the end of the schedule
+    // directions seen in the fine gear, this update included
+    assign fine_update = calibrating && enabled && (step_count >= GEAR_A_UPDATES);
+    assign both_ways   = (raised_seen || (fine_update && rise)) && (lowered_seen || (fine_update && !rise));
+
+    // coarse moves, on a clamp or outside the drift window at the end of the schedule, and the
+    // restart of a schedule that has not converged
     assign clamp_move = calibrating && enabled && (moves != MAX_COARSE_MOVES)
                         && ((over && coarse != 2'd3) || (under && coarse != 2'd0));
 
     assign schedule_end = counted && !clamp_move && (step_count == SCHEDULE_UPDATES - 8'd1);
+    assign restart      = schedule_end && !fraction_zero && !both_ways && (moves != MAX_COARSE_MOVES);
     assign window_high  = gain_after > WINDOW_HIGH;
     assign window_low   = gain_after < WINDOW_LOW;
-    assign window_move  = schedule_end && !fraction_zero && (moves != MAX_COARSE_MOVES)
+    assign window_move  = schedule_end && !fraction_zero && both_ways && (moves != MAX_COARSE_MOVES)
                           && ((window_high && coarse != 2'd3) || (window_low && coarse != 2'd0));
 
     assign move         = clamp_move || window_move;
@@ -166,6 +181,8 @@ module rawtide_cal (
             coarse             <= COARSE_RESET;
             moves              <= '0;
             step_count         <= '0;
+            raised_seen        <= 1'b0;
+            lowered_seen       <= 1'b0;
             low_age            <= AGE_LIMIT;
             high_age           <= AGE_LIMIT;
             clamp_run          <= '0;
@@ -182,6 +199,8 @@ module rawtide_cal (
                 coarse        <= coarse_preset;
                 moves         <= '0;
                 step_count    <= '0;
+                raised_seen   <= 1'b0;
+                lowered_seen  <= 1'b0;
                 low_age       <= AGE_LIMIT;
                 high_age      <= AGE_LIMIT;
                 clamp_run     <= '0;
@@ -199,18 +218,26 @@ module rawtide_cal (
                     high_age <= high_age_next;
                 end
 
-                if (move) begin
-                    coarse     <= coarse_moved;
-                    moves      <= moves + 2'd1;
-                    step_count <= '0;
-                end else if (counted) begin
-                    step_count <= step_count + 8'd1;
+                if (move || restart) begin
+                    coarse       <= move ? coarse_moved : coarse;
+                    moves        <= moves + 2'd1;
+                    step_count   <= '0;
+                    raised_seen  <= 1'b0;
+                    lowered_seen <= 1'b0;
+                end else begin
+                    if (counted) begin
+                        step_count <= step_count + 8'd1;
+                    end
+                    if (fine_update) begin
+                        raised_seen  <= raised_seen || rise;
+                        lowered_seen <= lowered_seen || !rise;
+                    end
                 end
                 gain <= gain_next;
 
-                if (schedule_end && !window_move) begin
+                if (schedule_end && !window_move && !restart) begin
                     schedule_done <= 1'b1;
-                    cal_done      <= fraction_zero || (gain_after != G_MIN && gain_after != G_MAX);
+                    cal_done      <= fraction_zero || (both_ways && gain_after != G_MIN && gain_after != G_MAX);
                 end
 
                 if (enabled) begin

@@ -164,8 +164,10 @@ module rawtide_sequencer (
                     end
                 end
 
+                // A window that passes as the reference returns waits one more cycle, so that
+                // LOCKED is never entered with lock low.
                 LOCKWAIT: begin
-                    if (window_pass) begin
+                    if (window_pass && !ref_lost_event) begin
                         state_next = LOCKED;
                         lock_set   = 1'b1;
                     end
@@ -212,12 +214,14 @@ module rawtide_sequencer (
                 lock <= 1'b1;
             end
 
-            // Sticky bits. A FREQ write wins over a set in the same cycle.
+            // Sticky bits. A FREQ write wins over a set in the same cycle. A reference loss counts
+            // as a loss of lock only when lock was asserted, so a reference that starts after
+            // div_clk at power-up sets nothing.
             if (freq_write) begin
                 loss_of_lock <= 1'b0;
                 search_fail  <= 1'b0;
             end else begin
-                if (lock_clear || ref_lost_event) begin
+                if (lock_clear || (ref_lost_event && state == LOCKED && lock)) begin
                     loss_of_lock <= 1'b1;
                 end
                 if (fail_set) begin

@@ -15,6 +15,9 @@ FULL_SCALE = 1 << 20
 LOCK_CYCLES = 2200
 SETTLE_CYCLES = 300
 FREQUENCY_TOLERANCE = 10e-6
+SLOW_REFERENCE = 25e6
+REFERENCE_LATE_S = 4e-6
+FAR_PRESET = 66
 STATIC_ERROR_LIMIT = 40e-12
 GAIN_TOLERANCE = 1.5
 
@@ -111,6 +114,10 @@ async def lock_band_overlap(dut):
     """940 MHz lies in the overlap of bands 8 and 9 at tt; the loop must settle inside 0.45 to 1.25 V."""
     word = word_for(940e6)
     bench = await begin(dut, "lock_band_overlap", word)
+    target = F_REF * ratio(word)
+    reach = {band: [bench.parameters.ring_hz(band, vtune) for vtune in (0.4, 1.3)] for band in (8, 9)}
+    bench.check("word in the overlap of bands 8 and 9", all(low < target < high for low, high in reach.values()),
+                f"{target / 1e6:.1f} MHz against {reach}")
     if await lock_at(bench, word):
         check_flags(bench)
         bench.check("band 8 or 9", bench.device["band"] in (8, 9), f"band {bench.device['band']}")
@@ -130,6 +137,7 @@ async def frequency_offset_no_lock(dut):
     bench = await begin(dut, "frequency_offset_no_lock", word, dataclasses.replace(parameters, band_curves=curves))
     await bench.run_cycles(2600)
     bench.check("lock never asserted", not bench.lock_cycles, f"lock at cycles {bench.lock_cycles}")
+    bench.check("waiting in LOCKWAIT", bench.status(26, 4) == control.LOCKWAIT, f"state {bench.status(26, 4)}")
     measured = bench.output_frequency() / (F_REF * ratio(word)) - 1
     bench.check("output 1.5 % low", abs(measured + 0.015) < 0.001, f"{measured * 100:.3f} %")
     bench.finish()
@@ -275,16 +283,22 @@ async def frequency_steps(dut):
 
 @cocotb.test()
 async def calibration_error(dut):
-    """The DTC at half its range cannot span the 1096 ps period of 912.5 MHz, so G ends at its clamp and
-    cal_error must be set. At tt no reference within the ring's reach gives a period beyond the DTC's
-    four settings, so the DTC is shortened instead. The schedule moves G by 24 codes at most, so
-    calibration ends inside the drift window with cal_done set, and the clamp is reached in tracking."""
+    """A 25 MHz reference at 18.25 asks for 456 MHz, a 2.19 ns period that no coarse setting of the DTC
+    spans (1.84 ns at most), with the ring's bands moved down by half so that the loop can follow it.
+    G climbs through every coarse move and restart to G_MAX, where it must set cal_error."""
     word = (18, 1 << 18)
-    bench = await begin(dut, "calibration_error", word)
-    bench.plant.dtc_gain_scale = 0.5
-    passed = await bench.until(lambda bench: bench.status(3) == 1, 4000, "cal_error set")
-    if passed:
+    parameters = tt_parameters()
+    curves = {band: (voltages, 0.5 * freqs) for band, (voltages, freqs) in parameters.band_curves.items()}
+    parameters = dataclasses.replace(parameters, f_ref_hz=SLOW_REFERENCE, band_curves=curves)
+    bench = await begin(dut, "calibration_error", word, parameters)
+    period = 1 / (SLOW_REFERENCE * ratio(word))
+    longest = max(bench.plant.dtc(coarse, 127) - bench.plant.dtc(coarse, 0) for coarse in range(4))
+    bench.check("period beyond every coarse setting", period > longest,
+                f"{period * 1e12:.0f} ps against {longest * 1e12:.0f} ps")
+    if await bench.until(lambda bench: bench.status(3) == 1, 4000, "cal_error set"):
         bench.check("G at G_MAX", bench.gain() == control.G_MAX / 256, f"G {bench.gain()}")
+        bench.check("longest coarse setting", bench.status(9, 2) == 3, f"coarse {bench.status(9, 2)}")
+        bench.check("cal_done low", bench.status(2) == 0)
     bench.finish()
 
 
@@ -364,4 +378,38 @@ async def register_traffic(dut):
                 await bench.step()
             last = bench.plant.reference.last_rise
             bench.plant.reference.restart(last + round((bench.plant.time - last) / 20e-9 + 1) * 20e-9)
+    bench.finish()
+
+
+# rule cases: a reference that starts late, and a gain preset far off
+
+@cocotb.test()
+async def late_reference(dut):
+    """div_clk runs for 2 us before the reference starts, so the watchdog reports the reference lost at
+    power-up. That is no loss of lock: loss_of_lock must stay low through the lock that follows."""
+    word = (18, 1 << 18)
+    bench = await begin(dut, "late_reference")
+    bench.plant.reference.next_rise = REFERENCE_LATE_S
+    watched = False
+    while not bench.cycles:
+        await bench.step()
+        watched = watched or bench.reference.div.ref_lost == 1
+    bench.check("reference reported lost before it started", watched)
+    if await lock_at(bench, word, since=REFERENCE_LATE_S):
+        check_flags(bench)
+    bench.finish()
+
+
+@cocotb.test()
+async def gain_preset_far(dut):
+    """G preset 29 codes under one period at 18.25, more than the 24 codes a step schedule can move:
+    gear B sees G move one way only and restarts the schedule, and cal_done comes with G converged."""
+    word = (18, 1 << 18)
+    bench = await begin(dut, "gain_preset_far", word, ctrl=control.RESET_CTRL | FAR_PRESET << 12)
+    if await lock_at(bench, word):
+        offset = ideal_gain(bench, word) - FAR_PRESET
+        bench.check("preset more than 24 codes off", offset > 24, f"{offset:.2f} codes")
+        check_flags(bench)
+        check_gain(bench, word)
+        bench.check("coarse setting kept", bench.device["coarse"] == 2, f"coarse {bench.device['coarse']}")
     bench.finish()

@@ -166,6 +166,11 @@ def judged_sign(logic):
     return logic.div.judged >> 19
 
 
+def toward(true_gain):
+    """bbpd verdict of a DTC whose period takes true_gain: G below it raises G, above it lowers G."""
+    return lambda logic: judged_sign(logic) ^ (logic.gain > true_gain) if logic.div.calibrating else 0
+
+
 def test_lms_sign_and_step(tables):
     """bb_early equal to s of the judged value raises G by 64 at each enabled update, unequal lowers it."""
     for agree, direction in ((True, 1), (False, -1)):
@@ -201,7 +206,7 @@ def test_bbtrim_fast_phase(tables):
 def test_calibration_ends_and_reports(tables):
     logic = running(tables, band_override=8)
     run_to(logic, control.CAL, 400)
-    run_to(logic, control.LOCKWAIT, 600, bb_early=lambda logic: 1 - judged_sign(logic) if logic.div.calibrating else 0)
+    run_to(logic, control.LOCKWAIT, 600, bb_early=toward(0x5ECD))
     assert logic.div.cal_done == 1
     assert control.DRIFT_LOW <= logic.gain <= control.DRIFT_HIGH
 
@@ -219,6 +224,29 @@ def test_clamp_moves_coarse(tables):
             break
     assert logic.div.coarse == 3
     assert logic.gain == tables[1][3][2] << 8
+
+
+def test_gear_b_one_way_restarts_the_schedule(tables):
+    """From 66.0 toward 94.8 the first schedule ends at 90.0 with gear B all upward, so it restarts."""
+    logic = running(tables, band_override=8, gain_preset=66)
+    run_to(logic, control.CAL, 400)
+    while not logic.div.calibrating:
+        cycle(logic, 0)
+    verdict = toward(0x5ECD)
+    for _ in range(400):
+        if logic.div.coarse_moves:
+            break
+        cycle(logic, verdict(logic))
+    assert logic.div.coarse_moves == 1 and logic.div.coarse == 2 and logic.gain == 90 << 8
+    run_to(logic, control.LOCKWAIT, 600, bb_early=verdict)
+    assert logic.div.cal_done == 1 and abs(logic.gain - 0x5ECD) <= 32
+
+
+def test_gear_b_one_way_after_three_moves_leaves_cal_done_low(tables):
+    logic = running(tables, band_override=8, gain_preset=66)
+    run_to(logic, control.CAL, 400)
+    run_to(logic, control.LOCKWAIT, 2000, bb_early=toward(300 << 8))
+    assert logic.div.coarse_moves == 3 and logic.div.cal_done == 0
 
 
 # band search
@@ -272,7 +300,7 @@ def test_search_at_top_band_skips_comparison(tables):
 def locked(tables):
     logic = running(tables, band_override=8)
     run_to(logic, control.CAL, 400)
-    run_to(logic, control.LOCKWAIT, 600, bb_early=lambda logic: 1 - judged_sign(logic) if logic.div.calibrating else 0)
+    run_to(logic, control.LOCKWAIT, 600, bb_early=toward(0x5ECD))
     return logic
 
 
@@ -323,6 +351,20 @@ def test_two_counts_set_loss_at_once(tables):
         cycle(logic)
     assert not logic.outputs()["lock"]
     assert logic.read(control.STATUS) >> 1 & 1
+
+
+def test_reference_lost_before_lock_is_no_loss(tables):
+    """div_clk edges with no reference, as at a power-up where the reference starts late."""
+    logic = Control(tables)
+    for _ in range(2):
+        logic.clock(div=True)
+    for _ in range(12):
+        logic.clock(div=True)
+    assert logic.div.ref_lost == 1
+    for _ in range(20):
+        cycle(logic)
+    assert logic.ref.state == control.BIAS
+    assert not logic.read(control.STATUS) >> 1 & 1
 
 
 def test_reference_stop_drops_lock(tables):

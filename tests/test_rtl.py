@@ -263,8 +263,16 @@ def test_integer_word_calibrates_without_moving_g(built):
     assert final["cal_done"] == 1
 
 
+def enabled_steps(lines, final):
+    """G's change at each enabled update, in Q8.8 LSBs, with the coarse setting it was made at."""
+    updates = [line for line in lines if line["update"]]
+    after = [line["gain"] for line in updates[1:]] + [final["gain"]]
+    return [(following - line["gain"], line["coarse"]) for line, following in zip(updates, after) if line["enabled"]]
+
+
 def test_clamp_moves_coarse_and_presets_from_the_table(built):
-    """From 70.0 toward 50.0 with coarse 2, G clamps at 64.0 and coarse moves down."""
+    """From 70.0 toward 50.0 with coarse 2, G clamps at 64.0 and coarse moves down to the table's
+    112.0. Two restarts take G back to 64.0, where no move is left, so cal_done stays low."""
     _, gain_table = read_tables()
     moved = preset_gain(gain_table[1][2])
     lines, final = run_calibration(ratio_fraction=0x4_0000, gain_preset=70, coarse_value=2,
@@ -272,20 +280,49 @@ def test_clamp_moves_coarse_and_presets_from_the_table(built):
     first = next(line for line in lines if line["coarse"] == 1)
     assert first["gain"] == moved
     assert min(line["gain"] for line in lines) == G_MIN
-    assert final["coarse"] == 1 and final["gain"] == moved - 24 * 256
-    assert final["cal_done"] == 1 and final["cal_error"] == 0
+    assert final["coarse"] == 1 and final["gain"] == G_MIN
+    assert final["cal_done"] == 0 and final["cal_error"] == 0
+
+
+def test_gear_b_one_way_restarts_the_schedule(built):
+    """From 66.0 toward 94.8, the first schedule stops at 90.0 with every gear-B update upward, so
+    the schedule restarts from gear A at 90.0 and ends converged, with coarse kept."""
+    true_gain = 0x5ECD
+    lines, final = run_calibration(ratio_fraction=0x4_0000, gain_preset=66, true_gain=true_gain)
+    steps = enabled_steps(lines, final)
+    assert len(steps) == 2 * 192
+    assert [step for step, _ in steps[:192]] == [64] * 64 + [16] * 128
+    assert 66 * 256 + sum(step for step, _ in steps[:192]) == 90 * 256
+    assert {abs(step) for step, _ in steps[192:256]} == {64}
+    assert {abs(step) for step, _ in steps[256:]} == {16}
+    assert {coarse for _, coarse in steps} == {2}
+    assert final["cal_done"] == 1 and abs(final["gain"] - true_gain) <= 32
+
+
+def test_no_convergence_after_three_restarts_leaves_cal_done_low(built):
+    """Toward a G beyond G_MAX at coarse 3, G climbs to the clamp and every gear B runs one way:
+    three restarts, then the schedule ends with cal_done low."""
+    lines, final = run_calibration(ratio_fraction=0x4_0000, gain_preset=100, coarse_value=3,
+                                   true_gain=200 * 256)
+    steps = enabled_steps(lines, final)
+    assert len(steps) == 4 * 192
+    assert all(step >= 0 for step, _ in steps)
+    assert final["coarse"] == 3 and final["gain"] == G_MAX
+    assert final["cal_done"] == 0
 
 
 def test_drift_window_moves_coarse_at_the_end_of_the_schedule(built):
-    """From 100.0 toward a G above the range, G ends gear B at 124.0 and coarse moves up."""
+    """From 100.0 toward 123.0, gear B converges above 120.0 and coarse moves up to the table's
+    78.0, from where one restart brings G back to 123.0 at coarse 3."""
     _, gain_table = read_tables()
     moved = preset_gain(gain_table[3][2])
-    lines, final = run_calibration(ratio_fraction=0x4_0000, gain_preset=100, true_gain=200 * 256)
+    true_gain = 123 * 256
+    lines, final = run_calibration(ratio_fraction=0x4_0000, gain_preset=100, true_gain=true_gain)
     before = [line for line in lines if line["coarse"] == 2]
-    assert before[-1]["gain"] == 124 * 256 - 16
+    assert abs(before[-1]["gain"] - true_gain) <= 32
     first = next(line for line in lines if line["coarse"] == 3)
     assert first["gain"] == moved
-    assert final["coarse"] == 3 and final["gain"] == moved + 24 * 256 and final["cal_done"] == 1
+    assert final["coarse"] == 3 and abs(final["gain"] - true_gain) <= 32 and final["cal_done"] == 1
 
 
 def test_clamp_error_after_1024_updates_at_the_clamp(built):
@@ -391,7 +428,7 @@ def run_scenario(name):
         pytest.fail(f"scenario {name} did not finish:\n{result.stdout[-2000:]}")
     events = []
     for text in result.stdout.splitlines():
-        match = re.fullmatch(r"cycle (\d+) (state|lock|word|status|write) (.*)", text)
+        match = re.fullmatch(r"cycle (\d+) (state|lock|word|status|write|ref_lost) (.*)", text)
         if match:
             cycle, kind, rest = match.groups()
             events.append((int(cycle), kind, rest.split()))
@@ -521,6 +558,17 @@ def test_band_retries_then_fail(built):
     _, status = statuses(events)[-1]
     assert status["search_fail"] == 1 and status["retries"] == 2 and status["state"] == 10
     assert status["lock"] == 0
+
+
+def test_late_reference_sets_no_loss_of_lock(built):
+    """div_clk runs 2 us before the reference: the watchdog reports it lost, which is no loss of lock."""
+    events = run_scenario("late_reference")
+    lost = [cycle for cycle, kind, rest in events if kind == "ref_lost" and rest == ["1"]]
+    first_state = min(cycle for cycle, kind, _ in events if kind == "state")
+    assert lost and lost[0] < first_state
+    _, status = statuses(events)[-1]
+    assert status["lock"] == 1 and status["state"] == 9
+    assert status["loss_of_lock"] == 0
 
 
 def test_lock_drops_while_the_reference_is_stopped(built):

@@ -68,6 +68,10 @@ module rawtide_ctrl_tb;
         $display("cycle %0d lock %0d", cycle, lock);
     end
 
+    always @(dut.ref_lost) begin
+        $display("cycle %0d ref_lost %0d", cycle, dut.ref_lost);
+    end
+
     always @(posedge div_clk) begin
         #1;
         if ({dut.active_integer, dut.active_fraction} !== word_seen) begin
@@ -108,6 +112,14 @@ module rawtide_ctrl_tb;
     initial begin
         if (!$value$plusargs("scenario=%s", scenario)) scenario = "search";
         word_seen = 'x;
+
+        // div_clk runs for 2 us before the reference starts
+        if (scenario == "late_reference") begin
+            ref_running = 1'b0;
+            fork
+                #2000000 ref_running = 1'b1;
+            join_none
+        end
 
         #3000 rst_n = 1'b0;
         #(2 * REF_PERIOD) rst_n = 1'b1;
@@ -161,6 +173,10 @@ module rawtide_ctrl_tb;
         end else if (scenario == "fail") begin
             write(3'd1, 32'h0000_001B);
             wait_cycles(1500);
+            show_status();
+
+        end else if (scenario == "late_reference") begin
+            wait_lock(3000);
             show_status();
 
         // the reference stops for 1 us while locked
