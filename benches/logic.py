@@ -14,24 +14,28 @@ ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
 TOP = RTL / "rawtide_ctrl.sv"
 TABLES = RTL / "rawtide_tables.svh"
-STANDIN = ROOT / "tb" / "rawtide_ctrl_standin.sv"
-STANDIN_TABLES = ROOT / "tests" / "cases" / "rawtide_tables.svh"
 RESET_TEST = ROOT / "tb" / "rawtide_ctrl_reset_tb.sv"
 TEST_MODULE = "test_rawtide_ctrl"
+
+# the cases of the logic bench, each of which must report
+CASES = (
+    "lock_16_0", "lock_18_25", "lock_20_0", "lock_band_overlap", "frequency_offset_no_lock", "cycle_slip",
+    "integer_word", "half_word", "near_integer_word", "near_integer_18", "near_integer_19_99",
+    "offset_and_jitter", "dtc_drift", "frequency_sweep", "frequency_steps", "calibration_error",
+    "reset_mid_run", "reference_stop", "register_traffic", "late_reference", "gain_preset_far",
+)
 
 
 class BenchError(RuntimeError):
     pass
 
 
-def sources(standin):
-    if standin:
-        return [STANDIN]
+def sources():
     return sorted(RTL.glob("*.sv"))
 
 
-def run_cases(folder, standin, cases=None):
-    """Builds and runs the cocotb cases, returning the summary records and the names of failed tests."""
+def run_cases(folder, cases=None):
+    """Builds rawtide_ctrl and runs the cocotb cases, returning the summary records and the names of failed tests."""
     try:
         from cocotb_tools.runner import get_runner
     except ImportError as error:
@@ -44,23 +48,23 @@ def run_cases(folder, standin, cases=None):
     summary = folder / "summary.jsonl"
     summary.unlink(missing_ok=True)
     runner = get_runner("icarus")
-    top = "rawtide_ctrl_standin" if standin else "rawtide_ctrl"
-    runner.build(sources=sources(standin), includes=[RTL], hdl_toplevel=top, build_dir=build,
+    runner.build(sources=sources(), includes=[RTL], hdl_toplevel="rawtide_ctrl", build_dir=build,
                  timescale=("1ps", "1ps"), build_args=["-g2012"], always=True, log_file=build / "build.log")
     environment = {
         "PYTHONPATH": os.pathsep.join([str(ROOT), os.environ.get("PYTHONPATH", "")]),
-        "RAWTIDE_LOGIC_DEVICE": "reference" if standin else "rtl",
-        "RAWTIDE_TABLES": str(STANDIN_TABLES if standin else TABLES),
         "RAWTIDE_LOGIC_SUMMARY": str(summary),
     }
-    results = runner.test(test_module=TEST_MODULE, hdl_toplevel=top, test_dir=ROOT / "tb", build_dir=build,
-                          extra_env=environment, testcase=cases, results_xml=str(build / "results.xml"),
-                          log_file=build / "test.log")
-    failed_names = failed_tests(results)
+    results = runner.test(test_module=TEST_MODULE, hdl_toplevel="rawtide_ctrl", test_dir=ROOT / "tb",
+                          build_dir=build, extra_env=environment, testcase=cases,
+                          results_xml=str(build / "results.xml"), log_file=build / "test.log")
+    ran, failed_names = read_results(results)
+    missing = sorted(set(cases or CASES) - set(ran))
+    if missing:
+        raise BenchError(f"cases that did not run: {', '.join(missing)}")
     records = []
     if summary.is_file():
         records = [json.loads(line) for line in summary.read_text().splitlines() if line.strip()]
-    return records, failed_names
+    return records, ran, failed_names
 
 
 def run_reset_test(folder):
@@ -69,22 +73,26 @@ def run_reset_test(folder):
         raise BenchError(f"{RESET_TEST.relative_to(ROOT)} is missing")
     image = folder / "reset_tb.vvp"
     compiled = subprocess.run(["iverilog", "-g2012", "-I", str(RTL), "-o", str(image), str(RESET_TEST),
-                               *map(str, sources(False))], capture_output=True, text=True)
+                               *map(str, sources())], capture_output=True, text=True)
     if compiled.returncode != 0:
         raise BenchError(f"reset test does not compile:\n{compiled.stderr}")
     ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=folder)
     found = [line.split("=", 1)[1].strip() for line in ran.stdout.splitlines()
              if line.strip().startswith("unknown_outputs")]
-    if ran.returncode != 0 or len(found) != 1:
+    if len(found) != 1:
         raise BenchError(f"reset test printed {len(found)} unknown_outputs lines (exit {ran.returncode})")
     try:
-        return int(found[0])
+        unknown = int(found[0])
     except ValueError as error:
         raise BenchError(f"reset test printed unknown_outputs = {found[0]!r}") from error
+    # The test stops with an error exactly when it counts unknown bits, so any other exit is a crash.
+    if (ran.returncode != 0) != (unknown > 0):
+        raise BenchError(f"reset test exited {ran.returncode} with unknown_outputs = {unknown}")
+    return unknown
 
 
-def failed_tests(results):
-    """Names of the cocotb tests that failed or errored, from its xUnit file."""
+def read_results(results):
+    """Names of the cocotb tests that ran, and of those that failed or errored, from its xUnit file."""
     try:
         tree = ElementTree.parse(results)
     except (OSError, ElementTree.ParseError) as error:
@@ -92,11 +100,12 @@ def failed_tests(results):
     cases = list(tree.iter("testcase"))
     if not cases:
         raise BenchError(f"{results} lists no test")
-    return [case.get("name") for case in cases if case.find("failure") is not None or case.find("error") is not None]
+    failed = [case.get("name") for case in cases if case.find("failure") is not None or case.find("error") is not None]
+    return [case.get("name") for case in cases], failed
 
 
-def count_failures(records, failed_names):
-    """Failed checks over every case; a failed case that left no record (a crash) counts once."""
+def count_failures(records, ran, failed_names):
+    """Failed checks over every case; a case that ran and left no record (a crash) counts once."""
     failures = 0
     misses = []
     for record in records:
@@ -105,10 +114,11 @@ def count_failures(records, failed_names):
                 failures += 1
                 misses.append(f"{record['case']}: {check['name']}: {check['detail']}")
     recorded = {record["case"] for record in records}
-    for name in failed_names:
+    for name in ran:
         if name not in recorded:
             failures += 1
-            misses.append(f"{name}: ended without a record (see the cocotb log)")
+            state = "failed" if name in failed_names else "passed"
+            misses.append(f"{name}: {state} without a record (see the cocotb log)")
     return failures, misses
 
 
@@ -120,27 +130,22 @@ def main(argv=None):
     folder = arguments.folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
-    standin = not TOP.is_file()
     problems = []
-    if standin:
-        problems.append(f"{TOP.relative_to(ROOT)} is missing: the cases ran against the control reference "
-                        "as the device, which checks the bench and the model but not the RTL")
-    elif not TABLES.is_file():
-        problems.append(f"{TABLES.relative_to(ROOT)} is missing")
-
-    print(f"logic: device {'control reference stand-in' if standin else 'rtl/rawtide_ctrl.sv'}, "
-          f"tables {(STANDIN_TABLES if standin else TABLES).relative_to(ROOT)}")
     failures = None
-    if standin or TABLES.is_file():
+    print(f"logic: device {TOP.relative_to(ROOT)} in Icarus, tables {TABLES.relative_to(ROOT)}, tt parameter set")
+    for path in (TOP, TABLES):
+        if not path.is_file():
+            problems.append(f"{path.relative_to(ROOT)} is missing")
+    if not problems:
         try:
-            records, failed_names = run_cases(folder, standin, arguments.case)
+            records, ran, failed_names = run_cases(folder, arguments.case)
         except BenchError as error:
             problems.append(str(error))
         else:
             for record in records:
                 state = "met" if all(check["passed"] for check in record["checks"]) else "MISS"
                 print(f"logic: case {record['case']}: {state}, {record['cycles']} reference cycles")
-            failures, misses = count_failures(records, failed_names)
+            failures, misses = count_failures(records, ran, failed_names)
             for miss in misses:
                 print(f"logic: miss: {miss}")
 

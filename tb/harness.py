@@ -21,24 +21,14 @@ RESET_START_PS = 1000
 RESET_END_PS = 3000
 
 
-def settings():
-    """Mode, tables and summary file, as benches/logic.py sets them in the environment."""
-    standin = os.environ.get("RAWTIDE_LOGIC_DEVICE", "rtl") == "reference"
-    tables = Path(os.environ.get("RAWTIDE_TABLES", ROOT / "rtl" / "rawtide_tables.svh"))
-    summary = Path(os.environ.get("RAWTIDE_LOGIC_SUMMARY", ROOT / "build" / "logic" / "summary.jsonl"))
-    return standin, tables, summary
-
-
 class Harness:
     def __init__(self, dut, name, parameters, seed=1):
-        self.standin, tables_path, self.summary = settings()
-        tables = read_tables(tables_path)
+        self.summary = Path(os.environ.get("RAWTIDE_LOGIC_SUMMARY", ROOT / "build" / "logic" / "summary.jsonl"))
         self.dut = dut
         self.name = name
         self.parameters = parameters
         self.plant = Plant(parameters, seed=seed)
-        self.reference = Control(tables)
-        self.device_model = Control(tables) if self.standin else None
+        self.reference = Control(read_tables(ROOT / "rtl" / "rawtide_tables.svh"))
         self.now_ps = 0
         self.cycles = 0
         self.writes = deque()
@@ -73,8 +63,6 @@ class Harness:
     def set_reset(self, level):
         self.dut.rst_n.value = level
         self.reference.set_reset(level)
-        if self.device_model:
-            self.device_model.set_reset(level)
 
     async def _wait_until(self, time_ps):
         if time_ps > self.now_ps:
@@ -92,11 +80,11 @@ class Harness:
         dut = self.dut
         if event.kind == REF_RISE:
             dut.ref_clk.value = 1
-            self._clock(ref=True, write=self.write_now)
+            self.reference.clock(ref=True, write=self.write_now)
             self.cycles += 1
         elif event.kind == DIV_RISE:
             dut.div_clk.value = 1
-            self._clock(div=True, bb_early=self.bb_input)
+            self.reference.clock(div=True, bb_early=self.bb_input)
         elif event.kind == REF_FALL:
             dut.ref_clk.value = 0
             self.bb_input = self.plant.bb_early
@@ -109,11 +97,6 @@ class Harness:
         await self._settle()
         self.plant.drive(self.device)
         return event
-
-    def _clock(self, **edge):
-        self.reference.clock(**edge)
-        if self.device_model:
-            self.device_model.clock(**edge)
 
     def _present_register_port(self):
         dut = self.dut
@@ -132,11 +115,6 @@ class Harness:
 
     async def _settle(self):
         dut = self.dut
-        if self.device_model:
-            outputs = self.device_model.outputs()
-            for name in COMPARED[:-1]:
-                getattr(dut, name).value = outputs[name]
-            dut.reg_rdata.value = self.device_model.read(self.address)
         await ReadOnly()
         expected = self.reference.outputs()
         expected["reg_rdata"] = self.reference.read(self.address)
@@ -221,8 +199,7 @@ class Harness:
                                                                    if self.mismatch_log else "")
         self.checks.insert(0, ("every edge equal to the reference", self.mismatches == 0, detail))
         self.summary.parent.mkdir(parents=True, exist_ok=True)
-        record = {"case": self.name, "device": "reference stand-in" if self.standin else "rtl",
-                  "cycles": self.cycles,
+        record = {"case": self.name, "cycles": self.cycles,
                   "checks": [{"name": name, "passed": passed, "detail": detail} for name, passed, detail in self.checks]}
         with self.summary.open("a") as handle:
             handle.write(json.dumps(record) + "\n")
