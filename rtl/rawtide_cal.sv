@@ -2,10 +2,9 @@
 
 // DTC gain calibration on div_clk: sign-LMS on G, coarse moves and the calibration flags. Each
 // update pairs bb_early with the accumulator value that set the judged reference edge's code,
-// which is the one held one edge before the present register. A calibration starts from the
-// tables' presets and runs a fixed step schedule, and after it G tracks the DTC at a smaller step.
-// The schedule ends only when its fine gear has moved G both ways; otherwise it restarts from the
-// coarse gear, which counts against the same limit of three as a coarse move.
+// which is the one held one edge before the present register. A calibration runs a fixed step
+// schedule from the tables' presets, restarted from the coarse gear while the fine gear moves G
+// one way only, and G then tracks the DTC at a smaller step.
 module rawtide_cal (
     input  logic        div_clk,
     input  logic        rst_n,

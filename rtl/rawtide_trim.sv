@@ -1,8 +1,8 @@
 `timescale 1ps / 1ps
 
 // bbpd offset loop on bbtrim. It moves the bbpd's own decision point until bb_early is balanced:
-// one step every update for the first 64 updates of a calibration, then one step for every net
-// count of 8 in the same direction. bb_early = 1 moves bbtrim down.
+// one step every update for the first 64 updates after calibration start, then one step for
+// every net count of 8 in the same direction. bb_early = 1 moves bbtrim down.
 module rawtide_trim (
     input  logic       div_clk,
     input  logic       rst_n,

@@ -339,7 +339,7 @@ async def reference_stop(dut):
             if dropped is None and not bench.device["lock"]:
                 dropped = bench.plant.time - stopped
         bench.check("lock pin low within 12 divider periods", dropped is not None and dropped < 12 / F_REF,
-                    f"after {dropped}")
+                    "never" if dropped is None else f"after {dropped * 1e9:.1f} ns")
         last = bench.plant.reference.last_rise
         bench.plant.reference.restart(last + round((bench.plant.time - last) / 20e-9 + 1) * 20e-9)
         await bench.run_cycles(20)

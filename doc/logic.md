@@ -69,7 +69,7 @@ Other addresses read as zero and ignore writes. Bits 31:25 of FREQ and 31:28 of 
 | 29:26 | sequencer state |
 | 31:30 | band retries used |
 
-STATUS lock is the ref_clk domain's lock AND NOT ref_lost, with ref_lost taken through a two-flop synchronizer, so it follows the pin a few cycles late. The sticky bits are cleared by reset and by a FREQ write, and by nothing else. STATUS fields from the div_clk domain (coarse, bbtrim, G, cal_done and cal_error, and GAIN) are published through the snapshot handshake below, so a read never sees a torn value; they may be a few cycles old. For the same reason cal_done and cal_error read as zero only some cycles after a FREQ write clears them (9 ref_clk cycles in the directed test, and always within about 15), while loss_of_lock and search_fail read as zero from the next cycle.
+STATUS lock is the ref_clk domain's lock AND NOT ref_lost, with ref_lost taken through a two-flop synchronizer, so it follows the pin a few cycles late. The sticky bits are cleared by reset and by a FREQ write, and by nothing else. STATUS fields from the div_clk domain (coarse, bbtrim, G, cal_done and cal_error, and GAIN) are published through the snapshot handshake below, so a read never sees a torn value; they may be a few cycles old. A FREQ write must show at once, so STATUS masks cal_done and cal_error from the write until the edge that enters CAL, and all four flags read as zero from the cycle after the write. By then the div_clk domain has held its own flags at zero for hundreds of cycles (Crossings), so the snapshot is clear too.
 
 A FREQ word outside 16.0 to 20.0 is saturated to the nearer end (N < 16 gives 16.0; N = 20 with F > 0, or N > 20, gives 20.0) before it is stored, so FREQ reads back the saturated word.
 
@@ -91,7 +91,7 @@ Both loops run on div_clk and read bb_early at the rising edge. bb_early at edge
 
 The div_clk domain is in one of three modes, set by two levels from the sequencer (Crossings). It calibrates from calibration start until the end of the step schedule, tracks while the tracking level is high and the calibration level is low, and is idle otherwise. Calibration starts at the first div_clk edge at which the synchronized calibration level (high in CAL) is seen high. At that edge the presets are loaded (coarse, G, bbtrim, the offset loop's counts, the both-signs counts, the step schedule, the coarse move count and the clamp count) and cal_done is cleared, and no update is made. Calibration also ends, with no further update, if the calibration level falls first. An update is a later div_clk edge in calibration or tracking while cal_enable is 1. G, coarse and bbtrim hold in idle, bbtrim_override aside.
 
-The offset loop moves the bbpd's own decision point onto the loop's lock point, so that bb_early is balanced on average. It has a fast phase and a slow one. In the first 64 updates of a calibration, bbtrim moves one step every update, down when bb_early is 1 and up when it is 0. After that a 5-bit signed count adds +1 for bb_early = 1 and -1 for 0; at +8 bbtrim moves down one step and at -8 up one step, and the count returns to 0. bbtrim saturates at 0 and 127 and is preset to 64 at the start of every calibration (or to bbtrim_value under override, which also stops the loop). The loop runs in calibration and in tracking. Under bbtrim_override, bbtrim is loaded with bbtrim_value at every edge in every mode, and such edges do not count as updates of the offset loop.
+The offset loop moves the bbpd's own decision point onto the loop's lock point, so that bb_early is balanced on average. It has a fast phase and a slow one. In the first 64 updates after calibration start, bbtrim moves one step every update, down when bb_early is 1 and up when it is 0. After that a 5-bit signed count adds +1 for bb_early = 1 and -1 for 0; at +8 bbtrim moves down one step and at -8 up one step, and the count returns to 0. bbtrim saturates at 0 and 127 and is preset to 64 at the start of every calibration (or to bbtrim_value under override, which also stops the loop). The loop runs in calibration and in tracking. Under bbtrim_override, bbtrim is loaded with bbtrim_value at every edge in every mode, and such edges do not count as updates of the offset loop.
 
 The sign-LMS moves G by a step mu (in Q8.8 LSBs):
 
@@ -103,9 +103,11 @@ If the DTC's delay for one period of code is too long (G too high), the error gr
 - during calibration, and in tracking for a word that is not near-integer, when s has taken both values within the last 255 updates: two saturating 8-bit counts hold the updates since each value was last seen. At every update the count of s_j is set to 0 and the other count is incremented (stopping at 255), and the update is enabled when both counts are below 255 after this. Both counts are set to 255 at the start of calibration.
 - in tracking for a near-integer word, only on a jump, where the code steps by a whole period and the loop has not yet moved.
 
-The step follows a fixed schedule from the start of calibration: 64 enabled updates at 64 LSBs (a quarter of a code), then 128 at 16 LSBs, which ends the calibration at the 192nd, then 2^lms_step LSBs while tracking. At F = 0 G is never updated, and every update counts toward the schedule, so that calibration ends after 192 updates. Near-integer refers to the requested word (Sequencer), and F here is the active word's.
+The step follows a fixed schedule from the start of calibration: 64 enabled updates at 64 LSBs (a quarter of a code, gear A), then 128 at 16 LSBs (gear B), which ends the calibration at the 192nd, then 2^lms_step LSBs while tracking. At F = 0 G is never updated, and every update counts toward the schedule, so that calibration ends after 192 updates. Near-integer refers to the requested word (Sequencer), and F here is the active word's.
 
-G is clamped to G_MIN = 64.0 and G_MAX = 127 + 255/256. An update that would leave that range leaves G at the clamp. We call such an update a clamp, and an update that lands exactly on G_MIN or G_MAX is not one. During calibration, a clamp moves the coarse range one step toward the side that frees G (up at G_MAX, down at G_MIN), if the coarse setting can move (up below 3, down above 0) and fewer than three moves have been made in this calibration, then presets G from the gain table for the new setting (the table, even when gain_preset is set) and restarts the step schedule. At the end of the schedule G must also lie in the drift window, 72.0 to 120.0 inclusive, so that a DTC that drifts with temperature after lock still has room; outside it the same coarse move and restart are made (up above 120.0, down below 72.0), under the same limit of three. The window is judged on G after the 192nd enabled update, and not at F = 0. A move changes only coarse, G, the move count and the schedule, which starts again from its first enabled update, while bbtrim, the offset loop and the both-signs counts go on. No coarse move is ever made outside calibration, because it would move the reference edge by some 150 ps, and coarse_override does not stop a move during calibration. cal_error is set when G has sat at a clamp for 1024 consecutive enabled updates, in calibration or tracking: a count of enabled updates after which G equals G_MIN or G_MAX, set to 0 by an enabled update after which it does not and at calibration start, and cal_error is set at the update that brings it to 1024. cal_done is set at the end of calibration when G is off its clamps (neither G_MIN nor G_MAX), and for F = 0 at the end of the (G-free) calibration.
+The schedule can move G by 24 codes at most (64 x 0.25 + 128 x 1/16), so gear B must show that G has converged. It records whether any of its enabled updates raised G (bb_early == s_j) and whether any lowered it, the 192nd included. If they all went one way, G is still on its way, and at the end of the schedule it restarts from gear A with G, coarse and the offset loop as they stand. Such a restart counts as one of the three moves that the coarse rule below allows. For example, a preset of 66.0 against a DTC that needs 94.8 ends the first schedule at 90.0 with every gear-B update upward, and the restarted schedule settles at 94.8.
+
+G is clamped to G_MIN = 64.0 and G_MAX = 127 + 255/256. An update that would leave that range leaves G at the clamp. We call such an update a clamp, and an update that lands exactly on G_MIN or G_MAX is not one. During calibration, a clamp moves the coarse range one step toward the side that frees G (up at G_MAX, down at G_MIN), if the coarse setting can move (up below 3, down above 0) and fewer than three moves have been made in this calibration, then presets G from the gain table for the new setting (the table, even when gain_preset is set) and restarts the step schedule. At the end of a schedule whose gear B went both ways, G must also lie in the drift window, 72.0 to 120.0 inclusive, so that a DTC that drifts with temperature after lock still has room; outside it the same coarse move and restart are made (up above 120.0, down below 72.0), under the same limit of three. The window is judged on G after the 192nd enabled update, and not at F = 0. A move changes only coarse, G, the move count and the schedule, which starts again from its first enabled update, while bbtrim, the offset loop and the both-signs counts go on. A restart is a move that keeps coarse and G. When no move is left, the schedule ends whatever gear B saw. No coarse move is ever made outside calibration, because it would move the reference edge by some 150 ps, and coarse_override does not stop a move during calibration. cal_error is set when G has sat at a clamp for 1024 consecutive enabled updates, in calibration or tracking: a count of enabled updates after which G equals G_MIN or G_MAX, set to 0 by an enabled update after which it does not and at calibration start, and cal_error is set at the update that brings it to 1024. cal_done is set at the end of calibration when gear B saw updates in both directions and G is off its clamps (neither G_MIN nor G_MAX), and for F = 0 at the end of the (G-free) calibration.
 
 With cal_enable at 0 a calibration ends at the edge it starts, after loading the presets, and cal_done stays 0. Clearing cal_enable during a calibration ends it at the next edge where it stands. No update is made while cal_enable is 0, so G and bbtrim keep their values, which are the presets when cal_enable was 0 at calibration start.
 
@@ -113,13 +115,13 @@ With cal_enable at 0 a calibration ends at the edge it starts, after loading the
 
 At the start of calibration the coarse setting comes from a table indexed by the band code and N - 16 (coarse_value under override), and G from a table indexed by the coarse setting and N - 16 (gain_preset under CTRL, when not zero). N is that of the active word at calibration start, which for a near-integer word is the calibration word, and the band is the one the settings handshake carries. An integer preset v becomes G = v.0, or 64.0 when v < 64 and G_MAX when v > 127. The tables hold the tt characterisation of the ring and DTC; the clamp and window rules above correct them at other corners. At reset G = 95.0, coarse = 2, bbtrim = 64 and band = 8.
 
-Their contents are the RTL's parameters COARSE_TABLE and GAIN_TABLE in rtl/rawtide_tables.svh, and the model's control reference reads the same values from that file. Each table is a packed vector with ascending bit numbers, written as one concatenation in row order, one row a line: COARSE_TABLE holds 16 rows (band 0 to 15) of five 2-bit elements (N - 16 = 0 to 4), each written as 2'dV, and GAIN_TABLE holds 4 rows (coarse 0 to 3) of five 8-bit elements, each written as 8'dV. Element [row][column] is NAME[(row * 5 + column) * WIDTH +: WIDTH]. This form is used because Icarus 13 does not accept array parameters.
+Their contents are the RTL's parameters COARSE_TABLE and GAIN_TABLE in rtl/rawtide_tables.svh, and the model's control reference and the RTL tests read the same values from that file with one parser. Each table is a packed vector with ascending bit numbers, written as one concatenation in row order, one row a line: COARSE_TABLE holds 16 rows (band 0 to 15) of five 2-bit elements (N - 16 = 0 to 4), each written as 2'dV, and GAIN_TABLE holds 4 rows (coarse 0 to 3) of five 8-bit elements, each written as 8'dV. Element [row][column] is NAME[(row * 5 + column) * WIDTH +: WIDTH]. This form is used because Icarus 13 does not accept array parameters.
 
 ## Band search
 
 The search runs with hold on (vctrl at vpreset, 0.85 V) and the pump off, while the pump's trim settles on its own. The modulator runs the requested word throughout. A free-running 10-bit count of div_clk edges, kept in Gray code, is synchronized into ref_clk by two flops; a count window is the difference of the synchronized value at its two ends, in ref_clk cycles, taken modulo 1024.
 
-The search is a binary search over the four band bits from the top, starting from band 0 with trial band 8. Each step sets the trial band, waits 4 ref_clk cycles, and counts div_clk over 64 ref_clk cycles: the band is set at the step's first edge, and the synchronized count is sampled at the 4th and the 68th edge after it, where the next step's trial band is set. The trial bit is kept when the count is 64 or less (the ring is not faster than the target), so the search ends at the fastest band that is not too fast. Then the two bracketing bands, that band and the next faster one (unless it is 15), are each counted over 256 cycles after the same 4-cycle wait, the slower first, and the one whose count is nearer 256 (smaller |count - 256|) is kept (the slower one on a tie). The whole search takes 792 ref_clk cycles, 15.8 us (4 steps of 68 and 2 counts of 260), or 532 when the binary search ends at band 15, which is then counted alone and kept.
+The search is a binary search over the four band bits from the top, starting from an empty result with trial band 8. Each step sets the trial band, waits 4 ref_clk cycles, and counts div_clk over 64 ref_clk cycles: the band is set at the step's first edge, and the synchronized count is sampled at the 4th and the 68th edge after it, where the next step's trial band is set. The trial bit is kept when the count is 64 or less (the ring is not faster than the target), so the search ends at the fastest band that is not too fast. Then the two bracketing bands, that band and the next faster one (unless it is 15), are each counted over 256 cycles after the same 4-cycle wait, the slower first, and the one whose count is nearer 256 (smaller |count - 256|) is kept (the slower one on a tie). The whole search takes 792 ref_clk cycles, 15.8 us (4 steps of 68 and 2 counts of 260). A binary search that ends at band 15 has no faster band to compare, so band 15 is kept at once and the search takes 272 cycles.
 
 For example, at 912.5 MHz (N = 18, F = 0.25), if bands 7 and 8 run at 894 and 947 MHz with hold on, the target count is 64 and band 8 gives 66 in 64 cycles, so its bit is dropped, while bands 4, 6 and 7 are kept. The final counts are about 251 for band 7 and 266 for band 8, so band 7 is kept.
 
@@ -139,11 +141,11 @@ For example, at 912.5 MHz (N = 18, F = 0.25), if bands 7 and 8 run at 894 and 94
 | LOCKED | 9 | pump on, lock | a FREQ write, or enable cleared |
 | FAIL | 10 | pump on | a FREQ write, or enable cleared |
 
-A state that lasts W cycles is left at the W-th edge after the edge that entered it. hold, pump_enable and the two levels to div_clk are registers that change at the same edge as the state. A search that ends goes from COMPARE straight to ACQUIRE (PRESET is not entered), and under band override the sequencer goes straight to ACQUIRE where the search would start, with band = band_value. The retry count is cleared where a search starts (or would start, under band override).
+A state that lasts W cycles is left at the W-th edge after the edge that entered it. hold, pump_enable and the two levels to div_clk are registers that change at the same edge as the state. A search that ends goes from COMPARE straight to ACQUIRE (PRESET is not entered), or from SEARCH when it ends at band 15, and under band override the sequencer goes straight to ACQUIRE where the search would start, with band = band_value. The retry count is cleared where a search starts (or would start, under band override).
 
 A FREQ write clears lock and cal_done, takes the new word whole, and restarts at SEARCH (the bias is already up), so that 0.8 GHz to 1.0 GHz and back relocks as after power-up. It acts at the edge that samples it, in every state from SEARCH to FAIL, including SEARCH itself, which starts again. In OFF and BIAS a FREQ write only changes the word and clears the sticky bits. Clearing enable returns to OFF at once, and setting it again starts at BIAS. The sequencer reads enable from the CTRL register, so it acts at the edge after the write.
 
-A word within 1/64 of an integer but not on it (F < 2^14 or F > 2^20 - 2^14, F not 0) is calibrated at the ratio plus 1/8 (2^17 added to N * 2^20 + F), or minus 1/8 when plus would pass 20.0. The modulator runs that calibration word from ACQUIRE to the end of CAL (while the sequencer is in ACQUIRE or CAL, so not in the PRESET of a retry), then the requested word is sent and MOVE waits for the loop to settle there before the lock window starts. MOVE counts the edges at which the word held by the settings handshake's sender is the requested word, and leaves at the 150th, so it lasts 151 cycles when the sender is free. Lock is never asserted at the calibration word. In CAL and MOVE the G tracking is off; it starts with LOCKWAIT. For example, 18 + 2^-20 is calibrated at 18.125 + 2^-20, and 19.99 at 19.865.
+A word within 1/64 of an integer but not on it (F < 2^14 or F > 2^20 - 2^14, F not 0) is calibrated at the ratio plus 1/8 (2^17 added to N * 2^20 + F), or minus 1/8 when plus would pass 20.0. The modulator runs that calibration word from the first ACQUIRE to the end of CAL (while the sequencer is in PRESET, ACQUIRE or CAL), so that a band retry does not swing the divider back to the requested word and out again, then the requested word is sent and MOVE waits for the loop to settle there before the lock window starts. MOVE counts the edges at which the word held by the settings handshake's sender is the requested word, and leaves at the 150th, so it lasts 151 cycles when the sender is free. Lock is never asserted at the calibration word. In CAL and MOVE the G tracking is off; it starts with LOCKWAIT. For example, 18 + 2^-20 is calibrated at 18.125 + 2^-20, and 19.99 at 19.865.
 
 ## Edge counter and lock
 
@@ -153,13 +155,13 @@ In ACQUIRE, D leaving +-4 (D > 4 or D < -4, at any edge including the 200th) mea
 
 A lock window is 256 cycles in which D stays within +-1 of its value at the window's start. A window starts at the edge that enters LOCKWAIT, with the D held there. At each later edge in LOCKWAIT, a D more than 1 from the window's value starts a new window at that edge with that D. Otherwise, at the 256th edge after the window's start, LOCKWAIT asserts lock and records D_lock, the D held at that edge. In LOCKED, loss_of_lock is set (and lock drops) when D moves 2 or more from D_lock, at the edge that sees it, or differs from D_lock at 64 consecutive edges, at the 64th, which is a single cycle slip that the loop did not undo. After a loss the sequencer stays in LOCKED with lock low until a FREQ write or enable cleared. A 1.5% frequency error moves D by about four counts in a window, so it never locks.
 
-The reference stopping freezes the ref_clk domain, so the div_clk domain watches it: a toggle flop on ref_clk is synchronized into div_clk, and after 8 div_clk cycles without a change ref_lost is set. ref_lost is cleared after the synchronized toggle has changed 8 times, so that it outlasts the ref_clk domain's reaction below. The lock pin is the ref_clk domain's lock AND NOT ref_lost, so it drops while the reference is stopped, and ref_lost sets loss_of_lock in STATUS once ref_clk runs again: every time ref_lost is set the div_clk domain flips a loss toggle, and when the ref_clk domain sees it change it sets loss_of_lock and clears lock, as a loss does.
+The reference stopping freezes the ref_clk domain, so the div_clk domain watches it: a toggle flop on ref_clk is synchronized into div_clk, and after 8 div_clk cycles without a change ref_lost is set. ref_lost is cleared after the synchronized toggle has changed 8 times, so that it outlasts the ref_clk domain's reaction below. The lock pin is the ref_clk domain's lock AND NOT ref_lost, so it drops while the reference is stopped. Every time ref_lost is set the div_clk domain flips a loss toggle, and the ref_clk domain, once it runs again and sees the toggle change, clears its lock. Loss of lock means that lock was held and lost, so the change sets loss_of_lock only when it is seen in LOCKED with lock asserted. Anywhere else it only holds lock low. At power-up, for example, div_clk can run for more than 8 cycles before the reference starts, and the watchdog sets ref_lost, but STATUS reports no loss. A lock window that passes at the edge that sees the change waits one more edge, so that LOCKED is never entered with lock low.
 
 ## Crossings
 
 Every crossing is a two-flop synchronizer in the receiving domain, fed from a register. Single levels cross as they are: the calibration level (CAL) and the tracking level (LOCKWAIT and LOCKED) into div_clk, and the end of the step schedule, ref_lost and the loss toggle into ref_clk. The end of the schedule is a div_clk register set when calibration ends and cleared while the synchronized calibration level is low, so CAL cannot see the end of an earlier calibration. Words cross by a toggle handshake. The sender holds the bundle in a register and toggles req; when the receiver's synchronized req differs from the value it last acted on, it copies the bundle at that edge and toggles ack back; the sender sends nothing new until the synchronized ack has come back (equals req), so no half-written word reaches the modulator. Two bundles cross this way:
 
-- to div_clk, the settings: the active word (N, F), whether the requested word is near-integer, the band, CTRL's cal_enable, lms_step, coarse_override, coarse_value, gain_preset, bbtrim_override and bbtrim_value, and a flag that is set by a FREQ write and cleared at the edge that enters CAL. The div_clk domain takes the coarse and gain presets from the tables with these at calibration start, and holds cal_done, cal_error and the clamp count at zero while the flag it holds is set. The sender launches at every edge where the bundle it would send differs from the one it holds and the last one has been acknowledged.
+- to div_clk, the settings: the active word (N, F), whether the requested word is near-integer, the band, CTRL's cal_enable, lms_step, coarse_override, coarse_value, gain_preset, bbtrim_override and bbtrim_value, and a flag that is set by a FREQ write and cleared at the edge that enters CAL. The div_clk domain takes the coarse and gain presets from the tables with these at calibration start, and holds cal_done, cal_error and the clamp count at zero while the flag it holds is set. The sender launches at every edge where the bundle it would send differs from the one it holds and the last one has been acknowledged. The bundle is formed from the registers before the edge, so the calibration word, for example, is launched at the edge after the one that enters ACQUIRE.
 - to ref_clk: the STATUS snapshot of G, coarse, bbtrim, cal_done and cal_error, republished every time the last one has been acknowledged.
 
 Both ends of a handshake start from the reset values, so the settings cross only when something changes, while the snapshot is republished from the start. The div_clk edge count crosses in Gray code.
