@@ -2,6 +2,7 @@
 
 import dataclasses
 import json
+import math
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -47,7 +48,14 @@ class Parameters:
     # start-up
     bias_startup_s: float
 
-    # noise, one-sided PSDs for the continuous-time model
+    # filter as measured: vctrl current to vtune voltage, ring on vtune
+    # {"frequency_hz": [...], "real_ohm": [...], "imag_ohm": [...]}
+    filter_response: dict
+
+    # mean detector error in lock from the pump's net charge a cycle (negative: divider early)
+    static_phase_error_s: float
+
+    # noise sources of the continuous-time model, by name (see model/noise.py for the kinds)
     noise: dict = field(default_factory=dict)
 
     def curve(self, band):
@@ -70,6 +78,36 @@ class Parameters:
         data["dtc_delay_s"] = np.asarray(self.dtc_delay_s, dtype=float).tolist()
         return json.dumps(data, indent=1)
 
+    def check(self):
+        """Fails on a parameter that no block run can have given."""
+        positive = ("f_ref_hz", "vdd", "icp_up_a", "icp_dn_a", "r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f",
+                    "pfd_reset_s", "divider_delay_s", "vpreset_v", "bias_startup_s")
+        for name in positive:
+            value = getattr(self, name)
+            if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+                raise ValueError(f"parameters: {name} = {value!r}, not a positive number")
+        for name in ("temp", "pump_leak_a", "bbpd_offset_s", "static_phase_error_s", "bbpd_jitter_s"):
+            value = getattr(self, name)
+            if not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ValueError(f"parameters: {name} = {value!r}, not a number")
+        if not self.band_curves:
+            raise ValueError("parameters: no band curves")
+        for band, (vtune, freq) in self.band_curves.items():
+            vtune, freq = np.asarray(vtune, dtype=float), np.asarray(freq, dtype=float)
+            if vtune.shape != freq.shape or vtune.size < 2 or np.any(np.diff(vtune) <= 0) or np.any(freq <= 0):
+                raise ValueError(f"parameters: band {band} curve needs two or more points, vtune rising")
+        delays = np.asarray(self.dtc_delay_s, dtype=float)
+        if delays.shape != (4, 128) or not np.all(np.isfinite(delays)) or np.any(delays[:, -1] <= delays[:, 0]):
+            raise ValueError("parameters: dtc_delay_s must be 4 x 128 finite delays, longer at code 127 than at 0")
+        response = self.filter_response
+        try:
+            arrays = [np.asarray(response[key], dtype=float) for key in ("frequency_hz", "real_ohm", "imag_ohm")]
+        except (KeyError, TypeError, ValueError) as error:
+            raise ValueError(f"parameters: filter_response unreadable ({error})") from None
+        if len({array.shape for array in arrays}) != 1 or arrays[0].size < 2 or not all(
+                np.all(np.isfinite(array)) for array in arrays):
+            raise ValueError("parameters: filter_response needs equal arrays of finite numbers")
+
     @classmethod
     def from_json(cls, text):
         data = json.loads(text)
@@ -80,4 +118,6 @@ class Parameters:
         missing = names - set(data) - {"noise"}
         if unknown or missing:
             raise ValueError(f"parameters: unknown {sorted(unknown)}, missing {sorted(missing)}")
-        return cls(**data)
+        parameters = cls(**data)
+        parameters.check()
+        return parameters
