@@ -1,0 +1,505 @@
+"""Model bench: the block decks at the corner give the loop's parameters, then the model runs.
+
+Run by signoff as the command of bench `model`, with SIGNOFF_HEADER, SIGNOFF_NETLIST and
+SIGNOFF_DIR set. Two chains of decks run side by side, one ngspice each: the ring (band
+curves, impulse sensitivity, frozen noise), and everything else (bias, DTC, bbpd with
+mismatch, divider, pump and detector, filter, edge noise).
+"""
+
+import argparse
+import importlib
+import resource
+import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from benches import measure
+from benches import model_blocks as blocks
+from benches.lpf_post import filter_fit, solve
+from model import continuous, noise
+from model.parameters import Parameters
+
+F_REF = 50e6
+RATIOS = (16.0, 18.25, 20.0)
+NOMINAL_RATIO = 18.25
+PRESET_VTUNE = 0.85
+CURVE_TUNES = (0.4, PRESET_VTUNE, 1.3)
+CHOSEN_TUNES = (0.6, 1.1)
+KVCO_STEP = 0.05
+INJECTION = 1e-6
+BBPD_SEEDS = (1, 2, 3)
+NOISE_OFFSETS = np.geomspace(1e3, 100e6, 600)
+BANDWIDTH_TARGET = 1e6
+# design values of the bbpd's trim until the cell has one (the logic's zero code, the plan's step)
+BBTRIM_STEP = 1.5e-12
+BBTRIM_ZERO_CODE = 64
+NEAR_INTEGER = 18 + 2**-20
+
+
+def band_periods(frequencies):
+    return 1 / np.asarray(frequencies, dtype=float)
+
+
+# ring chain
+def ring_chain(corner, log):
+    folder = corner.folder / "ring"
+    cpu = 0.0
+
+    # every band at the preset
+    # Every band at the preset, for the search's choice. These runs are sized for a ring as
+    # slow as the slow corner's, 0.5 GHz at band 0 and 5.9 % a band, so that every corner
+    # gets its periods.
+    bands = np.arange(blocks.BAND_COUNT)
+    guess = 0.5e9 * 1.059**bands
+    preset, _, used = blocks.ring_runs(corner, folder / "preset", bands, np.full(bands.size, PRESET_VTUNE),
+                                       band_periods(guess), cycles=5)
+    cpu += used
+    points = {band: {PRESET_VTUNE: preset[band]} for band in bands}
+    targets = {ratio: ratio * F_REF for ratio in RATIOS}
+    first = {ratio: continuous.search_band(dict(zip(bands, preset)), target) for ratio, target in targets.items()}
+
+    # Curves of the bands the search chooses, and of a neighbour where the choice can't reach
+    # its target, as the sequencer's retries would step. Every point of a band runs at the
+    # period of that band at the preset, so the curve's points share one time step.
+    measured = []
+    wanted = sorted(set(first.values()))
+    for _ in range(continuous.BAND_RETRIES + 1):
+        runs = [(band, tune) for band in wanted for tune in CURVE_TUNES]
+        freqs, _, used = blocks.ring_runs(corner, folder / f"curves{len(measured)}", [b for b, _ in runs],
+                                          [t for _, t in runs], band_periods([preset[b] for b, _ in runs]))
+        cpu += used
+        for (band, tune), frequency in zip(runs, freqs):
+            points[band][tune] = frequency
+        measured += wanted
+        wanted = []
+        for ratio, target in targets.items():
+            band = first[ratio]
+            while band in measured and not points[band][CURVE_TUNES[0]] <= target <= points[band][CURVE_TUNES[-1]]:
+                band += 1 if target > points[band][CURVE_TUNES[-1]] else -1
+            if band not in measured and 0 <= band < blocks.BAND_COUNT and band not in wanted:
+                wanted.append(band)
+        if not wanted:
+            break
+    estimates = {ratio: continuous.lock_point(curves_of(points, measured), target)
+                 for ratio, target in targets.items()}
+
+    # chosen bands: two more curve points, and the points around each lock voltage
+    chosen = {ratio: estimate[0] for ratio, estimate in estimates.items()}
+    runs = [(band, tune, 0.0, 0.0) for band in sorted(set(chosen.values())) for tune in CHOSEN_TUNES]
+    for ratio, (band, vtune, _) in estimates.items():
+        runs += [(band, vtune - KVCO_STEP, 0.0, 0.0), (band, vtune + KVCO_STEP, 0.0, 0.0)]
+    nominal_band, nominal_vtune, _ = estimates[NOMINAL_RATIO]
+    runs += [(nominal_band, nominal_vtune, 0.0, 0.0), (nominal_band, nominal_vtune, INJECTION, 0.0),
+             (nominal_band, nominal_vtune, 0.0, INJECTION)]
+    freqs, powers, used = blocks.ring_runs(
+        corner, folder / "chosen", [r[0] for r in runs], [r[1] for r in runs],
+        band_periods([preset[r[0]] for r in runs]), vbn=[r[2] for r in runs], vbp=[r[3] for r in runs])
+    cpu += used
+    for (band, tune, vbn, vbp), frequency in zip(runs[:-3], freqs[:-3]):
+        points[band][tune] = frequency
+    base, with_vbn, with_vbp = freqs[-3:]
+    sensitivity = dict(vbn=(with_vbn - base) / INJECTION, vbp=(with_vbp - base) / INJECTION)
+    ring_power = float(powers[-3])
+
+    curves = band_curves(points)
+    locks = {}
+    for ratio, target in targets.items():
+        band, vtune, kvco = continuous.lock_point(curves, target)
+        locks[ratio] = dict(band=band, vtune=vtune, kvco=kvco)
+        log(f"model: N = {ratio:g}, band {band}, lock vtune {vtune:.3f} V, Kvco {kvco / 1e6:.1f} MHz/V")
+    # the ring's sensitivity to its bias lines is taken at the estimate, next to the lock point
+    if locks[NOMINAL_RATIO]["band"] != nominal_band:
+        raise blocks.BlockError("the nominal lock point moved to another band once its curve was measured")
+
+    # impulse sensitivity at the nominal lock point
+    period = 1 / targets[NOMINAL_RATIO]
+    kicks = blocks.kick_times(period)
+    stop = kicks[-1] + 2 * period
+    isf_folder = folder / "isf"
+    deck = blocks.write_deck(corner, "model_isf.sp", isf_folder, extra=blocks.kick_source(kicks),
+                             vectors=dict(isf_band=[nominal_band], isf_tune=[locks[NOMINAL_RATIO]["vtune"]],
+                                          isf_period=[period], isf_stop=[stop]))
+    _, used = blocks.run_ngspice(deck)
+    cpu += used
+    data = measure.load_wrdata(isf_folder / "isf.txt")
+    waves = [data["ring1"], data["ring2"], data["ring3"]]
+    phases, isf, ring_period, residual = blocks.impulse_sensitivity(data["time"], waves, kicks, period,
+                                                                    corner.vdd / 2)
+    log(f"model: impulse sensitivity from {kicks.size} kicks of {blocks.ISF_CHARGE * 1e15:g} fC, "
+        f"edge fit residual {residual * 1e15:.0f} fs")
+
+    # the ring frozen over one clean cycle before the kicks
+    rises = measure.crossings(data["time"], data["ring1"], corner.vdd / 2, "rise")
+    start = rises[rises < kicks[0] - ring_period][-1]
+    freeze_phases, levels = blocks.freeze_levels(data["time"], waves, start, ring_period)
+    quiet = (data["time"] >= start - 2 * ring_period) & (data["time"] <= start + ring_period)
+    noise_folder = folder / "noise"
+    deck = blocks.write_deck(
+        corner, "model_ring_noise.sp", noise_folder,
+        vectors=dict(freeze_band=[nominal_band], freeze_tune=[locks[NOMINAL_RATIO]["vtune"]],
+                     freeze_vbn=[np.mean(data["vbn"][quiet])], freeze_vbp=[np.mean(data["vbp"][quiet])],
+                     freeze_ring1=levels[0], freeze_ring2=levels[1], freeze_ring3=levels[2]),
+        counts={"freeze_count": freeze_phases.size})
+    _, used = blocks.run_ngspice(deck)
+    cpu += used
+    stage = blocks.stage_noise(noise_folder, freeze_phases.size)
+    return dict(points=points, curves=curves, locks=locks, isf=(phases, isf),
+                freeze_phases=freeze_phases, stage=stage, sensitivity=sensitivity, ring_power=ring_power,
+                ring_hz=1 / ring_period, noise_folder=noise_folder, cpu=cpu)
+
+
+# the other blocks
+def other_chain(corner, locks_ready, ring, log):
+    folder = corner.folder
+    cpu = 0.0
+
+    startup, used = blocks.run_bias(corner, folder / "bias")
+    cpu += used
+
+    # DTC: the coarse search at codes 0 and 127, then the bit codes at the chosen setting
+    search = [(0, 0), (0, 0)] + [(coarse, code) for coarse in range(4) for code in (0, 127)]
+    delays, _, _, used = blocks.run_dtc(corner, folder / "dtc_search", search)
+    cpu += used
+    low, high = delays[blocks.DTC_FIRST_EDGE::2], delays[blocks.DTC_FIRST_EDGE + 1::2]
+    coarse = blocks.choose_coarse(high - low)
+    bits = [(coarse, 0)] * blocks.DTC_FIRST_EDGE + [(coarse, code) for code in blocks.DTC_BIT_CODES]
+    bit_delays, _, dtc_data, used = blocks.run_dtc(corner, folder / "dtc_bits", bits)
+    cpu += used
+    table, chosen_line = blocks.dtc_table(bit_delays[blocks.DTC_FIRST_EDGE:], low, high)
+    log(f"model: DTC coarse {coarse}, spans {', '.join(f'{1e12 * s:.0f}' for s in high - low)} ps, "
+        f"INL {1e12 * blocks.inl(chosen_line):.2f} ps from {len(blocks.DTC_BIT_CODES)} codes")
+
+    # bbpd offset with the kit's mismatch, worst of the seeds
+    offsets = []
+    for seed in BBPD_SEEDS:
+        offset, used = blocks.run_bbpd(corner, folder / f"bbpd_seed{seed}", seed)
+        cpu += used
+        offsets.append(offset)
+    log("model: bbpd offset with mismatch, seeds " + ", ".join(
+        f"{seed}: {1e12 * offset:+.1f} ps" for seed, offset in zip(BBPD_SEEDS, offsets)))
+
+    # divider at the nominal ring frequency
+    divider_delays, _, divider_data, used = blocks.run_divider(corner, folder / "divider", NOMINAL_RATIO * F_REF)
+    cpu += used
+
+    # pump and detector at the nominal lock voltage
+    locks_ready.wait()
+    if "locks" not in ring:
+        raise blocks.BlockError("the ring chain gave no lock voltage")
+    vctrl = ring["locks"][NOMINAL_RATIO]["vtune"]
+    balance, used = blocks.pump_balance(corner, folder / "pump_balance", vctrl)
+    cpu += used
+    cycles, pump_data, used = blocks.run_pump(corner, folder / "pump", vctrl, balance)
+    cpu += used
+    static, used = blocks.pump_static(corner, folder / "pump_static", vctrl, cycles["trim"])
+    cpu += used
+
+    # filter, loaded by the ring at the nominal band
+    lpf_folder = folder / "lpf"
+    deck = blocks.write_deck(corner, "model_lpf.sp", lpf_folder,
+                             vectors=dict(filter_band=[ring["locks"][NOMINAL_RATIO]["band"]], filter_vctrl=[vctrl]))
+    _, used = blocks.run_ngspice(deck)
+    cpu += used
+
+    # edges of the reference path, the detector and the divider, frozen where each node switches
+    vdd = corner.vdd
+    reference = measure.crossings(dtc_data["time"], dtc_data["v(ref_in)"], vdd / 2, "rise")
+    middle = blocks.DTC_FIRST_EDGE + blocks.DTC_BIT_CODES.index(64)
+    points = blocks.edge_points("refbuf", dtc_data, reference[middle] - 0.3e-9, vdd)
+    points += blocks.edge_points("dtc", dtc_data, reference[middle] - 0.3e-9, vdd)
+    detector = measure.crossings(pump_data["time"], pump_data["reference"], vdd / 2, "rise")
+    points += blocks.edge_points("pfd", pump_data, detector[-3] - 0.3e-9, vdd)
+    divided = measure.crossings(divider_data["time"], divider_data["v(div_out)"], vdd / 2, "rise")
+    clock = measure.crossings(divider_data["time"], divider_data["v(vco_out)"], vdd / 2, "rise")
+    points += blocks.edge_points("divider", divider_data, clock[clock < divided[-1]][-1] - 50e-12, vdd)
+    edge_folder = folder / "edges"
+    deck = blocks.write_deck(corner, "model_edges_noise.sp", edge_folder,
+                             extra=f".param dtc_coarse0={coarse & 1} dtc_coarse1={coarse >> 1}\n",
+                             vectors=blocks.edge_noise_vectors(points, vdd), counts={"edge_count": len(points)})
+    text, used = blocks.run_ngspice(deck)
+    cpu += used
+    edges = blocks.edge_jitter(points, edge_folder, text)
+
+    return dict(startup=startup, coarse=coarse, table=table, offsets=offsets,
+                divider_delay=float(np.mean(divider_delays)), balance=balance, cycles=cycles, static=static,
+                lpf=measure.load_wrdata(lpf_folder / "lpf_ac.txt"), lpf_noise=lpf_folder / "lpf_noise.txt",
+                pump_noise=folder / "pump_static" / "pump_noise.txt", edges=edges, cpu=cpu)
+
+
+# noise sources
+def spectrum_by_category(path, categories):
+    """Sum of the devices' spectra in each category, keyed by instance prefix."""
+    frequency, devices = blocks.load_noise(path)
+    sums = {}
+    for device, (total, _) in devices.items():
+        for prefix, category in categories.items():
+            if f".{prefix}." in f".{device}.":
+                sums[category] = sums.get(category, np.zeros_like(total)) + total
+                break
+    return frequency, sums
+
+
+def noise_sources(ring, other, f_ref):
+    sources = {}
+
+    # ring stages, from the impulse sensitivity and the frozen noise
+    phases, isf = ring["isf"]
+    sensitivity = np.interp(ring["freeze_phases"], phases, isf, period=1.0)
+    white, flicker = 0.0, []
+    for device, (device_white, device_flicker, exponent) in ring["stage"].items():
+        rate, term = noise.isf_terms(sensitivity, device_white, device_flicker, exponent, stages=3)
+        white += rate
+        if term[0] > 0:
+            flicker.append(term)
+    sources["ring stages"] = dict(kind="ring_phase", category="ring", white=white,
+                                  flicker=[list(term) for term in flicker])
+
+    # the ring's bias lines: current noise into vbn and vbp times the ring's sensitivity to it
+    for line in ("vbn", "vbp"):
+        frequency, sums = spectrum_by_category(ring["noise_folder"] / f"{line}_noise.txt",
+                                               {"xbias": "bias", "xvco": "ring"})
+        gain = ring["sensitivity"][line]
+        for category, psd in sums.items():
+            sources[f"ring {line} from {'bias cell' if category == 'bias' else 'ring'}"] = dict(
+                kind="frequency", category=category, frequency_hz=frequency.tolist(),
+                psd=(gain**2 * psd).tolist())
+
+    # pump output current, steered into vctrl only for the reset pulse: white noise scales
+    # by the duty, slow noise by its square
+    duty = other["cycles"]["reset"] * f_ref
+    frequency, devices = blocks.load_noise(other["pump_noise"])
+    for prefix, category in (("xcp", "pump"), ("xbias", "bias")):
+        psd = np.zeros_like(frequency)
+        for device, (total, slow) in devices.items():
+            if f".{prefix}." in f".{device}.":
+                psd += duty * (total - slow) + duty**2 * slow
+        sources[f"pump from {'pump' if category == 'pump' else 'bias cell'}"] = dict(
+            kind="pump_current", category=category, frequency_hz=frequency.tolist(), psd=psd.tolist())
+
+    # filter resistors and switch at vtune, and the bias cell through the open preset switch
+    frequency, sums = spectrum_by_category(other["lpf_noise"], {"xlpf": "filter", "xbias": "bias"})
+    for category, psd in sums.items():
+        sources[f"vtune from {'filter' if category == 'filter' else 'bias cell'}"] = dict(
+            kind="tune_voltage", category=category, frequency_hz=frequency.tolist(), psd=psd.tolist())
+
+    # reference path and divider edges
+    for block, entry in other["edges"].items():
+        sources[f"{block} edges"] = dict(kind="reference_time", category="reference", white_s2=entry["white_s2"],
+                                         flicker=[list(term) for term in entry["flicker"]])
+    return sources
+
+
+# parameters
+def curves_of(points, bands):
+    curves = {}
+    for band in bands:
+        tunes = sorted(points[band])
+        curves[band] = (np.array(tunes), np.array([points[band][tune] for tune in tunes]))
+    return curves
+
+
+def band_curves(points):
+    """Each band's measured points; a band measured at the preset alone borrows the shape of the
+    nearest band with a curve, scaled to its own preset frequency."""
+    measured = {band: values for band, values in points.items() if len(values) > 1}
+    curves = {}
+    for band, values in points.items():
+        if band in measured:
+            tunes = sorted(values)
+            curves[band] = (np.array(tunes), np.array([values[t] for t in tunes]))
+            continue
+        nearest = min(measured, key=lambda other: abs(other - band))
+        tunes = sorted(measured[nearest])
+        scale = values[PRESET_VTUNE] / measured[nearest][PRESET_VTUNE]
+        curves[band] = (np.array(tunes), scale * np.array([measured[nearest][t] for t in tunes]))
+    return curves
+
+
+def filter_parameters(lpf):
+    """The ladder nearest the measured transimpedance, from the lpf bench's fit as a start."""
+    frequency, transimpedance, impedance = blocks.filter_response(lpf)
+    band = (frequency >= 1e3) & (frequency <= 100e6)
+    fit = filter_fit(frequency[band], impedance[band], transimpedance[band])
+    s = 2j * np.pi * frequency[band]
+    tz = fit["r1"] * fit["c1"]
+    t3 = 1 / (2 * np.pi * fit["tune_pole"])
+    _, _, cx = solve(np.column_stack([s, s / (1 + s * tz), s / (1 + s * t3)]), 1 / impedance[band])
+    guess = (fit["r1"], fit["c1"], fit["c2"], t3 / cx, cx)
+    return blocks.fit_ladder(frequency, transimpedance, guess)
+
+
+def build_parameters(corner, ring, other, sources, jitter_s):
+    static, cycles = other["static"], other["cycles"]
+    icp = (static["up"] + static["down"]) / 2
+    ladder, misfit = filter_parameters(other["lpf"])
+    frequency, transimpedance, _ = blocks.filter_response(other["lpf"])
+    # extra charge beyond the mismatch during the reset pulse, as a steady current
+    leak = (cycles["charge"] - (static["up"] - static["down"]) * cycles["reset"]) * F_REF
+    worst_offset = max(other["offsets"], key=abs)
+    parameters = Parameters(
+        corner=corner.name, vdd=corner.vdd, temp=corner.temp, f_ref_hz=F_REF,
+        band_curves=ring["curves"], divider_delay_s=other["divider_delay"],
+        dtc_delay_s=other["table"], pfd_reset_s=cycles["reset"],
+        icp_up_a=static["up"], icp_dn_a=static["down"], pump_leak_a=leak,
+        r1_ohm=ladder[0], c1_f=ladder[1], c2_f=ladder[2], r3_ohm=ladder[3], c3_f=ladder[4],
+        vpreset_v=static["vpreset"], bbpd_offset_s=worst_offset, bbtrim_step_s=BBTRIM_STEP,
+        bbtrim_zero_code=BBTRIM_ZERO_CODE, bbpd_jitter_s=jitter_s, bias_startup_s=other["startup"],
+        filter_response=dict(frequency_hz=frequency.tolist(), real_ohm=transimpedance.real.tolist(),
+                             imag_ohm=transimpedance.imag.tolist()),
+        static_phase_error_s=-cycles["charge"] / icp, noise=sources)
+    parameters.check()
+    return parameters, misfit
+
+
+# loop figures
+def loop_at(parameters, ring, ratio):
+    lock = ring["locks"][ratio]
+    icp = (parameters.icp_up_a + parameters.icp_dn_a) / 2
+    transimpedance = continuous.Transimpedance(parameters.filter_response["frequency_hz"],
+                                               np.array(parameters.filter_response["real_ohm"])
+                                               + 1j * np.array(parameters.filter_response["imag_ohm"]))
+    bandwidth, margin = continuous.loop_figures(icp, lock["kvco"], ratio, transimpedance, F_REF)
+
+    def gain(offset):
+        return continuous.open_loop_gain(offset, icp, lock["kvco"], ratio, transimpedance, F_REF)
+    return dict(bandwidth=bandwidth, margin=margin, gain=gain, icp=icp, kvco=lock["kvco"])
+
+
+def farthest_from_target(bandwidths):
+    """The ratio whose bandwidth lies farthest from 1 MHz on a log scale."""
+    return max(bandwidths, key=lambda ratio: abs(np.log(bandwidths[ratio] / BANDWIDTH_TARGET)))
+
+
+def least_margin(margins):
+    return min(margins, key=lambda ratio: margins[ratio])
+
+
+def jitter_at(parameters, loop, ratio):
+    offset = NOISE_OFFSETS
+    gain = loop["gain"](offset)
+    f_out = ratio * F_REF
+    return noise.jitter_by_category(parameters.noise, offset, gain, ratio, loop["icp"], loop["kvco"], f_out, F_REF)
+
+
+# discrete path
+def discrete_rows(parameters, log):
+    """Lock time and fractional spur from model/discrete.py, or None while it is not built.
+
+    The calls are discrete.lock_time_us(parameters, word, seed) for the typical word and a
+    near-integer one (the worst is printed), and discrete.fractional_spur_dbc(parameters, seed),
+    which sweeps its own words and returns the worst spur.
+    """
+    try:
+        discrete = importlib.import_module("model.discrete")
+    except ModuleNotFoundError as error:
+        if error.name != "model.discrete":
+            raise
+        log("model: model/discrete.py is not built, so frac_spur_dbc and lock_time_us are not printed")
+        return None
+    lock_time = max(discrete.lock_time_us(parameters, word, seed=1) for word in (NOMINAL_RATIO, NEAR_INTEGER))
+    return dict(lock_time_us=lock_time, frac_spur_dbc=discrete.fractional_spur_dbc(parameters, seed=1))
+
+
+def main(argv=None):
+    argparse.ArgumentParser(description=__doc__.splitlines()[0]).parse_args(argv)
+    corner = blocks.Corner.from_environment()
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    lines = []
+    lock = threading.Lock()
+
+    def log(text):
+        with lock:
+            lines.append(text)
+            print(text, flush=True)
+
+    log(f"model: corner {corner.name} ({corner.vdd} V, {corner.temp} C), netlist {corner.netlist}, "
+        f"header {corner.header}")
+
+    # the two chains, one ngspice each; the other chain waits for the lock voltage
+    ring = {}
+    locks_ready = threading.Event()
+
+    def run_ring():
+        try:
+            ring.update(ring_chain(corner, log))
+        finally:
+            locks_ready.set()
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        ring_future = pool.submit(run_ring)
+        other_future = pool.submit(other_chain, corner, locks_ready, ring, log)
+        ring_future.result()
+        other = other_future.result()
+
+    # parameters, then the loop at each ratio; the bbpd's input jitter is the loop's own
+    parameters, misfit = build_parameters(corner, ring, other, noise_sources(ring, other, F_REF), 0.0)
+    loops = {ratio: loop_at(parameters, ring, ratio) for ratio in RATIOS}
+    jitters = {ratio: jitter_at(parameters, loops[ratio], ratio) for ratio in RATIOS}
+    worst_jitter = max(RATIOS, key=lambda ratio: jitters[ratio][0]["total"])
+    parameters.bbpd_jitter_s = jitters[NOMINAL_RATIO][0]["total"]
+    parameters.check()
+    (corner.folder / "parameters.json").write_text(parameters.to_json())
+
+    for ratio in RATIOS:
+        log(f"model: N = {ratio:g}: Icp {loops[ratio]['icp'] * 1e6:.1f} uA, Kvco {loops[ratio]['kvco'] / 1e6:.1f} MHz/V, "
+            f"bandwidth {loops[ratio]['bandwidth'] / 1e6:.3f} MHz, margin {loops[ratio]['margin']:.1f} deg, "
+            f"jitter {jitters[ratio][0]['total'] * 1e12:.2f} ps")
+    log(f"model: filter as a ladder R1 {parameters.r1_ohm / 1e3:.2f} kOhm, C1 {parameters.c1_f * 1e12:.2f} pF, "
+        f"C2 {parameters.c2_f * 1e12:.3f} pF, R3 {parameters.r3_ohm / 1e3:.2f} kOhm, "
+        f"C3 with the ring {parameters.c3_f * 1e12:.3f} pF, misfit {misfit:.2f} dB rms")
+    log(f"model: pump Icp up {parameters.icp_up_a * 1e6:.2f} uA, dn {parameters.icp_dn_a * 1e6:.2f} uA after trim "
+        f"(trim {other['cycles']['trim']:.4f} V, static balance {other['balance']:.4f} V), "
+        f"reset pulse {parameters.pfd_reset_s * 1e12:.0f} ps, charge {other['cycles']['charge'] * 1e15:.3f} fC a cycle")
+    log("model: jitter_ps and its split are an estimate from .noise and the ring's impulse sensitivity, "
+        "integrated from 10 kHz to 25 MHz")
+
+    bandwidth_ratio = farthest_from_target({ratio: loops[ratio]["bandwidth"] for ratio in RATIOS})
+    margin_ratio = least_margin({ratio: loops[ratio]["margin"] for ratio in RATIOS})
+    split = jitters[worst_jitter][0]
+    figures = {
+        "bandwidth_mhz": loops[bandwidth_ratio]["bandwidth"] / 1e6,
+        "phase_margin_deg": loops[margin_ratio]["margin"],
+        "jitter_ps": split["total"] * 1e12,
+    }
+    for category in noise.CATEGORIES:
+        figures[f"jitter_{category}_ps"] = split[category] * 1e12
+    figures.update({
+        "jitter_ratio": worst_jitter,
+        "bandwidth_ratio": bandwidth_ratio,
+        "margin_ratio": margin_ratio,
+        **{f"bandwidth_n{ratio:g}_mhz".replace(".", "p"): loops[ratio]["bandwidth"] / 1e6 for ratio in RATIOS},
+        **{f"phase_margin_n{ratio:g}_deg".replace(".", "p"): loops[ratio]["margin"] for ratio in RATIOS},
+        "ring_power_mw": ring["ring_power"],
+        "icp_ua": (parameters.icp_up_a + parameters.icp_dn_a) / 2 * 1e6,
+        "pump_mismatch_pct": measure.mismatch_pct(parameters.icp_up_a, parameters.icp_dn_a),
+        "static_phase_error_ps": abs(parameters.static_phase_error_s) * 1e12,
+        "bbpd_offset_mismatch_ps": abs(parameters.bbpd_offset_s) * 1e12,
+        "dtc_inl_ps": blocks.inl(parameters.dtc_delay_s[other["coarse"]]) * 1e12,
+        "divider_delay_ps": parameters.divider_delay_s * 1e12,
+    })
+
+    rows = discrete_rows(parameters, log)
+    if rows:
+        figures.update(rows)
+
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    figures["cpu_s"] = ring["cpu"] + other["cpu"] + usage.ru_utime + usage.ru_stime
+    log("model: CPU seconds by deck: " + ", ".join(
+        f"{name.replace(str(corner.folder) + '/', '')} {seconds:.1f}" for name, seconds in blocks.CPU_BY_DECK.items())
+        + f"; the bench's own Python {usage.ru_utime + usage.ru_stime:.1f}")
+    np.savez(corner.folder / "phase_noise.npz", offset=NOISE_OFFSETS, ratio=worst_jitter,
+             **{name: spectrum for name, spectrum in jitters[worst_jitter][1].items()})
+    (corner.folder / "model.log").write_text("\n".join(lines) + "\n")
+    for name, value in figures.items():
+        measure.print_figure(name, value)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (blocks.BlockError, measure.MeasureError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

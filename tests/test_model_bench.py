@@ -1,0 +1,278 @@
+"""Measurements of the model bench on signals with known answers, and on garbled inputs."""
+
+import numpy as np
+import pytest
+
+from benches import model as bench
+from benches import model_blocks as blocks
+from benches.measure import MeasureError
+
+PERIOD = 1.1e-9
+VDD = 1.8
+
+
+# impulse sensitivity
+def kicked_edges(shifts, kicks, start=0.0, count=80):
+    """Edge times of six kinds spread over the period, each later by the shifts of the kicks before it."""
+    rows = []
+    for kind in range(6):
+        times = start + kind * PERIOD / 6 + np.arange(count) * PERIOD
+        later = np.array([shifts[kicks < time].sum() for time in times])
+        rows.append(np.column_stack([times + later, np.full(count, kind)]))
+    edges = np.concatenate(rows)
+    return edges[np.argsort(edges[:, 0])]
+
+
+def test_phase_shifts_recover_each_kick():
+    kicks = blocks.kick_times(PERIOD, kicks=8)
+    shifts = np.array([3e-12, -2e-12, 5e-12, 0.5e-12, -4e-12, 1e-12, 2.5e-12, -1e-12])
+    period, found, residual = blocks.phase_shifts(kicked_edges(shifts, kicks), kicks, PERIOD)
+    assert period == pytest.approx(PERIOD, rel=1e-9)
+    assert found == pytest.approx(shifts, abs=1e-16)
+    assert residual < 1e-15
+
+
+def test_phase_shifts_need_clean_periods_before_the_first_kick():
+    kicks = blocks.kick_times(PERIOD, kicks=4, warmup=1)
+    with pytest.raises(blocks.BlockError):
+        blocks.phase_shifts(kicked_edges(np.zeros(4), kicks), kicks, PERIOD)
+
+
+def ring_waves(time, kicks, shifts):
+    """Three ring nodes a third of a period apart, each delayed by the kicks before."""
+    delay = np.array([shifts[kicks < t].sum() for t in time])
+    return [VDD / 2 * (1 + np.sin(2 * np.pi * ((time - delay) / PERIOD - node / 3))) for node in range(3)]
+
+
+def test_a_delaying_kick_gives_a_negative_sensitivity():
+    kicks = blocks.kick_times(PERIOD, kicks=4)
+    shifts = np.array([2e-12, 2e-12, -1e-12, 4e-12])
+    time = np.arange(0, kicks[-1] + 3 * PERIOD, PERIOD / 400)
+    phases, sensitivity, period, _ = blocks.impulse_sensitivity(time, ring_waves(time, kicks, shifts), kicks,
+                                                                PERIOD, VDD / 2, charge=1e-15)
+    assert period == pytest.approx(PERIOD, rel=1e-4)
+    expected = -2 * np.pi * shifts / PERIOD / 1e-15
+    assert np.all(np.diff(phases) > 0)
+    assert sorted(sensitivity) == pytest.approx(sorted(expected), rel=0.02)
+
+
+def test_kick_source_carries_the_charge():
+    text = blocks.kick_source([1e-9], charge=2e-15, width=10e-12)
+    values = [float(word) for line in text.splitlines()[1:] for word in line.lstrip("+ ").split()
+              if word not in (")",)]
+    times, currents = np.array(values[0::2]), np.array(values[1::2])
+    assert np.trapezoid(currents, times) == pytest.approx(2e-15, rel=1e-9)
+
+
+def test_freeze_outside_the_run_fails():
+    time = np.linspace(0, 5e-9, 100)
+    with pytest.raises(blocks.BlockError):
+        blocks.freeze_levels(time, [np.zeros(100)], 4.5e-9, PERIOD)
+
+
+# noise files
+def write_noise(path, names, rows):
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.6e}" for v in row) for row in rows) + "\n")
+
+
+def test_load_noise_tells_devices_from_their_parts(tmp_path):
+    names = ["frequency", "onoise_spectrum", "onoise.m.x1.m1", "onoise.m.x1.m1.1overf", "onoise.m.x1.m1.id",
+             "onoise_r.x1.r1", "onoise_r.x1.r1_1overf", "onoise_r.x1.r1_thermal"]
+    write_noise(tmp_path / "noise.txt", names, [[1e3, 9, 5, 4, 1, 2, 0, 2], [1e4, 3, 2, 1, 1, 2, 0, 2]])
+    frequency, devices = blocks.load_noise(tmp_path / "noise.txt")
+    assert frequency.tolist() == [1e3, 1e4]
+    assert sorted(devices) == ["m.x1.m1", "r.x1.r1"]
+    assert devices["m.x1.m1"][0].tolist() == [5, 2]
+    assert devices["m.x1.m1"][1].tolist() == [4, 1]
+
+
+def test_noise_file_without_devices_fails(tmp_path):
+    write_noise(tmp_path / "noise.txt", ["frequency", "onoise_spectrum"], [[1e3, 1.0], [1e4, 1.0]])
+    with pytest.raises(blocks.BlockError):
+        blocks.load_noise(tmp_path / "noise.txt")
+
+
+def test_flicker_part_without_its_total_fails(tmp_path):
+    write_noise(tmp_path / "noise.txt", ["frequency", "onoise.m.x1.m1.1overf"], [[1e3, 1.0], [1e4, 1.0]])
+    with pytest.raises(blocks.BlockError):
+        blocks.load_noise(tmp_path / "noise.txt")
+
+
+def test_garbled_noise_file_fails(tmp_path):
+    (tmp_path / "noise.txt").write_text("frequency onoise.m.x1.m1 onoise.m.x1.m1.1overf\n1e3 2 x\n")
+    with pytest.raises(MeasureError):
+        blocks.load_noise(tmp_path / "noise.txt")
+
+
+def test_split_noise_recovers_white_level_and_flicker_law():
+    frequency = np.geomspace(1e3, 1e7, 5)
+    flicker = 2e-18 / frequency**0.85
+    white, coefficient, exponent = blocks.split_noise(frequency, 3e-24 + flicker, flicker, 1e6, 1e3, 1e5)
+    assert white == pytest.approx(3e-24, rel=1e-6)
+    assert coefficient == pytest.approx(2e-18, rel=1e-6)
+    assert exponent == pytest.approx(0.85, rel=1e-6)
+
+
+# decks
+def test_compose_puts_negative_values_in_parentheses_and_pads_one_value():
+    text = blocks.compose_block({"run_vbn": [0.0, 1e-6, -1e-6], "isf_band": [8]}, counts={"run_count": 3})
+    assert "compose run_vbn values 0 1e-06 (-1e-06) (-1e-06)" in text
+    assert "compose isf_band values 8 8" in text
+    assert "let run_count = 3" in text
+
+
+def test_compose_of_nothing_fails():
+    with pytest.raises(blocks.BlockError):
+        blocks.compose_block({"run_bands": []})
+
+
+NODES = dict(ref_dtc="a", div_out="b", ref_clk="c", bb_early="d", vdd="vdd", vss="0")
+
+
+def test_bbpd_instance_without_trim(tmp_path):
+    (tmp_path / "cells.spice").write_text(".subckt bbpd ref_dtc div_out ref_clk bb_early vdd vss\n.ends\n")
+    assert blocks.bbpd_instance(tmp_path / "cells.spice", "xdut", NODES).splitlines() == ["xdut a b c d vdd 0 bbpd"]
+
+
+def test_bbpd_trim_pins_take_the_zero_code(tmp_path):
+    trims = " ".join(f"bbtrim{bit}" for bit in range(7))
+    (tmp_path / "cells.spice").write_text(f".subckt bbpd ref_dtc div_out ref_clk\n+ {trims} bb_early vdd vss\n.ends\n")
+    lines = blocks.bbpd_instance(tmp_path / "cells.spice", "xdut", NODES, trim_code=64).splitlines()
+    assert lines[0].split()[:4] == ["xdut", "a", "b", "c"]
+    assert "vxdut_bbtrim6 xdut_bbtrim6_source 0 {vdd}" in lines
+    assert "vxdut_bbtrim0 xdut_bbtrim0_source 0 0" in lines
+
+
+def test_bbpd_with_an_unknown_port_fails(tmp_path):
+    (tmp_path / "cells.spice").write_text(".subckt bbpd ref_dtc div_out ref_clk bb_early enable vdd vss\n.ends\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.bbpd_instance(tmp_path / "cells.spice", "xdut", NODES)
+
+
+def test_mismatch_header_switches_the_kit_mismatch_on(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param MC_MM_SWITCH=0\n.option seed=1 \n.temp 27\n")
+    corner = blocks.Corner("tt", 1.8, 27, header, tmp_path / "cells.spice", tmp_path)
+    text = blocks.mismatch_header(corner, 3, tmp_path / "seed").read_text()
+    assert ".param MC_MM_SWITCH=1" in text and ".option seed=3" in text and ".option seed=1" not in text
+
+
+def test_header_without_the_mismatch_switch_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.temp 27\n")
+    corner = blocks.Corner("tt", 1.8, 27, header, tmp_path / "cells.spice", tmp_path)
+    with pytest.raises(blocks.BlockError):
+        blocks.mismatch_header(corner, 3, tmp_path / "seed")
+
+
+# DTC
+def bowed(codes, start=1.17e-9, step=11.5e-12, bow=2e-16):
+    loads = np.asarray(codes, dtype=float)
+    return start + step * loads + bow * loads**2
+
+
+def test_dtc_table_rebuilds_a_bowed_line_from_its_bit_codes():
+    delays = bowed(blocks.DTC_BIT_CODES)
+    full = bowed(np.arange(128))
+    table, chosen = blocks.dtc_table(delays, [full[0]] * 4, [full[-1]] * 4)
+    assert chosen == pytest.approx(full, abs=1e-16)
+    assert table.shape == (4, 128)
+    assert blocks.inl(chosen) == pytest.approx(2e-16 * 63.5**2, rel=1e-3)
+
+
+def test_dtc_table_scales_other_coarse_settings_to_their_ends():
+    delays = bowed(blocks.DTC_BIT_CODES, bow=0.0)
+    table, _ = blocks.dtc_table(delays, [1e-9, 1.1e-9, 1.2e-9, 1.3e-9], [2e-9, 2.4e-9, 2.9e-9, 4e-9])
+    assert table[1, 0] == pytest.approx(1.1e-9) and table[1, -1] == pytest.approx(2.4e-9)
+    assert blocks.inl(table[3]) == pytest.approx(0, abs=1e-18)
+
+
+@pytest.mark.parametrize("spans, chosen", [
+    ([1.2e-9, 1.38e-9, 1.47e-9, 1.7e-9], 2),
+    ([1.7e-9, 1.47e-9, 1.38e-9, 1.2e-9], 1),
+    ([1.0e-9, 1.2e-9, 1.3e-9, 2.0e-9], 2),
+])
+def test_coarse_choice(spans, chosen):
+    assert blocks.choose_coarse(spans) == chosen
+
+
+def test_dtc_cycle_with_two_output_rises_fails():
+    time = np.linspace(0, 40e-9, 4001)
+    reference = np.where((time % 20e-9) < 10e-9, VDD, 0.0)
+    output = np.where(((time - 2e-9) % 5e-9) < 2.5e-9, VDD, 0.0)
+    data = {"time": time, "v(ref_buf)": reference, "v(ref_dtc)": output}
+    with pytest.raises(blocks.BlockError):
+        blocks.dtc_delays(data, VDD, 2)
+
+
+# pump and detector
+def pump_wave(charge, overlap, cycles=16):
+    time = np.arange(0, cycles * 20e-9 + 13.5e-9, 10e-12)
+    phase = (time - 3.5e-9) % 20e-9
+    reference = np.where((time >= 3.5e-9) & (phase < 10e-9), VDD, 0.0)
+    up = np.where((time >= 3.5e-9) & (phase > 0.1e-9) & (phase < 0.1e-9 + overlap), VDD, 0.0)
+    dn = np.where((time >= 3.5e-9) & (phase > 0.12e-9) & (phase < 0.12e-9 + overlap), VDD, 0.0)
+    current = np.where((time >= 3.5e-9) & (phase > 0.5e-9) & (phase < 1.5e-9), charge / 1e-9, 0.0)
+    return {"time": time, "i_vctrl": current, "trim": np.full(time.size, 0.9), "reference": reference,
+            "up_wave": up, "dn_wave": dn}
+
+
+@pytest.mark.parametrize("charge", [0.5e-15, -1.2e-15])
+def test_pump_cycles_read_charge_and_reset_pulse(charge):
+    found = blocks.pump_cycles(pump_wave(charge, 300e-12), VDD)
+    assert found["charge"] == pytest.approx(charge, rel=0.02)
+    assert found["reset"] == pytest.approx(280e-12, abs=15e-12)
+    assert found["trim"] == pytest.approx(0.9)
+
+
+def test_pump_run_without_a_dn_pulse_fails():
+    data = pump_wave(0.5e-15, 300e-12)
+    data["dn_wave"] = np.zeros(data["time"].size)
+    with pytest.raises(blocks.BlockError):
+        blocks.pump_cycles(data, VDD)
+
+
+# edges
+def test_edge_window_is_the_time_from_rail_to_mid_supply_at_the_crossing_slope():
+    time = np.linspace(0, 4e-9, 4001)
+    ramp = np.clip((time - 1e-9) * 1e9, 0, VDD)
+    data = {"time": time, "v(ref_buf)": np.full(time.size, VDD), "v(xdtc.ref_b)": ramp}
+    for name in ("ramp", "sharp1", "sharp2", "sharp3", "ref_dtc"):
+        column = dict(blocks.EDGE_BLOCKS["dtc"])[name]
+        data[column] = ramp
+    points = blocks.edge_points("dtc", data, 0.5e-9, VDD)
+    assert points[0]["instant"] == pytest.approx(1.9e-9, abs=2e-12)
+    assert points[0]["window"] == pytest.approx(0.9e-9, rel=1e-3)
+
+
+def test_node_that_never_switches_fails():
+    time = np.linspace(0, 4e-9, 401)
+    data = {column: np.zeros(time.size) for _, column in blocks.EDGE_BLOCKS["refbuf"]}
+    data["time"] = time
+    with pytest.raises(blocks.BlockError):
+        blocks.edge_points("refbuf", data, 0.0, VDD)
+
+
+# choices of the bench
+@pytest.mark.parametrize("bandwidths, ratio", [
+    ({16.0: 0.8e6, 18.25: 1.0e6, 20.0: 1.2e6}, 16.0),
+    ({16.0: 1.2e6, 18.25: 1.0e6, 20.0: 0.8e6}, 20.0),
+    ({16.0: 0.9e6, 18.25: 1.3e6, 20.0: 1.0e6}, 18.25),
+])
+def test_bandwidth_farthest_from_a_megahertz(bandwidths, ratio):
+    assert bench.farthest_from_target(bandwidths) == ratio
+
+
+@pytest.mark.parametrize("margins, ratio", [
+    ({16.0: 57.0, 18.25: 58.0, 20.0: 59.0}, 16.0),
+    ({16.0: 59.0, 18.25: 58.0, 20.0: 57.0}, 20.0),
+])
+def test_least_margin(margins, ratio):
+    assert bench.least_margin(margins) == ratio
+
+
+def test_band_measured_at_the_preset_alone_borrows_the_nearest_shape():
+    points = {7: {0.85: 0.9e9}, 8: {0.4: 0.88e9, 0.85: 0.95e9, 1.3: 1.0e9}}
+    curves = bench.band_curves(points)
+    assert curves[7][1] == pytest.approx(np.array([0.88e9, 0.95e9, 1.0e9]) * 0.9 / 0.95)
+    assert curves[8][0].tolist() == [0.4, 0.85, 1.3]
