@@ -17,7 +17,6 @@ import numpy as np
 
 from benches import measure
 from benches import model_blocks as blocks
-from benches.lpf_post import filter_fit, solve
 from model import continuous, noise
 from model.parameters import Parameters
 
@@ -48,11 +47,11 @@ def ring_chain(corner, log):
     cpu = 0.0
 
     # every band at the preset
-    # Every band at the preset, for the search's choice. These runs are sized for a ring as
-    # slow as the slow corner's, 0.5 GHz at band 0 and 5.9 % a band, so that every corner
-    # gets its periods.
+    # Every band at the preset, for the search's choice. These runs are sized for a ring a
+    # little slower than the slow corner's, 0.45 GHz at band 0 and 5.9 % a band, so that every
+    # corner gets four periods or more.
     bands = np.arange(blocks.BAND_COUNT)
-    guess = 0.5e9 * 1.059**bands
+    guess = 0.45e9 * 1.059**bands
     preset, _, used = blocks.ring_runs(corner, folder / "preset", bands, np.full(bands.size, PRESET_VTUNE),
                                        band_periods(guess), cycles=5)
     cpu += used
@@ -164,10 +163,14 @@ def other_chain(corner, locks_ready, ring, log):
     cpu += used
     low, high = delays[blocks.DTC_FIRST_EDGE::2], delays[blocks.DTC_FIRST_EDGE + 1::2]
     coarse = blocks.choose_coarse(high - low)
-    bits = [(coarse, 0)] * blocks.DTC_FIRST_EDGE + [(coarse, code) for code in blocks.DTC_BIT_CODES]
+    # codes 0 and 127 at this setting come from the search
+    codes = [code for code in blocks.DTC_BIT_CODES if code not in (0, 127)]
+    bits = [(coarse, 0)] * blocks.DTC_FIRST_EDGE + [(coarse, code) for code in codes]
     bit_delays, _, dtc_data, used = blocks.run_dtc(corner, folder / "dtc_bits", bits)
     cpu += used
-    table, chosen_line = blocks.dtc_table(bit_delays[blocks.DTC_FIRST_EDGE:], low, high)
+    measured = dict(zip(codes, bit_delays[blocks.DTC_FIRST_EDGE:]))
+    measured.update({0: low[coarse], 127: high[coarse]})
+    table, chosen_line = blocks.dtc_table([measured[code] for code in blocks.DTC_BIT_CODES], low, high)
     log(f"model: DTC coarse {coarse}, spans {', '.join(f'{1e12 * s:.0f}' for s in high - low)} ps, "
         f"INL {1e12 * blocks.inl(chosen_line):.2f} ps from {len(blocks.DTC_BIT_CODES)} codes")
 
@@ -206,7 +209,7 @@ def other_chain(corner, locks_ready, ring, log):
     # edges of the reference path, the detector and the divider, frozen where each node switches
     vdd = corner.vdd
     reference = measure.crossings(dtc_data["time"], dtc_data["v(ref_in)"], vdd / 2, "rise")
-    middle = blocks.DTC_FIRST_EDGE + blocks.DTC_BIT_CODES.index(64)
+    middle = blocks.DTC_FIRST_EDGE + codes.index(64)
     points = blocks.edge_points("refbuf", dtc_data, reference[middle] - 0.3e-9, vdd)
     points += blocks.edge_points("dtc", dtc_data, reference[middle] - 0.3e-9, vdd)
     detector = measure.crossings(pump_data["time"], pump_data["reference"], vdd / 2, "rise")
@@ -317,23 +320,16 @@ def band_curves(points):
     return curves
 
 
-def filter_parameters(lpf):
-    """The ladder nearest the measured transimpedance, from the lpf bench's fit as a start."""
-    frequency, transimpedance, impedance = blocks.filter_response(lpf)
-    band = (frequency >= 1e3) & (frequency <= 100e6)
-    fit = filter_fit(frequency[band], impedance[band], transimpedance[band])
-    s = 2j * np.pi * frequency[band]
-    tz = fit["r1"] * fit["c1"]
-    t3 = 1 / (2 * np.pi * fit["tune_pole"])
-    _, _, cx = solve(np.column_stack([s, s / (1 + s * tz), s / (1 + s * t3)]), 1 / impedance[band])
-    guess = (fit["r1"], fit["c1"], fit["c2"], t3 / cx, cx)
-    return blocks.fit_ladder(frequency, transimpedance, guess)
+def filter_parameters(lpf, netlist):
+    """The ladder nearest the measured transimpedance, from the drawn values as a start."""
+    frequency, transimpedance, _ = blocks.filter_response(lpf)
+    return blocks.fit_ladder(frequency, transimpedance, blocks.drawn_filter(netlist))
 
 
 def build_parameters(corner, ring, other, sources, jitter_s):
     static, cycles = other["static"], other["cycles"]
     icp = (static["up"] + static["down"]) / 2
-    ladder, misfit = filter_parameters(other["lpf"])
+    ladder, misfit = filter_parameters(other["lpf"], corner.netlist)
     frequency, transimpedance, _ = blocks.filter_response(other["lpf"])
     # extra charge beyond the mismatch during the reset pulse, as a steady current
     leak = (cycles["charge"] - (static["up"] - static["down"]) * cycles["reset"]) * F_REF

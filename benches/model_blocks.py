@@ -222,7 +222,7 @@ def ring_runs(corner, folder, bands, tunes, periods, vbn=None, vbp=None, cycles=
 
 
 # impulse sensitivity
-ISF_KICKS = 24
+ISF_KICKS = 20
 ISF_SPACING = 2
 ISF_WARMUP = 6
 ISF_CHARGE = 1e-15
@@ -317,7 +317,7 @@ def impulse_sensitivity(time, waves, kicks, period_guess, level, charge=ISF_CHAR
     return phase[order], sensitivity[order], period, residual
 
 
-FREEZE_POINTS = 24
+FREEZE_POINTS = 20
 
 
 def freeze_levels(time, waves, start, period, count=FREEZE_POINTS):
@@ -546,6 +546,11 @@ EDGE_BLOCKS = {
                 ("div_out", "v(div_out)")],
 }
 EDGE_INPUTS = {"refbuf": 1, "dtc": 1, "pfd": 2, "divider": 2}
+# Nodes whose noise is measured. The others are held but left out, because each gave under
+# 0.1 ps an edge in a run over every node (tt, schematic) and every point costs a slow
+# operating point.
+EDGE_MEASURED = {"refbuf": ("ref_in_b", "buffer1"), "dtc": ("ramp", "sharp1", "sharp2"),
+                 "pfd": ("ref_set", "up_n", "up_i", "up"), "divider": ("q1", "ry", "rz")}
 EDGE_PREFIX = {"refbuf": "xrefbuf.", "dtc": "xdtc.", "pfd": "xpfd.", "divider": "xdivider."}
 # the PFD's dn path mirrors its up path and its edge counts as much at the pump
 EDGE_PATHS = {"refbuf": 1, "dtc": 1, "pfd": 2, "divider": 1}
@@ -560,6 +565,8 @@ def edge_points(block, data, start, vdd):
     time = data["time"]
     points = []
     for hold, column in EDGE_BLOCKS[block][EDGE_INPUTS[block]:]:
+        if hold not in EDGE_MEASURED[block]:
+            continue
         wave = data[column]
         found = []
         for direction in ("rise", "fall"):
@@ -757,3 +764,43 @@ def fit_ladder(frequency, transimpedance, guess):
     result = optimize.least_squares(residual, start, bounds=(start - np.log(5), start + np.log(5)))
     misfit_db = 20 / np.log(10) * float(np.sqrt(np.mean(result.fun[:f.size]**2)))
     return tuple(float(value) for value in np.exp(result.x)), misfit_db
+
+
+def drawn_filter(netlist):
+    """R1, C1, C2, R3 and C3 as the filter cell draws them, by the kit's typical models.
+
+    Resistors and MIMs are told apart by the nodes they join: R1 from zero to vctrl, R3
+    from vctrl to vtune, and the capacitors on zero, vctrl and vtune.
+    """
+    from model import filter_choice as kit
+
+    lines, inside = [], False
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "lpf"]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside and words:
+            lines.append(line)
+    resistors, capacitors = {}, {"zero": 0.0, "vctrl": 0.0, "vtune": 0.0}
+    for line in lines:
+        words = line.split()
+        sizes = {key.lower(): value for key, _, value in (word.partition("=") for word in words if "=" in word)}
+        try:
+            width, length = float(sizes["w"]), float(sizes["l"])
+        except (KeyError, ValueError):
+            continue
+        if "res_high_po" in line:
+            nodes = frozenset(words[1:3])
+            resistors[nodes] = kit.RESISTOR_HEAD + kit.RESISTOR_PER_UM * (length + kit.RESISTOR_LENGTH_OFFSET) \
+                * 1.409 / (width - 0.001)
+        elif "cap_mim" in line and words[1] in capacitors:
+            capacitors[words[1]] += kit.MIM_DENSITY * (width + kit.MIM_GROWTH) * (length + kit.MIM_GROWTH)
+    try:
+        r1, r3 = resistors[frozenset(("zero", "vctrl"))], resistors[frozenset(("vtune", "vctrl"))]
+    except KeyError:
+        raise BlockError(f"{netlist}: the lpf cell has no res_high_po from zero or vtune to vctrl") from None
+    if min(capacitors.values()) <= 0:
+        raise BlockError(f"{netlist}: the lpf cell lacks a MIM on zero, vctrl or vtune")
+    return r1, capacitors["zero"], capacitors["vctrl"], r3, capacitors["vtune"]

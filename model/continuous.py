@@ -1,22 +1,13 @@
 """Continuous-time loop: open-loop gain, unity-gain frequency and phase margin."""
 
 import numpy as np
-from scipy import optimize, signal
+from scipy import interpolate, optimize, signal
 
 TWO_PI = 2 * np.pi
 SEARCH_LOW = 1e4
 SEARCH_HIGH = 1e8
 PRESET_VTUNE = 0.85
 BAND_RETRIES = 2
-
-
-def local_gain(vtune, frequency, at):
-    """Slope of a quadratic through the three points nearest `at`, evaluated there."""
-    vtune, frequency = np.asarray(vtune, dtype=float), np.asarray(frequency, dtype=float)
-    nearest = np.argsort(np.abs(vtune - at))[:3]
-    if nearest.size < 3:
-        return float((frequency[-1] - frequency[0]) / (vtune[-1] - vtune[0]))
-    return float(np.polyval(np.polyder(np.polyfit(vtune[nearest], frequency[nearest], 2)), at))
 
 
 def search_band(preset_hz, target_hz):
@@ -31,7 +22,8 @@ def lock_point(band_curves, target_hz, preset_vtune=PRESET_VTUNE, retries=BAND_R
 
     The band is the one whose frequency at the preset vtune is nearest the target (the
     slower on a tie). If its curve can't reach the target, the band steps toward it, as
-    the sequencer's retries do.
+    the sequencer's retries do. A monotone cubic through the band's points gives the lock
+    voltage and the gain there, because the curves bend most at low vtune.
     """
     band = search_band({band: float(np.interp(preset_vtune, *map(np.asarray, curve)))
                         for band, curve in band_curves.items()}, target_hz)
@@ -40,8 +32,9 @@ def lock_point(band_curves, target_hz, preset_vtune=PRESET_VTUNE, retries=BAND_R
         if np.any(np.diff(frequency) <= 0):
             raise ValueError(f"band {band}: frequency does not rise with vtune")
         if frequency[0] <= target_hz <= frequency[-1]:
-            at = float(np.interp(target_hz, frequency, vtune))
-            return band, at, local_gain(vtune, frequency, at)
+            curve = interpolate.PchipInterpolator(vtune, frequency)
+            at = optimize.brentq(lambda v: curve(v) - target_hz, vtune[0], vtune[-1], xtol=1e-6)
+            return band, float(at), float(curve.derivative()(at))
         band += 1 if target_hz > frequency[-1] else -1
         if band not in band_curves:
             break

@@ -276,3 +276,40 @@ def test_band_measured_at_the_preset_alone_borrows_the_nearest_shape():
     curves = bench.band_curves(points)
     assert curves[7][1] == pytest.approx(np.array([0.88e9, 0.95e9, 1.0e9]) * 0.9 / 0.95)
     assert curves[8][0].tolist() == [0.4, 0.85, 1.3]
+
+
+# filter
+LPF_CELL = """.subckt lpf vctrl vtune hold vpreset vdd vss
+XR1 zero vctrl vss sky130_fd_pr__res_high_po W=1.41 L=59.58 mult=1 m=1
+XC1_0 zero vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
+XC1_1 zero vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
+XC2_0 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=30 L=17 MF=1 m=1
+XR3 vtune vctrl vss sky130_fd_pr__res_high_po W=1.41 L=42.21 mult=1 m=1
+XC3 vtune vss sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1 m=1
+.ends
+"""
+
+
+def test_drawn_filter_reads_parts_by_their_nodes(tmp_path):
+    (tmp_path / "cells.spice").write_text(LPF_CELL)
+    r1, c1, c2, r3, c3 = blocks.drawn_filter(tmp_path / "cells.spice")
+    assert r1 == pytest.approx(14.0e3, rel=0.005)
+    assert r3 == pytest.approx(10.0e3, rel=0.005)
+    assert c1 == pytest.approx(2 * 1.818e-12, rel=0.005)
+    assert c2 == pytest.approx(2e-15 * 30.15 * 17.15, rel=1e-6)
+    assert c3 == pytest.approx(1.0e-12, rel=0.01)
+
+
+def test_filter_without_r3_fails(tmp_path):
+    (tmp_path / "cells.spice").write_text(LPF_CELL.replace("XR3 vtune vctrl", "XR3 vtune other"))
+    with pytest.raises(blocks.BlockError):
+        blocks.drawn_filter(tmp_path / "cells.spice")
+
+
+def test_ladder_fit_recovers_the_drawn_values():
+    from model.continuous import ladder
+    frequency = np.geomspace(1e3, 1e9, 121)
+    values = (16.2e3, 61.9e-12, 1.4e-12, 25e3, 0.8e-12)
+    found, misfit = blocks.fit_ladder(frequency, ladder(*values)(frequency), tuple(1.3 * v for v in values))
+    assert found == pytest.approx(values, rel=5e-3)
+    assert misfit < 1e-3
