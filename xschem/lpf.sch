@@ -14,13 +14,13 @@ T {Third-order loop filter with preset switch} -420 -520 0 0 0.4 0.4 {}
 T {Every MIM has its bottom plate (c1, metal 3) on vss, so the plate with the large parasitic to substrate
 is shorted and substrate noise stays off zero, vctrl and vtune. Top plates (c0) take the filter nodes.} -420 -470 0 0 0.25 0.25 {}
 T {zero} 0 -140 0 0 0.3 0.3 {}
-T {C1 is 34 units of 1.82 pF, 61.9 pF for the zero at 184 kHz with R1.
+T {C1 is 34 units of 1.82 pF, 61.9 pF for the zero at 159 kHz with R1.
 30 um is the largest side the kit draws for one MIM.} 300 -130 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 40 -40 0 0 {name=R1 W=1.41 L=59.58 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 40 -40 0 0 {name=R1 W=1.41 L=69.11 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 40 -70 0 0 {name=l1 lab=vctrl}
 C {devices/lab_pin.sym} 40 -10 0 0 {name=l2 lab=zero}
 C {devices/lab_pin.sym} 20 -40 0 0 {name=l3 lab=vss}
-T {R1 14.0 kOhm for 1 MHz with the pump and ring gains, 1.41 um wide (a kit width)} 65 -85 0 0 0.2 0.2 {}
+T {R1 16.2 kOhm centres the bandwidth between ss_hot and ff_cold (model bench), 1.41 um wide (a kit width)} 65 -85 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 40 120 0 0 {name=C1_0 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 40 90 0 0 {name=l4 lab=zero}
 C {devices/lab_pin.sym} 40 150 0 0 {name=l5 lab=vss}
@@ -158,24 +158,24 @@ C {devices/lab_pin.sym} 820 790 0 0 {name=l70 lab=zero}
 C {devices/lab_pin.sym} 820 850 0 0 {name=l71 lab=vss}
 T {C1 unit, 30 um kit limit} 845 775 0 0 0.2 0.2 {}
 T {second pole} 1700 -140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -40 0 0 {name=C2_0 model=cap_mim_m3_1 W=30 L=17 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -40 0 0 {name=C2_0 model=cap_mim_m3_1 W=30 L=11.33 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 -70 0 0 {name=l72 lab=vctrl}
 C {devices/lab_pin.sym} 1700 -10 0 0 {name=l73 lab=vss}
-T {C2 half, two give 2.07 pF = C1/30} 1725 -85 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 100 0 0 {name=C2_1 model=cap_mim_m3_1 W=30 L=17 MF=1 spiceprefix=X}
+T {C2 half, two give 1.38 pF = C1/45, the most margin the 50 MHz attenuation allows} 1725 -85 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 100 0 0 {name=C2_1 model=cap_mim_m3_1 W=30 L=11.33 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 70 0 0 {name=l74 lab=vctrl}
 C {devices/lab_pin.sym} 1700 130 0 0 {name=l75 lab=vss}
 T {C2 half} 1725 55 0 0 0.2 0.2 {}
 T {third pole} 2100 -140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 -40 0 0 {name=R3 W=1.41 L=42.21 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2100 -40 0 0 {name=R3 W=1.41 L=108.74 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2100 -70 0 0 {name=l76 lab=vctrl}
 C {devices/lab_pin.sym} 2100 -10 0 0 {name=l77 lab=vtune}
 C {devices/lab_pin.sym} 2080 -40 0 0 {name=l78 lab=vss}
-T {R3 10.0 kOhm, pole near 12 MHz with C3 and about 0.3 pF of ring gate} 2125 -85 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 100 0 0 {name=C3 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+T {R3 25.4 kOhm, pole near 8 MHz with C3 and about 0.3 pF of ring gate; a small C3 loads C2 less} 2125 -85 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 100 0 0 {name=C3 model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 70 0 0 {name=l79 lab=vtune}
 C {devices/lab_pin.sym} 2100 130 0 0 {name=l80 lab=vss}
-T {C3 1.0 pF, three times the ring gate so its spread moves the pole little} 2125 55 0 0 0.2 0.2 {}
+T {C3 0.5 pF, kept above the ring gate so the gate moves the pole less than C3 does} 2125 55 0 0 0.2 0.2 {}
 T {preset switch} 2600 -140 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 -40 0 0 {name=Mpreset_n W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
