@@ -1,10 +1,4 @@
-"""Model bench: the block decks at the corner give the loop's parameters, then the model runs.
-
-Run by signoff as the command of bench `model`, with SIGNOFF_HEADER, SIGNOFF_NETLIST and
-SIGNOFF_DIR set. Two chains of decks run side by side, one ngspice each: the ring (band
-curves, impulse sensitivity, frozen noise), and everything else (bias, DTC, bbpd with
-mismatch, divider, pump and detector, filter, edge noise).
-"""
+"""Model bench: the block decks at the corner give the loop's parameters, then the model runs."""
 
 import argparse
 import importlib

@@ -11,7 +11,6 @@ import numpy as np
 from benches import measure
 
 ROOT = Path(__file__).resolve().parents[1]
-BOLTZMANN = 1.380649e-23
 
 
 class BlockError(RuntimeError):

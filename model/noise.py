@@ -1,9 +1,4 @@
-"""Phase noise at the output by source, and the integrated jitter it gives (an estimate).
-
-Every source is shaped by its own transfer through the closed loop G / (1 + G). The
-sources come from .noise runs and the ring's impulse sensitivity, never from the jitter
-of a transient, in which ngspice's devices are silent.
-"""
+"""Phase noise at the output by source, and the integrated jitter it gives (an estimate)."""
 
 import numpy as np
 
