@@ -62,12 +62,12 @@ Random jitter is an estimate. ngspice has no periodic noise analysis and its dev
 
 | Source | How it is measured | Transfer to the output phase |
 |---|---|---|
-| ring stages | impulse sensitivity h at ring1 from 20 kicks of 1 fC in one transient; device noise from .noise with the three ring nodes frozen at 20 points of a cycle and the bias lines held | 1 / (1 + G) |
+| ring stages | impulse sensitivity h at ring1 from 20 kicks of 1 fC in one transient, and device noise from .noise with the three ring nodes frozen at 20 points of a cycle and the bias lines held | 1 / (1 + G) |
 | ring's own bias lines (V-to-I, mirrors) | .noise current into held vbn and vbp, times the ring's frequency shift for 1 uA injected there | FM, 1 / (f (1 + G)) |
 | bias cell | the bias cell's devices in the same runs, and in the pump's and filter's | as the path it takes |
 | pump, OTA and trim | .noise current into a held vctrl with both currents steered there, times the steering duty for white noise and its square for flicker | 2 pi N / Icp x G / (1 + G) |
 | filter resistors and switch | .noise at vtune with the pump open | Kvco / f / (1 + G) |
-| refbuf, DTC, PFD, divider | each node frozen where it crosses mid-supply; white edge variance S tau / (2 I^2), slow noise moves the edge by tau / I times the current | 2 pi f_out x G / (1 + G) |
+| refbuf, DTC, PFD, divider | each node frozen where it crosses mid-supply, with a white edge variance of S tau / (2 I^2) and slow noise moving the edge by tau / I times the current | 2 pi f_out x G / (1 + G) |
 
 For the ring stages, the kick shifts give h in rad/C. For each device we take the cycle mean of h^2 S for white noise, and the square of the cycle mean of h sqrt(S) for flicker, which is slow against the cycle and adds through the part of h that does not average out. The three stages are alike, so stage 1's devices count three times. The jitter is the phase noise integrated from 10 kHz to 25 MHz, divided by 2 pi f_out.
 
