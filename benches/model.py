@@ -1,7 +1,6 @@
 """Model bench: the block decks at the corner give the loop's parameters, then the model runs."""
 
 import argparse
-import importlib
 import resource
 import sys
 import threading
@@ -11,7 +10,7 @@ import numpy as np
 
 from benches import measure
 from benches import model_blocks as blocks
-from model import continuous, noise
+from model import continuous, discrete, noise
 from model.parameters import Parameters
 
 F_REF = 50e6
@@ -375,21 +374,15 @@ def jitter_at(parameters, loop, ratio):
 
 # discrete path
 def discrete_rows(parameters, log):
-    """Lock time and fractional spur from model/discrete.py, or None while it is not built.
-
-    The calls are discrete.lock_time_us(parameters, word, seed) for the typical word and a
-    near-integer one (the worst is printed), and discrete.fractional_spur_dbc(parameters, seed),
-    which sweeps its own words and returns the worst spur.
-    """
-    try:
-        discrete = importlib.import_module("model.discrete")
-    except ModuleNotFoundError as error:
-        if error.name != "model.discrete":
-            raise
-        log("model: model/discrete.py is not built, so frac_spur_dbc and lock_time_us are not printed")
-        return None
-    lock_time = max(discrete.lock_time_us(parameters, word, seed=1) for word in (NOMINAL_RATIO, NEAR_INTEGER))
-    return dict(lock_time_us=lock_time, frac_spur_dbc=discrete.fractional_spur_dbc(parameters, seed=1))
+    """Lock time (worst of the typical and a near-integer word) and the worst fractional spur over
+    the sweep of words, from the discrete-time path with the logic's bit-exact reference."""
+    worst_lock, lock_times = discrete.lock_time_worst(parameters)
+    worst_spur, levels, offsets = discrete.fractional_spurs(parameters)
+    for word, seconds in zip((discrete.TYPICAL_WORD, discrete.NEAR_INTEGER_WORD), lock_times):
+        log(f"model: lock from power-up at {discrete.ratio(word):.7f}: {seconds * 1e6:.2f} us")
+    for word, level, offset in zip(discrete.SPUR_WORDS, levels, offsets):
+        log(f"model: worst spur at {discrete.ratio(word):.7f}: {level:.1f} dBc at {offset / 1e3:.1f} kHz")
+    return dict(lock_time_us=worst_lock * 1e6, frac_spur_dbc=worst_spur)
 
 
 def main(argv=None):
@@ -470,9 +463,7 @@ def main(argv=None):
         "divider_delay_ps": parameters.divider_delay_s * 1e12,
     })
 
-    rows = discrete_rows(parameters, log)
-    if rows:
-        figures.update(rows)
+    figures.update(discrete_rows(parameters, log))
 
     usage = resource.getrusage(resource.RUSAGE_SELF)
     figures["cpu_s"] = ring["cpu"] + other["cpu"] + usage.ru_utime + usage.ru_stime

@@ -51,6 +51,19 @@ def dtc_delays():
     return table
 
 
+def ladder_response(r1, c1, c2, r3, c3):
+    """vctrl current to vtune voltage of the drawn ladder, in place of the lpf bench's measured one."""
+    frequency = np.logspace(4, 8, 81)
+    s = 2j * np.pi * frequency
+    output_branch = r3 + 1 / (s * c3)
+    shunt = 1 / (s * c2) * output_branch / (1 / (s * c2) + output_branch)
+    zero_branch = r1 + 1 / (s * c1)
+    vctrl = zero_branch * shunt / (zero_branch + shunt)
+    transimpedance = vctrl / (s * c3 * output_branch)
+    return dict(frequency_hz=frequency.tolist(), real_ohm=transimpedance.real.tolist(),
+                imag_ohm=transimpedance.imag.tolist())
+
+
 def parameters():
     return Parameters(
         corner="tt",
@@ -83,4 +96,7 @@ def parameters():
         bbpd_jitter_s=0.0,
         # the project row bias_startup's limit of 2 us, the sequencer's BIAS time
         bias_startup_s=2e-6,
+        filter_response=ladder_response(14.0e3, 61.9e-12, 2.07e-12, 10.0e3, 1.33e-12),
+        # the pump's mismatch over its current times the reset pulse, divider early
+        static_phase_error_s=-(100.12e-6 - 99.88e-6) / 100e-6 * 313e-12,
     )
