@@ -1,8 +1,10 @@
 rawtide-synth DTC bench: reference buffer and DTC, every code at the corner's coarse setting
 
 * The sharpener turns any error in the slow ramp into edge time, so the tolerances are
-* tight. With them every delay lies within 0.3 ps of a run with 5 ps steps.
-.option klu bypass=1 reltol=2e-4 trtol=1
+* tight. With them every delay of codes 0 to 31 at tt lies within 1.1 ps of a run with
+* 5 ps steps, and their INL within 0.5 ps. Device bypass stays off: it gave the loop
+* a wrong operating point at ff_cold.
+.option klu reltol=5e-4 trtol=1
 .param search=1 coarse0_set=0 coarse1_set=0
 
 * supplies, one for each cell under test
@@ -40,9 +42,10 @@ cw_ref_clk ref_clk 0 15f
 cw_div_out div_out 0 8f
 
 * code and coarse
-* Each pin is written 4 ns after a reference edge, so edge n runs with the code written
-* after edge n - 1. The first run (search = 1) puts codes 0 and 127 on alternate edges
-* and moves the coarse setting every two edges, from 0 at edge 2 to 3 at edge 8. The
+* Each code pin is written 4 ns after a reference edge, so edge n runs with the code
+* written after edge n - 1. The first run (search = 1) puts codes 0 and 127 on alternate
+* edges and moves the coarse setting every two edges, from 0 at edge 2 to 3 at edge 8.
+* The coarse pins are not latched, so they move 14 ns after an edge, once the ramp is reset. The
 * second run (search = 0) holds the chosen setting and counts the code from 0 at edge 2
 * to 127 at edge 129. Every pin's source is the sum of both patterns, one of them at
 * zero amplitude, and 1 kOhm stands for the cell buffer's output.
@@ -54,8 +57,8 @@ vcount3 code3_source search_code pulse(0 {vdd*(1-search)} 185n 100p 100p 159.9n 
 vcount4 code4_source search_code pulse(0 {vdd*(1-search)} 345n 100p 100p 319.9n 640n)
 vcount5 code5_source search_code pulse(0 {vdd*(1-search)} 665n 100p 100p 639.9n 1280n)
 vcount6 code6_source search_code pulse(0 {vdd*(1-search)} 1305n 100p 100p 1279.9n 2560n)
-vsearch_coarse0 search_coarse0 0 pulse(0 {vdd*search} 65n 100p 100p 39.9n 80n)
-vsearch_coarse1 search_coarse1 0 pulse(0 {vdd*search} 105n 100p 100p 1u 2u)
+vsearch_coarse0 search_coarse0 0 pulse(0 {vdd*search} 75n 100p 100p 39.9n 80n)
+vsearch_coarse1 search_coarse1 0 pulse(0 {vdd*search} 115n 100p 100p 1u 2u)
 vset_coarse0 coarse0_source search_coarse0 {vdd*(1-search)*coarse0_set}
 vset_coarse1 coarse1_source search_coarse1 {vdd*(1-search)*coarse1_set}
 
