@@ -1,4 +1,4 @@
-rawtide-synth bbpd: decisions, retimed settling, offset and loads
+rawtide-synth bbpd: decisions, retimed settling, offset, loads and delay trim
 
 vsup vdd 0 {vdd}
 vbb vdd vdd_bbpd 0
@@ -36,7 +36,30 @@ vqref ref_drv ref_dtc 0
 vqdiv div_drv div_out 0
 vqclk ref_clk ref_clk_in 0
 
-xdut ref_dtc div_out ref_clk_in bb_early vdd_bbpd 0 bbpd
+* trim code from kit buffers of about 1 kOhm, reset to 64
+vtrim0 trim0_src 0 pulse(0 0 0 1n 1n 1n 2n)
+vtrim1 trim1_src 0 pulse(0 0 0 1n 1n 1n 2n)
+vtrim2 trim2_src 0 pulse(0 0 0 1n 1n 1n 2n)
+vtrim3 trim3_src 0 pulse(0 0 0 1n 1n 1n 2n)
+vtrim4 trim4_src 0 pulse(0 0 0 1n 1n 1n 2n)
+vtrim5 trim5_src 0 pulse(0 0 0 1n 1n 1n 2n)
+vtrim6 trim6_src 0 pulse({vdd} {vdd} 0 1n 1n 1n 2n)
+rtrim0 trim0_src bbtrim0 1k
+rtrim1 trim1_src bbtrim1 1k
+rtrim2 trim2_src bbtrim2 1k
+rtrim3 trim3_src bbtrim3 1k
+rtrim4 trim4_src bbtrim4 1k
+rtrim5 trim5_src bbtrim5 1k
+rtrim6 trim6_src bbtrim6 1k
+cw_trim0 bbtrim0 0 2f
+cw_trim1 bbtrim1 0 2f
+cw_trim2 bbtrim2 0 2f
+cw_trim3 bbtrim3 0 2f
+cw_trim4 bbtrim4 0 2f
+cw_trim5 bbtrim5 0 2f
+cw_trim6 bbtrim6 0 2f
+
+xdut ref_dtc div_out ref_clk_in bbtrim0 bbtrim1 bbtrim2 bbtrim3 bbtrim4 bbtrim5 bbtrim6 bb_early vdd_bbpd 0 bbpd
 
 * stand-in for a standard-cell input plus its wire
 cload bb_early 0 5f
@@ -57,6 +80,18 @@ set vl = "$&vlow"
 set vhi = "$&vhigh"
 
 * six decisions in a row, each read 0.5 ns after the falling edge of ref_clk
+* The trim code swaps between 64 and 63 every cycle, every bit at once, 0.2 ns ahead of
+* ref_dtc, so a code that reached the units unlatched would move these decisions.
+let trimhigh = vsupply
+let trimlow = 0
+set th = "$&trimhigh"
+alter @vtrim6[pulse] = [ $th 0 1.3n 20p 20p 19.96n 40n ]
+alter @vtrim0[pulse] = [ 0 $th 1.3n 20p 20p 19.96n 40n ]
+alter @vtrim1[pulse] = [ 0 $th 1.3n 20p 20p 19.96n 40n ]
+alter @vtrim2[pulse] = [ 0 $th 1.3n 20p 20p 19.96n 40n ]
+alter @vtrim3[pulse] = [ 0 $th 1.3n 20p 20p 19.96n 40n ]
+alter @vtrim4[pulse] = [ 0 $th 1.3n 20p 20p 19.96n 40n ]
+alter @vtrim5[pulse] = [ 0 $th 1.3n 20p 20p 19.96n 40n ]
 tran 1p 122n 0 10p
 setplot const
 compose expected values 0 1 0 1 0 1
@@ -104,35 +139,100 @@ echo "cin_div_out_ff = $&cindiv"
 echo "cin_ref_clk_ff = $&cinclk"
 echo "bbpd_power_mw = $&power"
 
-* offset by bisection over a fixed count of one-cycle runs, referred to the pins
+* offset by bisection, at the zero-offset code 64 and at both ends of the trim, each
+* run read on the comparator's latch once it has settled, before the retiming flop
 alter @vdiv[pwl] = [ 0 0 100n 0 ]
-setplot const
-let early = -20
-let late = 20
-let pinearly = -20
-let pinlate = 20
-let count = 0
-while count lt 10
-  let middle = (early + late)/2
-  let start = 1.5e-9 + middle*1e-12
-  set sstr = "$&start"
-  alter @vstep[pulse] = [ 0 $vstr $sstr 60p 60p 9.94n 20n ]
-  tran 1p 10.6n 0 10p
-  meas tran decision find v(bb_early) at=10.5n > /dev/null
-  meas tran tref when v(ref_dtc)=$vh rise=1 > /dev/null
-  meas tran tdiv when v(div_out)=$vh rise=1 > /dev/null
-  let pin = (tdiv - tref)*1e12
-  if decision gt vhalf
-    let early = middle
-    let pinearly = pin
-  else
-    let late = middle
-    let pinlate = pin
+foreach code 64 0 127
+  setplot const
+  let bitvalue = 1
+  let bit = 0
+  while bit lt 7
+    let level = vsupply*(floor($code/bitvalue) % 2)
+    set lstr = "$&level"
+    set bstr = "$&bit"
+    alter @vtrim{$bstr}[pulse] = [ $lstr $lstr 0 1n 1n 1n 2n ]
+    let bitvalue = bitvalue*2
+    let bit = bit + 1
   end
-  let count = count + 1
+  let window = 20 + 100*($code ne 64)
+  let early = -window
+  let late = window
+  let pinearly = -window
+  let pinlate = window
+  let count = 0
+  let steps = 10 + 2*($code ne 64)
+  while count lt steps
+    let middle = (early + late)/2
+    let start = 1.5e-9 + middle*1e-12
+    set sstr = "$&start"
+    alter @vstep[pulse] = [ 0 $vstr $sstr 60p 60p 9.94n 20n ]
+    tran 1p 4.2n 0 10p
+    meas tran decision find v(xdut.early) at=4n > /dev/null
+    meas tran tref when v(ref_dtc)=$vh rise=1 > /dev/null
+    meas tran tdiv when v(div_out)=$vh rise=1 > /dev/null
+    let pin = (tdiv - tref)*1e12
+    if decision gt vhalf
+      let early = middle
+      let pinearly = pin
+    else
+      let late = middle
+      let pinlate = pin
+    end
+    let count = count + 1
+  end
+  setplot const
+  let point{$code} = (pinearly + pinlate)/2
 end
-let offset = abs(pinearly + pinlate)/2
+let offset = abs(point64)
+let spandown = point64 - point0
+let spanup = point127 - point64
+let span = min(spandown, spanup)
 echo "offset_ps = $&offset"
+echo "trim_span_down_ps = $&spandown"
+echo "trim_span_up_ps = $&spanup"
+echo "trim_span_ps = $&span"
+
+* trim steps at every carry below 64 and at both ends of the code range
+* Each code runs alone, and its edge is timed by the area between ref_dtc and the input
+* pair's reference gate, which repeats within 0.02 ps where the crossings scatter by 0.2 ps.
+alter @vstep[pulse] = [ 0 0 1.5n 60p 60p 9.94n 20n ]
+setplot const
+let stepmax = 0
+let stepmin = 1e3
+let reversals = 0
+let previous = -2
+let previousdelay = 0
+let delay = 0
+let step = 0
+foreach code 0 1 2 3 4 7 8 15 16 31 32 63 64 65 126 127
+  setplot const
+  let bitvalue = 1
+  let bit = 0
+  while bit lt 7
+    let level = vsupply*(floor($code/bitvalue) % 2)
+    set lstr = "$&level"
+    set bstr = "$&bit"
+    alter @vtrim{$bstr}[pulse] = [ $lstr $lstr 0 1n 1n 1n 2n ]
+    let bitvalue = bitvalue*2
+    let bit = bit + 1
+  end
+  tran 1p 4n 0 10p
+  meas tran area_ref integ v(ref_dtc) from=1.3n to=3.5n > /dev/null
+  meas tran area_sense integ v(xdut.ref_sense) from=1.3n to=3.5n > /dev/null
+  let delay = (area_ref - area_sense)/vsupply*1e12
+  if $code eq previous + 1
+    let step = delay - previousdelay
+    echo trim step from code $&previous: $&step ps
+    let stepmax = max(stepmax, abs(step))
+    let stepmin = min(stepmin, step)
+    let reversals = reversals + (step le 0)
+  end
+  let previous = $code
+  let previousdelay = delay
+end
+echo "trim_step_max_ps = $&stepmax"
+echo "trim_step_min_ps = $&stepmin"
+echo "trim_reversals = $&reversals"
 .endc
 
 .end

@@ -2,7 +2,8 @@
 
 .subckt rawtide_core ref_in clk_out div_out ref_clk bb_early
 + code0 code1 code2 code3 code4 code5 code6 coarse0 coarse1
-+ band0 band1 band2 band3 p0 p1 p2 p3 pump_enable hold vdd vss
++ band0 band1 band2 band3 p0 p1 p2 p3 pump_enable hold
++ bbtrim0 bbtrim1 bbtrim2 bbtrim3 bbtrim4 bbtrim5 bbtrim6 vdd vss
 
 * reference path
 xrefbuf ref_in ref_buf ref_clk vdd vss refbuf
@@ -10,7 +11,7 @@ xdtc ref_buf code0 code1 code2 code3 code4 code5 code6 coarse0 coarse1 ref_dtc v
 
 * detectors
 xpfd ref_dtc div_out up upb dn dnb vdd vss pfd
-xbbpd ref_dtc div_out ref_clk bb_early vdd vss bbpd
+xbbpd ref_dtc div_out ref_clk bbtrim0 bbtrim1 bbtrim2 bbtrim3 bbtrim4 bbtrim5 bbtrim6 bb_early vdd vss bbpd
 
 * pump and filter
 xcp up upb dn dnb ref_clk pump_enable ibias_cp vctrl vdd vss cp
