@@ -2,8 +2,8 @@ rawtide-synth DTC bench: reference buffer and DTC, every code at the corner's co
 
 * The sharpener turns any error in the slow ramp into edge time, so the tolerances are
 * tight. With them every delay of codes 0 to 31 at tt lies within 1.1 ps of a run with
-* 5 ps steps, and their INL within 0.5 ps. Device bypass stays off: it gave the loop
-* a wrong operating point at ff_cold.
+* 5 ps steps, and their INL within 0.5 ps. Device bypass stays off: it gave the loop a
+* wrong operating point at ff_cold.
 .option klu reltol=5e-4 trtol=1
 .param search=1 coarse0_set=0 coarse1_set=0
 
@@ -19,12 +19,12 @@ rref ref_source ref_in 50
 xrefbuf ref_in ref_buf ref_clk vdd_refbuf 0 refbuf
 xdtc ref_buf code0 code1 code2 code3 code4 code5 code6 coarse0 coarse1 ref_dtc vdd_dtc 0 dtc
 
-* detectors
+* detectors, the bbpd's trim at code 64
 * The divider output is held low. Their load on ref_dtc hardly depends on their state,
 * and their reset activity would double the run time.
 rdiv div_out 0 1k
 xpfd ref_dtc div_out up upb dn dnb vdd 0 pfd
-xbbpd ref_dtc div_out ref_clk bb_early vdd 0 bbpd
+xbbpd ref_dtc div_out ref_clk 0 0 0 0 0 0 vdd bb_early vdd 0 bbpd
 
 * pump and logic inputs, estimates
 cload_up up 0 5f
