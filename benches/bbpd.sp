@@ -194,7 +194,8 @@ echo "trim_span_ps = $&span"
 
 * trim steps at every carry below 64 and at both ends of the code range
 * Each code runs alone, and its edge is timed by the area between ref_dtc and the input
-* pair's reference gate, which repeats within 0.02 ps where the crossings scatter by 0.2 ps.
+* pair's reference gate. The areas change smoothly from code to code, where the crossings
+* scatter by 0.2 ps with the time step.
 alter @vstep[pulse] = [ 0 0 1.5n 60p 60p 9.94n 20n ]
 setplot const
 let stepmax = 0

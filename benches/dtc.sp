@@ -1,10 +1,10 @@
 rawtide-synth DTC bench: reference buffer and DTC, every code at the corner's coarse setting
 
 * The sharpener turns any error in the slow ramp into edge time, so the tolerances are
-* tight. With them every delay of codes 0 to 31 at tt lies within 1.1 ps of a run with
-* 5 ps steps, and their INL within 0.5 ps. Device bypass stays off: it gave the loop a
-* wrong operating point at ff_cold.
-.option klu reltol=5e-4 trtol=1
+* tight. With them the delays of codes 0 to 31 lie within 0.4 ps (tt) and 0.7 ps (ss_hot)
+* of a run with 5 ps steps, and their INL within 0.25 ps. Device bypass stays off: it gave
+* the loop a wrong operating point at ff_cold.
+.option klu reltol=2e-4 trtol=1
 .param search=1 coarse0_set=0 coarse1_set=0
 
 * supplies, one for each cell under test

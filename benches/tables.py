@@ -1,8 +1,4 @@
-"""Coarse and gain tables of the logic, from the osc and dtc benches at tt.
-
-Runs both benches through `signoff sim` at tt (or reads runs given as folders) and writes
-rtl/rawtide_tables.svh. Rerun it whenever the ring or the DTC changes.
-"""
+"""Coarse and gain tables of the logic, from the osc and dtc benches at tt."""
 
 import argparse
 import math
@@ -26,10 +22,11 @@ SEARCH_VTUNE = 0.85
 G_MIN, G_MAX = 64.0, 127 + 255 / 256
 G_TARGET = 96.0
 
-# The DTC's step follows the ring's period to this power across process. Between ss_hot and
-# ff_cold the osc and dtc benches give 1.9 to 2.0 (schematic, 2026-12-21): the DTC's resistor
-# and MIM corners move with the fet corner there, and the ring follows the fets alone.
-DTC_EXPONENT = 1.9
+# The DTC's step follows the ring's period to this power across process. Band 8 at 0.85 V
+# against the coarse 1 span gives 1.6 at ss_hot and 2.0 at ff_cold (osc and dtc benches,
+# schematic, 2026-12-21): the DTC's resistor and MIM corners move with the fet corner there,
+# and the ring follows the fets alone.
+DTC_EXPONENT = 1.8
 
 SEARCH_LINE = re.compile(r"coarse setting\s+(\d+)\s+spans\s+(\S+)\s+s\s+from\s+(\S+)\s+s")
 

@@ -2,7 +2,7 @@
 // Flat tables, because Icarus takes no array parameters: entry [i][j] with j = N - 16 lies at
 // COARSE_TABLE[2 * (5 * i + j) +: 2] (i the band) and GAIN_TABLE[8 * (5 * i + j) +: 8] (i the coarse setting).
 // band frequencies at 0.85 V, MHz: 577.8 611.8 648.0 686.1 726.4 769.0 814.6 862.7 915.9 968.2 1025.9 1086.3 1150.4 1218.2 1289.8 1366.7
-// DTC step at coarse 0 to 3, ps: 8.424 10.751 13.806 17.838
+// DTC step at coarse 0 to 3, ps: 8.425 10.752 13.807 17.846
 
 localparam logic [159:0] COARSE_TABLE = {
   2'd0, 2'd0, 2'd0, 2'd0, 2'd0,  // band 15, N = 20 to 16
