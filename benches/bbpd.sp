@@ -141,6 +141,7 @@ echo "bbpd_power_mw = $&power"
 
 * offset by bisection, at the zero-offset code 64 and at both ends of the trim, each
 * run read on the comparator's latch once it has settled, before the retiming flop
+* A positive signed offset calls early a divider edge that is on time.
 alter @vdiv[pwl] = [ 0 0 100n 0 ]
 foreach code 64 0 127
   setplot const
@@ -187,7 +188,10 @@ let offset = abs(point64)
 let spandown = point64 - point0
 let spanup = point127 - point64
 let span = min(spandown, spanup)
+let stepmean = (point127 - point0)/127
 echo "offset_ps = $&offset"
+echo "offset_signed_ps = $&point64"
+echo "trim_step_mean_ps = $&stepmean"
 echo "trim_span_down_ps = $&spandown"
 echo "trim_span_up_ps = $&spanup"
 echo "trim_span_ps = $&span"

@@ -58,6 +58,7 @@ The code passes seven latches (the DTC's latch cell) that are open only while re
 | Trim span, code 64 to 0 | 77.8 ps | 88.2 ps | 66.4 ps |
 | Trim span, code 64 to 127 | 74.1 ps | 83.8 ps | 63.3 ps |
 | trim_span_ps, the lesser (row bbpd_trim_span, at least 60) | 74.1 ps | 83.8 ps | 63.3 ps |
+| Mean step, code 0 to 127 (trim_step_mean_ps, for the model) | 1.20 ps | 1.35 ps | 1.02 ps |
 | Largest step (row bbpd_trim_step, at most 1.5) | 1.29 ps | 1.44 ps | 1.14 ps |
 | Smallest step, and steps that do not move later (row bbpd_trim_monotonic) | 1.18 ps, 0 | 1.29 ps, 0 | 0.94 ps, 0 |
 | bbpd power | 0.094 mW | 0.087 mW | 0.102 mW |
