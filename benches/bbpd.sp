@@ -82,16 +82,13 @@ set vhi = "$&vhigh"
 * six decisions in a row, each read 0.5 ns after the falling edge of ref_clk
 * The trim code swaps between 64 and 63 every cycle, every bit at once, 0.2 ns ahead of
 * ref_dtc, so a code that reached the units unlatched would move these decisions.
-let trimhigh = vsupply
-let trimlow = 0
-set th = "$&trimhigh"
-alter @vtrim6[pulse] = [ $th 0 1.3n 20p 20p 19.96n 40n ]
-alter @vtrim0[pulse] = [ 0 $th 1.3n 20p 20p 19.96n 40n ]
-alter @vtrim1[pulse] = [ 0 $th 1.3n 20p 20p 19.96n 40n ]
-alter @vtrim2[pulse] = [ 0 $th 1.3n 20p 20p 19.96n 40n ]
-alter @vtrim3[pulse] = [ 0 $th 1.3n 20p 20p 19.96n 40n ]
-alter @vtrim4[pulse] = [ 0 $th 1.3n 20p 20p 19.96n 40n ]
-alter @vtrim5[pulse] = [ 0 $th 1.3n 20p 20p 19.96n 40n ]
+alter @vtrim6[pulse] = [ $vstr 0 1.3n 20p 20p 19.96n 40n ]
+alter @vtrim0[pulse] = [ 0 $vstr 1.3n 20p 20p 19.96n 40n ]
+alter @vtrim1[pulse] = [ 0 $vstr 1.3n 20p 20p 19.96n 40n ]
+alter @vtrim2[pulse] = [ 0 $vstr 1.3n 20p 20p 19.96n 40n ]
+alter @vtrim3[pulse] = [ 0 $vstr 1.3n 20p 20p 19.96n 40n ]
+alter @vtrim4[pulse] = [ 0 $vstr 1.3n 20p 20p 19.96n 40n ]
+alter @vtrim5[pulse] = [ 0 $vstr 1.3n 20p 20p 19.96n 40n ]
 tran 1p 122n 0 10p
 setplot const
 compose expected values 0 1 0 1 0 1
