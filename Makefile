@@ -23,6 +23,8 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sch) $(w
 RTL_SOURCES := $(RTL) rtl/rawtide_tables.svh
 IVERILOG := iverilog -g2012 -Wall -I rtl
 RTL_TESTBENCHES := rawtide_mod_tb rawtide_cal_tb rawtide_lock_tb rawtide_handshake_tb rawtide_ctrl_tb
+# the directed testbenches take their own tables, found ahead of the generated ones
+DIRECTED := iverilog -g2012 -Wall -I tests/cases/directed -I rtl
 
 rtl: build/rtl/rawtide_ctrl.vvp build/rtl/rawtide_ctrl_reset_tb.vvp $(RTL_TESTBENCHES:%=build/rtl/%.vvp)
 
@@ -34,13 +36,13 @@ build/rtl/rawtide_ctrl_reset_tb.vvp: tb/rawtide_ctrl_reset_tb.sv $(RTL_SOURCES)
 	@mkdir -p build/rtl
 	$(IVERILOG) -s rawtide_ctrl_reset_tb -o $@ $< $(RTL)
 
-build/rtl/rawtide_ctrl_tb.vvp: tests/cases/rawtide_ctrl_tb.sv tests/cases/rawtide_ring_model.sv $(RTL_SOURCES)
+build/rtl/rawtide_ctrl_tb.vvp: tests/cases/rawtide_ctrl_tb.sv tests/cases/rawtide_ring_model.sv $(RTL_SOURCES) tests/cases/directed/rawtide_tables.svh
 	@mkdir -p build/rtl
-	$(IVERILOG) -s rawtide_ctrl_tb -o $@ tests/cases/rawtide_ctrl_tb.sv tests/cases/rawtide_ring_model.sv $(RTL)
+	$(DIRECTED) -s rawtide_ctrl_tb -o $@ tests/cases/rawtide_ctrl_tb.sv tests/cases/rawtide_ring_model.sv $(RTL)
 
-build/rtl/%_tb.vvp: tests/cases/%_tb.sv $(RTL_SOURCES)
+build/rtl/%_tb.vvp: tests/cases/%_tb.sv $(RTL_SOURCES) tests/cases/directed/rawtide_tables.svh
 	@mkdir -p build/rtl
-	$(IVERILOG) -s $*_tb -o $@ $< $(RTL)
+	$(DIRECTED) -s $*_tb -o $@ $< $(RTL)
 
 # the Icarus reset test, which prints unknown_outputs and fails on any unknown output bit
 .PHONY: rtl-reset
