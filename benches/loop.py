@@ -1,20 +1,15 @@
-"""Closed-loop bench: block runs at the corner choose the preset codes, then the loop runs twice.
-
-Run by signoff as the command of bench `loop`, with SIGNOFF_HEADER, SIGNOFF_NETLIST and
-SIGNOFF_DIR set. We run the osc, dtc and pump decks at the corner to pick the band, the lock
-voltage, the coarse setting, the DTC gain and the trim voltage. Then, with the modulator's RTL
-in d_cosim and the reference 200 ps late, the settling run (stand-ins for the ring, divider and
-output buffer) runs until the error has settled and is measured over its last 40 reference
-cycles, and the transistor run (every block as transistors) runs ten cycles from lock.
-"""
+"""Closed-loop bench: the corner's block runs give the model's parameters, the model calibrates, the loop runs twice."""
 
 import argparse
-import dataclasses
+import importlib
+import json
+import math
 import os
 import re
 import resource
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -22,43 +17,75 @@ from pathlib import Path
 import numpy as np
 
 from benches import measure
+from model import discrete
+from model.parameters import Parameters
 
 ROOT = Path(__file__).resolve().parents[1]
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-RTL_IMAGE = ROOT / "build/rtl/rawtide_mod.vvp"
 BEHAVIOURAL = ROOT / "benches/behavioural"
-RTL_BANNER = "rawtide_mod: Icarus image running"
+RTL = ROOT / "rtl"
+RTL_BANNER = "rawtide_ctrl: Icarus image running"
 
 F_REF = 50e6
-RATIO_INTEGER = 18
-RATIO_FRACTION = 1 << 18
-TARGET_HZ = F_REF * (RATIO_INTEGER + RATIO_FRACTION / 2**20)
+REFERENCE_PERIOD = 1 / F_REF
+WORD = (18, 1 << 18)
+RATIO = WORD[0] + WORD[1] / 2**20
+TARGET_HZ = F_REF * RATIO
 PHASE_STEP = 200e-12
-SETTLE_CYCLES = 140
+
+# settling run: from the lock point, a settling lead and the lock window, then the step
+# The model leaves out the detector's and pump's own static error (about 10 ps at tt), which the
+# loop reaches within some 16 cycles, so the lock window starts after the lead.
+SETTLE_LEAD_CYCLES = 16
+LOCK_CYCLES = 40
+STEP_CYCLES = 40
+AVERAGE_CYCLES = 4
+# transistor run
 CYCLE_COUNT = 10
-WINDOW_CYCLES = 40
+RING_TABLE_TOLERANCE = 2e-3
+
+# model
+MODEL_SEED = 1
+MODEL_CYCLE_LIMIT = 4000
+MODEL_SETTLE_CYCLES = 300
+
+# lead-in of every loop run
+# The reference gives one edge at LEAD_REFERENCE, after the divider's first rising edge (24.5 ns at
+# tt, since div_out starts high), and the run stops at LEAD_STOP, after the divider's next edge.
+LEAD_REFERENCE = 30e-9
+LEAD_STOP = 52e-9
+LEAD_MARGIN = 1e-9
+RING_LEAD_START = 5e-9
+RING_LEAD_PERIODS = 24
+REFERENCE_EDGE = 500e-12
 PAIR_WINDOW = 5e-9
-# The divider's first period after reset is a start-up one (20 ring cycles at ss_hot), so the
-# probe's reference edge comes after the divider's first edge at every corner, and the edge
-# chosen for the step is the divider's second, whose DTC code was latched at the first.
-PROBE_REFERENCE = 22e-9
-# Divider edges before the first reference edge leave the detector's dn latched, so the pump is
-# enabled half a reference period after the reference starts: by then the first ref_dtc edge has
-# reset the detector, and the next divider edge is still about 10 ns away.
-PUMP_ENABLE_AFTER = 10e-9
-# A ring further than this from the osc bench's frequency at the preset vtune is a fault of the
-# bench or the netlist, not a loading difference to correct.
-RING_OFFSET_LIMIT = 0.02
-PROBE_STOP = 40e-9
+
 RING_MAX_STEP = 20e-12
 SETTLE_MAX_STEP = 100e-12
 
 SWAPPABLE = ("vco", "divider", "pfd", "cp", "dtc", "refbuf", "lpf", "outbuf", "bias", "bbpd")
 SETTLING_STAND_INS = ("vco", "divider", "outbuf")
 
+# parameters the loop bench's own decks do not measure, typed from the tt figures of the block
+# benches (the model's tt parameter set gives each one's source)
+TYPICAL = dict(divider_delay_s=330e-12, pfd_reset_s=313e-12, pump_leak_a=2e-12, vpreset_v=0.85,
+               bbpd_offset_s=0.02e-12, bbtrim_step_s=1.0e-12, bbtrim_zero_code=64, bbpd_jitter_s=0.0,
+               bias_startup_s=2e-6)
+RING_INPUT = 0.33e-12
+
+# ring runs from the osc bench's fixture
+CURVE_TUNES = (0.4, 0.625, 0.85, 1.075, 1.3)
+SEARCH_TUNE = 0.85
+BAND_COUNT = 16
+RING_SETTLE = 4e-9
+
 
 class LoopError(RuntimeError):
     pass
+
+
+def log(text):
+    print(text, flush=True)
 
 
 @dataclass
@@ -88,35 +115,46 @@ class Corner:
 @dataclass
 class Presets:
     band: int
-    vtune: float
-    kvco_hz_per_v: float
-    curve: list
     coarse: int
     gain: int
-    offset: int
-    step_ps: float
-    delay0_ps: float
+    bbtrim: int
+    vctrl: float
+    vtune: float
+    zero: float
     trim: float
+    curve: list
+    kvco_hz_per_v: float
+    static_s: float
+    icp: float
+    dtc_delay0: float
+    dtc_step: float
 
 
 # simulation
+CPU_BY_RUN = {}
+CPU_LOCK = threading.Lock()
+
+
 def run_ngspice(deck, folder):
     """Runs one deck in its folder; returns the log and the CPU seconds that ngspice used."""
-    log = folder / (deck.stem + ".log")
+    log_path = folder / (deck.stem + ".log")
     with open(folder / (deck.stem + ".out"), "w") as output:
-        process = subprocess.Popen(["ngspice", "-b", deck.name, "-o", log.name], cwd=folder,
+        process = subprocess.Popen(["ngspice", "-b", deck.name, "-o", log_path.name], cwd=folder,
                                    stdout=output, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    text = log.read_text(errors="replace") if log.exists() else ""
+    returncode = os.waitstatus_to_exitcode(status)
+    text = log_path.read_text(errors="replace") if log_path.exists() else ""
     text += (folder / (deck.stem + ".out")).read_text(errors="replace")
     errors = [line for line in text.splitlines()
               if line.lstrip().lower().startswith("error") or "fatal" in line.lower()
               or "timestep too small" in line.lower() or "simulation(s) aborted" in line]
-    if process.returncode != 0 or errors:
-        detail = errors[0].strip() if errors else f"exit status {process.returncode}"
+    if returncode != 0 or errors:
+        detail = errors[0].strip() if errors else f"exit status {returncode}"
         raise LoopError(f"ngspice failed on {deck}: {detail}")
-    return text, usage.ru_utime + usage.ru_stime
+    cpu = usage.ru_utime + usage.ru_stime
+    with CPU_LOCK:
+        CPU_BY_RUN[str(deck.relative_to(deck.parents[1]))] = cpu
+    return text, cpu
 
 
 def run_block_bench(name, corner, variables=(), post_script=True):
@@ -141,196 +179,391 @@ def run_block_bench(name, corner, variables=(), post_script=True):
         if result.returncode != 0:
             raise LoopError(f"{post.name} failed: {result.stdout.strip().splitlines()[-1:]}")
         text += result.stdout
-    return folder, read_figures(text)
+    return folder, text
 
 
-def read_figures(text):
-    figures = {}
-    for line in text.splitlines():
-        name, equals, value = line.partition("=")
-        if not equals or " " in name.strip():
-            continue
-        try:
-            figures[name.strip()] = float(value.split()[0])
-        except (ValueError, IndexError):
-            continue
-    return figures
+# ring
+def ring_deck(corner, folder, name, runs):
+    """The osc bench's own ring fixture with a control block of our runs: (band, vtune, step, stop)."""
+    fixture = (ROOT / "benches/osc.sp").read_text().replace("$ROOT", str(ROOT))
+    title, body = fixture.split("\n", 1)
+    if "\n.control" not in body:
+        raise LoopError("benches/osc.sp has no control block to replace")
+    body = body.split("\n.control", 1)[0]
+    lines = [title, f".include {corner.header}", f".include {corner.netlist}", body, ".control",
+             "set num_threads=1", "set wr_vecnames", "set wr_singlescale", "option method=trap", "save vco_out"]
+    for band, tune, step, stop in runs:
+        lines += [f"alter vselect{bit} dc = {(band >> bit) & 1}" for bit in range(4)]
+        lines += [f"alter vtune_source dc = {tune:.4f}", f"tran {step:.4e} {stop:.4e}",
+                  f"wrdata ring_{band}_{tune:.4f}.txt v(vco_out)", "destroy all"]
+    lines += [".endc", ".end"]
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
 
 
-# presets
-def read_table(path, columns):
-    try:
-        rows = [line.split() for line in path.read_text().splitlines()
-                if line.strip() and not line.lstrip().startswith("#")]
-        table = np.array([[float(value) for value in row[:columns]] for row in rows if len(row) >= columns])
-    except (OSError, ValueError) as error:
-        raise LoopError(f"{path}: {error}") from error
-    if table.size == 0:
-        raise LoopError(f"{path}: no rows")
-    return table
+def ring_frequencies(corner, folder, name, runs):
+    run_ngspice(ring_deck(corner, folder, name, runs), folder)
+    found = []
+    for band, tune, _, _ in runs:
+        data = measure.load_columns(folder / f"ring_{band}_{tune:.4f}.txt", ("time", "v(vco_out)"))
+        found.append(measure.frequency(data["time"], data["v(vco_out)"], corner.vdd / 2, start=RING_SETTLE))
+    return found
 
 
-def choose_band(table, target_hz):
-    """The band that reaches the target nearest mid-range, and its control voltage there."""
-    best = None
-    for band in np.unique(table[:, 0]).astype(int):
-        rows = table[table[:, 0] == band]
-        rows = rows[np.argsort(rows[:, 1])]
-        vtune, freq = rows[:, 1], rows[:, 2] * 1e9
-        if not freq[0] <= target_hz <= freq[-1]:
-            continue
-        voltage = float(np.interp(target_hz, freq, vtune))
-        gain = float(np.gradient(freq, vtune)[np.argmin(abs(vtune - voltage))])
-        score = abs(voltage - 0.85)
-        if best is None or score < best[0]:
-            best = (score, band, voltage, gain, list(zip(vtune, freq)))
-    if best is None:
-        raise LoopError(f"no band reaches {target_hz / 1e6:.1f} MHz")
-    return best[1:]
+def search_band(frequencies, target_hz):
+    """The band that the logic's search keeps: the nearer of the two that bracket the target at 0.85 V.
+
+    Counting over 256 reference cycles, the count of a band is its frequency over N + F times
+    256 / f_ref, and the nearer count to 256 wins, the slower band on a tie.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.size != BAND_COUNT or np.any(np.diff(frequencies) <= 0):
+        raise LoopError("the band frequencies at 0.85 V must rise with the band code")
+    slower = int(np.searchsorted(frequencies, target_hz, side="right")) - 1
+    if slower < 0:
+        return 0
+    if slower == BAND_COUNT - 1:
+        return slower
+    counts = np.floor(256 * frequencies[slower:slower + 2] / target_hz)
+    return slower if abs(counts[0] - 256) <= abs(counts[1] - 256) else slower + 1
 
 
+def band_curves(search_points, band, curve):
+    """Curves of every band: the measured one, and the others scaled from it to their 0.85 V points."""
+    tunes, freqs = np.asarray(curve[0], dtype=float), np.asarray(curve[1], dtype=float)
+    at_search = float(np.interp(SEARCH_TUNE, tunes, freqs))
+    curves = {}
+    for other, frequency in enumerate(search_points):
+        curves[other] = (tunes.copy(), freqs.copy() if other == band else freqs * frequency / at_search)
+    return curves
+
+
+def ring_curves(corner, log):
+    """Every band at 0.85 V, as the search sees it, then the searched band's curve."""
+    folder = corner.folder / "ring"
+    guesses = 0.6e9 * 1.059 ** np.arange(BAND_COUNT)
+    runs = [(band, SEARCH_TUNE, 1 / (50 * 1.45 * guess), RING_SETTLE + 5 / (0.7 * guess))
+            for band, guess in enumerate(guesses)]
+    search_points = ring_frequencies(corner, folder, "search", runs)
+    band = search_band(search_points, TARGET_HZ)
+    reached = search_points[band]
+    runs = [(band, tune, 1 / (50 * 1.1 * reached), RING_SETTLE + 10 / (0.85 * reached)) for tune in CURVE_TUNES]
+    curve = (np.array(CURVE_TUNES), np.array(ring_frequencies(corner, folder, "curve", runs)))
+    log(f"loop: ring band {band}, {', '.join(f'{f / 1e6:.1f}' for f in curve[1])} MHz at "
+        f"{', '.join(f'{t:g}' for t in CURVE_TUNES)} V")
+    return band_curves(search_points, band, curve), band, curve
+
+
+# DTC
 SEARCH_LINE = re.compile(r"coarse setting\s+(\d+)\s+spans\s+(\S+)\s+s\s+from\s+(\S+)\s+s")
 DTC_CODES = 127
 
 
-def dtc_search(text):
-    """The chosen coarse setting, and its delays at codes 0 and 127, from the dtc deck's search."""
-    figures = read_figures(text)
-    if "coarse" not in figures:
-        raise LoopError("the dtc deck printed no coarse setting")
-    coarse = int(figures["coarse"])
+def dtc_spans(text):
+    """Delay at code 0 and span over the codes of every coarse setting, from the dtc deck's search."""
     spans = {}
     for match in SEARCH_LINE.finditer(text):
         try:
             spans[int(match.group(1))] = (float(match.group(3)), float(match.group(2)))
         except ValueError as error:
             raise LoopError(f"unreadable coarse search line: {match.group(0)}") from error
-    if coarse not in spans:
-        raise LoopError(f"the dtc deck printed no span for its coarse setting {coarse}")
-    low, span = spans[coarse]
-    return coarse, low * 1e12, span * 1e12
+    if sorted(spans) != [0, 1, 2, 3]:
+        raise LoopError(f"the dtc deck's search printed coarse settings {sorted(spans)}, not 0 to 3")
+    for coarse, (low, span) in spans.items():
+        if not (low > 0 and span > 0):
+            raise LoopError(f"coarse setting {coarse} spans {span:.3e} s from {low:.3e} s")
+    return spans
 
 
-def choose_dtc_from_span(low_ps, span_ps, period):
-    """Gain code for one output period from the delays at codes 0 and 127."""
-    step = span_ps / DTC_CODES
-    if not step > 0:
-        raise LoopError(f"DTC span of {span_ps:.1f} ps over its codes")
-    gain = int(round(period * 1e12 / step))
-    if not 0 < gain <= 255:
-        raise LoopError(f"DTC step of {step:.2f} ps gives gain code {gain}")
-    return gain, float(step), float(low_ps)
+def dtc_table(spans):
+    """4 x 128 delays, straight between codes 0 and 127 of each setting."""
+    share = np.arange(DTC_CODES + 1) / DTC_CODES
+    return np.array([spans[coarse][0] + spans[coarse][1] * share for coarse in range(4)])
 
 
-def find_presets(corner):
-    """Presets from the block decks at this corner, side by side.
+# pump
+PUMP_LINE = re.compile(r"^\s*(\d+\.\d+)\s+(\d+\.\d+)\s+(\d+\.\d+)\s+(\d+\.\d+)\s+\S+\s*$", re.MULTILINE)
 
-    The dtc deck runs its coarse search alone (codes 0 and 127 at each setting), which gives
-    the setting and the step; its code sweep, for INL, is the dtc bench's own.
+
+def pump_points(text):
+    """(vctrl, trim, up, dn) of the pump bench's trimmed points, from its printed table."""
+    points = np.array([[float(group) for group in match.groups()] for match in PUMP_LINE.finditer(text)])
+    if points.shape[0] < 2:
+        raise LoopError("the pump deck printed fewer than two trimmed points")
+    points[:, 2:] *= 1e-6
+    return points[np.argsort(points[:, 0])]
+
+
+def at_level(points, column, vctrl):
+    if not points[0, 0] <= vctrl <= points[-1, 0]:
+        raise LoopError(f"lock voltage {vctrl:.3f} V outside the pump deck's levels")
+    return float(np.interp(vctrl, points[:, 0], points[:, column]))
+
+
+# filter
+def filter_deck(corner, folder):
+    lines = [
+        "rawtide-synth loop filter, impedance and transimpedance for the loop bench",
+        f".include {corner.header}", f".include {corner.netlist}",
+        "vsup vdd 0 {vdd}",
+        "xbias ibias_cp ibias_vco vpreset vdd 0 bias",
+        "xload_cp ibias_cp ibias_cp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58",
+        "xload_vco ibias_vco ibias_vco vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16",
+        "iac 0 vctrl dc 0 ac 1",
+        "rdc vctrl dc_level 1g",
+        "vdc_level dc_level 0 0.85",
+        "rhold hold 0 1k",
+        "xlpf vctrl vtune hold vpreset vdd 0 lpf",
+        "cw_vctrl vctrl 0 10f",
+        "cw_vtune vtune 0 10f",
+        f"cring vtune 0 {RING_INPUT}",
+        ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
+        "ac dec 20 10k 100meg",
+        "let z_real = real(v(vctrl))", "let z_imag = imag(v(vctrl))",
+        "let t_real = real(v(vtune))", "let t_imag = imag(v(vtune))",
+        "wrdata filter_ac.txt z_real z_imag t_real t_imag", ".endc", ".end",
+    ]
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "filter.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+def ladder(frequency, z_in, z_tune):
+    """R1, C1, C2, R3 and C3 (the ring's input included) from the filter's AC response.
+
+    vtune over vctrl is 1 / (1 + s R3 C3), which gives R3 C3. The admittance at vctrl is then
+    s C2 + s C1 / (1 + s R1 C1) + s C3 / (1 + s R3 C3), linear in the capacitors once R1 C1 is
+    chosen, so R1 C1 is searched on a log scale and the capacitors fitted by least squares.
     """
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        runs = [pool.submit(run_block_bench, "osc", corner),
-                pool.submit(run_block_bench, "dtc", corner, ("coarse_only",), False),
-                pool.submit(run_block_bench, "pump", corner)]
-        for run in runs:
-            run.result()
-    return presets_from(corner.folder)
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    z_in, z_tune = np.asarray(z_in, dtype=complex), np.asarray(z_tune, dtype=complex)
+    if s.size < 8 or z_in.shape != s.shape or z_tune.shape != s.shape:
+        raise LoopError("the filter's AC response has too few points or unequal columns")
+    if not (np.all(np.isfinite(z_in)) and np.all(np.isfinite(z_tune))):
+        raise LoopError("the filter's AC response holds a value that is not a number")
+    tau3 = float(np.mean(np.real((z_in / z_tune - 1) / s)))
+    admittance = 1 / z_in
+    weight = np.abs(admittance)
+    target = np.concatenate([admittance.real / weight, admittance.imag / weight])
+
+    def fit(tau1):
+        columns = np.column_stack([s, s / (1 + s * tau1), s / (1 + s * tau3)]) / weight[:, None]
+        rows = np.vstack([columns.real, columns.imag])
+        values = np.linalg.lstsq(rows, target, rcond=None)[0]
+        return float(np.sum((rows @ values - target) ** 2)), values
+
+    coarse = np.geomspace(1e-8, 1e-4, 241)
+    index = int(np.argmin([fit(tau1)[0] for tau1 in coarse]))
+    fine = np.geomspace(coarse[max(index - 1, 0)], coarse[min(index + 1, coarse.size - 1)], 201)
+    tau1 = fine[int(np.argmin([fit(tau1)[0] for tau1 in fine]))]
+    c2, c1, c3 = fit(tau1)[1]
+    if not (c1 > 0 and c2 > 0 and c3 > 0 and tau3 > 0):
+        raise LoopError("the filter's AC response does not fit the ladder")
+    return tau1 / c1, c1, c2, tau3 / c3, c3
 
 
-def presets_from(folder):
-    """Presets from the osc, dtc and pump runs in folder/osc, folder/dtc and folder/pump."""
-    band, vtune, kvco, curve = choose_band(read_table(folder / "osc/osc_table.txt", 3), TARGET_HZ)
-    coarse, low, span = dtc_search(read_log(folder / "dtc/run.log"))
-    gain, step, delay0 = choose_dtc_from_span(low, span, 1 / TARGET_HZ)
-    trim = choose_trim(read_table(folder / "pump/pump_table.txt", 2), vtune)
-    return Presets(band=band, vtune=vtune, kvco_hz_per_v=kvco, curve=curve,
-                   coarse=coarse, gain=gain, offset=0,
-                   step_ps=step, delay0_ps=delay0, trim=trim)
+def filter_values(corner, log):
+    folder = corner.folder / "filter"
+    run_ngspice(filter_deck(corner, folder), folder)
+    data = measure.load_columns(folder / "filter_ac.txt", ("frequency", "z_real", "z_imag", "t_real", "t_imag"))
+    values = ladder(data["frequency"], data["z_real"] + 1j * data["z_imag"], data["t_real"] + 1j * data["t_imag"])
+    log(f"loop: filter R1 {values[0] / 1e3:.2f} kOhm, C1 {values[1] * 1e12:.2f} pF, C2 {values[2] * 1e12:.3f} pF, "
+        f"R3 {values[3] / 1e3:.2f} kOhm, C3 with the ring {values[4] * 1e12:.3f} pF")
+    return values
 
 
-def read_log(path):
+# parameters
+def model_bench_extraction():
+    """The model bench's extraction, extract_parameters(folder, log), once benches/model.py has one."""
     try:
-        return path.read_text(errors="replace")
-    except OSError as error:
-        raise LoopError(f"{path}: {error}") from error
+        model_bench = importlib.import_module("benches.model")
+    except ModuleNotFoundError as error:
+        if error.name != "benches.model":
+            raise
+        return None
+    return getattr(model_bench, "extract_parameters", None)
 
 
-def choose_trim(table, vctrl):
-    """Settled trim voltage at the lock voltage, between the pump bench's held levels."""
-    levels, trims = table[:, 0], table[:, 1]
-    order = np.argsort(levels)
-    if not levels.min() <= vctrl <= levels.max():
-        raise LoopError(f"lock voltage {vctrl:.3f} V outside the pump bench's levels")
-    return float(np.interp(vctrl, levels[order], trims[order]))
+def own_parameters(corner, log):
+    """Parameters from the loop bench's own decks at the corner, and the pump's trim against vctrl.
+
+    The ring, the DTC, the pump and the filter are measured here, and the rest are the typed tt
+    figures in TYPICAL. The pump's currents are taken at the lock voltage that the ring gives.
+    """
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        ring = pool.submit(ring_curves, corner, log)
+        dtc = pool.submit(run_block_bench, "dtc", corner, ("coarse_only",), False)
+        pump = pool.submit(run_block_bench, "pump", corner)
+        filter_run = pool.submit(filter_values, corner, log)
+        curves, band, (tunes, freqs) = ring.result()
+        _, dtc_text = dtc.result()
+        _, pump_text = pump.result()
+        r1, c1, c2, r3, c3 = filter_run.result()
+    if not freqs[0] <= TARGET_HZ <= freqs[-1]:
+        raise LoopError(f"the searched band does not reach {TARGET_HZ / 1e6:.1f} MHz over "
+                        f"{tunes[0]:g} to {tunes[-1]:g} V")
+    lock_voltage = float(np.interp(TARGET_HZ, freqs, tunes))
+    points = pump_points(pump_text)
+    parameters = Parameters(corner=corner.name, vdd=corner.vdd, temp=corner.temp, f_ref_hz=F_REF,
+                            band_curves=curves, dtc_delay_s=dtc_table(dtc_spans(dtc_text)),
+                            icp_up_a=at_level(points, 2, lock_voltage), icp_dn_a=at_level(points, 3, lock_voltage),
+                            r1_ohm=r1, c1_f=c1, c2_f=c2, r3_ohm=r3, c3_f=c3, **TYPICAL)
+    return parameters, lambda vctrl: at_level(points, 1, vctrl), band
+
+
+def corner_parameters(corner, log):
+    """The model's Parameters at this corner, the pump's settled trim voltage against vctrl, and the
+    band whose curve was measured, if only one was."""
+    extract = model_bench_extraction()
+    if extract is not None:
+        log("loop: model parameters from the model bench's extraction at this corner")
+        parameters, trim_v = extract(corner.folder / "model", log)
+        return parameters, lambda vctrl: trim_v, None
+    log("loop: model parameters from the loop bench's own decks at this corner (ring, DTC coarse search, pump, "
+        "filter) and typed tt figures for the divider delay, reset pulse, leakage, vpreset and bbpd")
+    return own_parameters(corner, log)
+
+
+# model
+def model_lock(parameters):
+    """The model's loop from power-up to lock and 300 cycles on: its codes, voltages and static error."""
+    loop = discrete.start(parameters, WORD, seed=MODEL_SEED)
+    loop.run_until_locked(MODEL_CYCLE_LIMIT)
+    loop.run_cycles(MODEL_SETTLE_CYCLES)
+    outputs = loop.control.outputs()
+    if not loop.control.ref.lock:
+        raise LoopError("the model lost lock in the cycles after it was asserted")
+    errors = np.array(loop.plant.detector_errors[-LOCK_CYCLES:])
+    if errors.size < LOCK_CYCLES:
+        raise LoopError(f"the model gave {errors.size} detector cycles before its step")
+    zero, vctrl, vtune = loop.plant.state
+    return dict(band=int(outputs["band"]), coarse=int(outputs["coarse"]), gain=int(loop.control.gain),
+                bbtrim=int(outputs["bbtrim"]), vctrl=float(vctrl), vtune=float(vtune), zero=float(zero),
+                static_s=float(np.mean(errors)))
+
+
+def model_step(parameters):
+    """The model's detector error, cycle by cycle, after the reference moves 200 ps later from the same lock."""
+    return discrete.phase_step_response(parameters, WORD, step_s=PHASE_STEP, cycles=STEP_CYCLES, seed=MODEL_SEED,
+                                        settle_cycles=MODEL_SETTLE_CYCLES, cycle_limit=MODEL_CYCLE_LIMIT)
+
+
+def block_averages(errors, size=AVERAGE_CYCLES):
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < size or errors.size % size:
+        raise measure.MeasureError(f"{errors.size} cycles do not make whole averages of {size}")
+    if not np.all(np.isfinite(errors)):
+        raise measure.MeasureError("a step response holds a value that is not a number")
+    return errors.reshape(-1, size).mean(axis=1)
+
+
+def step_error_pct(transistors, model):
+    """RMS difference of the 4-cycle averages, transistors against model, over the transistors' RMS."""
+    transistors, model = np.asarray(transistors, dtype=float), np.asarray(model, dtype=float)
+    if transistors.shape != model.shape:
+        raise measure.MeasureError(f"step responses of {transistors.size} and {model.size} cycles")
+    ours, theirs = block_averages(transistors), block_averages(model)
+    scale = math.sqrt(float(np.mean(ours**2)))
+    if not scale > 0:
+        raise measure.MeasureError("the transistors' step response is zero")
+    return 100 * math.sqrt(float(np.mean((ours - theirs) ** 2))) / scale
+
+
+def presets_from(parameters, lock, trim_at):
+    """The loop's start: the model's codes and voltages at lock, and the pump's trim there."""
+    voltages, freqs = parameters.curve(lock["band"])
+    delays = np.asarray(parameters.dtc_delay_s, dtype=float)[lock["coarse"]]
+    return Presets(band=lock["band"], coarse=lock["coarse"], gain=lock["gain"], bbtrim=lock["bbtrim"],
+                   vctrl=lock["vctrl"], vtune=lock["vtune"], zero=lock["zero"], trim=trim_at(lock["vctrl"]),
+                   curve=list(zip(voltages.tolist(), freqs.tolist())),
+                   kvco_hz_per_v=parameters.kvco_hz_per_v(lock["band"], lock["vtune"]), static_s=lock["static_s"],
+                   icp=(parameters.icp_up_a + parameters.icp_dn_a) / 2, dtc_delay0=float(delays[0]),
+                   dtc_step=float((delays[-1] - delays[0]) / DTC_CODES))
+
+
+# logic image
+LOGIC_INPUTS = ("rst_n", "ref_clk", "div_clk", "bb_early")
+LOGIC_OUTPUTS = ([f"p{bit}" for bit in reversed(range(4))] + [f"code{bit}" for bit in reversed(range(7))]
+                 + [f"coarse{bit}" for bit in reversed(range(2))] + [f"bbtrim{bit}" for bit in reversed(range(7))]
+                 + [f"band{bit}" for bit in reversed(range(4))] + ["pump_enable", "hold", "lock"])
+
+
+def build_image(folder, presets, stand_in):
+    """The logic's Icarus image with the presets as the wrapper's parameters, in the run folder."""
+    top = "loop_logic_beh" if stand_in else "loop_logic"
+    image = folder / f"{top}.vvp"
+    if str(image) != str(image).lower():
+        raise LoopError(f"{image}: ngspice lowercases the d_cosim image path, so it must hold no capitals")
+    values = dict(BAND=presets.band, COARSE=presets.coarse, GAIN=presets.gain, BBTRIM=presets.bbtrim)
+    if stand_in:
+        values["RING_PERIOD_PS"] = f"{1e12 / TARGET_HZ:.6f}"
+    sources = sorted(str(path) for path in RTL.glob("*.sv")) + [str(BEHAVIOURAL / "loop_logic.sv")]
+    if stand_in:
+        sources.append(str(BEHAVIOURAL / "loop_logic_beh.sv"))
+    command = ["iverilog", "-g2012", "-I", str(RTL), "-s", top, "-o", str(image)]
+    command += [f"-P{top}.{name}={value}" for name, value in values.items()] + sources
+    result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    if result.returncode != 0 or not image.exists():
+        raise LoopError(f"iverilog failed on {top}: {result.stdout.strip()}")
+    return image
 
 
 # loop deck
-def bits(value, width):
-    return [(value >> index) & 1 for index in reversed(range(width))]
+TOP_NODES = {"ref_in": "ref_in", "clk_out": "clk_out", "div_clk": "div_clk", "ref_clk_out": "ref_clk",
+             "bb_early_out": "bb_early", "vdd": "vdd", "vss": "0"}
 
 
-def logic_lines(presets, corner, swapped, folder):
-    """The modulator's RTL in d_cosim, its static inputs, and bridges to the IP's logic pins."""
-    inputs = ["div_clk_d", "rst_n_d"]
+def top_ports(text):
+    """Ports of rawtide_top, continuation lines joined."""
+    lines = text.replace("\n+", " ").splitlines()
+    for line in lines:
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == "rawtide_top":
+            return words[2:]
+    raise LoopError("spice/top.spice has no subcircuit rawtide_top")
+
+
+def logic_lines(ports, image, corner, stand_in):
+    """rawtide_ctrl in d_cosim, bridged to the top's logic pins; outputs the top lacks stay digital."""
+    digital = {name: f"logic_{name}" for name in LOGIC_OUTPUTS}
+    driven = [name for name in LOGIC_OUTPUTS if f"d_{name}" in ports]
+    undriven = [port for port in ports if port.startswith("d_") and port[2:] not in digital]
+    if undriven:
+        raise LoopError(f"the logic drives no output for the top's ports {', '.join(undriven)}")
+    inputs = [f"{name}_d" for name in LOGIC_INPUTS] + (["beh_grid_d"] if stand_in else [])
+    outputs = [digital[name] for name in LOGIC_OUTPUTS] + (["divided_d"] if stand_in else [])
     lines = [
-        "* logic",
-        "alogic_in [div_clk rst_n] [div_clk_d rst_n_d] loop_logic_in",
+        f"alogic_in [{' '.join(LOGIC_INPUTS)}] [{' '.join(f'{name}_d' for name in LOGIC_INPUTS)}] loop_logic_in",
+        f"alogic [{' '.join(inputs)}] [{' '.join(outputs)}] loop_logic",
+        f"aout [{' '.join(digital[name] for name in driven)}] [{' '.join(f'd_{name}' for name in driven)}] loop_logic_out",
     ]
-    static = (("integer", RATIO_INTEGER, 5), ("fraction", RATIO_FRACTION, 20), ("gain", presets.gain, 8),
-              ("offset", presets.offset & 0xFF, 8), ("band", presets.band, 4), ("coarse", presets.coarse, 2))
-    for name, value, width in static:
-        for index, level in zip(reversed(range(width)), bits(value, width)):
-            node = f"set_{name}{index}_d"
-            inputs.append(node)
-            lines.append(f"a{name}{index} {node} {'loop_high' if level else 'loop_low'}")
-    outputs = [f"p{i}_d" for i in reversed(range(4))] + [f"code{i}_d" for i in reversed(range(7))] \
-        + [f"band{i}_d" for i in reversed(range(4))] + [f"coarse{i}_d" for i in reversed(range(2))]
-    analog = ["d_" + name[:-2] for name in outputs]
-    image = RTL_IMAGE
-    if "divider" in swapped:
-        image = build_behavioural_logic(folder)
-        inputs.append("beh_grid_d")
-        outputs.append("divided_d")
-        analog.append("beh_div_out")
-        lines.append(".global beh_div_out")
+    if stand_in:
+        lines += [".global beh_div_out", "adivided [divided_d] [beh_div_out] loop_logic_out"]
     lines += [
-        f"amodulator [{' '.join(inputs)}] [{' '.join(outputs)}] loop_logic",
-        f"aout [{' '.join(outputs)}] [{' '.join(analog)}] loop_logic_out",
         f".model loop_logic d_cosim simulation=\"ivlng\" sim_args=[\"{image}\"] delay=300e-12",
+        "* in_low and in_high are equal, since an input passing through the unknown state clocks Icarus twice",
         f".model loop_logic_in adc_bridge(in_low={corner.vdd / 2} in_high={corner.vdd / 2} rise_delay=20e-12 fall_delay=20e-12)",
         f".model loop_logic_out dac_bridge(out_low=0 out_high={corner.vdd} out_undef={corner.vdd / 2} t_rise=100e-12 t_fall=100e-12)",
-        ".model loop_high d_pullup(load=0)",
-        ".model loop_low d_pulldown(load=0)",
     ]
     return lines
 
 
-def build_behavioural_logic(folder):
-    """Compiles the RTL with the ring and divider stand-in into one Icarus image in the run folder."""
-    image = folder / "loop_logic_beh.vvp"
-    period = f"loop_logic_beh.RING_PERIOD_PS={1e12 / TARGET_HZ:.6f}"
-    result = subprocess.run(["iverilog", "-g2012", "-s", "loop_logic_beh", "-P", period, "-o", str(image),
-                             str(ROOT / "rtl/rawtide_mod.sv"), str(BEHAVIOURAL / "loop_logic_beh.sv")],
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    if result.returncode != 0 or not image.exists():
-        raise LoopError(f"iverilog failed on the behavioural logic: {result.stdout.strip()}")
-    return image
-
-
-def behavioural_lines(swapped, presets, corner):
-    """Stand-in models fitted at the corner: the ring's tuning curve, the pump current, the DTC line."""
+def behavioural_lines(swapped, presets):
+    """Stand-ins fitted at the corner: the ring's tuning curve, the pump current, the DTC line."""
     if not swapped:
         return []
     lines = [f".include {BEHAVIOURAL / 'blocks.spice'}",
-             f".param beh_icp=100u beh_dtc_delay0={presets.delay0_ps * 1e-12} beh_dtc_step={presets.step_ps * 1e-12}"]
+             f".param beh_icp={presets.icp:.5e} beh_dtc_delay0={presets.dtc_delay0:.5e} beh_dtc_step={presets.dtc_step:.5e}"]
     if "vco" in swapped:
         voltage, frequency = np.array(presets.curve).T
-        ratio = RATIO_INTEGER + RATIO_FRACTION / 2**20
         lines += [
             ".global beh_vtune",
             "agrid beh_vtune beh_grid_d vco_beh_grid",
             f".model vco_beh_grid d_osc(cntl_array=[{' '.join(f'{v:.4f}' for v in voltage)}] "
-            f"freq_array=[{' '.join(f'{f / ratio:.9e}' for f in frequency)}] duty_cycle=0.5 init_phase=0 "
+            f"freq_array=[{' '.join(f'{f / RATIO:.9e}' for f in frequency)}] duty_cycle=0.5 init_phase=0 "
             "rise_delay=1e-12 fall_delay=1e-12)",
         ]
     return lines
@@ -338,11 +571,10 @@ def behavioural_lines(swapped, presets, corner):
 
 def core_netlist(swapped, folder):
     """The analog core, with the named blocks' instances pointed at their behavioural stand-ins."""
-    text = (ROOT / "spice/core.spice").read_text()
     if not swapped:
         return ROOT / "spice/core.spice"
     lines = []
-    for line in text.splitlines():
+    for line in (ROOT / "spice/core.spice").read_text().splitlines():
         words = line.split()
         if words and words[0].lower().startswith("x") and words[-1] in swapped:
             words[-1] += "_beh"
@@ -353,48 +585,119 @@ def core_netlist(swapped, folder):
     return path
 
 
-def loop_deck(corner, presets, swapped, folder, name, reference_delay, stop, saves, pump_enable=True):
+def placement_lines(corner, error, table_hz=None):
+    """Control lines that measure the lead-in and move the reference.
+
+    The lead-in's one reference edge takes its DTC code from the divider edge before it, so the
+    divider edge after it is its partner, and the pair's error e0 is the one the loop would hold
+    on every edge at this phase, since in lock the DTC cancels the modulator's sawtooth. A reference
+    moved later by e0 less the wanted error, plus whole divider periods, therefore meets a divider
+    edge with the wanted error. The moved reference's first edge only resets the detector, because
+    the wrapper enables the pump at that edge's fall, and its second is the first that the pump
+    acts on. With table_hz the ring's frequency in the lead-in is measured too, and the run stops
+    there if it is off the table by more than RING_TABLE_TOLERANCE.
+    """
+    half = corner.vdd / 2
+    lines = [
+        f"meas tran lead_first when v(xtop.div_out)={half} rise=1",
+        f"meas tran lead_reference when v(ref_in)={half} rise=1",
+        f"meas tran lead_dtc when v(xtop.xcore.ref_dtc)={half} rise=1",
+        f"meas tran lead_divider when v(xtop.div_out)={half} rise=1 td=$&lead_reference",
+        "* the lead-in's reference edge must take its code from a divider edge before it",
+        f"if lead_first > lead_reference - {LEAD_MARGIN}",
+        "  echo lead_divider_late",
+        "  quit",
+        "end",
+        f"let divider_period = {REFERENCE_PERIOD}",
+    ]
+    if table_hz is not None:
+        lines += [
+            f"meas tran ring_first when v(xtop.xcore.vco_out)={half} rise=1 td={RING_LEAD_START}",
+            f"meas tran ring_last when v(xtop.xcore.vco_out)={half} rise={RING_LEAD_PERIODS + 1} td={RING_LEAD_START}",
+            f"let ring_hz = {RING_LEAD_PERIODS} / (ring_last - ring_first)",
+            "echo ring_lead_hz = $&ring_hz",
+            f"let divider_period = {REFERENCE_PERIOD * TARGET_HZ} / ring_hz",
+            f"if abs(ring_hz / {table_hz} - 1) > {RING_TABLE_TOLERANCE}",
+            "  echo ring_off_table",
+            "  quit",
+            "end",
+        ]
+    lines += [
+        f"let start = {LEAD_REFERENCE} + lead_divider - lead_dtc - ({error}) - {REFERENCE_PERIOD} + divider_period",
+        f"while start < {LEAD_STOP + LEAD_MARGIN}",
+        "  let start = start + divider_period",
+        "end",
+        "echo reference_start = $&start",
+        f"alter @vref[pulse] = [ 0 {corner.vdd} $&start {REFERENCE_EDGE} {REFERENCE_EDGE} "
+        f"{REFERENCE_PERIOD / 2 - REFERENCE_EDGE} {REFERENCE_PERIOD} ]",
+        "delete all",
+    ]
+    return lines
+
+
+def settling_control(corner):
+    """The settling lead and the lock window from the lock point, then the reference 200 ps later."""
+    shifted = f"alter @vref[pulse] = [ 0 {corner.vdd} $&shifted {REFERENCE_EDGE} {REFERENCE_EDGE} " \
+              f"{REFERENCE_PERIOD / 2 - REFERENCE_EDGE} {REFERENCE_PERIOD} ]"
+    return [
+        # the step falls while the reference is low, 5 ns before the first edge it moves
+        f"let step_at = start + {(1 + SETTLE_LEAD_CYCLES + LOCK_CYCLES) * REFERENCE_PERIOD - 5e-9}",
+        "stop when time > $&step_at",
+        "resume",
+        f"let shifted = start + {PHASE_STEP}",
+        shifted,
+        "delete all",
+        f"let finish = start + {(1 + SETTLE_LEAD_CYCLES + LOCK_CYCLES + STEP_CYCLES) * REFERENCE_PERIOD + PHASE_STEP + 5e-9}",
+        "stop when time > $&finish",
+        "resume",
+    ]
+
+
+def cycles_control():
+    return [
+        f"let finish = start + {(CYCLE_COUNT + 0.5) * REFERENCE_PERIOD}",
+        "stop when time > $&finish",
+        "resume",
+    ]
+
+
+def loop_deck(corner, presets, swapped, folder, name, control, stop, saves):
+    stand_in = "divider" in swapped
     # With the ring and divider as stand-ins nothing runs at the ring's rate, so the step is
     # bounded by the reference edges alone.
     longest_step = SETTLE_MAX_STEP if "vco" in swapped else RING_MAX_STEP
-    vtune = presets.vtune
-    enable = reference_delay + PUMP_ENABLE_AFTER
+    ports = top_ports((ROOT / "spice/top.spice").read_text())
+    image = build_image(folder, presets, stand_in)
     lines = [
         f"* rawtide-synth closed loop at {corner.name}",
         f".include {corner.header}",
         f".include {corner.netlist}",
-        *([] if "divider" in swapped else [f".include {ROOT / 'spice/divider.spice'}"]),
+        *([] if stand_in else [f".include {ROOT / 'spice/divider.spice'}"]),
         f".include {core_netlist(swapped, folder)}",
         f".include {ROOT / 'spice/top.spice'}",
         f".include {STDCELLS}",
-        *behavioural_lines(swapped, presets, corner),
+        *behavioural_lines(swapped, presets),
         "",
-        "* supply and reference",
+        "* supply, and one reference edge in the lead-in",
         "vsup vdd 0 {vdd}",
-        f"vref ref_source 0 pulse(0 {{vdd}} {reference_delay:.6e} 500p 500p 9.5n 20n)",
+        f"vref ref_source 0 pulse(0 {{vdd}} {LEAD_REFERENCE} {REFERENCE_EDGE} {REFERENCE_EDGE} "
+        f"{REFERENCE_PERIOD / 2 - REFERENCE_EDGE} 1)",
         "rref ref_source ref_in 50",
         "* Icarus needs a falling edge of rst_n, so the reset is a pulse from high",
         "vrst rst_n 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 3n 0 3.05n {vdd})",
-        # The pump is enabled once the first reference edge has reset the detector, as the
-        # sequencer does once the bias has started, so that neither start-up transients nor a dn
-        # latched by the divider's edges before the reference reach vctrl.
-        (f"vpump_enable d_pump_enable 0 pwl(0 0 {enable:.6e} 0 {enable + 50e-12:.6e} {{vdd}})"
-         if pump_enable else "vpump_enable d_pump_enable 0 0"),
-        "vhold d_hold 0 0",
         "",
-        "xtop ref_in clk_out div_clk ref_clk bb_early",
-        "+ d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_code6 d_coarse0 d_coarse1",
-        "+ d_band0 d_band1 d_band2 d_band3 d_p0 d_p1 d_p2 d_p3 d_pump_enable d_hold vdd 0 rawtide_top",
+        "xtop " + " ".join(TOP_NODES.get(port, port) for port in ports) + " rawtide_top",
         "cload clk_out 0 200f",
         "",
-        *logic_lines(presets, corner, swapped, folder),
+        *logic_lines(ports, image, corner, stand_in),
         "",
         "* KLU is faster than the default solver here; device bypass is left off, because it gave",
         "* a wrong operating point of the bias at ff_cold",
         ".option klu",
         "",
-        "* start in frequency lock, with the detector idle",
-        f".ic v(xtop.xcore.vctrl)={vtune:.4f} v(xtop.xcore.vtune)={vtune:.4f}",
+        "* start at the lock point, with the detector idle",
+        f".ic v(xtop.xcore.vctrl)={presets.vctrl:.5f} v(xtop.xcore.vtune)={presets.vtune:.5f} "
+        f"v(xtop.xcore.xlpf.zero)={presets.zero:.5f}",
         *([] if "pfd" in swapped else [f".ic v(xtop.xcore.xpfd.up_n)={corner.vdd} v(xtop.xcore.xpfd.dn_n)={corner.vdd}"]),
         *([] if "cp" in swapped else [f".ic v(xtop.xcore.xcp.trim)={presets.trim:.5f}"]),
         ".control",
@@ -402,7 +705,9 @@ def loop_deck(corner, presets, swapped, folder, name, reference_delay, stop, sav
         "set wr_vecnames",
         "set wr_singlescale",
         f"save {' '.join(saves)}",
+        f"stop when time > {LEAD_STOP}",
         f"tran 5p {stop:.6e} 0 {longest_step:.0e}",
+        *control,
         f"wrdata {name}.txt {' '.join(saves)}",
         ".endc",
         ".end",
@@ -414,7 +719,7 @@ def loop_deck(corner, presets, swapped, folder, name, reference_delay, stop, sav
 
 # measurement
 EDGE_SAVES = ["v(ref_in)", "v(xtop.xcore.ref_dtc)", "v(xtop.div_out)", "v(xtop.xcore.vtune)",
-              "v(xtop.xcore.vctrl)", "i(vsup)"]
+              "v(xtop.xcore.vctrl)", "v(d_pump_enable)", "i(vsup)"]
 RATIO_SAVES = ["v(xtop.xcore.vco_out)", "v(xtop.p0)", "v(xtop.p1)", "v(xtop.p2)", "v(xtop.p3)"]
 
 
@@ -422,56 +727,55 @@ def edges(data, node, vdd):
     return measure.crossings(data["time"], data[node], vdd / 2, "rise")
 
 
-def probe(corner, presets, swapped, folder, saves=EDGE_SAVES):
-    """A short run with the pump off: divider edges, the reference path, and the ring if saved."""
-    deck = loop_deck(corner, presets, swapped, folder, "probe", PROBE_REFERENCE, PROBE_STOP, saves, pump_enable=False)
-    timed_run(deck, folder)
-    return measure.load_wrdata(folder / "probe.txt")
+def pumped_pairs(data, vdd):
+    """Reference and divider edges of the detector's pairs from the first one the pump acts on."""
+    enable = edges(data, "v(d_pump_enable)", vdd)
+    if enable.size != 1:
+        raise LoopError(f"pump_enable rose {enable.size} times in the run, not once")
+    reference = edges(data, "v(xtop.xcore.ref_dtc)", vdd)
+    divider = edges(data, "v(xtop.div_out)", vdd)
+    ref_paired, div_paired = measure.pair_edges(reference[reference > enable[0]], divider, PAIR_WINDOW)
+    return ref_paired, div_paired, divider
 
 
-def reference_delay_for_step(data, corner, rate=1.0):
-    """Where to start the reference so that ref_dtc comes PHASE_STEP after a divider edge.
-
-    Until the reference starts, the pump is off and the loop deck runs as the probe did, so we
-    take the first divider edge after the probe's reference edge. The DTC latched its code at
-    that edge from the same divider edges as it will at the chosen one, so the probe's reference
-    path delay holds for it. rate is the run's ring frequency over the probe's, if the run moves
-    vtune: the ring starts at time zero, so its divider edges come at the probe's times over rate.
-    """
-    reference = edges(data, "v(ref_in)", corner.vdd)
-    reference_dtc = edges(data, "v(xtop.xcore.ref_dtc)", corner.vdd)
-    divider = edges(data, "v(xtop.div_out)", corner.vdd)
-    if reference.size < 1 or reference_dtc.size < 1:
-        raise LoopError("the probe run shows no reference edge")
-    path_delay = reference_dtc[0] - reference[0]
-    source_to_crossing = reference[0] - PROBE_REFERENCE
-    later = divider[divider > reference[0]]
-    if later.size < 1:
-        raise LoopError("the probe run shows no divider edge after its reference edge")
-    return later[0] / rate + PHASE_STEP - path_delay - source_to_crossing, path_delay
+def step_time(data, vdd):
+    """The first reference edge that the step moved: the one interval of the source's edges 200 ps long."""
+    reference = edges(data, "v(ref_in)", vdd)
+    intervals = np.diff(reference)
+    moved = np.nonzero(np.abs(intervals - REFERENCE_PERIOD - PHASE_STEP) < PHASE_STEP / 2)[0]
+    if moved.size != 1:
+        raise LoopError(f"{moved.size} reference intervals show the {PHASE_STEP * 1e12:.0f} ps step, not one")
+    return float(reference[moved[0] + 1])
 
 
-def detector_errors(data, corner):
-    reference = edges(data, "v(xtop.xcore.ref_dtc)", corner.vdd)
-    divider = edges(data, "v(xtop.div_out)", corner.vdd)
-    ref_paired, div_paired = measure.pair_edges(reference, divider, PAIR_WINDOW)
-    return ref_paired, (div_paired - ref_paired) * 1e12, divider
-
-
-def settling_figures(data, corner):
-    ref_paired, error, divider = detector_errors(data, corner)
-    if error.size < 2 * WINDOW_CYCLES + 1:
-        raise LoopError(f"only {error.size} paired detector cycles in the settling run")
-    last = error[-WINDOW_CYCLES:]
-    before = error[-2 * WINDOW_CYCLES:-WINDOW_CYCLES]
-    return {
-        "freq_error_ppm": abs(measure.frequency_error_ppm(divider, F_REF, WINDOW_CYCLES)),
-        "static_error_ps": abs(float(np.mean(last))),
-        "initial_error_ps": float(error[0]),
-        "settle_drift_ps": abs(float(np.mean(last) - np.mean(before))),
-        "sawtooth_pp_ps": float(np.ptp(last)),
-        "settle_cycles": float(error.size),
-    }, np.column_stack([ref_paired, error])
+def settling_figures(data, vdd):
+    """Lock window and step response of the settling run, detector error as divider less ref_dtc."""
+    ref_paired, div_paired, divider = pumped_pairs(data, vdd)
+    error = (div_paired - ref_paired) * 1e12
+    stepped = step_time(data, vdd)
+    before = np.nonzero(ref_paired < stepped)[0]
+    after = np.nonzero(ref_paired > stepped)[0]
+    if before.size != SETTLE_LEAD_CYCLES + LOCK_CYCLES:
+        raise LoopError(f"{before.size} pumped cycles before the step, not {SETTLE_LEAD_CYCLES + LOCK_CYCLES}")
+    lead, before = before[:SETTLE_LEAD_CYCLES], before[SETTLE_LEAD_CYCLES:]
+    if after.size < STEP_CYCLES:
+        raise LoopError(f"only {after.size} paired cycles after the step")
+    window = error[before]
+    half = LOCK_CYCLES // 2
+    first_divider = int(np.searchsorted(divider, div_paired[before[0]] - 1e-12))
+    periods = divider[first_divider:first_divider + LOCK_CYCLES + 1]
+    response = error[after[:STEP_CYCLES]] - np.mean(window)
+    figures = {
+        "freq_error_ppm": abs(measure.frequency_error_ppm(periods, F_REF, LOCK_CYCLES)),
+        "static_error_ps": abs(float(np.mean(window))),
+        "settle_drift_ps": abs(float(np.mean(window[half:]) - np.mean(window[:half]))),
+        "sawtooth_pp_ps": float(np.ptp(window)),
+        "lock_start_error_ps": float(error[lead[0]] if lead.size else window[0]),
+        "step_start_error_ps": float(response[0]),
+    }
+    part = np.full(error.size, 2)
+    part[lead], part[before] = 0, 1
+    return figures, response, np.column_stack([ref_paired, error, part])
 
 
 def ratio_at(data, time, vdd):
@@ -482,153 +786,175 @@ def ratio_at(data, time, vdd):
     return ratio
 
 
-def cycle_figures(data, corner, reference_start=0.0):
-    """Count and correction sign of the short transistor run, and its supply power.
+def cycle_figures(data, vdd, reference_start=LEAD_REFERENCE):
+    """Count and correction sign of the transistor run, and its supply power.
 
-    The count is checked in the divider periods that start once the reference has started;
-    the period before it opens at the divider's first edge after reset.
+    The count is checked in every divider period that starts once the reference has started; the
+    period before it opens at the divider's first edge after reset. The correction and the power are
+    taken from the first pair the pump acts on to the last divider edge.
     """
-    ref_paired, error, divider = detector_errors(data, corner)
-    ring = edges(data, "v(xtop.xcore.vco_out)", corner.vdd)
+    ref_paired, div_paired, divider = pumped_pairs(data, vdd)
+    error = (div_paired - ref_paired) * 1e12
+    ring = edges(data, "v(xtop.xcore.vco_out)", vdd)
     count_errors = 0
     carries = 0
     periods = [(start, stop) for start, stop in zip(divider[:-1], divider[1:]) if start >= reference_start]
     for start, stop in periods:
         count = int(np.count_nonzero((ring > start) & (ring <= stop)))
-        expected = ratio_at(data, stop - 100e-12, corner.vdd)
-        carries += expected - RATIO_INTEGER
+        expected = ratio_at(data, stop - 100e-12, vdd)
+        carries += expected - WORD[0]
         count_errors += count != expected
     time = data["time"]
     vctrl = data["v(xtop.xcore.vctrl)"]
-    change = float(np.interp(divider[-1], time, vctrl) - np.interp(divider[0], time, vctrl))
-    inside = (time >= divider[1]) & (time <= divider[-1])
+    first = min(ref_paired[0], div_paired[0])
+    change = float(np.interp(divider[-1], time, vctrl) - np.interp(first, time, vctrl))
+    inside = (time >= first) & (time <= divider[-1])
     return {
         "cycle_count_errors": float(count_errors),
         "cycle_periods": float(len(periods)),
         "cycle_carries": float(carries),
+        "cycle_pumped": float(ref_paired.size),
         "cycle_initial_error_ps": float(error[0]),
         "correction_mv": 1e3 * change,
         "correction_sign_errors": float(change * error[0] <= 0),
-        "power_mw": measure.power_mw(time[inside], data["i(vsup)"][inside], corner.vdd),
+        "power_mw": measure.power_mw(time[inside], data["i(vsup)"][inside], vdd),
     }
 
 
-def check_banner(log):
-    if RTL_BANNER not in log:
+RING_LEAD = re.compile(r"^ring_lead_hz\s*=\s*(\S+)", re.MULTILINE)
+
+
+def lead_ring_hz(log_text):
+    found = RING_LEAD.findall(log_text)
+    if len(found) != 1:
+        raise LoopError(f"the run printed {len(found)} lines of the ring's frequency in its lead-in, not one")
+    try:
+        return float(found[0])
+    except ValueError as error:
+        raise LoopError(f"unreadable ring frequency '{found[0]}'") from error
+
+
+def check_run(log_text):
+    if RTL_BANNER not in log_text:
         raise LoopError(f"the loop log has no line '{RTL_BANNER}', so the RTL did not run in d_cosim")
-
-
-def timed_run(deck, folder):
-    log, cpu = run_ngspice(deck, folder)
-    check_banner(log)
-    return cpu
+    if "lead_divider_late" in log_text:
+        raise LoopError(f"the divider's first edge came after the lead-in's reference edge at "
+                        f"{LEAD_REFERENCE * 1e9:.0f} ns, so that edge has no code of its own")
 
 
 def settling_run(corner, presets, swapped, folder):
-    folder.mkdir(exist_ok=True)
-    reference_delay, path_delay = reference_delay_for_step(probe(corner, presets, swapped, folder), corner)
-    stop = reference_delay + SETTLE_CYCLES / F_REF
-    deck = loop_deck(corner, presets, swapped, folder, "settle", reference_delay, stop, EDGE_SAVES)
-    cpu = timed_run(deck, folder)
-    figures, errors = settling_figures(measure.load_wrdata(folder / "settle.txt"), corner)
-    np.savetxt(folder / "detector_error.txt", errors, header="reference_edge_s error_ps")
+    folder.mkdir(parents=True, exist_ok=True)
+    stop = LEAD_STOP + LEAD_MARGIN + (4 + SETTLE_LEAD_CYCLES + LOCK_CYCLES + STEP_CYCLES) * REFERENCE_PERIOD
+    control = placement_lines(corner, presets.static_s) + settling_control(corner)
+    deck = loop_deck(corner, presets, swapped, folder, "settle", control, stop, EDGE_SAVES)
+    text, cpu = run_ngspice(deck, folder)
+    check_run(text)
+    figures, response, errors = settling_figures(measure.load_wrdata(folder / "settle.txt"), corner.vdd)
+    np.savetxt(folder / "detector_error.txt", errors,
+               header="reference_edge_s error_ps part (0 settling lead, 1 lock window, 2 after the step)")
     figures["settle_cpu_s"] = cpu
-    figures["reference_path_ps"] = path_delay * 1e12
-    return figures
-
-
-def ring_frequency(data, corner):
-    return measure.frequency(data["time"], data["v(xtop.xcore.vco_out)"], corner.vdd / 2, start=PROBE_STOP - 20e-9)
-
-
-def refine_vtune(vtune, ring, kvco, earlier=None):
-    """vtune for the target frequency: the table's gain from one probe, a secant from two."""
-    gain = kvco
-    if earlier is not None:
-        earlier_vtune, earlier_ring = earlier
-        if abs(vtune - earlier_vtune) > 1e-4 and (ring - earlier_ring) * (vtune - earlier_vtune) > 0:
-            gain = (ring - earlier_ring) / (vtune - earlier_vtune)
-    return vtune + (TARGET_HZ - ring) / gain
+    return figures, response
 
 
 def cycle_run(corner, presets, folder):
-    """Ten reference cycles on transistors alone, from the lock voltage that two probes refine.
+    """Ten reference cycles on transistors alone, started in lock with the reference 200 ps late.
 
-    The osc bench loads the ring a little differently from the loop, its table gives two
-    points of most bands' curves, and 0.5 % of frequency drifts the phase by 100 ps a cycle,
-    more than the correction that ten cycles can show. So a first probe measures the ring at
-    the preset vtune and moves vtune by the error over the table's gain; a second probe
-    measures it there, a secant through both sets the run's vtune, and the second probe's
-    divider edges, scaled to the new frequency, place the reference.
+    The lead-in measures the ring against the table at the preset vtune. Off by more than
+    RING_TABLE_TOLERANCE, the run stops there and starts once more from the vtune that the
+    table's gain gives, so its lead-in has served as a probe.
     """
-    folder.mkdir(exist_ok=True)
-    saves = EDGE_SAVES + ["v(xtop.xcore.vco_out)"]
-    first_vtune = presets.vtune
-    first_ring = ring_frequency(probe(corner, presets, (), folder, saves), corner)
-    if abs(first_ring - TARGET_HZ) > RING_OFFSET_LIMIT * TARGET_HZ:
-        raise LoopError(f"the ring runs at {first_ring / 1e6:.2f} MHz in the loop at the preset vtune, "
-                        f"{1e6 * (first_ring - TARGET_HZ) / TARGET_HZ:.0f} ppm from the osc bench's "
-                        f"{TARGET_HZ / 1e6:.2f} MHz")
-    presets = dataclasses.replace(presets, vtune=refine_vtune(first_vtune, first_ring, presets.kvco_hz_per_v))
-    second = probe(corner, presets, (), folder, saves)
-    second_ring = ring_frequency(second, corner)
-    vtune = refine_vtune(presets.vtune, second_ring, presets.kvco_hz_per_v, (first_vtune, first_ring))
-    presets = dataclasses.replace(presets, vtune=vtune)
-    reference_delay, _ = reference_delay_for_step(second, corner, rate=TARGET_HZ / second_ring)
-    stop = reference_delay + (CYCLE_COUNT + 1.5) / F_REF
-    deck = loop_deck(corner, presets, (), folder, "cycles", reference_delay, stop, EDGE_SAVES + RATIO_SAVES)
-    cpu = timed_run(deck, folder)
-    figures = cycle_figures(measure.load_wrdata(folder / "cycles.txt"), corner, reference_delay)
+    folder.mkdir(parents=True, exist_ok=True)
+    table_hz = float(np.interp(presets.vtune, *np.array(presets.curve).T))
+    stop = LEAD_STOP + LEAD_MARGIN + (CYCLE_COUNT + 4) * REFERENCE_PERIOD
+    saves = EDGE_SAVES + RATIO_SAVES
+    control = placement_lines(corner, -PHASE_STEP, table_hz) + cycles_control()
+    deck = loop_deck(corner, presets, (), folder, "cycles", control, stop, saves)
+    text, cpu = run_ngspice(deck, folder)
+    check_run(text)
+    ring = lead_ring_hz(text)
+    figures = {"cycles_ring_offset_ppm": 1e6 * (ring / table_hz - 1), "cycles_vtune_v": presets.vtune}
+    if "ring_off_table" in text:
+        vtune = presets.vtune + (TARGET_HZ - ring) / presets.kvco_hz_per_v
+        log(f"loop: transistor run: ring {figures['cycles_ring_offset_ppm']:+.0f} ppm off the table at "
+            f"vtune {presets.vtune:.4f} V, so it starts again from {vtune:.4f} V")
+        presets = Presets(**{**presets.__dict__, "vtune": vtune, "vctrl": vtune, "zero": vtune})
+        control = placement_lines(corner, -PHASE_STEP) + cycles_control()
+        deck = loop_deck(corner, presets, (), folder, "cycles", control, stop, saves)
+        figures["cycles_probe_cpu_s"] = cpu
+        text, cpu = run_ngspice(deck, folder)
+        check_run(text)
+        figures["cycles_vtune_v"] = vtune
+    figures.update(cycle_figures(measure.load_wrdata(folder / "cycles.txt"), corner.vdd))
     figures["cycles_cpu_s"] = cpu
-    figures["cycles_ring_offset_ppm"] = 1e6 * (first_ring - TARGET_HZ) / TARGET_HZ
-    figures["cycles_second_probe_ppm"] = 1e6 * (second_ring - TARGET_HZ) / TARGET_HZ
-    figures["cycles_vtune_v"] = vtune
     return figures
 
 
 def main(argv=None):
     argparse.ArgumentParser(description=__doc__.splitlines()[0]).parse_args(argv)
-    swapped = SETTLING_STAND_INS
-
     corner = Corner.from_environment()
-    if not RTL_IMAGE.exists():
-        raise LoopError(f"{RTL_IMAGE} missing: run make first")
-    print(f"loop: corner {corner.name} ({corner.vdd} V, {corner.temp} C), netlist {corner.netlist}")
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    log(f"loop: corner {corner.name} ({corner.vdd} V, {corner.temp} C), netlist {corner.netlist}")
 
-    presets = find_presets(corner)
+    parameters, trim_at, measured_band = corner_parameters(corner, log)
+    (corner.folder / "parameters.json").write_text(parameters.to_json())
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    presets_cpu = usage.ru_utime + usage.ru_stime
-    print(f"loop: presets from the osc, dtc and pump benches at this corner: band {presets.band}, "
-          f"vtune {presets.vtune:.3f} V, coarse {presets.coarse}, gain code {presets.gain}, "
-          f"offset {presets.offset}, DTC step {presets.step_ps:.2f} ps, trim {presets.trim:.4f} V")
+    blocks_cpu = usage.ru_utime + usage.ru_stime
 
-    figures = {}
-    print(f"loop: settling run, {SETTLE_CYCLES} reference cycles, stand-ins for {', '.join(swapped)}, "
-          f"transistors for {', '.join(b for b in SWAPPABLE if b not in swapped)}")
-    print(f"loop: transistor run, {CYCLE_COUNT} reference cycles started in lock, every block as transistors")
+    before = resource.getrusage(resource.RUSAGE_SELF)
+    lock = model_lock(parameters)
+    model_response = (model_step(parameters) - lock["static_s"]) * 1e12
+    after = resource.getrusage(resource.RUSAGE_SELF)
+    model_cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    if measured_band is not None and lock["band"] != measured_band:
+        raise LoopError(f"the model's search kept band {lock['band']}, but the curve measured is band {measured_band}'s")
+    presets = presets_from(parameters, lock, trim_at)
+    (corner.folder / "presets.json").write_text(json.dumps(presets.__dict__, indent=1))
+    log(f"loop: model locked and calibrated: band {presets.band}, coarse {presets.coarse}, G {presets.gain / 256:.3f}, "
+        f"bbtrim {presets.bbtrim}, vtune {presets.vtune:.4f} V, trim {presets.trim:.4f} V, "
+        f"static error {presets.static_s * 1e12:+.1f} ps")
+
+    swapped = SETTLING_STAND_INS
+    log(f"loop: settling run from the lock point, {SETTLE_LEAD_CYCLES} cycles of lead and a lock window of "
+        f"{LOCK_CYCLES}, then the reference {PHASE_STEP * 1e12:.0f} ps later for {STEP_CYCLES} cycles; "
+        f"stand-ins for {', '.join(swapped)}, transistors for {', '.join(b for b in SWAPPABLE if b not in swapped)}")
+    log(f"loop: transistor run, {CYCLE_COUNT} reference cycles started in lock with the reference "
+        f"{PHASE_STEP * 1e12:.0f} ps late, every block as transistors")
 
     # the two runs share nothing, so they go side by side, one ngspice each
+    figures = {}
     with ThreadPoolExecutor(max_workers=2) as pool:
         settling = pool.submit(settling_run, corner, presets, swapped, corner.folder / "settle")
         cycles = pool.submit(cycle_run, corner, presets, corner.folder / "cycles")
-        figures.update(settling.result())
+        settled, response = settling.result()
+        log(f"loop: settling run done, {settled['settle_cpu_s']:.0f} CPU s")
+        figures.update(settled)
         figures.update(cycles.result())
-    print("loop: freq_error_ppm, static_error_ps, sawtooth_pp_ps and settle_drift_ps come from the settling run")
-    print("loop: power_mw, cycle_count_errors and correction_sign_errors come from the transistor run")
+        log(f"loop: transistor run done, {figures['cycles_cpu_s']:.0f} CPU s")
+    figures["step_error_pct"] = step_error_pct(response, model_response)
+    np.savetxt(corner.folder / "step_response.txt", np.column_stack([response, model_response]),
+               header="transistors_ps model_ps (detector error from the lock value, cycle by cycle after the step)")
+    log("loop: freq_error_ppm, static_error_ps, settle_drift_ps and sawtooth_pp_ps come from the settling run's "
+        "lock window, step_error_pct from its step window against the model")
+    log("loop: power_mw, cycle_count_errors and correction_sign_errors come from the transistor run")
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = usage.ru_utime + usage.ru_stime
-    figures["presets_cpu_s"] = presets_cpu
-    figures.update(band=presets.band, coarse=presets.coarse, gain_code=presets.gain,
-                   vtune_preset_v=presets.vtune, kvco_mhz_per_v=presets.kvco_hz_per_v / 1e6)
+    figures["cpu_s"] = usage.ru_utime + usage.ru_stime + model_cpu
+    figures["blocks_cpu_s"] = blocks_cpu
+    figures["model_cpu_s"] = model_cpu
+    figures.update(band=presets.band, coarse=presets.coarse, gain=presets.gain / 256, bbtrim=presets.bbtrim,
+                   vtune_preset_v=presets.vtune, kvco_mhz_per_v=presets.kvco_hz_per_v / 1e6,
+                   model_static_error_ps=presets.static_s * 1e12)
+    for name, seconds in sorted(CPU_BY_RUN.items()):
+        log(f"loop: CPU {seconds:.1f} s in {name}")
     for name, value in figures.items():
         measure.print_figure(name, value)
+    sys.stdout.flush()
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (LoopError, measure.MeasureError) as error:
-        print(f"loop: {error}", file=sys.stderr)
+    except (LoopError, measure.MeasureError, discrete.LoopError) as error:
+        print(f"loop: {error}", file=sys.stderr, flush=True)
         sys.exit(1)

@@ -3,12 +3,10 @@ import pytest
 
 from benches import loop
 from benches.measure import MeasureError
+from tests.cases import tt_parameters
 
 VDD = 1.8
-
-
-class Corner:
-    vdd = VDD
+PATH = 1.5e-9
 
 
 def clock(rises, width, stop, rise=20e-12):
@@ -23,6 +21,11 @@ def clock(rises, width, stop, rise=20e-12):
     return time, value
 
 
+def level(time, stop):
+    """A level that rises once, at time."""
+    return np.array([0.0, time - 10e-12, time + 10e-12, stop]), np.array([0.0, 0.0, VDD, VDD])
+
+
 def waveforms(signals, stop):
     """One time base for several (time, value) pairs, as load_wrdata would give."""
     time = np.unique(np.concatenate([t for t, _ in signals.values()] + [np.linspace(0, stop, 2001)]))
@@ -32,51 +35,65 @@ def waveforms(signals, stop):
     return data
 
 
-def settle_data(errors_ps, period=20e-9):
-    cycles = len(errors_ps)
-    reference = 5e-9 + period * np.arange(cycles)
-    divider = reference + np.asarray(errors_ps) * 1e-12
-    stop = reference[-1] + period
-    data = waveforms({"v(xtop.xcore.ref_dtc)": clock(reference, 5e-9, stop),
-                      "v(xtop.div_out)": clock(divider, 5e-9, stop)}, stop)
+# The settling lead falls from 60 ps towards the lock window's level, which the window must not see.
+SETTLE_LEAD = 60.0 * np.exp(-np.arange(loop.SETTLE_LEAD_CYCLES) / 3.0)
+
+
+def settle_data(lock_errors_ps, step_errors_ps, step=loop.PHASE_STEP, lead_errors_ps=SETTLE_LEAD):
+    """A settling run: the lead-in's edge, the moved reference's reset edge, the settling lead, the lock
+    window, the step."""
+    period = loop.REFERENCE_PERIOD
+    reset = 55e-9
+    before = len(lead_errors_ps) + len(lock_errors_ps)
+    source = [loop.LEAD_REFERENCE, reset]
+    for index in range(before + len(step_errors_ps)):
+        source.append(reset + (index + 1) * period + (step if index >= before else 0.0))
+    source = np.array(source)
+    dtc = source + PATH
+    errors = np.concatenate([[3000.0, -200.0], lead_errors_ps, lock_errors_ps, step_errors_ps])
+    divider = dtc + errors * 1e-12
+    stop = source[-1] + period
+    data = waveforms({"v(ref_in)": clock(source, 10e-9, stop),
+                      "v(xtop.xcore.ref_dtc)": clock(dtc, 5e-9, stop),
+                      "v(xtop.div_out)": clock(divider, 5e-9, stop),
+                      "v(d_pump_enable)": level(reset + 10e-9, stop)}, stop)
     data["i(vsup)"] = np.full_like(data["time"], -2e-3)
     return data
 
 
 # band choice
-TABLE = np.array([
-    [7, 0.4, 0.83], [7, 1.3, 0.90],
-    [8, 0.4, 0.877], [8, 0.85, 0.9125], [8, 1.3, 0.952],
-    [9, 0.4, 0.93], [9, 1.3, 1.01],
-])
+FREQUENCIES = 0.6e9 * 1.059 ** np.arange(16)
 
 
-def test_choose_band_interpolates_the_control_voltage():
-    band, vtune, gain, curve = loop.choose_band(TABLE, 0.9125e9)
-    assert band == 8
-    assert vtune == pytest.approx(0.85)
-    assert gain == pytest.approx((0.952 - 0.877) / 0.9 * 1e9, rel=1e-6)
-    assert len(curve) == 3
+def test_search_band_keeps_the_nearer_of_the_bracket():
+    # 912.5 MHz lies between bands 7 (0.894 GHz) and 8 (0.947 GHz), nearer 7
+    slower, faster = FREQUENCIES[7], FREQUENCIES[8]
+    assert slower < loop.TARGET_HZ < faster
+    assert loop.search_band(FREQUENCIES, loop.TARGET_HZ) == 7
+    # moved so that band 8 is nearer
+    assert loop.search_band(FREQUENCIES * 0.975, loop.TARGET_HZ) == 8
 
 
-def test_choose_band_prefers_mid_range_in_either_order():
-    # 0.88 GHz: band 7 near 1.04 V, band 8 near 0.44 V, so band 7 is nearer 0.85 V
-    for table in (TABLE, TABLE[::-1]):
-        band, vtune, _, _ = loop.choose_band(table, 0.88e9)
-        assert band == 7
-        assert vtune == pytest.approx(0.4 + 0.9 * (0.88 - 0.83) / 0.07)
-    # 0.9 GHz: band 7 near 1.3 V, band 8 near 0.69 V, so band 8
-    for table in (TABLE, TABLE[::-1]):
-        band, _, _, _ = loop.choose_band(table, 0.9e9)
-        assert band == 8
-
-
-def test_choose_band_fails_out_of_range():
+def test_search_band_ends_and_order():
+    assert loop.search_band(FREQUENCIES, 0.5e9) == 0
+    assert loop.search_band(FREQUENCIES, 2e9) == 15
     with pytest.raises(loop.LoopError):
-        loop.choose_band(TABLE, 1.2e9)
+        loop.search_band(FREQUENCIES[::-1], loop.TARGET_HZ)
+    with pytest.raises(loop.LoopError):
+        loop.search_band(FREQUENCIES[:15], loop.TARGET_HZ)
 
 
-# DTC gain
+def test_band_curves_scale_the_measured_shape():
+    tunes = np.array(loop.CURVE_TUNES)
+    curve = (tunes, 0.9e9 * (1 + 0.08 * (tunes - 0.85)))
+    curves = loop.band_curves(FREQUENCIES, 8, curve)
+    assert np.allclose(curves[8][1], curve[1])
+    # band 3 passes through its own 0.85 V point with band 8's shape
+    assert np.interp(0.85, *curves[3]) == pytest.approx(FREQUENCIES[3])
+    assert curves[3][1][-1] / curves[3][1][0] == pytest.approx(curve[1][-1] / curve[1][0])
+
+
+# DTC
 SEARCH_LOG = """coarse setting 0 spans 1.200000e-09 s from 1.100000e-09 s
 coarse setting 1 spans 1.468000e-09 s from 1.170000e-09 s
 coarse setting 2 spans 1.700000e-09 s from 1.250000e-09 s
@@ -85,87 +102,171 @@ coarse = 1.000000e+00
 """
 
 
-def test_dtc_search_takes_the_chosen_setting():
-    coarse, low, span = loop.dtc_search(SEARCH_LOG)
-    assert coarse == 1
-    assert low == pytest.approx(1170)
-    assert span == pytest.approx(1468)
+def test_dtc_table_is_straight_between_the_searched_codes():
+    table = loop.dtc_table(loop.dtc_spans(SEARCH_LOG))
+    assert table.shape == (4, 128)
+    assert table[1, 0] == pytest.approx(1.17e-9)
+    assert table[1, 127] == pytest.approx(1.17e-9 + 1.468e-9)
+    assert table[3, 64] == pytest.approx(1.3e-9 + 1.9e-9 * 64 / 127)
 
 
-def test_choose_dtc_gain_from_the_span():
-    gain, step, delay0 = loop.choose_dtc_from_span(1170, 1468, 1 / 912.5e6)
-    assert step == pytest.approx(1468 / 127)
-    assert delay0 == pytest.approx(1170)
-    assert gain == round(1095.89 / (1468 / 127))
-
-
-def test_choose_dtc_rejects_a_falling_span():
+def test_dtc_spans_fail_on_a_missing_or_garbled_setting():
+    with pytest.raises(loop.LoopError, match="not 0 to 3"):
+        loop.dtc_spans(SEARCH_LOG.replace("coarse setting 2 spans", "coarse setting 9 spans"))
     with pytest.raises(loop.LoopError):
-        loop.choose_dtc_from_span(2000, -1468, 1 / 912.5e6)
+        loop.dtc_spans(SEARCH_LOG.replace("spans 1.900000e-09", "spans -1.900000e-09"))
 
 
-def test_dtc_search_fails_without_the_chosen_line():
-    with pytest.raises(loop.LoopError, match="no span"):
-        loop.dtc_search(SEARCH_LOG.replace("coarse setting 1 spans", "coarse setting 9 spans"))
-    with pytest.raises(loop.LoopError, match="no coarse"):
-        loop.dtc_search(SEARCH_LOG.replace("coarse = ", "coarse: "))
+# pump
+PUMP_LOG = """vctrl V    trim V    up uA     dn uA     mismatch %
+0.400      held      98.490    97.137    1.383
+0.700      held      98.438    98.839    0.407
+1.300      0.8865    97.523    97.547    0.025
+0.400      0.9427    98.491    98.259    0.236
+0.700      0.9141    98.379    98.193    0.190
+1.000      0.8995    98.143    98.146    0.003
+mismatch_pct = 0.235913
+"""
 
 
-# trim
-def test_choose_trim_interpolates_between_levels_in_either_order():
-    table = np.array([[0.4, 0.943], [0.7, 0.914], [1.0, 0.900], [1.3, 0.887]])
-    assert loop.choose_trim(table, 0.85) == pytest.approx(0.907)
-    assert loop.choose_trim(table[::-1], 0.85) == pytest.approx(0.907)
+def test_pump_points_take_the_trimmed_rows_at_the_lock_voltage():
+    points = loop.pump_points(PUMP_LOG)
+    assert points[:, 0].tolist() == [0.4, 0.7, 1.0, 1.3]
+    assert loop.at_level(points, 1, 0.85) == pytest.approx((0.9141 + 0.8995) / 2)
+    assert loop.at_level(points, 2, 0.4) == pytest.approx(98.491e-6)
+    assert loop.at_level(points, 3, 1.3) == pytest.approx(97.547e-6)
     with pytest.raises(loop.LoopError):
-        loop.choose_trim(table, 1.5)
+        loop.at_level(points, 1, 1.35)
 
 
-# tables and figures
-def test_read_table_fails_on_garbled_rows(tmp_path):
-    path = tmp_path / "osc_table.txt"
-    path.write_text("# band vtune_v frequency_ghz\n8 0.4 0.88\n8 x 0.95\n")
+def test_pump_points_fail_without_trimmed_rows():
     with pytest.raises(loop.LoopError):
-        loop.read_table(path, 3)
+        loop.pump_points("vctrl V    trim V    up uA     dn uA     mismatch %\n0.400      held      98.4    97.1    1.3\n")
+
+
+# filter
+def test_ladder_recovers_the_parts():
+    frequency = np.geomspace(1e4, 1e8, 81)
+    s = 2j * np.pi * frequency
+    # the first-cut filter, and one with R3 above R1 and a smaller C2
+    for parts in ((14e3, 62e-12, 2.07e-12, 10e3, 1.33e-12), (16.2e3, 61.9e-12, 1.38e-12, 25.4e3, 0.83e-12)):
+        r1, c1, c2, r3, c3 = parts
+        z_in = 1 / (s * c2 + s * c1 / (1 + s * r1 * c1) + s * c3 / (1 + s * r3 * c3))
+        z_tune = z_in / (1 + s * r3 * c3)
+        assert loop.ladder(frequency, z_in, z_tune) == pytest.approx(parts, rel=0.01)
+
+
+def test_ladder_fails_on_a_garbled_response():
+    frequency = np.geomspace(1e4, 1e8, 81)
     with pytest.raises(loop.LoopError):
-        loop.read_table(tmp_path / "absent.txt", 3)
+        loop.ladder(frequency[:5], np.ones(5), np.ones(5))
+    z = np.full(frequency.size, 1e3 + 0j)
+    z[10] = np.nan
+    with pytest.raises(loop.LoopError):
+        loop.ladder(frequency, z, z)
 
 
-def test_read_figures_takes_name_value_lines_only():
-    text = "loop: corner tt\nrange_ps = 1468.0\ncoarse = 2\nnote = none\n"
-    assert loop.read_figures(text) == {"range_ps": 1468.0, "coarse": 2.0}
+# model
+def test_step_error_pct_known_answer_and_a_factor_of_two():
+    response = -200.0 * np.exp(-np.arange(40) / 8.0)
+    assert loop.step_error_pct(response, response) == pytest.approx(0.0)
+    # the model 10 % larger everywhere: 10 %
+    assert loop.step_error_pct(response, 1.1 * response) == pytest.approx(10.0)
+    # a model twice as large is 100 % off, and one of the wrong sign 200 %
+    assert loop.step_error_pct(response, 2 * response) == pytest.approx(100.0)
+    assert loop.step_error_pct(response, -response) == pytest.approx(200.0)
+    # over the transistors' RMS, not the model's: the order matters
+    assert loop.step_error_pct(2 * response, response) == pytest.approx(50.0)
+
+
+def test_step_error_pct_compares_four_cycle_averages():
+    response = -200.0 * np.exp(-np.arange(40) / 8.0)
+    sawtooth = np.tile([-6.0, -2.0, 2.0, 6.0], 10)
+    assert loop.step_error_pct(response, response + sawtooth) == pytest.approx(0.0, abs=1e-9)
+    late = np.concatenate([[response[0]], response[:-1]])
+    assert loop.step_error_pct(response, late) > 5
+
+
+def test_step_error_pct_fails_on_a_missing_or_garbled_model_response():
+    response = -200.0 * np.exp(-np.arange(40) / 8.0)
+    with pytest.raises(MeasureError):
+        loop.step_error_pct(response, response[:36])
+    with pytest.raises(MeasureError):
+        loop.step_error_pct(response, np.array([]))
+    garbled = response.copy()
+    garbled[7] = np.nan
+    with pytest.raises(MeasureError):
+        loop.step_error_pct(response, garbled)
+    with pytest.raises(MeasureError):
+        loop.step_error_pct(response[:38], response[:38])
+    with pytest.raises(MeasureError):
+        loop.step_error_pct(np.zeros(40), response)
+
+
+def test_model_lock_and_step_at_tt():
+    parameters = tt_parameters.parameters()
+    lock = loop.model_lock(parameters)
+    assert lock["band"] == 8
+    assert 64 * 256 < lock["gain"] < 128 * 256
+    assert abs(lock["vtune"] - 0.808) < 0.01
+    assert abs(lock["static_s"]) < 10e-12
+    step = loop.model_step(parameters)
+    assert step.shape == (loop.STEP_CYCLES,)
+    # the reference moved later, so the divider is early at first: the error starts near -200 ps
+    assert step[0] - lock["static_s"] == pytest.approx(-200e-12, abs=10e-12)
+    presets = loop.presets_from(parameters, lock, lambda vctrl: 0.9)
+    assert presets.kvco_hz_per_v == pytest.approx(parameters.kvco_hz_per_v(8, lock["vtune"]))
+    assert presets.trim == 0.9
+    assert presets.icp == pytest.approx(100e-6)
+    assert presets.dtc_step * 127 == pytest.approx(parameters.dtc_delay_s[lock["coarse"]][127]
+                                                   - parameters.dtc_delay_s[lock["coarse"]][0])
 
 
 # settling run
 def test_settling_figures_known_answer_and_sign():
-    errors = np.concatenate([np.linspace(-200, -30, 40), np.full(100, -30.0)])
-    figures, table = loop.settling_figures(settle_data(errors), Corner)
-    assert figures["static_error_ps"] == pytest.approx(30.0, abs=0.5)
-    assert figures["initial_error_ps"] == pytest.approx(-200.0, abs=0.5)
+    lock_errors = np.full(loop.LOCK_CYCLES, -12.0)
+    step_errors = -12.0 - 200.0 * np.exp(-np.arange(loop.STEP_CYCLES + 2) / 8.0)
+    figures, response, table = loop.settling_figures(settle_data(lock_errors, step_errors), VDD)
+    assert figures["static_error_ps"] == pytest.approx(12.0, abs=0.5)
     assert figures["freq_error_ppm"] == pytest.approx(0.0, abs=0.05)
     assert figures["settle_drift_ps"] == pytest.approx(0.0, abs=0.5)
-    assert table.shape == (140, 2)
+    assert figures["lock_start_error_ps"] == pytest.approx(60.0, abs=0.5)
+    assert response.shape == (loop.STEP_CYCLES,)
+    assert response[0] == pytest.approx(-200.0, abs=0.5)
+    assert response[8] == pytest.approx(-200.0 / np.e, abs=0.5)
+    assert np.count_nonzero(table[:, 2] == 2) == loop.STEP_CYCLES + 2
+    assert np.count_nonzero(table[:, 2] == 1) == loop.LOCK_CYCLES
+    assert table.shape[0] == loop.SETTLE_LEAD_CYCLES + loop.LOCK_CYCLES + loop.STEP_CYCLES + 2
 
 
 def test_settling_figures_see_a_sawtooth_and_a_drift():
-    sawtooth = np.tile([0.0, 250.0, 500.0, 750.0], 35)
-    figures, _ = loop.settling_figures(settle_data(sawtooth), Corner)
+    sawtooth = np.tile([0.0, 250.0, 500.0, 750.0], loop.LOCK_CYCLES // 4)
+    figures, _, _ = loop.settling_figures(settle_data(sawtooth, np.zeros(loop.STEP_CYCLES)), VDD)
     assert figures["sawtooth_pp_ps"] == pytest.approx(750.0, abs=1)
     assert figures["static_error_ps"] == pytest.approx(375.0, abs=1)
-    drifting = np.linspace(0.0, 140.0, 140)
-    figures, _ = loop.settling_figures(settle_data(drifting), Corner)
+    # the divider keeps drifting through the step, which it has not answered yet
+    drifting = np.arange(loop.SETTLE_LEAD_CYCLES + loop.LOCK_CYCLES + loop.STEP_CYCLES, dtype=float)
+    lead, lock = loop.SETTLE_LEAD_CYCLES, loop.SETTLE_LEAD_CYCLES + loop.LOCK_CYCLES
+    drifting[lock:] -= 200.0
+    figures, _, _ = loop.settling_figures(settle_data(drifting[lead:lock], drifting[lock:],
+                                                      lead_errors_ps=drifting[:lead]), VDD)
     # 1 ps a cycle of 20 ns is 50 ppm, the divider running slow
-    assert figures["freq_error_ppm"] == pytest.approx(50.0, rel=0.02)
-    assert figures["settle_drift_ps"] == pytest.approx(40.0, abs=0.5)
+    assert figures["freq_error_ppm"] == pytest.approx(50.0, rel=0.03)
+    assert figures["settle_drift_ps"] == pytest.approx(20.0, abs=0.5)
 
 
-def test_settling_figures_need_enough_cycles():
-    with pytest.raises(loop.LoopError):
-        loop.settling_figures(settle_data(np.zeros(60)), Corner)
+def test_settling_figures_need_the_step_and_the_windows():
+    with pytest.raises(loop.LoopError, match="step"):
+        loop.settling_figures(settle_data(np.zeros(loop.LOCK_CYCLES), np.zeros(loop.STEP_CYCLES), step=0.0), VDD)
+    with pytest.raises(loop.LoopError, match="before the step"):
+        loop.settling_figures(settle_data(np.zeros(loop.LOCK_CYCLES - 1), np.zeros(loop.STEP_CYCLES)), VDD)
+    with pytest.raises(loop.LoopError, match="after the step"):
+        loop.settling_figures(settle_data(np.zeros(loop.LOCK_CYCLES), np.zeros(loop.STEP_CYCLES - 5)), VDD)
 
 
 # transistor run
-def cycle_data(counts, ratios, vtune_change):
-    ring_period = 1 / 912.5e6
+def cycle_data(counts, ratios, vctrl_change, pump_at=3e-9):
+    ring_period = 1 / loop.TARGET_HZ
     ring = [1e-9]
     divider = [ring[0] + 0.3e-9]
     for count in counts:
@@ -176,26 +277,29 @@ def cycle_data(counts, ratios, vtune_change):
     reference = np.array(divider) + 200e-12
     signals = {"v(xtop.xcore.vco_out)": clock(np.array(ring), ring_period / 2, stop),
                "v(xtop.div_out)": clock(np.array(divider), 5e-9, stop),
-               "v(xtop.xcore.ref_dtc)": clock(reference, 5e-9, stop)}
+               "v(xtop.xcore.ref_dtc)": clock(reference, 5e-9, stop),
+               "v(d_pump_enable)": level(pump_at, stop)}
     for bit in range(4):
         # p is set just after each divider edge for the period it opens
         times, levels = [0.0], [0.0]
         for edge, ratio in zip(divider, ratios):
-            level = VDD * (((ratio - 16) >> bit) & 1)
+            value = VDD * (((ratio - 16) >> bit) & 1)
             times += [edge + 0.9e-9, edge + 1.0e-9]
-            levels += [levels[-1], level]
+            levels += [levels[-1], value]
         times.append(stop)
         levels.append(levels[-1])
         signals[f"v(xtop.p{bit})"] = (np.array(times), np.array(levels))
     data = waveforms(signals, stop)
-    data["v(xtop.xcore.vctrl)"] = 0.8 + vtune_change * data["time"] / stop
+    data["v(xtop.xcore.vctrl)"] = 0.8 + vctrl_change * data["time"] / stop
     data["i(vsup)"] = np.full_like(data["time"], -2e-3)
     return data
 
 
+RATIOS = [18, 18, 19, 18, 18, 18, 19, 18, 18]
+
+
 def test_cycle_figures_count_and_correction():
-    ratios = [18, 18, 19, 18, 18, 18, 19, 18, 18]
-    figures = loop.cycle_figures(cycle_data(ratios, ratios, -0.01), Corner)
+    figures = loop.cycle_figures(cycle_data(RATIOS, RATIOS, -0.01), VDD, reference_start=0.0)
     assert figures["cycle_count_errors"] == 0
     assert figures["cycle_periods"] == 9
     assert figures["cycle_carries"] == 2
@@ -206,22 +310,30 @@ def test_cycle_figures_count_and_correction():
 
 
 def test_cycle_figures_catch_a_wrong_count_and_a_wrong_sign():
-    ratios = [18, 18, 19, 18, 18, 18, 19, 18, 18]
     counts = [18, 18, 18, 18, 18, 18, 19, 18, 18]
-    figures = loop.cycle_figures(cycle_data(counts, ratios, +0.01), Corner)
+    figures = loop.cycle_figures(cycle_data(counts, RATIOS, +0.01), VDD, reference_start=0.0)
     assert figures["cycle_count_errors"] == 1
     assert figures["correction_sign_errors"] == 1
 
 
-def test_cycle_figures_count_only_from_the_reference_start():
-    ratios = [18, 18, 19, 18, 18, 18, 19, 18, 18]
+def test_cycle_figures_count_only_from_the_reference_start_and_pump_from_its_enable():
     counts = [20, 18, 19, 18, 18, 18, 19, 18, 18]
-    data = cycle_data(counts, ratios, -0.01)
-    assert loop.cycle_figures(data, Corner)["cycle_count_errors"] == 1
+    data = cycle_data(counts, RATIOS, -0.01, pump_at=25e-9)
+    figures = loop.cycle_figures(data, VDD, reference_start=0.0)
+    assert figures["cycle_count_errors"] == 1
+    # the pump comes on at 25 ns, after the second pair
+    assert figures["cycle_pumped"] == 8
     # the first divider edge is at 1.3 ns; a reference starting after it leaves that period out
-    figures = loop.cycle_figures(data, Corner, reference_start=5e-9)
+    figures = loop.cycle_figures(data, VDD, reference_start=5e-9)
     assert figures["cycle_count_errors"] == 0
     assert figures["cycle_periods"] == 8
+
+
+def test_cycle_figures_need_one_pump_enable():
+    data = cycle_data(RATIOS, RATIOS, -0.01)
+    data["v(d_pump_enable)"] = np.zeros_like(data["time"])
+    with pytest.raises(loop.LoopError, match="pump_enable"):
+        loop.cycle_figures(data, VDD)
 
 
 def test_edges_fail_on_a_missing_node():
@@ -233,48 +345,54 @@ def test_corner_needs_signoff_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(loop.LoopError):
         loop.Corner.from_environment()
-    with pytest.raises(MeasureError):
-        loop.measure.frequency_error_ppm(np.arange(3) * 20e-9, 50e6, 40)
 
 
-# placing the reference
-def probe_data():
-    # the reference source starts at PROBE_REFERENCE and crosses 250 ps later; the divider's
-    # first edge after reset comes before it, and its second after it
-    stop = 40e-9
-    start = loop.PROBE_REFERENCE
-    assert 12e-9 < start < 32e-9 - 2.5e-9
-    return waveforms({"v(ref_in)": clock([start + 0.25e-9], 10e-9, stop),
-                      "v(xtop.xcore.ref_dtc)": clock([start + 2.5e-9], 5e-9, stop),
-                      "v(xtop.div_out)": clock([12e-9, 32e-9], 5e-9, stop)}, stop)
+# logs
+def test_lead_ring_frequency_is_read_once():
+    assert loop.lead_ring_hz("x\nring_lead_hz = 9.08614E+08\n") == pytest.approx(908.614e6)
+    with pytest.raises(loop.LoopError):
+        loop.lead_ring_hz("nothing here\n")
+    with pytest.raises(loop.LoopError):
+        loop.lead_ring_hz("ring_lead_hz = 9e8\nring_lead_hz = 9e8\n")
+    with pytest.raises(loop.LoopError):
+        loop.lead_ring_hz("ring_lead_hz = nan-ish\n")
 
 
-def test_reference_delay_puts_ref_dtc_after_the_next_divider_edge():
-    delay, path = loop.reference_delay_for_step(probe_data(), Corner)
-    assert path == pytest.approx(2.25e-9, abs=1e-12)
-    # source start + 0.25 ns to ref_in + 2.25 ns path = 32 ns + 200 ps
-    assert delay == pytest.approx(32e-9 + 200e-12 - 2.25e-9 - 0.25e-9, abs=1e-12)
+def test_check_run_needs_the_image_and_a_timely_divider():
+    loop.check_run(f"...\n{loop.RTL_BANNER}\n...")
+    with pytest.raises(loop.LoopError, match="d_cosim"):
+        loop.check_run("rawtide_mod: Icarus image running\n")
+    with pytest.raises(loop.LoopError, match="first edge"):
+        loop.check_run(f"{loop.RTL_BANNER}\nlead_divider_late\n")
 
 
-def test_reference_delay_follows_a_faster_ring():
-    slow, _ = loop.reference_delay_for_step(probe_data(), Corner)
-    fast, _ = loop.reference_delay_for_step(probe_data(), Corner, rate=1.01)
-    assert slow - fast == pytest.approx(32e-9 * (1 - 1 / 1.01), abs=1e-12)
+# deck
+TOP = """.subckt rawtide_top ref_in clk_out div_clk ref_clk_out bb_early_out
++ d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_code6 d_coarse0 d_coarse1
++ d_band0 d_band1 d_band2 d_band3 d_p0 d_p1 d_p2 d_p3 d_pump_enable d_hold vdd vss
+"""
 
 
-# refining vtune for the transistor run
-def test_refine_vtune_uses_the_table_gain_then_a_secant():
-    target = loop.TARGET_HZ
-    # a curve twice as steep as the table says: the first step overshoots, the secant lands
-    def ring(vtune):
-        return target + 110e6 * (vtune - 0.8)
-    first = loop.refine_vtune(0.72, ring(0.72), 55e6)
-    assert first == pytest.approx(0.72 + 0.08 * 2)
-    second = loop.refine_vtune(first, ring(first), 55e6, (0.72, ring(0.72)))
-    assert second == pytest.approx(0.8)
+class Corner:
+    vdd = VDD
 
 
-def test_refine_vtune_ignores_a_secant_of_the_wrong_sign():
-    target = loop.TARGET_HZ
-    step = loop.refine_vtune(0.9, target - 1e6, 80e6, (0.8, target + 1e6))
-    assert step == pytest.approx(0.9 + 1e6 / 80e6)
+def test_logic_lines_bridge_what_the_top_has():
+    ports = loop.top_ports(TOP)
+    assert ports[0] == "ref_in" and ports[-1] == "vss" and len(ports) == 26
+    lines = "\n".join(loop.logic_lines(ports, "image.vvp", Corner, stand_in=False))
+    bridge = next(line for line in lines.splitlines() if line.startswith("aout"))
+    assert "d_p3" in bridge and "d_hold" in bridge
+    # no bbtrim pins on this top, so the logic's bbtrim stays digital
+    assert "bbtrim" not in bridge
+    with_trim = ports[:-2] + [f"d_bbtrim{bit}" for bit in range(7)] + ports[-2:]
+    bridge = next(line for line in loop.logic_lines(with_trim, "image.vvp", Corner, False) if line.startswith("aout"))
+    assert "logic_bbtrim6" in bridge and "d_bbtrim0" in bridge
+
+
+def test_logic_lines_fail_on_a_pin_the_logic_does_not_drive():
+    ports = loop.top_ports(TOP)
+    with pytest.raises(loop.LoopError, match="d_trim_enable"):
+        loop.logic_lines(ports[:-2] + ["d_trim_enable"] + ports[-2:], "image.vvp", Corner, False)
+    with pytest.raises(loop.LoopError):
+        loop.top_ports(TOP.replace("rawtide_top", "rawtide_core"))
