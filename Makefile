@@ -61,9 +61,24 @@ check: setup all
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # the closed loop at tt with its lock transient plot
+# signoff sim keeps a command bench's output in the run's log until the bench ends, so we follow
+# that log while it runs and print signoff's rows after it. The plot is drawn whenever the settling
+# run left its data, and the target ends with signoff's status.
+LOOP_RUN := build/signoff/rawtide.sim.loop/spec/loop/tt
+
 lock-tt: setup all
-	signoff sim signoff/rawtide.toml loop --corner tt
-	$(PYTHON) doc/plots/lock_transient.py
+	@rm -rf $(LOOP_RUN); mkdir -p build
+	@status=0; \
+	signoff sim signoff/rawtide.toml loop --corner tt > build/lock-tt.log 2>&1 & pid=$$!; \
+	tail --pid=$$pid -n +1 -F $(LOOP_RUN)/command.log 2>/dev/null; \
+	wait $$pid || status=$$?; \
+	cat build/lock-tt.log; \
+	if [ -f $(LOOP_RUN)/settle/detector_error.txt ]; then \
+		$(PYTHON) doc/plots/lock_transient.py $(LOOP_RUN) || status=1; \
+	else \
+		echo "lock-tt: the settling run left no data, so no plot"; \
+	fi; \
+	exit $$status
 
 # longer runs outside CI, each recording its results in doc/
 loop-swaps: setup all
