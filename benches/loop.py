@@ -585,7 +585,7 @@ def core_netlist(swapped, folder):
     return path
 
 
-def placement_lines(corner, error, table_hz=None):
+def placement_lines(corner, error, table_hz=None, check=True):
     """Control lines that measure the lead-in and move the reference.
 
     The lead-in's one reference edge takes its DTC code from the divider edge before it, so the
@@ -594,8 +594,9 @@ def placement_lines(corner, error, table_hz=None):
     moved later by e0 less the wanted error, plus whole divider periods, therefore meets a divider
     edge with the wanted error. The moved reference's first edge only resets the detector, because
     the wrapper enables the pump at that edge's fall, and its second is the first that the pump
-    acts on. With table_hz the ring's frequency in the lead-in is measured too, and the run stops
-    there if it is off the table by more than RING_TABLE_TOLERANCE.
+    acts on. With table_hz the ring's frequency in the lead-in is measured too and sets the divider's
+    period, and with check the run stops there if the ring is off the table by more than
+    RING_TABLE_TOLERANCE.
     """
     half = corner.vdd / 2
     lines = [
@@ -617,6 +618,9 @@ def placement_lines(corner, error, table_hz=None):
             f"let ring_hz = {RING_LEAD_PERIODS} / (ring_last - ring_first)",
             "echo ring_lead_hz = $&ring_hz",
             f"let divider_period = {REFERENCE_PERIOD * TARGET_HZ} / ring_hz",
+        ]
+    if table_hz is not None and check:
+        lines += [
             f"if abs(ring_hz / {table_hz} - 1) > {RING_TABLE_TOLERANCE}",
             "  echo ring_off_table",
             "  quit",
@@ -867,9 +871,9 @@ def cycle_run(corner, presets, folder):
     table_hz = float(np.interp(presets.vtune, *np.array(presets.curve).T))
     stop = LEAD_STOP + LEAD_MARGIN + (CYCLE_COUNT + 4) * REFERENCE_PERIOD
     saves = EDGE_SAVES + RATIO_SAVES
+    name = "cycles"
     control = placement_lines(corner, -PHASE_STEP, table_hz) + cycles_control()
-    deck = loop_deck(corner, presets, (), folder, "cycles", control, stop, saves)
-    text, cpu = run_ngspice(deck, folder)
+    text, cpu = run_ngspice(loop_deck(corner, presets, (), folder, name, control, stop, saves), folder)
     check_run(text)
     ring = lead_ring_hz(text)
     figures = {"cycles_ring_offset_ppm": 1e6 * (ring / table_hz - 1), "cycles_vtune_v": presets.vtune}
@@ -878,13 +882,14 @@ def cycle_run(corner, presets, folder):
         log(f"loop: transistor run: ring {figures['cycles_ring_offset_ppm']:+.0f} ppm off the table at "
             f"vtune {presets.vtune:.4f} V, so it starts again from {vtune:.4f} V")
         presets = Presets(**{**presets.__dict__, "vtune": vtune, "vctrl": vtune, "zero": vtune})
-        control = placement_lines(corner, -PHASE_STEP) + cycles_control()
-        deck = loop_deck(corner, presets, (), folder, "cycles", control, stop, saves)
+        name = "cycles_corrected"
+        control = placement_lines(corner, -PHASE_STEP, TARGET_HZ, check=False) + cycles_control()
         figures["cycles_probe_cpu_s"] = cpu
-        text, cpu = run_ngspice(deck, folder)
+        text, cpu = run_ngspice(loop_deck(corner, presets, (), folder, name, control, stop, saves), folder)
         check_run(text)
         figures["cycles_vtune_v"] = vtune
-    figures.update(cycle_figures(measure.load_wrdata(folder / "cycles.txt"), corner.vdd))
+        figures["cycles_ring_corrected_ppm"] = 1e6 * (lead_ring_hz(text) / TARGET_HZ - 1)
+    figures.update(cycle_figures(measure.load_wrdata(folder / f"{name}.txt"), corner.vdd))
     figures["cycles_cpu_s"] = cpu
     return figures
 

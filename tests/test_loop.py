@@ -396,3 +396,13 @@ def test_logic_lines_fail_on_a_pin_the_logic_does_not_drive():
         loop.logic_lines(ports[:-2] + ["d_trim_enable"] + ports[-2:], "image.vvp", Corner, False)
     with pytest.raises(loop.LoopError):
         loop.top_ports(TOP.replace("rawtide_top", "rawtide_core"))
+
+
+def test_placement_measures_the_ring_only_when_asked_and_stops_only_on_a_check():
+    plain = "\n".join(loop.placement_lines(Corner, -loop.PHASE_STEP))
+    assert "vco_out" not in plain and "ring_off_table" not in plain
+    assert "alter @vref[pulse]" in plain and "lead_divider_late" in plain
+    checked = "\n".join(loop.placement_lines(Corner, -loop.PHASE_STEP, 912e6))
+    assert "ring_lead_hz" in checked and "ring_off_table" in checked
+    measured = "\n".join(loop.placement_lines(Corner, -loop.PHASE_STEP, 912e6, check=False))
+    assert "ring_lead_hz" in measured and "ring_off_table" not in measured
