@@ -240,20 +240,20 @@ def band_curves(search_points, band, curve):
     return curves
 
 
-def ring_curves(corner, log):
-    """Every band at 0.85 V, as the search sees it, then the searched band's curve."""
-    folder = corner.folder / "ring"
+def ring_search(corner):
+    """Every band at 0.85 V, as the search sees it."""
     guesses = 0.6e9 * 1.059 ** np.arange(BAND_COUNT)
     runs = [(band, SEARCH_TUNE, 1 / (50 * 1.45 * guess), RING_SETTLE + 5 / (0.7 * guess))
             for band, guess in enumerate(guesses)]
-    search_points = ring_frequencies(corner, folder, "search", runs)
-    band = search_band(search_points, TARGET_HZ)
-    reached = search_points[band]
+    return ring_frequencies(corner, corner.folder / "ring", "search", runs)
+
+
+def ring_curve(corner, band, reached, log):
     runs = [(band, tune, 1 / (50 * 1.1 * reached), RING_SETTLE + 10 / (0.85 * reached)) for tune in CURVE_TUNES]
-    curve = (np.array(CURVE_TUNES), np.array(ring_frequencies(corner, folder, "curve", runs)))
+    curve = (np.array(CURVE_TUNES), np.array(ring_frequencies(corner, corner.folder / "ring", f"curve{band}", runs)))
     log(f"loop: ring band {band}, {', '.join(f'{f / 1e6:.1f}' for f in curve[1])} MHz at "
         f"{', '.join(f'{t:g}' for t in CURVE_TUNES)} V")
-    return band_curves(search_points, band, curve), band, curve
+    return curve
 
 
 # DTC
@@ -391,26 +391,40 @@ def own_parameters(corner, log):
     """Parameters from the loop bench's own decks at the corner, and the pump's trim against vctrl.
 
     The ring, the DTC, the pump and the filter are measured here, and the rest are the typed tt
-    figures in TYPICAL. The pump's currents are taken at the lock voltage that the ring gives.
+    figures in TYPICAL. The pump's currents are taken at the lock voltage that the ring gives. The
+    band whose curve is measured is the one the search keeps by its 0.85 V points; should the
+    model's own search keep the other band of the pair, that band's curve is measured as well.
     """
     with ThreadPoolExecutor(max_workers=2) as pool:
-        ring = pool.submit(ring_curves, corner, log)
+        search = pool.submit(ring_search, corner)
         dtc = pool.submit(run_block_bench, "dtc", corner, ("coarse_only",), False)
         pump = pool.submit(run_block_bench, "pump", corner)
         filter_run = pool.submit(filter_values, corner, log)
-        curves, band, (tunes, freqs) = ring.result()
+        search_points = search.result()
+        band = search_band(search_points, TARGET_HZ)
+        curve = pool.submit(ring_curve, corner, band, search_points[band], log)
         _, dtc_text = dtc.result()
         _, pump_text = pump.result()
         r1, c1, c2, r3, c3 = filter_run.result()
-    if not freqs[0] <= TARGET_HZ <= freqs[-1]:
-        raise LoopError(f"the searched band does not reach {TARGET_HZ / 1e6:.1f} MHz over "
-                        f"{tunes[0]:g} to {tunes[-1]:g} V")
-    lock_voltage = float(np.interp(TARGET_HZ, freqs, tunes))
+        tunes, freqs = curve.result()
     points = pump_points(pump_text)
-    parameters = Parameters(corner=corner.name, vdd=corner.vdd, temp=corner.temp, f_ref_hz=F_REF,
-                            band_curves=curves, dtc_delay_s=dtc_table(dtc_spans(dtc_text)),
-                            icp_up_a=at_level(points, 2, lock_voltage), icp_dn_a=at_level(points, 3, lock_voltage),
-                            r1_ohm=r1, c1_f=c1, c2_f=c2, r3_ohm=r3, c3_f=c3, **TYPICAL)
+    delays = dtc_table(dtc_spans(dtc_text))
+
+    def build(band, tunes, freqs):
+        if not freqs[0] <= TARGET_HZ <= freqs[-1]:
+            raise LoopError(f"band {band} does not reach {TARGET_HZ / 1e6:.1f} MHz over {tunes[0]:g} to {tunes[-1]:g} V")
+        lock_voltage = float(np.interp(TARGET_HZ, freqs, tunes))
+        return Parameters(corner=corner.name, vdd=corner.vdd, temp=corner.temp, f_ref_hz=F_REF,
+                          band_curves=band_curves(search_points, band, (tunes, freqs)), dtc_delay_s=delays,
+                          icp_up_a=at_level(points, 2, lock_voltage), icp_dn_a=at_level(points, 3, lock_voltage),
+                          r1_ohm=r1, c1_f=c1, c2_f=c2, r3_ohm=r3, c3_f=c3, **TYPICAL)
+
+    parameters = build(band, tunes, freqs)
+    kept = model_lock(parameters)["band"]
+    if kept != band:
+        log(f"loop: the model's search keeps band {kept}, not {band}, so its curve is measured too")
+        band = kept
+        parameters = build(band, *ring_curve(corner, band, search_points[band], log))
     return parameters, lambda vctrl: at_level(points, 1, vctrl), band
 
 
