@@ -55,8 +55,10 @@ MODEL_SETTLE_CYCLES = 300
 LEAD_REFERENCE = 30e-9
 LEAD_STOP = 52e-9
 LEAD_MARGIN = 1e-9
-RING_LEAD_START = 5e-9
-RING_LEAD_PERIODS = 24
+# The ring runs about 600 ppm faster at tt once the reference has started, with vtune unchanged,
+# so it is measured from 2 ns after the lead-in's reference edge.
+RING_LEAD_START = 2e-9
+RING_LEAD_PERIODS = 16
 REFERENCE_EDGE = 500e-12
 PAIR_WINDOW = 5e-9
 
@@ -627,8 +629,9 @@ def placement_lines(corner, error, table_hz=None, check=True):
     ]
     if table_hz is not None:
         lines += [
-            f"meas tran ring_first when v(xtop.xcore.vco_out)={half} rise=1 td={RING_LEAD_START}",
-            f"meas tran ring_last when v(xtop.xcore.vco_out)={half} rise={RING_LEAD_PERIODS + 1} td={RING_LEAD_START}",
+            f"let ring_from = lead_reference + {RING_LEAD_START}",
+            f"meas tran ring_first when v(xtop.xcore.vco_out)={half} rise=1 td=$&ring_from",
+            f"meas tran ring_last when v(xtop.xcore.vco_out)={half} rise={RING_LEAD_PERIODS + 1} td=$&ring_from",
             f"let ring_hz = {RING_LEAD_PERIODS} / (ring_last - ring_first)",
             "echo ring_lead_hz = $&ring_hz",
             f"let divider_period = {REFERENCE_PERIOD * TARGET_HZ} / ring_hz",
