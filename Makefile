@@ -6,7 +6,7 @@ CELLS := refbuf dtc pfd bbpd cp lpf vco div23_tspc div23 outbuf bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all setup netlist rtl test check lock-tt loop-swaps clean
+.PHONY: all setup netlist rtl test check lock-tt loop-swaps characterise clean
 
 all: netlist rtl
 
@@ -81,6 +81,11 @@ lock-tt: setup all
 		echo "lock-tt: the settling run left no data, so no plot"; \
 	fi; \
 	exit $$status
+
+# one characterisation at tt for the logic's tables and the logic bench's plant, about 15 CPU-minutes
+# Run it on a clean tree, so that both outputs name a commit that holds the circuit they describe.
+characterise: setup all
+	$(PYTHON) -m benches.tables
 
 # longer runs outside CI, each recording its results in doc/
 loop-swaps: setup all

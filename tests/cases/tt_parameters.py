@@ -1,13 +1,60 @@
-"""Loop parameters at tt for the control and plant tests and the logic bench, typed in by hand.
+"""Parameter sets at tt: the generated characterisation and the first-cut set typed in by hand."""
 
-Unless a line says otherwise, each number is a schematic figure at tt from the CI run of 2026-12-20
-on commit c5f4e3b, as the README and the Closed loop notes give it. No osc table is committed, so
-the ring's curves are rebuilt from the README's tuning range (see ring_curves).
-"""
+import json
+import math
+from pathlib import Path
 
 import numpy as np
 
 from model.parameters import Parameters
+
+CHARACTERISATION = Path(__file__).with_name("tt_parameters.json")
+
+# The plant's bbpd jitter is the model bench's estimate, held at the specification's jitter limit
+# while the estimate lies above it. We judge the logic at the jitter that the design must meet, and
+# the excess is the jitter row's miss.
+JITTER_LIMIT_S = 15e-12
+
+
+def characterisation(path=CHARACTERISATION):
+    """The generated document: what made it, and the parameters."""
+    path = Path(path)
+    try:
+        document = json.loads(path.read_text())
+    except OSError as error:
+        raise ValueError(f"{path}: {error.strerror} (make characterise writes it)") from error
+    except json.JSONDecodeError as error:
+        raise ValueError(f"{path}: not JSON ({error})") from error
+    if not isinstance(document, dict) or not isinstance(document.get("parameters"), dict) \
+            or not str(document.get("generated_by", "")).startswith("benches/tables.py"):
+        raise ValueError(f"{path}: not a characterisation written by benches/tables.py")
+    return document
+
+
+def characterised(jitter=None, path=CHARACTERISATION):
+    """The plant's parameters. jitter "estimate" keeps the model bench's bbpd jitter whole, and a
+    number in seconds replaces it."""
+    try:
+        parameters = Parameters.from_json(json.dumps(characterisation(path)["parameters"]))
+    except (KeyError, TypeError) as error:
+        raise ValueError(f"{path}: parameters unreadable ({error!r})") from error
+    if jitter == "estimate":
+        return parameters
+    if jitter is None:
+        parameters.bbpd_jitter_s = min(parameters.bbpd_jitter_s, JITTER_LIMIT_S)
+    else:
+        jitter = float(jitter)
+        if not math.isfinite(jitter) or jitter < 0:
+            raise ValueError(f"bbpd jitter {jitter} s is not a jitter")
+        parameters.bbpd_jitter_s = jitter
+    return parameters
+
+
+# First-cut set, for the model's unit tests, which pair it with the test tables in
+# tests/cases/rawtide_tables.svh. It describes the first DTC and ring, not the present ones. Unless a
+# line says otherwise, each number is a schematic figure at tt from the CI run of 2026-12-20 on
+# commit c5f4e3b, as the README and the Closed loop notes give it. No osc table was committed then,
+# so the ring's curves are rebuilt from the README's tuning range (see ring_curves).
 
 F_REF = 50e6
 
