@@ -1,34 +1,49 @@
 """Logic bench cases: rawtide_ctrl around the plant, each case checking its own outcome."""
 
 import dataclasses
+import math
+import os
 
 import cocotb
 import numpy as np
 
 from model import control
 from model.control import CTRL, FREQ
+from tb import outcomes
 from tb.harness import Harness
-from tests.cases.tt_parameters import parameters as tt_parameters
+from tb.outcomes import FULL_SCALE, ratio
+from tests.cases.tt_parameters import characterised
 
 F_REF = 50e6
-FULL_SCALE = 1 << 20
 LOCK_CYCLES = 2200
 SETTLE_CYCLES = 300
 FREQUENCY_TOLERANCE = 10e-6
-SLOW_REFERENCE = 25e6
-REFERENCE_LATE_S = 4e-6
-FAR_PRESET = 66
 STATIC_ERROR_LIMIT = 40e-12
 GAIN_TOLERANCE = 1.5
+REFERENCE_LATE_S = 4e-6
+# the range of output frequencies, whose middle the overlap case looks near
+RANGE_MIDDLE = 900e6
+# lock offset of the S1 case, its tolerance, and the tolerance of bbtrim around its balance
+LOCK_OFFSET = 30e-12
+OFFSET_TOLERANCE = 5e-12
+BBTRIM_TOLERANCE = 6e-12
+# The far preset lies this far beyond what one step schedule can move G.
+FAR_PRESET_BEYOND = 5
+# The calibration error case puts the output period this far above the DTC's longest range, well
+# clear of G_MAX's 127.996 codes.
+UNSPANNED_MARGIN = 1.2
+DRIFT = 0.05
+DRIFT_RAMP_CYCLES = 2000
+DRIFT_LMS_STEP = 3
+
+
+def tt_parameters():
+    """The plant at tt. RAWTIDE_BBPD_JITTER ("estimate", or seconds) sets the bbpd's jitter for a run outside CI."""
+    return characterised(os.environ.get("RAWTIDE_BBPD_JITTER") or None)
 
 
 def word_for(frequency):
-    value = round(frequency / F_REF * FULL_SCALE)
-    return value >> 20, value & (FULL_SCALE - 1)
-
-
-def ratio(word):
-    return word[0] + word[1] / FULL_SCALE
+    return outcomes.word_for(frequency, F_REF)
 
 
 async def begin(dut, name, word=None, parameters=None, ctrl=None, seed=1):
@@ -41,11 +56,11 @@ async def begin(dut, name, word=None, parameters=None, ctrl=None, seed=1):
     return bench
 
 
-def ideal_gain(bench, word):
-    """Codes in one output period at the device's coarse setting, from the plant's DTC."""
+def ideal_gain(bench, ratio_value):
+    """Codes in one output period at the device's coarse setting, from the plant's DTC as it stands."""
     coarse = bench.device["coarse"]
     step = (bench.plant.dtc(coarse, 127) - bench.plant.dtc(coarse, 0)) / 127
-    return 1 / (F_REF * ratio(word)) / step
+    return 1 / (bench.parameters.f_ref_hz * ratio_value) / step
 
 
 def check_frequency(bench, word, name="locked frequency"):
@@ -56,9 +71,14 @@ def check_frequency(bench, word, name="locked frequency"):
 
 
 def check_gain(bench, word):
-    gain, ideal = bench.gain(), ideal_gain(bench, word)
+    """G within GAIN_TOLERANCE of one period at the ratio it was calibrated at. A near-integer word is
+    calibrated 1/8 away and tracked only where the code steps by a whole period, which is rarer than
+    once in the cases' few hundred cycles after lock, so G still holds the calibration ratio's period."""
+    calibrated = outcomes.calibration_ratio(word)
+    gain, ideal = bench.gain(), ideal_gain(bench, calibrated)
     bench.check("G converged", gain is not None and abs(gain - ideal) < GAIN_TOLERANCE,
-                f"G {gain} against {ideal:.2f} codes a period")
+                f"G {gain} against {ideal:.2f} codes a period at {calibrated:.6f}"
+                + ("" if calibrated == ratio(word) else f" ({ideal_gain(bench, ratio(word)):.2f} at the word)"))
 
 
 def check_flags(bench, cal_done=1):
@@ -111,16 +131,18 @@ async def lock_20_0(dut):
 
 @cocotb.test()
 async def lock_band_overlap(dut):
-    """940 MHz lies in the overlap of bands 8 and 9 at tt; the loop must settle inside 0.45 to 1.25 V."""
-    word = word_for(940e6)
-    bench = await begin(dut, "lock_band_overlap", word)
+    """A word in the middle of two neighbouring bands' overlap; the loop must settle inside 0.45 to 1.25 V."""
+    parameters = tt_parameters()
+    word, pair = outcomes.overlap_word(parameters, RANGE_MIDDLE)
+    bench = await begin(dut, "lock_band_overlap", word, parameters)
     target = F_REF * ratio(word)
-    reach = {band: [bench.parameters.ring_hz(band, vtune) for vtune in (0.4, 1.3)] for band in (8, 9)}
-    bench.check("word in the overlap of bands 8 and 9", all(low < target < high for low, high in reach.values()),
-                f"{target / 1e6:.1f} MHz against {reach}")
+    reach = {band: [round(parameters.ring_hz(band, vtune) / 1e6, 1) for vtune in (0.4, 1.3)] for band in pair}
+    bench.check(f"word in the overlap of bands {pair[0]} and {pair[1]}",
+                all(low < target / 1e6 < high for low, high in reach.values()),
+                f"{target / 1e6:.1f} MHz against {reach} MHz")
     if await lock_at(bench, word):
         check_flags(bench)
-        bench.check("band 8 or 9", bench.device["band"] in (8, 9), f"band {bench.device['band']}")
+        bench.check(f"band {pair[0]} or {pair[1]}", bench.device["band"] in pair, f"band {bench.device['band']}")
         bench.check("vtune within 0.45 to 1.25 V", 0.45 <= bench.plant.vtune <= 1.25, f"{bench.plant.vtune:.3f} V")
     bench.finish()
 
@@ -207,18 +229,25 @@ async def near_integer_19_99(dut):
 
 @cocotb.test()
 async def offset_and_jitter(dut):
-    """150 nA drawn from vctrl holds the loop 30 ps off (150 nA x 20 ns / 100 uA), with 10 ps rms at the bbpd."""
+    """A current drawn from vctrl holds the divider edge 30 ps after ref_dtc in lock, the plant's own
+    static error included, with 10 ps rms at the bbpd. The offset loop must bring bbtrim to where
+    the bbpd balances."""
     word = (18, 1 << 18)
-    parameters = dataclasses.replace(tt_parameters(), pump_leak_a=-150e-9, bbpd_jitter_s=10e-12)
+    parameters = tt_parameters()
+    extra = outcomes.leak_for_offset(parameters, LOCK_OFFSET - parameters.static_phase_error_s)
+    parameters = dataclasses.replace(parameters, pump_leak_a=parameters.pump_leak_a - extra, bbpd_jitter_s=10e-12)
     bench = await begin(dut, "offset_and_jitter", word, parameters, seed=3)
     if await bench.until_locked(LOCK_CYCLES):
         await bench.run_cycles(SETTLE_CYCLES)
         check_frequency(bench, word)
         error = bench.detector_mean()
-        bench.check("lock offset about 30 ps", 25e-12 < error < 35e-12, f"{error * 1e12:.2f} ps")
+        bench.check("lock offset about 30 ps", abs(error - LOCK_OFFSET) < OFFSET_TOLERANCE, f"{error * 1e12:.2f} ps")
         check_gain(bench, word)
         trim = bench.status(11, 7)
-        bench.check("bbtrim moved onto the offset", trim is not None and 88 <= trim <= 100, f"bbtrim {trim}")
+        balance = outcomes.balanced_bbtrim(parameters, error)
+        spread = BBTRIM_TOLERANCE / parameters.bbtrim_step_s
+        bench.check("bbtrim moved onto the offset", trim is not None and abs(trim - balance) <= spread,
+                    f"bbtrim {trim} against {balance:.1f} +- {spread:.1f}")
     bench.finish()
 
 
@@ -226,23 +255,26 @@ async def offset_and_jitter(dut):
 
 @cocotb.test()
 async def dtc_drift(dut):
-    """The DTC's gain drifts up 5 % after lock at a near-integer word; G must follow from the wraps."""
+    """The DTC's gain drifts up 5 % after lock at a near-integer word; G must follow from the code's
+    whole-period steps to one period of the drifted DTC at the word. The run lasts a quarter longer
+    than tracking needs to cover the distance at one step a jump."""
     word = (18, (1 << 14) - 1)
-    ctrl = control.RESET_CTRL | 3 << 2
+    ctrl = control.RESET_CTRL | DRIFT_LMS_STEP << 2
     bench = await begin(dut, "dtc_drift", word, ctrl=ctrl)
     if await bench.until_locked(LOCK_CYCLES):
         await bench.run_cycles(100)
         start_gain = bench.gain()
         start = bench.cycles
+        expected = ideal_gain(bench, ratio(word)) / (1 + DRIFT)
 
         def drift(bench):
-            bench.plant.dtc_gain_scale = 1 + 0.05 * min(1.0, (bench.cycles - start) / 2000)
+            bench.plant.dtc_gain_scale = 1 + DRIFT * min(1.0, (bench.cycles - start) / DRIFT_RAMP_CYCLES)
 
         bench.hooks.append(drift)
-        await bench.run_cycles(9600)
-        expected = start_gain / 1.05
+        needed = outcomes.tracking_cycles(word[1], abs(start_gain - expected), DRIFT_LMS_STEP)
+        await bench.run_cycles(DRIFT_RAMP_CYCLES + math.ceil(1.25 * needed))
         bench.check("G followed the drift", abs(bench.gain() - expected) < 1.0,
-                    f"G {bench.gain()} against {expected:.2f}")
+                    f"G {bench.gain()} against {expected:.2f}, from {start_gain} at lock")
         bench.check("lock held", bench.device["lock"] == 1 and bench.status(1) == 0)
     bench.finish()
 
@@ -283,21 +315,26 @@ async def frequency_steps(dut):
 
 @cocotb.test()
 async def calibration_error(dut):
-    """A 25 MHz reference at 18.25 asks for 456 MHz, a 2.19 ns period that no coarse setting of the DTC
-    spans (1.84 ns at most), with the ring's bands moved down by half so that the loop can follow it.
-    G climbs through every coarse move and restart to G_MAX, where it must set cal_error."""
+    """A slow reference puts the output period at 18.25 above the DTC's longest range, with the ring's
+    bands scaled by the same factor so that the loop can follow it. G climbs through the coarse moves
+    and restarts that the rules allow, then to G_MAX, where it must set cal_error."""
     word = (18, 1 << 18)
     parameters = tt_parameters()
-    curves = {band: (voltages, 0.5 * freqs) for band, (voltages, freqs) in parameters.band_curves.items()}
-    parameters = dataclasses.replace(parameters, f_ref_hz=SLOW_REFERENCE, band_curves=curves)
+    reference = outcomes.unspanned_reference(parameters, ratio(word), UNSPANNED_MARGIN)
+    scale = reference / parameters.f_ref_hz
+    curves = {band: (voltages, scale * freqs) for band, (voltages, freqs) in parameters.band_curves.items()}
+    parameters = dataclasses.replace(parameters, f_ref_hz=reference, band_curves=curves)
     bench = await begin(dut, "calibration_error", word, parameters)
-    period = 1 / (SLOW_REFERENCE * ratio(word))
+    period = 1 / (reference * ratio(word))
     longest = max(bench.plant.dtc(coarse, 127) - bench.plant.dtc(coarse, 0) for coarse in range(4))
     bench.check("period beyond every coarse setting", period > longest,
-                f"{period * 1e12:.0f} ps against {longest * 1e12:.0f} ps")
+                f"{period * 1e12:.0f} ps at {reference / 1e6:.2f} MHz against {longest * 1e12:.0f} ps")
     if await bench.until(lambda bench: bench.status(3) == 1, 4000, "cal_error set"):
         bench.check("G at G_MAX", bench.gain() == control.G_MAX / 256, f"G {bench.gain()}")
-        bench.check("longest coarse setting", bench.status(9, 2) == 3, f"coarse {bench.status(9, 2)}")
+        tables = (bench.reference.coarse_table, bench.reference.gain_table)
+        expected = outcomes.diverging_coarse(tables, bench.device["band"], word[0])
+        bench.check("coarse setting where the rules end", bench.status(9, 2) == expected,
+                    f"coarse {bench.status(9, 2)} against {expected} from band {bench.device['band']}")
         bench.check("cal_done low", bench.status(2) == 0)
     bench.finish()
 
@@ -313,11 +350,13 @@ async def reset_mid_run(dut):
         await bench.run_cycles(30)
         outputs = await bench.reset_pulse(2)
         released = bench.plant.time
+        reset = (control.RESET_BAND, control.RESET_COARSE, control.RESET_BBTRIM,
+                 control.dtc_code(control.RESET_GAIN, 0), 1, 0)
         bench.check("reset values", (outputs["band"], outputs["coarse"], outputs["bbtrim"], outputs["code"],
-                                     outputs["hold"], outputs["lock"]) == (control.RESET_BAND, 2, 64, 95, 1, 0),
-                    f"{outputs}")
+                                     outputs["hold"], outputs["lock"]) == reset, f"{outputs}")
         await bench.run_cycles(10)
-        bench.check("FREQ back at reset", bench.registers.get(FREQ) == 18 << 20 | 1 << 18,
+        bench.check("FREQ back at reset",
+                    bench.registers.get(FREQ) == control.RESET_INTEGER << 20 | control.RESET_FRACTION,
                     f"{bench.registers.get(FREQ)}")
         if await lock_at(bench, (18, 1 << 18), since=released):
             check_flags(bench)
@@ -355,8 +394,7 @@ async def register_traffic(dut):
     """Seeded FREQ and CTRL writes and reference stops in every state, which only the edge-by-edge
     comparison judges: overrides, cal_enable, enable and stops outside lock that no other case reaches."""
     random = np.random.default_rng(7)
-    parameters = dataclasses.replace(tt_parameters(), bbpd_jitter_s=5e-12)
-    bench = await begin(dut, "register_traffic", parameters=parameters, seed=5)
+    bench = await begin(dut, "register_traffic", seed=5)
     for _ in range(30):
         await bench.run_cycles(int(random.integers(50, 2500)))
         choice = random.random()
@@ -402,14 +440,23 @@ async def late_reference(dut):
 
 @cocotb.test()
 async def gain_preset_far(dut):
-    """G preset 29 codes under one period at 18.25, more than the 24 codes a step schedule can move:
-    gear B sees G move one way only and restarts the schedule, and cal_done comes with G converged."""
+    """G preset further under one period at 18.25 than a step schedule can move it, at the coarse
+    setting that the tables give for the band the search is expected to keep. Gear B sees G move one
+    way only and restarts the schedule, and cal_done comes with G converged at the table's setting."""
     word = (18, 1 << 18)
-    bench = await begin(dut, "gain_preset_far", word, ctrl=control.RESET_CTRL | FAR_PRESET << 12)
+    parameters = tt_parameters()
+    coarse_table, _ = control.read_tables()
+    band = outcomes.search_band(parameters, ratio(word))
+    ideal = outcomes.codes_a_period(parameters, coarse_table[band][word[0] - 16], ratio(word))
+    preset = math.floor(ideal - outcomes.SCHEDULE_REACH - FAR_PRESET_BEYOND)
+    bench = await begin(dut, "gain_preset_far", word, parameters, ctrl=control.RESET_CTRL | preset << 12)
     if await lock_at(bench, word):
-        offset = ideal_gain(bench, word) - FAR_PRESET
-        bench.check("preset more than 24 codes off", offset > 24, f"{offset:.2f} codes")
+        offset = ideal_gain(bench, ratio(word)) - control.preset_gain(preset) / 256
+        bench.check("preset beyond one schedule's reach", offset > outcomes.SCHEDULE_REACH,
+                    f"{offset:.2f} codes from preset {preset}")
         check_flags(bench)
         check_gain(bench, word)
-        bench.check("coarse setting kept", bench.device["coarse"] == 2, f"coarse {bench.device['coarse']}")
+        expected = bench.reference.coarse_table[bench.device["band"]][word[0] - 16]
+        bench.check("coarse setting of the table kept", bench.device["coarse"] == expected,
+                    f"coarse {bench.device['coarse']} against {expected} from band {bench.device['band']}")
     bench.finish()
