@@ -4,58 +4,85 @@ The logic bench closes rawtide_ctrl around the model's discrete-time plant (mode
 
 reg_addr walks over FREQ, CTRL, STATUS, GAIN and an unused address between writes, so every register is compared, and the cases read their flags, band and G from those reads. Writes are presented at a ref_clk fall and sampled at the next rise.
 
-The plant takes its numbers from the tt parameter set in tests/cases/tt_parameters.py: schematic figures at tt from the CI run of 2026-12-20 on commit c5f4e3b. No osc table is committed, so the ring's 16 curves are rebuilt from the README's tuning range (0.553 GHz for band 0 at 0.4 V, 1.420 GHz for band 15 at 1.3 V), the 5.9 % band step, the 8.66 %/V gain and band 8's lock point of 0.808 V at 912.5 MHz. The bbpd trim is not drawn yet, so its step is the plan's 1 ps, and no bench gives the bbpd's jitter, so the set has none.
+## Plant
+
+The plant and the logic's tables come from one characterisation at tt. `make characterise` (benches/tables.py) runs the model bench, then the osc and dtc benches, then the bbpd bench, all at tt on the same commit. From the model bench's parameters.json it writes tests/cases/tt_parameters.json, which the plant reads, and from the osc and dtc benches it writes rtl/rawtide_tables.svh. The model bench still types in the bbpd's trim step (1.5 ps, the design value), so the command takes the bbpd bench's mean step in its place. Both outputs name the run in their first line, and the command stops if the model's bands at 0.85 V or its DTC steps differ from the osc and dtc benches' by more than 1 %, which would mean that the runs did not see one circuit. Rerun it on a clean tree whenever the ring, the DTC or the bbpd changes, and commit both files together. It took 758 CPU seconds on 2026-12-21 (`/usr/bin/time`), most of it in the model and dtc benches.
+
+The present files come from `make characterise` on 2026-12-21 at commit 1bbeddd, on the schematic. The model bench and the osc and dtc benches agreed within 0.26 % on the bands and 0.36 % on the DTC steps.
+
+| Plant parameter at tt | Value | Bench |
+|---|---|---|
+| Band 8 at 0.85 V | 916.4 MHz | model |
+| DTC step at coarse 0 to 3 | 8.43, 10.75, 13.86, 17.85 ps | model |
+| Pump current, up and down mean | 98.4 uA | model |
+| Static phase error | -5.0 ps | model |
+| bbpd offset, worst of three mismatch seeds | -16.8 ps | model |
+| bbtrim step | 1.196 ps | bbpd |
+| bbpd jitter, the loop's integrated jitter at N = 18.25 | 114.6 ps rms estimate, 15 ps in the plant | model |
+
+The jitter is the one figure the plant does not take as measured. The model bench's estimate is 114.6 ps, against the specification's limit of 15 ps on the same integral, and the ring's bias noise that sets it is listed in signoff/pending under the jitter row. We run the plant with the estimate held at 15 ps, so the logic is judged at the jitter the design must meet. A run at the whole estimate is recorded under Results.
+
+tests/cases/tt_parameters.py also keeps the first-cut set typed in by hand (the first DTC and ring, from the CI run of 2026-12-20), which the model's unit tests pair with the test tables in tests/cases/rawtide_tables.svh. The logic bench does not use it.
 
 ## Running it
 
 ```
 signoff sim signoff/rawtide.toml logic --corner tt   # the rows' own run
 python3 -m benches.logic --case cycle_slip           # one case, in build/logic/
+python3 -m benches.logic --bbpd-jitter estimate      # the plant at the model's whole jitter estimate
 ```
 
-benches/logic.py builds rawtide_ctrl with its tables, runs the cases, then compiles and runs the Icarus reset test (tb/rawtide_ctrl_reset_tb.sv, the same test as `make rtl-reset`). It prints one line a case, every failed check by case and name, `failures` (failed checks over all cases) and `unknown_outputs` from the reset test. A case that ends without its record, by a crash for example, counts as one failure. The command itself fails, and prints why, when the RTL, its tables or the reset test are missing, when a case it expects did not run, or when the reset test prints no count.
+benches/logic.py builds rawtide_ctrl with its tables, runs the cases, then compiles and runs the Icarus reset test (tb/rawtide_ctrl_reset_tb.sv, the same test as `make rtl-reset`). It prints one line a case, every failed check by case and name, `failures` (failed checks over all cases) and `unknown_outputs` from the reset test. A case that ends without its record, by a crash for example, counts as one failure. The command itself fails, and prints why, when the RTL, its tables, the plant's characterisation or the reset test are missing or unreadable, when a case it expects did not run, or when the reset test prints no count.
 
 ## Cases
 
 | Case | Word | What happens | Checked besides every edge |
 |---|---|---|---|
-| lock_16_0, lock_18_25, lock_20_0 | 16.0, 18.25, 20.0 | power-up to lock | lock within 40 us, output within 10 ppm, mean detector error under 40 ps, flags, G within 1.5 codes of one period (fractional words) |
-| lock_band_overlap | 18.8 (940 MHz) | target in the overlap of bands 8 and 9 | the word inside both bands' reach, then as above, band 8 or 9, vtune within 0.45 to 1.25 V |
+| lock_16_0, lock_18_25, lock_20_0 | 16.0, 18.25, 20.0 | power-up to lock | lock within 40 us, output within 10 ppm, mean detector error under 40 ps, flags, G within 1.5 codes of one period at the calibration ratio (fractional words) |
+| lock_band_overlap | middle of the overlap nearest 900 MHz (888.1 MHz, bands 7 and 8) | target in the overlap of two neighbouring bands | the word inside both bands' reach, then as above, one of the two bands, vtune within 0.45 to 1.25 V |
 | frequency_offset_no_lock | 18.25 | every band capped 1.5 % below the target | lock never asserted while the sequencer waits in LOCKWAIT, output 1.5 % low |
 | cycle_slip | 18.25 | one reference edge dropped in lock | loss_of_lock set, lock low |
 | integer_word | 17.0 | | as lock, G left at its preset |
 | half_word | 18.5 | | as lock |
-| near_integer_word | 17 + (2^20 - 100)/2^20 | | as lock |
-| near_integer_18, near_integer_19_99 | 18 + 2^-20, 19.99 | calibration at the word plus or minus 1/8 | output at the requested word when lock is asserted, and after |
-| offset_and_jitter | 18.25 | 150 nA drawn from vctrl (a 30 ps lock offset), 10 ps rms at the bbpd | offset 25 to 35 ps, G converged, bbtrim 88 to 100 |
-| dtc_drift | 18 + (2^14 - 1)/2^20, lms_step 3 | DTC gain ramps up 5 % over 2000 cycles after lock | G within 1 code of its lock value over 1.05, lock held |
+| near_integer_word | 17 + (2^20 - 100)/2^20 | calibration at the word plus 1/8 | as lock |
+| near_integer_18, near_integer_19_99 | 18 + 2^-20, 19.99 | calibration at the word plus or minus 1/8 | output at the requested word when lock is asserted, and after, G as lock |
+| offset_and_jitter | 18.25 | a current drawn from vctrl holds the detector 30 ps off in lock, 10 ps rms at the bbpd | offset within 5 ps of 30 ps, G converged, bbtrim within 6 ps (in steps) of where the bbpd balances |
+| dtc_drift | 18 + (2^14 - 1)/2^20, lms_step 3 | DTC gain ramps up 5 % over 2000 cycles after lock, then runs a quarter longer than tracking needs | G within 1 code of one period of the drifted DTC at the word, lock held |
 | frequency_sweep | 16.0, 20.0, 16.0 | FREQ writes after each lock | lock dropped by each write, each relock as lock_16_0 |
 | frequency_steps | 900, 901, 902, 903 MHz | FREQ writes after each lock | as frequency_sweep |
-| calibration_error | 18.25 at a 25 MHz reference | a period that no coarse setting of the DTC spans | the period beyond the DTC's longest range, then cal_error set, G at G_MAX, coarse 3, cal_done low |
+| calibration_error | 18.25 at a reference 1.2 times too slow for the DTC's longest range | a period that no coarse setting of the DTC spans | the period beyond the DTC's longest range, then cal_error set, G at G_MAX, the coarse setting where the rules end, cal_done low |
 | reset_mid_run | 19.0 (950 MHz) | reset pulse during calibration | reset values, FREQ back at 18.25, relock within 40 us |
 | reference_stop | 18.25 | reference stopped for 1 us in lock | lock pin low within 12 divider periods, loss_of_lock once it runs again |
 | late_reference | 18.25 | div_clk runs for 2 us before the reference starts | the watchdog reports the reference lost, then as lock with loss_of_lock low |
-| gain_preset_far | 18.25, gain_preset 66 | G preset 29 codes under one period | the preset more than 24 codes off, then as lock, coarse kept at 2 |
+| gain_preset_far | 18.25, gain_preset 5 codes beyond a schedule's reach (72) | G preset under one period at the table's coarse setting for the expected band | the preset more than 24 codes off, then as lock, the table's coarse setting kept |
 | register_traffic | random | 30 seeded FREQ and CTRL writes and reference stops | every edge only |
 
-calibration_error runs a 25 MHz reference at 18.25, so the output is 456 MHz and its period is 2192 ps, while the DTC's longest range (coarse 3) is 1840 ps. No band of the tt ring reaches 456 MHz, so the case halves every band's frequency, and the loop then locks as usual. G climbs through a restart, a coarse move to coarse 3 and a second restart, calibration ends with cal_done low, and tracking takes G to G_MAX, where it sits until cal_error is set.
+Every case takes its expected figures from the parameters and tables it runs with. G is compared with one output period over the plant's DTC step at the device's coarse setting, for the ratio the logic calibrated at. A near-integer word is calibrated 1/8 away and tracked afterwards only where the code steps by a whole period, which happens less than once in the few hundred cycles that the cases run after lock, so G still holds the calibration ratio's period there. The bbtrim expected in offset_and_jitter is the zero code plus the measured detector error less the bbpd's offset, in trim steps.
+
+calibration_error sets the reference so that the output period at 18.25 is 1.2 times the DTC's longest range. At present that is 20.15 MHz, a period of 2720 ps against 2267 ps at coarse 3. No band of the tt ring reaches the output frequency, so the case scales every band by the same factor as the reference, and the loop then locks as usual. The expected coarse setting comes from walking the logic's rules with every update raising G, from the tables' preset for the band the search kept. From band 8 at N = 18 that is coarse 1 with G at 101, then a restart, a clamp that moves to coarse 2 with G at 78, and a second restart, which is the third move, so calibration ends at coarse 2 with cal_done low. Tracking then takes G to G_MAX, where it sits until cal_error is set.
+
+gain_preset_far presets G 5 codes beyond the 24 that one step schedule can move, under one period at the coarse setting that the tables give for the band the search is expected to keep (the nearest band at vpreset).
 
 register_traffic writes random words (integer, near-integer and ordinary) and random CTRL values (overrides, cal_enable, lms_step, enable) every 50 to 2500 cycles, and stops the reference now and then. It checks nothing but the comparison, which it carries into states and settings that no other case reaches.
 
 ## Results
 
-From `signoff sim signoff/rawtide.toml logic --corner tt` on 2026-12-21: rawtide_ctrl in Icarus 13 around the model's plant with the tt parameter set. Every case met, `failures = 0` and `unknown_outputs = 0`. The 21 cases simulate 95,636 reference cycles, and the whole command took 71 CPU seconds (`/usr/bin/time`), against the bench's budget of 5 CPU-minutes.
+From `signoff sim signoff/rawtide.toml logic --corner tt` on 2026-12-21 at commit 834cdf3: rawtide_ctrl in Icarus 13 around the model's plant with the characterised tt parameters (model figures from schematic block runs). The run gives `failures = 1` and `unknown_outputs = 0`, so the logic_bench row is missed and logic_reset is met. The one miss is gain_preset_far, a fault in the logic that the failure note "Logic: one lowered update in gear B passed for convergence" describes. It stays in as a listed miss in signoff/pending until the RTL changes. The 21 cases simulate 95,949 reference cycles, and the whole command took 75.6 CPU seconds (`/usr/bin/time`), against the bench's budget of 5 CPU-minutes.
 
 | Case | Figure |
 |---|---|
-| lock_18_25 | lock at 30.96 us, G 94.48 against 94.81 codes a period, mean detector error -0.76 ps |
-| near_integer_18 | output 1.2 ppm from the word when lock is asserted |
-| offset_and_jitter | detector error 29.24 ps, bbtrim 94 |
-| dtc_drift | G 90.97 against 90.74 expected |
-| calibration_error | cal_error set, G 127.996 at coarse 3, cal_done low |
-| gain_preset_far | lock at 34.81 us, G 95.39 against 94.81 |
+| lock_18_25 | lock at 30.98 us, G 101.44 against 101.94 codes a period, mean detector error -4.88 ps |
+| lock_band_overlap | 888.1 MHz, band 7, vtune 1.161 V |
+| near_integer_18 | G 102.63 against 102.64 at the calibration ratio (103.35 at the word) |
+| near_integer_19_99 | G 94.66 against 93.65 at the calibration ratio (93.06 at the word) |
+| offset_and_jitter | detector error 30.04 ps, bbtrim 104 against 103.2 |
+| dtc_drift | G 98.88 against 98.35 expected, from 101.53 at lock, over 11,964 cycles |
+| calibration_error | period 2720 ps at 20.15 MHz against 2267 ps, cal_error set, G 127.996 at coarse 2 as the rules give, cal_done low |
+| gain_preset_far | preset 72, 29.9 codes off, lock at 30.98 us with no restart and cal_done set, G 93.47 against 101.94: missed |
 
-The planted logic fault (tests/faults/lms_pairing_late.patch, the LMS sign taken one edge early), applied to a copy of the project, gives `failures = 26` in the same run. Each of the 17 cases with a fractional word differs from the reference during its first calibration, and 7 of them also miss their own G, flag or coarse checks (9 checks).
+The planted logic fault (tests/faults/lms_pairing_late.patch, the LMS sign taken one edge early), applied to a copy of the project at 834cdf3, gives `failures = 25` with `python3 -m benches.logic`. Each of the 17 cases with a fractional word differs from the reference during its first calibration, and 7 of them also miss 8 of their own checks (G in five cases, loss of lock in cycle_slip, cal_error in calibration_error).
+
+With the plant at the model's whole jitter estimate of 114.6 ps rms (`python3 -m benches.logic --bbpd-jitter estimate`, same day and commit, 82 CPU seconds), four cases miss: near_integer_19_99 (G 98.34 against 93.65), dtc_drift (G 101.50 against 98.35), calibration_error (no cal_error within 4000 cycles) and gain_preset_far (G 82.34 against 101.94). These figures are not a row. They show that calibration cannot be trusted at the ring's present jitter, which its redesign must bring under the specification's 15 ps in any case.
 
 ## Reference and RTL
 
@@ -75,6 +102,7 @@ The control reference follows the Logic design note register for register, and e
 
 ## What the cases showed about the design
 
-- A near-integer word is calibrated at its ratio plus or minus 1/8, so G is off by up to 1/(8 N) of a period at the requested word (1.4 codes at 17 + (2^20 - 100)/2^20, where G ends at 94.75 against 96.13). Wrap tracking removes it at 2^lms_step LSBs a wrap, and that word wraps once in 10,486 cycles. Scaling G by the ratio of the two words when the requested word is sent would remove most of it.
-- At 18.25 sign-LMS settles with G 0.3 code under one period (94.48 against 94.81). Tracking steps of 4 LSBs move no rounded code there, so the signs can balance away from the optimum.
-- A preset a quarter or more off now costs one restart of the step schedule, about 200 reference cycles, so gain_preset_far locks 3.8 us later than lock_18_25.
+- A near-integer word is calibrated at its ratio plus or minus 1/8, so G differs by about 1/(8 N) of a period at the requested word (0.72 code at 17 + (2^20 - 100)/2^20, where G ends at 102.5 against 103.35 at the word). Tracking removes it at 2^lms_step LSBs each time the code steps by a whole period, and that word does so once in 10,486 cycles. Scaling G by the ratio of the two words when the requested word is sent would remove most of it.
+- At 18.25 sign-LMS settles with G 0.5 code under one period (101.44 against 101.94). Tracking steps of 4 LSBs move no rounded code there, so the signs can balance away from the optimum.
+- Gear B's test for convergence, updates in both directions, passes on a single lowered update. With the measured bbpd offset, the offset loop's fast phase spends about half of gear A, and a preset 24 to 38 codes under one period ends calibration 8 to 18 codes short with cal_done set (the failure note above). A preset within a few codes, as the tables give at tt, converges.
+- A reference whose period no coarse setting spans ends calibration at coarse 2, not at the longest setting, because the restarts of an unconverged schedule use up the three moves. cal_error is still set once tracking has held G at G_MAX for 1024 updates.

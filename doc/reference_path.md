@@ -67,7 +67,7 @@ The spans come from the decision point itself, found by bisection at codes 0, 64
 
 ## Coarse and gain tables
 
-At the start of calibration the logic takes the coarse setting from COARSE_TABLE[band][N - 16] and G from GAIN_TABLE[coarse][N - 16]. `python3 -m benches.tables` runs the osc and dtc benches at tt (or reads finished runs given with --osc and --dtc) and writes rtl/rawtide_tables.svh. Rerun it whenever the ring or the DTC changes, and commit the result with the change.
+At the start of calibration the logic takes the coarse setting from COARSE_TABLE[band][N - 16] and G from GAIN_TABLE[coarse][N - 16]. `make characterise` (`python3 -m benches.tables`) runs the model, osc, dtc and bbpd benches at tt and writes rtl/rawtide_tables.svh from the osc and dtc benches, together with the logic bench's plant parameters (the Logic bench notes, Plant). Rerun it on a clean tree whenever the ring or the DTC changes, and commit both outputs with the change.
 
 Each column stands for one word: the middle of N to N + 1 (for example 925 MHz for N = 18), and 1.0 GHz for N = 20. GAIN_TABLE is that word's output period over the tt step of the coarse setting, rounded and kept within 64 to 127. For COARSE_TABLE we read the band as a measure of the die. If the search picked band b for the word f, the ring on this die runs at f / f_tt(b) of its tt speed, and we take the DTC on this die to be faster than at tt by that ratio to the power 1.8. The setting whose predicted G lies nearest 96 is chosen, so a die whose ring needs a high band gets a short range. The exponent comes from the osc and dtc benches at ss_hot and ff_cold (band 8 at 0.85 V against the coarse 1 span), which give 1.6 and 2.0, because the DTC's resistor and MIM corners move with the fet corner there while the ring follows the fets alone. The ring's redesign will change this ratio, and it should then be measured again.
 
