@@ -26,8 +26,10 @@ ACQUIRE_LIMIT = 4
 MAX_RETRIES = 2
 FAST_TRIM_UPDATES = 64
 TRIM_COUNT_LIMIT = 8
-GEAR_A_UPDATES, GEAR_A_STEP = 64, 64
-GEAR_B_UPDATES, GEAR_B_STEP = 128, 16
+GEAR_A_STEP, GEAR_A_MIN_UPDATES, GEAR_A_MAX_UPDATES = 64, 64, 320
+GEAR_A_WINDOW, GEAR_A_SHARE = 32, 12
+GEAR_B_STEP, GEAR_B_UPDATES, GEAR_B_SHARE = 16, 128, 32
+MAX_RESTARTS = 3
 G_MIN = 64 << 8
 G_MAX = (128 << 8) - 1
 DRIFT_LOW = 72 << 8
@@ -266,9 +268,12 @@ class DivDomain:
         self.gain = RESET_GAIN
         self.coarse = RESET_COARSE
         self.coarse_moves = 0
-        self.schedule_count = 0
-        self.raised_seen = 0
-        self.lowered_seen = 0
+        self.restarts = 0
+        self.gear_b = 0
+        self.gear_count = 0
+        self.gear_b_raises = 0
+        self.directions = 0
+        self.window_raises = 0
         self.low_age = SINCE_SATURATED
         self.high_age = SINCE_SATURATED
         self.clamp_run = 0
@@ -640,13 +645,15 @@ class Control:
                 div.changes = 0
 
     def _calibrate(self, settings, bb_early, calibrate, track):
-        """Sign-LMS on G, coarse moves and the calibration flags; returns (start, update) for the offset loop."""
+        """Sign-LMS on G, the step schedule, coarse moves and the calibration flags; returns (start,
+        update) for the offset loop."""
         div = self.div
         start = calibrate and not div.cal_previous
         calibrating = calibrate and div.cal_previous and not div.schedule_done
         tracking = track and not calibrate
         update = (calibrating or tracking) and settings.cal_enable
         column = min(settings.integer - 16, 4)
+        trim_fast = not settings.bbtrim_override and div.fast_updates != FAST_TRIM_UPDATES
 
         # judged value, its sign and the both-signs gate
         sign = div.judged >> 19
@@ -655,33 +662,48 @@ class Control:
         high_age = 0 if sign else min(div.high_age + 1, SINCE_SATURATED)
         both_signs = low_age < SINCE_SATURATED and high_age < SINCE_SATURATED
         fraction_zero = settings.fraction == 0
-        enabled = update and not fraction_zero and (jump if tracking and settings.near else both_signs)
-        counted = calibrating and settings.cal_enable and (enabled or fraction_zero)
+        gate = jump if tracking and settings.near else both_signs
+        enabled = update and not trim_fast and not fraction_zero and gate
+        counted = calibrating and (enabled or (update and not trim_fast and fraction_zero))
 
         # sign-LMS step and clamps
         if tracking:
             step = 1 << settings.lms_step
         else:
-            step = GEAR_A_STEP if div.schedule_count < GEAR_A_UPDATES else GEAR_B_STEP
-        rise = bb_early == sign
+            step = GEAR_B_STEP if div.gear_b else GEAR_A_STEP
+        rise = 1 if bb_early == sign else 0
         total = div.gain + step if rise else div.gain - step
         over, under = total > G_MAX, total < G_MIN
         gain_after = _clamp(total, G_MIN, G_MAX) if enabled else div.gain
 
-        # directions seen in gear B, this update included
-        fine_update = calibrating and enabled and div.schedule_count >= GEAR_A_UPDATES
-        both_ways = (div.raised_seen or (fine_update and rise)) and (div.lowered_seen or (fine_update and not rise))
+        # directions of gear A's last updates and of gear B, this update included
+        gear_a_update = calibrating and enabled and not div.gear_b
+        window_mask = (1 << GEAR_A_WINDOW) - 1
+        if gear_a_update:
+            leaving = div.directions >> (GEAR_A_WINDOW - 1)
+            directions = (div.directions << 1 | rise) & window_mask
+            window_raises = div.window_raises + rise - leaving
+        else:
+            directions, window_raises = div.directions, div.window_raises
+        gear_b_raises = div.gear_b_raises + (rise if calibrating and enabled and div.gear_b else 0)
+        count = div.gear_count + 1
+        window_balanced = GEAR_A_SHARE <= window_raises <= GEAR_A_WINDOW - GEAR_A_SHARE
+        gear_b_balanced = GEAR_B_SHARE <= gear_b_raises <= GEAR_B_UPDATES - GEAR_B_SHARE
 
-        # coarse moves, on a clamp or outside the drift window at the end of the schedule, and the
-        # restart of a schedule that has not converged
+        # coarse moves, on a clamp or outside the drift window after a converged gear B
         moves_left = div.coarse_moves != MAX_COARSE_MOVES
         clamp_move = (calibrating and enabled and moves_left
                       and ((over and div.coarse != 3) or (under and div.coarse != 0)))
-        schedule_end = counted and not clamp_move and div.schedule_count == GEAR_A_UPDATES + GEAR_B_UPDATES - 1
-        restart = schedule_end and not fraction_zero and not both_ways and moves_left
+        gear_a = counted and not clamp_move and not div.gear_b
+        gear_a_done = gear_a and count >= GEAR_A_MIN_UPDATES and (fraction_zero or window_balanced)
+        gear_a_stuck = gear_a and not gear_a_done and count == GEAR_A_MAX_UPDATES
+        gear_b_done = counted and not clamp_move and div.gear_b and count == GEAR_B_UPDATES
+        converged = gear_b_done and (fraction_zero or gear_b_balanced)
+        restart = (gear_a_stuck or (gear_b_done and not converged)) and div.restarts != MAX_RESTARTS
         window_high, window_low = gain_after > DRIFT_HIGH, gain_after < DRIFT_LOW
-        window_move = (schedule_end and not fraction_zero and both_ways and moves_left
+        window_move = (converged and not fraction_zero and moves_left
                        and ((window_high and div.coarse != 3) or (window_low and div.coarse != 0)))
+        schedule_end = (gear_a_stuck or gear_b_done) and not restart and not window_move
         move = clamp_move or window_move
         move_up = over if clamp_move else window_high
         coarse_moved = div.coarse + (1 if move_up else -1)
@@ -694,9 +716,8 @@ class Control:
             preset = settings.gain_preset or self.gain_table[coarse][column]
             div.gain = preset_gain(preset)
             div.coarse = coarse
-            div.coarse_moves = 0
-            div.schedule_count = 0
-            div.raised_seen = div.lowered_seen = 0
+            div.coarse_moves = div.restarts = 0
+            div.gear_b = div.gear_count = div.gear_b_raises = 0
             div.low_age = div.high_age = SINCE_SATURATED
             div.clamp_run = 0
             div.schedule_done = 0 if settings.cal_enable else 1
@@ -708,23 +729,24 @@ class Control:
                 div.schedule_done = 1
             if update:
                 div.low_age, div.high_age = low_age, high_age
+            div.directions, div.window_raises = directions, window_raises
             if move or restart:
                 if move:
                     div.coarse = coarse_moved
-                div.coarse_moves += 1
-                div.schedule_count = 0
-                div.raised_seen = div.lowered_seen = 0
-            else:
-                if counted:
-                    div.schedule_count += 1
-                if fine_update:
-                    div.raised_seen |= rise
-                    div.lowered_seen |= not rise
+                    div.coarse_moves += 1
+                else:
+                    div.restarts += 1
+                div.gear_b = div.gear_count = div.gear_b_raises = 0
+            elif gear_a_done:
+                div.gear_b = 1
+                div.gear_count = div.gear_b_raises = 0
+            elif counted:
+                div.gear_count = count
+                div.gear_b_raises = gear_b_raises
             div.gain = gain_next
-            if schedule_end and not window_move and not restart:
+            if schedule_end:
                 div.schedule_done = 1
-                converged = both_ways and gain_after not in (G_MIN, G_MAX)
-                div.cal_done = 1 if fraction_zero or converged else 0
+                div.cal_done = 1 if fraction_zero or (converged and gain_after not in (G_MIN, G_MAX)) else 0
             if enabled:
                 div.clamp_run = clamp_run
                 if clamp_run == CLAMP_ERROR_UPDATES:

@@ -1,10 +1,11 @@
 `timescale 1ps / 1ps
 
-// DTC gain calibration on div_clk: sign-LMS on G, coarse moves and the calibration flags. Each
-// update pairs bb_early with the accumulator value that set the judged reference edge's code,
-// which is the one held one edge before the present register. A calibration runs a fixed step
-// schedule from the tables' presets, restarted from the coarse gear while the fine gear moves G
-// one way only, and G then tracks the DTC at a smaller step.
+// DTC gain calibration on div_clk: sign-LMS on G, the step schedule, coarse moves and the
+// calibration flags. Each update pairs bb_early with the accumulator value that set the judged
+// reference edge's code, which is the one held one edge before the present register. After the
+// offset loop's fast phase, gear A runs until its recent updates go both ways and gear B for a
+// fixed count, and a gear B that leans one way restarts the schedule. G then tracks the DTC at a
+// smaller step.
 module rawtide_cal (
     input  logic        div_clk,
     input  logic        rst_n,
@@ -22,6 +23,7 @@ module rawtide_cal (
     input  logic        clear_flags,
     input  logic [19:0] accumulator,
     input  logic        bb_early,
+    input  logic        trim_fast,
     output logic [15:0] gain,
     output logic [1:0]  coarse,
     output logic        start,
@@ -39,11 +41,16 @@ module rawtide_cal (
     localparam logic [15:0] G_MAX       = 16'h7FFF;
     localparam logic [15:0] WINDOW_LOW  = 16'h4800;
     localparam logic [15:0] WINDOW_HIGH = 16'h7800;
-    localparam logic [7:0]  GEAR_A_UPDATES = 8'd64;
-    localparam logic [7:0]  SCHEDULE_UPDATES = 8'd192;
     localparam logic [15:0] GEAR_A_STEP = 16'd64;
+    localparam logic [8:0]  GEAR_A_MIN_UPDATES = 9'd64;
+    localparam logic [8:0]  GEAR_A_MAX_UPDATES = 9'd320;
+    localparam logic [5:0]  GEAR_A_WINDOW = 6'd32;
+    localparam logic [5:0]  GEAR_A_SHARE = 6'd12;
     localparam logic [15:0] GEAR_B_STEP = 16'd16;
+    localparam logic [8:0]  GEAR_B_UPDATES = 9'd128;
+    localparam logic [7:0]  GEAR_B_SHARE = 8'd32;
     localparam logic [1:0]  MAX_COARSE_MOVES = 2'd3;
+    localparam logic [1:0]  MAX_RESTARTS = 2'd3;
     localparam logic [10:0] CLAMP_ERROR_UPDATES = 11'd1024;
     localparam logic [7:0]  AGE_LIMIT = 8'd255;
 
@@ -67,10 +74,13 @@ module rawtide_cal (
     logic [7:0]  high_age;
     logic [7:0]  low_age_next;
     logic [7:0]  high_age_next;
-    logic [7:0]  step_count;
     logic [1:0]  moves;
-    logic        raised_seen;
-    logic        lowered_seen;
+    logic [1:0]  restarts;
+    logic        gear_b;
+    logic [8:0]  gear_count;
+    logic [31:0] directions;
+    logic [5:0]  window_raises;
+    logic [7:0]  gear_b_raises;
     logic [10:0] clamp_run;
     logic [10:0] clamp_run_next;
 
@@ -82,8 +92,18 @@ module rawtide_cal (
     logic        counted;
     logic [15:0] step;
     logic        rise;
-    logic        fine_update;
-    logic        both_ways;
+    logic        gear_a_update;
+    logic [31:0] directions_next;
+    logic [5:0]  window_raises_next;
+    logic [7:0]  gear_b_raises_next;
+    logic [8:0]  count_next;
+    logic        window_balanced;
+    logic        gear_b_balanced;
+    logic        gear_a;
+    logic        gear_a_done;
+    logic        gear_a_stuck;
+    logic        gear_b_done;
+    logic        converged;
     logic [16:0] raised;
     logic [16:0] lowered;
     logic [16:0] sum;
@@ -128,12 +148,11 @@ module rawtide_cal (
     assign both_signs    = (low_age_next != AGE_LIMIT) && (high_age_next != AGE_LIMIT);
 
     assign fraction_zero = (ratio_fraction == '0);
-    assign enabled = update && !fraction_zero && ((tracking && near_integer) ? jump : both_signs);
-    assign counted = calibrating && cal_enable && (enabled || fraction_zero);
+    assign enabled = update && !trim_fast && !fraction_zero && ((tracking && near_integer) ? jump : both_signs);
+    assign counted = calibrating && cal_enable && !trim_fast && (enabled || fraction_zero);
 
     // sign-LMS step and clamps
-    assign step = tracking ? (16'd1 << lms_step)
-                : (step_count < GEAR_A_UPDATES) ? GEAR_A_STEP : GEAR_B_STEP;
+    assign step = tracking ? (16'd1 << lms_step) : gear_b ? GEAR_B_STEP : GEAR_A_STEP;
 
     assign rise    = (bb_early == sign);
     assign raised  = {1'b0, gain} + {1'b0, step};
@@ -144,21 +163,36 @@ module rawtide_cal (
     assign stepped = over ? G_MAX : under ? G_MIN : sum[15:0];
     assign gain_after = enabled ? stepped : gain;
 
-    // directions seen in the fine gear, this update included
-    assign fine_update = calibrating && enabled && (step_count >= GEAR_A_UPDATES);
-    assign both_ways   = (raised_seen || (fine_update && rise)) && (lowered_seen || (fine_update && !rise));
+    // directions in gear A's window and in gear B, this update included
+    // The window is not cleared at a restart. Gear A is judged from its 64th update on, by which
+    // time every entry is its own.
+    assign gear_a_update      = calibrating && enabled && !gear_b;
+    assign directions_next    = gear_a_update ? {directions[30:0], rise} : directions;
+    assign window_raises_next = gear_a_update ? window_raises + {5'd0, rise} - {5'd0, directions[31]}
+                                              : window_raises;
+    assign gear_b_raises_next = gear_b_raises + {7'd0, calibrating && enabled && gear_b && rise};
+    assign count_next         = gear_count + 9'd1;
+    assign window_balanced    = (window_raises_next >= GEAR_A_SHARE)
+                                && (window_raises_next <= GEAR_A_WINDOW - GEAR_A_SHARE);
+    assign gear_b_balanced    = (gear_b_raises_next >= GEAR_B_SHARE)
+                                && (gear_b_raises_next <= GEAR_B_UPDATES[7:0] - GEAR_B_SHARE);
 
-    // coarse moves, on a clamp or outside the drift window at the end of the schedule, and the
-    // restart of a schedule that has not converged
+    // gear ends, coarse moves and restarts
     assign clamp_move = calibrating && enabled && (moves != MAX_COARSE_MOVES)
                         && ((over && coarse != 2'd3) || (under && coarse != 2'd0));
 
-    assign schedule_end = counted && !clamp_move && (step_count == SCHEDULE_UPDATES - 8'd1);
-    assign restart      = schedule_end && !fraction_zero && !both_ways && (moves != MAX_COARSE_MOVES);
+    assign gear_a       = counted && !clamp_move && !gear_b;
+    assign gear_a_done  = gear_a && (count_next >= GEAR_A_MIN_UPDATES) && (fraction_zero || window_balanced);
+    assign gear_a_stuck = gear_a && !gear_a_done && (count_next == GEAR_A_MAX_UPDATES);
+    assign gear_b_done  = counted && !clamp_move && gear_b && (count_next == GEAR_B_UPDATES);
+    assign converged    = gear_b_done && (fraction_zero || gear_b_balanced);
+    assign restart      = (gear_a_stuck || (gear_b_done && !converged)) && (restarts != MAX_RESTARTS);
+
     assign window_high  = gain_after > WINDOW_HIGH;
     assign window_low   = gain_after < WINDOW_LOW;
-    assign window_move  = schedule_end && !fraction_zero && both_ways && (moves != MAX_COARSE_MOVES)
+    assign window_move  = converged && !fraction_zero && (moves != MAX_COARSE_MOVES)
                           && ((window_high && coarse != 2'd3) || (window_low && coarse != 2'd0));
+    assign schedule_end = (gear_a_stuck || gear_b_done) && !restart && !window_move;
 
     assign move         = clamp_move || window_move;
     assign move_up      = clamp_move ? over : window_high;
@@ -179,9 +213,12 @@ module rawtide_cal (
             gain               <= GAIN_RESET;
             coarse             <= COARSE_RESET;
             moves              <= '0;
-            step_count         <= '0;
-            raised_seen        <= 1'b0;
-            lowered_seen       <= 1'b0;
+            restarts           <= '0;
+            gear_b             <= 1'b0;
+            gear_count         <= '0;
+            directions         <= '0;
+            window_raises      <= '0;
+            gear_b_raises      <= '0;
             low_age            <= AGE_LIMIT;
             high_age           <= AGE_LIMIT;
             clamp_run          <= '0;
@@ -197,9 +234,10 @@ module rawtide_cal (
                 gain          <= gain_preset != 8'd0 ? preset_gain(gain_preset) : preset_gain(table_gain);
                 coarse        <= coarse_preset;
                 moves         <= '0;
-                step_count    <= '0;
-                raised_seen   <= 1'b0;
-                lowered_seen  <= 1'b0;
+                restarts      <= '0;
+                gear_b        <= 1'b0;
+                gear_count    <= '0;
+                gear_b_raises <= '0;
                 low_age       <= AGE_LIMIT;
                 high_age      <= AGE_LIMIT;
                 clamp_run     <= '0;
@@ -217,26 +255,31 @@ module rawtide_cal (
                     high_age <= high_age_next;
                 end
 
+                directions    <= directions_next;
+                window_raises <= window_raises_next;
+                if (move) begin
+                    coarse <= coarse_moved;
+                    moves  <= moves + 2'd1;
+                end else if (restart) begin
+                    restarts <= restarts + 2'd1;
+                end
                 if (move || restart) begin
-                    coarse       <= move ? coarse_moved : coarse;
-                    moves        <= moves + 2'd1;
-                    step_count   <= '0;
-                    raised_seen  <= 1'b0;
-                    lowered_seen <= 1'b0;
-                end else begin
-                    if (counted) begin
-                        step_count <= step_count + 8'd1;
-                    end
-                    if (fine_update) begin
-                        raised_seen  <= raised_seen || rise;
-                        lowered_seen <= lowered_seen || !rise;
-                    end
+                    gear_b        <= 1'b0;
+                    gear_count    <= '0;
+                    gear_b_raises <= '0;
+                end else if (gear_a_done) begin
+                    gear_b        <= 1'b1;
+                    gear_count    <= '0;
+                    gear_b_raises <= '0;
+                end else if (counted) begin
+                    gear_count    <= count_next;
+                    gear_b_raises <= gear_b_raises_next;
                 end
                 gain <= gain_next;
 
-                if (schedule_end && !window_move && !restart) begin
+                if (schedule_end) begin
                     schedule_done <= 1'b1;
-                    cal_done      <= fraction_zero || (both_ways && gain_after != G_MIN && gain_after != G_MAX);
+                    cal_done      <= fraction_zero || (converged && gain_after != G_MIN && gain_after != G_MAX);
                 end
 
                 if (enabled) begin

@@ -106,6 +106,7 @@ module rawtide_ctrl (
     logic [15:0] gain;
     logic        trim_start;
     logic        trim_update;
+    logic        trim_fast;
     logic        schedule_done;
     logic        cal_done;
     logic        cal_error;
@@ -190,14 +191,14 @@ module rawtide_ctrl (
         .near_integer(active_near_integer), .ratio_integer(active_integer),
         .ratio_fraction(active_fraction), .band(active_band),
         .coarse_override, .coarse_value, .gain_preset, .clear_flags,
-        .accumulator, .bb_early,
+        .accumulator, .bb_early, .trim_fast,
         .gain, .coarse, .start(trim_start), .update(trim_update),
         .schedule_done, .cal_done, .cal_error
     );
 
     rawtide_trim offset_loop (
         .div_clk, .rst_n(div_rst_n), .start(trim_start), .update(trim_update), .bb_early,
-        .override(bbtrim_override), .override_value(bbtrim_value), .bbtrim
+        .override(bbtrim_override), .override_value(bbtrim_value), .bbtrim, .fast(trim_fast)
     );
 
     // STATUS snapshot and the end of the schedule to ref_clk

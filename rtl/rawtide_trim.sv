@@ -11,7 +11,8 @@ module rawtide_trim (
     input  logic       bb_early,
     input  logic       override,
     input  logic [6:0] override_value,
-    output logic [6:0] bbtrim
+    output logic [6:0] bbtrim,
+    output logic       fast
 );
 
     localparam logic [6:0] BBTRIM_PRESET = 7'd64;
@@ -24,6 +25,7 @@ module rawtide_trim (
     logic [6:0]        bbtrim_down;
     logic [6:0]        bbtrim_up;
 
+    assign fast        = !override && (fast_updates != FAST_TRIM_UPDATES);
     assign count_next  = bb_early ? count + 5'sd1 : count - 5'sd1;
     assign bbtrim_down = (bbtrim == 7'd0) ? bbtrim : bbtrim - 7'd1;
     assign bbtrim_up   = (bbtrim == 7'd127) ? bbtrim : bbtrim + 7'd1;

@@ -16,7 +16,7 @@ def tables():
     return read_tables(TABLES)
 
 
-def running(tables, band_override=None, fraction=None, gain_preset=0):
+def running(tables, band_override=None, fraction=None, gain_preset=0, ctrl=0):
     """A reference out of reset in both domains, with writes made at the first running ref_clk edge."""
     logic = Control(tables)
     for _ in range(2):
@@ -26,7 +26,7 @@ def running(tables, band_override=None, fraction=None, gain_preset=0):
     if fraction is not None:
         writes.append((control.FREQ, (18 << 20) | fraction))
     if band_override is not None:
-        writes.append((control.CTRL, control.RESET_CTRL | 1 << 4 | band_override << 5 | gain_preset << 12))
+        writes.append((control.CTRL, control.RESET_CTRL | 1 << 4 | band_override << 5 | gain_preset << 12 | ctrl))
     for write in writes:
         logic.clock(ref=True, write=write)
         logic.clock(div=True)
@@ -171,22 +171,49 @@ def toward(true_gain):
     return lambda logic: judged_sign(logic) ^ (logic.gain > true_gain) if logic.div.calibrating else 0
 
 
+def calibrating(tables, gain_preset=0, ctrl=0):
+    """A reference at its first update of calibration, band 8."""
+    logic = running(tables, band_override=8, gain_preset=gain_preset, ctrl=ctrl)
+    run_to(logic, control.CAL, 400)
+    while not logic.div.calibrating:
+        cycle(logic, 0)
+    return logic
+
+
+def past_fast_phase(logic, verdict=lambda logic: 0):
+    for _ in range(control.FAST_TRIM_UPDATES):
+        cycle(logic, verdict(logic))
+
+
+def test_lms_waits_for_the_fast_trim_phase(tables):
+    """G keeps its preset through the offset loop's 64 fast updates, whatever bb_early says."""
+    logic = calibrating(tables, gain_preset=100)
+    past_fast_phase(logic, judged_sign)
+    assert logic.gain == 100 << 8 and logic.div.fast_updates == control.FAST_TRIM_UPDATES
+    cycle(logic, judged_sign(logic))
+    assert logic.gain == (100 << 8) + 64
+
+
+def test_lms_holds_no_fast_phase_under_bbtrim_override(tables):
+    """With bbtrim held, the offset loop makes no fast updates, and the LMS starts at once."""
+    logic = calibrating(tables, gain_preset=100, ctrl=1 << 20 | 70 << 21)
+    for _ in range(4):
+        cycle(logic, judged_sign(logic))
+    assert logic.gain > 100 << 8 and logic.div.bbtrim == 70
+
+
 def test_lms_sign_and_step(tables):
     """bb_early equal to s of the judged value raises G by 64 at each enabled update, unequal lowers it."""
     for agree, direction in ((True, 1), (False, -1)):
-        logic = running(tables, band_override=8)
-        run_to(logic, control.CAL, 400)
-        for _ in range(4):
-            cycle(logic, 0)
-        assert logic.div.calibrating
+        logic = calibrating(tables)
+        past_fast_phase(logic)
         steps = []
         for _ in range(24):
             before = logic.gain
             sign = judged_sign(logic)
             cycle(logic, sign if agree else 1 - sign)
             steps.append(logic.gain - before)
-        assert set(steps) <= {0, 64 * direction}
-        assert steps.count(64 * direction) >= 18
+        assert set(steps) == {64 * direction}
 
 
 def test_bbtrim_fast_phase(tables):
@@ -213,10 +240,7 @@ def test_calibration_ends_and_reports(tables):
 
 def test_clamp_moves_coarse(tables):
     """G driven up to G_MAX steps the coarse range up and presets G from the gain table."""
-    logic = running(tables, band_override=8, gain_preset=120)
-    run_to(logic, control.CAL, 400)
-    while not logic.div.calibrating:
-        cycle(logic, 0)
+    logic = calibrating(tables, gain_preset=120)
     assert logic.div.coarse == 2 and logic.gain == 120 << 8
     for _ in range(600):
         cycle(logic, judged_sign(logic))
@@ -226,27 +250,48 @@ def test_clamp_moves_coarse(tables):
     assert logic.gain == tables[1][3][2] << 8
 
 
-def test_gear_b_one_way_restarts_the_schedule(tables):
-    """From 66.0 toward 94.8 the first schedule ends at 90.0 with gear B all upward, so it restarts."""
-    logic = running(tables, band_override=8, gain_preset=66)
-    run_to(logic, control.CAL, 400)
-    while not logic.div.calibrating:
-        cycle(logic, 0)
+def test_gear_a_ends_when_its_window_goes_both_ways(tables):
+    """From 66.0 toward 94.8, gear A runs past its minimum and ends at the first update whose last 32
+    hold 12 or more of each direction, then gear B converges with no restart."""
+    logic = calibrating(tables, gain_preset=66)
     verdict = toward(0x5ECD)
-    for _ in range(400):
-        if logic.div.coarse_moves:
-            break
+    past_fast_phase(logic, verdict)
+    raises = []
+    while not logic.div.gear_b:
+        before = logic.gain
         cycle(logic, verdict(logic))
-    assert logic.div.coarse_moves == 1 and logic.div.coarse == 2 and logic.gain == 90 << 8
+        raises.append(logic.gain > before)
+    window = raises[-control.GEAR_A_WINDOW:]
+    assert len(raises) > control.GEAR_A_MIN_UPDATES
+    assert control.GEAR_A_SHARE <= sum(window) <= control.GEAR_A_WINDOW - control.GEAR_A_SHARE
     run_to(logic, control.LOCKWAIT, 600, bb_early=verdict)
-    assert logic.div.cal_done == 1 and abs(logic.gain - 0x5ECD) <= 32
+    assert logic.div.cal_done == 1 and logic.div.restarts == 0 and abs(logic.gain - 0x5ECD) <= 32
 
 
-def test_gear_b_one_way_after_three_moves_leaves_cal_done_low(tables):
-    logic = running(tables, band_override=8, gain_preset=66)
-    run_to(logic, control.CAL, 400)
-    run_to(logic, control.LOCKWAIT, 2000, bb_early=toward(300 << 8))
-    assert logic.div.coarse_moves == 3 and logic.div.cal_done == 0
+@pytest.mark.parametrize("period, restarted", [(4, False), (5, True)])
+def test_gear_b_converges_on_a_quarter_each_way(tables, period, restarted):
+    """Gear B lowering G at every 4th update (32 of 128) has converged; at every 5th (25) it restarts."""
+    logic = calibrating(tables, gain_preset=94)
+    verdict = toward(0x5E40)
+    past_fast_phase(logic, verdict)
+    while not logic.div.gear_b:
+        cycle(logic, verdict(logic))
+    for update in range(control.GEAR_B_UPDATES):
+        sign = judged_sign(logic)
+        cycle(logic, 1 - sign if update % period == period - 1 else sign)
+    assert logic.div.restarts == (1 if restarted else 0)
+    assert logic.div.schedule_done == (0 if restarted else 1)
+    assert logic.div.cal_done == (0 if restarted else 1)
+
+
+def test_restarts_and_moves_are_counted_apart(tables):
+    """Toward a G beyond G_MAX from 66.0 at coarse 2, G clamps and moves to coarse 3, then sits at
+    G_MAX. Gear A never balances there and runs to its cap four times: three restarts, one move."""
+    logic = calibrating(tables, gain_preset=66)
+    run_to(logic, control.LOCKWAIT, 3000, bb_early=toward(300 << 8))
+    assert logic.div.coarse_moves == 1 and logic.div.restarts == control.MAX_RESTARTS
+    assert logic.div.coarse == 3 and logic.gain == control.G_MAX
+    assert logic.div.cal_done == 0 and logic.div.cal_error == 1
 
 
 # band search

@@ -218,12 +218,31 @@ def run_calibration(**settings):
     return lines, final
 
 
+def updates_of(lines):
+    return [line for line in lines if line["update"]]
+
+
+def enabled_steps(lines, final):
+    """G's change at each enabled update, in Q8.8 LSBs, with the coarse setting it was made at."""
+    updates = updates_of(lines)
+    after = [line["gain"] for line in updates[1:]] + [final["gain"]]
+    return [(following - line["gain"], line["coarse"]) for line, following in zip(updates, after) if line["enabled"]]
+
+
+def coarse_path(steps):
+    path = []
+    for _, coarse in steps:
+        if not path or path[-1] != coarse:
+            path.append(coarse)
+    return path
+
+
 def test_lms_pairs_bb_early_with_the_value_two_edges_back(built):
-    """At F = 0.25 from G = 110 toward 90.30, every gear-A update moves G down."""
+    """At F = 0.25 from G = 110 toward 90.30, every gear-A update down to 94.0 moves G down."""
     fraction = 0x4_0000
     lines, final = run_calibration(ratio_fraction=fraction, gain_preset=110, true_gain=0x5A4D)
     assert lines[0]["start"] == 1
-    updates = [line for line in lines if line["update"]]
+    updates = updates_of(lines)
     for line in updates:
         assert line["judged"] == (line["edge"] - 1) * fraction % FULL_SCALE, line
         assert line["previous"] == (line["edge"] - 2) * fraction % FULL_SCALE, line
@@ -232,85 +251,135 @@ def test_lms_pairs_bb_early_with_the_value_two_edges_back(built):
     enabled = [index for index, line in enumerate(updates) if line["enabled"]]
     gains = [updates[index + 1]["gain"] if index + 1 < len(updates) else final["gain"]
              for index in enabled]
-    assert updates[0]["gain"] == 110 * 256
+    assert enabled[0] == 64 and updates[0]["gain"] == 110 * 256
     assert gains[:64] == [110 * 256 - 64 * (count + 1) for count in range(64)]
     assert gains[63] == 94 * 256
-    assert len(enabled) == 192
     assert updates[enabled[-1]]["done"] == 0 and final["cal_done"] == 1
     assert abs(final["gain"] - 0x5A4D) <= 32, final
 
 
+def test_lms_waits_for_the_fast_trim_phase(built):
+    """While the offset loop walks bbtrim over its first 64 updates, no LMS update is enabled and G
+    keeps its preset. The 65th update is the LMS's first."""
+    lines, _ = run_calibration(pattern="trim", gain_preset=94)
+    updates = updates_of(lines)
+    assert updates[10]["bbtrim"] == 54 and updates[64]["bbtrim"] == 108
+    assert not any(line["enabled"] for line in updates[:64])
+    assert {line["gain"] for line in updates[:65]} == {94 * 256}
+    assert updates[64]["enabled"] == 1 and abs(updates[65]["gain"] - 94 * 256) == 64
+
+
 def test_lms_sign_rule_on_every_update(built):
-    """G + mu when bb_early equals the judged value's top bit, G - mu otherwise."""
+    """G + mu when bb_early equals the judged value's top bit, G - mu otherwise, with mu 64 LSBs in
+    gear A and 16 in gear B."""
     lines, final = run_calibration(ratio_fraction=0xA_5A5B, gain_preset=100, true_gain=0x6123)
-    updates = [line for line in lines if line["update"]]
+    updates = updates_of(lines)
     count = 0
+    gear_b = False
     for index, line in enumerate(updates[:-1]):
+        step = updates[index + 1]["gain"] - line["gain"]
         if not line["enabled"]:
-            assert updates[index + 1]["gain"] == line["gain"]
+            assert step == 0, line
             continue
         count += 1
-        step = 64 if count <= 64 else 16
+        gear_b = gear_b or abs(step) == 16
         sign = 1 if line["bb_early"] == line["judged"] >> 19 else -1
-        assert updates[index + 1]["gain"] == line["gain"] + sign * step, line
+        assert step == sign * (16 if gear_b else 64), line
     assert count >= 190 and final["cal_done"] == 1
 
 
 def test_integer_word_calibrates_without_moving_g(built):
+    """At F = 0 the schedule is the fast trim phase, gear A at its minimum and gear B: 256 updates."""
     lines, final = run_calibration(ratio_fraction=0, gain_preset=100, true_gain=0x5A4D)
-    updates = [line for line in lines if line["update"]]
-    assert len(updates) == 192
+    updates = updates_of(lines)
+    assert len(updates) == 256
     assert not any(line["enabled"] for line in updates)
     assert {line["gain"] for line in lines[1:]} == {100 * 256} and final["gain"] == 100 * 256
     assert final["cal_done"] == 1
 
 
-def enabled_steps(lines, final):
-    """G's change at each enabled update, in Q8.8 LSBs, with the coarse setting it was made at."""
-    updates = [line for line in lines if line["update"]]
-    after = [line["gain"] for line in updates[1:]] + [final["gain"]]
-    return [(following - line["gain"], line["coarse"]) for line, following in zip(updates, after) if line["enabled"]]
+def test_gear_a_runs_until_its_last_updates_go_both_ways(built):
+    """From 66.0 toward 94.8, gear A climbs past its 64 updates and hands over to gear B at the first
+    update after which its last 32 hold at least 12 of each direction. Gear B then converges."""
+    true_gain = 0x5ECD
+    lines, final = run_calibration(ratio_fraction=0x4_0000, gain_preset=66, true_gain=true_gain)
+    steps = enabled_steps(lines, final)
+    raises = [step > 0 for step, _ in steps]
+    gear_a = next(index for index, (step, _) in enumerate(steps) if abs(step) == 16)
+
+    def balanced(end):
+        return 12 <= sum(raises[end - 32:end]) <= 20
+
+    assert gear_a > 64 and all(abs(step) == 64 for step, _ in steps[:gear_a])
+    assert balanced(gear_a) and not any(balanced(end) for end in range(64, gear_a))
+    assert [abs(step) for step, _ in steps[gear_a:]] == [16] * 128
+    assert final["cal_done"] == 1 and abs(final["gain"] - true_gain) <= 32
+
+
+def test_gear_a_cap_restarts_without_a_move(built):
+    """Toward a G beyond G_MAX at coarse 3, G sits at the clamp with no move left above, so gear A
+    never sees both directions. It ends at its cap of 320 updates and restarts, three times, and the
+    schedule ends with cal_done low and no gear B. cal_error follows 1024 updates at G_MAX."""
+    lines, final = run_calibration(ratio_fraction=0x4_0000, gain_preset=100, coarse_value=3,
+                                   true_gain=200 * 256)
+    steps = enabled_steps(lines, final)
+    assert len(steps) == 4 * 320
+    assert all(step >= 0 and step != 16 for step, _ in steps)
+    assert coarse_path(steps) == [3]
+    assert final["coarse"] == 3 and final["gain"] == G_MAX
+    assert final["cal_done"] == 0 and final["cal_error"] == 1
+
+
+@pytest.mark.parametrize("drift, converged", [(10, False), (4, True)])
+def test_gear_b_needs_a_quarter_of_its_updates_each_way(built, drift, converged):
+    """The DTC's gain drifts by a few LSBs of G an update during calibration. Gear A follows at 64
+    LSBs with both directions in its window, while gear B at 16 LSBs lags: at 10 LSBs an update it
+    lowers G at fewer than 32 of its 128 updates, so each schedule restarts until three restarts are
+    spent. At 4 LSBs it lowers G at more than 32, and the first schedule ends converged."""
+    lines, final = run_calibration(ratio_fraction=0x4_0000, gain_preset=90, true_gain=90 * 256, drift=drift)
+    steps = enabled_steps(lines, final)
+    sizes = [abs(step) for step, _ in steps]
+    gear_b_starts = [index for index in range(1, len(sizes)) if sizes[index] == 16 and sizes[index - 1] == 64]
+    lowered = [sum(step < 0 for step, _ in steps[start:start + 128]) for start in gear_b_starts]
+    if converged:
+        assert len(gear_b_starts) == 1 and len(steps) == gear_b_starts[0] + 128
+        assert lowered[0] >= 32 and final["cal_done"] == 1
+    else:
+        assert len(gear_b_starts) == 4 and all(0 < count < 32 for count in lowered)
+        assert all(sizes[start + 128] == 64 for start in gear_b_starts[:3])
+        assert len(steps) == gear_b_starts[3] + 128 and final["cal_done"] == 0
 
 
 def test_clamp_moves_coarse_and_presets_from_the_table(built):
     """From 70.0 toward 50.0 with coarse 2, G clamps at 64.0 and coarse moves down to the table's
-    112.0. Two restarts take G back to 64.0, where no move is left, so cal_done stays low."""
+    112.0, clamps again and moves to coarse 0, whose table value of 135 presets G_MAX. At coarse 0
+    no move is left below, G walks down to 64.0 and cal_done stays low."""
     _, gain_table = read_tables(DIRECTED_TABLES)
-    moved = preset_gain(gain_table[1][2])
     lines, final = run_calibration(ratio_fraction=0x4_0000, gain_preset=70, coarse_value=2,
                                    true_gain=50 * 256)
-    first = next(line for line in lines if line["coarse"] == 1)
-    assert first["gain"] == moved
-    assert min(line["gain"] for line in lines) == G_MIN
-    assert final["coarse"] == 1 and final["gain"] == G_MIN
-    assert final["cal_done"] == 0 and final["cal_error"] == 0
-
-
-def test_gear_b_one_way_restarts_the_schedule(built):
-    """From 66.0 toward 94.8, the first schedule stops at 90.0 with every gear-B update upward, so
-    the schedule restarts from gear A at 90.0 and ends converged, with coarse kept."""
-    true_gain = 0x5ECD
-    lines, final = run_calibration(ratio_fraction=0x4_0000, gain_preset=66, true_gain=true_gain)
     steps = enabled_steps(lines, final)
-    assert len(steps) == 2 * 192
-    assert [step for step, _ in steps[:192]] == [64] * 64 + [16] * 128
-    assert 66 * 256 + sum(step for step, _ in steps[:192]) == 90 * 256
-    assert {abs(step) for step, _ in steps[192:256]} == {64}
-    assert {abs(step) for step, _ in steps[256:]} == {16}
-    assert {coarse for _, coarse in steps} == {2}
-    assert final["cal_done"] == 1 and abs(final["gain"] - true_gain) <= 32
-
-
-def test_no_convergence_after_three_restarts_leaves_cal_done_low(built):
-    """Toward a G beyond G_MAX at coarse 3, G climbs to the clamp and every gear B runs one way:
-    three restarts, then the schedule ends with cal_done low."""
-    lines, final = run_calibration(ratio_fraction=0x4_0000, gain_preset=100, coarse_value=3,
-                                   true_gain=200 * 256)
-    steps = enabled_steps(lines, final)
-    assert len(steps) == 4 * 192
-    assert all(step >= 0 for step, _ in steps)
-    assert final["coarse"] == 3 and final["gain"] == G_MAX
+    assert coarse_path(steps) == [2, 1, 0]
+    updates = updates_of(lines)
+    assert next(line for line in updates if line["coarse"] == 1)["gain"] == preset_gain(gain_table[1][2])
+    assert next(line for line in updates if line["coarse"] == 0)["gain"] == preset_gain(gain_table[0][2]) == G_MAX
+    assert final["coarse"] == 0 and final["gain"] == G_MIN
     assert final["cal_done"] == 0
+
+
+def test_coarse_walks_to_its_end_when_no_setting_spans_the_period(built):
+    """Toward a G that no coarse setting reaches, from 101.0 at coarse 1, G clamps at G_MAX and moves
+    to coarse 2 (the table's 94.0), clamps again and moves to coarse 3 (78.0), then sits at G_MAX.
+    Restarts take no move, so coarse reaches 3, and cal_error follows 1024 updates at the clamp."""
+    _, gain_table = read_tables(DIRECTED_TABLES)
+    lines, final = run_calibration(ratio_fraction=0x4_0000, gain_preset=101, coarse_value=1,
+                                   true_gain=200 * 256, track_edges=1000)
+    steps = enabled_steps(lines, final)
+    assert coarse_path(steps) == [1, 2, 3]
+    updates = updates_of(lines)
+    for coarse in (2, 3):
+        assert next(line for line in updates if line["coarse"] == coarse)["gain"] == preset_gain(gain_table[coarse][2])
+    assert final["coarse"] == 3 and final["gain"] == G_MAX
+    assert final["cal_error"] == 1 and final["cal_done"] == 0
 
 
 def test_drift_window_moves_coarse_at_the_end_of_the_schedule(built):
@@ -472,12 +541,13 @@ def test_power_up_search_and_lock(built):
     assert entry[5] - entry[3] == 2 * 260
     assert entry[6] - entry[5] == 200
     assert entry[9] - entry[8] == 256
-    assert 190 <= entry[8] - entry[6] <= 210
+    # 64 updates of the fast trim phase, 64 or a few more of gear A and 128 of gear B, and the crossings
+    assert 256 <= entry[8] - entry[6] <= 280
     # band 7 runs at 894 MHz and band 8 at 947 MHz with hold on, for 912.5 MHz
     assert [band for _, state, band in seen if state == 5] == [7]
     assert (entry[9], "lock", ["1"]) in events
-    # about 31 us from reset release
-    assert 1500 <= entry[9] <= 1600
+    # about 32 us from reset release
+    assert 1560 <= entry[9] <= 1660
     _, status = statuses(events)[-1]
     assert status["lock"] and status["cal_done"] and status["state"] == 9 and status["band"] == 7
 

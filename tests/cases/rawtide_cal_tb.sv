@@ -28,9 +28,11 @@ module rawtide_cal_tb;
     logic        cal_done;
     logic        cal_error;
     logic [6:0]  bbtrim;
+    logic        trim_fast;
 
     int          value;
     int          true_gain = 'h5A4D;
+    int          drift = 0;
     int          track_edges = 0;
     int          edge_count = 0;
     int          updates = 0;
@@ -44,12 +46,12 @@ module rawtide_cal_tb;
     rawtide_cal calibration (
         .div_clk, .rst_n, .calibrate, .track, .cal_enable, .lms_step, .near_integer,
         .ratio_integer, .ratio_fraction, .band, .coarse_override, .coarse_value, .gain_preset,
-        .clear_flags(1'b0), .accumulator, .bb_early,
+        .clear_flags(1'b0), .accumulator, .bb_early, .trim_fast,
         .gain, .coarse, .start, .update, .schedule_done, .cal_done, .cal_error
     );
 
     rawtide_trim offset_loop (
-        .div_clk, .rst_n, .start, .update, .bb_early, .override(1'b0), .override_value(7'd0), .bbtrim
+        .div_clk, .rst_n, .start, .update, .bb_early, .override(1'b0), .override_value(7'd0), .bbtrim, .fast(trim_fast)
     );
 
     // bbpd model: G above the DTC's true value makes edges with a >= 1/2 late (bb_early = 0)
@@ -84,7 +86,10 @@ module rawtide_cal_tb;
                      edge_count, start, update, calibration.enabled, calibration.judged,
                      calibration.judged_previous, bb_early, gain, coarse, bbtrim, schedule_done,
                      cal_done, cal_error);
-            if (update) updates <= updates + 1;
+            if (update) begin
+                updates   <= updates + 1;
+                true_gain <= true_gain + drift;
+            end
         end
     end
 
@@ -99,6 +104,7 @@ module rawtide_cal_tb;
         if ($value$plusargs("near_integer=%d", value)) near_integer = value[0];
         if ($value$plusargs("lms_step=%d", value)) lms_step = value[1:0];
         void'($value$plusargs("true_gain=%d", true_gain));
+        void'($value$plusargs("drift=%d", drift));
         void'($value$plusargs("track_edges=%d", track_edges));
         void'($value$plusargs("pattern=%s", pattern));
         for (int index = 0; index < 3; index++) begin
@@ -119,7 +125,7 @@ module rawtide_cal_tb;
         // calibration, then tracking
         repeat (5) @(negedge div_clk);
         calibrate = 1'b1;
-        for (int index = 0; index < 4000 && !schedule_done; index++) @(negedge div_clk);
+        for (int index = 0; index < 8000 && !schedule_done; index++) @(negedge div_clk);
         calibrate = 1'b0;
         track = (track_edges > 0);
         repeat (track_edges) @(negedge div_clk);

@@ -89,7 +89,7 @@ For example, at N = 18, F = 0.25 and G = 95.0 the accumulator runs 0.25, 0.5, 0.
 
 Both loops run on div_clk and read bb_early at the rising edge. bb_early at edge j is the bbpd's verdict on the pair of edges that edge j - 1 opened, and the code of that reference edge came from the accumulator value computed at edge j - 2. So each update pairs bb_early with the judged value a_j = acc(j - 2), the value held one update before the present register contents. We call s_j = 1 when a_j >= 1/2 (bit 19 set), else 0, and a jump when a_j and a_(j-1) differ by 1/2 or more (|a_j - a_(j-1)| >= 2^19 on the 20-bit values), which is where the code steps by about a whole period. The two delayed copies of the accumulator (a_j and a_(j-1)) are registers that follow it on every edge, in every state, and start at zero after reset.
 
-The div_clk domain is in one of three modes, set by two levels from the sequencer (Crossings). It calibrates from calibration start until the end of the step schedule, tracks while the tracking level is high and the calibration level is low, and is idle otherwise. Calibration starts at the first div_clk edge at which the synchronized calibration level (high in CAL) is seen high. At that edge the presets are loaded (coarse, G, bbtrim, the offset loop's counts, the both-signs counts, the step schedule, the coarse move count and the clamp count) and cal_done is cleared, and no update is made. Calibration also ends, with no further update, if the calibration level falls first. An update is a later div_clk edge in calibration or tracking while cal_enable is 1. G, coarse and bbtrim hold in idle, bbtrim_override aside.
+The div_clk domain is in one of three modes, set by two levels from the sequencer (Crossings). It calibrates from calibration start until the end of the step schedule, tracks while the tracking level is high and the calibration level is low, and is idle otherwise. Calibration starts at the first div_clk edge at which the synchronized calibration level (high in CAL) is seen high. At that edge the presets are loaded (coarse, G, bbtrim, the offset loop's counts, the both-signs counts, the step schedule, the coarse move and restart counts and the clamp count) and cal_done is cleared, and no update is made. Calibration also ends, with no further update, if the calibration level falls first. An update is a later div_clk edge in calibration or tracking while cal_enable is 1. G, coarse and bbtrim hold in idle, bbtrim_override aside.
 
 The offset loop moves the bbpd's own decision point onto the loop's lock point, so that bb_early is balanced on average. It has a fast phase and a slow one. In the first 64 updates after calibration start, bbtrim moves one step every update, down when bb_early is 1 and up when it is 0. After that a 5-bit signed count adds +1 for bb_early = 1 and -1 for 0; at +8 bbtrim moves down one step and at -8 up one step, and the count returns to 0. bbtrim saturates at 0 and 127 and is preset to 64 at the start of every calibration (or to bbtrim_value under override, which also stops the loop). The loop runs in calibration and in tracking. Under bbtrim_override, bbtrim is loaded with bbtrim_value at every edge in every mode, and such edges do not count as updates of the offset loop.
 
@@ -98,16 +98,34 @@ The sign-LMS moves G by a step mu (in Q8.8 LSBs):
     G = G + mu   when bb_early == s_j
     G = G - mu   otherwise
 
-If the DTC's delay for one period of code is too long (G too high), the error grows with a, so edges with a >= 1/2 come late and bb_early is 0 there, and G falls. An update is made only when it is enabled:
+If the DTC's delay for one period of code is too long (G too high), the error grows with a, so edges with a >= 1/2 come late and bb_early is 0 there, and G falls. No update of G is made while the offset loop is in its fast phase, its first 64 updates after calibration start. Under bbtrim_override the loop makes no fast updates, and the LMS does not wait. In the fast phase bbtrim moves a step at every update, so bb_early mostly follows that walk and hardly correlates with s. The LMS would see its updates go both ways whatever G's error, and G would move by about half of what the schedule expects. After the fast phase an update is made only when it is enabled:
 
-- during calibration, and in tracking for a word that is not near-integer, when s has taken both values within the last 255 updates: two saturating 8-bit counts hold the updates since each value was last seen. At every update the count of s_j is set to 0 and the other count is incremented (stopping at 255), and the update is enabled when both counts are below 255 after this. Both counts are set to 255 at the start of calibration.
+- during calibration, and in tracking for a word that is not near-integer, when s has taken both values within the last 255 updates: two saturating 8-bit counts hold the updates since each value was last seen. At every update the count of s_j is set to 0 and the other count is incremented (stopping at 255), and the update is enabled when both counts are below 255 after this. The counts run through the fast phase too, and both are set to 255 at the start of calibration.
 - in tracking for a near-integer word, only on a jump, where the code steps by a whole period and the loop has not yet moved.
 
-The step follows a fixed schedule from the start of calibration: 64 enabled updates at 64 LSBs (a quarter of a code, gear A), then 128 at 16 LSBs (gear B), which ends the calibration at the 192nd, then 2^lms_step LSBs while tracking. At F = 0 G is never updated, and every update counts toward the schedule, so that calibration ends after 192 updates. Near-integer refers to the requested word (Sequencer), and F here is the active word's.
+We call an enabled update a raise when bb_early == s_j and a fall otherwise. Near-integer refers to the requested word (Sequencer), and F here is the active word's.
 
-The schedule can move G by 24 codes at most (64 x 0.25 + 128 x 1/16), so gear B must show that G has converged. It records whether any of its enabled updates raised G (bb_early == s_j) and whether any lowered it, the 192nd included. If they all went one way, G is still on its way, and at the end of the schedule it restarts from gear A with G, coarse and the offset loop as they stand. Such a restart counts as one of the three moves that the coarse rule below allows. For example, a preset of 66.0 against a DTC that needs 94.8 ends the first schedule at 90.0 with every gear-B update upward, and the restarted schedule settles at 94.8.
+### Step schedule
 
-G is clamped to G_MIN = 64.0 and G_MAX = 127 + 255/256. An update that would leave that range leaves G at the clamp. We call such an update a clamp, and an update that lands exactly on G_MIN or G_MAX is not one. During calibration, a clamp moves the coarse range one step toward the side that frees G (up at G_MAX, down at G_MIN), if the coarse setting can move (up below 3, down above 0) and fewer than three moves have been made in this calibration, then presets G from the gain table for the new setting (the table, even when gain_preset is set) and restarts the step schedule. At the end of a schedule whose gear B went both ways, G must also lie in the drift window, 72.0 to 120.0 inclusive, so that a DTC that drifts with temperature after lock still has room; outside it the same coarse move and restart are made (up above 120.0, down below 72.0), under the same limit of three. The window is judged on G after the 192nd enabled update, and not at F = 0. A move changes only coarse, G, the move count and the schedule, which starts again from its first enabled update, while bbtrim, the offset loop and the both-signs counts go on. A restart is a move that keeps coarse and G. When no move is left, the schedule ends whatever gear B saw. No coarse move is ever made outside calibration, because it would move the reference edge by some 150 ps, and coarse_override does not stop a move during calibration. cal_error is set when G has sat at a clamp for 1024 consecutive enabled updates, in calibration or tracking: a count of enabled updates after which G equals G_MIN or G_MAX, set to 0 by an enabled update after which it does not and at calibration start, and cal_error is set at the update that brings it to 1024. cal_done is set at the end of calibration when gear B saw updates in both directions and G is off its clamps (neither G_MIN nor G_MAX), and for F = 0 at the end of the (G-free) calibration.
+The schedule starts when the fast phase ends and has two gears. Gear A moves G by 64 LSBs (a quarter of a code) at every enabled update. It makes at least 64 and ends at the first update, from the 64th on, after which its last 32 updates hold at least 12 raises and at least 12 falls. Gear B then makes exactly 128 enabled updates of 16 LSBs. After calibration the step is 2^lms_step LSBs. The shortest schedule is therefore 64 + 64 + 128 = 256 updates from calibration start (5.1 us at 50 MHz), and it can move G by 24 codes (64 x 0.25 + 128 x 1/16). A preset further off keeps gear A going until G is near.
+
+Gear A's last 32 directions are held in a 32-bit shift register, with a 6-bit count of the raises in it. The register shifts at every enabled update of gear A and is cleared only by reset. It needs no clearing at a restart, because the test starts at gear A's 64th update, by which time all 32 entries are its own.
+
+Gear B has converged when at least 32 of its 128 updates were raises and at least 32 were falls, the 128th included. A balanced gear A proves little on its own: a bb_early that is offset, or that follows a loop still settling, gives updates both ways at any G. Gear B, with its smaller step, leans one way while G is still on its way. For example, a gear B of 121 raises and 7 falls has not converged, while one of 75 and 53 has.
+
+The schedule restarts from gear A, with G, coarse, bbtrim, the offset loop and the both-signs counts as they stand, when gear B has not converged, and when gear A reaches 320 updates without the balance above. 320 updates of a quarter code span the whole of G_MIN to G_MAX with 64 to spare, so a gear A that reaches it is stuck at a clamp that cannot move. A calibration allows three restarts, counted apart from the coarse moves below. When none is left, a schedule that would restart ends the calibration instead, with cal_done low.
+
+For example, from a preset of 66.0 against a DTC that needs 94.8, with a bbpd that has no noise (the directed test's), gear A raises G for 117 updates, then goes both ways, and hands over to gear B at its 138th update. Gear B converges with no restart.
+
+At F = 0 G is never updated. Every update after the fast phase counts as an enabled update of the schedule, gear A ends at its 64th and gear B at its 128th, so calibration ends after 256 updates with cal_done set.
+
+### Clamps, coarse moves and the flags
+
+G is clamped to G_MIN = 64.0 and G_MAX = 127 + 255/256. An update that would leave that range leaves G at the clamp. We call such an update a clamp, and an update that lands exactly on G_MIN or G_MAX is not one. During calibration, a clamp moves the coarse range one step toward the side that frees G (up at G_MAX, down at G_MIN), if the coarse setting can move (up below 3, down above 0) and fewer than three moves have been made in this calibration, then presets G from the gain table for the new setting (the table, even when gain_preset is set) and restarts the step schedule from gear A. At the end of a schedule whose gear B converged, G must also lie in the drift window, 72.0 to 120.0 inclusive, so that a DTC that drifts with temperature after lock still has room. Outside it the same coarse move is made (up above 120.0, down below 72.0), under the same limit of three moves, and the schedule starts again from gear A. The window is judged on G after gear B's 128th update, and not at F = 0. A move changes only coarse, G, the move count and the schedule, while bbtrim, the offset loop and the both-signs counts go on, and it does not count as a restart. A gear B that converged outside the window where no move can be made ends the calibration as it stands.
+
+Because restarts take no moves, a reference whose output period no coarse setting spans walks coarse to the longest setting. For example, from coarse 1 with G 101.0, every clamp at G_MAX moves coarse up, to 2 and then to 3, where G climbs to G_MAX once more and gear A runs to its cap four times (three restarts). No coarse move is ever made outside calibration, because it would move the reference edge by some 150 ps, and coarse_override does not stop a move during calibration.
+
+cal_error is set when G has sat at a clamp for 1024 consecutive enabled updates, in calibration or tracking: a count of enabled updates after which G equals G_MIN or G_MAX, set to 0 by an enabled update after which it does not and at calibration start, and cal_error is set at the update that brings it to 1024. cal_done is set at the end of calibration when gear B converged and G is off its clamps (neither G_MIN nor G_MAX), and for F = 0 at the end of the (G-free) calibration.
 
 With cal_enable at 0 a calibration ends at the edge it starts, after loading the presets, and cal_done stays 0. Clearing cal_enable during a calibration ends it at the next edge where it stands. No update is made while cal_enable is 0, so G and bbtrim keep their values, which are the presets when cal_enable was 0 at calibration start.
 
@@ -177,13 +195,15 @@ Both ends of a handshake start from the reset values, so the settings cross only
 | ACQUIRE_CYCLES, ACQUIRE_LIMIT | 200, 4 |
 | MAX_RETRIES | 2 |
 | FAST_TRIM_UPDATES, TRIM_COUNT_LIMIT | 64, 8 |
-| GEAR_A, GEAR_B | 64 updates at 64 LSB, 128 at 16 LSB |
+| GEAR_A_STEP, GEAR_A_MIN_UPDATES, GEAR_A_MAX_UPDATES | 64 LSB, 64, 320 |
+| GEAR_A_WINDOW, GEAR_A_SHARE | 32 updates, 12 each way |
+| GEAR_B_STEP, GEAR_B_UPDATES, GEAR_B_SHARE | 16 LSB, 128, 32 each way |
 | G_MIN, G_MAX, drift window | 64.0, 127.996, 72.0 to 120.0 |
-| MAX_COARSE_MOVES | 3 |
+| MAX_COARSE_MOVES, MAX_RESTARTS | 3, 3 |
 | CLAMP_ERROR_UPDATES | 1024 |
 | MOVE_CYCLES | 150 |
 | LOCK_WINDOW, LOCK_TOLERANCE | 256, 1 |
 | LOSS_LIMIT, SLIP_CYCLES | 2, 64 |
 | REF_LOST_CYCLES | 8 |
 
-Power-up to lock is about 2 + 15.8 + 4 + 3.8 + 5.1 = 31 us at an ordinary word, and 3 us more at a near-integer word (the model's lock_time). The RTL around an ideal ring stand-in, with no analog model (`vvp -n build/rtl/rawtide_ctrl_tb.vvp +scenario=search` and `+scenario=near_integer`, Icarus, 2026-12-21), asserted lock 1546 ref_clk cycles after the sequencer left OFF at 912.5 MHz (30.9 us), and 154 cycles later at 18 + 2^-20.
+Power-up to lock is about 2 + 15.8 + 4 + 5.1 + 5.1 = 32 us at an ordinary word, and 3 us more at a near-integer word (the model's lock_time), with the shortest step schedule. The RTL around an ideal ring stand-in, with no analog model (`vvp -n build/rtl/rawtide_ctrl_tb.vvp +scenario=search` and `+scenario=near_integer`, Icarus, 2026-12-21), asserted lock 1609 ref_clk cycles after the sequencer left OFF at 912.5 MHz (32.2 us), and 151 cycles later at 18 + 2^-20.
