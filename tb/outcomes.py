@@ -9,9 +9,8 @@ from model import continuous, control
 FULL_SCALE = 1 << 20
 DTC_CODES = 127
 COARSE_SETTINGS = 4
-SCHEDULE_UPDATES = control.GEAR_A_UPDATES + control.GEAR_B_UPDATES
-# G can move 24 codes in one step schedule
-SCHEDULE_REACH = (control.GEAR_A_UPDATES * control.GEAR_A_STEP + control.GEAR_B_UPDATES * control.GEAR_B_STEP) / 256
+# G can move 24 codes in the shortest step schedule, with gear A at its minimum
+SCHEDULE_REACH = (control.GEAR_A_MIN_UPDATES * control.GEAR_A_STEP + control.GEAR_B_UPDATES * control.GEAR_B_STEP) / 256
 
 
 def ratio(word):
@@ -100,28 +99,24 @@ def tracking_cycles(fraction, codes, lms_step):
 def diverging_coarse(tables, band, integer):
     """The coarse setting at which calibration ends when every update raises G, by the logic's rules.
 
-    A clamp at G_MAX moves coarse up with a preset from the gain table, and a schedule whose gear B
-    only raised G restarts, each taking one of the three moves, until no move is left.
+    Gear A never sees both directions, so each schedule runs until G clamps at G_MAX, which moves
+    coarse up with a preset from the gain table while moves are left, or until gear A's cap, which
+    restarts it while restarts are left. Restarts and moves are counted apart.
     """
     coarse_table, gain_table = tables
     column = min(integer - 16, 4)
     coarse = coarse_table[band][column]
     gain = control.preset_gain(gain_table[coarse][column])
-    moves = 0
+    moves = restarts = 0
     while True:
-        moved = False
-        for update in range(SCHEDULE_UPDATES):
-            step = control.GEAR_A_STEP if update < control.GEAR_A_UPDATES else control.GEAR_B_STEP
-            if gain + step <= control.G_MAX:
-                gain += step
-            elif moves < control.MAX_COARSE_MOVES and coarse < COARSE_SETTINGS - 1:
-                coarse, moves, moved = coarse + 1, moves + 1, True
+        for _ in range(control.GEAR_A_MAX_UPDATES):
+            if gain + control.GEAR_A_STEP > control.G_MAX and moves < control.MAX_COARSE_MOVES \
+                    and coarse < COARSE_SETTINGS - 1:
+                coarse, moves = coarse + 1, moves + 1
                 gain = control.preset_gain(gain_table[coarse][column])
                 break
-            else:
-                gain = control.G_MAX
-        if moved:
-            continue
-        if moves == control.MAX_COARSE_MOVES:
-            return coarse
-        moves += 1
+            gain = min(gain + control.GEAR_A_STEP, control.G_MAX)
+        else:
+            if restarts == control.MAX_RESTARTS:
+                return coarse
+            restarts += 1

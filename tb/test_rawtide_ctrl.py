@@ -27,7 +27,7 @@ RANGE_MIDDLE = 900e6
 LOCK_OFFSET = 30e-12
 OFFSET_TOLERANCE = 5e-12
 BBTRIM_TOLERANCE = 6e-12
-# The far preset lies this far beyond what one step schedule can move G.
+# The far preset lies this far beyond what the shortest step schedule can move G.
 FAR_PRESET_BEYOND = 5
 # The calibration error case puts the output period this far above the DTC's longest range, well
 # clear of G_MAX's 127.996 codes.
@@ -317,7 +317,7 @@ async def frequency_steps(dut):
 async def calibration_error(dut):
     """A slow reference puts the output period at 18.25 above the DTC's longest range, with the ring's
     bands scaled by the same factor so that the loop can follow it. G climbs through the coarse moves
-    and restarts that the rules allow, then to G_MAX, where it must set cal_error."""
+    to the longest setting, then to G_MAX, where it must set cal_error."""
     word = (18, 1 << 18)
     parameters = tt_parameters()
     reference = outcomes.unspanned_reference(parameters, ratio(word), UNSPANNED_MARGIN)
@@ -440,9 +440,9 @@ async def late_reference(dut):
 
 @cocotb.test()
 async def gain_preset_far(dut):
-    """G preset further under one period at 18.25 than a step schedule can move it, at the coarse
-    setting that the tables give for the band the search is expected to keep. Gear B sees G move one
-    way only and restarts the schedule, and cal_done comes with G converged at the table's setting."""
+    """G preset further under one period at 18.25 than the shortest step schedule can move it, at the
+    coarse setting that the tables give for the band the search is expected to keep. Gear A must run
+    on until G is near, and cal_done comes with G converged at the table's setting."""
     word = (18, 1 << 18)
     parameters = tt_parameters()
     coarse_table, _ = control.read_tables()
@@ -452,7 +452,7 @@ async def gain_preset_far(dut):
     bench = await begin(dut, "gain_preset_far", word, parameters, ctrl=control.RESET_CTRL | preset << 12)
     if await lock_at(bench, word):
         offset = ideal_gain(bench, ratio(word)) - control.preset_gain(preset) / 256
-        bench.check("preset beyond one schedule's reach", offset > outcomes.SCHEDULE_REACH,
+        bench.check("preset beyond the shortest schedule's reach", offset > outcomes.SCHEDULE_REACH,
                     f"{offset:.2f} codes from preset {preset}")
         check_flags(bench)
         check_gain(bench, word)

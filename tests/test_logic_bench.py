@@ -150,16 +150,14 @@ def tables_with(coarse_at_band_8, gains_of_column_2):
 
 
 @pytest.mark.parametrize("start, gains, expected", [
-    # preset 101 ends its first schedule at 125, restarts, clamps and moves to 2, where 78 ends at
-    # 102 and restarts once more, which is the third move
-    (1, (127, 101, 78, 64), 2),
-    # every setting clamps within its first schedule: three moves take 0 to 3
+    # 101 clamps within its first gear A and moves to 2, where 78 clamps and moves to 3
+    (1, (127, 101, 78, 64), 3),
+    # every setting clamps at its first update: three moves take 0 to 3
     (0, (127, 120, 120, 120), 3),
-    # at the longest setting a clamp cannot move, so the three restarts are spent there
+    # at the longest setting a clamp cannot move, so gear A runs to its cap and the restarts are spent there
     (3, (127, 101, 78, 120), 3),
-    # 80 ends at 104 and restarts, clamps in gear B of the next schedule and moves to 1, where 115
-    # clamps and moves to 2 with the third move
-    (0, (80, 115, 120, 64), 2),
+    # 80 needs 192 updates of gear A to clamp, and restarts no longer take moves, so 0 still reaches 3
+    (0, (80, 115, 120, 64), 3),
 ])
 def test_diverging_coarse_walks_the_rules(start, gains, expected):
     assert outcomes.diverging_coarse(tables_with(start, gains), 8, 18) == expected
