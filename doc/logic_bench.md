@@ -54,35 +54,37 @@ benches/logic.py builds rawtide_ctrl with its tables, runs the cases, then compi
 | reset_mid_run | 19.0 (950 MHz) | reset pulse during calibration | reset values, FREQ back at 18.25, relock within 40 us |
 | reference_stop | 18.25 | reference stopped for 1 us in lock | lock pin low within 12 divider periods, loss_of_lock once it runs again |
 | late_reference | 18.25 | div_clk runs for 2 us before the reference starts | the watchdog reports the reference lost, then as lock with loss_of_lock low |
-| gain_preset_far | 18.25, gain_preset 5 codes beyond a schedule's reach (72) | G preset under one period at the table's coarse setting for the expected band | the preset more than 24 codes off, then as lock, the table's coarse setting kept |
+| gain_preset_far | 18.25, gain_preset 5 codes beyond the shortest schedule's reach (72) | G preset under one period at the table's coarse setting for the expected band | the preset more than 24 codes off, then as lock, the table's coarse setting kept |
 | register_traffic | random | 30 seeded FREQ and CTRL writes and reference stops | every edge only |
 
 Every case takes its expected figures from the parameters and tables it runs with. G is compared with one output period over the plant's DTC step at the device's coarse setting, for the ratio the logic calibrated at. A near-integer word is calibrated 1/8 away and tracked afterwards only where the code steps by a whole period, which happens less than once in the few hundred cycles that the cases run after lock, so G still holds the calibration ratio's period there. The bbtrim expected in offset_and_jitter is the zero code plus the measured detector error less the bbpd's offset, in trim steps.
 
-calibration_error sets the reference so that the output period at 18.25 is 1.2 times the DTC's longest range. At present that is 20.15 MHz, a period of 2720 ps against 2267 ps at coarse 3. No band of the tt ring reaches the output frequency, so the case scales every band by the same factor as the reference, and the loop then locks as usual. The expected coarse setting comes from walking the logic's rules with every update raising G, from the tables' preset for the band the search kept. From band 8 at N = 18 that is coarse 1 with G at 101, then a restart, a clamp that moves to coarse 2 with G at 78, and a second restart, which is the third move, so calibration ends at coarse 2 with cal_done low. Tracking then takes G to G_MAX, where it sits until cal_error is set.
+calibration_error sets the reference so that the output period at 18.25 is 1.2 times the DTC's longest range. At present that is 20.15 MHz, a period of 2720 ps against 2267 ps at coarse 3. No band of the tt ring reaches the output frequency, so the case scales every band by the same factor as the reference, and the loop then locks as usual. The expected coarse setting comes from walking the logic's rules with every update raising G, from the tables' preset for the band the search kept. From band 8 at N = 18 that is coarse 1 with G at 101, a clamp at G_MAX that moves to coarse 2 with G at 78, and a second clamp that moves to coarse 3. There G climbs to G_MAX once more, gear A never sees both directions and runs to its cap four times, so calibration ends at coarse 3 with cal_done low. Restarts take no coarse moves, so with these rules the walk always ends at the longest setting. cal_error is set once G has sat at G_MAX for 1024 updates.
 
-gain_preset_far presets G 5 codes beyond the 24 that one step schedule can move, under one period at the coarse setting that the tables give for the band the search is expected to keep (the nearest band at vpreset).
+gain_preset_far presets G 5 codes beyond the 24 that the shortest step schedule can move (gear A at its minimum of 64 updates), under one period at the coarse setting that the tables give for the band the search is expected to keep (the nearest band at vpreset).
 
 register_traffic writes random words (integer, near-integer and ordinary) and random CTRL values (overrides, cal_enable, lms_step, enable) every 50 to 2500 cycles, and stops the reference now and then. It checks nothing but the comparison, which it carries into states and settings that no other case reaches.
 
 ## Results
 
-From `signoff sim signoff/rawtide.toml logic --corner tt` on 2026-12-21 at commit 834cdf3: rawtide_ctrl in Icarus 13 around the model's plant with the characterised tt parameters (model figures from schematic block runs). The run gives `failures = 1` and `unknown_outputs = 0`, so the logic_bench row is missed and logic_reset is met. The one miss is gain_preset_far, a fault in the logic that the failure note "Logic: one lowered update in gear B passed for convergence" describes. It stays in as a listed miss in signoff/pending until the RTL changes. The 21 cases simulate 95,949 reference cycles, and the whole command took 75.6 CPU seconds (`/usr/bin/time`), against the bench's budget of 5 CPU-minutes.
+From `signoff sim signoff/rawtide.toml logic --corner tt` on 2026-12-21 at commit 10a9f27: rawtide_ctrl in Icarus 13 around the model's plant with the characterised tt parameters (model figures from schematic block runs). The run gives `failures = 0` and `unknown_outputs = 0`, so the logic_bench and logic_reset rows are met. The 21 cases simulate 100,003 reference cycles, and the whole command took 66.9 CPU seconds (`/usr/bin/time`), against the bench's budget of 5 CPU-minutes.
 
 | Case | Figure |
 |---|---|
-| lock_18_25 | lock at 30.98 us, G 101.44 against 101.94 codes a period, mean detector error -4.88 ps |
-| lock_band_overlap | 888.1 MHz, band 7, vtune 1.161 V |
-| near_integer_18 | G 102.63 against 102.64 at the calibration ratio (103.35 at the word) |
-| near_integer_19_99 | G 94.66 against 93.65 at the calibration ratio (93.06 at the word) |
-| offset_and_jitter | detector error 30.04 ps, bbtrim 104 against 103.2 |
-| dtc_drift | G 98.88 against 98.35 expected, from 101.53 at lock, over 11,964 cycles |
-| calibration_error | period 2720 ps at 20.15 MHz against 2267 ps, cal_error set, G 127.996 at coarse 2 as the rules give, cal_done low |
-| gain_preset_far | preset 72, 29.9 codes off, lock at 30.98 us with no restart and cal_done set, G 93.47 against 101.94: missed |
+| lock_18_25 | lock at 32.23 us, G 101.45 against 101.94 codes a period, mean detector error -4.88 ps |
+| lock_band_overlap | 888.1 MHz, band 7, vtune 1.160 V |
+| near_integer_18 | G 104.13 against 102.64 at the calibration ratio (103.35 at the word), 0.02 code inside the case's 1.5 |
+| near_integer_19_99 | G 93.70 against 93.65 at the calibration ratio (93.06 at the word) |
+| offset_and_jitter | detector error 30.03 ps, bbtrim 105 against 103.2 |
+| dtc_drift | G 98.50 against 98.35 expected, from 102.56 at lock, in a case of 14,664 cycles |
+| calibration_error | period 2720 ps at 20.15 MHz against 2267 ps, cal_error set, G 127.996 at coarse 3 as the rules give, cal_done low |
+| gain_preset_far | preset 72, 29.9 codes off, lock at 33.95 us with cal_done set, G 101.63 against 101.94 |
 
-The planted logic fault (tests/faults/lms_pairing_late.patch, the LMS sign taken one edge early), applied to a copy of the project at 834cdf3, gives `failures = 25` with `python3 -m benches.logic`. Each of the 17 cases with a fractional word differs from the reference during its first calibration, and 7 of them also miss 8 of their own checks (G in five cases, loss of lock in cycle_slip, cal_error in calibration_error).
+Lock at an ordinary word comes at 32.23 us, 1.25 us later than with the earlier schedule, because the LMS now waits for the offset loop's 64 fast updates.
 
-With the plant at the model's whole jitter estimate of 114.6 ps rms (`python3 -m benches.logic --bbpd-jitter estimate`, same day and commit, 82 CPU seconds), four cases miss: near_integer_19_99 (G 98.34 against 93.65), dtc_drift (G 101.50 against 98.35), calibration_error (no cal_error within 4000 cycles) and gain_preset_far (G 82.34 against 101.94). These figures are not a row. They show that calibration cannot be trusted at the ring's present jitter, which its redesign must bring under the specification's 15 ps in any case.
+The planted logic fault (tests/faults/lms_pairing_late.patch, the LMS sign taken one edge early), applied to a copy of the project at 10a9f27, gives `failures = 22` with `python3 -m benches.logic` (62.7 CPU seconds). Each of the 17 cases with a fractional word differs from the reference during its first calibration, and 5 of them also miss one of their own checks: G in half_word, offset_and_jitter, gain_preset_far and dtc_drift, and cal_error in calibration_error.
+
+With the plant at the model's whole jitter estimate of 114.6 ps rms (`python3 -m benches.logic --bbpd-jitter estimate`, same day and commit, 58 CPU seconds), five cases miss: half_word (G 103.20 against 100.56), near_integer_19_99 (G 96.11 against 93.65), dtc_drift (G 99.47 against 98.35), calibration_error (no cal_error within 4000 cycles) and gain_preset_far (G 85.56 against 101.94, with cal_done set). At that jitter the noise alone puts a fair share of each gear's updates in both directions, so the convergence tests pass with G 16 codes off. These figures are not a row. They show that calibration cannot be trusted at the ring's present jitter, which its redesign must bring under the specification's 15 ps in any case.
 
 ## Reference and RTL
 
@@ -102,7 +104,9 @@ The control reference follows the Logic design note register for register, and e
 
 ## What the cases showed about the design
 
-- A near-integer word is calibrated at its ratio plus or minus 1/8, so G differs by about 1/(8 N) of a period at the requested word (0.72 code at 17 + (2^20 - 100)/2^20, where G ends at 102.5 against 103.35 at the word). Tracking removes it at 2^lms_step LSBs each time the code steps by a whole period, and that word does so once in 10,486 cycles. Scaling G by the ratio of the two words when the requested word is sent would remove most of it.
-- At 18.25 sign-LMS settles with G 0.5 code under one period (101.44 against 101.94). Tracking steps of 4 LSBs move no rounded code there, so the signs can balance away from the optimum.
-- Gear B's test for convergence, updates in both directions, passes on a single lowered update. With the measured bbpd offset, the offset loop's fast phase spends about half of gear A, and a preset 24 to 38 codes under one period ends calibration 8 to 18 codes short with cal_done set (the failure note above). A preset within a few codes, as the tables give at tt, converges.
-- A reference whose period no coarse setting spans ends calibration at coarse 2, not at the longest setting, because the restarts of an unconverged schedule use up the three moves. cal_error is still set once tracking has held G at G_MAX for 1024 updates.
+- A near-integer word is calibrated at its ratio plus or minus 1/8, so G differs by about 1/(8 N) of a period at the requested word (0.71 code at 17 + (2^20 - 100)/2^20, 102.64 at the calibration ratio against 103.35 at the word). Tracking removes it at 2^lms_step LSBs each time the code steps by a whole period, and that word does so once in 10,486 cycles. Scaling G by the ratio of the two words when the requested word is sent would remove most of it.
+- At 18.25 sign-LMS settles with G 0.5 code under one period (101.45 against 101.94). Tracking steps of 4 LSBs move no rounded code there, so the signs can balance away from the optimum.
+- The earlier schedule ran the LMS during the offset loop's fast phase, when bb_early hardly correlates with s, and took a gear B with a single lowered update as converged. A preset 24 to 38 codes under one period then ended calibration 8 to 18 codes short with cal_done set (the failure note "Logic: one lowered update in gear B passed for convergence"). The LMS now waits for the fast phase, gear A runs until its directions balance, and gear B needs a quarter of its updates each way. In scratch runs of the control reference around this plant (model.discrete.Loop, 2026-12-21), every preset from 64 to 126 in steps of 2, at bbpd jitter of 0, 5, 10 and 15 ps and up to three seeds, ended with cal_done set and G within 1.56 codes of one period at lock, and within 1.41 codes 300 cycles later. With the plant's DTC step scaled by 0.8, 0.85, 1.2 and 1.4 (one period from 127 to 73 codes at the table's coarse setting) and every fourth preset, the same holds within 2.55 codes at lock, after the coarse moves that the rules make. Lock then takes up to 42.1 us at a step of 0.8, where G ends above the drift window and coarse moves once.
+- A reference whose period no coarse setting spans used to end calibration at coarse 2, because the restarts of an unconverged schedule used up the three moves (the failure note "Logic: schedule restarts used up the coarse moves"). Restarts are now counted apart, and calibration_error ends at coarse 3.
+- near_integer_18 ends 1.48 codes from one period at its calibration ratio, 0.02 inside the case's tolerance. Over 30 seeds of the control reference at the table's preset and 15 ps of jitter (scratch runs, 2026-12-21), G at lock lies 0.78 code rms from one period at 18 + 2^-20 (1.49 at most), against 0.54 (1.14) with the earlier schedule, and 0.57 (1.56) at 18.25 against 0.71 (1.37). Tracking pulls an ordinary word in within a few hundred cycles, while a near-integer word tracks only on its rare whole-period steps.
+- The offset loop's fast phase runs while the loop is still settling from calibration start. Loading the table's coarse 1 and G 101.0 in place of the reset coarse 2 and 95.0 moves the DTC's mean delay by 597 ps at 18.25, and at the table's preset the fast phase ends with bbtrim at 46 against a balance near 74. The slow phase needs a few hundred updates to come back, so the LMS runs with bb_early offset by 33 ps at first and 16 ps at the end of calibration. Loading the presets when the loop closes, so that ACQUIRE absorbs the step, would give the fast phase a settled loop.
