@@ -1,7 +1,7 @@
 """Closed-loop bench: the corner's block runs give the model's parameters, the model calibrates, the loop runs twice."""
 
 import argparse
-import importlib
+import dataclasses
 import json
 import math
 import os
@@ -17,8 +17,10 @@ from pathlib import Path
 import numpy as np
 
 from benches import measure
+from benches import model as model_bench
+from benches import model_blocks as blocks
+from benches.model_blocks import Corner
 from model import discrete
-from model.parameters import Parameters
 
 ROOT = Path(__file__).resolve().parents[1]
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -34,9 +36,10 @@ TARGET_HZ = F_REF * RATIO
 PHASE_STEP = 200e-12
 
 # settling run: from the lock point, a settling lead and the lock window, then the step
-# The model leaves out the detector's and pump's own static error (about 10 ps at tt), which the
-# loop reaches within some 16 cycles, so the lock window starts after the lead.
-SETTLE_LEAD_CYCLES = 16
+# The run starts at the model's static error, which carries the pump's measured charge. The
+# lead takes up what the model and the placement still miss: 5 ps off gives 0.7 ps of drift
+# across the window after 8 cycles in the model, and 2.6 ps with no lead.
+SETTLE_LEAD_CYCLES = 8
 LOCK_CYCLES = 40
 STEP_CYCLES = 40
 AVERAGE_CYCLES = 4
@@ -68,18 +71,7 @@ SETTLE_MAX_STEP = 100e-12
 SWAPPABLE = ("vco", "divider", "pfd", "cp", "dtc", "refbuf", "lpf", "outbuf", "bias", "bbpd")
 SETTLING_STAND_INS = ("vco", "divider", "outbuf")
 
-# parameters the loop bench's own decks do not measure, typed from the tt figures of the block
-# benches (the model's tt parameter set gives each one's source)
-TYPICAL = dict(divider_delay_s=330e-12, pfd_reset_s=313e-12, pump_leak_a=2e-12, vpreset_v=0.85,
-               bbpd_offset_s=0.02e-12, bbtrim_step_s=1.0e-12, bbtrim_zero_code=64, bbpd_jitter_s=0.0,
-               bias_startup_s=2e-6)
-RING_INPUT = 0.33e-12
-
-# ring runs from the osc bench's fixture
-CURVE_TUNES = (0.4, 0.625, 0.85, 1.075, 1.3)
-SEARCH_TUNE = 0.85
-BAND_COUNT = 16
-RING_SETTLE = 4e-9
+DTC_CODES = 127
 
 
 class LoopError(RuntimeError):
@@ -88,30 +80,6 @@ class LoopError(RuntimeError):
 
 def log(text):
     print(text, flush=True)
-
-
-@dataclass
-class Corner:
-    name: str
-    vdd: float
-    temp: float
-    header: Path
-    netlist: Path
-    folder: Path
-
-    @classmethod
-    def from_environment(cls):
-        missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD") if not os.environ.get(key)]
-        if missing:
-            raise LoopError(f"not run by signoff: {', '.join(missing)} unset")
-        return cls(
-            name=os.environ.get("SIGNOFF_CORNER", "?"),
-            vdd=float(os.environ["SIGNOFF_VDD"]),
-            temp=float(os.environ.get("SIGNOFF_TEMP", "27")),
-            header=Path(os.environ["SIGNOFF_HEADER"]),
-            netlist=Path(os.environ["SIGNOFF_NETLIST"]),
-            folder=Path(os.environ["SIGNOFF_DIR"]),
-        )
 
 
 @dataclass
@@ -159,288 +127,29 @@ def run_ngspice(deck, folder):
     return text, cpu
 
 
-def run_block_bench(name, corner, variables=(), post_script=True):
-    """Runs benches/NAME.sp and its post script as signoff would, in a folder of its own.
-
-    variables are set in a control block ahead of the deck's own, for a deck that reads them.
-    """
-    folder = corner.folder / name
-    folder.mkdir(parents=True, exist_ok=True)
-    title, body = (ROOT / "benches" / f"{name}.sp").read_text().split("\n", 1)
-    settings = "".join(f".control\nset {variable}\n.endc\n" for variable in variables)
-    deck = folder / "run.sp"
-    deck.write_text(f"{title}\n.include {corner.header}\n.include {corner.netlist}\n{settings}"
-                    + body.replace("$ROOT", str(ROOT)))
-    text, _ = run_ngspice(deck, folder)
-    post = ROOT / "benches" / f"{name}_post.py"
-    if post_script and post.exists():
-        environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-        result = subprocess.run([sys.executable, str(post)], cwd=ROOT, env=environment,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        (folder / "post.log").write_text(result.stdout)
-        if result.returncode != 0:
-            raise LoopError(f"{post.name} failed: {result.stdout.strip().splitlines()[-1:]}")
-        text += result.stdout
-    return folder, text
-
-
-# ring
-def ring_deck(corner, folder, name, runs):
-    """The osc bench's own ring fixture with a control block of our runs: (band, vtune, step, stop)."""
-    fixture = (ROOT / "benches/osc.sp").read_text().replace("$ROOT", str(ROOT))
-    title, body = fixture.split("\n", 1)
-    if "\n.control" not in body:
-        raise LoopError("benches/osc.sp has no control block to replace")
-    body = body.split("\n.control", 1)[0]
-    lines = [title, f".include {corner.header}", f".include {corner.netlist}", body, ".control",
-             "set num_threads=1", "set wr_vecnames", "set wr_singlescale", "option method=trap", "save vco_out"]
-    for band, tune, step, stop in runs:
-        lines += [f"alter vselect{bit} dc = {(band >> bit) & 1}" for bit in range(4)]
-        lines += [f"alter vtune_source dc = {tune:.4f}", f"tran {step:.4e} {stop:.4e}",
-                  f"wrdata ring_{band}_{tune:.4f}.txt v(vco_out)", "destroy all"]
-    lines += [".endc", ".end"]
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / f"{name}.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    return deck
-
-
-def ring_frequencies(corner, folder, name, runs):
-    run_ngspice(ring_deck(corner, folder, name, runs), folder)
-    found = []
-    for band, tune, _, _ in runs:
-        data = measure.load_columns(folder / f"ring_{band}_{tune:.4f}.txt", ("time", "v(vco_out)"))
-        found.append(measure.frequency(data["time"], data["v(vco_out)"], corner.vdd / 2, start=RING_SETTLE))
-    return found
-
-
-def search_band(frequencies, target_hz):
-    """The band that the logic's search keeps: the nearer of the two that bracket the target at 0.85 V.
-
-    Counting over 256 reference cycles, the count of a band is its frequency over N + F times
-    256 / f_ref, and the nearer count to 256 wins, the slower band on a tie.
-    """
-    frequencies = np.asarray(frequencies, dtype=float)
-    if frequencies.size != BAND_COUNT or np.any(np.diff(frequencies) <= 0):
-        raise LoopError("the band frequencies at 0.85 V must rise with the band code")
-    slower = int(np.searchsorted(frequencies, target_hz, side="right")) - 1
-    if slower < 0:
-        return 0
-    if slower == BAND_COUNT - 1:
-        return slower
-    counts = np.floor(256 * frequencies[slower:slower + 2] / target_hz)
-    return slower if abs(counts[0] - 256) <= abs(counts[1] - 256) else slower + 1
-
-
-def band_curves(search_points, band, curve):
-    """Curves of every band: the measured one, and the others scaled from it to their 0.85 V points."""
-    tunes, freqs = np.asarray(curve[0], dtype=float), np.asarray(curve[1], dtype=float)
-    at_search = float(np.interp(SEARCH_TUNE, tunes, freqs))
-    curves = {}
-    for other, frequency in enumerate(search_points):
-        curves[other] = (tunes.copy(), freqs.copy() if other == band else freqs * frequency / at_search)
-    return curves
-
-
-def ring_search(corner):
-    """Every band at 0.85 V, as the search sees it."""
-    guesses = 0.6e9 * 1.059 ** np.arange(BAND_COUNT)
-    runs = [(band, SEARCH_TUNE, 1 / (50 * 1.45 * guess), RING_SETTLE + 5 / (0.7 * guess))
-            for band, guess in enumerate(guesses)]
-    return ring_frequencies(corner, corner.folder / "ring", "search", runs)
-
-
-def ring_curve(corner, band, reached, log):
-    runs = [(band, tune, 1 / (50 * 1.1 * reached), RING_SETTLE + 10 / (0.85 * reached)) for tune in CURVE_TUNES]
-    curve = (np.array(CURVE_TUNES), np.array(ring_frequencies(corner, corner.folder / "ring", f"curve{band}", runs)))
-    log(f"loop: ring band {band}, {', '.join(f'{f / 1e6:.1f}' for f in curve[1])} MHz at "
-        f"{', '.join(f'{t:g}' for t in CURVE_TUNES)} V")
-    return curve
-
-
-# DTC
-SEARCH_LINE = re.compile(r"coarse setting\s+(\d+)\s+spans\s+(\S+)\s+s\s+from\s+(\S+)\s+s")
-DTC_CODES = 127
-
-
-def dtc_spans(text):
-    """Delay at code 0 and span over the codes of every coarse setting, from the dtc deck's search."""
-    spans = {}
-    for match in SEARCH_LINE.finditer(text):
-        try:
-            spans[int(match.group(1))] = (float(match.group(3)), float(match.group(2)))
-        except ValueError as error:
-            raise LoopError(f"unreadable coarse search line: {match.group(0)}") from error
-    if sorted(spans) != [0, 1, 2, 3]:
-        raise LoopError(f"the dtc deck's search printed coarse settings {sorted(spans)}, not 0 to 3")
-    for coarse, (low, span) in spans.items():
-        if not (low > 0 and span > 0):
-            raise LoopError(f"coarse setting {coarse} spans {span:.3e} s from {low:.3e} s")
-    return spans
-
-
-def dtc_table(spans):
-    """4 x 128 delays, straight between codes 0 and 127 of each setting."""
-    share = np.arange(DTC_CODES + 1) / DTC_CODES
-    return np.array([spans[coarse][0] + spans[coarse][1] * share for coarse in range(4)])
-
-
-# pump
-PUMP_LINE = re.compile(r"^\s*(\d+\.\d+)\s+(\d+\.\d+)\s+(\d+\.\d+)\s+(\d+\.\d+)\s+\S+\s*$", re.MULTILINE)
-
-
-def pump_points(text):
-    """(vctrl, trim, up, dn) of the pump bench's trimmed points, from its printed table."""
-    points = np.array([[float(group) for group in match.groups()] for match in PUMP_LINE.finditer(text)])
-    if points.shape[0] < 2:
-        raise LoopError("the pump deck printed fewer than two trimmed points")
-    points[:, 2:] *= 1e-6
-    return points[np.argsort(points[:, 0])]
-
-
-def at_level(points, column, vctrl):
-    if not points[0, 0] <= vctrl <= points[-1, 0]:
-        raise LoopError(f"lock voltage {vctrl:.3f} V outside the pump deck's levels")
-    return float(np.interp(vctrl, points[:, 0], points[:, column]))
-
-
-# filter
-def filter_deck(corner, folder):
-    lines = [
-        "rawtide-synth loop filter, impedance and transimpedance for the loop bench",
-        f".include {corner.header}", f".include {corner.netlist}",
-        "vsup vdd 0 {vdd}",
-        "xbias ibias_cp ibias_vco vpreset vdd 0 bias",
-        "xload_cp ibias_cp ibias_cp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58",
-        "xload_vco ibias_vco ibias_vco vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16",
-        "iac 0 vctrl dc 0 ac 1",
-        "rdc vctrl dc_level 1g",
-        "vdc_level dc_level 0 0.85",
-        "rhold hold 0 1k",
-        "xlpf vctrl vtune hold vpreset vdd 0 lpf",
-        "cw_vctrl vctrl 0 10f",
-        "cw_vtune vtune 0 10f",
-        f"cring vtune 0 {RING_INPUT}",
-        ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
-        "ac dec 20 10k 100meg",
-        "let z_real = real(v(vctrl))", "let z_imag = imag(v(vctrl))",
-        "let t_real = real(v(vtune))", "let t_imag = imag(v(vtune))",
-        "wrdata filter_ac.txt z_real z_imag t_real t_imag", ".endc", ".end",
-    ]
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "filter.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    return deck
-
-
-def ladder(frequency, z_in, z_tune):
-    """R1, C1, C2, R3 and C3 (the ring's input included) from the filter's AC response.
-
-    vtune over vctrl is 1 / (1 + s R3 C3), which gives R3 C3. The admittance at vctrl is then
-    s C2 + s C1 / (1 + s R1 C1) + s C3 / (1 + s R3 C3), linear in the capacitors once R1 C1 is
-    chosen, so R1 C1 is searched on a log scale and the capacitors fitted by least squares.
-    """
-    s = 2j * np.pi * np.asarray(frequency, dtype=float)
-    z_in, z_tune = np.asarray(z_in, dtype=complex), np.asarray(z_tune, dtype=complex)
-    if s.size < 8 or z_in.shape != s.shape or z_tune.shape != s.shape:
-        raise LoopError("the filter's AC response has too few points or unequal columns")
-    if not (np.all(np.isfinite(z_in)) and np.all(np.isfinite(z_tune))):
-        raise LoopError("the filter's AC response holds a value that is not a number")
-    tau3 = float(np.mean(np.real((z_in / z_tune - 1) / s)))
-    admittance = 1 / z_in
-    weight = np.abs(admittance)
-    target = np.concatenate([admittance.real / weight, admittance.imag / weight])
-
-    def fit(tau1):
-        columns = np.column_stack([s, s / (1 + s * tau1), s / (1 + s * tau3)]) / weight[:, None]
-        rows = np.vstack([columns.real, columns.imag])
-        values = np.linalg.lstsq(rows, target, rcond=None)[0]
-        return float(np.sum((rows @ values - target) ** 2)), values
-
-    coarse = np.geomspace(1e-8, 1e-4, 241)
-    index = int(np.argmin([fit(tau1)[0] for tau1 in coarse]))
-    fine = np.geomspace(coarse[max(index - 1, 0)], coarse[min(index + 1, coarse.size - 1)], 201)
-    tau1 = fine[int(np.argmin([fit(tau1)[0] for tau1 in fine]))]
-    c2, c1, c3 = fit(tau1)[1]
-    if not (c1 > 0 and c2 > 0 and c3 > 0 and tau3 > 0):
-        raise LoopError("the filter's AC response does not fit the ladder")
-    return tau1 / c1, c1, c2, tau3 / c3, c3
-
-
-def filter_values(corner, log):
-    folder = corner.folder / "filter"
-    run_ngspice(filter_deck(corner, folder), folder)
-    data = measure.load_columns(folder / "filter_ac.txt", ("frequency", "z_real", "z_imag", "t_real", "t_imag"))
-    values = ladder(data["frequency"], data["z_real"] + 1j * data["z_imag"], data["t_real"] + 1j * data["t_imag"])
-    log(f"loop: filter R1 {values[0] / 1e3:.2f} kOhm, C1 {values[1] * 1e12:.2f} pF, C2 {values[2] * 1e12:.3f} pF, "
-        f"R3 {values[3] / 1e3:.2f} kOhm, C3 with the ring {values[4] * 1e12:.3f} pF")
-    return values
-
-
 # parameters
-def model_bench_extraction():
-    """The model bench's extraction, extract_parameters(folder, log), once benches/model.py has one."""
-    try:
-        model_bench = importlib.import_module("benches.model")
-    except ModuleNotFoundError as error:
-        if error.name != "benches.model":
-            raise
-        return None
-    return getattr(model_bench, "extract_parameters", None)
-
-
-def own_parameters(corner, log):
-    """Parameters from the loop bench's own decks at the corner, and the pump's trim against vctrl.
-
-    The ring, the DTC, the pump and the filter are measured here, and the rest are the typed tt
-    figures in TYPICAL. The pump's currents are taken at the lock voltage that the ring gives. The
-    band whose curve is measured is the one the search keeps by its 0.85 V points; should the
-    model's own search keep the other band of the pair, that band's curve is measured as well.
-    """
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        search = pool.submit(ring_search, corner)
-        dtc = pool.submit(run_block_bench, "dtc", corner, ("coarse_only",), False)
-        pump = pool.submit(run_block_bench, "pump", corner)
-        filter_run = pool.submit(filter_values, corner, log)
-        search_points = search.result()
-        band = search_band(search_points, TARGET_HZ)
-        curve = pool.submit(ring_curve, corner, band, search_points[band], log)
-        _, dtc_text = dtc.result()
-        _, pump_text = pump.result()
-        r1, c1, c2, r3, c3 = filter_run.result()
-        tunes, freqs = curve.result()
-    points = pump_points(pump_text)
-    delays = dtc_table(dtc_spans(dtc_text))
-
-    def build(band, tunes, freqs):
-        if not freqs[0] <= TARGET_HZ <= freqs[-1]:
-            raise LoopError(f"band {band} does not reach {TARGET_HZ / 1e6:.1f} MHz over {tunes[0]:g} to {tunes[-1]:g} V")
-        lock_voltage = float(np.interp(TARGET_HZ, freqs, tunes))
-        return Parameters(corner=corner.name, vdd=corner.vdd, temp=corner.temp, f_ref_hz=F_REF,
-                          band_curves=band_curves(search_points, band, (tunes, freqs)), dtc_delay_s=delays,
-                          icp_up_a=at_level(points, 2, lock_voltage), icp_dn_a=at_level(points, 3, lock_voltage),
-                          r1_ohm=r1, c1_f=c1, c2_f=c2, r3_ohm=r3, c3_f=c3, **TYPICAL)
-
-    parameters = build(band, tunes, freqs)
-    kept = model_lock(parameters)["band"]
-    if kept != band:
-        log(f"loop: the model's search keeps band {kept}, not {band}, so its curve is measured too")
-        band = kept
-        parameters = build(band, *ring_curve(corner, band, search_points[band], log))
-    return parameters, lambda vctrl: at_level(points, 1, vctrl), band
+# The transistor runs are noiseless and nominal, so the model takes no noise, no bbpd jitter and
+# the bbpd's nominal offset. The step response is averaged over 4 cycles, so the DTC's INL
+# shape is left out too.
+EXTRACTION = model_bench.Scope(ratios=(RATIO,), nominal=RATIO, noise=False, dtc_bits=False, bbpd_seeds=())
 
 
 def corner_parameters(corner, log):
-    """The model's Parameters at this corner, the pump's settled trim voltage against vctrl, and the
-    band whose curve was measured, if only one was."""
-    extract = model_bench_extraction()
-    if extract is not None:
-        log("loop: model parameters from the model bench's extraction at this corner")
-        parameters, trim_v = extract(corner.folder / "model", log)
-        return parameters, lambda vctrl: trim_v, None
-    log("loop: model parameters from the loop bench's own decks at this corner (ring, DTC coarse search, pump, "
-        "filter) and typed tt figures for the divider delay, reset pulse, leakage, vpreset and bbpd")
-    return own_parameters(corner, log)
+    """The model bench's extraction at this corner for the loop's word, and the model's lock on it.
+
+    Should the model's own search keep a band whose curve the extraction borrowed, that band is
+    measured and the model runs again.
+    """
+    folder_corner = dataclasses.replace(corner, folder=corner.folder / "blocks")
+    extraction = model_bench.extract_parameters(folder_corner, log, EXTRACTION)
+    lock = model_lock(extraction.parameters)
+    if lock["band"] not in extraction.ring["measured"]:
+        log(f"loop: the model's search keeps band {lock['band']}, whose curve was not measured")
+        extraction = model_bench.add_band_curve(folder_corner, extraction, lock["band"], log)
+        lock = model_lock(extraction.parameters)
+        if lock["band"] not in extraction.ring["measured"]:
+            raise LoopError(f"the model's search moved to band {lock['band']} once that band's curve was measured")
+    return extraction, lock
 
 
 # model
@@ -488,12 +197,12 @@ def step_error_pct(transistors, model):
     return 100 * math.sqrt(float(np.mean((ours - theirs) ** 2))) / scale
 
 
-def presets_from(parameters, lock, trim_at):
-    """The loop's start: the model's codes and voltages at lock, and the pump's trim there."""
+def presets_from(parameters, lock, trim_v):
+    """The loop's start: the model's codes and voltages at lock, and the pump's settled trim."""
     voltages, freqs = parameters.curve(lock["band"])
     delays = np.asarray(parameters.dtc_delay_s, dtype=float)[lock["coarse"]]
     return Presets(band=lock["band"], coarse=lock["coarse"], gain=lock["gain"], bbtrim=lock["bbtrim"],
-                   vctrl=lock["vctrl"], vtune=lock["vtune"], zero=lock["zero"], trim=trim_at(lock["vctrl"]),
+                   vctrl=lock["vctrl"], vtune=lock["vtune"], zero=lock["zero"], trim=trim_v,
                    curve=list(zip(voltages.tolist(), freqs.tolist())),
                    kvco_hz_per_v=parameters.kvco_hz_per_v(lock["band"], lock["vtune"]), static_s=lock["static_s"],
                    icp=(parameters.icp_up_a + parameters.icp_dn_a) / 2, dtc_delay0=float(delays[0]),
@@ -917,23 +626,19 @@ def main(argv=None):
     corner.folder.mkdir(parents=True, exist_ok=True)
     log(f"loop: corner {corner.name} ({corner.vdd} V, {corner.temp} C), netlist {corner.netlist}")
 
-    parameters, trim_at, measured_band = corner_parameters(corner, log)
+    extraction, lock = corner_parameters(corner, log)
+    parameters = extraction.parameters
     (corner.folder / "parameters.json").write_text(parameters.to_json())
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    blocks_cpu = usage.ru_utime + usage.ru_stime
 
     before = resource.getrusage(resource.RUSAGE_SELF)
-    lock = model_lock(parameters)
     model_response = (model_step(parameters) - lock["static_s"]) * 1e12
     after = resource.getrusage(resource.RUSAGE_SELF)
     model_cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    if measured_band is not None and lock["band"] != measured_band:
-        raise LoopError(f"the model's search kept band {lock['band']}, but the curve measured is band {measured_band}'s")
-    presets = presets_from(parameters, lock, trim_at)
+    presets = presets_from(parameters, lock, extraction.trim_v)
     (corner.folder / "presets.json").write_text(json.dumps(presets.__dict__, indent=1))
     log(f"loop: model locked and calibrated: band {presets.band}, coarse {presets.coarse}, G {presets.gain / 256:.3f}, "
         f"bbtrim {presets.bbtrim}, vtune {presets.vtune:.4f} V, trim {presets.trim:.4f} V, "
-        f"static error {presets.static_s * 1e12:+.1f} ps")
+        f"static error {presets.static_s * 1e12:+.1f} ps, of which the pump's {parameters.static_phase_error_s * 1e12:+.1f}")
 
     swapped = SETTLING_STAND_INS
     log(f"loop: settling run from the lock point, {SETTLE_LEAD_CYCLES} cycles of lead and a lock window of "
@@ -959,15 +664,17 @@ def main(argv=None):
         "lock window, step_error_pct from its step window against the model")
     log("loop: power_mw, cycle_count_errors and correction_sign_errors come from the transistor run")
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = usage.ru_utime + usage.ru_stime + model_cpu
-    figures["blocks_cpu_s"] = blocks_cpu
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    figures["cpu_s"] = children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
+    figures["blocks_cpu_s"] = extraction.cpu_s
     figures["model_cpu_s"] = model_cpu
     figures.update(band=presets.band, coarse=presets.coarse, gain=presets.gain / 256, bbtrim=presets.bbtrim,
                    vtune_preset_v=presets.vtune, kvco_mhz_per_v=presets.kvco_hz_per_v / 1e6,
-                   model_static_error_ps=presets.static_s * 1e12)
-    for name, seconds in sorted(CPU_BY_RUN.items()):
-        log(f"loop: CPU {seconds:.1f} s in {name}")
+                   model_static_error_ps=presets.static_s * 1e12,
+                   pump_static_error_ps=parameters.static_phase_error_s * 1e12)
+    for name, seconds in list(blocks.CPU_BY_DECK.items()) + sorted(CPU_BY_RUN.items()):
+        log(f"loop: CPU {seconds:.1f} s in {name.replace(str(corner.folder) + '/', '')}")
     for name, value in figures.items():
         measure.print_figure(name, value)
     sys.stdout.flush()
@@ -977,6 +684,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (LoopError, measure.MeasureError, discrete.LoopError) as error:
+    except (LoopError, blocks.BlockError, measure.MeasureError, discrete.LoopError, ValueError) as error:
         print(f"loop: {error}", file=sys.stderr, flush=True)
         sys.exit(1)

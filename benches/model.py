@@ -1,10 +1,12 @@
 """Model bench: the block decks at the corner give the loop's parameters, then the model runs."""
 
 import argparse
+import dataclasses
 import resource
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -24,10 +26,24 @@ INJECTION = 1e-6
 BBPD_SEEDS = (1, 2, 3)
 NOISE_OFFSETS = np.geomspace(1e3, 100e6, 600)
 BANDWIDTH_TARGET = 1e6
-# design values of the bbpd's trim until the cell has one (the logic's zero code, the plan's step)
-BBTRIM_STEP = 1.5e-12
-BBTRIM_ZERO_CODE = 64
+# the trim's ends, for its mean step
+BBTRIM_ENDS = (0, 127)
 NEAR_INTEGER = 18 + 2**-20
+
+
+@dataclass(frozen=True)
+class Scope:
+    """What an extraction measures. The ring's curves cover the bands that the search chooses
+    for each ratio, and the pump, filter and divider run at the nominal ratio's lock point.
+    Without noise every noise run is left out, and the Parameters carry no noise sources and
+    no bbpd jitter. Without dtc_bits the DTC table is straight between codes 0 and 127. The
+    bbpd's offset is the worst of its mismatch seeds, or nominal with none.
+    """
+    ratios: tuple = RATIOS
+    nominal: float = NOMINAL_RATIO
+    noise: bool = True
+    dtc_bits: bool = True
+    bbpd_seeds: tuple = BBPD_SEEDS
 
 
 def band_periods(frequencies):
@@ -35,11 +51,11 @@ def band_periods(frequencies):
 
 
 # ring chain
-def ring_chain(corner, log):
+def ring_chain(corner, log, scope):
     folder = corner.folder / "ring"
+    nominal = scope.nominal
     cpu = 0.0
 
-    # every band at the preset
     # Every band at the preset, for the search's choice. These runs are sized for a ring a
     # little slower than the slow corner's, 0.45 GHz at band 0 and 5.9 % a band, so that every
     # corner gets four periods or more.
@@ -49,7 +65,7 @@ def ring_chain(corner, log):
                                        band_periods(guess), cycles=5)
     cpu += used
     points = {band: {PRESET_VTUNE: preset[band]} for band in bands}
-    targets = {ratio: ratio * F_REF for ratio in RATIOS}
+    targets = {ratio: ratio * F_REF for ratio in scope.ratios}
     first = {ratio: continuous.search_band(dict(zip(bands, preset)), target) for ratio, target in targets.items()}
 
     # Curves of the bands the search chooses, and of a neighbour where the choice can't reach
@@ -82,18 +98,18 @@ def ring_chain(corner, log):
     runs = [(band, tune, 0.0, 0.0) for band in sorted(set(chosen.values())) for tune in CHOSEN_TUNES]
     for ratio, (band, vtune, _) in estimates.items():
         runs += [(band, vtune - KVCO_STEP, 0.0, 0.0), (band, vtune + KVCO_STEP, 0.0, 0.0)]
-    nominal_band, nominal_vtune, _ = estimates[NOMINAL_RATIO]
-    runs += [(nominal_band, nominal_vtune, 0.0, 0.0), (nominal_band, nominal_vtune, INJECTION, 0.0),
-             (nominal_band, nominal_vtune, 0.0, INJECTION)]
+    nominal_band, nominal_vtune, _ = estimates[nominal]
+    probes = 0
+    if scope.noise:
+        runs += [(nominal_band, nominal_vtune, 0.0, 0.0), (nominal_band, nominal_vtune, INJECTION, 0.0),
+                 (nominal_band, nominal_vtune, 0.0, INJECTION)]
+        probes = 3
     freqs, powers, used = blocks.ring_runs(
         corner, folder / "chosen", [r[0] for r in runs], [r[1] for r in runs],
         band_periods([preset[r[0]] for r in runs]), vbn=[r[2] for r in runs], vbp=[r[3] for r in runs])
     cpu += used
-    for (band, tune, vbn, vbp), frequency in zip(runs[:-3], freqs[:-3]):
+    for (band, tune, _, _), frequency in zip(runs[:len(runs) - probes], freqs[:len(runs) - probes]):
         points[band][tune] = frequency
-    base, with_vbn, with_vbp = freqs[-3:]
-    sensitivity = dict(vbn=(with_vbn - base) / INJECTION, vbp=(with_vbp - base) / INJECTION)
-    ring_power = float(powers[-3])
 
     curves = band_curves(points)
     locks = {}
@@ -101,17 +117,24 @@ def ring_chain(corner, log):
         band, vtune, kvco = continuous.lock_point(curves, target)
         locks[ratio] = dict(band=band, vtune=vtune, kvco=kvco)
         log(f"model: N = {ratio:g}, band {band}, lock vtune {vtune:.3f} V, Kvco {kvco / 1e6:.1f} MHz/V")
+    result = dict(points=points, curves=curves, locks=locks, measured=sorted(measured), preset=preset, cpu=cpu)
+    if not scope.noise:
+        return result
+
     # the ring's sensitivity to its bias lines is taken at the estimate, next to the lock point
-    if locks[NOMINAL_RATIO]["band"] != nominal_band:
+    if locks[nominal]["band"] != nominal_band:
         raise blocks.BlockError("the nominal lock point moved to another band once its curve was measured")
+    base, with_vbn, with_vbp = freqs[-3:]
+    sensitivity = dict(vbn=(with_vbn - base) / INJECTION, vbp=(with_vbp - base) / INJECTION)
+    ring_power = float(powers[-3])
 
     # impulse sensitivity at the nominal lock point
-    period = 1 / targets[NOMINAL_RATIO]
+    period = 1 / targets[nominal]
     kicks = blocks.kick_times(period)
     stop = kicks[-1] + 2 * period
     isf_folder = folder / "isf"
     deck = blocks.write_deck(corner, "model_isf.sp", isf_folder, extra=blocks.kick_source(kicks),
-                             vectors=dict(isf_band=[nominal_band], isf_tune=[locks[NOMINAL_RATIO]["vtune"]],
+                             vectors=dict(isf_band=[nominal_band], isf_tune=[locks[nominal]["vtune"]],
                                           isf_period=[period], isf_stop=[stop]))
     _, used = blocks.run_ngspice(deck)
     cpu += used
@@ -130,21 +153,44 @@ def ring_chain(corner, log):
     noise_folder = folder / "noise"
     deck = blocks.write_deck(
         corner, "model_ring_noise.sp", noise_folder,
-        vectors=dict(freeze_band=[nominal_band], freeze_tune=[locks[NOMINAL_RATIO]["vtune"]],
+        vectors=dict(freeze_band=[nominal_band], freeze_tune=[locks[nominal]["vtune"]],
                      freeze_vbn=[np.mean(data["vbn"][quiet])], freeze_vbp=[np.mean(data["vbp"][quiet])],
                      freeze_ring1=levels[0], freeze_ring2=levels[1], freeze_ring3=levels[2]),
         counts={"freeze_count": freeze_phases.size})
     _, used = blocks.run_ngspice(deck)
     cpu += used
     stage = blocks.stage_noise(noise_folder, freeze_phases.size)
-    return dict(points=points, curves=curves, locks=locks, isf=(phases, isf),
-                freeze_phases=freeze_phases, stage=stage, sensitivity=sensitivity, ring_power=ring_power,
-                ring_hz=1 / ring_period, noise_folder=noise_folder, cpu=cpu)
+    result.update(isf=(phases, isf), freeze_phases=freeze_phases, stage=stage, sensitivity=sensitivity,
+                  ring_power=ring_power, ring_hz=1 / ring_period, noise_folder=noise_folder, cpu=cpu)
+    return result
 
 
 # the other blocks
-def other_chain(corner, locks_ready, ring, log):
+def bbpd_runs(corner, folder, seeds, log):
+    """The bbpd's offset at its zero-offset code for each seed, and its mean trim step.
+
+    The first run also bisects at both ends of the trim. With no seeds, one nominal run.
+    """
+    cpu = 0.0
+    offsets = []
+    step = None
+    for seed in seeds or (None,):
+        codes = (blocks.BBTRIM_ZERO_CODE,) + (BBTRIM_ENDS if step is None else ())
+        name = "bbpd" if seed is None else f"bbpd_seed{seed}"
+        found, used = blocks.run_bbpd(corner, folder / name, seed, codes)
+        cpu += used
+        offsets.append(found[0])
+        if step is None:
+            step = blocks.trim_step(codes, found)
+    where = "nominal" if not seeds else "with mismatch, seeds " + ", ".join(str(seed) for seed in seeds)
+    log(f"model: bbpd offset {where}: " + ", ".join(f"{1e12 * offset:+.2f}" for offset in offsets)
+        + f" ps; trim step {1e12 * step:.3f} ps from codes {BBTRIM_ENDS[0]} to {BBTRIM_ENDS[1]}")
+    return offsets, step, cpu
+
+
+def other_chain(corner, locks_ready, ring, log, scope):
     folder = corner.folder
+    nominal = scope.nominal
     cpu = 0.0
 
     startup, used = blocks.run_bias(corner, folder / "bias")
@@ -152,52 +198,57 @@ def other_chain(corner, locks_ready, ring, log):
 
     # DTC: the coarse search at codes 0 and 127, then the bit codes at the chosen setting
     search = [(0, 0), (0, 0)] + [(coarse, code) for coarse in range(4) for code in (0, 127)]
-    delays, _, _, used = blocks.run_dtc(corner, folder / "dtc_search", search)
+    delays, _, dtc_data, used = blocks.run_dtc(corner, folder / "dtc_search", search)
     cpu += used
     low, high = delays[blocks.DTC_FIRST_EDGE::2], delays[blocks.DTC_FIRST_EDGE + 1::2]
     coarse = blocks.choose_coarse(high - low)
-    # codes 0 and 127 at this setting come from the search
     codes = [code for code in blocks.DTC_BIT_CODES if code not in (0, 127)]
-    bits = [(coarse, 0)] * blocks.DTC_FIRST_EDGE + [(coarse, code) for code in codes]
-    bit_delays, _, dtc_data, used = blocks.run_dtc(corner, folder / "dtc_bits", bits)
-    cpu += used
-    measured = dict(zip(codes, bit_delays[blocks.DTC_FIRST_EDGE:]))
-    measured.update({0: low[coarse], 127: high[coarse]})
-    table, chosen_line = blocks.dtc_table([measured[code] for code in blocks.DTC_BIT_CODES], low, high)
-    log(f"model: DTC coarse {coarse}, spans {', '.join(f'{1e12 * s:.0f}' for s in high - low)} ps, "
-        f"INL {1e12 * blocks.inl(chosen_line):.2f} ps from {len(blocks.DTC_BIT_CODES)} codes")
-
-    # bbpd offset with the kit's mismatch, worst of the seeds
-    offsets = []
-    for seed in BBPD_SEEDS:
-        offset, used = blocks.run_bbpd(corner, folder / f"bbpd_seed{seed}", seed)
+    if scope.dtc_bits:
+        # codes 0 and 127 at this setting come from the search
+        bits = [(coarse, 0)] * blocks.DTC_FIRST_EDGE + [(coarse, code) for code in codes]
+        bit_delays, _, dtc_data, used = blocks.run_dtc(corner, folder / "dtc_bits", bits)
         cpu += used
-        offsets.append(offset)
-    log("model: bbpd offset with mismatch, seeds " + ", ".join(
-        f"{seed}: {1e12 * offset:+.1f} ps" for seed, offset in zip(BBPD_SEEDS, offsets)))
+        measured = dict(zip(codes, bit_delays[blocks.DTC_FIRST_EDGE:]))
+        measured.update({0: low[coarse], 127: high[coarse]})
+        table, chosen_line = blocks.dtc_table([measured[code] for code in blocks.DTC_BIT_CODES], low, high)
+        shape = f"INL {1e12 * blocks.inl(chosen_line):.2f} ps from {len(blocks.DTC_BIT_CODES)} codes"
+    else:
+        table = blocks.straight_dtc_table(low, high)
+        shape = "straight between codes 0 and 127"
+    log(f"model: DTC coarse {coarse}, spans {', '.join(f'{1e12 * s:.0f}' for s in high - low)} ps, {shape}")
+
+    offsets, bbtrim_step, used = bbpd_runs(corner, folder, scope.bbpd_seeds, log)
+    cpu += used
 
     # divider at the nominal ring frequency
-    divider_delays, _, divider_data, used = blocks.run_divider(corner, folder / "divider", NOMINAL_RATIO * F_REF)
+    divider_delays, _, divider_data, used = blocks.run_divider(corner, folder / "divider", nominal * F_REF)
     cpu += used
 
     # pump and detector at the nominal lock voltage
     locks_ready.wait()
     if "locks" not in ring:
         raise blocks.BlockError("the ring chain gave no lock voltage")
-    vctrl = ring["locks"][NOMINAL_RATIO]["vtune"]
+    vctrl = ring["locks"][nominal]["vtune"]
     balance, used = blocks.pump_balance(corner, folder / "pump_balance", vctrl)
     cpu += used
     cycles, pump_data, used = blocks.run_pump(corner, folder / "pump", vctrl, balance)
     cpu += used
-    static, used = blocks.pump_static(corner, folder / "pump_static", vctrl, cycles["trim"])
+    static, used = blocks.pump_static(corner, folder / "pump_static", vctrl, cycles["trim"], scope.noise)
     cpu += used
 
     # filter, loaded by the ring at the nominal band
     lpf_folder = folder / "lpf"
     deck = blocks.write_deck(corner, "model_lpf.sp", lpf_folder,
-                             vectors=dict(filter_band=[ring["locks"][NOMINAL_RATIO]["band"]], filter_vctrl=[vctrl]))
+                             vectors=dict(filter_band=[ring["locks"][nominal]["band"]], filter_vctrl=[vctrl],
+                                          filter_noise=[int(scope.noise)]))
     _, used = blocks.run_ngspice(deck)
     cpu += used
+
+    result = dict(startup=startup, coarse=coarse, table=table, offsets=offsets, bbtrim_step=bbtrim_step,
+                  divider_delay=float(np.mean(divider_delays)), balance=balance, cycles=cycles, static=static,
+                  lpf=measure.load_wrdata(lpf_folder / "lpf_ac.txt"), cpu=cpu)
+    if not scope.noise:
+        return result
 
     # edges of the reference path, the detector and the divider, frozen where each node switches
     vdd = corner.vdd
@@ -216,12 +267,9 @@ def other_chain(corner, locks_ready, ring, log):
                              vectors=blocks.edge_noise_vectors(points, vdd), counts={"edge_count": len(points)})
     text, used = blocks.run_ngspice(deck)
     cpu += used
-    edges = blocks.edge_jitter(points, edge_folder, text)
-
-    return dict(startup=startup, coarse=coarse, table=table, offsets=offsets,
-                divider_delay=float(np.mean(divider_delays)), balance=balance, cycles=cycles, static=static,
-                lpf=measure.load_wrdata(lpf_folder / "lpf_ac.txt"), lpf_noise=lpf_folder / "lpf_noise.txt",
-                pump_noise=folder / "pump_static" / "pump_noise.txt", edges=edges, cpu=cpu)
+    result.update(edges=blocks.edge_jitter(points, edge_folder, text), lpf_noise=lpf_folder / "lpf_noise.txt",
+                  pump_noise=folder / "pump_static" / "pump_noise.txt", cpu=cpu)
+    return result
 
 
 # noise sources
@@ -319,6 +367,13 @@ def filter_parameters(lpf, netlist):
     return blocks.fit_ladder(frequency, transimpedance, blocks.drawn_filter(netlist))
 
 
+def worst_offset(offsets):
+    """The offset farthest from zero, with its sign; the first of two equal magnitudes."""
+    if len(offsets) == 0 or not all(np.isfinite(offsets)):
+        raise blocks.BlockError("no bbpd offsets, or one that is not a number")
+    return float(max(offsets, key=abs))
+
+
 def build_parameters(corner, ring, other, sources, jitter_s):
     static, cycles = other["static"], other["cycles"]
     icp = (static["up"] + static["down"]) / 2
@@ -326,20 +381,91 @@ def build_parameters(corner, ring, other, sources, jitter_s):
     frequency, transimpedance, _ = blocks.filter_response(other["lpf"])
     # extra charge beyond the mismatch during the reset pulse, as a steady current
     leak = (cycles["charge"] - (static["up"] - static["down"]) * cycles["reset"]) * F_REF
-    worst_offset = max(other["offsets"], key=abs)
     parameters = Parameters(
         corner=corner.name, vdd=corner.vdd, temp=corner.temp, f_ref_hz=F_REF,
         band_curves=ring["curves"], divider_delay_s=other["divider_delay"],
         dtc_delay_s=other["table"], pfd_reset_s=cycles["reset"],
         icp_up_a=static["up"], icp_dn_a=static["down"], pump_leak_a=leak,
         r1_ohm=ladder[0], c1_f=ladder[1], c2_f=ladder[2], r3_ohm=ladder[3], c3_f=ladder[4],
-        vpreset_v=static["vpreset"], bbpd_offset_s=worst_offset, bbtrim_step_s=BBTRIM_STEP,
-        bbtrim_zero_code=BBTRIM_ZERO_CODE, bbpd_jitter_s=jitter_s, bias_startup_s=other["startup"],
+        vpreset_v=static["vpreset"], bbpd_offset_s=worst_offset(other["offsets"]), bbtrim_step_s=other["bbtrim_step"],
+        bbtrim_zero_code=blocks.BBTRIM_ZERO_CODE, bbpd_jitter_s=jitter_s, bias_startup_s=other["startup"],
         filter_response=dict(frequency_hz=frequency.tolist(), real_ohm=transimpedance.real.tolist(),
                              imag_ohm=transimpedance.imag.tolist()),
         static_phase_error_s=-cycles["charge"] / icp, noise=sources)
     parameters.check()
     return parameters, misfit
+
+
+@dataclass
+class Extraction:
+    parameters: Parameters
+    # the pump's settled trim voltage at the nominal lock point
+    trim_v: float
+    ring: dict
+    other: dict
+    misfit_db: float
+
+    @property
+    def cpu_s(self):
+        return self.ring["cpu"] + self.other["cpu"]
+
+
+def extract_parameters(corner, log, scope=Scope()):
+    """The corner's Parameters from block runs in corner.folder, two chains of decks side by side."""
+    if scope.nominal not in scope.ratios:
+        raise ValueError(f"the nominal ratio {scope.nominal:g} is not among the ratios {scope.ratios}")
+    if scope.noise and not scope.dtc_bits:
+        raise ValueError("the edge noise runs freeze the DTC's bit run, so noise needs dtc_bits")
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    ring = {}
+    locks_ready = threading.Event()
+
+    # the other chain waits for the ring's lock voltage before the pump
+    def run_ring():
+        try:
+            ring.update(ring_chain(corner, log, scope))
+        finally:
+            locks_ready.set()
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        ring_future = pool.submit(run_ring)
+        other_future = pool.submit(other_chain, corner, locks_ready, ring, log, scope)
+        ring_future.result()
+        other = other_future.result()
+
+    sources = noise_sources(ring, other, F_REF) if scope.noise else {}
+    parameters, misfit = build_parameters(corner, ring, other, sources, 0.0)
+    if scope.noise:
+        # the bbpd sees the loop's own jitter at the nominal ratio
+        nominal_loop = loop_at(parameters, ring, scope.nominal)
+        parameters.bbpd_jitter_s = jitter_at(parameters, nominal_loop, scope.nominal)[0]["total"]
+        parameters.check()
+    return Extraction(parameters=parameters, trim_v=other["cycles"]["trim"], ring=ring, other=other,
+                      misfit_db=misfit)
+
+
+def add_band_curve(corner, extraction, band, log):
+    """The extraction with a curve measured for a band that had its preset point alone.
+
+    The discrete search can keep the other band of a pair than the nearest-at-preset rule of
+    the ring chain, and then the model would run on a borrowed shape.
+    """
+    ring = extraction.ring
+    if band in ring["measured"]:
+        return extraction
+    tunes = sorted(set(CURVE_TUNES) | set(CHOSEN_TUNES))
+    freqs, _, used = blocks.ring_runs(corner, corner.folder / "ring" / f"band{band}", [band] * len(tunes), tunes,
+                                      band_periods([ring["preset"][band]] * len(tunes)))
+    points = {key: dict(values) for key, values in ring["points"].items()}
+    points[band].update(zip(tunes, freqs))
+    log(f"model: band {band} measured too, {', '.join(f'{f / 1e6:.1f}' for f in freqs)} MHz at "
+        f"{', '.join(f'{t:g}' for t in tunes)} V")
+    curves = band_curves(points)
+    ring = dict(ring, points=points, curves=curves, measured=sorted(ring["measured"] + [band]),
+                cpu=ring["cpu"] + used)
+    parameters = dataclasses.replace(extraction.parameters, band_curves=curves)
+    parameters.check()
+    return dataclasses.replace(extraction, parameters=parameters, ring=ring)
 
 
 # loop figures
@@ -400,30 +526,13 @@ def main(argv=None):
     log(f"model: corner {corner.name} ({corner.vdd} V, {corner.temp} C), netlist {corner.netlist}, "
         f"header {corner.header}")
 
-    # the two chains, one ngspice each; the other chain waits for the lock voltage
-    ring = {}
-    locks_ready = threading.Event()
+    extraction = extract_parameters(corner, log)
+    parameters, ring, other, misfit = extraction.parameters, extraction.ring, extraction.other, extraction.misfit_db
+    (corner.folder / "parameters.json").write_text(parameters.to_json())
 
-    def run_ring():
-        try:
-            ring.update(ring_chain(corner, log))
-        finally:
-            locks_ready.set()
-
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        ring_future = pool.submit(run_ring)
-        other_future = pool.submit(other_chain, corner, locks_ready, ring, log)
-        ring_future.result()
-        other = other_future.result()
-
-    # parameters, then the loop at each ratio; the bbpd's input jitter is the loop's own
-    parameters, misfit = build_parameters(corner, ring, other, noise_sources(ring, other, F_REF), 0.0)
     loops = {ratio: loop_at(parameters, ring, ratio) for ratio in RATIOS}
     jitters = {ratio: jitter_at(parameters, loops[ratio], ratio) for ratio in RATIOS}
     worst_jitter = max(RATIOS, key=lambda ratio: jitters[ratio][0]["total"])
-    parameters.bbpd_jitter_s = jitters[NOMINAL_RATIO][0]["total"]
-    parameters.check()
-    (corner.folder / "parameters.json").write_text(parameters.to_json())
 
     for ratio in RATIOS:
         log(f"model: N = {ratio:g}: Icp {loops[ratio]['icp'] * 1e6:.1f} uA, Kvco {loops[ratio]['kvco'] / 1e6:.1f} MHz/V, "
@@ -433,7 +542,7 @@ def main(argv=None):
         f"C2 {parameters.c2_f * 1e12:.3f} pF, R3 {parameters.r3_ohm / 1e3:.2f} kOhm, "
         f"C3 with the ring {parameters.c3_f * 1e12:.3f} pF, misfit {misfit:.2f} dB rms")
     log(f"model: pump Icp up {parameters.icp_up_a * 1e6:.2f} uA, dn {parameters.icp_dn_a * 1e6:.2f} uA after trim "
-        f"(trim {other['cycles']['trim']:.4f} V, static balance {other['balance']:.4f} V), "
+        f"(trim {extraction.trim_v:.4f} V, static balance {other['balance']:.4f} V), "
         f"reset pulse {parameters.pfd_reset_s * 1e12:.0f} ps, charge {other['cycles']['charge'] * 1e15:.3f} fC a cycle")
     log("model: jitter_ps and its split are an estimate from .noise and the ring's impulse sensitivity, "
         "integrated from 10 kHz to 25 MHz")
@@ -459,6 +568,7 @@ def main(argv=None):
         "pump_mismatch_pct": measure.mismatch_pct(parameters.icp_up_a, parameters.icp_dn_a),
         "static_phase_error_ps": abs(parameters.static_phase_error_s) * 1e12,
         "bbpd_offset_mismatch_ps": abs(parameters.bbpd_offset_s) * 1e12,
+        "bbtrim_step_ps": parameters.bbtrim_step_s * 1e12,
         "dtc_inl_ps": blocks.inl(parameters.dtc_delay_s[other["coarse"]]) * 1e12,
         "divider_delay_ps": parameters.divider_delay_s * 1e12,
     })
@@ -466,7 +576,7 @@ def main(argv=None):
     figures.update(discrete_rows(parameters, log))
 
     usage = resource.getrusage(resource.RUSAGE_SELF)
-    figures["cpu_s"] = ring["cpu"] + other["cpu"] + usage.ru_utime + usage.ru_stime
+    figures["cpu_s"] = extraction.cpu_s + usage.ru_utime + usage.ru_stime
     log("model: CPU seconds by deck: " + ", ".join(
         f"{name.replace(str(corner.folder) + '/', '')} {seconds:.1f}" for name, seconds in blocks.CPU_BY_DECK.items())
         + f"; the bench's own Python {usage.ru_utime + usage.ru_stime:.1f}")

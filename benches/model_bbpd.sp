@@ -1,4 +1,4 @@
-rawtide-synth model bench: the bbpd's input offset by bisection, for a mismatch sample
+rawtide-synth model bench: the bbpd's input offset by bisection at its trim codes
 
 vsup vdd 0 {vdd}
 vbb vdd vdd_bbpd 0
@@ -22,7 +22,8 @@ xndiv1 div_mid div_src 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15
 xpdiv2 div_out div_mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
 xndiv2 div_out div_mid 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15
 
-* The bench adds the bbpd (any trim pins at the zero-offset code) on these nodes and vdd_bbpd.
+* The bench adds the bbpd as xdut on these nodes and vdd_bbpd, its trim pins driven
+* through 1 kOhm by the sources vxdut_bbtrim0 to vxdut_bbtrim6.
 * stand-in for a standard-cell input plus its wire
 cload bb_early 0 5f
 
@@ -37,34 +38,55 @@ let vhalf = vsupply/2
 set vstr = "$&vsupply"
 set vh = "$&vhalf"
 
-* Ten one-cycle runs halve the interval, each read 0.5 ns after the falling edge of
-* ref_clk. The offset is referred to the pins, positive when the flop calls a divider
-* edge that is on time early.
-let early = -20
-let late = 20
-let pinearly = -20
-let pinlate = 20
-let count = 0
-while count lt 10
-  let middle = (early + late)/2
-  let start = 1.5e-9 + middle*1e-12
-  set sstr = "$&start"
-  alter @vstep[pulse] = [ 0 $vstr $sstr 60p 60p 9.94n 20n ]
-  tran 1p 10.6n 0 10p
-  meas tran decision find v(bb_early) at=10.5n > /dev/null
-  meas tran tref when v(ref_dtc)=$vh rise=1 > /dev/null
-  meas tran tdiv when v(div_out)=$vh rise=1 > /dev/null
-  let pin = (tdiv - tref)*1e12
-  if decision gt vhalf
-    let early = middle
-    let pinearly = pin
-  else
-    let late = middle
-    let pinlate = pin
+* The bench composes bbpd_codes, the zero-offset code first, and their number in
+* bbpd_code_count. Each code's offset is bisected in eight halvings, of +-20 ps at the
+* zero-offset code and +-120 ps at the others, and referred to the pins, positive when
+* the flop calls a divider edge that is on time early. Each run is read on the
+* comparator's latch before the retiming flop, so it can stop at 4.2 ns.
+let index = 0
+while index < bbpd_code_count
+  setplot const
+  let code = bbpd_codes[index]
+  let bitvalue = 1
+  let bit = 0
+  while bit lt 7
+    let level = vsupply*(floor(code/bitvalue) % 2)
+    set bstr = "$&bit"
+    alter vxdut_bbtrim{$bstr} dc = $&level
+    let bitvalue = bitvalue*2
+    let bit = bit + 1
   end
-  let count = count + 1
+
+  let window = 20 + 100*(index gt 0)
+  let early = -window
+  let late = window
+  let pinearly = -window
+  let pinlate = window
+  let count = 0
+  let steps = 8
+  while count lt steps
+    let middle = (early + late)/2
+    let start = 1.5e-9 + middle*1e-12
+    set sstr = "$&start"
+    alter @vstep[pulse] = [ 0 $vstr $sstr 60p 60p 9.94n 20n ]
+    tran 1p 4.2n 0 10p
+    meas tran decision find v(xdut.early) at=4n > /dev/null
+    meas tran tref when v(ref_dtc)=$vh rise=1 > /dev/null
+    meas tran tdiv when v(div_out)=$vh rise=1 > /dev/null
+    let pin = (tdiv - tref)*1e12
+    if decision gt vhalf
+      let early = middle
+      let pinearly = pin
+    else
+      let late = middle
+      let pinlate = pin
+    end
+    let count = count + 1
+  end
+  setplot const
+  let offset = (pinearly + pinlate)/2
+  echo "offset_ps_at_code$&code = $&offset"
+  let index = index + 1
 end
-let offset = (pinearly + pinlate)/2
-echo "offset_signed_ps = $&offset"
 .endc
 .end

@@ -485,6 +485,15 @@ def dtc_table(bit_delays, low, high):
     return table, chosen
 
 
+def straight_dtc_table(low, high):
+    """Delay of every code, straight between each coarse setting's delays at codes 0 and 127."""
+    low, high = np.asarray(low, dtype=float), np.asarray(high, dtype=float)
+    if low.shape != (4,) or high.shape != (4,) or not np.all(high > low):
+        raise BlockError("the DTC table needs four settings, each longer at code 127 than at code 0")
+    share = np.arange(DTC_CODES) / (DTC_CODES - 1)
+    return low[:, None] + (high - low)[:, None] * share
+
+
 def inl(delays):
     """Largest distance of the delays from the line through their ends."""
     delays = np.asarray(delays, dtype=float)
@@ -627,17 +636,45 @@ def edge_jitter(points, folder, text, white_at=1e6, flicker_from=1e3, flicker_to
     return result
 
 
-def run_bbpd(corner, folder, seed):
-    """Signed input offset of the bbpd for one mismatch sample, in seconds."""
-    header = mismatch_header(corner, seed, folder)
+def run_bbpd(corner, folder, seed=None, codes=(BBTRIM_ZERO_CODE,)):
+    """Signed input offset of the bbpd at each trim code, in seconds, the zero-offset code first.
+
+    seed switches the kit's mismatch on with that seed; without one the bbpd is nominal.
+    """
+    if not codes or codes[0] != BBTRIM_ZERO_CODE:
+        raise BlockError(f"the bbpd's codes must start at its zero-offset code {BBTRIM_ZERO_CODE}")
+    header = None if seed is None else mismatch_header(corner, seed, folder)
     extra = bbpd_instance(corner.netlist, "xdut", dict(ref_dtc="ref_dtc", div_out="div_out", ref_clk="ref_clk",
                                                        bb_early="bb_early", vdd="vdd_bbpd", vss="0"))
-    deck = write_deck(corner, "model_bbpd.sp", folder, extra=extra, header=header)
+    if "xdut_bbtrim0" not in extra:
+        raise BlockError("the bbpd has no trim pins to set")
+    deck = write_deck(corner, "model_bbpd.sp", folder, extra=extra, header=header,
+                      vectors=dict(bbpd_codes=codes), counts={"bbpd_code_count": len(codes)})
     text, cpu = run_ngspice(deck)
-    offset = read_values(text, ["offset_signed_ps"])["offset_signed_ps"] * 1e-12
-    if abs(offset) >= 19.9e-12:
-        raise BlockError(f"seed {seed}: the bbpd's offset lies at the end of the +-20 ps search")
-    return offset, cpu
+    names = [f"offset_ps_at_code{code}" for code in codes]
+    values = read_values(text, names)
+    offsets = [values[name] * 1e-12 for name in names]
+    sample = "nominal" if seed is None else f"seed {seed}"
+    if abs(offsets[0]) >= 19.8e-12:
+        raise BlockError(f"bbpd, {sample}: the offset lies at the end of the +-20 ps search")
+    if any(abs(offset) >= 119e-12 for offset in offsets[1:]):
+        raise BlockError(f"bbpd, {sample}: a trim code's offset lies at the end of the +-120 ps search")
+    return offsets, cpu
+
+
+def trim_step(codes, offsets):
+    """Mean trim step from the offsets at the lowest and highest codes; later with a higher code."""
+    codes = np.asarray(codes, dtype=float)
+    offsets = np.asarray(offsets, dtype=float)
+    if codes.size < 2 or codes.shape != offsets.shape or np.ptp(codes) == 0:
+        raise BlockError("the trim step needs offsets at two different codes")
+    if not np.all(np.isfinite(offsets)):
+        raise BlockError("a trim offset is not a number")
+    low, high = np.argmin(codes), np.argmax(codes)
+    step = (offsets[high] - offsets[low]) / (codes[high] - codes[low])
+    if step <= 0:
+        raise BlockError(f"the trim moves the decision {step * 1e12:+.3f} ps a code, not later with a higher code")
+    return float(step)
 
 
 # bias
@@ -673,15 +710,15 @@ PUMP_FIRST_EDGE = 3.5e-9
 def pump_balance(corner, folder, vctrl):
     """The trim level at which the up and dn currents cancel into vctrl, both steered there."""
     deck = write_deck(corner, "model_pump_noise.sp", folder,
-                      vectors=dict(pump_vctrl=[vctrl], pump_trim=[0.9], pump_sweep=[1]))
+                      vectors=dict(pump_vctrl=[vctrl], pump_trim=[0.9], pump_sweep=[1], pump_noise=[0]))
     text, cpu = run_ngspice(deck)
     return read_values(text, ["trim_balance"])["trim_balance"], cpu
 
 
-def pump_static(corner, folder, vctrl, trim):
-    """Static currents at a trim level, vpreset, and the pump's noise file."""
+def pump_static(corner, folder, vctrl, trim, noise=True):
+    """Static currents at a trim level, vpreset, and with noise the pump's noise file."""
     deck = write_deck(corner, "model_pump_noise.sp", folder,
-                      vectors=dict(pump_vctrl=[vctrl], pump_trim=[trim], pump_sweep=[0]))
+                      vectors=dict(pump_vctrl=[vctrl], pump_trim=[trim], pump_sweep=[0], pump_noise=[int(noise)]))
     text, cpu = run_ngspice(deck)
     values = read_values(text, ["i_up_only", "i_dn_only", "i_idle", "vpreset_level"])
     up, down = values["i_up_only"], -values["i_dn_only"]

@@ -41,8 +41,9 @@ set wr_vecnames
 set wr_singlescale
 set sqrnoise
 
-* The bench composes filter_band and filter_vctrl in the const plot.
+* The bench composes filter_band, filter_vctrl and filter_noise in the const plot.
 let band = filter_band[0]
+let with_noise = filter_noise[0]
 alter vselect0 dc = band - 2*floor(band/2)
 alter vselect1 dc = floor(band/2) - 2*floor(band/4)
 alter vselect2 dc = floor(band/4) - 2*floor(band/8)
@@ -57,8 +58,10 @@ let t_imag = imag(v(vtune))
 wrdata lpf_ac.txt z_real z_imag t_real t_imag
 destroy all
 
-noise v(vtune) iac dec 3 1e3 1e8 1
-setplot previous
-wrdata lpf_noise.txt all
+if with_noise > 0
+  noise v(vtune) iac dec 3 1e3 1e8 1
+  setplot previous
+  wrdata lpf_noise.txt all
+end
 .endc
 .end

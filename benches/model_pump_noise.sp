@@ -39,8 +39,8 @@ set wr_vecnames
 set wr_singlescale
 set sqrnoise
 
-* The bench composes pump_vctrl, pump_trim and pump_sweep in the const plot. No KLU here,
-* because it breaks the noise analysis.
+* The bench composes pump_vctrl, pump_trim, pump_sweep and pump_noise in the const plot.
+* No KLU here, because it breaks the noise analysis.
 alter vvctrl dc = pump_vctrl[0]
 let sweep = pump_sweep[0]
 
@@ -71,11 +71,13 @@ else
   destroy all
 
   * both steered into vctrl for the noise
-  alter vup_select dc = 1
-  alter vdn_select dc = 1
-  noise v(sense) vvctrl dec 3 1e3 1e8 1
-  setplot previous
-  wrdata pump_noise.txt all
+  if pump_noise[0] > 0
+    alter vup_select dc = 1
+    alter vdn_select dc = 1
+    noise v(sense) vvctrl dec 3 1e3 1e8 1
+    setplot previous
+    wrdata pump_noise.txt all
+  end
 end
 .endc
 .end

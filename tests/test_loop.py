@@ -2,6 +2,8 @@ import numpy as np
 import pytest
 
 from benches import loop
+from benches import model as model_bench
+from benches import model_blocks as blocks
 from benches.measure import MeasureError
 from tests.cases import tt_parameters
 
@@ -61,111 +63,6 @@ def settle_data(lock_errors_ps, step_errors_ps, step=loop.PHASE_STEP, lead_error
     return data
 
 
-# band choice
-FREQUENCIES = 0.6e9 * 1.059 ** np.arange(16)
-
-
-def test_search_band_keeps_the_nearer_of_the_bracket():
-    # 912.5 MHz lies between bands 7 (0.894 GHz) and 8 (0.947 GHz), nearer 7
-    slower, faster = FREQUENCIES[7], FREQUENCIES[8]
-    assert slower < loop.TARGET_HZ < faster
-    assert loop.search_band(FREQUENCIES, loop.TARGET_HZ) == 7
-    # moved so that band 8 is nearer
-    assert loop.search_band(FREQUENCIES * 0.975, loop.TARGET_HZ) == 8
-
-
-def test_search_band_ends_and_order():
-    assert loop.search_band(FREQUENCIES, 0.5e9) == 0
-    assert loop.search_band(FREQUENCIES, 2e9) == 15
-    with pytest.raises(loop.LoopError):
-        loop.search_band(FREQUENCIES[::-1], loop.TARGET_HZ)
-    with pytest.raises(loop.LoopError):
-        loop.search_band(FREQUENCIES[:15], loop.TARGET_HZ)
-
-
-def test_band_curves_scale_the_measured_shape():
-    tunes = np.array(loop.CURVE_TUNES)
-    curve = (tunes, 0.9e9 * (1 + 0.08 * (tunes - 0.85)))
-    curves = loop.band_curves(FREQUENCIES, 8, curve)
-    assert np.allclose(curves[8][1], curve[1])
-    # band 3 passes through its own 0.85 V point with band 8's shape
-    assert np.interp(0.85, *curves[3]) == pytest.approx(FREQUENCIES[3])
-    assert curves[3][1][-1] / curves[3][1][0] == pytest.approx(curve[1][-1] / curve[1][0])
-
-
-# DTC
-SEARCH_LOG = """coarse setting 0 spans 1.200000e-09 s from 1.100000e-09 s
-coarse setting 1 spans 1.468000e-09 s from 1.170000e-09 s
-coarse setting 2 spans 1.700000e-09 s from 1.250000e-09 s
-coarse setting 3 spans 1.900000e-09 s from 1.300000e-09 s
-coarse = 1.000000e+00
-"""
-
-
-def test_dtc_table_is_straight_between_the_searched_codes():
-    table = loop.dtc_table(loop.dtc_spans(SEARCH_LOG))
-    assert table.shape == (4, 128)
-    assert table[1, 0] == pytest.approx(1.17e-9)
-    assert table[1, 127] == pytest.approx(1.17e-9 + 1.468e-9)
-    assert table[3, 64] == pytest.approx(1.3e-9 + 1.9e-9 * 64 / 127)
-
-
-def test_dtc_spans_fail_on_a_missing_or_garbled_setting():
-    with pytest.raises(loop.LoopError, match="not 0 to 3"):
-        loop.dtc_spans(SEARCH_LOG.replace("coarse setting 2 spans", "coarse setting 9 spans"))
-    with pytest.raises(loop.LoopError):
-        loop.dtc_spans(SEARCH_LOG.replace("spans 1.900000e-09", "spans -1.900000e-09"))
-
-
-# pump
-PUMP_LOG = """vctrl V    trim V    up uA     dn uA     mismatch %
-0.400      held      98.490    97.137    1.383
-0.700      held      98.438    98.839    0.407
-1.300      0.8865    97.523    97.547    0.025
-0.400      0.9427    98.491    98.259    0.236
-0.700      0.9141    98.379    98.193    0.190
-1.000      0.8995    98.143    98.146    0.003
-mismatch_pct = 0.235913
-"""
-
-
-def test_pump_points_take_the_trimmed_rows_at_the_lock_voltage():
-    points = loop.pump_points(PUMP_LOG)
-    assert points[:, 0].tolist() == [0.4, 0.7, 1.0, 1.3]
-    assert loop.at_level(points, 1, 0.85) == pytest.approx((0.9141 + 0.8995) / 2)
-    assert loop.at_level(points, 2, 0.4) == pytest.approx(98.491e-6)
-    assert loop.at_level(points, 3, 1.3) == pytest.approx(97.547e-6)
-    with pytest.raises(loop.LoopError):
-        loop.at_level(points, 1, 1.35)
-
-
-def test_pump_points_fail_without_trimmed_rows():
-    with pytest.raises(loop.LoopError):
-        loop.pump_points("vctrl V    trim V    up uA     dn uA     mismatch %\n0.400      held      98.4    97.1    1.3\n")
-
-
-# filter
-def test_ladder_recovers_the_parts():
-    frequency = np.geomspace(1e4, 1e8, 81)
-    s = 2j * np.pi * frequency
-    # the first-cut filter, and one with R3 above R1 and a smaller C2
-    for parts in ((14e3, 62e-12, 2.07e-12, 10e3, 1.33e-12), (16.2e3, 61.9e-12, 1.38e-12, 25.4e3, 0.83e-12)):
-        r1, c1, c2, r3, c3 = parts
-        z_in = 1 / (s * c2 + s * c1 / (1 + s * r1 * c1) + s * c3 / (1 + s * r3 * c3))
-        z_tune = z_in / (1 + s * r3 * c3)
-        assert loop.ladder(frequency, z_in, z_tune) == pytest.approx(parts, rel=0.01)
-
-
-def test_ladder_fails_on_a_garbled_response():
-    frequency = np.geomspace(1e4, 1e8, 81)
-    with pytest.raises(loop.LoopError):
-        loop.ladder(frequency[:5], np.ones(5), np.ones(5))
-    z = np.full(frequency.size, 1e3 + 0j)
-    z[10] = np.nan
-    with pytest.raises(loop.LoopError):
-        loop.ladder(frequency, z, z)
-
-
 # model
 def test_step_error_pct_known_answer_and_a_factor_of_two():
     response = -200.0 * np.exp(-np.arange(40) / 8.0)
@@ -214,12 +111,58 @@ def test_model_lock_and_step_at_tt():
     assert step.shape == (loop.STEP_CYCLES,)
     # the reference moved later, so the divider is early at first: the error starts near -200 ps
     assert step[0] - lock["static_s"] == pytest.approx(-200e-12, abs=10e-12)
-    presets = loop.presets_from(parameters, lock, lambda vctrl: 0.9)
+    presets = loop.presets_from(parameters, lock, 0.9)
     assert presets.kvco_hz_per_v == pytest.approx(parameters.kvco_hz_per_v(8, lock["vtune"]))
     assert presets.trim == 0.9
     assert presets.icp == pytest.approx(100e-6)
     assert presets.dtc_step * 127 == pytest.approx(parameters.dtc_delay_s[lock["coarse"]][127]
                                                    - parameters.dtc_delay_s[lock["coarse"]][0])
+
+
+def tt_extraction(measured):
+    parameters = tt_parameters.parameters()
+    ring = dict(measured=list(measured), points={}, cpu=10.0)
+    return model_bench.Extraction(parameters=parameters, trim_v=0.91, ring=ring, other={"cpu": 20.0}, misfit_db=0.1)
+
+
+def test_corner_parameters_take_the_extraction_without_noise_or_mismatch(tmp_path, monkeypatch):
+    asked = {}
+
+    def extract(corner, log, scope):
+        asked.update(scope=scope, folder=corner.folder)
+        return tt_extraction([8])
+
+    def add_band(*arguments):
+        raise AssertionError("band 8 was measured")
+
+    monkeypatch.setattr(model_bench, "extract_parameters", extract)
+    monkeypatch.setattr(model_bench, "add_band_curve", add_band)
+    corner = loop.Corner("tt", 1.8, 27, tmp_path / "h", tmp_path / "n", tmp_path)
+    extraction, lock = loop.corner_parameters(corner, print)
+    scope = asked["scope"]
+    assert scope.ratios == (loop.RATIO,) and scope.nominal == loop.RATIO == 18.25
+    assert not scope.noise and not scope.dtc_bits and scope.bbpd_seeds == ()
+    assert asked["folder"] == tmp_path / "blocks"
+    assert lock["band"] == 8 and extraction.trim_v == 0.91
+
+
+def test_corner_parameters_measure_the_band_the_model_keeps(tmp_path, monkeypatch):
+    added = []
+
+    def add_band(corner, extraction, band, log):
+        added.append(band)
+        return tt_extraction([7, band])
+
+    monkeypatch.setattr(model_bench, "extract_parameters", lambda corner, log, scope: tt_extraction([7]))
+    monkeypatch.setattr(model_bench, "add_band_curve", add_band)
+    corner = loop.Corner("tt", 1.8, 27, tmp_path / "h", tmp_path / "n", tmp_path)
+    extraction, lock = loop.corner_parameters(corner, print)
+    assert added == [8] and extraction.ring["measured"] == [7, 8]
+
+    # a model that still keeps a band without a curve fails
+    monkeypatch.setattr(model_bench, "add_band_curve", lambda corner, extraction, band, log: tt_extraction([7]))
+    with pytest.raises(loop.LoopError, match="band 8"):
+        loop.corner_parameters(corner, print)
 
 
 # settling run
@@ -343,7 +286,7 @@ def test_edges_fail_on_a_missing_node():
 
 def test_corner_needs_signoff_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    with pytest.raises(loop.LoopError):
+    with pytest.raises(blocks.BlockError):
         loop.Corner.from_environment()
 
 

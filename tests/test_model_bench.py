@@ -313,3 +313,115 @@ def test_ladder_fit_recovers_the_drawn_values():
     found, misfit = blocks.fit_ladder(frequency, ladder(*values)(frequency), tuple(1.3 * v for v in values))
     assert found == pytest.approx(values, rel=5e-3)
     assert misfit < 1e-3
+
+
+# bbpd
+BBPD_LOG = "offset_ps_at_code64 = -0.26\noffset_ps_at_code0 = -77.62\noffset_ps_at_code127 = 74.27\n"
+
+
+def bbpd_netlist(tmp_path):
+    trims = " ".join(f"bbtrim{bit}" for bit in range(7))
+    path = tmp_path / "cells.spice"
+    path.write_text(f".subckt bbpd ref_dtc div_out ref_clk {trims} bb_early vdd vss\n.ends\n")
+    return blocks.Corner("tt", 1.8, 27, tmp_path / "header.spice", path, tmp_path)
+
+
+def test_bbpd_offsets_by_code_and_the_trim_step(tmp_path, monkeypatch):
+    corner = bbpd_netlist(tmp_path)
+    monkeypatch.setattr(blocks, "run_ngspice", lambda deck: (BBPD_LOG, 2.0))
+    offsets, cpu = blocks.run_bbpd(corner, tmp_path / "bbpd", None, (64, 0, 127))
+    assert offsets == pytest.approx([-0.26e-12, -77.62e-12, 74.27e-12])
+    deck = (tmp_path / "bbpd" / "run.sp").read_text()
+    assert "compose bbpd_codes values 64 0 127 127" in deck and "let bbpd_code_count = 3" in deck
+    # 151.89 ps over 127 codes, later with a higher code
+    assert blocks.trim_step((64, 0, 127), offsets) == pytest.approx(1.196e-12, rel=1e-3)
+
+
+def test_trim_step_must_move_the_decision_later_with_the_code():
+    with pytest.raises(blocks.BlockError, match="not later"):
+        blocks.trim_step((64, 0, 127), [0.0, 76e-12, -76e-12])
+    with pytest.raises(blocks.BlockError):
+        blocks.trim_step((64,), [0.0])
+    with pytest.raises(blocks.BlockError):
+        blocks.trim_step((64, 0, 127), [0.0, float("nan"), 76e-12])
+
+
+def test_bbpd_run_fails_on_a_missing_code_a_search_end_or_the_wrong_first_code(tmp_path, monkeypatch):
+    corner = bbpd_netlist(tmp_path)
+    monkeypatch.setattr(blocks, "run_ngspice", lambda deck: (BBPD_LOG.replace("code127", "code126"), 2.0))
+    with pytest.raises(blocks.BlockError, match="offset_ps_at_code127"):
+        blocks.run_bbpd(corner, tmp_path / "a", None, (64, 0, 127))
+    monkeypatch.setattr(blocks, "run_ngspice", lambda deck: (BBPD_LOG.replace("74.27", "119.67"), 2.0))
+    with pytest.raises(blocks.BlockError, match="120 ps"):
+        blocks.run_bbpd(corner, tmp_path / "b", None, (64, 0, 127))
+    monkeypatch.setattr(blocks, "run_ngspice", lambda deck: (BBPD_LOG.replace("-0.26", "-19.98"), 2.0))
+    with pytest.raises(blocks.BlockError, match="20 ps"):
+        blocks.run_bbpd(corner, tmp_path / "c", None, (64,))
+    with pytest.raises(blocks.BlockError, match="zero-offset"):
+        blocks.run_bbpd(corner, tmp_path / "d", None, (0, 127))
+
+
+@pytest.mark.parametrize("offsets", [[-10.9e-12, 4.0e-12, 7.5e-12], [7.5e-12, 4.0e-12, -10.9e-12]])
+def test_worst_offset_keeps_its_sign_in_either_order(offsets):
+    assert bench.worst_offset(offsets) == -10.9e-12
+
+
+def test_worst_offset_of_nothing_fails():
+    with pytest.raises(blocks.BlockError):
+        bench.worst_offset([])
+    with pytest.raises(blocks.BlockError):
+        bench.worst_offset([1e-12, float("nan")])
+
+
+# extraction for another bench
+def test_extraction_needs_its_nominal_ratio_and_the_dtc_bits_for_noise():
+    with pytest.raises(ValueError, match="nominal"):
+        bench.extract_parameters(None, print, bench.Scope(ratios=(16.0,), nominal=18.25))
+    with pytest.raises(ValueError, match="dtc_bits"):
+        bench.extract_parameters(None, print, bench.Scope(dtc_bits=False))
+
+
+def test_straight_dtc_table_runs_between_the_ends():
+    low = np.array([1.0, 1.1, 1.2, 1.3]) * 1e-9
+    high = low + np.array([1.1, 1.4, 1.8, 2.3]) * 1e-9
+    table = blocks.straight_dtc_table(low, high)
+    assert table.shape == (4, 128)
+    assert table[2, 0] == pytest.approx(1.2e-9) and table[2, 127] == pytest.approx(3.0e-9)
+    assert table[1, 64] == pytest.approx(1.1e-9 + 1.4e-9 * 64 / 127)
+    with pytest.raises(blocks.BlockError):
+        blocks.straight_dtc_table(high, low)
+    with pytest.raises(blocks.BlockError):
+        blocks.straight_dtc_table(low[:3], high[:3])
+
+
+def test_a_band_added_later_gets_its_own_curve(tmp_path, monkeypatch):
+    from tests.cases import tt_parameters
+
+    parameters = tt_parameters.parameters()
+    preset = {band: float(np.interp(0.85, *parameters.curve(band))) for band in range(16)}
+    points = {band: {0.85: preset[band]} for band in range(16)}
+    points[8] = dict(zip(*map(list, parameters.curve(8))))
+    curves = bench.band_curves(points)
+    ring = dict(points=points, curves=curves, measured=[8], preset=np.array([preset[b] for b in range(16)]),
+                cpu=5.0)
+    extraction = bench.Extraction(parameters=parameters, trim_v=0.9, ring=ring, other={"cpu": 1.0}, misfit_db=0.1)
+    corner = blocks.Corner("tt", 1.8, 27, tmp_path / "h", tmp_path / "n", tmp_path)
+    assert bench.add_band_curve(corner, extraction, 8, print) is extraction
+
+    # band 7 measured with twice band 8's gain around its own preset point
+    def ring_runs(corner, folder, bands, tunes, periods, **keywords):
+        assert set(bands) == {7} and len(set(np.round(periods, 15))) == 1
+        tunes = np.asarray(tunes)
+        return preset[7] * (1 + 0.17 * (tunes - 0.85)), np.zeros(tunes.size), 3.0
+
+    monkeypatch.setattr(blocks, "ring_runs", ring_runs)
+    added = bench.add_band_curve(corner, extraction, 7, print)
+    vtune, frequency = added.parameters.curve(7)
+    assert frequency[-1] / frequency[0] == pytest.approx((1 + 0.17 * 0.45) / (1 - 0.17 * 0.45))
+    assert added.ring["measured"] == [7, 8] and added.cpu_s == pytest.approx(9.0)
+    # band 8 keeps its curve, a band below now borrows band 7's shape, and one above still band 8's
+    assert np.allclose(added.parameters.curve(8)[1], parameters.curve(8)[1])
+    low = added.parameters.curve(3)[1]
+    assert low[-1] / low[0] == pytest.approx(frequency[-1] / frequency[0])
+    assert np.allclose(added.parameters.curve(12)[1], curves[12][1])
+    assert extraction.ring["measured"] == [8]
