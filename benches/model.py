@@ -167,21 +167,20 @@ def ring_chain(corner, log, scope):
 
 # the other blocks
 def bbpd_runs(corner, folder, seeds, log):
-    """The bbpd's offset at its zero-offset code for each seed, and its mean trim step.
+    """The bbpd's offset for each seed, and its mean trim step from the first run.
 
-    The first run also bisects at both ends of the trim. With no seeds, one nominal run.
+    With no seeds, one nominal run.
     """
     cpu = 0.0
     offsets = []
     step = None
     for seed in seeds or (None,):
-        codes = (blocks.BBTRIM_ZERO_CODE,) + (BBTRIM_ENDS if step is None else ())
         name = "bbpd" if seed is None else f"bbpd_seed{seed}"
-        found, used = blocks.run_bbpd(corner, folder / name, seed, codes)
+        offset, delays, used = blocks.run_bbpd(corner, folder / name, seed, BBTRIM_ENDS if step is None else ())
         cpu += used
-        offsets.append(found[0])
+        offsets.append(offset)
         if step is None:
-            step = blocks.trim_step(codes, found)
+            step = blocks.trim_step(BBTRIM_ENDS, delays)
     where = "nominal" if not seeds else "with mismatch, seeds " + ", ".join(str(seed) for seed in seeds)
     log(f"model: bbpd offset {where}: " + ", ".join(f"{1e12 * offset:+.2f}" for offset in offsets)
         + f" ps; trim step {1e12 * step:.3f} ps from codes {BBTRIM_ENDS[0]} to {BBTRIM_ENDS[1]}")

@@ -38,11 +38,11 @@ let vhalf = vsupply/2
 set vstr = "$&vsupply"
 set vh = "$&vhalf"
 
-* The bench composes bbpd_codes, the zero-offset code first, and their number in
-* bbpd_code_count. Each code's offset is bisected in eight halvings, of +-20 ps at the
-* zero-offset code and +-120 ps at the others, and referred to the pins, positive when
-* the flop calls a divider edge that is on time early. Each run is read on the
-* comparator's latch before the retiming flop, so it can stop at 4.2 ns.
+* The bench composes bbpd_codes and delay_codes, with their numbers in bbpd_code_count
+* and delay_code_count. Each of bbpd_codes has its offset bisected in eight halvings of
+* +-20 ps, referred to the pins, positive when the flop calls a divider edge that is on
+* time early. Each run is read on the comparator's latch before the retiming flop, so it
+* can stop at 4.2 ns.
 let index = 0
 while index < bbpd_code_count
   setplot const
@@ -57,14 +57,12 @@ while index < bbpd_code_count
     let bit = bit + 1
   end
 
-  let window = 20 + 100*(index gt 0)
-  let early = -window
-  let late = window
-  let pinearly = -window
-  let pinlate = window
+  let early = -20
+  let late = 20
+  let pinearly = -20
+  let pinlate = 20
   let count = 0
-  let steps = 8
-  while count lt steps
+  while count lt 8
     let middle = (early + late)/2
     let start = 1.5e-9 + middle*1e-12
     set sstr = "$&start"
@@ -86,6 +84,31 @@ while index < bbpd_code_count
   setplot const
   let offset = (pinearly + pinlate)/2
   echo "offset_ps_at_code$&code = $&offset"
+  let index = index + 1
+end
+
+* The trim's delay at each of delay_codes, from one run each: the area between ref_dtc
+* and the input pair's reference gate over a fixed window, which is smooth from code to
+* code where the crossings scatter with the time step.
+alter @vstep[pulse] = [ 0 $vstr 1.5n 60p 60p 9.94n 20n ]
+let index = 0
+while index < delay_code_count
+  setplot const
+  let code = delay_codes[index]
+  let bitvalue = 1
+  let bit = 0
+  while bit lt 7
+    let level = vsupply*(floor(code/bitvalue) % 2)
+    set bstr = "$&bit"
+    alter vxdut_bbtrim{$bstr} dc = $&level
+    let bitvalue = bitvalue*2
+    let bit = bit + 1
+  end
+  tran 1p 4n 0 10p
+  meas tran area_ref integ v(ref_dtc) from=1.3n to=3.5n > /dev/null
+  meas tran area_sense integ v(xdut.ref_sense) from=1.3n to=3.5n > /dev/null
+  let delay = (area_ref - area_sense)/vsupply*1e12
+  echo "delay_ps_at_code$&code = $&delay"
   let index = index + 1
 end
 .endc

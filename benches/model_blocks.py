@@ -636,42 +636,41 @@ def edge_jitter(points, folder, text, white_at=1e6, flicker_from=1e3, flicker_to
     return result
 
 
-def run_bbpd(corner, folder, seed=None, codes=(BBTRIM_ZERO_CODE,)):
-    """Signed input offset of the bbpd at each trim code, in seconds, the zero-offset code first.
+def run_bbpd(corner, folder, seed=None, delay_codes=()):
+    """Signed input offset of the bbpd at its zero-offset code, and the trim's delay at each of
+    delay_codes, in seconds.
 
     seed switches the kit's mismatch on with that seed; without one the bbpd is nominal.
     """
-    if not codes or codes[0] != BBTRIM_ZERO_CODE:
-        raise BlockError(f"the bbpd's codes must start at its zero-offset code {BBTRIM_ZERO_CODE}")
     header = None if seed is None else mismatch_header(corner, seed, folder)
     extra = bbpd_instance(corner.netlist, "xdut", dict(ref_dtc="ref_dtc", div_out="div_out", ref_clk="ref_clk",
                                                        bb_early="bb_early", vdd="vdd_bbpd", vss="0"))
     if "xdut_bbtrim0" not in extra:
         raise BlockError("the bbpd has no trim pins to set")
-    deck = write_deck(corner, "model_bbpd.sp", folder, extra=extra, header=header,
-                      vectors=dict(bbpd_codes=codes), counts={"bbpd_code_count": len(codes)})
+    # a list of no codes still needs one entry for compose
+    vectors = dict(bbpd_codes=[BBTRIM_ZERO_CODE], delay_codes=list(delay_codes) or [BBTRIM_ZERO_CODE])
+    deck = write_deck(corner, "model_bbpd.sp", folder, extra=extra, header=header, vectors=vectors,
+                      counts={"bbpd_code_count": 1, "delay_code_count": len(delay_codes)})
     text, cpu = run_ngspice(deck)
-    names = [f"offset_ps_at_code{code}" for code in codes]
+    names = [f"offset_ps_at_code{BBTRIM_ZERO_CODE}"] + [f"delay_ps_at_code{code}" for code in delay_codes]
     values = read_values(text, names)
-    offsets = [values[name] * 1e-12 for name in names]
-    sample = "nominal" if seed is None else f"seed {seed}"
-    if abs(offsets[0]) >= 19.8e-12:
+    offset = values[names[0]] * 1e-12
+    if not np.isfinite(offset) or abs(offset) >= 19.8e-12:
+        sample = "nominal" if seed is None else f"seed {seed}"
         raise BlockError(f"bbpd, {sample}: the offset lies at the end of the +-20 ps search")
-    if any(abs(offset) >= 119e-12 for offset in offsets[1:]):
-        raise BlockError(f"bbpd, {sample}: a trim code's offset lies at the end of the +-120 ps search")
-    return offsets, cpu
+    return offset, [values[name] * 1e-12 for name in names[1:]], cpu
 
 
-def trim_step(codes, offsets):
-    """Mean trim step from the offsets at the lowest and highest codes; later with a higher code."""
+def trim_step(codes, delays):
+    """Mean trim step from the delays at the lowest and highest codes; later with a higher code."""
     codes = np.asarray(codes, dtype=float)
-    offsets = np.asarray(offsets, dtype=float)
-    if codes.size < 2 or codes.shape != offsets.shape or np.ptp(codes) == 0:
-        raise BlockError("the trim step needs offsets at two different codes")
-    if not np.all(np.isfinite(offsets)):
-        raise BlockError("a trim offset is not a number")
+    delays = np.asarray(delays, dtype=float)
+    if codes.size < 2 or codes.shape != delays.shape or np.ptp(codes) == 0:
+        raise BlockError("the trim step needs delays at two different codes")
+    if not np.all(np.isfinite(delays)):
+        raise BlockError("a trim delay is not a number")
     low, high = np.argmin(codes), np.argmax(codes)
-    step = (offsets[high] - offsets[low]) / (codes[high] - codes[low])
+    step = (delays[high] - delays[low]) / (codes[high] - codes[low])
     if step <= 0:
         raise BlockError(f"the trim moves the decision {step * 1e12:+.3f} ps a code, not later with a higher code")
     return float(step)

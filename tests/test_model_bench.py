@@ -316,49 +316,56 @@ def test_ladder_fit_recovers_the_drawn_values():
 
 
 # bbpd
-BBPD_LOG = "offset_ps_at_code64 = -0.26\noffset_ps_at_code0 = -77.62\noffset_ps_at_code127 = 74.27\n"
+BBPD_LOG = "offset_ps_at_code64 = -0.22\ndelay_ps_at_code0 = 464.04\ndelay_ps_at_code127 = 616.70\n"
 
 
 def bbpd_netlist(tmp_path):
     trims = " ".join(f"bbtrim{bit}" for bit in range(7))
     path = tmp_path / "cells.spice"
     path.write_text(f".subckt bbpd ref_dtc div_out ref_clk {trims} bb_early vdd vss\n.ends\n")
+    (tmp_path / "header.spice").write_text("* tt\n.param MC_MM_SWITCH=0\n.option seed=1\n")
     return blocks.Corner("tt", 1.8, 27, tmp_path / "header.spice", path, tmp_path)
 
 
-def test_bbpd_offsets_by_code_and_the_trim_step(tmp_path, monkeypatch):
+def test_bbpd_offset_delays_and_the_trim_step(tmp_path, monkeypatch):
     corner = bbpd_netlist(tmp_path)
     monkeypatch.setattr(blocks, "run_ngspice", lambda deck: (BBPD_LOG, 2.0))
-    offsets, cpu = blocks.run_bbpd(corner, tmp_path / "bbpd", None, (64, 0, 127))
-    assert offsets == pytest.approx([-0.26e-12, -77.62e-12, 74.27e-12])
+    offset, delays, cpu = blocks.run_bbpd(corner, tmp_path / "bbpd", None, (0, 127))
+    assert offset == pytest.approx(-0.22e-12)
+    assert delays == pytest.approx([464.04e-12, 616.70e-12])
     deck = (tmp_path / "bbpd" / "run.sp").read_text()
-    assert "compose bbpd_codes values 64 0 127 127" in deck and "let bbpd_code_count = 3" in deck
-    # 151.89 ps over 127 codes, later with a higher code
-    assert blocks.trim_step((64, 0, 127), offsets) == pytest.approx(1.196e-12, rel=1e-3)
+    assert "compose delay_codes values 0 127 127" in deck and "let delay_code_count = 2" in deck
+    # 152.66 ps over 127 codes, later with a higher code
+    assert blocks.trim_step((0, 127), delays) == pytest.approx(1.2020e-12, rel=1e-3)
+    # a run without delay codes still composes a vector, and counts none
+    offset, delays, _ = blocks.run_bbpd(corner, tmp_path / "seed", None)
+    assert delays == [] and "let delay_code_count = 0" in (tmp_path / "seed" / "run.sp").read_text()
 
 
 def test_trim_step_must_move_the_decision_later_with_the_code():
     with pytest.raises(blocks.BlockError, match="not later"):
-        blocks.trim_step((64, 0, 127), [0.0, 76e-12, -76e-12])
+        blocks.trim_step((0, 127), [616.7e-12, 464.0e-12])
+    assert blocks.trim_step((127, 0), [616.7e-12, 464.0e-12]) == pytest.approx(1.202e-12, rel=1e-3)
     with pytest.raises(blocks.BlockError):
         blocks.trim_step((64,), [0.0])
     with pytest.raises(blocks.BlockError):
-        blocks.trim_step((64, 0, 127), [0.0, float("nan"), 76e-12])
+        blocks.trim_step((0, 127), [float("nan"), 616.7e-12])
 
 
-def test_bbpd_run_fails_on_a_missing_code_a_search_end_or_the_wrong_first_code(tmp_path, monkeypatch):
+def test_bbpd_run_fails_on_a_missing_code_or_a_search_end(tmp_path, monkeypatch):
     corner = bbpd_netlist(tmp_path)
     monkeypatch.setattr(blocks, "run_ngspice", lambda deck: (BBPD_LOG.replace("code127", "code126"), 2.0))
-    with pytest.raises(blocks.BlockError, match="offset_ps_at_code127"):
-        blocks.run_bbpd(corner, tmp_path / "a", None, (64, 0, 127))
-    monkeypatch.setattr(blocks, "run_ngspice", lambda deck: (BBPD_LOG.replace("74.27", "119.67"), 2.0))
-    with pytest.raises(blocks.BlockError, match="120 ps"):
-        blocks.run_bbpd(corner, tmp_path / "b", None, (64, 0, 127))
-    monkeypatch.setattr(blocks, "run_ngspice", lambda deck: (BBPD_LOG.replace("-0.26", "-19.98"), 2.0))
-    with pytest.raises(blocks.BlockError, match="20 ps"):
-        blocks.run_bbpd(corner, tmp_path / "c", None, (64,))
-    with pytest.raises(blocks.BlockError, match="zero-offset"):
-        blocks.run_bbpd(corner, tmp_path / "d", None, (0, 127))
+    with pytest.raises(blocks.BlockError, match="delay_ps_at_code127"):
+        blocks.run_bbpd(corner, tmp_path / "a", None, (0, 127))
+    monkeypatch.setattr(blocks, "run_ngspice", lambda deck: (BBPD_LOG.replace("616.70", "6l6.70"), 2.0))
+    with pytest.raises(blocks.BlockError, match="not a number"):
+        blocks.run_bbpd(corner, tmp_path / "b", None, (0, 127))
+    monkeypatch.setattr(blocks, "run_ngspice", lambda deck: (BBPD_LOG.replace("-0.22", "-19.92"), 2.0))
+    with pytest.raises(blocks.BlockError, match="seed 2: the offset lies at the end"):
+        blocks.run_bbpd(corner, tmp_path / "c", 2)
+    # the seed's run includes the header with the kit's mismatch on
+    assert "header_seed2.spice" in (tmp_path / "c" / "run.sp").read_text().splitlines()[1]
+    assert ".param MC_MM_SWITCH=1" in (tmp_path / "c" / "header_seed2.spice").read_text()
 
 
 @pytest.mark.parametrize("offsets", [[-10.9e-12, 4.0e-12, 7.5e-12], [7.5e-12, 4.0e-12, -10.9e-12]])
