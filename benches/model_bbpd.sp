@@ -39,8 +39,8 @@ set vstr = "$&vsupply"
 set vh = "$&vhalf"
 
 * The bench composes bbpd_codes and delay_codes, with their numbers in bbpd_code_count
-* and delay_code_count. Each of bbpd_codes has its offset bisected in eight halvings of
-* +-20 ps, referred to the pins, positive when the flop calls a divider edge that is on
+* and delay_code_count. Each of bbpd_codes has its offset bisected in nine halvings of
+* +-40 ps, referred to the pins, positive when the flop calls a divider edge that is on
 * time early. Each run is read on the comparator's latch before the retiming flop, so it
 * can stop at 4.2 ns.
 let index = 0
@@ -57,12 +57,12 @@ while index < bbpd_code_count
     let bit = bit + 1
   end
 
-  let early = -20
-  let late = 20
-  let pinearly = -20
-  let pinlate = 20
+  let early = -40
+  let late = 40
+  let pinearly = -40
+  let pinlate = 40
   let count = 0
-  while count lt 8
+  while count lt 9
     let middle = (early + late)/2
     let start = 1.5e-9 + middle*1e-12
     set sstr = "$&start"

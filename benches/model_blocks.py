@@ -655,9 +655,9 @@ def run_bbpd(corner, folder, seed=None, delay_codes=()):
     names = [f"offset_ps_at_code{BBTRIM_ZERO_CODE}"] + [f"delay_ps_at_code{code}" for code in delay_codes]
     values = read_values(text, names)
     offset = values[names[0]] * 1e-12
-    if not np.isfinite(offset) or abs(offset) >= 19.8e-12:
+    if not np.isfinite(offset) or abs(offset) >= 39.8e-12:
         sample = "nominal" if seed is None else f"seed {seed}"
-        raise BlockError(f"bbpd, {sample}: the offset lies at the end of the +-20 ps search")
+        raise BlockError(f"bbpd, {sample}: the offset lies at the end of the +-40 ps search")
     return offset, [values[name] * 1e-12 for name in names[1:]], cpu
 
 
