@@ -50,7 +50,12 @@ RING_TABLE_TOLERANCE = 2e-3
 # model
 MODEL_SEED = 1
 MODEL_CYCLE_LIMIT = 4000
+# After lock the model runs on in blocks until G holds within a quarter code over a block. At
+# ss_hot its calibration ends some 20 codes high and tracking takes about 1600 cycles to finish.
 MODEL_SETTLE_CYCLES = 300
+MODEL_SETTLE_BLOCK = 100
+MODEL_SETTLE_LIMIT = 4000
+GAIN_SETTLED = 64
 
 # lead-in of every loop run
 # The reference gives one edge at LEAD_REFERENCE, after the divider's first rising edge (24.5 ns at
@@ -154,10 +159,21 @@ def corner_parameters(corner, log):
 
 # model
 def model_lock(parameters):
-    """The model's loop from power-up to lock and 300 cycles on: its codes, voltages and static error."""
+    """The model's loop from power-up to lock and on until G has settled: its codes, voltages, static
+    error and the cycles it ran after lock."""
     loop = discrete.start(parameters, WORD, seed=MODEL_SEED)
     loop.run_until_locked(MODEL_CYCLE_LIMIT)
-    loop.run_cycles(MODEL_SETTLE_CYCLES)
+    loop.run_cycles(MODEL_SETTLE_CYCLES - MODEL_SETTLE_BLOCK)
+    settle = MODEL_SETTLE_CYCLES - MODEL_SETTLE_BLOCK
+    while True:
+        before = loop.control.gain
+        loop.run_cycles(MODEL_SETTLE_BLOCK)
+        settle += MODEL_SETTLE_BLOCK
+        if abs(loop.control.gain - before) <= GAIN_SETTLED:
+            break
+        if settle >= MODEL_SETTLE_LIMIT:
+            raise LoopError(f"the model's G still moved {abs(loop.control.gain - before) / 256:.2f} codes in the "
+                            f"last {MODEL_SETTLE_BLOCK} of {settle} cycles after lock")
     outputs = loop.control.outputs()
     if not loop.control.ref.lock:
         raise LoopError("the model lost lock in the cycles after it was asserted")
@@ -167,13 +183,13 @@ def model_lock(parameters):
     zero, vctrl, vtune = loop.plant.state
     return dict(band=int(outputs["band"]), coarse=int(outputs["coarse"]), gain=int(loop.control.gain),
                 bbtrim=int(outputs["bbtrim"]), vctrl=float(vctrl), vtune=float(vtune), zero=float(zero),
-                static_s=float(np.mean(errors)))
+                static_s=float(np.mean(errors)), settle_cycles=settle)
 
 
-def model_step(parameters):
+def model_step(parameters, settle_cycles):
     """The model's detector error, cycle by cycle, after the reference moves 200 ps later from the same lock."""
     return discrete.phase_step_response(parameters, WORD, step_s=PHASE_STEP, cycles=STEP_CYCLES, seed=MODEL_SEED,
-                                        settle_cycles=MODEL_SETTLE_CYCLES, cycle_limit=MODEL_CYCLE_LIMIT)
+                                        settle_cycles=settle_cycles, cycle_limit=MODEL_CYCLE_LIMIT)
 
 
 def block_averages(errors, size=AVERAGE_CYCLES):
@@ -631,14 +647,15 @@ def main(argv=None):
     (corner.folder / "parameters.json").write_text(parameters.to_json())
 
     before = resource.getrusage(resource.RUSAGE_SELF)
-    model_response = (model_step(parameters) - lock["static_s"]) * 1e12
+    model_response = (model_step(parameters, lock["settle_cycles"]) - lock["static_s"]) * 1e12
     after = resource.getrusage(resource.RUSAGE_SELF)
     model_cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     presets = presets_from(parameters, lock, extraction.trim_v)
     (corner.folder / "presets.json").write_text(json.dumps(presets.__dict__, indent=1))
     log(f"loop: model locked and calibrated: band {presets.band}, coarse {presets.coarse}, G {presets.gain / 256:.3f}, "
         f"bbtrim {presets.bbtrim}, vtune {presets.vtune:.4f} V, trim {presets.trim:.4f} V, "
-        f"static error {presets.static_s * 1e12:+.1f} ps, of which the pump's {parameters.static_phase_error_s * 1e12:+.1f}")
+        f"static error {presets.static_s * 1e12:+.1f} ps (the pump's own {parameters.static_phase_error_s * 1e12:+.1f}), "
+        f"{lock['settle_cycles']} cycles after lock")
 
     swapped = SETTLING_STAND_INS
     log(f"loop: settling run from the lock point, {SETTLE_LEAD_CYCLES} cycles of lead and a lock window of "
@@ -671,7 +688,7 @@ def main(argv=None):
     figures["model_cpu_s"] = model_cpu
     figures.update(band=presets.band, coarse=presets.coarse, gain=presets.gain / 256, bbtrim=presets.bbtrim,
                    vtune_preset_v=presets.vtune, kvco_mhz_per_v=presets.kvco_hz_per_v / 1e6,
-                   model_static_error_ps=presets.static_s * 1e12,
+                   model_static_error_ps=presets.static_s * 1e12, model_settle_cycles=lock["settle_cycles"],
                    pump_static_error_ps=parameters.static_phase_error_s * 1e12)
     for name, seconds in list(blocks.CPU_BY_DECK.items()) + sorted(CPU_BY_RUN.items()):
         log(f"loop: CPU {seconds:.1f} s in {name.replace(str(corner.folder) + '/', '')}")

@@ -107,7 +107,7 @@ def test_model_lock_and_step_at_tt():
     assert 64 * 256 < lock["gain"] < 128 * 256
     assert abs(lock["vtune"] - 0.808) < 0.01
     assert abs(lock["static_s"]) < 10e-12
-    step = loop.model_step(parameters)
+    step = loop.model_step(parameters, lock["settle_cycles"])
     assert step.shape == (loop.STEP_CYCLES,)
     # the reference moved later, so the divider is early at first: the error starts near -200 ps
     assert step[0] - lock["static_s"] == pytest.approx(-200e-12, abs=10e-12)
@@ -163,6 +163,46 @@ def test_corner_parameters_measure_the_band_the_model_keeps(tmp_path, monkeypatc
     monkeypatch.setattr(model_bench, "add_band_curve", lambda corner, extraction, band, log: tt_extraction([7]))
     with pytest.raises(loop.LoopError, match="band 8"):
         loop.corner_parameters(corner, print)
+
+
+class WalkingLoop:
+    """A model loop whose G falls 400 LSBs every 100 cycles after lock, for a number of cycles."""
+
+    def __init__(self, walk_cycles):
+        self.cycles = 0
+        self.walk_cycles = walk_cycles
+        self.control = type("Control", (), {})()
+        self.control.gain = 30000
+        self.control.ref = type("Ref", (), {"lock": 1})()
+        self.control.outputs = lambda: dict(band=8, coarse=0, bbtrim=64)
+        self.plant = type("Plant", (), {})()
+        self.plant.detector_errors = [4e-12] * 100
+        self.plant.state = [0.7, 0.7, 0.7]
+
+    def run_until_locked(self, limit):
+        return 30e-6
+
+    def run_cycles(self, count):
+        for _ in range(count):
+            if self.cycles < self.walk_cycles:
+                self.control.gain -= 4
+            self.cycles += 1
+
+
+def test_model_lock_runs_on_until_g_holds(monkeypatch):
+    monkeypatch.setattr(loop.discrete, "start", lambda parameters, word, seed: WalkingLoop(1650))
+    lock = loop.model_lock(None)
+    # G still falls in the block that ends at 1700 cycles, and holds in the next
+    assert lock["settle_cycles"] == 1800
+    assert lock["gain"] == 30000 - 4 * 1650
+    monkeypatch.setattr(loop.discrete, "start", lambda parameters, word, seed: WalkingLoop(0))
+    assert loop.model_lock(None)["settle_cycles"] == loop.MODEL_SETTLE_CYCLES
+
+
+def test_model_lock_fails_when_g_never_holds(monkeypatch):
+    monkeypatch.setattr(loop.discrete, "start", lambda parameters, word, seed: WalkingLoop(10**6))
+    with pytest.raises(loop.LoopError, match="still moved"):
+        loop.model_lock(None)
 
 
 # settling run
