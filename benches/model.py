@@ -196,7 +196,7 @@ def other_chain(corner, locks_ready, ring, log, scope):
     cpu += used
 
     # DTC: the coarse search at codes 0 and 127, then the bit codes at the chosen setting
-    search = [(0, 0), (0, 0)] + [(coarse, code) for coarse in range(4) for code in (0, 127)]
+    search = [(0, 0)] * blocks.DTC_FIRST_EDGE + [(coarse, code) for coarse in range(4) for code in (0, 127)]
     delays, _, dtc_data, used = blocks.run_dtc(corner, folder / "dtc_search", search)
     cpu += used
     low, high = delays[blocks.DTC_FIRST_EDGE::2], delays[blocks.DTC_FIRST_EDGE + 1::2]

@@ -39,7 +39,7 @@ set vstr = "$&vsupply"
 set vh = "$&vhalf"
 
 * The bench composes bbpd_codes and delay_codes, with their numbers in bbpd_code_count
-* and delay_code_count. Each of bbpd_codes has its offset bisected in nine halvings of
+* and delay_code_count. Each of bbpd_codes has its offset bisected in eight halvings of
 * +-40 ps, referred to the pins, positive when the flop calls a divider edge that is on
 * time early. Each run is read on the comparator's latch before the retiming flop, so it
 * can stop at 4.2 ns.
@@ -62,7 +62,7 @@ while index < bbpd_code_count
   let pinearly = -40
   let pinlate = 40
   let count = 0
-  while count lt 9
+  while count lt 8
     let middle = (early + late)/2
     let start = 1.5e-9 + middle*1e-12
     set sstr = "$&start"

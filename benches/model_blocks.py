@@ -385,7 +385,8 @@ def bbpd_instance(netlist, name, nodes, trim_code=BBTRIM_ZERO_CODE):
 
 # DTC
 DTC_CODES = 128
-DTC_FIRST_EDGE = 2
+# the first cycle is the start-up one, 1 ps off; the second already agrees with the third within 0.01 ps
+DTC_FIRST_EDGE = 1
 DTC_BIT_CODES = (0, 1, 2, 4, 8, 16, 32, 64, 63, 95, 127)
 DTC_SEARCH_LOW, DTC_SEARCH_HIGH, DTC_SEARCH_TARGET = 1.35e-9, 1.6e-9, 1.45e-9
 REFERENCE_PERIOD = 20e-9
@@ -655,7 +656,7 @@ def run_bbpd(corner, folder, seed=None, delay_codes=()):
     names = [f"offset_ps_at_code{BBTRIM_ZERO_CODE}"] + [f"delay_ps_at_code{code}" for code in delay_codes]
     values = read_values(text, names)
     offset = values[names[0]] * 1e-12
-    if not np.isfinite(offset) or abs(offset) >= 39.8e-12:
+    if not np.isfinite(offset) or abs(offset) >= 39.6e-12:
         sample = "nominal" if seed is None else f"seed {seed}"
         raise BlockError(f"bbpd, {sample}: the offset lies at the end of the +-40 ps search")
     return offset, [values[name] * 1e-12 for name in names[1:]], cpu

@@ -360,7 +360,7 @@ def test_bbpd_run_fails_on_a_missing_code_or_a_search_end(tmp_path, monkeypatch)
     monkeypatch.setattr(blocks, "run_ngspice", lambda deck: (BBPD_LOG.replace("616.70", "6l6.70"), 2.0))
     with pytest.raises(blocks.BlockError, match="not a number"):
         blocks.run_bbpd(corner, tmp_path / "b", None, (0, 127))
-    monkeypatch.setattr(blocks, "run_ngspice", lambda deck: (BBPD_LOG.replace("-0.22", "-39.92"), 2.0))
+    monkeypatch.setattr(blocks, "run_ngspice", lambda deck: (BBPD_LOG.replace("-0.22", "-39.84"), 2.0))
     with pytest.raises(blocks.BlockError, match="seed 2: the offset lies at the end"):
         blocks.run_bbpd(corner, tmp_path / "c", 2)
     # the seed's run includes the header with the kit's mismatch on
