@@ -2,34 +2,27 @@
 
 The loop bench (`signoff sim signoff/rawtide.toml loop --corner tt`, command `python3 -m benches.loop`) closes the whole PLL in ngspice at N = 18, F = 0.25, which is 912.5 MHz from 50 MHz. At this word the accumulator runs 0.25, 0.5, 0.75, 0, so without the DTC the detector would see a sawtooth of 0.75 of a ring period (822 ps).
 
-The logic in the deck is rawtide_ctrl, the whole of it, in d_cosim (Icarus). Its p, code, coarse, band, pump_enable and hold reach the core through the kit's sky130_fd_sc_hd__buf_2 cells of the IP top (spice/top.spice), and ref_clk, div_clk and bb_early come back through the same cells. bbtrim leaves the image too, but the top on main has no bbtrim pins yet, so those bits stay digital nodes. The deck builds its xtop line from the top's own port list, so the pins d_bbtrim0 to d_bbtrim6 are driven as soon as the top has them. The run's log must carry the image's start line, "rawtide_ctrl: Icarus image running", and the bench fails without it.
+The logic in the deck is rawtide_ctrl, the whole of it, in d_cosim (Icarus). Its p, code, coarse, band, bbtrim, pump_enable and hold reach the core through the kit's sky130_fd_sc_hd__buf_2 cells of the IP top (spice/top.spice), and ref_clk, div_clk and bb_early come back through the same cells. The deck builds its xtop line from the top's own port list and bridges every d_ pin the top has. The run's log must carry the image's start line, "rawtide_ctrl: Icarus image running", and the bench fails without it.
 
 ## From block runs to presets
 
-The loop starts from calibrated codes, and those come from the model. We build the model's Parameters at the corner from block runs, run the model's own loop (model/discrete.py, with the bit-exact control reference) from power-up to lock and 300 cycles on, and take its state.
+The loop starts from calibrated codes, and those come from the model. The loop bench calls the model bench's own extraction (`extract_parameters` in benches/model.py, the Model notes, One extraction for two benches) at the corner, in the run's blocks folder, with a scope for this word alone. It then runs the model's own loop (model/discrete.py, with the bit-exact control reference) from power-up to lock and on, and takes its state. No parameter of the model is typed in the bench.
 
-| Preset | From the model's locked loop | tt |
-|---|---|---|
-| band | the band search's choice | 8 |
-| coarse, G | the calibration's result, G in Q8.8 | 2, 94.75 |
-| bbtrim | the offset loop's result | 64 |
-| vctrl, vtune, C1 node | the filter's state | 0.8045 V |
-| static error | the mean detector error over its last 40 cycles | -0.39 ps |
-| trim voltage | the pump deck's settled trim at the model's vctrl, interpolated | 0.909 V |
+The scope leaves out what the loop does not use. The ring is measured at every band's 0.85 V point for the search and along the one band that 912.5 MHz needs. The pump, filter and divider run at that band's lock voltage. The bbpd runs nominal, since the transistor runs have no mismatch, and there are no noise runs, since they have no noise either, so the model's bbpd sees no jitter. The DTC table is straight between each coarse setting's codes 0 and 127, because the step response is compared in 4-cycle averages. Should the model's search keep a band whose curve was only borrowed from its neighbour, that band is measured too and the model runs again.
 
-The tt column is from `make lock-tt` on 2026-12-21 at commit b01e528 (schematic). The Parameters come from one of two places:
+After lock the model runs on in blocks of 100 cycles until G moves by a quarter code or less over a block (300 cycles at least, 4000 at most, else the bench fails). At tt G holds from the start. At ss_hot the calibration ends well above the gain the DTC needs and tracking takes some 1600 cycles to bring it down (failure note Loop: presets taken while the model's G was still moving).
 
-- When benches/model.py has a function `extract_parameters(folder, log)` that returns the corner's Parameters and the pump's settled trim voltage at the 912.5 MHz lock point, the loop bench calls it. That is the model bench's extraction, which is not on main yet.
-- Until then, the loop bench runs its own decks at the corner and says so in its log. They give the ring, the DTC, the pump and the filter. The divider delay (330 ps), reset pulse (313 ps), pump leakage (2 pA), vpreset (0.85 V), bbpd offset (0.02 ps), bbpd trim step (1 ps), bbpd jitter (0) and bias start-up (2 us) are typed tt figures, the same as in the model's tt parameter set, at every corner.
+| Preset | From the model's locked loop | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| band | the band search's choice | 8 | 12 | 3 |
+| coarse, G | the calibration's result, G in Q8.8 | 1, 101.50 | 0, 87.31 | 3, 97.50 |
+| bbtrim | the offset loop's result | 59 | 68 | 74 |
+| vctrl, vtune, C1 node | the filter's state | 0.8013 V | 0.7023 V | 1.0303 V |
+| static error | the mean detector error over its last 40 cycles | -5.0 ps | +4.3 ps | +9.6 ps |
+| cycles after lock | until G holds | 300 | 1800 | 300 |
+| trim voltage | the pump's settled trim in the extraction's pump run at the lock voltage | 0.909 V | 0.927 V | 0.883 V |
 
-| Own deck | What it measures | Parameters |
-|---|---|---|
-| ring | the osc bench's fixture (the text of benches/osc.sp ahead of its control block) with our own runs: every band at 0.85 V, 5 periods each, then the band that the search keeps at 0.4, 0.625, 0.85, 1.075 and 1.3 V | band_curves; the other bands take the measured band's shape through their own 0.85 V point |
-| dtc | the dtc bench's deck with coarse_only set, codes 0 and 127 at each coarse setting | dtc_delay_s, straight between those codes |
-| pump | the pump bench's deck and its post script | icp_up_a, icp_dn_a at the lock voltage, and the trim voltage |
-| filter | an AC current into vctrl of the lpf, with the bias cell and 0.33 pF of ring input on vtune | r1, c1, c2, r3, c3, fitted to the impedance and the transfer to vtune |
-
-At tt the filter fit gave R1 14.00 kOhm, C1 61.85 pF, C2 2.103 pF, R3 10.00 kOhm and C3 with the ring 1.348 pF, and band 8 ran at 877.0 to 952.0 MHz over 0.4 to 1.3 V.
+The model's static error is the pump's own, because the extraction's leakage parameter carries the pump's measured charge a cycle. At tt the model gave -4.99 ps and the pump run alone -4.98 ps, and the two agree within 0.2 ps at the other corners. The settling run's own static error differs from both by 13 to 17 ps (Figures), so the lead still has work to do.
 
 ## Starting the logic in lock
 
@@ -54,15 +47,15 @@ The settling run's image (benches/behavioural/loop_logic_beh.sv) wraps the same 
 
 Every run has the same 52 ns lead-in with the pump off. The reference gives one edge at 30 ns, after the divider's first rising edge (24.5 ns at tt), so that edge takes its DTC code from a divider edge before it. The run then stops, and the control block measures the pair that this edge makes with the next divider edge. In lock the DTC holds the detector error equal on every edge, so a reference moved later by the pair's error less the wanted error, plus whole divider periods, meets a divider edge with the wanted error. The control block moves the reference source (`alter` on its pulse) and resumes. The moved reference's first edge only resets the detector, which the divider's edges in the lead-in have left with dn latched, and the pump is enabled at that edge's fall. Its second edge is the first that the pump acts on.
 
-For example, at tt in the settling run the moved reference started at 68.7 ns, and the first pumped pair came out at -4.2 ps against a wanted -0.4 ps.
+For example, at tt in the settling run the moved reference started at 68.0 ns, and the first pumped pair came out at -8.6 ps against a wanted -5.0 ps.
 
 ## Two runs
 
-The whole transistor loop takes 1.1 to 1.8 CPU seconds a simulated nanosecond at tt, as the machine's load varies, so a run that settles from 200 ps would take hours a corner, and the bench uses the specification's two-run form. Each figure says which run made it.
+The whole transistor loop took 1.5 to 2.4 CPU seconds a simulated nanosecond in the runs of the Figures (1.1 to 1.8 at tt at commit b01e528), so a run that settles from 200 ps would take hours a corner, and the bench uses the specification's two-run form. Each figure says which run made it.
 
 The settling run has stand-ins for the ring, the divider and the output buffer, fitted to the ring's curve at the corner, and transistors for every other block, with the pump's trim loop running throughout. It starts at the model's lock point with the wanted error set to the model's static error, and has three parts:
 
-1. A settling lead of 16 cycles. The model leaves out the detector's and pump's own static error, which is about 10 ps at tt, and the loop reaches it within some 16 cycles.
+1. A settling lead of 8 cycles. The run starts at the model's static error, and the lead takes up what the model and the placement still miss. In the model, a start 5 ps off the loop's own static error leaves 0.7 ps of drift across the lock window after 8 cycles of lead, and 2.6 ps with none. An earlier form of the bench needed 16 cycles, because its model carried no pump charge (failure note Loop: the lock window drifted from the model's static error).
 2. The lock window of 40 cycles, which gives freq_error_ppm (the divider's frequency over the window's 40 periods against 50 MHz), static_error_ps (the magnitude of the mean of div_out minus ref_dtc), settle_drift_ps (the change of the mean from the window's first 20 cycles to its last 20) and sawtooth_pp_ps.
 3. The step window. The reference moves 200 ps later while it is low, and the detector error of the next 40 cycles, less the lock window's mean, is the step response.
 
@@ -72,46 +65,50 @@ The divider takes a new ratio with no latency: the p that the logic sets after a
 
 ## Model agreement
 
-step_error_pct compares the step response with the model's from the same start. The model's response is discrete.phase_step_response at the corner's Parameters, 200 ps from lock after the same 300 cycles, less the model's own static error. Both responses are averaged over blocks of 4 cycles, which takes out the sawtooth's pattern at F = 0.25, and
+step_error_pct compares the step response with the model's from the same start. The model's response is discrete.phase_step_response at the corner's Parameters, 200 ps from lock after the same number of cycles as the presets, less the model's own static error. Both responses are averaged over blocks of 4 cycles, which takes out the sawtooth's pattern at F = 0.25, and
 
     step_error_pct = 100 x RMS(transistors - model) / RMS(transistors)
 
 over the 10 averages. A model twice the transistors' response gives 100 %, and one of the wrong sign 200 %.
 
-![Lock window and step at tt, schematic, settling run of make lock-tt on 2026-12-21](plots/lock_transient.png)
+![Lock window and step at tt, schematic, settling run of make lock-tt on 2026-12-21 at commit b01e528, the bench's earlier form](plots/lock_transient.png)
 
 ## The ring against its table
 
 The transistor run measures its ring over 16 periods from 2 ns after the lead-in's reference edge and compares it with the ring curve at the preset vtune. The ring runs some 600 ppm faster at tt once the reference has started, with vtune unchanged, so a measurement before that edge reads low (failure note Loop: the ring measured before the reference ran read 600 ppm slow). Within 0.2 % of the curve the run goes on. Off by more than that, it stops at the end of the lead-in, which has then served as a probe, and starts once more from the vtune that the curve's gain gives, with one correction and no secant. The second start measures its ring in the same way and places the reference with it.
 
-On main the osc fixture does not yet load the ring as the core does, and it measures with no reference running. At tt the ring ran 4284 ppm slower in the loop than the curve says, so the run started again, from 0.8529 V. The osc bench that loads the ring as the core does is on its way (branch ring). Once it lands the ring should come within 0.2 % and the second start should go, although the 600 ppm that the reference adds will stay unless the osc bench runs a reference clock too. Earlier forms of this bench placed the reference by a probe run and refined vtune by two more, and none of those is left.
+The curve now comes from the model bench's ring fixture, which loads the ring with the output buffer into 200 fF, the first divider cell and the bias cell. In the loop the ring still runs about 0.45 % slower than that curve at tt, so every corner starts twice. We checked that the pump's input on the bias cell does not explain it: the ring's bias current at the operating point is the same with the pump as with the fixture's diode. We have not found the cause.
 
 ## Figures
 
-From `make lock-tt` on 2026-12-21 at commit b01e528, which runs `signoff sim signoff/rawtide.toml loop --corner tt`, schematic, at tt alone. ss_hot and ff_cold have not been run with this form of the bench. The form of 2026-12-20 gave 8.11 and 1.54 ppm and static errors of 24.5 and 3.4 ps there (CI run of 2026-12-20).
+From `signoff sim signoff/rawtide.toml loop --corner CORNER --out build/signoff/loop_CORNER` on 2026-12-21 at commit e5aa508 (tt from 06:26, ss_hot from 06:46, ff_cold from 06:56 UTC), schematic, one run at each corner. Every row of the bench is met at every corner. The signed figures without a row are read from the run folders' detector_error.txt and cycles waveforms.
 
-| Figure | Run | tt |
-|---|---|---|
-| Frequency error over the lock window (ppm), rows lock_typical and lock | settling | 0.85 |
-| Static error (ps), row static_phase_error | settling | 9.95 |
-| Drift of the mean across the lock window (ps), project row loop_settle_drift | settling | below 0.001 |
-| Detector error peak to peak in the lock window (ps), project row loop_sawtooth | settling | 10.6 |
-| First pumped error, wanted -0.4 (ps) | settling | -4.2 |
-| First error after the step (ps) | settling | -204.2 |
-| Step response against the model (%), row model_agreement | settling and model | 3.70 |
-| Ring against its curve at the preset vtune (ppm) | transistor, first start | -4284 |
-| Ring at the second start's vtune (ppm) | transistor | -28 |
-| First pumped error, wanted -200 (ps) | transistor | -217.5 |
-| Error at the tenth pumped cycle (ps) | transistor | -204.4 |
-| Count errors in 12 divider periods, project row loop_cycle_count | transistor | 0 |
-| vctrl change over the run (mV) | transistor | -12.8 |
-| Correction of the wrong sign, project row loop_correction_sign | transistor | 0 |
-| Supply power (mW), row power | transistor | 3.78 |
+| Figure | Run | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Frequency error over the lock window (ppm), rows lock_typical and lock | settling | 5.93 | 8.62 | 4.86 |
+| Static error (ps), row static_phase_error | settling | 9.66 | 17.72 | 6.95 |
+| Mean error in the lock window, signed (ps) | settling | +9.66 | +17.72 | -6.95 |
+| Drift of the mean across the lock window (ps), project row loop_settle_drift | settling | 0.93 | 1.73 | 0.38 |
+| Detector error peak to peak in the lock window (ps), project row loop_sawtooth | settling | 14.6 | 14.2 | 11.9 |
+| First pumped error, against the model's static error (ps) | settling | -8.6, wanted -5.0 | -1.1, wanted +4.3 | +5.4, wanted +9.6 |
+| First error after the step (ps) | settling | -204.8 | -203.9 | -203.2 |
+| Step response against the model (%), row model_agreement | settling and model | 3.79 | 3.15 | 6.18 |
+| Ring against its curve at the preset vtune (ppm) | transistor, first start | -4534 | -9579 | -1001 |
+| Ring at the second start's vtune (ppm) | transistor | +50 | +564 | no second start |
+| First pumped error, wanted -200 (ps) | transistor | -220.3 | -242.2 | -202.8 |
+| Error at the tenth pumped cycle (ps) | transistor | -188.7 | -555.7 | +68.4 |
+| Count errors, project row loop_cycle_count | transistor | 0 in 12 periods | 0 in 12 | 0 in 11 |
+| vctrl change over the run (mV) | transistor | -13.2 | -33.0 | -0.4 |
+| Correction of the wrong sign, project row loop_correction_sign | transistor | 0 | 0 | 0 |
+| Supply power (mW), row power | transistor | 3.91 | 3.50 | 4.35 |
 
-The transistor run's first pumped error is 17.5 ps off the wanted one although its ring is within 30 ppm, and we have not found why. The placement takes the DTC's delay between the lead-in edge's code and the first pumped edge's code as exact, which is one candidate. The CPU time of each run is in the CPU time notes.
+The settling run holds its lock window within 20 ppm and 40 ps at every corner, and the model follows its step response within 6.2 %. Its static error is not the pump run's: the pump run drives both detector inputs through equal inverters, while in the settling run div_out is the stand-in's bridge output, a 100 ps ramp, and ref_dtc comes from the DTC's sharpener, so the detector sees two different edges. The first pumped errors of both runs land up to 42 ps off the wanted ones, which the placement's exact DTC step between the lead-in edge's code and the first pumped edge's code may explain. We have not checked that.
+
+The transistor run's error at ss_hot grows from -242 to -556 ps over its ten cycles. One correction of vtune from -9579 ppm left the ring 564 ppm fast, outside the 0.2 % that the first start is held to, and ten cycles are too few for the loop to pull that in, although vctrl moves the right way. At ff_cold the ring started within 0.1 % and drifts the other way, from -203 to +68 ps. Both runs meet their rows, which judge the count and the correction's sign, but neither shows the loop settling.
 
 ## What the loop does not cover yet
 
-- The core on main has no bbtrim pins, so the offset loop runs in the logic but moves nothing in the bbpd.
-- Until the model bench's extraction lands, eight of the model's parameters are typed tt figures at every corner, and the model's static error leaves out the detector's own, which the settling lead absorbs.
+- The ring in the loop runs 0.1 % (ff_cold) to 1 % (ss_hot) slower than the model bench's ring curve, so the transistor run starts twice at tt and ss_hot, and one correction leaves it 564 ppm off at ss_hot.
+- The settling run's static error comes with the stand-in divider's edge at the detector, not the divider's own.
 - The swap runs (Loop swap runs, `make loop-swaps`) were made with the bench's form of 2026-12-20 and have not been run with this one.
+- The lock transient plot above is from `make lock-tt` at commit b01e528, before the bench took the model bench's extraction, and has not been redrawn.

@@ -1,6 +1,6 @@
 # Phase-domain model
 
-The model predicts the loop's bandwidth, phase margin and random jitter from parameters that the model bench measures on the schematic, at the same corner, just before the model runs. The continuous-time part is model/continuous.py (loop gain, bandwidth, margin, lock points) and model/noise.py (phase noise by source and its jitter). The discrete-time path for lock time, calibration and spurs is model/discrete.py, which is still to land. model/parameters.py holds the parameter set that every part reads. Every figure below comes from `signoff sim signoff/rawtide.toml model --corner CORNER` on 2026-12-21, run on the schematic decks, so each is a model figure with schematic parameters.
+The model predicts the loop's bandwidth, phase margin and random jitter, and its discrete-time path the lock time and fractional spurs, from parameters that the model bench measures on the schematic at the same corner, just before the model runs. The continuous-time part is model/continuous.py (loop gain, bandwidth, margin, lock points) and model/noise.py (phase noise by source and its jitter). model/discrete.py steps the plant (model/plant.py) one edge at a time around the logic's bit-exact reference (model/control.py). model/parameters.py holds the parameter set that every part reads. Every figure below comes from `signoff sim signoff/rawtide.toml model --corner CORNER --out build/signoff/model_CORNER` on 2026-12-21 at commit e5aa508 (tt from 06:14, ss_hot from 06:17, ff_cold from 06:20 UTC), run on the schematic decks, so each is a model figure with schematic parameters.
 
 ## Loop gain
 
@@ -73,15 +73,15 @@ For the ring stages, the kick shifts give h in rad/C. For each device we take th
 
 | Corner, N = 16 | Total (ps) | Ring (ps) | Bias (ps) | Pump (ps) | Filter (ps) | Reference (ps) |
 |---|---|---|---|---|---|---|
-| tt | 130.2 | 52.4 | 119.2 | 0.42 | 0.49 | 0.58 |
-| ss_hot | 119.2 | 49.5 | 108.5 | 0.44 | 0.44 | 0.37 |
-| ff_cold | 131.4 | 52.9 | 120.2 | 0.39 | 0.49 | 1.39 |
+| tt | 130.2 | 52.4 | 119.2 | 0.42 | 0.49 | 0.56 |
+| ss_hot | 119.2 | 49.5 | 108.5 | 0.44 | 0.44 | 0.49 |
+| ff_cold | 131.3 | 52.9 | 120.2 | 0.39 | 0.49 | 0.87 |
 
 N = 16 is the worst ratio at every corner. The jitter row (15 ps) is missed by a factor of eight. The ring's category splits into its stages (10.4, 12.5 and 9.8 ps) and its own V-to-I and mirrors (about 50 ps), and the bias category is the bias cell's noise reaching vbn. The ring's frequency follows its stage current one for one, and most of that current is a fixed share mirrored from the bias cell, so the bias current's relative noise becomes frequency noise: -70 to -73 dBc/Hz at 1 MHz on the free-running ring, against -92 dBc/Hz from its stages. The loop passes it all above its bandwidth (the note Model: the ring's bias current sets the jitter).
 
 The split answers whether the ring must draw more than its 0.72 to 1.05 mW. It need not: its stages give 10 to 12.5 ps, near the budget's 10 ps, and more current would leave the bias term as it is. The ring's fixed share and bias lines must be filtered well below the loop bandwidth. As a what-if on the same parameter sets, every bias-line source low-passed at 10 kHz gives 11.5 ps at tt, 13.7 ps at ss_hot and 10.7 ps at ff_cold, and at 100 kHz 29 to 36 ps.
 
-![Output phase noise by source at ff_cold, N = 16, model, estimate, from signoff sim signoff/rawtide.toml model --corner ff_cold on 2026-12-21](plots/phase_noise.png)
+![Output phase noise by source at ff_cold, N = 16, model, estimate, from signoff sim signoff/rawtide.toml model --corner ff_cold on 2026-12-21, a run made before the tables' runs](plots/phase_noise.png)
 
 doc/plots/phase_noise.py draws this plot from the run folder's phase_noise.npz.
 
@@ -92,23 +92,44 @@ The model bench runs lean copies of the block decks, with only the points its fi
 | Parameter | Deck | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | band curves | model_ring.sp: 16 bands at 0.85 V, the chosen bands at seven points | 16 bands, 3 with curves | 16, 3 | 16, 3 |
-| Icp up, dn after trim (uA) | model_pump.sp, 20 lock-like cycles from the static balance, then model_pump_noise.sp | 98.44, 98.37 | 95.46, 95.39 | 102.32, 102.24 |
+| Icp up, dn after trim (uA) | model_pump.sp, 20 lock-like cycles from the static balance, then model_pump_noise.sp | 98.44, 98.35 | 95.46, 95.39 | 102.32, 102.24 |
 | detector reset pulse (ps) | model_pump.sp, real PFD on the pump | 313 | 404 | 275 |
-| static phase error (ps) | the pump's net charge a cycle over Icp | -5.0 | 4.5 | 9.6 |
+| static phase error (ps) | the pump's net charge a cycle over Icp | -5.0 | +4.5 | +9.6 |
 | pump's extra charge as a current (nA) | the same, less the mismatch during the reset pulse | 23 | -23 | -50 |
-| filter as a ladder, R1 / C1 / C2 / R3 / C3 with the ring | model_lpf.sp, a fit to the measured transimpedance | 16.1 k / 61.9 p / 1.43 p / 30.2 k / 0.52 p | 19.0 k / 69.4 p / 1.58 p / 36.2 k / 0.58 p | 13.5 k / 54.7 p / 1.28 p / 24.6 k / 0.46 p |
-| DTC coarse setting, INL (ps) | model_dtc.sp: codes 0 and 127 at each setting, then the bit codes and 63, 95 | 2, 1.85 | 0, 4.57 | 3, 2.68 |
-| bbpd offset, worst of seeds 1 to 3 (ps) | model_bbpd.sp with the kit's mismatch on | -10.9 | -17.7 | -6.9 |
+| filter as a ladder, R1 / C1 / C2 / R3 / C3 with the ring | model_lpf.sp, a fit to the measured transimpedance | 16.1 k / 61.9 p / 1.43 p / 30.2 k / 0.52 p | 19.0 k / 69.5 p / 1.58 p / 36.2 k / 0.58 p | 13.5 k / 54.7 p / 1.28 p / 24.6 k / 0.46 p |
+| DTC coarse setting, INL (ps) | model_dtc.sp: codes 0 and 127 at each setting, then the bit codes and 63, 95 | 1, 2.04 | 0, 1.48 | 3, 2.06 |
+| bbpd offset, worst of seeds 1 to 3 (ps) | model_bbpd.sp with the kit's mismatch on | -16.9 | -24.7 | -12.4 |
+| bbpd trim step (ps a code) | model_bbpd.sp, the trim's delay at codes 0 and 127 in seed 1's run | 1.206 | 1.359 | 1.030 |
 | divider delay (ps) | model_divider.sp at 912.5 MHz, ratio 18 | 330 | 416 | 267 |
 | bias start-up (us) | model_bias.sp, 1 us supply ramp | 0.96 | 0.96 | 0.99 |
 | vpreset (V) | model_pump_noise.sp | 0.850 | 0.808 | 0.893 |
 | ring power (mW) | model_ring.sp at the nominal lock point | 0.86 | 0.72 | 1.05 |
 
-The DTC table holds all 128 codes at each coarse setting. The chosen setting's bit weights and a bow that grows as the square of the switched load come from 11 codes. The other settings keep that shape, scaled to their own delays at codes 0 and 127, so the INL above is the model's and not the dtc bench's sweep. The bbpd bench's own search, without mismatch, gives 0.02 ps at tt, so the schematic alone hides the offset. With mismatch it reaches 17.7 ps at ss_hot, well inside the trim's 60 ps each way. The bbpd's trim step and zero code are the design values (1.5 ps, code 64) until the cell has its trim. bbpd_jitter_s is the loop's own integrated jitter at N = 18.25.
+The DTC table holds all 128 codes at each coarse setting. The chosen setting's bit weights and a bow that grows as the square of the switched load come from 11 codes. The other settings keep that shape, scaled to their own delays at codes 0 and 127, so the INL above is the model's and not the dtc bench's sweep. Each DTC run starts with one cycle at code 0, which we drop, because the first cycle after start-up reads about 1 ps long while the second already matches the third within 0.01 ps.
+
+The bbpd's offset is bisected in eight halvings of +-40 ps at the zero-offset code 64, read on the comparator's latch 4 ns after ref_dtc. Without mismatch it is -0.2 ps at tt, so the schematic alone hides the offset. With mismatch it reaches -24.7 ps at ss_hot, inside the trim's reach of more than 60 ps each way. The trim step is the change of the trim's own delay from code 0 to code 127 over 127. That delay is the area between ref_dtc and the input pair's reference gate over a fixed window, as in the bbpd bench, and at tt it gave 1.202 ps a code against 1.196 ps from bisecting the offset at both ends. bbpd_jitter_s is the loop's own integrated jitter at N = 18.25 (115, 104 and 114 ps), because that is what the flop sees.
+
+## One extraction for two benches
+
+benches/model.py has one function that builds a corner's Parameters from block runs, and both the model bench and the loop bench call it:
+
+    extraction = model.extract_parameters(corner, log, scope)
+
+It runs two chains of decks side by side, one ngspice each, in corner.folder. The ring chain holds the band sweep, the curves, the impulse sensitivity and the frozen noise. The other chain holds bias, DTC, bbpd, divider, pump and detector, filter and edge noise, and waits for the ring's lock voltage before the pump. The result carries the Parameters, the pump's settled trim voltage at the nominal lock point, and the measured points, which `add_band_curve` uses to measure a band that had only its preset point. A Scope says what the caller needs:
+
+| Scope field | Model bench | Loop bench |
+|---|---|---|
+| ratios | 16, 18.25 and 20 | 18.25 |
+| nominal (pump, filter, divider, impulse sensitivity) | 18.25 | 18.25 |
+| noise (impulse sensitivity, frozen ring, edge, pump and filter noise) | yes | no, so no noise sources and no bbpd jitter |
+| dtc_bits (the bit codes for the INL shape) | yes | no, straight between codes 0 and 127 |
+| bbpd_seeds | 1, 2 and 3 with the kit's mismatch | none, the nominal bbpd |
+
+The loop's transistor runs are noiseless and nominal, so its model takes the bbpd's nominal offset and no jitter, and its step response is compared in 4-cycle averages, which the INL shape does not reach.
 
 ## The model bench
 
-`signoff sim signoff/rawtide.toml model --corner CORNER` runs `python3 -m benches.model`. It prints the netlist and corner it simulated, then runs two chains of decks side by side, one ngspice each. The ring chain holds the band sweep, the curves, the impulse sensitivity and the frozen noise. The other chain holds bias, DTC, bbpd, divider, pump and detector, filter and edge noise, and waits for the ring's lock voltage before the pump. Its log lists the CPU seconds of every deck.
+`signoff sim signoff/rawtide.toml model --corner CORNER` runs `python3 -m benches.model`. It prints the netlist and corner it simulated, runs the extraction with the full scope, and then the model. Its log lists the CPU seconds of every deck.
 
 | Printed figure | Meaning |
 |---|---|
@@ -116,17 +137,26 @@ The DTC table holds all 128 codes at each coarse setting. The chosen setting's b
 | jitter_ps | integrated jitter at the worst ratio, estimate (rows jitter, jitter_stretch) |
 | jitter_ring_ps, jitter_bias_ps, jitter_pump_ps, jitter_filter_ps, jitter_reference_ps | its split by category |
 | bandwidth_nN_mhz, phase_margin_nN_deg, jitter_ratio, bandwidth_ratio, margin_ratio | each ratio's figures, and which ratio was worst |
-| ring_power_mw, icp_ua, pump_mismatch_pct, static_phase_error_ps, bbpd_offset_mismatch_ps, dtc_inl_ps, divider_delay_ps | block figures the model used |
-| frac_spur_dbc, lock_time_us | from model/discrete.py once it lands (rows frac_spur, lock_time) |
+| lock_time_us | the worse of power-up to lock at 18.25 and at 18 + 2^-20 (row lock_time) |
+| frac_spur_dbc | the worst spur over the sweep of ten words, near-integer ones included (row frac_spur) |
+| ring_power_mw, icp_ua, pump_mismatch_pct, static_phase_error_ps, bbpd_offset_mismatch_ps, bbtrim_step_ps, dtc_inl_ps, divider_delay_ps | block figures the model used |
 | cpu_s | ngspice's CPU seconds and the bench's own |
+
+| Discrete path | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| lock from power-up at 18.25 (us) | 30.98 | 30.96 | 30.96 |
+| lock from power-up at 18 + 2^-20 (us), row lock_time | 33.99 | 34.13 | 33.99 |
+| worst spur (dBc), row frac_spur | -30.5 at 19 + 4093/4096 | -8.1 at 19 + 4093/4096 | -9.7 at 16 + 4035/4096 |
+| worst spur among words that are not near-integer (dBc) | -42.9 at 17.5 | -28.6 at 19 + 200/4096 | -19.7 at 19 + 200/4096 |
+
+lock_time is met at every corner. frac_spur is met at tt by 0.5 dB and missed by some 20 dB at ss_hot and ff_cold, where the calibration ends far from the gain the DTC needs (the note Model: calibration ends far from the DTC's gain at ss_hot and ff_cold). The spur figures carry the bbpd's jitter of 104 to 115 ps, which comes from the bias noise that the jitter row also misses by.
 
 | CPU seconds, user and system | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| whole bench (/usr/bin/time around signoff sim) | 172 | 160 | 209 |
+| whole bench (/usr/bin/time around signoff sim) | 253 | 261 | 354 |
+| of which the bench's own Python (the discrete path mostly) | 23 | 23 | 21 |
 
-The budget is 300 a corner. The fast corner costs most, mostly in the ring's runs and the edge noise, whose frozen operating points converge slowly there.
-
-The discrete path is called as `discrete.lock_time_us(parameters, word, seed=1)` for the words 18.25 and 18 + 2^-20, the worse printed as lock_time_us, and `discrete.fractional_spur_dbc(parameters, seed=1)`, which sweeps its own words and returns the worst spur as frac_spur_dbc. Until model/discrete.py exists the bench says so in its log and prints neither, and both rows stay pending.
+The budget is 300 a corner, and ff_cold missed it in this run. The same deck's CPU time moved by up to a factor of two between runs on this day as the machine's load changed (dtc_search took 24 to 47 s at tt), and an earlier run of ff_cold, with two more DTC cycles and three more bbpd runs, took 304 s. The fast corner costs most, in the ring's runs and the edge noise, whose frozen operating points converge slowly there.
 
 ## Planted fault
 
