@@ -446,8 +446,8 @@ def extract_parameters(corner, log, scope=Scope()):
 def add_band_curve(corner, extraction, band, log):
     """The extraction with a curve measured for a band that had its preset point alone.
 
-    The discrete search can keep the other band of a pair than the nearest-at-preset rule of
-    the ring chain, and then the model would run on a borrowed shape.
+    The discrete search can keep the other band of a pair from the one that the ring chain's
+    nearest-at-preset rule chose, and the model would then run on a borrowed shape.
     """
     ring = extraction.ring
     if band in ring["measured"]:
