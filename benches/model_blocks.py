@@ -385,7 +385,8 @@ def bbpd_instance(netlist, name, nodes, trim_code=BBTRIM_ZERO_CODE):
 
 # DTC
 DTC_CODES = 128
-DTC_FIRST_EDGE = 2
+# the first cycle is the start-up one, 1 ps off; the second already agrees with the third within 0.01 ps
+DTC_FIRST_EDGE = 1
 DTC_BIT_CODES = (0, 1, 2, 4, 8, 16, 32, 64, 63, 95, 127)
 DTC_SEARCH_LOW, DTC_SEARCH_HIGH, DTC_SEARCH_TARGET = 1.35e-9, 1.6e-9, 1.45e-9
 REFERENCE_PERIOD = 20e-9
@@ -483,6 +484,15 @@ def dtc_table(bit_delays, low, high):
     shape_line = (chosen - chosen[0]) / (chosen[-1] - chosen[0])
     table = np.array([lo + (hi - lo) * shape_line for lo, hi in zip(low, high)])
     return table, chosen
+
+
+def straight_dtc_table(low, high):
+    """Delay of every code, straight between each coarse setting's delays at codes 0 and 127."""
+    low, high = np.asarray(low, dtype=float), np.asarray(high, dtype=float)
+    if low.shape != (4,) or high.shape != (4,) or not np.all(high > low):
+        raise BlockError("the DTC table needs four settings, each longer at code 127 than at code 0")
+    share = np.arange(DTC_CODES) / (DTC_CODES - 1)
+    return low[:, None] + (high - low)[:, None] * share
 
 
 def inl(delays):
@@ -627,17 +637,44 @@ def edge_jitter(points, folder, text, white_at=1e6, flicker_from=1e3, flicker_to
     return result
 
 
-def run_bbpd(corner, folder, seed):
-    """Signed input offset of the bbpd for one mismatch sample, in seconds."""
-    header = mismatch_header(corner, seed, folder)
+def run_bbpd(corner, folder, seed=None, delay_codes=()):
+    """Signed input offset of the bbpd at its zero-offset code, and the trim's delay at each of
+    delay_codes, in seconds.
+
+    seed switches the kit's mismatch on with that seed; without one the bbpd is nominal.
+    """
+    header = None if seed is None else mismatch_header(corner, seed, folder)
     extra = bbpd_instance(corner.netlist, "xdut", dict(ref_dtc="ref_dtc", div_out="div_out", ref_clk="ref_clk",
                                                        bb_early="bb_early", vdd="vdd_bbpd", vss="0"))
-    deck = write_deck(corner, "model_bbpd.sp", folder, extra=extra, header=header)
+    if "xdut_bbtrim0" not in extra:
+        raise BlockError("the bbpd has no trim pins to set")
+    # a list of no codes still needs one entry for compose
+    vectors = dict(bbpd_codes=[BBTRIM_ZERO_CODE], delay_codes=list(delay_codes) or [BBTRIM_ZERO_CODE])
+    deck = write_deck(corner, "model_bbpd.sp", folder, extra=extra, header=header, vectors=vectors,
+                      counts={"bbpd_code_count": 1, "delay_code_count": len(delay_codes)})
     text, cpu = run_ngspice(deck)
-    offset = read_values(text, ["offset_signed_ps"])["offset_signed_ps"] * 1e-12
-    if abs(offset) >= 19.9e-12:
-        raise BlockError(f"seed {seed}: the bbpd's offset lies at the end of the +-20 ps search")
-    return offset, cpu
+    names = [f"offset_ps_at_code{BBTRIM_ZERO_CODE}"] + [f"delay_ps_at_code{code}" for code in delay_codes]
+    values = read_values(text, names)
+    offset = values[names[0]] * 1e-12
+    if not np.isfinite(offset) or abs(offset) >= 39.6e-12:
+        sample = "nominal" if seed is None else f"seed {seed}"
+        raise BlockError(f"bbpd, {sample}: the offset lies at the end of the +-40 ps search")
+    return offset, [values[name] * 1e-12 for name in names[1:]], cpu
+
+
+def trim_step(codes, delays):
+    """Mean trim step from the delays at the lowest and highest codes; later with a higher code."""
+    codes = np.asarray(codes, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    if codes.size < 2 or codes.shape != delays.shape or np.ptp(codes) == 0:
+        raise BlockError("the trim step needs delays at two different codes")
+    if not np.all(np.isfinite(delays)):
+        raise BlockError("a trim delay is not a number")
+    low, high = np.argmin(codes), np.argmax(codes)
+    step = (delays[high] - delays[low]) / (codes[high] - codes[low])
+    if step <= 0:
+        raise BlockError(f"the trim moves the decision {step * 1e12:+.3f} ps a code, not later with a higher code")
+    return float(step)
 
 
 # bias
@@ -673,15 +710,15 @@ PUMP_FIRST_EDGE = 3.5e-9
 def pump_balance(corner, folder, vctrl):
     """The trim level at which the up and dn currents cancel into vctrl, both steered there."""
     deck = write_deck(corner, "model_pump_noise.sp", folder,
-                      vectors=dict(pump_vctrl=[vctrl], pump_trim=[0.9], pump_sweep=[1]))
+                      vectors=dict(pump_vctrl=[vctrl], pump_trim=[0.9], pump_sweep=[1], pump_noise=[0]))
     text, cpu = run_ngspice(deck)
     return read_values(text, ["trim_balance"])["trim_balance"], cpu
 
 
-def pump_static(corner, folder, vctrl, trim):
-    """Static currents at a trim level, vpreset, and the pump's noise file."""
+def pump_static(corner, folder, vctrl, trim, noise=True):
+    """Static currents at a trim level, vpreset, and with noise the pump's noise file."""
     deck = write_deck(corner, "model_pump_noise.sp", folder,
-                      vectors=dict(pump_vctrl=[vctrl], pump_trim=[trim], pump_sweep=[0]))
+                      vectors=dict(pump_vctrl=[vctrl], pump_trim=[trim], pump_sweep=[0], pump_noise=[int(noise)]))
     text, cpu = run_ngspice(deck)
     values = read_values(text, ["i_up_only", "i_dn_only", "i_idle", "vpreset_level"])
     up, down = values["i_up_only"], -values["i_dn_only"]
