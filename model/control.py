@@ -173,6 +173,7 @@ class Settings:
     bbtrim_override: int = 0
     bbtrim_value: int = 0
     freq_written: int = 0
+    preset: int = 0
 
 
 @dataclass(frozen=True)
@@ -387,6 +388,7 @@ class Control:
         # settings to div_clk, from the registers before this edge
         settings = self._settings()
         word_sent = (ref.settings_held.integer, ref.settings_held.fraction) == (ref.integer, ref.fraction)
+        delivered = settings_idle and settings == ref.settings_held
         if settings != ref.settings_held and settings_idle:
             ref.settings_held = settings
             ref.settings_request ^= 1
@@ -398,7 +400,7 @@ class Control:
 
         # sequencer, search and lock detector on the registers before this edge
         freq_write = write is not None and write[0] == FREQ
-        self._sequence(count, schedule_synced, word_sent, loss_event, freq_write)
+        self._sequence(count, schedule_synced, word_sent, delivered, loss_event, freq_write)
 
         # registers
         if write is not None:
@@ -418,9 +420,9 @@ class Control:
                         cal_enable=ref.field(1, 1), lms_step=ref.field(2, 2), coarse_override=ref.field(9, 1),
                         coarse_value=ref.field(10, 2), gain_preset=ref.field(12, 8),
                         bbtrim_override=ref.field(20, 1), bbtrim_value=ref.field(21, 7),
-                        freq_written=ref.freq_written)
+                        freq_written=ref.freq_written, preset=int(ref.state == PRESET))
 
-    def _sequence(self, count, schedule_synced, word_sent, loss_event, freq_write):
+    def _sequence(self, count, schedule_synced, word_sent, delivered, loss_event, freq_write):
         ref = self.ref
         search, detector = ref.search, ref.detector
         state = ref.state
@@ -458,8 +460,8 @@ class Control:
         elif restart or (state == BIAS and ref.timer == BIAS_CYCLES - 1):
             timer, retries = 0, 0
             if band_override:
-                band_load = close = True
-                next_state = ACQUIRE
+                band_load = True
+                next_state = PRESET
             else:
                 search_start = True
                 next_state = SEARCH
@@ -467,15 +469,18 @@ class Control:
             next_state, timer = BIAS, 0
         elif state == SEARCH:
             if search_top:
-                next_state, timer, close = ACQUIRE, 0, True
+                next_state, timer = PRESET, 0
             elif search_done:
                 next_state = COMPARE
         elif state == COMPARE:
             if compare_done:
-                next_state, timer, close = ACQUIRE, 0, True
+                next_state, timer = PRESET, 0
         elif state == PRESET:
-            if ref.timer == RETRY_PRESET_CYCLES - 1:
-                next_state, timer, close = ACQUIRE, 0, True
+            # vctrl's 128 cycles after a band retry, then the settings that carry the presets
+            if ref.retries == 0 or ref.timer == RETRY_PRESET_CYCLES - 1:
+                timer = ref.timer
+                if delivered:
+                    next_state, timer, close = ACQUIRE, 0, True
         elif state == ACQUIRE:
             if drift and ref.retries == MAX_RETRIES:
                 next_state, fail_set = FAIL, True
@@ -712,10 +717,6 @@ class Control:
         clamp_run = min(div.clamp_run + 1, CLAMP_ERROR_UPDATES) if at_clamp else 0
 
         if start:
-            coarse = settings.coarse_value if settings.coarse_override else self.coarse_table[settings.band][column]
-            preset = settings.gain_preset or self.gain_table[coarse][column]
-            div.gain = preset_gain(preset)
-            div.coarse = coarse
             div.coarse_moves = div.restarts = 0
             div.gear_b = div.gear_count = div.gear_b_raises = 0
             div.low_age = div.high_age = SINCE_SATURATED
@@ -751,6 +752,12 @@ class Control:
                 div.clamp_run = clamp_run
                 if clamp_run == CLAMP_ERROR_UPDATES:
                     div.cal_error = 1
+
+        # presets, ahead of any update at the same edge
+        if settings.preset:
+            coarse = settings.coarse_value if settings.coarse_override else self.coarse_table[settings.band][column]
+            div.coarse = coarse
+            div.gain = preset_gain(settings.gain_preset or self.gain_table[coarse][column])
 
         # A FREQ write holds the flags at zero until the next calibration starts.
         if settings.freq_written:

@@ -1,11 +1,12 @@
 `timescale 1ps / 1ps
 
 // DTC gain calibration on div_clk: sign-LMS on G, the step schedule, coarse moves and the
-// calibration flags. Each update pairs bb_early with the accumulator value that set the judged
-// reference edge's code, which is the one held one edge before the present register. After the
-// offset loop's fast phase, gear A runs until its recent updates go both ways and gear B for a
-// fixed count, and a gear B that leans one way restarts the schedule. G then tracks the DTC at a
-// smaller step.
+// calibration flags. coarse and G take their presets while the sequencer holds the loop open in
+// PRESET, and calibration starts from them. Each update pairs bb_early with the accumulator value
+// that set the judged reference edge's code, which is the one held one edge before the present
+// register. After the offset loop's fast phase, gear A runs until its recent updates go both ways
+// and gear B for a fixed count, and a gear B that leans one way restarts the schedule. G then
+// tracks the DTC at a smaller step.
 module rawtide_cal (
     input  logic        div_clk,
     input  logic        rst_n,
@@ -20,6 +21,7 @@ module rawtide_cal (
     input  logic        coarse_override,
     input  logic [1:0]  coarse_value,
     input  logic [7:0]  gain_preset,
+    input  logic        preset,
     input  logic        clear_flags,
     input  logic [19:0] accumulator,
     input  logic        bb_early,
@@ -125,6 +127,7 @@ module rawtide_cal (
     logic [2:0]  column;
     logic [1:0]  coarse_preset;
     logic [7:0]  table_gain;
+    logic [15:0] gain_loaded;
 
     // modes
     assign start       = calibrate && !calibrate_previous;
@@ -136,6 +139,7 @@ module rawtide_cal (
     assign column        = (ratio_integer > 5'd20) ? 3'd4 : 3'(ratio_integer - 5'd16);
     assign coarse_preset = coarse_override ? coarse_value : COARSE_TABLE[(band * 5 + column) * 2 +: 2];
     assign table_gain    = GAIN_TABLE[(coarse_preset * 5 + column) * 8 +: 8];
+    assign gain_loaded   = gain_preset != 8'd0 ? preset_gain(gain_preset) : preset_gain(table_gain);
 
     // judged value and its sign
     assign sign = judged[19];
@@ -231,8 +235,6 @@ module rawtide_cal (
             judged_previous    <= judged;
 
             if (start) begin
-                gain          <= gain_preset != 8'd0 ? preset_gain(gain_preset) : preset_gain(table_gain);
-                coarse        <= coarse_preset;
                 moves         <= '0;
                 restarts      <= '0;
                 gear_b        <= 1'b0;
@@ -288,6 +290,12 @@ module rawtide_cal (
                         cal_error <= 1'b1;
                     end
                 end
+            end
+
+            // presets, ahead of any update at the same edge
+            if (preset) begin
+                gain   <= gain_loaded;
+                coarse <= coarse_preset;
             end
 
             // a FREQ write clears the flags until the next calibration starts

@@ -24,9 +24,9 @@ module rawtide_ctrl (
     output logic        lock
 );
 
-    localparam int SETTINGS_WIDTH = 53;
+    localparam int SETTINGS_WIDTH = 54;
     localparam logic [SETTINGS_WIDTH-1:0] SETTINGS_RESET = {
-        5'd18, 20'h4_0000, 1'b0, 4'd8, 1'b1, 2'd2, 1'b0, 2'd0, 8'd0, 1'b0, 7'd0, 1'b0
+        5'd18, 20'h4_0000, 1'b0, 4'd8, 1'b1, 2'd2, 1'b0, 2'd0, 8'd0, 1'b0, 7'd0, 1'b0, 1'b0
     };
     localparam int SNAPSHOT_WIDTH = 27;
     localparam logic [3:0] SEARCH = 4'd2;
@@ -83,6 +83,8 @@ module rawtide_ctrl (
     logic [SETTINGS_WIDTH-1:0]  settings;
     logic [SETTINGS_WIDTH-1:0]  settings_held;
     logic                       word_sent;
+    logic                       settings_idle;
+    logic                       settings_delivered;
     logic [SNAPSHOT_WIDTH-1:0]  snapshot_received;
 
     // div_clk domain
@@ -100,6 +102,7 @@ module rawtide_ctrl (
     logic        bbtrim_override;
     logic [6:0]  bbtrim_value;
     logic        clear_flags;
+    logic        preset;
     logic        calibrate_synced;
     logic        track_synced;
     logic [19:0] accumulator;
@@ -123,7 +126,7 @@ module rawtide_ctrl (
         .ref_clk, .rst_n(ref_rst_n),
         .enable(ctrl[0]), .band_override(ctrl[4]), .freq_write, .near_integer,
         .search_done, .search_top, .compare_done, .drift, .drift_up, .window_pass, .loss,
-        .schedule_done(schedule_done_synced), .word_sent, .ref_lost_event(lost_event),
+        .schedule_done(schedule_done_synced), .word_sent, .settings_delivered, .ref_lost_event(lost_event),
         .state, .retries, .lock(ref_lock), .loss_of_lock, .search_fail,
         .hold, .pump_enable, .calibrate, .track, .freq_written,
         .search_start, .band_load, .band_step_up, .band_step_down, .close, .window_begin
@@ -153,26 +156,28 @@ module rawtide_ctrl (
         .ref_lost, .ref_lost_synced, .lost_event
     );
 
-    // settings to div_clk: the active word, near-integer flag, band and CTRL's calibration fields
+    // settings to div_clk: the active word, near-integer flag, band, CTRL's calibration fields and
+    // the preset flag
     assign use_calibration_word = (state == PRESET) || (state == ACQUIRE) || (state == CAL);
     assign settings = {
         use_calibration_word ? calibration_integer : ratio_integer,
         use_calibration_word ? calibration_fraction : ratio_fraction,
         near_integer, band, ctrl[1], ctrl[3:2], ctrl[9], ctrl[11:10], ctrl[19:12],
-        ctrl[20], ctrl[27:21], freq_written
+        ctrl[20], ctrl[27:21], freq_written, state == PRESET
     };
-    assign word_sent = (settings_held[52:28] == {ratio_integer, ratio_fraction});
+    assign word_sent = (settings_held[53:29] == {ratio_integer, ratio_fraction});
+    assign settings_delivered = settings_idle && (settings == settings_held);
 
     rawtide_handshake #(.WIDTH(SETTINGS_WIDTH), .RESET_VALUE(SETTINGS_RESET)) settings_crossing (
         .send_clk(ref_clk), .send_rst_n(ref_rst_n),
         .launch(settings != settings_held), .data_in(settings),
-        .idle(), .held(settings_held),
+        .idle(settings_idle), .held(settings_held),
         .receive_clk(div_clk), .receive_rst_n(div_rst_n), .data_out(settings_received)
     );
 
     assign {active_integer, active_fraction, active_near_integer, active_band, cal_enable, lms_step,
             coarse_override, coarse_value, gain_preset, bbtrim_override, bbtrim_value,
-            clear_flags} = settings_received;
+            clear_flags, preset} = settings_received;
 
     // levels to div_clk
     rawtide_sync calibrate_sync (.clk(div_clk), .rst_n(div_rst_n), .d(calibrate), .q(calibrate_synced));
@@ -190,7 +195,7 @@ module rawtide_ctrl (
         .calibrate(calibrate_synced), .track(track_synced), .cal_enable, .lms_step,
         .near_integer(active_near_integer), .ratio_integer(active_integer),
         .ratio_fraction(active_fraction), .band(active_band),
-        .coarse_override, .coarse_value, .gain_preset, .clear_flags,
+        .coarse_override, .coarse_value, .gain_preset, .preset, .clear_flags,
         .accumulator, .bb_early, .trim_fast,
         .gain, .coarse, .start(trim_start), .update(trim_update),
         .schedule_done, .cal_done, .cal_error

@@ -2,8 +2,10 @@
 
 // Start-up sequencer on ref_clk. It brings the PLL from reset through bias start-up, band search
 // with the loop held open, loop closing with band retries, calibration and lock, and restarts at
-// the search on a FREQ write. Near-integer words are calibrated at a word 1/8 away, then moved to
-// the requested word before the lock window starts.
+// the search on a FREQ write. The loop closes only after the div_clk domain has taken the band and
+// the word to calibrate at, so the DTC's presets are in place while hold is still on. Near-integer
+// words are calibrated at a word 1/8 away, then moved to the requested word before the lock window
+// starts.
 module rawtide_sequencer (
     input  logic       ref_clk,
     input  logic       rst_n,
@@ -20,6 +22,7 @@ module rawtide_sequencer (
     input  logic       loss,
     input  logic       schedule_done,
     input  logic       word_sent,
+    input  logic       settings_delivered,
     input  logic       ref_lost_event,
     output logic [3:0] state,
     output logic [1:0] retries,
@@ -87,13 +90,12 @@ module rawtide_sequencer (
             state_next = OFF;
             timer_next = '0;
         end else if (restart || (state == BIAS && timer == BIAS_CYCLES - 8'd1)) begin
-            // search start, or straight to the loop under band override
+            // search start, or straight to the presets under band override
             timer_next   = '0;
             retries_next = '0;
             if (band_override) begin
                 band_load  = 1'b1;
-                close      = 1'b1;
-                state_next = ACQUIRE;
+                state_next = PRESET;
             end else begin
                 search_start = 1'b1;
                 state_next   = SEARCH;
@@ -107,9 +109,8 @@ module rawtide_sequencer (
 
                 SEARCH: begin
                     if (search_top) begin
-                        state_next = ACQUIRE;
+                        state_next = PRESET;
                         timer_next = '0;
-                        close      = 1'b1;
                     end else if (search_done) begin
                         state_next = COMPARE;
                     end
@@ -117,17 +118,21 @@ module rawtide_sequencer (
 
                 COMPARE: begin
                     if (compare_done) begin
-                        state_next = ACQUIRE;
+                        state_next = PRESET;
                         timer_next = '0;
-                        close      = 1'b1;
                     end
                 end
 
+                // After a band retry vctrl gets 128 cycles to return to vpreset. The loop then
+                // closes once the settings that carry the presets' band and word have arrived.
                 PRESET: begin
-                    if (timer == RETRY_PRESET_CYCLES - 8'd1) begin
-                        state_next = ACQUIRE;
-                        timer_next = '0;
-                        close      = 1'b1;
+                    if (retries == 2'd0 || timer == RETRY_PRESET_CYCLES - 8'd1) begin
+                        timer_next = timer;
+                        if (settings_delivered) begin
+                            state_next = ACQUIRE;
+                            timer_next = '0;
+                            close      = 1'b1;
+                        end
                     end
                 end
 

@@ -16,6 +16,7 @@ module rawtide_cal_tb;
     logic        coarse_override = 1'b0;
     logic [1:0]  coarse_value = 2'd0;
     logic [7:0]  gain_preset = 8'd0;
+    logic        preset = 1'b0;
     logic        bb_early = 1'b0;
     logic [3:0]  p;
     logic [6:0]  code;
@@ -34,6 +35,7 @@ module rawtide_cal_tb;
     int          true_gain = 'h5A4D;
     int          drift = 0;
     int          track_edges = 0;
+    int          preset_edges = 2;
     int          edge_count = 0;
     int          updates = 0;
     string       pattern = "model";
@@ -45,7 +47,7 @@ module rawtide_cal_tb;
 
     rawtide_cal calibration (
         .div_clk, .rst_n, .calibrate, .track, .cal_enable, .lms_step, .near_integer,
-        .ratio_integer, .ratio_fraction, .band, .coarse_override, .coarse_value, .gain_preset,
+        .ratio_integer, .ratio_fraction, .band, .coarse_override, .coarse_value, .gain_preset, .preset,
         .clear_flags(1'b0), .accumulator, .bb_early, .trim_fast,
         .gain, .coarse, .start, .update, .schedule_done, .cal_done, .cal_error
     );
@@ -106,6 +108,7 @@ module rawtide_cal_tb;
         void'($value$plusargs("true_gain=%d", true_gain));
         void'($value$plusargs("drift=%d", drift));
         void'($value$plusargs("track_edges=%d", track_edges));
+        void'($value$plusargs("preset_edges=%d", preset_edges));
         void'($value$plusargs("pattern=%s", pattern));
         for (int index = 0; index < 3; index++) begin
             judged_history[index] = '0;
@@ -122,8 +125,12 @@ module rawtide_cal_tb;
             end
         join_none
 
-        // calibration, then tracking
+        // presets, calibration, then tracking
         repeat (5) @(negedge div_clk);
+        preset = (preset_edges > 0);
+        repeat (preset_edges) @(negedge div_clk);
+        preset = 1'b0;
+        repeat (3) @(negedge div_clk);
         calibrate = 1'b1;
         for (int index = 0; index < 8000 && !schedule_done; index++) @(negedge div_clk);
         calibrate = 1'b0;
