@@ -160,6 +160,51 @@ def test_integer_word_holds_accumulator(tables):
     assert logic.outputs()["code"] == 95 and logic.outputs()["p"] == 2
 
 
+# presets
+
+def test_presets_load_while_hold_is_on(tables):
+    """Under band override at band 8 and N = 18, coarse and G take the table's 2 and 94.0 in PRESET,
+    before the loop closes, and hold them through calibration start."""
+    logic = running(tables, band_override=8)
+    loads = []
+    while logic.state != control.CAL:
+        before = (logic.div.coarse, logic.gain)
+        cycle(logic)
+        if (logic.div.coarse, logic.gain) != before:
+            loads.append((logic.div.coarse, logic.gain, logic.state, logic.outputs()["hold"]))
+    assert loads == [(2, 94 << 8, control.PRESET, 1)]
+    while not logic.div.calibrating:
+        cycle(logic)
+    assert (logic.div.coarse, logic.gain) == (2, 94 << 8)
+
+
+def test_preset_waits_for_the_settings(tables):
+    """PRESET after a search or under band override ends at the edge where the settings it would send
+    have been acknowledged, so the div_clk domain already holds the preset flag when the loop closes."""
+    logic = running(tables, band_override=8)
+    while logic.state != control.PRESET:
+        cycle(logic)
+    cycles = 0
+    while logic.state == control.PRESET:
+        assert logic.outputs()["hold"] == 1
+        cycle(logic)
+        cycles += 1
+    assert logic.div.settings.preset == 1 and logic.ref.settings_held.preset == 1
+    assert 4 <= cycles <= 8
+
+
+def test_ctrl_written_after_preset_waits_for_the_next_one(tables):
+    """A gain_preset written in ACQUIRE does not reach G at calibration start."""
+    logic = running(tables, band_override=8)
+    run_to(logic, control.ACQUIRE, 400)
+    logic.clock(ref=True, write=(control.CTRL, control.RESET_CTRL | 1 << 4 | 8 << 5 | 110 << 12))
+    logic.clock(div=True)
+    run_to(logic, control.CAL, 400)
+    while not logic.div.calibrating:
+        cycle(logic)
+    assert logic.div.settings.gain_preset == 110 and logic.gain == 94 << 8
+
+
 # calibration
 
 def judged_sign(logic):
@@ -312,7 +357,7 @@ def search(tables, rates):
             logic.clock(div=True)
         if logic.state == control.SEARCH and started is None:
             started = cycles
-        if logic.state == control.ACQUIRE:
+        if logic.state == control.PRESET:
             return tried, logic.ref.band, cycles - started
     raise AssertionError("search did not end")
 

@@ -258,6 +258,18 @@ def test_lms_pairs_bb_early_with_the_value_two_edges_back(built):
     assert abs(final["gain"] - 0x5A4D) <= 32, final
 
 
+def test_calibration_starts_from_the_loaded_presets(built):
+    """Calibration start loads neither coarse nor G. Without a preset pulse they keep their reset
+    values (coarse 2, 95.0) into calibration, though CTRL asks for coarse 1 and 110.0, and with one
+    they hold CTRL's values from before the start."""
+    lines, _ = run_calibration(ratio_fraction=0x4_0000, gain_preset=110, coarse_value=1, preset_edges=0)
+    assert lines[0]["start"] == 1
+    assert [(line["coarse"], line["gain"]) for line in lines[:2]] == [(2, 95 * 256)] * 2
+    lines, _ = run_calibration(ratio_fraction=0x4_0000, gain_preset=110, coarse_value=1)
+    assert lines[0]["start"] == 1
+    assert [(line["coarse"], line["gain"]) for line in lines[:2]] == [(1, 110 * 256)] * 2
+
+
 def test_lms_waits_for_the_fast_trim_phase(built):
     """While the offset loop walks bbtrim over its first 64 updates, no LMS update is enabled and G
     keeps its preset. The 65th update is the LMS's first."""
@@ -499,7 +511,7 @@ def run_scenario(name):
         pytest.fail(f"scenario {name} did not finish:\n{result.stdout[-2000:]}")
     events = []
     for text in result.stdout.splitlines():
-        match = re.fullmatch(r"cycle (\d+) (state|lock|word|status|write|ref_lost) (.*)", text)
+        match = re.fullmatch(r"cycle (\d+) (state|lock|word|status|write|ref_lost|dtc) (.*)", text)
         if match:
             cycle, kind, rest = match.groups()
             events.append((int(cycle), kind, rest.split()))
@@ -520,6 +532,12 @@ def status_fields(word):
                 state=value >> 26 & 15, retries=value >> 30)
 
 
+def presets(events):
+    """(cycle, coarse, G, state, hold) of each load of coarse and G that is not an LMS update."""
+    return [(cycle, int(rest[0]), int(rest[1]), int(rest[3]), int(rest[5]))
+            for cycle, kind, rest in events if kind == "dtc" and cycle > 1]
+
+
 def statuses(events):
     return [(cycle, status_fields(rest[0])) for cycle, kind, rest in events if kind == "status"]
 
@@ -534,11 +552,13 @@ def calibration_word(word):
 def test_power_up_search_and_lock(built):
     events = run_scenario("search")
     seen = states(events)
-    assert [state for _, state, _ in seen] == [1, 2, 3, 5, 6, 8, 9]
+    assert [state for _, state, _ in seen] == [1, 2, 3, 4, 5, 6, 8, 9]
     entry = {state: cycle for cycle, state, _ in seen}
     assert entry[2] - entry[1] == 100
     assert entry[3] - entry[2] == 4 * 68
-    assert entry[5] - entry[3] == 2 * 260
+    assert entry[4] - entry[3] == 2 * 260
+    # PRESET lasts one settings handshake: a launch, two flops each way and the copy
+    assert 4 <= entry[5] - entry[4] <= 8
     assert entry[6] - entry[5] == 200
     assert entry[9] - entry[8] == 256
     # 64 updates of the fast trim phase, 64 or a few more of gear A and 128 of gear B, and the crossings
@@ -547,9 +567,30 @@ def test_power_up_search_and_lock(built):
     assert [band for _, state, band in seen if state == 5] == [7]
     assert (entry[9], "lock", ["1"]) in events
     # about 32 us from reset release
-    assert 1560 <= entry[9] <= 1660
+    assert 1570 <= entry[9] <= 1670
     _, status = statuses(events)[-1]
     assert status["lock"] and status["cal_done"] and status["state"] == 9 and status["band"] == 7
+
+
+def test_presets_load_before_the_loop_closes(built):
+    """coarse and G take the table's values for band 7 at N = 18 (coarse 2, 94.0) in PRESET with hold
+    still on, and calibration starts from them: nothing but the LMS moves them after that."""
+    events = run_scenario("search")
+    entry = {state: cycle for cycle, state, _ in states(events)}
+    assert presets(events) == [(presets(events)[0][0], 2, 94 * 256, 4, 1)]
+    assert entry[4] < presets(events)[0][0] < entry[5]
+
+
+def test_band_retry_presets_follow_the_band(built):
+    """Under band override at band 0 every ACQUIRE drifts. The directed tables give bands 0 and 1
+    coarse 3 (G 78.0) and band 2 coarse 2 (G 94.0), so coarse and G are loaded in the first PRESET
+    and again in the PRESET of the retry that reaches band 2, each time with hold on."""
+    events = run_scenario("fail")
+    loads = presets(events)
+    assert [(coarse, gain, state, hold) for _, coarse, gain, state, hold in loads] == [
+        (3, 78 * 256, 4, 1), (2, 94 * 256, 4, 1)]
+    band_2 = next(cycle for cycle, state, band in states(events) if state == 4 and band == 2)
+    assert loads[1][0] > band_2
 
 
 def test_search_keeps_the_nearer_faster_band(built):
@@ -613,20 +654,22 @@ def test_near_integer_words_calibrate_an_eighth_away(built):
         move = max(entry for entry, state, _ in seen if state == 7 and entry < lock_cycle)
         wait = max(entry for entry, state, _ in seen if state == 8 and entry < lock_cycle)
         assert move < back < wait and wait - move == 151 and lock_cycle - wait == 256
+    # the calibration word is running before the loop closes
     for cycle, word in words:
         if word in calibrated:
             state = max((entry, state) for entry, state, _ in seen if entry <= cycle)[1]
-            assert state == 5
+            assert state == 4
 
 
 def test_band_retries_then_fail(built):
     events = run_scenario("fail")
     seen = states(events)
-    assert [(state, band) for _, state, band in seen] == [(1, 8), (5, 0), (4, 1), (5, 1), (4, 2), (5, 2), (10, 2)]
-    presets = [(entry, state) for entry, state, _ in seen]
-    for (entry, state), (following, _) in zip(presets, presets[1:]):
-        if state == 4:
-            assert following - entry == 128
+    assert [(state, band) for _, state, band in seen] == [(1, 8), (4, 0), (5, 0), (4, 1), (5, 1), (4, 2),
+                                                          (5, 2), (10, 2)]
+    # PRESET lasts one settings handshake under band override, and 128 cycles after a retry
+    entries = [(entry, state) for entry, state, _ in seen]
+    lengths = [following - entry for (entry, state), (following, _) in zip(entries, entries[1:]) if state == 4]
+    assert 4 <= lengths[0] <= 8 and lengths[1:] == [128, 128]
     _, status = statuses(events)[-1]
     assert status["search_fail"] == 1 and status["retries"] == 2 and status["state"] == 10
     assert status["lock"] == 0

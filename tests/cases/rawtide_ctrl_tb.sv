@@ -29,6 +29,8 @@ module rawtide_ctrl_tb;
     logic [3:0]  state_seen = 4'd0;
     logic        lock_seen = 1'b0;
     logic [24:0] word_seen;
+    logic [17:0] dtc_seen;
+    logic        updating;
     string       scenario;
 
     rawtide_ctrl dut (.*);
@@ -80,6 +82,16 @@ module rawtide_ctrl_tb;
         end
     end
 
+    // coarse and G loaded outside the LMS updates
+    always @(posedge div_clk) begin
+        updating = dut.trim_update;
+        #1;
+        if ({coarse, dut.gain} !== dtc_seen) begin
+            dtc_seen = {coarse, dut.gain};
+            if (!updating) $display("cycle %0d dtc %0d %0d state %0d hold %0d", cycle, coarse, dut.gain, dut.state, hold);
+        end
+    end
+
     task automatic write(input logic [2:0] address, input logic [31:0] data);
         @(negedge ref_clk);
         reg_addr  = address;
@@ -112,6 +124,7 @@ module rawtide_ctrl_tb;
     initial begin
         if (!$value$plusargs("scenario=%s", scenario)) scenario = "search";
         word_seen = 'x;
+        dtc_seen = 'x;
 
         // div_clk runs for 2 us before the reference starts
         if (scenario == "late_reference") begin
@@ -125,7 +138,6 @@ module rawtide_ctrl_tb;
         #(2 * REF_PERIOD) rst_n = 1'b1;
         wait_cycles(10);
 
-            // power-up at the reset word
         // power-up at the reset word
         if (scenario == "search") begin
             wait_lock(3000);

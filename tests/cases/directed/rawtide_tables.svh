@@ -1,10 +1,11 @@
 // Tables of the directed RTL tests, typed in by hand from the tt figures of the first DTC (coarse 2 spans 1468 ps, a factor of about 1.2 a coarse step, G = T_out / (span / 127) at N + 0.5).
+// Bands 0 and 1 take coarse 3, so that the band retries of the directed tests change the presets.
 // Element [row][column] of a table is NAME[(row * 5 + column) * WIDTH +: WIDTH], column being N - 16.
 
 // coarse setting by band (rows 0 to 15) and N - 16
 localparam logic [0:159] COARSE_TABLE = {
-    2'd2, 2'd2, 2'd2, 2'd2, 2'd2,
-    2'd2, 2'd2, 2'd2, 2'd2, 2'd2,
+    2'd3, 2'd3, 2'd3, 2'd3, 2'd3,
+    2'd3, 2'd3, 2'd3, 2'd3, 2'd3,
     2'd2, 2'd2, 2'd2, 2'd2, 2'd2,
     2'd2, 2'd2, 2'd2, 2'd2, 2'd2,
     2'd2, 2'd2, 2'd2, 2'd2, 2'd2,
