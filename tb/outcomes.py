@@ -86,6 +86,18 @@ def balanced_bbtrim(parameters, detector_error):
     return parameters.bbtrim_zero_code + (detector_error - parameters.bbpd_offset_s) / parameters.bbtrim_step_s
 
 
+def fast_trim_spread(parameters):
+    """rms dither of bbtrim about its balance in the offset loop's fast phase, in trim steps.
+
+    x steps from the balance, an update moves bbtrim back with a net probability of 2 phi(0) x / sigma,
+    for sigma the bbpd's jitter in steps, so the walk settles with a variance of sigma / (4 phi(0)).
+    """
+    if not parameters.bbtrim_step_s > 0 or not parameters.bbpd_jitter_s >= 0:
+        raise ValueError("bbtrim step must be positive and bbpd jitter not negative")
+    sigma = parameters.bbpd_jitter_s / parameters.bbtrim_step_s
+    return math.sqrt(sigma * math.sqrt(2 * math.pi) / 4)
+
+
 def jump_interval(fraction):
     """Reference cycles between the code's whole-period steps, where tracking updates G."""
     return FULL_SCALE / min(fraction, FULL_SCALE - fraction)

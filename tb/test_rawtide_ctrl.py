@@ -27,6 +27,8 @@ RANGE_MIDDLE = 900e6
 LOCK_OFFSET = 30e-12
 OFFSET_TOLERANCE = 5e-12
 BBTRIM_TOLERANCE = 6e-12
+# bbtrim at the end of the fast phase, in rms spreads of its dither, beside the one step it always walks
+FAST_TRIM_SPREADS = 3
 # The far preset lies this far beyond what the shortest step schedule can move G.
 FAR_PRESET_BEYOND = 5
 # The calibration error case puts the output period this far above the DTC's longest range, well
@@ -81,6 +83,29 @@ def check_gain(bench, word):
                 + ("" if calibrated == ratio(word) else f" ({ideal_gain(bench, ratio(word)):.2f} at the word)"))
 
 
+def watch_fast_trim(bench):
+    """The device's bbtrim at the first ref_clk fall after the offset loop's fast phase has ended."""
+    seen = {}
+
+    def record(bench):
+        div = bench.reference.div
+        if div.calibrating and div.fast_updates == control.FAST_TRIM_UPDATES:
+            seen["bbtrim"] = bench.device["bbtrim"]
+            bench.hooks.remove(record)
+
+    bench.hooks.append(record)
+    return seen
+
+
+def check_fast_trim(bench, seen, error):
+    """bbtrim at the end of the fast phase near where the bbpd balances at the locked detector error."""
+    balance = outcomes.balanced_bbtrim(bench.parameters, error)
+    spread = 1 + FAST_TRIM_SPREADS * outcomes.fast_trim_spread(bench.parameters)
+    trim = seen.get("bbtrim")
+    bench.check("fast phase ended near the balance", trim is not None and abs(trim - balance) <= spread,
+                f"bbtrim {trim} against {balance:.1f} +- {spread:.1f}")
+
+
 def check_flags(bench, cal_done=1):
     flags = {"loss_of_lock": bench.status(1), "cal_done": bench.status(2), "cal_error": bench.status(3),
              "search_fail": bench.status(4)}
@@ -104,12 +129,15 @@ async def lock_at(bench, word, since=0.0):
 
 # lock at ordinary words (R2)
 
-async def lock_case(dut, name, word):
+async def lock_case(dut, name, word, fast_trim=False):
     bench = await begin(dut, name, word)
+    seen = watch_fast_trim(bench)
     if await lock_at(bench, word):
         check_flags(bench)
         if word[1]:
             check_gain(bench, word)
+        if fast_trim:
+            check_fast_trim(bench, seen, bench.detector_mean())
     bench.finish()
     return bench
 
@@ -121,7 +149,7 @@ async def lock_16_0(dut):
 
 @cocotb.test()
 async def lock_18_25(dut):
-    await lock_case(dut, "lock_18_25", (18, 1 << 18))
+    await lock_case(dut, "lock_18_25", (18, 1 << 18), fast_trim=True)
 
 
 @cocotb.test()
@@ -172,6 +200,11 @@ async def cycle_slip(dut):
     bench = await begin(dut, "cycle_slip", word)
     if await bench.until_locked(LOCK_CYCLES):
         await bench.run_cycles(100)
+        # Dropped while the accumulator holds 1/2, the edge is followed rather than slipped: the
+        # divider edge walks back a whole reference period and D returns to D_lock. We drop it after
+        # a wrap, where the loop slips.
+        while bench.reference.div.accumulator != 0:
+            await bench.run_cycles(1)
         bench.plant.reference.phase_step(1 / F_REF)
         await bench.run_cycles(400)
         bench.check("loss_of_lock set", bench.status(1) == 1, f"STATUS {bench.registers.get(control.STATUS)}")
@@ -231,18 +264,20 @@ async def near_integer_19_99(dut):
 async def offset_and_jitter(dut):
     """A current drawn from vctrl holds the divider edge 30 ps after ref_dtc in lock, the plant's own
     static error included, with 10 ps rms at the bbpd. The offset loop must bring bbtrim to where
-    the bbpd balances."""
+    the bbpd balances, and its fast phase must already end near there."""
     word = (18, 1 << 18)
     parameters = tt_parameters()
     extra = outcomes.leak_for_offset(parameters, LOCK_OFFSET - parameters.static_phase_error_s)
     parameters = dataclasses.replace(parameters, pump_leak_a=parameters.pump_leak_a - extra, bbpd_jitter_s=10e-12)
     bench = await begin(dut, "offset_and_jitter", word, parameters, seed=3)
+    seen = watch_fast_trim(bench)
     if await bench.until_locked(LOCK_CYCLES):
         await bench.run_cycles(SETTLE_CYCLES)
         check_frequency(bench, word)
         error = bench.detector_mean()
         bench.check("lock offset about 30 ps", abs(error - LOCK_OFFSET) < OFFSET_TOLERANCE, f"{error * 1e12:.2f} ps")
         check_gain(bench, word)
+        check_fast_trim(bench, seen, error)
         trim = bench.status(11, 7)
         balance = outcomes.balanced_bbtrim(parameters, error)
         spread = BBTRIM_TOLERANCE / parameters.bbtrim_step_s

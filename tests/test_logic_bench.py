@@ -184,6 +184,41 @@ def test_offset_current_and_bbtrim_balance():
     assert outcomes.balanced_bbtrim(parameters, 20e-12) == pytest.approx(64 + 10 / 3)
 
 
+def sign_walk_spread(sigma, updates=200000, seed=1):
+    """rms of a walk that steps one toward zero when a sample of itself plus noise says so."""
+    noise = np.random.default_rng(seed).normal(0, sigma, updates)
+    position, positions = 0, np.empty(updates)
+    for index in range(updates):
+        position += -1 if position + noise[index] > 0 else 1
+        positions[index] = position
+    return positions[1000:].std()
+
+
+def test_fast_trim_spread():
+    parameters = plant()
+    parameters.bbtrim_step_s, parameters.bbpd_jitter_s = 1.2e-12, 12e-12
+    assert outcomes.fast_trim_spread(parameters) == pytest.approx(2.503, abs=1e-3)
+    parameters.bbpd_jitter_s = 48e-12
+    assert outcomes.fast_trim_spread(parameters) == pytest.approx(5.007, abs=1e-3)
+    parameters.bbpd_jitter_s = 0.0
+    assert outcomes.fast_trim_spread(parameters) == 0.0
+
+
+@pytest.mark.parametrize("sigma", [4.0, 12.5])
+def test_fast_trim_spread_matches_a_sign_walk(sigma):
+    parameters = plant()
+    parameters.bbtrim_step_s, parameters.bbpd_jitter_s = 1e-12, sigma * 1e-12
+    assert outcomes.fast_trim_spread(parameters) == pytest.approx(sign_walk_spread(sigma), rel=0.08)
+
+
+@pytest.mark.parametrize("step, jitter", [(0.0, 15e-12), (-1.2e-12, 15e-12), (1.2e-12, -1e-12), (1.2e-12, float("nan"))])
+def test_fast_trim_spread_refuses_a_garbled_plant(step, jitter):
+    parameters = plant()
+    parameters.bbtrim_step_s, parameters.bbpd_jitter_s = step, jitter
+    with pytest.raises(ValueError):
+        outcomes.fast_trim_spread(parameters)
+
+
 def test_tracking_cycles_near_an_integer():
     assert outcomes.jump_interval((1 << 14) - 1) == pytest.approx(64.004, abs=1e-3)
     assert outcomes.jump_interval((1 << 20) - 100) == pytest.approx(10485.76)
