@@ -89,7 +89,7 @@ For example, at N = 18, F = 0.25 and G = 95.0 the accumulator runs 0.25, 0.5, 0.
 
 Both loops run on div_clk and read bb_early at the rising edge. bb_early at edge j is the bbpd's verdict on the pair of edges that edge j - 1 opened, and the code of that reference edge came from the accumulator value computed at edge j - 2. So each update pairs bb_early with the judged value a_j = acc(j - 2), the value held one update before the present register contents. We call s_j = 1 when a_j >= 1/2 (bit 19 set), else 0, and a jump when a_j and a_(j-1) differ by 1/2 or more (|a_j - a_(j-1)| >= 2^19 on the 20-bit values), which is where the code steps by about a whole period. The two delayed copies of the accumulator (a_j and a_(j-1)) are registers that follow it on every edge, in every state, and start at zero after reset.
 
-The div_clk domain is in one of three modes, set by two levels from the sequencer (Crossings). It calibrates from calibration start until the end of the step schedule, tracks while the tracking level is high and the calibration level is low, and is idle otherwise. Calibration starts at the first div_clk edge at which the synchronized calibration level (high in CAL) is seen high. At that edge the presets are loaded (coarse, G, bbtrim, the offset loop's counts, the both-signs counts, the step schedule, the coarse move and restart counts and the clamp count) and cal_done is cleared, and no update is made. Calibration also ends, with no further update, if the calibration level falls first. An update is a later div_clk edge in calibration or tracking while cal_enable is 1. G, coarse and bbtrim hold in idle, bbtrim_override aside.
+The div_clk domain is in one of three modes, set by two levels from the sequencer (Crossings). It calibrates from calibration start until the end of the step schedule, tracks while the tracking level is high and the calibration level is low, and is idle otherwise. Calibration starts at the first div_clk edge at which the synchronized calibration level (high in CAL) is seen high. At that edge bbtrim, the offset loop's counts, the both-signs counts, the step schedule, the coarse move and restart counts and the clamp count are preset and cal_done is cleared, and no update is made. coarse and G are left alone there, because they took their presets before the loop closed (Coarse and gain tables), so calibration starts from those. Calibration also ends, with no further update, if the calibration level falls first. An update is a later div_clk edge in calibration or tracking while cal_enable is 1. G, coarse and bbtrim hold in idle, apart from the preset load and bbtrim_override.
 
 The offset loop moves the bbpd's own decision point onto the loop's lock point, so that bb_early is balanced on average. It has a fast phase and a slow one. In the first 64 updates after calibration start, bbtrim moves one step every update, down when bb_early is 1 and up when it is 0. After that a 5-bit signed count adds +1 for bb_early = 1 and -1 for 0; at +8 bbtrim moves down one step and at -8 up one step, and the count returns to 0. bbtrim saturates at 0 and 127 and is preset to 64 at the start of every calibration (or to bbtrim_value under override, which also stops the loop). The loop runs in calibration and in tracking. Under bbtrim_override, bbtrim is loaded with bbtrim_value at every edge in every mode, and such edges do not count as updates of the offset loop.
 
@@ -127,11 +127,15 @@ Because restarts take no moves, a reference whose output period no coarse settin
 
 cal_error is set when G has sat at a clamp for 1024 consecutive enabled updates, in calibration or tracking: a count of enabled updates after which G equals G_MIN or G_MAX, set to 0 by an enabled update after which it does not and at calibration start, and cal_error is set at the update that brings it to 1024. cal_done is set at the end of calibration when gear B converged and G is off its clamps (neither G_MIN nor G_MAX), and for F = 0 at the end of the (G-free) calibration.
 
-With cal_enable at 0 a calibration ends at the edge it starts, after loading the presets, and cal_done stays 0. Clearing cal_enable during a calibration ends it at the next edge where it stands. No update is made while cal_enable is 0, so G and bbtrim keep their values, which are the presets when cal_enable was 0 at calibration start.
+With cal_enable at 0 a calibration ends at the edge it starts, after loading its presets, and cal_done stays 0. Clearing cal_enable during a calibration ends it at the next edge where it stands. No update is made while cal_enable is 0, so G and bbtrim keep their values. With cal_enable at 0 throughout, those are G's preset from PRESET and bbtrim's from calibration start.
 
 ## Coarse and gain tables
 
-At the start of calibration the coarse setting comes from a table indexed by the band code and N - 16 (coarse_value under override), and G from a table indexed by the coarse setting and N - 16 (gain_preset under CTRL, when not zero). N is that of the active word at calibration start, which for a near-integer word is the calibration word, and the band is the one the settings handshake carries. An integer preset v becomes G = v.0, or 64.0 when v < 64 and G_MAX when v > 127. The tables hold the tt characterisation of the ring and DTC; the clamp and window rules above correct them at other corners. At reset G = 95.0, coarse = 2, bbtrim = 64 and band = 8.
+The coarse setting comes from a table indexed by the band code and N - 16 (coarse_value under override), and G from a table indexed by the coarse setting and N - 16 (gain_preset under CTRL, when not zero). An integer preset v becomes G = v.0, or 64.0 when v < 64 and G_MAX when v > 127. The tables hold the tt characterisation of the ring and DTC; the clamp and window rules above correct them at other corners. At reset G = 95.0, coarse = 2, bbtrim = 64 and band = 8.
+
+We load coarse and G while the loop is still open, once the band is known and the word to calibrate at is running. The sequencer passes through PRESET before every loop closing (Sequencer), and the settings bundle carries a preset flag that is set while it is there (Crossings). At every div_clk edge at which the bundle held in the div_clk domain has the flag set, coarse and G are loaded from the tables with that bundle's band, N and CTRL fields, and the load wins over any update at the same edge. N is that of the active word, which for a near-integer word is the calibration word. The loop then closes with the DTC where calibration will start, and ACQUIRE absorbs the step in its mean delay along with the rest of the acquisition. A CTRL write of coarse_override, coarse_value or gain_preset made after the load takes effect at the next PRESET (after a FREQ write or a band retry).
+
+The step is large. At 18.25 the tables give coarse 1 and G 101.0 for band 8, against coarse 2 and 95.0 at reset, which moves the DTC's mean delay by 594 ps with the plant's tt DTC. Loaded at calibration start instead, it hit a loop that had already acquired, and the offset loop's fast phase followed the loop back instead of finding its balance (the failure note "Logic: DTC presets loaded after the loop had closed").
 
 Their contents are the RTL's parameters COARSE_TABLE and GAIN_TABLE in rtl/rawtide_tables.svh, and the model's control reference and the RTL tests read the same values from that file with one parser. Each table is a packed vector with ascending bit numbers, written as one concatenation in row order, one row a line: COARSE_TABLE holds 16 rows (band 0 to 15) of five 2-bit elements (N - 16 = 0 to 4), each written as 2'dV, and GAIN_TABLE holds 4 rows (coarse 0 to 3) of five 8-bit elements, each written as 8'dV. Element [row][column] is NAME[(row * 5 + column) * WIDTH +: WIDTH]. This form is used because Icarus 13 does not accept array parameters.
 
@@ -151,7 +155,7 @@ For example, at 912.5 MHz (N = 18, F = 0.25), if bands 7 and 8 run at 894 and 94
 | BIAS | 1 | hold, pump off | 100 cycles (2 us, bias start-up) |
 | SEARCH | 2 | hold, pump off | the binary search is done (skipped under band override) |
 | COMPARE | 3 | hold, pump off | the two 256-cycle counts are done |
-| PRESET | 4 | hold, pump off | 128 cycles after a band retry; 0 cycles after a search |
+| PRESET | 4 | hold, pump off | the settings are delivered, and after a band retry 128 cycles have passed |
 | ACQUIRE | 5 | pump on | 200 cycles; a retry if the edge count leaves +-4 |
 | CAL | 6 | pump on | the div_clk domain reports the step schedule done |
 | MOVE | 7 | pump on | 150 cycles after the requested word is sent (near-integer words only) |
@@ -159,11 +163,13 @@ For example, at 912.5 MHz (N = 18, F = 0.25), if bands 7 and 8 run at 894 and 94
 | LOCKED | 9 | pump on, lock | a FREQ write, or enable cleared |
 | FAIL | 10 | pump on | a FREQ write, or enable cleared |
 
-A state that lasts W cycles is left at the W-th edge after the edge that entered it. hold, pump_enable and the two levels to div_clk are registers that change at the same edge as the state. A search that ends goes from COMPARE straight to ACQUIRE (PRESET is not entered), or from SEARCH when it ends at band 15, and under band override the sequencer goes straight to ACQUIRE where the search would start, with band = band_value. The retry count is cleared where a search starts (or would start, under band override).
+A state that lasts W cycles is left at the W-th edge after the edge that entered it. hold, pump_enable and the two levels to div_clk are registers that change at the same edge as the state. A search that ends goes from COMPARE to PRESET, or from SEARCH when it ends at band 15, and under band override the sequencer goes to PRESET where the search would start, with band = band_value. A band retry goes from ACQUIRE to PRESET. The retry count is cleared where a search starts (or would start, under band override).
+
+PRESET is left at the first edge at which the settings are delivered, which means that the bundle the sender would form is the one it holds and its ack has come back. The div_clk domain then holds the preset flag with the band and word that the presets need. After a band retry (retry count not zero) that edge must also be the 128th after the one that entered PRESET or later, which gives vctrl its time at vpreset, and the timer stops at 127 while it waits. After a search or under band override PRESET takes 6 cycles with div_clk near 50 MHz: the launch, two flops to div_clk, the copy and two flops back.
 
 A FREQ write clears lock and cal_done, takes the new word whole, and restarts at SEARCH (the bias is already up), so that 0.8 GHz to 1.0 GHz and back relocks as after power-up. It acts at the edge that samples it, in every state from SEARCH to FAIL, including SEARCH itself, which starts again. In OFF and BIAS a FREQ write only changes the word and clears the sticky bits. Clearing enable returns to OFF at once, and setting it again starts at BIAS. The sequencer reads enable from the CTRL register, so it acts at the edge after the write.
 
-A word within 1/64 of an integer but not on it (F < 2^14 or F > 2^20 - 2^14, F not 0) is calibrated at the ratio plus 1/8 (2^17 added to N * 2^20 + F), or minus 1/8 when plus would pass 20.0. The modulator runs that calibration word from the first ACQUIRE to the end of CAL (while the sequencer is in PRESET, ACQUIRE or CAL), so that a band retry does not swing the divider back to the requested word and out again, then the requested word is sent and MOVE waits for the loop to settle there before the lock window starts. MOVE counts the edges at which the word held by the settings handshake's sender is the requested word, and leaves at the 150th, so it lasts 151 cycles when the sender is free. Lock is never asserted at the calibration word. In CAL and MOVE the G tracking is off; it starts with LOCKWAIT. For example, 18 + 2^-20 is calibrated at 18.125 + 2^-20, and 19.99 at 19.865.
+A word within 1/64 of an integer but not on it (F < 2^14 or F > 2^20 - 2^14, F not 0) is calibrated at the ratio plus 1/8 (2^17 added to N * 2^20 + F), or minus 1/8 when plus would pass 20.0. The modulator runs that calibration word from the first PRESET to the end of CAL (while the sequencer is in PRESET, ACQUIRE or CAL), so that the presets are taken at its N and a band retry does not swing the divider back to the requested word and out again, then the requested word is sent and MOVE waits for the loop to settle there before the lock window starts. MOVE counts the edges at which the word held by the settings handshake's sender is the requested word, and leaves at the 150th, so it lasts 151 cycles when the sender is free. Lock is never asserted at the calibration word. In CAL and MOVE the G tracking is off; it starts with LOCKWAIT. For example, 18 + 2^-20 is calibrated at 18.125 + 2^-20, and 19.99 at 19.865.
 
 ## Edge counter and lock
 
@@ -179,7 +185,7 @@ The reference stopping freezes the ref_clk domain, so the div_clk domain watches
 
 Every crossing is a two-flop synchronizer in the receiving domain, fed from a register. Single levels cross as they are: the calibration level (CAL) and the tracking level (LOCKWAIT and LOCKED) into div_clk, and the end of the step schedule, ref_lost and the loss toggle into ref_clk. The end of the schedule is a div_clk register set when calibration ends and cleared while the synchronized calibration level is low, so CAL cannot see the end of an earlier calibration. Words cross by a toggle handshake. The sender holds the bundle in a register and toggles req; when the receiver's synchronized req differs from the value it last acted on, it copies the bundle at that edge and toggles ack back; the sender sends nothing new until the synchronized ack has come back (equals req), so no half-written word reaches the modulator. Two bundles cross this way:
 
-- to div_clk, the settings: the active word (N, F), whether the requested word is near-integer, the band, CTRL's cal_enable, lms_step, coarse_override, coarse_value, gain_preset, bbtrim_override and bbtrim_value, and a flag that is set by a FREQ write and cleared at the edge that enters CAL. The div_clk domain takes the coarse and gain presets from the tables with these at calibration start, and holds cal_done, cal_error and the clamp count at zero while the flag it holds is set. The sender launches at every edge where the bundle it would send differs from the one it holds and the last one has been acknowledged. The bundle is formed from the registers before the edge, so the calibration word, for example, is launched at the edge after the one that enters ACQUIRE.
+- to div_clk, the settings: the active word (N, F), whether the requested word is near-integer, the band, CTRL's cal_enable, lms_step, coarse_override, coarse_value, gain_preset, bbtrim_override and bbtrim_value, a flag that is set by a FREQ write and cleared at the edge that enters CAL, and the preset flag, set while the sequencer is in PRESET. The div_clk domain loads coarse and G from the tables with these while the preset flag it holds is set, and holds cal_done, cal_error and the clamp count at zero while the FREQ write flag it holds is set. The sender launches at every edge where the bundle it would send differs from the one it holds and the last one has been acknowledged. The bundle is formed from the registers before the edge, so the calibration word, for example, is launched at the edge after the one that enters PRESET.
 - to ref_clk: the STATUS snapshot of G, coarse, bbtrim, cal_done and cal_error, republished every time the last one has been acknowledged.
 
 Both ends of a handshake start from the reset values, so the settings cross only when something changes, while the snapshot is republished from the start. The div_clk edge count crosses in Gray code.
@@ -206,4 +212,4 @@ Both ends of a handshake start from the reset values, so the settings cross only
 | LOSS_LIMIT, SLIP_CYCLES | 2, 64 |
 | REF_LOST_CYCLES | 8 |
 
-Power-up to lock is about 2 + 15.8 + 4 + 5.1 + 5.1 = 32 us at an ordinary word, and 3 us more at a near-integer word (the model's lock_time), with the shortest step schedule. The RTL around an ideal ring stand-in, with no analog model (`vvp -n build/rtl/rawtide_ctrl_tb.vvp +scenario=search` and `+scenario=near_integer`, Icarus, 2026-12-21), asserted lock 1609 ref_clk cycles after the sequencer left OFF at 912.5 MHz (32.2 us), and 151 cycles later at 18 + 2^-20.
+Power-up to lock is about 2 + 15.8 + 0.1 + 4 + 5.1 + 5.1 = 32 us at an ordinary word, and 3 us more at a near-integer word (the model's lock_time), with the shortest step schedule. The RTL around an ideal ring stand-in, with no analog model (`vvp -n build/rtl/rawtide_ctrl_tb.vvp +scenario=search` and `+scenario=near_integer`, Icarus, 2026-12-21), asserted lock 1615 ref_clk cycles after the sequencer left OFF at 912.5 MHz (32.3 us), and 151 cycles later at 18 + 2^-20.
