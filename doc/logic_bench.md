@@ -38,15 +38,15 @@ benches/logic.py builds rawtide_ctrl with its tables, runs the cases, then compi
 
 | Case | Word | What happens | Checked besides every edge |
 |---|---|---|---|
-| lock_16_0, lock_18_25, lock_20_0 | 16.0, 18.25, 20.0 | power-up to lock | lock within 40 us, output within 10 ppm, mean detector error under 40 ps, flags, G within 1.5 codes of one period at the calibration ratio (fractional words) |
+| lock_16_0, lock_18_25, lock_20_0 | 16.0, 18.25, 20.0 | power-up to lock | lock within 40 us, output within 10 ppm, mean detector error under 40 ps, flags, G within 1.5 codes of one period at the calibration ratio (fractional words), and at 18.25 bbtrim near its balance at the end of the fast phase |
 | lock_band_overlap | middle of the overlap nearest 900 MHz (888.1 MHz, bands 7 and 8) | target in the overlap of two neighbouring bands | the word inside both bands' reach, then as above, one of the two bands, vtune within 0.45 to 1.25 V |
 | frequency_offset_no_lock | 18.25 | every band capped 1.5 % below the target | lock never asserted while the sequencer waits in LOCKWAIT, output 1.5 % low |
-| cycle_slip | 18.25 | one reference edge dropped in lock | loss_of_lock set, lock low |
+| cycle_slip | 18.25 | one reference edge dropped in lock, after an accumulator wrap | loss_of_lock set, lock low |
 | integer_word | 17.0 | | as lock, G left at its preset |
 | half_word | 18.5 | | as lock |
 | near_integer_word | 17 + (2^20 - 100)/2^20 | calibration at the word plus 1/8 | as lock |
 | near_integer_18, near_integer_19_99 | 18 + 2^-20, 19.99 | calibration at the word plus or minus 1/8 | output at the requested word when lock is asserted, and after, G as lock |
-| offset_and_jitter | 18.25 | a current drawn from vctrl holds the detector 30 ps off in lock, 10 ps rms at the bbpd | offset within 5 ps of 30 ps, G converged, bbtrim within 6 ps (in steps) of where the bbpd balances |
+| offset_and_jitter | 18.25 | a current drawn from vctrl holds the detector 30 ps off in lock, 10 ps rms at the bbpd | offset within 5 ps of 30 ps, G converged, bbtrim within 6 ps (in steps) of where the bbpd balances, and near there at the end of the fast phase |
 | dtc_drift | 18 + (2^14 - 1)/2^20, lms_step 3 | DTC gain ramps up 5 % over 2000 cycles after lock, then runs a quarter longer than tracking needs | G within 1 code of one period of the drifted DTC at the word, lock held |
 | frequency_sweep | 16.0, 20.0, 16.0 | FREQ writes after each lock | lock dropped by each write, each relock as lock_16_0 |
 | frequency_steps | 900, 901, 902, 903 MHz | FREQ writes after each lock | as frequency_sweep |
@@ -59,6 +59,10 @@ benches/logic.py builds rawtide_ctrl with its tables, runs the cases, then compi
 
 Every case takes its expected figures from the parameters and tables it runs with. G is compared with one output period over the plant's DTC step at the device's coarse setting, for the ratio the logic calibrated at. A near-integer word is calibrated 1/8 away and tracked afterwards only where the code steps by a whole period, which happens less than once in the few hundred cycles that the cases run after lock, so G still holds the calibration ratio's period there. The bbtrim expected in offset_and_jitter is the zero code plus the measured detector error less the bbpd's offset, in trim steps.
 
+The same balance, from the detector error measured after lock, judges bbtrim at the end of the offset loop's fast phase in lock_18_25 and offset_and_jitter. The bench reads the device's bbtrim at the first reference fall after the 64th fast update. In the fast phase bbtrim steps at every update, so it dithers about its balance. Near the balance an update x steps off moves it back with a net probability of 2 phi(0) x / sigma, for a bbpd jitter of sigma steps, which gives an rms spread of sqrt(sigma sqrt(2 pi) / 4) steps (2.80 steps at 15 ps and 1.196 ps a step, 2.29 at 10 ps). The check allows one step plus three spreads. Presets loaded after the loop had closed ended the fast phase 28 steps off at 18.25 (the failure note "Logic: DTC presets loaded after the loop had closed"). At 16.0 and 20.0 the loop is still acquiring from vpreset when calibration starts, which is why the check is made at 18.25 only (What the cases showed).
+
+cycle_slip drops its edge at the first reference edge, 100 cycles after lock or later, at which the accumulator has wrapped to 0. At 18.25 a dropped edge is slipped at accumulator values of 0, 1/4 and 3/4, and followed at 1/2, where D comes back to D_lock (the failure note "Logic bench: cycle_slip's outcome hung on the modulator's phase").
+
 calibration_error sets the reference so that the output period at 18.25 is 1.2 times the DTC's longest range. At present that is 20.15 MHz, a period of 2720 ps against 2267 ps at coarse 3. No band of the tt ring reaches the output frequency, so the case scales every band by the same factor as the reference, and the loop then locks as usual. The expected coarse setting comes from walking the logic's rules with every update raising G, from the tables' preset for the band the search kept. From band 8 at N = 18 that is coarse 1 with G at 101, a clamp at G_MAX that moves to coarse 2 with G at 78, and a second clamp that moves to coarse 3. There G climbs to G_MAX once more, gear A never sees both directions and runs to its cap four times, so calibration ends at coarse 3 with cal_done low. Restarts take no coarse moves, so with these rules the walk always ends at the longest setting. cal_error is set once G has sat at G_MAX for 1024 updates.
 
 gain_preset_far presets G 5 codes beyond the 24 that the shortest step schedule can move (gear A at its minimum of 64 updates), under one period at the coarse setting that the tables give for the band the search is expected to keep (the nearest band at vpreset).
@@ -67,24 +71,24 @@ register_traffic writes random words (integer, near-integer and ordinary) and ra
 
 ## Results
 
-From `signoff sim signoff/rawtide.toml logic --corner tt` on 2026-12-21 at commit 10a9f27: rawtide_ctrl in Icarus 13 around the model's plant with the characterised tt parameters (model figures from schematic block runs). The run gives `failures = 0` and `unknown_outputs = 0`, so the logic_bench and logic_reset rows are met. The 21 cases simulate 100,003 reference cycles, and the whole command took 66.9 CPU seconds (`/usr/bin/time`), against the bench's budget of 5 CPU-minutes.
+From `signoff sim signoff/rawtide.toml logic --corner tt` on 2026-12-21 at commit 4b58d99: rawtide_ctrl in Icarus 13 around the model's plant with the characterised tt parameters (model figures from schematic block runs). The run gives `failures = 0` and `unknown_outputs = 0`, so the logic_bench and logic_reset rows are met. The 21 cases simulate 99,712 reference cycles, and the whole command took 68.1 CPU seconds (`/usr/bin/time`), against the bench's budget of 5 CPU-minutes.
 
 | Case | Figure |
 |---|---|
-| lock_18_25 | lock at 32.23 us, G 101.45 against 101.94 codes a period, mean detector error -4.88 ps |
+| lock_18_25 | lock at 32.57 us, G 102.45 against 101.94 codes a period, mean detector error -4.97 ps, bbtrim 72 at the end of the fast phase against 73.9 +- 9.4 |
 | lock_band_overlap | 888.1 MHz, band 7, vtune 1.160 V |
-| near_integer_18 | G 104.13 against 102.64 at the calibration ratio (103.35 at the word), 0.02 code inside the case's 1.5 |
-| near_integer_19_99 | G 93.70 against 93.65 at the calibration ratio (93.06 at the word) |
-| offset_and_jitter | detector error 30.03 ps, bbtrim 105 against 103.2 |
-| dtc_drift | G 98.50 against 98.35 expected, from 102.56 at lock, in a case of 14,664 cycles |
+| near_integer_18 | G 102.38 against 102.64 at the calibration ratio (103.35 at the word) |
+| near_integer_19_99 | G 94.11 against 93.65 at the calibration ratio (93.06 at the word) |
+| offset_and_jitter | detector error 29.95 ps, bbtrim 104 against 103.1, and 102 at the end of the fast phase |
+| dtc_drift | G 98.69 against 98.35 expected, from 102.38 at lock, in a case of 14,190 cycles |
 | calibration_error | period 2720 ps at 20.15 MHz against 2267 ps, cal_error set, G 127.996 at coarse 3 as the rules give, cal_done low |
-| gain_preset_far | preset 72, 29.9 codes off, lock at 33.95 us with cal_done set, G 101.63 against 101.94 |
+| gain_preset_far | preset 72, 29.9 codes off, lock at 33.99 us with cal_done set, G 101.63 against 101.94 |
 
-Lock at an ordinary word comes at 32.23 us, 1.25 us later than with the earlier schedule, because the LMS now waits for the offset loop's 64 fast updates.
+Lock at an ordinary word comes at 32.35 to 32.57 us. PRESET adds 6 cycles, and gear A runs past its 64 updates until its window balances, by 11 updates at 18.25.
 
-The planted logic fault (tests/faults/lms_pairing_late.patch, the LMS sign taken one edge early), applied to a copy of the project at 10a9f27, gives `failures = 22` with `python3 -m benches.logic` (62.7 CPU seconds). Each of the 17 cases with a fractional word differs from the reference during its first calibration, and 5 of them also miss one of their own checks: G in half_word, offset_and_jitter, gain_preset_far and dtc_drift, and cal_error in calibration_error.
+The planted logic fault (tests/faults/lms_pairing_late.patch, the LMS sign taken one edge early), applied to a copy of the project at 4b58d99, gives `failures = 23` with `python3 -m benches.logic` (73.3 CPU seconds). Each of the 17 cases with a fractional word differs from the reference during its first calibration, and 6 of them also miss one of their own checks: G in lock_18_25, near_integer_19_99, offset_and_jitter, gain_preset_far and dtc_drift, and cal_error in calibration_error.
 
-With the plant at the model's whole jitter estimate of 114.6 ps rms (`python3 -m benches.logic --bbpd-jitter estimate`, same day and commit, 58 CPU seconds), five cases miss: half_word (G 103.20 against 100.56), near_integer_19_99 (G 96.11 against 93.65), dtc_drift (G 99.47 against 98.35), calibration_error (no cal_error within 4000 cycles) and gain_preset_far (G 85.56 against 101.94, with cal_done set). At that jitter the noise alone puts a fair share of each gear's updates in both directions, so the convergence tests pass with G 16 codes off. These figures are not a row. They show that calibration cannot be trusted at the ring's present jitter, which its redesign must bring under the specification's 15 ps in any case.
+With the plant at the model's whole jitter estimate of 114.6 ps rms (`python3 -m benches.logic --bbpd-jitter estimate`, same day and commit, 71.8 CPU seconds), six cases miss: half_word (G 102.13 against 100.56), near_integer_18 (G 101.13 against 102.64), near_integer_19_99 (G 95.89 against 93.65), dtc_drift (G 99.56 against 98.35), calibration_error (no cal_error within 4000 cycles) and gain_preset_far (G 90.61 against 101.94, with cal_done set). At that jitter the noise alone puts a fair share of each gear's updates in both directions, so the convergence tests pass with G 16 codes off. These figures are not a row. They show that calibration cannot be trusted at the ring's present jitter, which its redesign must bring under the specification's 15 ps in any case.
 
 ## Reference and RTL
 
@@ -99,14 +103,16 @@ The control reference follows the Logic design note register for register, and e
 - A reference loss reaches the ref_clk domain as a toggle, and sets loss_of_lock only from LOCKED with lock asserted.
 - The offset loop's fast phase counts its first 64 updates after calibration start, and clearing cal_enable ends a calibration at the next edge.
 - Gain presets saturate at G_MIN and G_MAX, from gain_preset and from the table alike.
-- A search that ends at band 15 goes to ACQUIRE without a final count.
+- A search that ends at band 15 goes on without a final count.
 - STATUS masks cal_done and cal_error from a FREQ write to the next calibration.
 
 ## What the cases showed about the design
 
 - A near-integer word is calibrated at its ratio plus or minus 1/8, so G differs by about 1/(8 N) of a period at the requested word (0.71 code at 17 + (2^20 - 100)/2^20, 102.64 at the calibration ratio against 103.35 at the word). Tracking removes it at 2^lms_step LSBs each time the code steps by a whole period, and that word does so once in 10,486 cycles. Scaling G by the ratio of the two words when the requested word is sent would remove most of it.
-- At 18.25 sign-LMS settles with G 0.5 code under one period (101.45 against 101.94). Tracking steps of 4 LSBs move no rounded code there, so the signs can balance away from the optimum.
-- The earlier schedule ran the LMS during the offset loop's fast phase, when bb_early hardly correlates with s, and took a gear B with a single lowered update as converged. A preset 24 to 38 codes under one period then ended calibration 8 to 18 codes short with cal_done set (the failure note "Logic: one lowered update in gear B passed for convergence"). The LMS now waits for the fast phase, gear A runs until its directions balance, and gear B needs a quarter of its updates each way. In scratch runs of the control reference around this plant (model.discrete.Loop, 2026-12-21), every preset from 64 to 126 in steps of 2, at bbpd jitter of 0, 5, 10 and 15 ps and up to three seeds, ended with cal_done set and G within 1.56 codes of one period at lock, and within 1.41 codes 300 cycles later. With the plant's DTC step scaled by 0.8, 0.85, 1.2 and 1.4 (one period from 127 to 73 codes at the table's coarse setting) and every fourth preset, the same holds within 2.55 codes at lock, after the coarse moves that the rules make. Lock then takes up to 42.1 us at a step of 0.8, where G ends above the drift window and coarse moves once.
+- At 18.25 sign-LMS settles with G 0.5 code over one period (102.45 against 101.94). Tracking steps of 4 LSBs move no rounded code there, so the signs can balance away from the optimum.
+- The earlier schedule ran the LMS during the offset loop's fast phase, when bb_early hardly correlates with s, and took a gear B with a single lowered update as converged. A preset 24 to 38 codes under one period then ended calibration 8 to 18 codes short with cal_done set (the failure note "Logic: one lowered update in gear B passed for convergence"). The LMS now waits for the fast phase, gear A runs until its directions balance, and gear B needs a quarter of its updates each way. In scratch runs of the control reference around this plant at 18.25 (model.discrete.Loop, 2026-12-21, with the presets loaded in PRESET), every preset from 64 to 126 in steps of 2, at bbpd jitter of 0, 5, 10 and 15 ps and up to three seeds, ended with cal_done set and G within 1.56 codes of one period at lock, and within 1.34 codes 300 cycles later. With the plant's DTC delays scaled about code 0 by 0.8, 0.85, 1.2 and 1.4 (one period from 127 to 73 codes at the table's coarse setting) and presets from 64 to 120 in steps of 8, the same holds within 1.18 codes at lock, after the coarse moves that the rules make. Lock then takes up to 42.1 us at a step of 0.8, where G ends above the drift window and coarse moves once.
 - A reference whose period no coarse setting spans used to end calibration at coarse 2, because the restarts of an unconverged schedule used up the three moves (the failure note "Logic: schedule restarts used up the coarse moves"). Restarts are now counted apart, and calibration_error ends at coarse 3.
-- near_integer_18 ends 1.48 codes from one period at its calibration ratio, 0.02 inside the case's tolerance. Over 30 seeds of the control reference at the table's preset and 15 ps of jitter (scratch runs, 2026-12-21), G at lock lies 0.78 code rms from one period at 18 + 2^-20 (1.49 at most), against 0.54 (1.14) with the earlier schedule, and 0.57 (1.56) at 18.25 against 0.71 (1.37). Tracking pulls an ordinary word in within a few hundred cycles, while a near-integer word tracks only on its rare whole-period steps.
-- The offset loop's fast phase runs while the loop is still settling from calibration start. Loading the table's coarse 1 and G 101.0 in place of the reset coarse 2 and 95.0 moves the DTC's mean delay by 597 ps at 18.25, and at the table's preset the fast phase ends with bbtrim at 46 against a balance near 74. The slow phase needs a few hundred updates to come back, so the LMS runs with bb_early offset by 33 ps at first and 16 ps at the end of calibration. Loading the presets when the loop closes, so that ACQUIRE absorbs the step, would give the fast phase a settled loop.
+- Over 30 seeds of the control reference at the table's preset and 15 ps of jitter (scratch runs, 2026-12-21), G at lock lies 0.69 code rms from one period at 18 + 2^-20 (1.11 at most), against 0.78 (1.49) with the presets loaded at calibration start, and 0.53 (1.37) at 18.25 against 0.57 (1.56). near_integer_18 ends 0.27 code from one period at its calibration ratio. Tracking pulls an ordinary word in within a few hundred cycles, while a near-integer word tracks only on its rare whole-period steps.
+- Loading the table's coarse 1 and G 101.0 in place of the reset coarse 2 and 95.0 moves the DTC's mean delay by 594 ps at 18.25 in the plant's tt DTC. Loaded at calibration start, the step came after the loop had acquired, and the offset loop's fast phase ended with bbtrim at 46 against a balance near 74, so the LMS ran with bb_early offset by 33 ps at first and 16 ps at the end of calibration (the failure note "Logic: DTC presets loaded after the loop had closed"). The presets now load in PRESET and ACQUIRE absorbs the step. lock_18_25 ends its fast phase at 72 against 73.9, and over 30 seeds of the control reference (scratch runs, 2026-12-21) it ends 0.5 step under the balance on average, 3.1 rms and 7.9 at most, against 30.8 under before.
+- At 16.0 and 20.0 the loop is still acquiring from vpreset when calibration starts. After ACQUIRE's 200 cycles the detector error is still about -31 ps and +40 ps (control reference, seed 1), and the fast phase ends 10 and 16 steps from its balance, which the slow phase then works off. An ACQUIRE of about 300 cycles would cover it, for some 2 us more lock time.
+- At 18.25 a dropped reference edge is followed rather than slipped when the accumulator holds 1/2: the divider edge walks back a whole reference period (20 ns) in about 18 cycles, D comes back to D_lock and lock stays asserted, by the lock rule (the failure note "Logic bench: cycle_slip's outcome hung on the modulator's phase"). No case covers this, and whether a D that leaves D_lock and returns should set loss_of_lock is open.
