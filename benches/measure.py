@@ -128,6 +128,30 @@ def band_overlap_pct(f_low, f_high):
     return float(100.0 * overlap.min())
 
 
+def gain_pct_per_v(tune_low, freq_low, tune_high, freq_high, freq_centre):
+    """Slope of frequency against control voltage between two points, as a share of freq_centre, in %/V."""
+    values = np.array([tune_low, freq_low, tune_high, freq_high, freq_centre], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("a gain point is not a number")
+    if tune_high == tune_low:
+        raise MeasureError("the two gain points sit at one control voltage")
+    if min(freq_low, freq_high, freq_centre) <= 0:
+        raise MeasureError("a gain point without a frequency")
+    return float((freq_high - freq_low) / (tune_high - tune_low) / freq_centre * 100.0)
+
+
+def pushing_pct_per_v(supply_low, freq_low, supply_high, freq_high):
+    """Frequency change between two supplies over their mean frequency, in %/V, magnitude."""
+    values = np.array([supply_low, freq_low, supply_high, freq_high], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("a supply point is not a number")
+    if supply_high == supply_low:
+        raise MeasureError("the two supply points are equal")
+    if min(freq_low, freq_high) <= 0:
+        raise MeasureError("a supply point without a frequency")
+    return float(abs((freq_high - freq_low) / (supply_high - supply_low)) / ((freq_low + freq_high) / 2) * 100.0)
+
+
 def mismatch_pct(i_up, i_dn):
     """Worst up/down mismatch over the points, as a share of the mean current."""
     i_up = np.abs(np.atleast_1d(np.asarray(i_up, dtype=float)))

@@ -1,54 +1,9 @@
-rawtide-synth oscillator: every band at both ends of vtune, and the middle band's gain
+rawtide-synth oscillator: tuning curves of every band, the middle band's gain and the supply pushing
+
+.include $ROOT/benches/ring_fixture.spice
 
 * KLU is faster than the default solver on this deck.
 .option klu
-
-* supply, the ring's own current through a meter
-vsup vdd 0 {vdd}
-vmeter_vco vdd vdd_vco 0
-
-* vtune behind the filter's output resistance
-vtune_source tune_drive 0 0.85
-rtune tune_drive vtune 1k
-
-* band code from kit buffers of about 1 kOhm, set by the loop below
-vselect0 select0 0 0
-vselect1 select1 0 0
-vselect2 select2 0 0
-vselect3 select3 0 1
-bband0 band0_drive 0 v={vdd}*v(select0)
-bband1 band1_drive 0 v={vdd}*v(select1)
-bband2 band2_drive 0 v={vdd}*v(select2)
-bband3 band3_drive 0 v={vdd}*v(select3)
-rband0 band0_drive band0 1k
-rband1 band1_drive band1 1k
-rband2 band2_drive band2 1k
-rband3 band3_drive band3 1k
-
-xvco vtune band0 band1 band2 band3 ibias_vco vco_out vdd_vco 0 vco
-
-* bias cell, its pump output into a diode like the pump's input
-xbias ibias_cp ibias_vco vpreset vdd 0 bias
-xload_cp ibias_cp ibias_cp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-* wire estimates, as between the blocks of the core
-cw_ibias_cp ibias_cp 0 10f
-cw_ibias_vco ibias_vco 0 10f
-cw_vpreset vpreset 0 10f
-cw_vco_out vco_out 0 8f
-
-* next stages: output buffer into the sampling load, first divider cell
-xoutbuf vco_out clk_out vdd 0 outbuf
-csample clk_out 0 200f
-xdivider vco_out divider_mod divider_p divider_q divider_mod_out vdd 0 div23_tspc
-rdivider_mod divider_mod 0 1k
-rdivider_p divider_p 0 1k
-* estimates: the second cell's clock and mod inputs
-cdivider_q divider_q 0 6f
-cdivider_mod_out divider_mod_out 0 3f
-
-* start the ring from one node low
-.ic v(xvco.ring1)=0
 
 .control
 set num_threads=1
@@ -57,18 +12,41 @@ set wr_singlescale
 option method=trap
 save vco_out vdd vmeter_vco#branch
 
-* Each run lasts 5 ns of settling plus about ten periods of the band's tt frequency at
-* 0.4 V, with 50 steps a period. The slow corner keeps at least seven periods.
-foreach tune 0.4 1.3
-  alter vtune_source dc = $tune
-  foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    alter vselect0 dc = $band - 2*floor($band/2)
-    alter vselect1 dc = floor($band/2) - 2*floor($band/4)
-    alter vselect2 dc = floor($band/4) - 2*floor($band/8)
-    alter vselect3 dc = floor($band/8)
-    let period = 1/(0.56e9*exp($band*ln(1.059)))
-    let step = period/50
-    let stop = 5e-9 + 10*period
+* Each band starts at vtune = 1.3 V, its fastest point. Band 0's run is sized from the tt
+* estimate so that a ring 1.45 times faster keeps 50 steps a period and one 0.7 times slower
+* keeps five periods. Every later band starts from the band below, 5.2 % slower than itself,
+* and each band's measured top sizes its other points.
+let settle = 3.5e-9
+set estimate = 0.66e9
+set fast_margin = 1.45
+set slow_margin = 0.7
+foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alter vselect0 dc = $band - 2*floor($band/2)
+  alter vselect1 dc = floor($band/2) - 2*floor($band/4)
+  alter vselect2 dc = floor($band/4) - 2*floor($band/8)
+  alter vselect3 dc = floor($band/8)
+  alter vtune_source dc = 1.3
+  let step = 1/(50*$fast_margin*$estimate)
+  let stop = settle + 5.5/($slow_margin*$estimate)
+  tran $&step $&stop
+  let half = v(vdd)[0]/2
+  meas tran band_top_first when v(vco_out)=$&half rise=1 from=$&settle
+  meas tran band_top_last when v(vco_out)=$&half rise=5 from=$&settle
+  let band_top = 4/(band_top_last - band_top_first)
+  set band_top = $&band_top
+  let vco_wave = v(vco_out)
+  let supply_current = i(vmeter_vco)
+  let supply_wave = v(vdd)
+  wrdata osc_{$band}_1.3.txt vco_wave supply_current supply_wave
+  destroy all
+
+  * Each point is sized from the band's top with a gain of 12 %/V, under the ring's own,
+  * so that the step stays below a fiftieth of the point's period.
+  foreach tune 0.4 0.5 0.85 1.2
+    alter vtune_source dc = $tune
+    let point = $band_top*exp(-0.12*(1.3 - $tune))
+    let step = 1/(50*point)
+    let stop = settle + 5/(0.97*point)
     tran $&step $&stop
     let vco_wave = v(vco_out)
     let supply_current = i(vmeter_vco)
@@ -76,23 +54,45 @@ foreach tune 0.4 1.3
     wrdata osc_{$band}_{$tune}.txt vco_wave supply_current supply_wave
     destroy all
   end
+
+  let next_estimate = 1.052*$band_top
+  set estimate = $&next_estimate
+  set fast_margin = 1.06
+  set slow_margin = 0.94
+  if $band = 8
+    set middle_top = $band_top
+  end
 end
 
-* the middle band inside the range, for its gain
+* the middle band at the ends of the gain segments, and at 0.85 V at both ends of the supply
 alter vselect0 dc = 0
 alter vselect1 dc = 0
 alter vselect2 dc = 0
 alter vselect3 dc = 1
-foreach tune 0.5 0.675 0.85 1.025 1.2
+foreach tune 0.675 1.025
   alter vtune_source dc = $tune
-  let period = 1/(0.56e9*exp(8*ln(1.059)))
-  let step = period/50
-  let stop = 5e-9 + 10*period
+  let point = $middle_top*exp(-0.12*(1.3 - $tune))
+  let step = 1/(50*point)
+  let stop = settle + 5/(0.97*point)
   tran $&step $&stop
   let vco_wave = v(vco_out)
   let supply_current = i(vmeter_vco)
   let supply_wave = v(vdd)
   wrdata osc_8_{$tune}.txt vco_wave supply_current supply_wave
+  destroy all
+end
+
+alter vtune_source dc = 0.85
+let point = $middle_top*exp(-0.12*0.45)
+let step = 1/(50*point)
+let stop = settle + 5/(0.97*point)
+foreach supply 1.71 1.89
+  alter vsup dc = $supply
+  tran $&step $&stop
+  let vco_wave = v(vco_out)
+  let supply_current = i(vmeter_vco)
+  let supply_wave = v(vdd)
+  wrdata osc_supply_{$supply}.txt vco_wave supply_current supply_wave
   destroy all
 end
 .endc

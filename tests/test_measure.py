@@ -98,6 +98,39 @@ def test_band_overlap_rejects_an_inverted_band():
         measure.band_overlap_pct([1.0, 1.2], [0.9, 1.3])
 
 
+# gain and supply pushing
+def test_gain_known_answer_and_sign():
+    # 14 % of 1 GHz over 1 V, from points 0.35 V apart
+    assert measure.gain_pct_per_v(0.675, 0.951e9, 1.025, 0.951e9 + 0.049e9, 1e9) == pytest.approx(14.0)
+    assert measure.gain_pct_per_v(1.025, 1.0e9, 0.675, 0.951e9, 1e9) == pytest.approx(14.0)
+    assert measure.gain_pct_per_v(0.675, 1.0e9, 1.025, 0.951e9, 1e9) == pytest.approx(-14.0)
+
+
+def test_gain_is_a_share_of_the_centre_frequency():
+    assert measure.gain_pct_per_v(0.5, 0.9e9, 1.2, 1.0e9, 0.5e9) == pytest.approx(2 * measure.gain_pct_per_v(0.5, 0.9e9, 1.2, 1.0e9, 1e9))
+
+
+def test_gain_rejects_bad_points():
+    for points in ((0.85, 1e9, 0.85, 1.1e9, 1e9), (0.5, float("nan"), 1.2, 1e9, 1e9), (0.5, 0.9e9, 1.2, 1e9, 0.0)):
+        with pytest.raises(MeasureError):
+            measure.gain_pct_per_v(*points)
+
+
+def test_pushing_known_answer_either_direction():
+    # 1.8 MHz over 0.18 V at about 0.9 GHz is 1.1 %/V
+    up = measure.pushing_pct_per_v(1.71, 0.9e9, 1.89, 0.9018e9)
+    down = measure.pushing_pct_per_v(1.71, 0.9018e9, 1.89, 0.9e9)
+    swapped = measure.pushing_pct_per_v(1.89, 0.9018e9, 1.71, 0.9e9)
+    assert up == pytest.approx(0.0018e9 / 0.18 / 0.9009e9 * 100)
+    assert down == pytest.approx(up) and swapped == pytest.approx(up)
+
+
+def test_pushing_rejects_bad_points():
+    for points in ((1.8, 0.9e9, 1.8, 0.91e9), (1.71, 0.0, 1.89, 0.9e9), (1.71, float("inf"), 1.89, 0.9e9)):
+        with pytest.raises(MeasureError):
+            measure.pushing_pct_per_v(*points)
+
+
 # mismatch
 def test_mismatch_known_answer_and_sign():
     assert measure.mismatch_pct(101e-6, 99e-6) == pytest.approx(2.0)

@@ -130,7 +130,7 @@ def test_outbuf_main_prints_figures_and_fails_on_a_missing_column(tmp_path, monk
 
 
 # osc
-def ring_run(freq, settle_freq=None, points=50, current=-0.5e-3):
+def ring_run(freq, settle_freq=None, points=50, current=-0.5e-3, supply=VDD):
     """A sine at freq after the settling time, at settle_freq before it."""
     settle_freq = settle_freq or freq
     t = np.linspace(0, osc.SETTLE + 10 / freq, int(points * (osc.SETTLE * freq + 10)) + 1)
@@ -138,9 +138,9 @@ def ring_run(freq, settle_freq=None, points=50, current=-0.5e-3):
     late = 2 * np.pi * freq * np.maximum(t - osc.SETTLE, 0)
     return {
         "time": t,
-        "vco_wave": VDD / 2 * (1 + np.sin(early + late)),
+        "vco_wave": supply / 2 * (1 + np.sin(early + late)),
         "supply_current": np.full_like(t, current),
-        "supply_wave": np.full_like(t, VDD),
+        "supply_wave": np.full_like(t, supply),
     }
 
 
@@ -150,66 +150,111 @@ def test_osc_run_frequency_after_settling_and_power():
     assert power == pytest.approx(0.9, rel=1e-6)
 
 
-def band_table(low_band=0, tune_gain=0.088):
-    """Bands 5.9 % apart spanning 7.9 %, optionally with another band at the bottom."""
+def band_table(low_band=0, tune_gain=0.14, step=1.052, middle_gain=None):
+    """Bands step apart, each exp(tune_gain v), optionally with another band at the bottom."""
     table = {}
     for band in osc.BANDS:
         rank = {low_band: 0, 0: low_band}.get(band, band)
-        low = 0.55e9 * 1.059 ** rank
-        table[band, osc.LOW_END] = (low, 0.0)
-        table[band, osc.HIGH_END] = (low * 1.079, 0.0)
-    for tune in osc.MIDDLE_POINTS:
-        table[osc.MIDDLE_BAND, tune] = (0.9e9 * np.exp(tune_gain * tune), 0.85e-3 * (1 + tune))
+        gain = middle_gain if middle_gain and band == osc.MIDDLE_BAND else tune_gain
+        for tune in set(osc.BAND_POINTS) | (set(osc.MIDDLE_POINTS) if band == osc.MIDDLE_BAND else set()):
+            table[band, tune] = (0.55e9 * step ** rank * np.exp(gain * (tune - osc.LOW_END)), 1.5)
     return table
 
 
+SUPPLY_RUNS = {1.71: 0.9e9, 1.89: 0.9e9 * 1.0018}
+
+
 def test_osc_coverage_takes_the_extreme_bands_in_any_code_order():
+    span = np.exp(0.14 * 0.9)
     for low_band in (0, 7):
-        result = osc.figures(band_table(low_band))
+        result = osc.figures(band_table(low_band), SUPPLY_RUNS)
         assert result["f_low_ghz"] == pytest.approx(0.55)
-        assert result["f_high_ghz"] == pytest.approx(0.55 * 1.059 ** 15 * 1.079)
-        assert result["overlap_min_pct"] == pytest.approx(100 * 0.020 / 0.079)
+        assert result["f_high_ghz"] == pytest.approx(0.55 * 1.052 ** 15 * span)
+        assert result["overlap_min_pct"] == pytest.approx(100 * (span - 1.052) / (span - 1))
 
 
 def test_osc_gain_of_an_exponential_curve_is_flat():
-    result = osc.figures(band_table(tune_gain=0.088))
+    result = osc.figures(band_table(tune_gain=0.14), SUPPLY_RUNS)
     # central difference over 0.35 V of exp(k v), as a share of f at the centre
-    assert result["kvco_pct_per_v"] == pytest.approx(100 * 2 * np.sinh(0.175 * 0.088) / 0.35)
+    assert result["kvco_pct_per_v"] == pytest.approx(100 * 2 * np.sinh(0.175 * 0.14) / 0.35)
     assert result["gain_flatness_pct"] == pytest.approx(0.0, abs=1e-6)
-    assert result["vco_power_mw"] == pytest.approx(0.85e-3 * 1.85)
+    assert result["kvco_band_spread_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert result["vco_power_mw"] == pytest.approx(1.5)
 
 
 def test_osc_flatness_catches_a_steep_segment_at_either_end():
-    gains = (0.08, 0.08, 0.08, 0.10)
+    gains = (0.12, 0.12, 0.12, 0.15)
     for order in (gains, gains[::-1]):
-        table = band_table()
+        table = band_table(tune_gain=0.12)
         freq = 0.9e9
         for index, tune in enumerate(osc.MIDDLE_POINTS):
             if index:
                 freq *= np.exp(order[index - 1] * 0.175)
             table[osc.MIDDLE_BAND, tune] = (freq, 1e-3)
-        segment = [100 * 2 * np.sinh(0.0875 * gain) / 0.175 for gain in (0.08, 0.10)]
-        kvco = 100 * 2 * np.sinh(0.175 * 0.08) / 0.35
-        result = osc.figures(table)
+        segment = [100 * 2 * np.sinh(0.0875 * gain) / 0.175 for gain in (0.12, 0.15)]
+        kvco = 100 * 2 * np.sinh(0.175 * 0.12) / 0.35
+        result = osc.figures(table, SUPPLY_RUNS)
         assert result["kvco_pct_per_v"] == pytest.approx(kvco)
         assert result["gain_flatness_pct"] == pytest.approx((segment[1] - segment[0]) / kvco * 100)
+
+
+def test_osc_band_spread_finds_one_band_of_twice_the_gain():
+    result = osc.figures(band_table(middle_gain=0.28), SUPPLY_RUNS)
+    # every band's gain from its own 0.5 and 1.2 V points
+    plain = 100 * 2 * np.sinh(0.35 * 0.14) / 0.7
+    steep = 100 * 2 * np.sinh(0.35 * 0.28) / 0.7
+    mean = (15 * plain + steep) / 16
+    assert result["kvco_band_spread_pct"] == pytest.approx((steep - plain) / mean * 100)
+
+
+def test_osc_supply_pushing_is_a_magnitude_in_either_direction():
+    rising = osc.figures(band_table(), {1.71: 0.9e9, 1.89: 0.9e9 * 1.009})
+    falling = osc.figures(band_table(), {1.71: 0.9e9 * 1.009, 1.89: 0.9e9})
+    # 0.9 % over 0.18 V of the mean frequency
+    expected = 0.009 / 0.18 / (1.009 + 1) * 2 * 100
+    assert rising["supply_pushing_pct_per_v"] == pytest.approx(expected)
+    assert falling["supply_pushing_pct_per_v"] == pytest.approx(expected)
+
+
+def write_osc_runs(folder, table, supply_runs):
+    for (band, tune), (freq, _) in table.items():
+        write_wrdata(folder / f"osc_{band}_{tune:g}.txt", ring_run(freq, points=20))
+    for supply, freq in supply_runs.items():
+        write_wrdata(folder / f"osc_supply_{supply:g}.txt", ring_run(freq, points=20, supply=supply))
 
 
 def test_osc_main_writes_the_table_and_fails_on_a_missing_run(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     table = band_table()
-    for (band, tune), (freq, _) in table.items():
-        write_wrdata(tmp_path / f"osc_{band}_{tune:g}.txt", ring_run(freq, points=20))
+    write_osc_runs(tmp_path, table, {1.71: 0.9e9, 1.89: 0.909e9})
     osc.main()
     printed = figures_of(capsys.readouterr().out)
     assert printed["f_low_ghz"] == pytest.approx(0.55, rel=1e-4)
     assert printed["vco_power_mw"] == pytest.approx(0.9, rel=1e-4)
+    assert printed["supply_pushing_pct_per_v"] == pytest.approx(0.01 / 0.18 / 1.005 * 100, rel=0.01)
     rows = (tmp_path / "osc_table.txt").read_text().splitlines()
     assert rows[0].startswith("#") and len(rows) == 1 + len(table)
-    assert "0 0.4 0.550000" in rows
+    band, tune, freq = (float(value) for value in rows[1].split())
+    assert (band, tune) == (0, 0.4) and freq == pytest.approx(0.55, rel=1e-4)
+    assert len([row for row in rows[1:] if row.startswith("3 ")]) == len(osc.BAND_POINTS)
 
     (tmp_path / "osc_8_1.025.txt").unlink()
     with pytest.raises(MeasureError, match="osc_8_1.025"):
+        osc.main()
+
+
+def test_osc_main_fails_without_a_supply_run_or_on_a_dead_ring(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    table = band_table()
+    write_osc_runs(tmp_path, table, {1.71: 0.9e9})
+    with pytest.raises(MeasureError, match="osc_supply_1.89"):
+        osc.main()
+
+    write_osc_runs(tmp_path, table, {1.71: 0.9e9, 1.89: 0.909e9})
+    dead = ring_run(0.9e9, points=20)
+    dead["vco_wave"] = np.full_like(dead["time"], 0.2)
+    write_wrdata(tmp_path / "osc_12_0.5.txt", dead)
+    with pytest.raises(MeasureError, match="rising crossings"):
         osc.main()
 
 
