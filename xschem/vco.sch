@@ -39,8 +39,8 @@ C {devices/lab_pin.sym} -380 -630 0 1 {name=l9 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -420 -600 0 0 {name=l10 sig_type=std_logic lab=pg_filtered}
 C {devices/lab_pin.sym} -380 -570 0 1 {name=l11 sig_type=std_logic lab=vring}
 C {devices/lab_pin.sym} -380 -600 0 1 {name=l12 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} -700 -600 0 0 {name=RFILT W=1 L=37 model=res_high_po spiceprefix=X mult=1}
-T {12 kOhm; with CFILT a pole near 3 MHz, which keeps ring kickback out of the reference loop} -675 -610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -700 -600 0 0 {name=RFILT W=1 L=10 model=res_high_po spiceprefix=X mult=1}
+T {3.6 kOhm; with CFILT a pole near 11 MHz, which keeps ring kickback out of the reference loop} -675 -610 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -700 -630 0 0 {name=l13 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} -700 -570 0 0 {name=l14 sig_type=std_logic lab=pg_filtered}
 C {devices/lab_pin.sym} -720 -600 0 0 {name=l15 sig_type=std_logic lab=vss}
@@ -61,7 +61,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 -100 0 0 {name=MNFOL W=320 L=0.5 nf=32 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {follower deep in weak inversion, so vi_source clears the sink at vtune 0.4 V} -355 -110 0 0 0.2 0.2 {}
+T {follower deep in weak inversion, so vi_source clears the sink from about 0.45 V of vtune} -355 -110 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -380 -130 0 1 {name=l22 sig_type=std_logic lab=vi_drive}
 C {devices/lab_pin.sym} -420 -100 0 0 {name=l23 sig_type=std_logic lab=vtune}
 C {devices/lab_pin.sym} -380 -70 0 1 {name=l24 sig_type=std_logic lab=vi_source}
@@ -231,6 +231,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1500 -100 0 0 {name=MRN1 W=1 L=0.15 nf=1 mult=1 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {half the pfet, threshold near mid-supply} 1545 -110 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1520 -130 0 1 {name=l140 sig_type=std_logic lab=restorer_mid}
 C {devices/lab_pin.sym} 1480 -100 0 0 {name=l141 sig_type=std_logic lab=restorer_in}
 C {devices/lab_pin.sym} 1520 -70 0 1 {name=l142 sig_type=std_logic lab=vss}
@@ -248,6 +249,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1800 -100 0 0 {name=MRN2 W=2 L=0.15 nf=1 mult=1 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {as MRP2} 1845 -110 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1820 -130 0 1 {name=l148 sig_type=std_logic lab=restorer_out}
 C {devices/lab_pin.sym} 1780 -100 0 0 {name=l149 sig_type=std_logic lab=restorer_mid}
 C {devices/lab_pin.sym} 1820 -70 0 1 {name=l150 sig_type=std_logic lab=vss}
@@ -265,6 +267,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 2100 -100 0 0 {name=MNOUT W=2 L=0.15 nf=1 mult=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {as MPOUT} 2145 -110 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2120 -130 0 1 {name=l156 sig_type=std_logic lab=vco_out}
 C {devices/lab_pin.sym} 2080 -100 0 0 {name=l157 sig_type=std_logic lab=restorer_out}
 C {devices/lab_pin.sym} 2120 -70 0 1 {name=l158 sig_type=std_logic lab=vss}

@@ -60,7 +60,7 @@ model=pnp_05v5_W3p40L3p40
 m=1
 spiceprefix=X
 }
-T {eight units, ln 8 of PTAT} 145 -310 0 0 0.2 0.2 {}
+T {one of eight units, ln 8 of PTAT} 145 -310 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 120 -330 0 1 {name=l20 sig_type=std_logic lab=e2}
 C {devices/lab_pin.sym} 80 -300 0 0 {name=l21 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 120 -270 0 1 {name=l22 sig_type=std_logic lab=vss}
@@ -69,6 +69,7 @@ model=pnp_05v5_W3p40L3p40
 m=1
 spiceprefix=X
 }
+T {one of eight units, ln 8 of PTAT} 395 -310 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 370 -330 0 1 {name=l23 sig_type=std_logic lab=e2}
 C {devices/lab_pin.sym} 330 -300 0 0 {name=l24 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 370 -270 0 1 {name=l25 sig_type=std_logic lab=vss}
@@ -77,6 +78,7 @@ model=pnp_05v5_W3p40L3p40
 m=1
 spiceprefix=X
 }
+T {one of eight units, ln 8 of PTAT} 645 -310 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 -330 0 1 {name=l26 sig_type=std_logic lab=e2}
 C {devices/lab_pin.sym} 580 -300 0 0 {name=l27 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 -270 0 1 {name=l28 sig_type=std_logic lab=vss}
@@ -85,6 +87,7 @@ model=pnp_05v5_W3p40L3p40
 m=1
 spiceprefix=X
 }
+T {one of eight units, ln 8 of PTAT} 895 -310 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 870 -330 0 1 {name=l29 sig_type=std_logic lab=e2}
 C {devices/lab_pin.sym} 830 -300 0 0 {name=l30 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 870 -270 0 1 {name=l31 sig_type=std_logic lab=vss}
@@ -93,6 +96,7 @@ model=pnp_05v5_W3p40L3p40
 m=1
 spiceprefix=X
 }
+T {one of eight units, ln 8 of PTAT} 1145 -310 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1120 -330 0 1 {name=l32 sig_type=std_logic lab=e2}
 C {devices/lab_pin.sym} 1080 -300 0 0 {name=l33 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1120 -270 0 1 {name=l34 sig_type=std_logic lab=vss}
@@ -101,6 +105,7 @@ model=pnp_05v5_W3p40L3p40
 m=1
 spiceprefix=X
 }
+T {one of eight units, ln 8 of PTAT} 1395 -310 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1370 -330 0 1 {name=l35 sig_type=std_logic lab=e2}
 C {devices/lab_pin.sym} 1330 -300 0 0 {name=l36 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1370 -270 0 1 {name=l37 sig_type=std_logic lab=vss}
@@ -109,6 +114,7 @@ model=pnp_05v5_W3p40L3p40
 m=1
 spiceprefix=X
 }
+T {one of eight units, ln 8 of PTAT} 1645 -310 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1620 -330 0 1 {name=l38 sig_type=std_logic lab=e2}
 C {devices/lab_pin.sym} 1580 -300 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 -270 0 1 {name=l40 sig_type=std_logic lab=vss}
@@ -117,6 +123,7 @@ model=pnp_05v5_W3p40L3p40
 m=1
 spiceprefix=X
 }
+T {one of eight units, ln 8 of PTAT} 1895 -310 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1870 -330 0 1 {name=l41 sig_type=std_logic lab=e2}
 C {devices/lab_pin.sym} 1830 -300 0 0 {name=l42 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1870 -270 0 1 {name=l43 sig_type=std_logic lab=vss}
@@ -208,7 +215,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 600 0 0 {name=MPSB W=1 L=2 nf=1 mult=1 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {bias for the pull-down} 1145 590 0 0 0.2 0.2 {}
+T {0.6 uA bias for the pull-down} 1145 590 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1120 570 0 1 {name=l83 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1080 600 0 0 {name=l84 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 1120 630 0 1 {name=l85 sig_type=std_logic lab=start_bias}
@@ -217,6 +224,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1100 800 0 0 {name=MNSB W=1 L=4 nf=1 mult=1 model
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {diode of the pull-down's mirror} 1145 790 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1120 770 0 1 {name=l87 sig_type=std_logic lab=start_bias}
 C {devices/lab_pin.sym} 1080 800 0 0 {name=l88 sig_type=std_logic lab=start_bias}
 C {devices/lab_pin.sym} 1120 830 0 1 {name=l89 sig_type=std_logic lab=vss}
