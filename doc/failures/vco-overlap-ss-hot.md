@@ -4,4 +4,4 @@ At ss_hot the osc bench measures overlap_min_pct = -36 %, against the specificat
 
 Two things shrink the overlap. The gain follows the product of mobility and sheet resistance, because the control current goes as 1/R1 and the fixed share comes from the beta multiplier. This is how the loop keeps its bandwidth across corners (the pump's current and R1 move the other way), but it takes the gain from 8.7 %/V at tt to 5.9 %/V at ss_hot and 11.8 %/V at ff_cold, so a band spans only 5.2 to 5.9 % at ss_hot. At the same time the band steps grow to between 6.2 % (band 0) and 7.2 % (band 15), because the MIM capacitors sit at their high corner while the transistor capacitance of the ring does not. Steps larger than a band's span leave gaps.
 
-This is not fixed in the cell. Equal steps of about 4.5 % would close the gaps at ss_hot but 15 of them cannot cover the range at every corner, so the fix needs a choice at the level of the loop. The options we see are a fifth band bit, a gain that does not follow the corner (with the pump's current code taking up the loop gain), or a fixed load of MIM large enough that the steps track the MIM corner.
+The cell was redesigned for this and for drift (the Ring oscillator notes). Its gain is now referred to one resistor type and does not follow the corner (14.6 to 15.7 %/V), and its bands are 5.2 % apart, so the least overlap is 60 % at ss_hot, 63 % at tt and 65 % at ff_cold (osc bench, schematic, 2026-12-21).
