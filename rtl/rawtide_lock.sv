@@ -3,7 +3,7 @@
 // Edge counter D and the lock detector. D counts ref_clk edges minus synchronized div_clk edges
 // from the cycle the loop closes, so it stays constant in lock. Lock needs a 256-cycle window with
 // D within 1 of its value at the window's start. In lock, a move of 2 from D_lock or any
-// difference that lasts 64 cycles is a loss.
+// difference that lasts 8 cycles is a loss.
 module rawtide_lock (
     input  logic       ref_clk,
     input  logic       rst_n,
@@ -23,7 +23,7 @@ module rawtide_lock (
     localparam logic signed [9:0] LOCK_TOLERANCE = 10'sd1;
     localparam logic signed [9:0] LOSS_LIMIT = 10'sd2;
     localparam logic [7:0] LOCK_WINDOW = 8'd255;
-    localparam logic [5:0] SLIP_CYCLES = 6'd63;
+    localparam logic [2:0] SLIP_CYCLES = 3'd7;
 
     logic [9:0]        count_previous;
     logic [9:0]        edges;
@@ -34,7 +34,7 @@ module rawtide_lock (
     logic              window_broken;
     logic signed [9:0] d_lock;
     logic signed [9:0] lock_offset;
-    logic [5:0]        slip_count;
+    logic [2:0]        slip_count;
 
     // edges seen since the previous cycle
     assign edges = count - count_previous;
@@ -86,7 +86,7 @@ module rawtide_lock (
             end
 
             if (checking) begin
-                slip_count <= (lock_offset != 10'sd0) ? slip_count + 6'd1 : 6'd0;
+                slip_count <= (lock_offset != 10'sd0) ? slip_count + 3'd1 : 3'd0;
             end
         end
     end

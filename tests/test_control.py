@@ -417,7 +417,7 @@ def test_lock_window_restarts_on_drift(tables):
     assert 256 <= cycles <= 260
 
 
-def test_single_slip_sets_loss_after_64_cycles(tables):
+def test_single_slip_sets_loss_after_8_cycles(tables):
     logic = locked(tables)
     while not logic.outputs()["lock"]:
         cycle(logic)
@@ -426,9 +426,28 @@ def test_single_slip_sets_loss_after_64_cycles(tables):
     while logic.outputs()["lock"]:
         cycle(logic)
         cycles += 1
-        assert cycles < 100
-    assert 63 <= cycles <= 67
+        assert cycles < 40
+    assert 7 <= cycles <= 11
     assert logic.read(control.STATUS) >> 1 & 1
+
+
+@pytest.mark.parametrize("departed, lost", [(7, False), (8, True), (15, True)])
+def test_departure_that_returns(tables, departed, lost):
+    """D one count off for a few edges and back, as when the loop walks a dropped edge back."""
+    logic = locked(tables)
+    while not logic.outputs()["lock"]:
+        cycle(logic)
+    cycle(logic, skip_div=True)
+    seen = 0
+    for index in range(40):
+        if index == departed:
+            logic.clock(div=True)
+        detector = logic.ref.detector
+        seen += control._signed10(detector.difference - detector.difference_locked) != 0
+        cycle(logic)
+    assert seen == departed
+    assert logic.outputs()["lock"] == (not lost)
+    assert logic.read(control.STATUS) >> 1 & 1 == lost
 
 
 def test_two_counts_set_loss_at_once(tables):

@@ -453,13 +453,15 @@ def test_offset_loop_fast_then_slow(built):
     ("steady", ["277 pass"]),
     ("wobble", ["277 pass"]),
     ("break", ["378 pass"]),
-    ("slip", ["277 pass", "392 loss"]),
+    ("slip", ["277 pass", "336 loss"]),
     ("recover", ["277 pass"]),
+    ("walk", ["277 pass", "336 loss"]),
     ("jump", ["277 pass", "329 loss"]),
 ])
 def test_lock_window_and_loss(built, scenario, events):
     """Window from edge 21: pass at 277; a 2-count break at edge 121 restarts it; a one-count
-    slip that lasts 64 cycles is a loss, 63 is not; a 2-count jump is a loss at once."""
+    departure is a loss at its 8th edge whether it stays (slip) or returns after 8 (walk), and one
+    that returns after 7 is not; a 2-count jump is a loss at once."""
     result = run_vvp(BUILD / "rawtide_lock_tb.vvp", f"+scenario={scenario}")
     printed = [line.removeprefix("cycle ") for line in result.stdout.splitlines()
                if line.startswith("cycle ")]
