@@ -193,22 +193,49 @@ async def frequency_offset_no_lock(dut):
     bench.finish()
 
 
+async def drop_edge(bench, accumulator):
+    """Drops a reference edge at the first edge after 100 cycles at which the accumulator holds this
+    value, and returns D less D_lock at each of the 400 cycles that follow."""
+    await bench.run_cycles(100)
+    while bench.reference.div.accumulator != accumulator:
+        await bench.run_cycles(1)
+    detector = bench.reference.ref.detector
+    offsets = []
+
+    def offset(bench):
+        offsets.append(detector.difference - detector.difference_locked)
+
+    bench.hooks.append(offset)
+    bench.plant.reference.phase_step(1 / F_REF)
+    await bench.run_cycles(400)
+    bench.hooks.remove(offset)
+    return offsets
+
+
+def check_loss(bench, where, offsets, slipped):
+    away = sum(1 for value in offsets if value)
+    outcome = "slipped, D a count off" if slipped else "followed back to D_lock"
+    bench.check(f"{outcome} {where}", away > 0 and (offsets[-1] != 0) == slipped,
+                f"D off D_lock for {away} cycles, {offsets[-1]} at the end")
+    bench.check(f"loss_of_lock set {where}", bench.status(1) == 1, f"STATUS {bench.registers.get(control.STATUS)}")
+    bench.check(f"lock pin low {where}", bench.device["lock"] == 0)
+
+
 @cocotb.test()
 async def cycle_slip(dut):
-    """A reference edge dropped in lock (a step of one period) must set loss_of_lock."""
+    """A reference edge dropped in lock must set loss_of_lock. After an accumulator wrap the loop
+    slips a period. At 1/2 it walks the output back a whole period instead, D returns to D_lock,
+    and the walk must still count as a loss. A FREQ write relocks between the two."""
     word = (18, 1 << 18)
     bench = await begin(dut, "cycle_slip", word)
     if await bench.until_locked(LOCK_CYCLES):
-        await bench.run_cycles(100)
-        # Dropped while the accumulator holds 1/2, the edge is followed rather than slipped: the
-        # divider edge walks back a whole reference period and D returns to D_lock. We drop it after
-        # a wrap, where the loop slips.
-        while bench.reference.div.accumulator != 0:
-            await bench.run_cycles(1)
-        bench.plant.reference.phase_step(1 / F_REF)
-        await bench.run_cycles(400)
-        bench.check("loss_of_lock set", bench.status(1) == 1, f"STATUS {bench.registers.get(control.STATUS)}")
-        bench.check("lock pin low", bench.device["lock"] == 0)
+        offsets = await drop_edge(bench, 0)
+        check_loss(bench, "after a wrap", offsets, slipped=True)
+
+        bench.write(FREQ, word[0] << 20 | word[1])
+        if await bench.until_locked(LOCK_CYCLES):
+            offsets = await drop_edge(bench, control.HALF)
+            check_loss(bench, "at 1/2", offsets, slipped=False)
     bench.finish()
 
 
@@ -278,6 +305,7 @@ async def offset_and_jitter(dut):
         bench.check("lock offset about 30 ps", abs(error - LOCK_OFFSET) < OFFSET_TOLERANCE, f"{error * 1e12:.2f} ps")
         check_gain(bench, word)
         check_fast_trim(bench, seen, error)
+        bench.check("lock held", bench.device["lock"] == 1 and bench.status(1) == 0)
         trim = bench.status(11, 7)
         balance = outcomes.balanced_bbtrim(parameters, error)
         spread = BBTRIM_TOLERANCE / parameters.bbtrim_step_s
@@ -317,6 +345,8 @@ async def dtc_drift(dut):
 # FREQ writes (S5, V2)
 
 async def relock(bench, word):
+    bench.check(f"lock held before the write of {ratio(word):.4f}",
+                bench.device["lock"] == 1 and bench.status(1) == 0)
     bench.write(FREQ, word[0] << 20 | word[1])
     written = bench.plant.time
     await bench.run_cycles(3)
