@@ -270,6 +270,7 @@ async def requested_word_case(dut, name, word):
         check_frequency(bench, word, "frequency when lock is asserted")
         await bench.run_cycles(SETTLE_CYCLES)
         check_frequency(bench, word)
+        bench.check("lock held", bench.device["lock"] == 1)
         check_flags(bench)
         check_gain(bench, word)
     bench.finish()
