@@ -177,7 +177,9 @@ From the cycle the loop closes (the first cycle of ACQUIRE) the ref_clk domain k
 
 In ACQUIRE, D leaving +-4 (D > 4 or D < -4, at any edge including the 200th) means the band cannot reach the word: the band moves one step in the drift's direction (up when D > 0, the divider being slow, and stopping at 0 and 15), the loop reopens through PRESET, and closes again. After two retries a third drift sets search_fail and the sequencer waits in FAIL with the loop closed.
 
-A lock window is 256 cycles in which D stays within +-1 of its value at the window's start. A window starts at the edge that enters LOCKWAIT, with the D held there. At each later edge in LOCKWAIT, a D more than 1 from the window's value starts a new window at that edge with that D. Otherwise, at the 256th edge after the window's start, LOCKWAIT asserts lock and records D_lock, the D held at that edge. In LOCKED, loss_of_lock is set (and lock drops) when D moves 2 or more from D_lock, at the edge that sees it, or differs from D_lock at 64 consecutive edges, at the 64th, which is a single cycle slip that the loop did not undo. After a loss the sequencer stays in LOCKED with lock low until a FREQ write or enable cleared. A 1.5% frequency error moves D by about four counts in a window, so it never locks.
+A lock window is 256 cycles in which D stays within +-1 of its value at the window's start. A window starts at the edge that enters LOCKWAIT, with the D held there. At each later edge in LOCKWAIT, a D more than 1 from the window's value starts a new window at that edge with that D. Otherwise, at the 256th edge after the window's start, LOCKWAIT asserts lock and records D_lock, the D held at that edge. In LOCKED, loss_of_lock is set (and lock drops) when D moves 2 or more from D_lock, at the edge that sees it, or differs from D_lock at 8 consecutive edges, at the 8th. After a loss the sequencer stays in LOCKED with lock low until a FREQ write or enable cleared. A 1.5% frequency error moves D by about four counts in a window, so it never locks.
+
+A healthy lock never moves D, because a count is only gained or lost when the divider edge crosses the ref_clk edge that samples it, and that takes a phase move of at least the DTC's delay. A D that leaves D_lock by one and stays there is a cycle slip. A D that leaves and comes back matters as much to the converter. When a reference edge is lost at some accumulator values (1/2 at 18.25, for example), the loop does not slip but walks the output back a whole reference period (20 ns), and D returns to D_lock at the end of the walk, 13 to 18 cycles later in the control reference around the tt plant (the Logic bench notes, What the cases showed about the design). We flag a departure at its 8th edge, which catches the shortest of those walks 5 cycles early and still rides out a count sampled a cycle late.
 
 The reference stopping freezes the ref_clk domain, so the div_clk domain watches it: a toggle flop on ref_clk is synchronized into div_clk, and after 8 div_clk cycles without a change ref_lost is set. ref_lost is cleared after the synchronized toggle has changed 8 times, so that it outlasts the ref_clk domain's reaction below. The lock pin is the ref_clk domain's lock AND NOT ref_lost, so it drops while the reference is stopped. Every time ref_lost is set the div_clk domain flips a loss toggle, and the ref_clk domain, once it runs again and sees the toggle change, clears its lock. Loss of lock means that lock was held and lost, so the change sets loss_of_lock only when it is seen in LOCKED with lock asserted. Anywhere else it only holds lock low. At power-up, for example, div_clk can run for more than 8 cycles before the reference starts, and the watchdog sets ref_lost, but STATUS reports no loss. A lock window that passes at the edge that sees the change waits one more edge, so that LOCKED is never entered with lock low.
 
@@ -209,7 +211,7 @@ Both ends of a handshake start from the reset values, so the settings cross only
 | CLAMP_ERROR_UPDATES | 1024 |
 | MOVE_CYCLES | 150 |
 | LOCK_WINDOW, LOCK_TOLERANCE | 256, 1 |
-| LOSS_LIMIT, SLIP_CYCLES | 2, 64 |
+| LOSS_LIMIT, SLIP_CYCLES | 2, 8 |
 | REF_LOST_CYCLES | 8 |
 
 Power-up to lock is about 2 + 15.8 + 0.1 + 4 + 5.1 + 5.1 = 32 us at an ordinary word, and 3 us more at a near-integer word (the model's lock_time), with the shortest step schedule. The RTL around an ideal ring stand-in, with no analog model (`vvp -n build/rtl/rawtide_ctrl_tb.vvp +scenario=search` and `+scenario=near_integer`, Icarus, 2026-12-21), asserted lock 1615 ref_clk cycles after the sequencer left OFF at 912.5 MHz (32.3 us), and 151 cycles later at 18 + 2^-20.

@@ -41,7 +41,7 @@ benches/logic.py builds rawtide_ctrl with its tables, runs the cases, then compi
 | lock_16_0, lock_18_25, lock_20_0 | 16.0, 18.25, 20.0 | power-up to lock | lock within 40 us, output within 10 ppm, mean detector error under 40 ps, flags, G within 1.5 codes of one period at the calibration ratio (fractional words), and at 18.25 bbtrim near its balance at the end of the fast phase |
 | lock_band_overlap | middle of the overlap nearest 900 MHz (888.1 MHz, bands 7 and 8) | target in the overlap of two neighbouring bands | the word inside both bands' reach, then as above, one of the two bands, vtune within 0.45 to 1.25 V |
 | frequency_offset_no_lock | 18.25 | every band capped 1.5 % below the target | lock never asserted while the sequencer waits in LOCKWAIT, output 1.5 % low |
-| cycle_slip | 18.25 | one reference edge dropped in lock, after an accumulator wrap | loss_of_lock set, lock low |
+| cycle_slip | 18.25 | one reference edge dropped in lock after an accumulator wrap, then after a FREQ write and relock one dropped at accumulator 1/2 | after each drop loss_of_lock set and lock low, with D a count off D_lock after the first and back at D_lock after the second |
 | integer_word | 17.0 | | as lock, G left at its preset |
 | half_word | 18.5 | | as lock |
 | near_integer_word | 17 + (2^20 - 100)/2^20 | calibration at the word plus 1/8 | as lock |
@@ -61,7 +61,7 @@ Every case takes its expected figures from the parameters and tables it runs wit
 
 The same balance, from the detector error measured after lock, judges bbtrim at the end of the offset loop's fast phase in lock_18_25 and offset_and_jitter. The bench reads the device's bbtrim at the first reference fall after the 64th fast update. In the fast phase bbtrim steps at every update, so it dithers about its balance. Near the balance an update x steps off moves it back with a net probability of 2 phi(0) x / sigma, for a bbpd jitter of sigma steps, which gives an rms spread of sqrt(sigma sqrt(2 pi) / 4) steps (2.80 steps at 15 ps and 1.196 ps a step, 2.29 at 10 ps). The check allows one step plus three spreads. Presets loaded after the loop had closed ended the fast phase 28 steps off at 18.25 (the failure note "Logic: DTC presets loaded after the loop had closed"). At 16.0 and 20.0 the loop is still acquiring from vpreset when calibration starts, which is why the check is made at 18.25 only (What the cases showed).
 
-cycle_slip drops its edge at the first reference edge, 100 cycles after lock or later, at which the accumulator has wrapped to 0. At 18.25 a dropped edge is slipped at accumulator values of 0, 1/4 and 3/4, and followed at 1/2, where D comes back to D_lock (the failure note "Logic bench: cycle_slip's outcome hung on the modulator's phase").
+cycle_slip drops each of its edges at the first reference edge, 100 cycles after lock or later, at which the accumulator holds the chosen value. At 18.25 a dropped edge is slipped at accumulator values of 0, 1/4 and 3/4, and followed at 1/2, where the loop walks the output back a whole period and D comes back to D_lock (the failure note "Logic bench: cycle_slip's outcome hung on the modulator's phase"). The case drops one edge of each kind, so that both the lasting departure and the returning one are shown to set loss_of_lock. The FREQ write between them clears the sticky flag, and the bench reads D from the control reference, whose outputs equal the device's at every edge.
 
 calibration_error sets the reference so that the output period at 18.25 is 1.2 times the DTC's longest range. At present that is 20.15 MHz, a period of 2720 ps against 2267 ps at coarse 3. No band of the tt ring reaches the output frequency, so the case scales every band by the same factor as the reference, and the loop then locks as usual. The expected coarse setting comes from walking the logic's rules with every update raising G, from the tables' preset for the band the search kept. From band 8 at N = 18 that is coarse 1 with G at 101, a clamp at G_MAX that moves to coarse 2 with G at 78, and a second clamp that moves to coarse 3. There G climbs to G_MAX once more, gear A never sees both directions and runs to its cap four times, so calibration ends at coarse 3 with cal_done low. Restarts take no coarse moves, so with these rules the walk always ends at the longest setting. cal_error is set once G has sat at G_MAX for 1024 updates.
 
@@ -71,12 +71,13 @@ register_traffic writes random words (integer, near-integer and ordinary) and ra
 
 ## Results
 
-From `signoff sim signoff/rawtide.toml logic --corner tt` on 2026-12-21 at commit 4b58d99: rawtide_ctrl in Icarus 13 around the model's plant with the characterised tt parameters (model figures from schematic block runs). The run gives `failures = 0` and `unknown_outputs = 0`, so the logic_bench and logic_reset rows are met. The 21 cases simulate 99,712 reference cycles, and the whole command took 68.1 CPU seconds (`/usr/bin/time`), against the bench's budget of 5 CPU-minutes.
+From `signoff sim signoff/rawtide.toml logic --corner tt` on 2026-12-21 at commit a374a30: rawtide_ctrl in Icarus 13 around the model's plant with the characterised tt parameters (model figures from schematic block runs). The run gives `failures = 0` and `unknown_outputs = 0`, so the logic_bench and logic_reset rows are met. The 21 cases simulate 101,730 reference cycles, and the whole command took 67.8 CPU seconds (`/usr/bin/time`), against the bench's budget of 5 CPU-minutes.
 
 | Case | Figure |
 |---|---|
 | lock_18_25 | lock at 32.57 us, G 102.45 against 101.94 codes a period, mean detector error -4.97 ps, bbtrim 72 at the end of the fast phase against 73.9 +- 9.4 |
 | lock_band_overlap | 888.1 MHz, band 7, vtune 1.160 V |
+| cycle_slip | after the wrap D stays a count off D_lock, at 1/2 D is off for 15 cycles and returns, loss_of_lock set by both |
 | near_integer_18 | G 102.38 against 102.64 at the calibration ratio (103.35 at the word) |
 | near_integer_19_99 | G 94.11 against 93.65 at the calibration ratio (93.06 at the word) |
 | offset_and_jitter | detector error 29.95 ps, bbtrim 104 against 103.1, and 102 at the end of the fast phase |
@@ -86,9 +87,9 @@ From `signoff sim signoff/rawtide.toml logic --corner tt` on 2026-12-21 at commi
 
 Lock at an ordinary word comes at 32.35 to 32.57 us. PRESET adds 6 cycles, and gear A runs past its 64 updates until its window balances, by 11 updates at 18.25.
 
-The planted logic fault (tests/faults/lms_pairing_late.patch, the LMS sign taken one edge early), applied to a copy of the project at 4b58d99, gives `failures = 23` with `python3 -m benches.logic` (73.3 CPU seconds). Each of the 17 cases with a fractional word differs from the reference during its first calibration, and 6 of them also miss one of their own checks: G in lock_18_25, near_integer_19_99, offset_and_jitter, gain_preset_far and dtc_drift, and cal_error in calibration_error.
+The planted logic fault (tests/faults/lms_pairing_late.patch, the LMS sign taken one edge early), applied to a copy of the project at a374a30, gives `failures = 23` with `python3 -m benches.logic` (60.7 CPU seconds). Each of the 17 cases with a fractional word differs from the reference during its first calibration, and 6 of them also miss one of their own checks: G in lock_18_25, near_integer_19_99, offset_and_jitter, gain_preset_far and dtc_drift, and cal_error in calibration_error.
 
-With the plant at the model's whole jitter estimate of 114.6 ps rms (`python3 -m benches.logic --bbpd-jitter estimate`, same day and commit, 71.8 CPU seconds), six cases miss: half_word (G 102.13 against 100.56), near_integer_18 (G 101.13 against 102.64), near_integer_19_99 (G 95.89 against 93.65), dtc_drift (G 99.56 against 98.35), calibration_error (no cal_error within 4000 cycles) and gain_preset_far (G 90.61 against 101.94, with cal_done set). At that jitter the noise alone puts a fair share of each gear's updates in both directions, so the convergence tests pass with G 16 codes off. These figures are not a row. They show that calibration cannot be trusted at the ring's present jitter, which its redesign must bring under the specification's 15 ps in any case.
+With the plant at the model's whole jitter estimate of 114.6 ps rms (`python3 -m benches.logic --bbpd-jitter estimate`, same day and commit, 67.2 CPU seconds), six cases miss: half_word (G 102.13 against 100.56), near_integer_18 (G 101.13 against 102.64), near_integer_19_99 (G 95.89 against 93.65), dtc_drift (G 99.56 against 98.35), calibration_error (no cal_error within 4000 cycles) and gain_preset_far (G 90.61 against 101.94, with cal_done set). At that jitter the noise alone puts a fair share of each gear's updates in both directions, so the convergence tests pass with G 16 codes off. cycle_slip and every check of lock held with loss_of_lock low still pass there. These figures are not a row. They show that calibration cannot be trusted at the ring's present jitter, which its redesign must bring under the specification's 15 ps in any case.
 
 ## Reference and RTL
 
@@ -115,4 +116,4 @@ The control reference follows the Logic design note register for register, and e
 - Over 30 seeds of the control reference at the table's preset and 15 ps of jitter (scratch runs, 2026-12-21), G at lock lies 0.69 code rms from one period at 18 + 2^-20 (1.11 at most), against 0.78 (1.49) with the presets loaded at calibration start, and 0.53 (1.37) at 18.25 against 0.57 (1.56). near_integer_18 ends 0.27 code from one period at its calibration ratio. Tracking pulls an ordinary word in within a few hundred cycles, while a near-integer word tracks only on its rare whole-period steps.
 - Loading the table's coarse 1 and G 101.0 in place of the reset coarse 2 and 95.0 moves the DTC's mean delay by 594 ps at 18.25 in the plant's tt DTC. Loaded at calibration start, the step came after the loop had acquired, and the offset loop's fast phase ended with bbtrim at 46 against a balance near 74, so the LMS ran with bb_early offset by 33 ps at first and 16 ps at the end of calibration (the failure note "Logic: DTC presets loaded after the loop had closed"). The presets now load in PRESET and ACQUIRE absorbs the step. lock_18_25 ends its fast phase at 72 against 73.9, and over 30 seeds of the control reference (scratch runs, 2026-12-21) it ends 0.5 step under the balance on average, 3.1 rms and 7.9 at most, against 30.8 under before.
 - At 16.0 and 20.0 the loop is still acquiring from vpreset when calibration starts. After ACQUIRE's 200 cycles the detector error is still about -31 ps and +40 ps (control reference, seed 1), and the fast phase ends 10 and 16 steps from its balance, which the slow phase then works off. An ACQUIRE of about 300 cycles would cover it, for some 2 us more lock time.
-- At 18.25 a dropped reference edge is followed rather than slipped when the accumulator holds 1/2: the divider edge walks back a whole reference period (20 ns) in about 18 cycles, D comes back to D_lock and lock stays asserted, by the lock rule (the failure note "Logic bench: cycle_slip's outcome hung on the modulator's phase"). No case covers this, and whether a D that leaves D_lock and returns should set loss_of_lock is open.
+- At 18.25 a dropped reference edge is followed rather than slipped when the accumulator holds 1/2. The divider edge walks back a whole reference period (20 ns) and D comes back to D_lock, 15 cycles after it left in cycle_slip. With a departure of 64 cycles needed for a loss, lock stayed asserted through the walk (the failure note "Logic bench: cycle_slip's outcome hung on the modulator's phase"). A departure of 8 cycles is now a loss (the Logic design note, Edge counter and lock). To choose the number we dropped one reference edge in the control reference around this plant (scratch runs, 2026-12-21, seed 1) at every word from 16.0 to 19.9375 in steps of 1/16, at 16 consecutive edges from 100 cycles after lock. Of the 1024 drops, 114 were followed back, and D was off D_lock for 13 to 18 cycles in those (13 at 16.25, 18 at 18.0625). The others slipped. In the same reference D never left D_lock in 20,000 cycles after lock at 16.0, 17.0625, 18.25, 18.5, 18 + 2^-20, 19.99 and 20.0, three seeds each at 15 ps of bbpd jitter. Eight cycles leave 5 cycles of room under the shortest walk.

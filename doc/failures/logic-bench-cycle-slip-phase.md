@@ -4,4 +4,6 @@ cycle_slip locks at 18.25, runs 100 cycles and drops one reference edge, and exp
 
 In the control reference around the same plant, the outcome depends only on the accumulator value when the edge is dropped, and it was the same with the presets at calibration start (4 seeds, 8 drop points each, 2026-12-21). At 0, 1/4 and 3/4 the detector pairs the next divider edge with the late ref_dtc edge and sees about +1 ns, so the loop slips one reference period, D stays one count off D_lock and loss_of_lock is set 64 cycles later. At 1/2 the next divider edge also arrives before the late ref_dtc edge. The pump keeps pulling down, the divider edge walks back a whole reference period (20 ns) in about 18 cycles, and D returns to D_lock, which the lock rule does not count as a loss. The case had dropped its edge at an accumulator of 0 by chance.
 
-The case now drops the edge at the first reference edge after its 100 cycles at which the accumulator has wrapped, which is the slip it was written to show. The step followed at 1/2 is not covered by any case. The lock flag stays high through that 20 ns walk of the output's phase, which the converter would see, so whether a D that leaves D_lock and comes back should set loss_of_lock is still open for the lock detector.
+The case now drops its first edge at the first reference edge after its 100 cycles at which the accumulator has wrapped, which is the slip it was written to show. The step followed at 1/2 had to count as a loss as well, because the lock flag stayed high through a 20 ns walk of the output's phase that the converter would see.
+
+The lock detector now sets loss_of_lock when D has differed from D_lock at 8 consecutive edges, in place of 64. After its slip, cycle_slip writes FREQ, relocks and drops a second edge at an accumulator of 1/2. There D is off D_lock for 15 cycles and comes back, and loss_of_lock is set (logic bench, 2026-12-21, failures = 0). In the control reference, followed drops at words from 16.0 to 19.9375 kept D off for 13 to 18 cycles, while a healthy lock never moved D in 20,000 cycles.
