@@ -1,6 +1,7 @@
 """Drift bench: the band and DTC coarse setting chosen at one temperature end, held to the other."""
 
 import argparse
+import json
 import math
 import os
 import re
@@ -14,45 +15,65 @@ from pathlib import Path
 import numpy as np
 
 from benches import measure
-from benches.tables import G_MAX, G_MIN, TableError, read_tables
+from model import control
 
 ROOT = Path(__file__).resolve().parents[1]
 RING_FIXTURE = ROOT / "benches/ring_fixture.spice"
-OSC_DECK = ROOT / "benches/osc.sp"
 DTC_DECK = ROOT / "benches/dtc.sp"
 TABLES = ROOT / "rtl/rawtide_tables.svh"
 
 TEMPERATURES = (-40.0, 100.0)
 SUPPLIES = (1.71, 1.89)
 F_REF = 50e6
-WORD_LOW, WORD_HIGH, WORD_STEP = 0.8e9, 1.0e9, 0.5e6
 FRACTION_BITS = 20
+WORD_LOW = 16 << FRACTION_BITS
+WORD_STEPS = 400
 
-# band search (Logic, Band search)
+# band search
 BANDS = 16
-SEARCH_VTUNE = 0.85
-SEARCH_CYCLES, COMPARE_CYCLES = 64, 256
+SEARCH_CYCLES, COMPARE_CYCLES = control.SEARCH_CYCLES, control.COMPARE_CYCLES
 
-# lock range of the pump and the points of each held band's curve
+# lock range, the points of each held band's curve, and those added near an end of the range
 VTUNE_LOW, VTUNE_HIGH = 0.4, 1.3
-HOLD_VTUNES = (0.4, 0.85, 1.3)
+HOLD_VTUNES = (0.6, 1.1)
+LOW_VTUNES, HIGH_VTUNES = (0.4, 0.5), (1.2, 1.3)
+# A band's end of the range is measured when its words come within this much of the least
+# margin. The two-point line reads a lock voltage up to about 55 mV high for a word near 0.4 V,
+# where the ring's gain falls to half (ss at -40 C), so a band left out cannot hold the worst case.
+REFINE_WINDOW = 0.1
 
-# coarse rule (Logic, bbpd offset loop and sign-LMS; Constants)
+# G and the coarse rule, in codes
 COARSE_SETTINGS = 4
 DTC_CODES = 127
-WINDOW_LOW, WINDOW_HIGH = 72.0, 120.0
-MAX_COARSE_MOVES = 3
-NEAR_INTEGER = 1 << 14
-CALIBRATION_OFFSET = 1 << 17
+G_MIN, G_MAX = control.G_MIN / 256, control.G_MAX / 256
+WINDOW_LOW, WINDOW_HIGH = control.DRIFT_LOW / 256, control.DRIFT_HIGH / 256
 
-# ring runs: settling, then whole periods at 40 steps a period
-# Shorter than the osc bench's runs, and within 0.1 % of their frequencies at tt.
-RING_SETTLE = 3e-9
-RING_PERIODS = 6
-RING_STEPS = 40
+# ring runs, sized as in the osc bench but one period shorter
+RING_SETTLE = 3.5e-9
+RING_PERIODS = 4
+RING_STEPS = 50
+FAST_MARGIN, SLOW_MARGIN = 1.06, 0.94
+BAND_RATIO = 1.052
+# Band 0's run is sized for anything from ss at -40 C to ff at 100 C.
+FIRST_BAND_ESTIMATE = 0.56e9
+FIRST_FAST_MARGIN, FIRST_SLOW_MARGIN = 1.55, 0.7
+# gain that sizes the held points from the search's frequency
+SIZING_GAIN = 0.15
+
+# DTC runs: codes 127 and 0 on two edges for each setting, the coarse pins moving 14 ns
+# after the second edge, once the ramp is reset
+DTC_FIRST_EDGE = 2
+DTC_SWITCH = 55e-9
+DTC_EDGE_PERIOD = 20e-9
+DTC_TAIL = 10e-9
+# The dtc bench's reltol of 2e-4 is there for its INL. Spans at 5e-4 came out 0.05 to 0.13 %
+# shorter (tt, -40 C, 1.71 V) for a third less CPU time, which moves G by 0.2 codes at most.
+DTC_RELTOL = 5e-4
+
 WORKERS = 2
 
-SEARCH_LINE = re.compile(r"coarse setting\s+(\d+)\s+spans\s+(\S+)\s+s\s+from\s+(\S+)\s+s")
+SPAN_LINE = re.compile(r"^coarse setting\s+(\d+)\s+spans\s+(\S+)\s+s\b", re.M)
+PRESET_LINE = re.compile(r"^vpreset\s*=\s*(\S+)\s*$", re.M)
 
 
 class DriftError(RuntimeError):
@@ -72,6 +93,228 @@ class Condition:
         return f"{self.temp:g} C, {self.vdd:.2f} V"
 
 
+# words
+def word_hz(word):
+    return word * F_REF / 2**FRACTION_BITS
+
+
+def has_fraction(word):
+    return word & control.FRACTION_MASK != 0
+
+
+def words(frequencies):
+    """FREQ words across 0.8 to 1.0 GHz, with both sides of every place where the search's choice changes."""
+    grid = [WORD_LOW + round(index * (4 << FRACTION_BITS) / WORD_STEPS) for index in range(WORD_STEPS + 1)]
+    extra = []
+    for low, high in zip(grid[:-1], grid[1:]):
+        if search_bands(frequencies, word_hz(low)) == search_bands(frequencies, word_hz(high)):
+            continue
+        while high - low > 1:
+            middle = (low + high) // 2
+            if search_bands(frequencies, word_hz(middle)) == search_bands(frequencies, word_hz(low)):
+                low = middle
+            else:
+                high = middle
+        extra += [low, high]
+    return sorted(set(grid + extra))
+
+
+# band search
+def search_counts(band_hz, target_hz, cycles):
+    """The div_clk counts that a window of cycles reference periods can give.
+
+    The divider's phase against the window is unknown, so a count of x periods reads as
+    floor(x) or one more.
+    """
+    periods = cycles * band_hz / target_hz
+    whole = round(periods)
+    if abs(periods - whole) < 1e-9:
+        return (whole,)
+    return (math.floor(periods), math.floor(periods) + 1)
+
+
+def search_bands(frequencies, target_hz):
+    """Every band the search can keep: a binary search on 64-cycle counts, then the nearer of
+    two bands on 256, the slower on a tie, taking each count both ways where it can fall."""
+    kept = set()
+
+    def compare(band):
+        if band == BANDS - 1:
+            kept.add(band)
+            return
+        for slow in search_counts(frequencies[band], target_hz, COMPARE_CYCLES):
+            for fast in search_counts(frequencies[band + 1], target_hz, COMPARE_CYCLES):
+                kept.add(band + 1 if abs(fast - COMPARE_CYCLES) < abs(slow - COMPARE_CYCLES) else band)
+
+    def step(band, bit):
+        if bit < 0:
+            compare(band)
+            return
+        trial = band | (1 << bit)
+        for count in search_counts(frequencies[trial], target_hz, SEARCH_CYCLES):
+            step(trial if count <= SEARCH_CYCLES else band, bit - 1)
+
+    step(0, 3)
+    return tuple(sorted(kept))
+
+
+# lock voltage
+def lock_voltage(curve, target_hz):
+    """vtune at which the curve reaches the target, linear between points and beyond the ends."""
+    points = sorted(curve)
+    if len(points) < 2:
+        raise DriftError("a curve needs two points")
+    vtune = np.array([point[0] for point in points])
+    freq = np.array([point[1] for point in points])
+    if np.any(np.diff(freq) <= 0):
+        raise DriftError("a tuning curve that does not rise with vtune")
+    segment = int(np.clip(np.searchsorted(freq, target_hz) - 1, 0, len(points) - 2))
+    slope = (freq[segment + 1] - freq[segment]) / (vtune[segment + 1] - vtune[segment])
+    return float(vtune[segment] + (target_hz - freq[segment]) / slope)
+
+
+def voltage_margin(vtune):
+    return min(vtune - VTUNE_LOW, VTUNE_HIGH - vtune)
+
+
+def refinements(curves, targets):
+    """The (band, vtune) points that each holding end must add, at the end of the range where
+    a band's words come within REFINE_WINDOW of the least margin.
+
+    curves[hold][band] holds the points measured so far and targets[band] the words in Hz
+    that the search can put on the band.
+    """
+    sides = {}
+    for hold, bands in curves.items():
+        for band, curve in bands.items():
+            voltages = [lock_voltage(curve, target) for target in targets[band]]
+            sides[hold, band] = (min(voltages) - VTUNE_LOW, VTUNE_HIGH - max(voltages))
+    least = min(min(pair) for pair in sides.values())
+    added = {hold: [] for hold in curves}
+    for (hold, band), (low, high) in sides.items():
+        measured = {vtune for vtune, _ in curves[hold][band]}
+        if low < least + REFINE_WINDOW:
+            added[hold] += [(band, vtune) for vtune in LOW_VTUNES if vtune not in measured]
+        if high < least + REFINE_WINDOW:
+            added[hold] += [(band, vtune) for vtune in HIGH_VTUNES if vtune not in measured]
+    return added
+
+
+# coarse rule and G
+def calibrated_word(word):
+    """The word that calibration runs: near-integer words move by 1/8, as the logic moves them."""
+    integer, fraction = control.saturate_word(word >> FRACTION_BITS, word & control.FRACTION_MASK)
+    if control.is_near_integer(fraction):
+        integer, fraction = control.calibration_word(integer, fraction)
+    return (integer << FRACTION_BITS) + fraction
+
+
+def gain(word, step):
+    """G for one output period of the word at this DTC step, in codes."""
+    return 1 / word_hz(word) / step
+
+
+def choose_coarse(coarse_table, band, word, steps):
+    """Coarse setting at the end of calibration, with the schedule taken to converge on the DTC's G.
+
+    The setting starts from the table at the calibration word's N. A G that the schedule
+    would drive into a clamp also lies outside the drift window, so one window test covers
+    both kinds of move.
+    """
+    calibrated = calibrated_word(word)
+    coarse = int(coarse_table[band][min((calibrated >> FRACTION_BITS) - 16, 4)])
+    if not has_fraction(calibrated):
+        return coarse
+    for _ in range(control.MAX_COARSE_MOVES):
+        value = gain(calibrated, steps[coarse])
+        if value > WINDOW_HIGH and coarse < COARSE_SETTINGS - 1:
+            coarse += 1
+        elif value < WINDOW_LOW and coarse > 0:
+            coarse -= 1
+        else:
+            break
+    return coarse
+
+
+def gain_margin(value):
+    return min(value - G_MIN, G_MAX - value)
+
+
+# cases
+@dataclass
+class Case:
+    word: int
+    choose: Condition
+    hold: Condition
+    band: int
+    vtune: float
+    coarse: int
+    gain_choose: float
+    gain_hold: float
+
+    @property
+    def word_hz(self):
+        return word_hz(self.word)
+
+    @property
+    def voltage_margin(self):
+        return voltage_margin(self.vtune)
+
+    @property
+    def gain_margin(self):
+        return gain_margin(self.gain_hold)
+
+
+def worst(cases, key):
+    """The case with the least margin by key; the first of equals."""
+    cases = list(cases)
+    if not cases:
+        raise DriftError("no cases to judge")
+    return min(cases, key=key)
+
+
+def choices(choose_ends, search, steps, coarse_table):
+    """(choosing end, word, band, coarse setting) for every word at every choosing end, and every
+    band the search can keep for it."""
+    result = []
+    for choose in choose_ends:
+        for word in words(search[choose]):
+            for band in search_bands(search[choose], word_hz(word)):
+                result.append((choose, word, band, choose_coarse(coarse_table, band, word, steps[choose])))
+    return result
+
+
+def evaluate(choose_ends, hold_ends, search, curves, steps, coarse_table):
+    """Every case: a word, a choosing end, and each temperature and supply end it is held at.
+
+    search[end] holds the 16 band frequencies at vpreset at a choosing end, curves[hold][band]
+    the (vtune, Hz) points of a band at a holding end, and steps[condition] the DTC step of
+    each coarse setting in seconds.
+    """
+    cases = []
+    for choose, word, band, coarse in choices(choose_ends, search, steps, coarse_table):
+        for hold in hold_ends:
+            cases.append(Case(word=word, choose=choose, hold=hold, band=band,
+                              vtune=lock_voltage(curves[hold][band], word_hz(word)), coarse=coarse,
+                              gain_choose=gain(word, steps[choose][coarse]), gain_hold=gain(word, steps[hold][coarse])))
+    return cases
+
+
+def describe(case):
+    return (f"word {case.word_hz / 1e6:.4f} MHz, band {case.band} chosen at {case.choose}, held at {case.hold}: "
+            f"lock voltage {case.vtune:.3f} V (margin {case.voltage_margin * 1e3:.0f} mV), coarse {case.coarse}, "
+            f"G {case.gain_choose:.2f} at the choosing end, {case.gain_hold:.2f} held (margin {case.gain_margin:.2f})")
+
+
+def write_cases(path, cases):
+    with open(path, "w") as handle:
+        handle.write("# word_mhz choose_c choose_v hold_c hold_v band vtune_v margin_v coarse g_choose g_hold margin_codes\n")
+        for case in cases:
+            handle.write(f"{case.word_hz / 1e6:.6f} {case.choose.temp:g} {case.choose.vdd:.2f} {case.hold.temp:g} "
+                         f"{case.hold.vdd:.2f} {case.band} {case.vtune:.4f} {case.voltage_margin:.4f} {case.coarse} "
+                         f"{case.gain_choose:.3f} {case.gain_hold:.3f} {case.gain_margin:.3f}\n")
+
+
 # decks
 def condition_header(text, condition):
     """The corner's header with its temperature and supply replaced."""
@@ -85,71 +328,109 @@ def condition_header(text, condition):
     return "\n".join(lines) + "\n"
 
 
-def ring_fixture():
-    """The ring as the osc bench loads it: its own file once there is one, else osc.sp's circuit."""
-    if RING_FIXTURE.exists():
-        return f".include {RING_FIXTURE}\n"
-    text = OSC_DECK.read_text()
-    body = text.split("\n", 1)[1]
-    match = re.search(r"^\.control\b", body, re.M)
-    if not match:
-        raise DriftError(f"{OSC_DECK} has no .control block to end its circuit")
-    return body[:match.start()]
+def ring_file(band, vtune):
+    return f"ring_{band}_{vtune:g}.txt"
 
 
-def band_period(band):
-    """The band's period at 0.4 V at tt, as the osc bench sizes its runs."""
-    return 1 / (0.56e9 * 1.059**band)
+def search_file(band):
+    return f"search_{band}.txt"
 
 
-def ring_deck(condition, header, netlist, points, periods):
-    """Runs of the ring at (band, vtune) points, each as long as periods[band] asks."""
-    lines = [f"* rawtide-synth drift: ring at {condition}", f".include {header}", f".include {netlist}",
-             ring_fixture(), ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
-             "option method=trap", "save vco_out"]
-    for band, vtune in points:
-        period = periods[band]
-        lines += [f"alter vselect{bit} dc = {(band >> bit) & 1}" for bit in range(4)]
+def ring_lines(condition, title, header, netlist):
+    if not RING_FIXTURE.is_file():
+        raise DriftError(f"{RING_FIXTURE} is missing")
+    return [f"* rawtide-synth drift: {title} at {condition}", f".include {header}", f".include {netlist}",
+            f".include {RING_FIXTURE}", ".option klu", ".control", "set num_threads=1", "set wr_vecnames",
+            "set wr_singlescale", "option method=trap"]
+
+
+def select_band(band):
+    return [f"alter vselect{bit} dc = {(band >> bit) & 1}" for bit in range(4)]
+
+
+def search_deck(condition, header, netlist):
+    """Every band at vpreset, as the search sees it with hold on.
+
+    Each band's run is sized from the band below, as the osc bench sizes its runs.
+    """
+    half = condition.vdd / 2
+    lines = ring_lines(condition, "every band at vpreset", header, netlist)
+    lines += ["op", "let preset = v(vpreset)", "echo vpreset = $&preset", "set preset = \"$&preset\"",
+              "destroy all", "save vco_out", "alter vtune_source dc = $preset",
+              f"set estimate = {FIRST_BAND_ESTIMATE:g}", f"set fast = {FIRST_FAST_MARGIN:g}",
+              f"set slow = {FIRST_SLOW_MARGIN:g}"]
+    for band in range(BANDS):
+        lines += select_band(band)
+        lines += [f"let step = 1/({RING_STEPS}*$fast*$estimate)",
+                  f"let stop = {RING_SETTLE:g} + {RING_PERIODS + 0.5:g}/($slow*$estimate)",
+                  "tran $&step $&stop",
+                  f"meas tran edge_first when v(vco_out)={half:g} rise=1 from={RING_SETTLE:g}",
+                  f"meas tran edge_last when v(vco_out)={half:g} rise={RING_PERIODS} from={RING_SETTLE:g}",
+                  f"let next = {BAND_RATIO:g}*{RING_PERIODS - 1}/(edge_last - edge_first)",
+                  "set estimate = \"$&next\"", f"set fast = {FAST_MARGIN:g}", f"set slow = {SLOW_MARGIN:g}",
+                  f"wrdata {search_file(band)} v(vco_out)", "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def hold_deck(condition, header, netlist, points):
+    """Runs of the ring at (band, vtune, estimated Hz) points."""
+    lines = ring_lines(condition, "held bands", header, netlist) + ["save vco_out"]
+    for band, vtune, estimate in points:
+        lines += select_band(band)
         lines += [f"alter vtune_source dc = {vtune:g}",
-                  f"tran {period / RING_STEPS:.4e} {RING_SETTLE + RING_PERIODS * period:.4e}",
+                  f"tran {1 / (RING_STEPS * FAST_MARGIN * estimate):.4e} "
+                  f"{RING_SETTLE + (RING_PERIODS + 0.5) / (SLOW_MARGIN * estimate):.4e}",
                   f"wrdata {ring_file(band, vtune)} v(vco_out)", "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def ring_file(band, vtune):
-    return f"ring_{band}_{vtune:g}.txt"
+def point_estimate(search_hz, preset, vtune):
+    return search_hz * math.exp(SIZING_GAIN * (vtune - preset))
 
 
 def dtc_deck(condition, header, netlist, settings):
-    """The dtc bench at one condition, for up to four coarse settings.
+    """The dtc bench's circuit with codes 127 and 0 on two edges for each coarse setting asked for.
 
-    More than two settings take the dtc deck's own coarse search. One or two take its circuit
-    with codes 127 and 0 on the second and third edges, and on the fourth and fifth after the
-    coarse pins move 14 ns past the third edge, once its ramp is reset.
+    Each setting's delays have measures of their own, because a failed measure would keep
+    the value of the setting before.
     """
     title, body = DTC_DECK.read_text().split("\n", 1)
-    if len(settings) > 2:
-        return (f"{title} at {condition}\n.include {header}\n.include {netlist}\n"
-                ".control\nset coarse_only\n.endc\n" + body)
     match = re.search(r"^\.control\b", body, re.M)
     if not match:
         raise DriftError(f"{DTC_DECK} has no .control block to end its circuit")
-    first, last = settings[0], settings[-1]
-    lines = [f"{title} at {condition}", f".include {header}", f".include {netlist}", body[:match.start()],
-             ".control", "set num_threads=1", f"let half = {condition.vdd / 2:g}", "set level = \"$&half\""]
+    circuit = body[:match.start()]
     for bit in range(2):
-        start, end = (condition.vdd * ((setting >> bit) & 1) for setting in (first, last))
-        lines.append(f"alter @vsearch_coarse{bit}[pulse] = [ {start:g} {end:g} 55n 100p 100p 1u 2u ]")
-    lines.append(f"tran 10p {50e-9 if len(settings) == 1 else 90e-9:g} 0 2n")
+        source = re.compile(rf"^vsearch_coarse{bit}\s+(\S+)\s+(\S+)\s.*$", re.M)
+        found = source.findall(circuit)
+        if len(found) != 1:
+            raise DriftError(f"{DTC_DECK} has {len(found)} vsearch_coarse{bit} sources, not one")
+        replacement = f"vsearch_coarse{bit} {found[0][0]} {found[0][1]} pwl({coarse_pwl(settings, bit, condition.vdd)})"
+        circuit = source.sub(lambda _: replacement, circuit)
+    last_edge = DTC_FIRST_EDGE + 2 * len(settings) - 1
+    lines = [f"{title} at {condition}", f".include {header}", f".include {netlist}", circuit,
+             ".control", "set num_threads=1", f"option reltol={DTC_RELTOL:g}",
+             f"let half = {condition.vdd / 2:g}", "set level = \"$&half\"",
+             f"tran 10p {(last_edge - 1) * DTC_EDGE_PERIOD + DTC_TAIL:.4g} 0 2n"]
     for index, setting in enumerate(settings):
-        high, low = 2 + 2 * index, 3 + 2 * index
-        lines += [f"meas tran high_delay trig v(ref_buf) val=$level rise={high} targ v(ref_dtc) val=$level rise={high}",
-                  f"meas tran low_delay trig v(ref_buf) val=$level rise={low} targ v(ref_dtc) val=$level rise={low}",
-                  "let span = high_delay - low_delay",
-                  f"echo coarse setting {setting} spans $&span s from $&low_delay s"]
+        high, low = DTC_FIRST_EDGE + 2 * index, DTC_FIRST_EDGE + 2 * index + 1
+        lines += [f"meas tran high_{index} trig v(ref_buf) val=$level rise={high} targ v(ref_dtc) val=$level rise={high}",
+                  f"meas tran low_{index} trig v(ref_buf) val=$level rise={low} targ v(ref_dtc) val=$level rise={low}",
+                  f"let span = high_{index} - low_{index}",
+                  f"echo coarse setting {setting} spans $&span s from $&low_{index} s"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def coarse_pwl(settings, bit, vdd):
+    """PWL of one coarse pin: each setting for its two edges, moving 14 ns after the second."""
+    levels = [vdd * ((setting >> bit) & 1) for setting in settings]
+    points = [(0.0, levels[0])]
+    for index in range(1, len(settings)):
+        moment = DTC_SWITCH + (index - 1) * 2 * DTC_EDGE_PERIOD
+        points += [(moment, levels[index - 1]), (moment + 100e-12, levels[index])]
+    return " ".join(f"{time:.4g} {level:g}" for time, level in points)
 
 
 # simulation
@@ -175,23 +456,36 @@ def run_ngspice(deck_text, folder, stem):
     return text
 
 
-def ring_frequencies(folder, points, vdd):
-    """Frequency of each (band, vtune) run in folder, in Hz."""
-    result = {}
-    for band, vtune in points:
-        data = measure.load_columns(folder / ring_file(band, vtune), ("time", "v(vco_out)"))
-        result[band, vtune] = measure.frequency(data["time"], data["v(vco_out)"], vdd / 2, start=RING_SETTLE)
-    return result
+def wave_frequency(path, vdd):
+    """Mean frequency after the settling time, from a run that holds RING_PERIODS rising edges there."""
+    data = measure.load_columns(path, ("time", "v(vco_out)"))
+    edges = measure.crossings(data["time"], data["v(vco_out)"], vdd / 2, "rise")
+    if np.count_nonzero(edges >= RING_SETTLE) < RING_PERIODS:
+        raise DriftError(f"{path}: fewer than {RING_PERIODS} rising edges after {RING_SETTLE * 1e9:g} ns")
+    return measure.frequency(data["time"], data["v(vco_out)"], vdd / 2, start=RING_SETTLE)
+
+
+def preset_voltage(log):
+    found = PRESET_LINE.findall(log)
+    if len(found) != 1:
+        raise DriftError(f"the search log gives {len(found)} vpreset lines, not one")
+    try:
+        value = float(found[0])
+    except ValueError as error:
+        raise DriftError(f"unreadable vpreset = {found[0]}") from error
+    if not VTUNE_LOW < value < VTUNE_HIGH:
+        raise DriftError(f"vpreset = {found[0]} V lies outside the lock range")
+    return value
 
 
 def coarse_spans(log, settings):
-    """DTC span of each coarse setting asked for, in seconds, from the deck's search lines."""
+    """DTC span of each coarse setting asked for, in seconds, from the deck's lines."""
     spans = {}
-    for match in SEARCH_LINE.finditer(log):
+    for match in SPAN_LINE.finditer(log):
         try:
             spans[int(match.group(1))] = float(match.group(2))
         except ValueError as error:
-            raise DriftError(f"unreadable coarse search line: {match.group(0)}") from error
+            raise DriftError(f"unreadable coarse setting line: {match.group(0)}") from error
     missing = [setting for setting in settings if setting not in spans]
     if missing:
         raise DriftError(f"the dtc log gives no span for coarse setting {missing}")
@@ -199,166 +493,6 @@ def coarse_spans(log, settings):
     if not all(math.isfinite(value) and value > 0 for value in spans.values()):
         raise DriftError("a DTC span that is not a positive number")
     return spans
-
-
-# band search and lock voltage
-def search_count(band_hz, word_hz, cycles):
-    """div_clk edges counted over cycles reference periods, whole periods only."""
-    return math.floor(cycles * band_hz / word_hz + 1e-9)
-
-
-def search_band(frequencies, word_hz):
-    """The search's band: a binary search on 64-cycle counts, then the nearer of two bands on 256."""
-    band = 0
-    for bit in (3, 2, 1, 0):
-        trial = band | (1 << bit)
-        if search_count(frequencies[trial], word_hz, SEARCH_CYCLES) <= SEARCH_CYCLES:
-            band = trial
-    candidates = [band] if band == BANDS - 1 else [band, band + 1]
-    return min(candidates, key=lambda b: (abs(search_count(frequencies[b], word_hz, COMPARE_CYCLES) - COMPARE_CYCLES), b))
-
-
-def lock_voltage(curve, word_hz):
-    """vtune at which the curve reaches the word, linear between points and beyond the ends."""
-    points = sorted(curve)
-    if len(points) < 2:
-        raise DriftError("a curve needs two points")
-    vtune = np.array([point[0] for point in points])
-    freq = np.array([point[1] for point in points])
-    if np.any(np.diff(freq) <= 0):
-        raise DriftError("a tuning curve that does not rise with vtune")
-    if word_hz <= freq[0]:
-        segment = 0
-    elif word_hz >= freq[-1]:
-        segment = len(points) - 2
-    else:
-        segment = int(np.searchsorted(freq, word_hz)) - 1
-    slope = (freq[segment + 1] - freq[segment]) / (vtune[segment + 1] - vtune[segment])
-    return float(vtune[segment] + (word_hz - freq[segment]) / slope)
-
-
-def voltage_margin(vtune):
-    return min(vtune - VTUNE_LOW, VTUNE_HIGH - vtune)
-
-
-# coarse rule and G
-def calibration_word(word_hz):
-    """The word calibration runs: near-integer words move by 1/8, down when up would pass 20."""
-    ratio = round(word_hz / F_REF * 2**FRACTION_BITS)
-    fraction = ratio % 2**FRACTION_BITS
-    if fraction and (fraction < NEAR_INTEGER or fraction > 2**FRACTION_BITS - NEAR_INTEGER):
-        ratio += CALIBRATION_OFFSET if ratio + CALIBRATION_OFFSET <= 20 * 2**FRACTION_BITS else -CALIBRATION_OFFSET
-    return ratio * F_REF / 2**FRACTION_BITS
-
-
-def integer_index(word_hz):
-    return min(max(int(word_hz / F_REF * 2**FRACTION_BITS) >> FRACTION_BITS, 16), 20) - 16
-
-
-def choose_coarse(coarse_table, band, word_hz, steps):
-    """Coarse setting at the end of calibration: the table's, moved while G is clamped or outside the window."""
-    calibration = calibration_word(word_hz)
-    coarse = int(coarse_table[band, integer_index(calibration)])
-    for _ in range(MAX_COARSE_MOVES):
-        gain = 1 / calibration / steps[coarse]
-        if (gain >= G_MAX or gain > WINDOW_HIGH) and coarse < COARSE_SETTINGS - 1:
-            coarse += 1
-        elif (gain <= G_MIN or gain < WINDOW_LOW) and coarse > 0:
-            coarse -= 1
-        else:
-            break
-    return coarse
-
-
-def gain_margin(gain):
-    return min(gain - G_MIN, G_MAX - gain)
-
-
-def has_fraction(word_hz):
-    return round(word_hz / F_REF * 2**FRACTION_BITS) % 2**FRACTION_BITS != 0
-
-
-# words
-def words(frequencies):
-    """Words across 0.8 to 1.0 GHz, with both sides of every place where the search changes band."""
-    grid = list(np.arange(WORD_LOW, WORD_HIGH + WORD_STEP / 2, WORD_STEP))
-    extra = []
-    for low, high in zip(grid[:-1], grid[1:]):
-        if search_band(frequencies, low) == search_band(frequencies, high):
-            continue
-        for _ in range(40):
-            middle = (low + high) / 2
-            if search_band(frequencies, middle) == search_band(frequencies, low):
-                low = middle
-            else:
-                high = middle
-        extra += [low, high]
-    return sorted(grid + extra)
-
-
-# cases
-@dataclass
-class Case:
-    word_hz: float
-    choose: Condition
-    hold: Condition
-    band: int
-    vtune: float
-    coarse: int
-    gain_choose: float
-    gain_hold: float
-
-    @property
-    def voltage_margin(self):
-        return voltage_margin(self.vtune)
-
-    @property
-    def gain_margin(self):
-        return gain_margin(self.gain_hold)
-
-
-def worst(cases, key):
-    """The case with the least margin by key; the first of equals."""
-    cases = list(cases)
-    if not cases:
-        raise DriftError("no cases to judge")
-    return min(cases, key=key)
-
-
-def evaluate(choose_ends, hold_ends, search, curves, steps, coarse_table):
-    """Every case: a word, a choosing end and a holding end at the other temperature.
-
-    search[end] holds the 16 band frequencies at 0.85 V at a choosing end, curves[hold][band]
-    the (vtune, Hz) points of a band at a holding end, and steps[condition] the DTC step of
-    each coarse setting in seconds.
-    """
-    cases = []
-    for choose in choose_ends:
-        for word in words(search[choose]):
-            band = search_band(search[choose], word)
-            coarse = choose_coarse(coarse_table, band, word, steps[choose])
-            for hold in hold_ends:
-                if hold.temp == choose.temp:
-                    continue
-                cases.append(Case(word_hz=word, choose=choose, hold=hold, band=band,
-                                  vtune=lock_voltage(curves[hold][band], word), coarse=coarse,
-                                  gain_choose=1 / word / steps[choose][coarse], gain_hold=1 / word / steps[hold][coarse]))
-    return cases
-
-
-def describe(case):
-    return (f"word {case.word_hz / 1e6:.4f} MHz, band {case.band} chosen at {case.choose}, held at {case.hold}: "
-            f"lock voltage {case.vtune:.3f} V (margin {case.voltage_margin * 1e3:.0f} mV), coarse {case.coarse}, "
-            f"G {case.gain_choose:.2f} at the choosing end, {case.gain_hold:.2f} held (margin {case.gain_margin:.2f})")
-
-
-def write_cases(path, cases):
-    with open(path, "w") as handle:
-        handle.write("# word_mhz choose_c choose_v hold_c hold_v band vtune_v margin_v coarse g_choose g_hold margin_codes\n")
-        for case in cases:
-            handle.write(f"{case.word_hz / 1e6:.4f} {case.choose.temp:g} {case.choose.vdd:.2f} {case.hold.temp:g} "
-                         f"{case.hold.vdd:.2f} {case.band} {case.vtune:.4f} {case.voltage_margin:.4f} {case.coarse} "
-                         f"{case.gain_choose:.3f} {case.gain_hold:.3f} {case.gain_margin:.3f}\n")
 
 
 # the bench
@@ -383,91 +517,110 @@ class Corner:
         return cls(name=os.environ.get("SIGNOFF_CORNER", "?"), vdd=vdd, header=header,
                    netlist=Path(os.environ["SIGNOFF_NETLIST"]), folder=Path(os.environ["SIGNOFF_DIR"]))
 
+    def header_path(self, condition):
+        return self.folder / f"header_{condition.name}.spice"
 
-def header_path(corner, condition):
-    return corner.folder / f"header_{condition.name}.spice"
 
-
-def ring_run(corner, condition, points, periods, stem):
+def search_run(corner, condition):
+    """Band frequencies at vpreset, and vpreset."""
     folder = corner.folder / f"ring_{condition.name}"
-    run_ngspice(ring_deck(condition, header_path(corner, condition), corner.netlist, points, periods), folder, stem)
-    return ring_frequencies(folder, points, condition.vdd)
+    log = run_ngspice(search_deck(condition, corner.header_path(condition), corner.netlist), folder, "search")
+    preset = preset_voltage(log)
+    return np.array([wave_frequency(folder / search_file(band), condition.vdd) for band in range(BANDS)]), preset
+
+
+def hold_run(corner, condition, points, stem):
+    folder = corner.folder / f"ring_{condition.name}"
+    run_ngspice(hold_deck(condition, corner.header_path(condition), corner.netlist, points), folder, stem)
+    return {(band, vtune): wave_frequency(folder / ring_file(band, vtune), condition.vdd) for band, vtune, _ in points}
 
 
 def dtc_run(corner, condition, settings):
     """DTC step in seconds of each coarse setting asked for, keyed by setting."""
     folder = corner.folder / f"dtc_{condition.name}"
-    log = run_ngspice(dtc_deck(condition, header_path(corner, condition), corner.netlist, settings), folder, "dtc")
+    log = run_ngspice(dtc_deck(condition, corner.header_path(condition), corner.netlist, settings), folder, "dtc")
     return {setting: span / DTC_CODES for setting, span in coarse_spans(log, settings).items()}
+
+
+def read_tables():
+    try:
+        coarse, gains = control.read_tables(TABLES)
+    except control.TableError as error:
+        raise DriftError(str(error)) from error
+    return np.array(coarse), np.array(gains)
 
 
 def main(argv=None):
     argparse.ArgumentParser(description=__doc__.splitlines()[0]).parse_args(argv)
     corner = Corner.from_environment()
-    try:
-        coarse_table, _ = read_tables(TABLES)
-    except TableError as error:
-        raise DriftError(str(error)) from error
-    print(f"drift: corner {corner.name}, netlist {corner.netlist}")
+    coarse_table, _ = read_tables()
+    print(f"drift: corner {corner.name}, netlist {corner.netlist}, fixture {RING_FIXTURE}")
 
     choose_ends = [Condition(temp, corner.vdd) for temp in TEMPERATURES]
     hold_ends = [Condition(temp, vdd) for temp in TEMPERATURES for vdd in SUPPLIES]
-    search_points = [(band, SEARCH_VTUNE) for band in range(BANDS)]
     for condition in set(choose_ends + hold_ends):
-        header_path(corner, condition).write_text(condition_header(corner.header, condition))
+        corner.header_path(condition).write_text(condition_header(corner.header, condition))
 
-    # every band at 0.85 V and every coarse setting at the choosing ends
-    all_settings = list(range(COARSE_SETTINGS))
-    tt_periods = {band: band_period(band) for band in range(BANDS)}
+    # every band at vpreset and every coarse setting at the choosing ends
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        rings = {end: pool.submit(ring_run, corner, end, search_points, tt_periods, "search") for end in choose_ends}
-        dtcs = {end: pool.submit(dtc_run, corner, end, all_settings) for end in choose_ends}
-        search = {end: np.array([run.result()[band, SEARCH_VTUNE] for band in range(BANDS)]) for end, run in rings.items()}
+        searches = {end: pool.submit(search_run, corner, end) for end in choose_ends}
+        dtcs = {end: pool.submit(dtc_run, corner, end, list(range(COARSE_SETTINGS))) for end in choose_ends}
+        search, presets = {}, {}
+        for end, run in searches.items():
+            search[end], presets[end] = run.result()
         steps = {end: run.result() for end, run in dtcs.items()}
     for end in choose_ends:
-        print(f"drift: bands at {SEARCH_VTUNE} V at {end}: "
+        print(f"drift: bands at vpreset = {presets[end]:.4f} V at {end}: "
               + " ".join(f"{value / 1e6:.1f}" for value in search[end]) + " MHz")
 
-    # what each holding end needs: the bands and coarse settings chosen at the other end
-    bands_needed, settings_needed = {}, {}
-    for hold in hold_ends:
-        bands, settings = set(), set()
-        for end in choose_ends:
-            if end.temp == hold.temp:
-                continue
-            for word in words(search[end]):
-                band = search_band(search[end], word)
-                bands.add(band)
-                settings.add(choose_coarse(coarse_table, band, word, steps[end]))
-        bands_needed[hold], settings_needed[hold] = sorted(bands), sorted(settings)
+    # the bands, coarse settings and words that each holding end must answer for
+    chosen = choices(choose_ends, search, steps, coarse_table)
+    targets, settings_needed = {}, set()
+    for choose, word, band, coarse in chosen:
+        targets.setdefault(band, []).append(word_hz(word))
+        settings_needed.add(coarse)
+    bands = sorted(targets)
+    settings_needed = sorted(settings_needed)
 
-    # Each held run lasts six periods of 0.8 times the band's frequency at 0.85 V at the same
-    # temperature, which covers 0.4 V and the other supply end.
+    # held curves inside the range, then its ends where the margin is least
+    def points_at(hold, wanted):
+        same = next(end for end in choose_ends if end.temp == hold.temp)
+        return [(band, vtune, point_estimate(search[same][band], presets[same], vtune)) for band, vtune in wanted]
+
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        runs, dtcs = {}, {}
-        for hold in hold_ends:
-            same = next(end for end in choose_ends if end.temp == hold.temp)
-            periods = {band: 1 / (0.8 * search[same][band]) for band in bands_needed[hold]}
-            points = [(band, vtune) for band in bands_needed[hold] for vtune in HOLD_VTUNES]
-            runs[hold] = pool.submit(ring_run, corner, hold, points, periods, "hold")
-            if hold not in steps:
-                dtcs[hold] = pool.submit(dtc_run, corner, hold, settings_needed[hold])
-        curves = {hold: {band: [(vtune, run.result()[band, vtune]) for vtune in HOLD_VTUNES] for band in bands_needed[hold]}
+        runs = {hold: pool.submit(hold_run, corner, hold, points_at(hold, [(band, vtune) for band in bands
+                                                                          for vtune in HOLD_VTUNES]), "hold")
+                for hold in hold_ends}
+        dtcs = {hold: pool.submit(dtc_run, corner, hold, settings_needed) for hold in hold_ends if hold not in steps}
+        curves = {hold: {band: [(vtune, run.result()[band, vtune]) for vtune in HOLD_VTUNES] for band in bands}
                   for hold, run in runs.items()}
         steps.update({hold: run.result() for hold, run in dtcs.items()})
+    ends = refinements(curves, targets)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        runs = {hold: pool.submit(hold_run, corner, hold, points_at(hold, wanted), "ends")
+                for hold, wanted in ends.items() if wanted}
+        for hold, run in runs.items():
+            for (band, vtune), frequency in run.result().items():
+                curves[hold][band].append((vtune, frequency))
     for hold in hold_ends:
-        for band in bands_needed[hold]:
+        for band in bands:
             print(f"drift: band {band} at {hold}: " + ", ".join(f"{frequency / 1e6:.1f} MHz at {vtune:g} V"
-                                                                for vtune, frequency in curves[hold][band]))
+                                                                for vtune, frequency in sorted(curves[hold][band])))
     for condition, step in sorted(steps.items(), key=lambda item: (item[0].temp, item[0].vdd)):
         print(f"drift: DTC step at {condition}: " + ", ".join(f"{value * 1e12:.3f} ps at coarse {setting}"
                                                             for setting, value in sorted(step.items())))
 
     cases = evaluate(choose_ends, hold_ends, search, curves, steps, coarse_table)
     write_cases(corner.folder / "drift_cases.txt", cases)
+    record = {"corner": corner.name,
+              "search": {str(end): {"vpreset_v": presets[end], "band_hz": list(search[end])} for end in choose_ends},
+              "curves": {str(hold): {str(band): sorted(curve) for band, curve in curves[hold].items()} for hold in hold_ends},
+              "dtc_step_s": {str(condition): {str(setting): value for setting, value in step.items()}
+                             for condition, step in steps.items()}}
+    (corner.folder / "drift_runs.json").write_text(json.dumps(record, indent=1) + "\n")
     band_case = worst(cases, lambda case: case.voltage_margin)
-    gain_case = worst([case for case in cases if has_fraction(case.word_hz)], lambda case: case.gain_margin)
-    print(f"drift: {len(cases)} cases in drift_cases.txt")
+    gain_case = worst([case for case in cases if has_fraction(case.word)], lambda case: case.gain_margin)
+    print(f"drift: {len(cases)} cases in drift_cases.txt, the runs' figures in drift_runs.json")
     print(f"drift: worst lock voltage: {describe(band_case)}")
     print(f"drift: worst G: {describe(gain_case)}")
 
@@ -483,6 +636,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (DriftError, measure.MeasureError) as error:
+    except (DriftError, measure.MeasureError, control.TableError) as error:
         print(f"drift: {error}", file=sys.stderr)
         sys.exit(1)

@@ -5,7 +5,7 @@ import pytest
 
 from benches import drift
 from benches.measure import MeasureError
-from benches.tables import G_MAX
+G_MAX = 127 + 255 / 256
 
 # a ring whose bands sit 6 % apart, band 8 at 900 MHz
 BANDS = 900e6 * 1.06 ** (np.arange(16) - 8)
@@ -28,36 +28,58 @@ def sine_run(path, frequency, vdd=1.8, stop=12e-9):
 
 # band search
 def test_search_keeps_the_band_nearest_the_word():
-    assert drift.search_band(BANDS, 900e6) == 8
-    assert drift.search_band(BANDS, 900e6 * 1.02) == 8
-    assert drift.search_band(BANDS, 900e6 * 1.04) == 9
-    assert drift.search_band(BANDS, 900e6 / 1.04) == 7
+    assert drift.search_bands(BANDS, 900e6) == (8,)
+    assert drift.search_bands(BANDS, 900e6 * 1.02) == (8,)
+    assert drift.search_bands(BANDS, 900e6 * 1.04) == (9,)
+    assert drift.search_bands(BANDS, 900e6 / 1.04) == (7,)
 
 
-def test_search_takes_the_slower_band_on_a_tie_and_stays_in_range():
-    # both bands 1.5 counts from 256 when floored: the slower one is kept
-    word = 900e6 * 1.03
-    counts = [drift.search_count(BANDS[band], word, 256) for band in (8, 9)]
-    if abs(counts[0] - 256) == abs(counts[1] - 256):
-        assert drift.search_band(BANDS, word) == 8
-    assert drift.search_band(BANDS, 10e9) == 15
-    assert drift.search_band(BANDS, 1e6) == 0
+def test_search_takes_either_band_where_the_counts_can_fall_both_ways():
+    # midway between bands 8 and 9 the 256-cycle counts are about 248.6 and 263.5: either
+    # band can end nearer 256, depending on the divider's phase
+    middle = 900e6 * 1.03
+    assert drift.search_bands(BANDS, middle) == (8, 9)
+    assert drift.search_bands(BANDS, middle * 1.01) == (9,)
+    assert drift.search_bands(BANDS, middle / 1.01) == (8,)
 
 
-def test_search_counts_whole_periods_of_the_right_clock():
-    assert drift.search_count(1.0e9, 1.0e9, 256) == 256
-    assert drift.search_count(0.999e9, 1.0e9, 256) == 255
-    assert drift.search_count(2.0e9, 1.0e9, 64) == 128
+def test_search_takes_the_slower_band_on_a_tie():
+    # counts of exactly 250 and 262 lie 6 from 256 each way, with no phase to move them
+    bands = BANDS.copy()
+    bands[9] = bands[8] * 262 / 250
+    assert drift.search_bands(bands, bands[8] * 256 / 250) == (8,)
+    bands[9] = bands[8] * 261.5 / 250
+    assert drift.search_bands(bands, bands[8] * 256 / 250) == (8, 9)
+
+
+def test_search_stays_inside_the_bands():
+    assert drift.search_bands(BANDS, 10e9) == (15,)
+    assert drift.search_bands(BANDS, 1e6) == (0,)
+
+
+def test_search_branches_on_a_binary_step_too():
+    # band 8 counts 64.5 in 64 cycles: kept or dropped, the comparison then decides between 7, 8 and 9
+    word = BANDS[8] * 64 / 64.5
+    assert drift.search_bands(BANDS, word) == (8,)
+    assert drift.search_counts(BANDS[8], word, 64) == (64, 65)
+
+
+def test_search_counts_whole_periods_and_one_more():
+    assert drift.search_counts(1.0e9, 1.0e9, 256) == (256,)
+    assert drift.search_counts(0.999e9, 1.0e9, 256) == (255, 256)
+    assert drift.search_counts(2.0e9, 1.0e9, 64) == (128,)
+    assert drift.search_counts(1.01e9, 1.0e9, 64) == (64, 65)
 
 
 def test_words_include_both_sides_of_every_band_change():
     words = drift.words(BANDS)
-    assert words[0] == pytest.approx(0.8e9) and words[-1] == pytest.approx(1.0e9)
-    bands = [drift.search_band(BANDS, word) for word in words]
+    assert words[0] == 16 << 20 and words[-1] == 20 << 20
+    assert drift.word_hz(words[0]) == pytest.approx(0.8e9) and drift.word_hz(words[-1]) == pytest.approx(1.0e9)
+    bands = [drift.search_bands(BANDS, drift.word_hz(word)) for word in words]
     changes = [index for index in range(1, len(words)) if bands[index] != bands[index - 1]]
     assert changes
     for index in changes:
-        assert words[index] - words[index - 1] < 1.0
+        assert words[index] - words[index - 1] == 1
 
 
 # lock voltage
@@ -89,59 +111,103 @@ def test_voltage_margin_is_the_nearer_end():
 STEPS = {0: 8e-12, 1: 10e-12, 2: 12.5e-12, 3: 16e-12}
 
 
+def word(ratio):
+    return round(ratio * 2**20)
+
+
 def test_coarse_rule_keeps_a_setting_inside_the_window():
     table = np.full((16, 5), 1)
-    # 900 MHz at 10 ps: G = 111
-    assert drift.choose_coarse(table, 8, 900e6, STEPS) == 1
+    # 912.5 MHz at 10 ps: G = 109.6
+    assert drift.choose_coarse(table, 8, word(18.25), STEPS) == 1
 
 
 def test_coarse_rule_moves_towards_the_side_that_frees_g():
     high = np.full((16, 5), 0)
-    # 0.8 GHz: G = 156 at 8 ps (clamped) and 125 at 10 ps, so the range grows twice, to G = 100
-    assert drift.choose_coarse(high, 8, 800e6, STEPS) == 2
+    # 812.5 MHz: G = 153.8 at 8 ps (clamped) and 123.1 at 10 ps, so the range grows twice, to G = 98.5
+    assert drift.choose_coarse(high, 8, word(16.25), STEPS) == 2
     low = np.full((16, 5), 3)
-    # 1.0 GHz at 16 ps: G = 62.5, so the range shrinks once, to G = 80
-    assert drift.choose_coarse(low, 8, 1.0e9, STEPS) == 2
+    # 987.5 MHz at 16 ps: G = 63.3, so the range shrinks once, to G = 81.0
+    assert drift.choose_coarse(low, 8, word(19.75), STEPS) == 2
 
 
 def test_coarse_rule_stops_after_three_moves():
-    table = np.full((16, 5), 0)
     steps = {0: 1e-12, 1: 1.1e-12, 2: 1.2e-12, 3: 1.3e-12}
-    assert drift.choose_coarse(table, 8, 900e6, steps) == 3
-    steps = {0: 1e-12, 1: 1.01e-12, 2: 1.02e-12, 3: 1.03e-12}
-    assert drift.choose_coarse(np.full((16, 5), 0), 8, 900e6, steps) == 3
+    assert drift.choose_coarse(np.full((16, 5), 0), 8, word(18.25), steps) == 3
+    steps = {0: 20e-12, 1: 20.2e-12, 2: 20.4e-12, 3: 20.6e-12}
+    assert drift.choose_coarse(np.full((16, 5), 3), 8, word(16.25), steps) == 0
+
+
+def test_coarse_rule_reads_the_table_at_the_band_and_n():
+    table = np.zeros((16, 5), dtype=int)
+    table[8] = [3, 2, 1, 0, 3]
+    table[9] = [0, 0, 0, 3, 0]
+    steps = {setting: 1 / (912.5e6 * 100) for setting in range(4)}
+    assert drift.choose_coarse(table, 8, word(18.25), steps) == 1
+    assert drift.choose_coarse(table, 8, word(17.25), steps) == 2
+    assert drift.choose_coarse(table, 9, word(19.25), steps) == 3
+    assert drift.choose_coarse(table, 8, word(20.0), steps) == 3
+
+
+def test_integer_words_keep_the_tables_setting():
+    # G is never updated at F = 0, so nothing moves the setting, however far G lies outside
+    table = np.full((16, 5), 0)
+    assert drift.choose_coarse(table, 8, word(16.0), STEPS) == 0
+    assert drift.choose_coarse(table, 8, word(16.0) + 1, STEPS) == 2
+
+
+def test_near_integer_words_calibrate_an_eighth_away():
+    assert drift.calibrated_word(word(18) + 1) == word(18.125) + 1
+    assert drift.calibrated_word(word(20) - 1) == word(19.875) - 1
+    assert drift.calibrated_word(word(17) - 5) == word(17.125) - 5
+    assert drift.calibrated_word(word(18.25)) == word(18.25)
+    assert drift.calibrated_word(word(18)) == word(18)
+    assert not drift.has_fraction(word(18)) and drift.has_fraction(word(18.25))
+
+
+def test_coarse_rule_reads_the_calibration_words_column_and_g():
+    # 17 - 5 LSB calibrates at 17.125 - 5 LSB, in the column of N = 17, not 16
+    table = np.zeros((16, 5), dtype=int)
+    table[8] = [0, 2, 0, 0, 0]
+    steps = {setting: 1 / (850e6 * 100) for setting in range(4)}
+    assert drift.choose_coarse(table, 8, word(17) - 5, steps) == 2
+    # 19.99 calibrates at 19.865, where G is 0.63 % higher: 119.5 at the word, 120.25 there
+    step = 1 / (19.99 * 50e6 * 119.5)
+    steps = {0: step / 1.3, 1: step, 2: step * 1.3, 3: step * 1.69}
+    assert drift.choose_coarse(np.full((16, 5), 1), 8, word(19.99), steps) == 2
+    step = 1 / (19.75 * 50e6 * 119.5)
+    steps = {0: step / 1.3, 1: step, 2: step * 1.3, 3: step * 1.69}
+    assert drift.choose_coarse(np.full((16, 5), 1), 8, word(19.75), steps) == 1
+
+
+def test_gain_from_the_words_period():
+    assert drift.gain(word(18.25), 10e-12) == pytest.approx(1 / 912.5e6 / 10e-12)
+    assert drift.gain(word(16.0), 12.5e-12) == pytest.approx(100.0)
 
 
 def test_gain_margin_from_either_clamp():
     assert drift.gain_margin(70.0) == pytest.approx(6.0)
     assert drift.gain_margin(120.0) == pytest.approx(G_MAX - 120.0)
     assert drift.gain_margin(130.0) < 0
-
-
-def test_near_integer_words_calibrate_an_eighth_away():
-    near = (18 + 2**-20) * 50e6
-    assert drift.calibration_word(near) == pytest.approx(near + 50e6 / 8)
-    top = (20 - 2**-20) * 50e6
-    assert drift.calibration_word(top) == pytest.approx(top - 50e6 / 8)
-    assert drift.calibration_word(912.5e6) == pytest.approx(912.5e6)
-    assert drift.integer_index(912.5e6) == 2
-    assert not drift.has_fraction(900e6) and drift.has_fraction(912.5e6)
+    assert drift.gain_margin(60.0) == pytest.approx(-4.0)
 
 
 # worst case
-def case(word, margin_v, gain):
-    return drift.Case(word_hz=word, choose=COLD, hold=HOT, band=8, vtune=0.4 + margin_v, coarse=1,
+def case(ratio, margin_v, gain):
+    return drift.Case(word=word(ratio), choose=COLD, hold=HOT, band=8, vtune=0.4 + margin_v, coarse=1,
                       gain_choose=gain, gain_hold=gain)
 
 
 def test_worst_case_is_found_in_either_order():
-    cases = [case(850e6, 0.20, 100.0), case(900e6, -0.05, 70.0), case(950e6, 0.10, 110.0)]
+    cases = [case(17.25, 0.20, 100.0), case(18.25, -0.05, 70.0), case(19.25, 0.10, 110.0)]
     for order in (cases, cases[::-1]):
-        assert drift.worst(order, lambda c: c.voltage_margin).word_hz == 900e6
-        assert drift.worst(order, lambda c: c.gain_margin).word_hz == 900e6
-    cases[2] = case(950e6, 0.10, 126.0)
+        assert drift.worst(order, lambda c: c.voltage_margin).word_hz == pytest.approx(912.5e6)
+        assert drift.worst(order, lambda c: c.gain_margin).word_hz == pytest.approx(912.5e6)
+    cases[2] = case(19.25, 0.10, 126.0)
+    # 1.37 V lies 70 mV above the range, further out than 0.35 V below it
+    cases[0] = case(17.25, 0.97, 100.0)
     for order in (cases, cases[::-1]):
-        assert drift.worst(order, lambda c: c.gain_margin).word_hz == 950e6
+        assert drift.worst(order, lambda c: c.gain_margin).word_hz == pytest.approx(962.5e6)
+        assert drift.worst(order, lambda c: c.voltage_margin).word_hz == pytest.approx(862.5e6)
 
 
 def test_worst_case_refuses_an_empty_list():
@@ -149,7 +215,7 @@ def test_worst_case_refuses_an_empty_list():
         drift.worst([], lambda c: c.voltage_margin)
 
 
-def test_evaluate_holds_at_the_other_temperature_only():
+def test_evaluate_holds_each_choice_at_every_end():
     holds = [drift.Condition(temp, vdd) for temp in (-40.0, 100.0) for vdd in (1.71, 1.89)]
     steps = {condition: STEPS for condition in holds + [COLD, HOT]}
 
@@ -161,8 +227,12 @@ def test_evaluate_holds_at_the_other_temperature_only():
         return drift.evaluate([COLD, HOT], holds, search, curves, steps, np.full((16, 5), 1))
 
     cases = run(1.0, 1.0)
-    assert cases and all(c.hold.temp != c.choose.temp for c in cases)
-    assert {c.hold.vdd for c in cases} == {1.71, 1.89}
+    assert cases and len(cases) % 4 == 0
+    for choose in (COLD, HOT):
+        mine = [c for c in cases if c.choose == choose]
+        assert {c.hold for c in mine} == set(holds)
+        assert len(mine) == 4 * len({(c.word, c.band) for c in mine})
+        assert len({(c.word, c.band) for c in mine}) > len({c.word for c in mine})
     # a ring that does not drift locks every word between two band centres inside the range
     assert min(c.voltage_margin for c in cases) > 0.2
     # one that is 18 % faster hot leaves the words chosen cold far outside it
@@ -189,31 +259,81 @@ def test_header_without_exactly_one_temperature_fails():
         drift.condition_header(HEADER + ".param vdd=1.9\n", COLD)
 
 
-def test_ring_deck_sets_every_point():
-    deck = drift.ring_deck(COLD, Path("h.spice"), Path("n.spice"), [(5, 0.4), (12, 1.3)], {5: 1e-9, 12: 0.8e-9})
+def test_hold_deck_sets_every_point_on_the_fixture():
+    deck = drift.hold_deck(COLD, Path("h.spice"), Path("n.spice"), [(5, 0.5, 1e9), (12, 1.2, 1.25e9)])
     assert "alter vselect0 dc = 1" in deck and "alter vselect2 dc = 1" in deck and "alter vselect3 dc = 1" in deck
-    assert deck.count("tran ") == 2 and "wrdata ring_12_1.3.txt v(vco_out)" in deck
+    assert "alter vtune_source dc = 1.2" in deck
+    assert deck.count("\ntran ") == 2 and "wrdata ring_12_1.2.txt v(vco_out)" in deck
+    assert f".include {drift.RING_FIXTURE}" in deck
     assert deck.index(".include h.spice") < deck.index(".include n.spice") < deck.index(".control")
+    # 50 steps a period at 1.06 times the estimate, four and a half periods at 0.94 times it
+    assert "tran 1.8868e-11 8.2872e-09" in deck
 
 
-def test_ring_frequencies_from_known_waves(tmp_path):
-    sine_run(tmp_path / drift.ring_file(3, 0.85), 700e6)
-    sine_run(tmp_path / drift.ring_file(4, 0.85), 1.4e9)
-    result = drift.ring_frequencies(tmp_path, [(3, 0.85), (4, 0.85)], 1.8)
-    assert result[3, 0.85] == pytest.approx(700e6, rel=1e-4)
-    assert result[4, 0.85] == pytest.approx(1.4e9, rel=1e-4)
+def test_search_deck_runs_every_band_at_vpreset():
+    deck = drift.search_deck(COLD, Path("h.spice"), Path("n.spice"))
+    assert deck.index("let preset = v(vpreset)") < deck.index("alter vtune_source dc = $preset") < deck.index("tran ")
+    assert deck.count("\ntran ") == 16 and "wrdata search_15.txt v(vco_out)" in deck
+    assert "meas tran edge_first when v(vco_out)=0.9 rise=1 from=3.5e-09" in deck
 
 
-def test_a_missing_or_garbled_ring_run_fails(tmp_path):
-    sine_run(tmp_path / drift.ring_file(3, 0.85), 700e6)
+def test_hold_points_are_sized_from_the_search():
+    assert drift.point_estimate(900e6, 0.85, 0.85) == pytest.approx(900e6)
+    assert drift.point_estimate(900e6, 0.85, 1.3) > 900e6 * 1.06
+    assert drift.point_estimate(900e6, 0.85, 0.5) < 900e6 * 0.96
+
+
+def test_ends_are_added_only_near_the_least_margin():
+    # margins 0.60 - 0.4 = 0.20 V (band 5 low), 1.3 - 1.02 = 0.28 V (band 6 high) and 0.45 V
+    curves = {HOT: {5: [(0.6, 800e6), (1.1, 860e6)], 6: [(0.6, 840e6), (1.1, 900e6)], 7: [(0.6, 880e6), (1.1, 940e6)]}}
+    targets = {5: [800e6, 820e6], 6: [880e6, 890e6], 7: [910e6]}
+    assert drift.refinements(curves, targets) == {HOT: [(5, 0.4), (5, 0.5), (6, 1.2), (6, 1.3)]}
+    targets[6] = [870e6]
+    assert drift.refinements(curves, targets) == {HOT: [(5, 0.4), (5, 0.5)]}
+    # a point already measured is not asked for again
+    curves[HOT][5].append((0.5, 788e6))
+    assert drift.refinements(curves, targets) == {HOT: [(5, 0.4)]}
+
+
+def test_ends_follow_each_side_in_either_order():
+    cold = {3: [(0.6, 800e6), (1.1, 860e6)]}
+    hot = {3: [(0.6, 790e6), (1.1, 850e6)]}
+    # 800 MHz locks at 0.600 V cold and 0.683 V hot, 858 MHz at 1.083 V and 1.167 V: the least
+    # margin is 0.133 V, so every side within 0.233 V is measured, the hot low side (0.283 V) not
+    targets = {3: [800e6, 858e6]}
+    for curves in ({COLD: cold, HOT: hot}, {HOT: hot, COLD: cold}):
+        added = drift.refinements(curves, targets)
+        assert added[COLD] == [(3, 0.4), (3, 0.5), (3, 1.2), (3, 1.3)]
+        assert added[HOT] == [(3, 1.2), (3, 1.3)]
+
+
+def test_ring_frequency_from_a_known_wave(tmp_path):
+    sine_run(tmp_path / "a.txt", 700e6)
+    sine_run(tmp_path / "b.txt", 1.4e9)
+    assert drift.wave_frequency(tmp_path / "a.txt", 1.8) == pytest.approx(700e6, rel=1e-4)
+    assert drift.wave_frequency(tmp_path / "b.txt", 1.8) == pytest.approx(1.4e9, rel=1e-4)
+
+
+def test_a_missing_short_or_garbled_ring_run_fails(tmp_path):
     with pytest.raises(MeasureError):
-        drift.ring_frequencies(tmp_path, [(3, 0.85), (4, 0.85)], 1.8)
-    (tmp_path / drift.ring_file(4, 0.85)).write_text(" time v(vco_out)\n 0 0.1\n 1e-9 garbled\n")
+        drift.wave_frequency(tmp_path / "missing.txt", 1.8)
+    (tmp_path / "garbled.txt").write_text(" time v(vco_out)\n 0 0.1\n 1e-9 garbled\n")
     with pytest.raises(MeasureError):
-        drift.ring_frequencies(tmp_path, [(4, 0.85)], 1.8)
-    write_wrdata(tmp_path / drift.ring_file(5, 0.85), {"time": np.linspace(0, 1e-9, 11), "v(vco_out)": np.zeros(11)})
-    with pytest.raises(MeasureError):
-        drift.ring_frequencies(tmp_path, [(5, 0.85)], 1.8)
+        drift.wave_frequency(tmp_path / "garbled.txt", 1.8)
+    write_wrdata(tmp_path / "flat.txt", {"time": np.linspace(0, 10e-9, 11), "v(vco_out)": np.zeros(11)})
+    with pytest.raises(drift.DriftError):
+        drift.wave_frequency(tmp_path / "flat.txt", 1.8)
+    # three edges after the settling time are too few
+    sine_run(tmp_path / "short.txt", 500e6, stop=9.4e-9)
+    with pytest.raises(drift.DriftError):
+        drift.wave_frequency(tmp_path / "short.txt", 1.8)
+
+
+def test_vpreset_from_the_search_log():
+    assert drift.preset_voltage("x\nvpreset = 8.0812e-01\ny\n") == pytest.approx(0.80812)
+    for log in ("", "vpreset = 0.8\nvpreset = 0.8\n", "vpreset = nan-ish\n", "vpreset = 1.8\n"):
+        with pytest.raises(drift.DriftError):
+            drift.preset_voltage(log)
 
 
 def test_dtc_spans_from_the_search_lines():
@@ -230,10 +350,24 @@ def test_dtc_spans_from_the_search_lines():
 
 def test_dtc_deck_measures_each_setting_on_its_own_edges():
     deck = drift.dtc_deck(COLD, Path("h.spice"), Path("n.spice"), [1, 3])
-    assert "alter @vsearch_coarse0[pulse] = [ 1.8 1.8 55n" in deck
-    assert "alter @vsearch_coarse1[pulse] = [ 0 1.8 55n" in deck
-    assert "rise=4 targ v(ref_dtc)" in deck and "coarse setting 3 spans" in deck
-    assert "set coarse_only" in drift.dtc_deck(COLD, Path("h.spice"), Path("n.spice"), [0, 1, 2, 3])
+    # coarse 1 (bits 1, 0) for edges 2 and 3, then coarse 3 from 55 ns, 14 ns after edge 3
+    assert "vsearch_coarse0 search_coarse0 0 pwl(0 1.8 5.5e-08 1.8 5.51e-08 1.8)" in deck
+    assert "vsearch_coarse1 search_coarse1 0 pwl(0 0 5.5e-08 0 5.51e-08 1.8)" in deck
+    assert "pulse(0 {vdd*search} 75n" not in deck
+    assert "rise=2 targ v(ref_dtc)" in deck and "rise=5 targ v(ref_dtc)" in deck
+    assert "echo coarse setting 3 spans $&span s from $&low_1 s" in deck
+    assert "tran 10p 9e-08 0 2n" in deck
+    four = drift.dtc_deck(COLD, Path("h.spice"), Path("n.spice"), [0, 1, 2, 3])
+    assert "pwl(0 0 5.5e-08 0 5.51e-08 1.8 9.5e-08 1.8 9.51e-08 0 1.35e-07 0 1.351e-07 1.8)" in four
+    assert "rise=9 targ v(ref_dtc)" in four and "tran 10p 1.7e-07 0 2n" in four
+
+
+def test_dtc_deck_fails_without_its_coarse_sources(tmp_path, monkeypatch):
+    deck = tmp_path / "dtc.sp"
+    deck.write_text("title\nvsearch_coarse1 a 0 pulse(0 1 1n)\n.control\n.endc\n")
+    monkeypatch.setattr(drift, "DTC_DECK", deck)
+    with pytest.raises(drift.DriftError):
+        drift.dtc_deck(COLD, Path("h.spice"), Path("n.spice"), [1])
 
 
 def test_main_fails_outside_signoff(monkeypatch):
@@ -241,3 +375,4 @@ def test_main_fails_outside_signoff(monkeypatch):
         monkeypatch.delenv(key, raising=False)
     with pytest.raises(drift.DriftError):
         drift.main([])
+
