@@ -34,11 +34,13 @@ SEARCH_VTUNE = 0.85
 G_MIN, G_MAX = 64.0, 127 + 255 / 256
 G_TARGET = 96.0
 
-# The DTC's step follows the ring's period to this power across process. Band 8 at 0.85 V
-# against the coarse 1 span gives 1.6 at ss_hot and 2.0 at ff_cold (osc and dtc benches,
-# schematic, 2026-12-21): the DTC's resistor and MIM corners move with the fet corner there,
-# and the ring follows the fets alone.
-DTC_EXPONENT = 1.8
+# The DTC's step follows the ring's period to this power across process. The drift bench's runs
+# at ss_hot and ff_cold (bands 0 to 5 and 11 to 15 at vpreset against the osc bench's tt bands at
+# 0.85 V, and the four coarse spans against the dtc bench's at tt, schematic, 2026-12-21) give
+# 1.56 to 1.95 at ss and 1.27 to 1.48 at ff. With 1.5 every one of those steps lies 0.6 to 10 %
+# above its prediction. The compensated ring hardly moves with temperature, so the band tells
+# the process alone, and the DTC's own temperature and supply drift is left to the window rule.
+DTC_EXPONENT = 1.5
 
 SEARCH_LINE = re.compile(r"coarse setting\s+(\d+)\s+spans\s+(\S+)\s+s\s+from\s+(\S+)\s+s")
 TRIM_STEP_LINE = re.compile(r"^\s*trim_step_mean_ps\s*=\s*(\S+)\s*$", re.M)

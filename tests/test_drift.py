@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import drift
+from benches import drift, tables
 from benches.measure import MeasureError
 G_MAX = 127 + 255 / 256
 
@@ -376,3 +376,16 @@ def test_main_fails_outside_signoff(monkeypatch):
     with pytest.raises(drift.DriftError):
         drift.main([])
 
+
+# the coarse table's exponent against the drift runs (schematic, 2026-12-21)
+@pytest.mark.parametrize("band_hz, tt_band_hz, step, tt_step", [
+    (879.2e6, 1127.3e6, 16.288e-12, 10.752e-12),  # ss at 100 C, band 13, coarse 1
+    (822.9e6, 582.3e6, 6.896e-12, 10.752e-12),  # ff at 100 C, band 0, coarse 1
+    (812.2e6, 582.3e6, 6.736e-12, 10.752e-12),  # ff at -40 C, band 0, coarse 1
+])
+def test_dtc_exponent_predicts_the_corner_steps(band_hz, tt_band_hz, step, tt_step):
+    predicted = tt_step * (band_hz / tt_band_hz) ** -tables.DTC_EXPONENT
+    assert 1.0 < step / predicted < 1.1
+    # the first ring's exponent of 1.8 puts the fast die's step 14 to 20 % off
+    if band_hz / tt_band_hz > 1:
+        assert step / (tt_step * (band_hz / tt_band_hz) ** -1.8) > 1.1
