@@ -35,11 +35,12 @@ SEARCH_CYCLES, COMPARE_CYCLES = control.SEARCH_CYCLES, control.COMPARE_CYCLES
 
 # lock range, the points of each held band's curve, and those added near an end of the range
 VTUNE_LOW, VTUNE_HIGH = 0.4, 1.3
-HOLD_VTUNES = (0.6, 1.1)
+HOLD_VTUNES = (0.55, 1.15)
 LOW_VTUNES, HIGH_VTUNES = (0.4, 0.5), (1.2, 1.3)
-# A band's end of the range is measured when its words come within this much of the least
-# margin. The two-point line reads a lock voltage up to about 55 mV high for a word near 0.4 V,
-# where the ring's gain falls to half (ss at -40 C), so a band left out cannot hold the worst case.
+# A band's end of the range is measured when its words land beyond the two points and come
+# within this much of the least margin. Between the points the line is good to about 5 mV.
+# Beyond them it reads a lock voltage up to about 50 mV high for a word near 0.4 V, where the
+# ring's gain falls to half (ss at -40 C), so a band left out cannot hold the worst case.
 REFINE_WINDOW = 0.1
 
 # G and the coarse rule, in codes
@@ -179,7 +180,7 @@ def voltage_margin(vtune):
 
 def refinements(curves, targets):
     """The (band, vtune) points that each holding end must add, at the end of the range where
-    a band's words come within REFINE_WINDOW of the least margin.
+    a band's words land beyond its points and come within REFINE_WINDOW of the least margin.
 
     curves[hold][band] holds the points measured so far and targets[band] the words in Hz
     that the search can put on the band.
@@ -188,14 +189,16 @@ def refinements(curves, targets):
     for hold, bands in curves.items():
         for band, curve in bands.items():
             voltages = [lock_voltage(curve, target) for target in targets[band]]
-            sides[hold, band] = (min(voltages) - VTUNE_LOW, VTUNE_HIGH - max(voltages))
-    least = min(min(pair) for pair in sides.values())
+            measured = [vtune for vtune, _ in curve]
+            sides[hold, band] = (min(voltages) - VTUNE_LOW, min(voltages) < min(measured),
+                                 VTUNE_HIGH - max(voltages), max(voltages) > max(measured))
+    least = min(min(low, high) for low, _, high, _ in sides.values())
     added = {hold: [] for hold in curves}
-    for (hold, band), (low, high) in sides.items():
+    for (hold, band), (low, low_beyond, high, high_beyond) in sides.items():
         measured = {vtune for vtune, _ in curves[hold][band]}
-        if low < least + REFINE_WINDOW:
+        if low_beyond and low < least + REFINE_WINDOW:
             added[hold] += [(band, vtune) for vtune in LOW_VTUNES if vtune not in measured]
-        if high < least + REFINE_WINDOW:
+        if high_beyond and high < least + REFINE_WINDOW:
             added[hold] += [(band, vtune) for vtune in HIGH_VTUNES if vtune not in measured]
     return added
 

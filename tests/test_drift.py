@@ -260,10 +260,10 @@ def test_header_without_exactly_one_temperature_fails():
 
 
 def test_hold_deck_sets_every_point_on_the_fixture():
-    deck = drift.hold_deck(COLD, Path("h.spice"), Path("n.spice"), [(5, 0.5, 1e9), (12, 1.2, 1.25e9)])
+    deck = drift.hold_deck(COLD, Path("h.spice"), Path("n.spice"), [(5, 0.55, 1e9), (12, 1.15, 1.25e9)])
     assert "alter vselect0 dc = 1" in deck and "alter vselect2 dc = 1" in deck and "alter vselect3 dc = 1" in deck
-    assert "alter vtune_source dc = 1.2" in deck
-    assert deck.count("\ntran ") == 2 and "wrdata ring_12_1.2.txt v(vco_out)" in deck
+    assert "alter vtune_source dc = 1.15" in deck
+    assert deck.count("\ntran ") == 2 and "wrdata ring_12_1.15.txt v(vco_out)" in deck
     assert f".include {drift.RING_FIXTURE}" in deck
     assert deck.index(".include h.spice") < deck.index(".include n.spice") < deck.index(".control")
     # 50 steps a period at 1.06 times the estimate, four and a half periods at 0.94 times it
@@ -283,28 +283,30 @@ def test_hold_points_are_sized_from_the_search():
     assert drift.point_estimate(900e6, 0.85, 0.5) < 900e6 * 0.96
 
 
-def test_ends_are_added_only_near_the_least_margin():
-    # margins 0.60 - 0.4 = 0.20 V (band 5 low), 1.3 - 1.02 = 0.28 V (band 6 high) and 0.45 V
-    curves = {HOT: {5: [(0.6, 800e6), (1.1, 860e6)], 6: [(0.6, 840e6), (1.1, 900e6)], 7: [(0.6, 880e6), (1.1, 940e6)]}}
-    targets = {5: [800e6, 820e6], 6: [880e6, 890e6], 7: [910e6]}
+def test_ends_are_added_beyond_the_points_and_near_the_least_margin():
+    # band 5 locks down to 0.45 V (margin 0.05 V), band 6 up to 1.2 V (0.10 V), band 7 at 0.71 V
+    curves = {HOT: {5: [(0.55, 800e6), (1.15, 860e6)], 6: [(0.55, 840e6), (1.15, 900e6)],
+                    7: [(0.55, 880e6), (1.15, 940e6)]}}
+    targets = {5: [790e6, 820e6], 6: [880e6, 905e6], 7: [896e6]}
     assert drift.refinements(curves, targets) == {HOT: [(5, 0.4), (5, 0.5), (6, 1.2), (6, 1.3)]}
-    targets[6] = [870e6]
+    # band 6 now ends at 1.117 V, inside its points, where the line holds
+    targets[6] = [880e6, 896.7e6]
     assert drift.refinements(curves, targets) == {HOT: [(5, 0.4), (5, 0.5)]}
     # a point already measured is not asked for again
-    curves[HOT][5].append((0.5, 788e6))
+    curves[HOT][5].append((0.5, 795e6))
     assert drift.refinements(curves, targets) == {HOT: [(5, 0.4)]}
 
 
 def test_ends_follow_each_side_in_either_order():
-    cold = {3: [(0.6, 800e6), (1.1, 860e6)]}
-    hot = {3: [(0.6, 790e6), (1.1, 850e6)]}
-    # 800 MHz locks at 0.600 V cold and 0.683 V hot, 858 MHz at 1.083 V and 1.167 V: the least
-    # margin is 0.133 V, so every side within 0.233 V is measured, the hot low side (0.283 V) not
-    targets = {3: [800e6, 858e6]}
+    cold = {3: [(0.55, 800e6), (1.15, 860e6)]}
+    hot = {3: [(0.55, 812e6), (1.15, 872e6)]}
+    # 798 MHz locks at 0.53 V cold and 0.41 V hot, 871 MHz at 1.26 V and 1.14 V: the least
+    # margin is 0.01 V (hot, low), and the cold high side lies beyond its points at 0.04 V
+    targets = {3: [798e6, 871e6]}
     for curves in ({COLD: cold, HOT: hot}, {HOT: hot, COLD: cold}):
         added = drift.refinements(curves, targets)
-        assert added[COLD] == [(3, 0.4), (3, 0.5), (3, 1.2), (3, 1.3)]
-        assert added[HOT] == [(3, 1.2), (3, 1.3)]
+        assert added[COLD] == [(3, 1.2), (3, 1.3)]
+        assert added[HOT] == [(3, 0.4), (3, 0.5)]
 
 
 def test_ring_frequency_from_a_known_wave(tmp_path):
