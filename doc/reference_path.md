@@ -30,14 +30,14 @@ The bench runs without device bypass, which gave the loop a wrong operating poin
 
 ### Drift over temperature and supply
 
-The drift bench measures the DTC step at both temperature ends and both supply ends. At tt, coarse 1:
+The drift bench measures the DTC step at both temperature ends and both supply ends, with a looser tolerance than the dtc bench (Drift bench, below). At tt, coarse 1 (`signoff sim signoff/rawtide.toml drift --corner tt`, schematic, 2026-12-21):
 
 | | 1.71 V | 1.80 V | 1.89 V |
 |---|---|---|---|
-| -40 C | 11.14 ps | 10.71 ps | 10.42 ps |
-| 100 C | 11.27 ps | 10.97 ps | 10.71 ps |
+| -40 C | 11.13 ps | 10.71 ps | 10.42 ps |
+| 100 C | 11.26 ps | 10.97 ps | 10.70 ps |
 
-The step moves by 5 to 6.5 % across the supply range and by 1 to 3 % across temperature. At ss and -40 C it moves by 9.7 % across the supply (coarse 0), because the sharpener is slowest there. G is one output period over the step, so G held from one end to the other moves by the same share.
+The step moves by 5 to 6.7 % across the supply range and by 1 to 3 % across temperature. At ss and -40 C the coarse 0 step falls from 12.91 to 11.68 ps (9.5 %) from 1.71 to 1.89 V, because the sharpener is slowest there. G is one output period over the step, so G held from one end to the other moves by the same share.
 
 ## bbpd delay trim
 
@@ -69,38 +69,77 @@ The spans come from the decision point itself, found by bisection at codes 0, 64
 
 At the start of calibration the logic takes the coarse setting from COARSE_TABLE[band][N - 16] and G from GAIN_TABLE[coarse][N - 16]. `make characterise` (`python3 -m benches.tables`) runs the model, osc, dtc and bbpd benches at tt and writes rtl/rawtide_tables.svh from the osc and dtc benches, together with the logic bench's plant parameters (the Logic bench notes, Plant). Rerun it on a clean tree whenever the ring or the DTC changes, and commit both outputs with the change.
 
-Each column stands for one word: the middle of N to N + 1 (for example 925 MHz for N = 18), and 1.0 GHz for N = 20. GAIN_TABLE is that word's output period over the tt step of the coarse setting, rounded and kept within 64 to 127. For COARSE_TABLE we read the band as a measure of the die. If the search picked band b for the word f, the ring on this die runs at f / f_tt(b) of its tt speed, and we take the DTC on this die to be faster than at tt by that ratio to the power 1.8. The setting whose predicted G lies nearest 96 is chosen, so a die whose ring needs a high band gets a short range. The exponent comes from the osc and dtc benches at ss_hot and ff_cold (band 8 at 0.85 V against the coarse 1 span), which give 1.6 and 2.0, because the DTC's resistor and MIM corners move with the fet corner there while the ring follows the fets alone. The ring's redesign will change this ratio, and it should then be measured again.
+Each column stands for one word: the middle of N to N + 1 (for example 925 MHz for N = 18), and 1.0 GHz for N = 20. GAIN_TABLE is that word's output period over the tt step of the coarse setting, rounded and kept within 64 to 127. For COARSE_TABLE we read the band as a measure of the die. If the search picked band b for the word f, the ring on this die runs at f / f_tt(b) of its tt speed, and we take the DTC on this die to be faster than at tt by that ratio to the power 1.5 (DTC_EXPONENT). The setting whose predicted G lies nearest 96 is chosen, so a die whose ring needs a high band gets a short range.
 
-Icarus takes no array parameters, so the file holds two flat vectors. Entry [i][j] is at COARSE_TABLE[2 * (5 * i + j) +: 2] and GAIN_TABLE[8 * (5 * i + j) +: 8]. For example, at tt the search picks band 8 for 912.5 MHz (N = 18), COARSE_TABLE gives coarse 1 there, and GAIN_TABLE[1][2] is 101, against a calibrated G of 102 at that word.
+The redesigned ring hardly moves with temperature, so its band now tells the process alone, while the DTC still drifts by 1 to 3 % with temperature and 5 to 10 % with the supply. We measured the exponent from the drift bench's runs at ss_hot and ff_cold on 2026-12-21 (schematic): the band frequencies at vpreset in the bands that words from 0.8 to 1.0 GHz use (11 to 15 at ss, 0 to 5 at ff) against the osc bench's tt bands at 0.85 V, and the four coarse spans against the dtc bench's at tt. One power does not fit both sides, as ss gives 1.56 to 1.95 and ff 1.27 to 1.48. With 1.5 every measured step lies 0.6 to 10 % above its prediction, and the drift window absorbs that. The first ring's 1.8 puts the ff steps 14 to 20 % off.
 
-The window and clamp rules of the logic are unchanged (G within 72.0 to 120.0 at the end of the schedule, clamps 64.0 and 127.996, three coarse moves at most). The drift bench below shows that they hold G with this DTC.
+The tables in rtl/rawtide_tables.svh still come from the characterisation at 1bbeddd, made on the ring before its redesign. `make characterise` must be run again on the new ring. We ran the generator's table functions dry (not committed) on the osc and dtc benches at tt (`signoff sim signoff/rawtide.toml osc --corner tt` and `dtc --corner tt`, schematic, 2026-12-21), and they change twelve entries of COARSE_TABLE, all in bands 4 to 11:
+
+| Band | Now, N = 16 to 20 | After make characterise |
+|---|---|---|
+| 4 | 3 3 3 3 3 | 2 3 3 3 3 |
+| 5 | 2 2 3 3 3 | 2 2 2 3 3 |
+| 7 | 1 2 2 2 2 | 2 2 2 2 2 |
+| 8 | 1 1 1 1 2 | 1 1 2 2 2 |
+| 9 | 0 1 1 1 1 | 1 1 1 1 1 |
+| 10 | 0 0 0 1 1 | 1 1 1 1 1 |
+| 11 | 0 0 0 0 0 | 0 0 1 1 1 |
+
+GAIN_TABLE stays as it is, because the DTC has not changed (its tt spans came out equal to the 0.1 ps). With the new COARSE_TABLE in place of the present one, the drift bench's runs below (their own ring and DTC figures, every step the new choices need among them) give a g_margin_codes of 14.56 at tt, 13.50 at ss_hot and 16.20 at ff_cold, where the present tables give 3.25 at tt. The ss and ff figures do not move, because there the coarse range's ends set them (Drift bench). Note that the exponent was fitted on the same runs.
+
+Icarus takes no array parameters, so the file holds two flat vectors. Entry [i][j] is at COARSE_TABLE[2 * (5 * i + j) +: 2] and GAIN_TABLE[8 * (5 * i + j) +: 8]. For example, at tt the search picks band 9 for 912.5 MHz (N = 18), COARSE_TABLE gives coarse 1 there, and GAIN_TABLE[1][2] is 101, against a calibrated G of 102 at that word.
 
 ## Drift bench
 
-`drift` is a command bench (`python3 -m benches.drift`). Within the corner's process, including its resistor and capacitor corners, it rewrites the corner's header to -40 and 100 C and to 1.71 and 1.89 V and runs:
+`drift` is a command bench (`python3 -m benches.drift`). It loads the ring through benches/ring_fixture.spice, as the osc bench and the core do, and the DTC through the dtc bench's circuit. Within the corner's process, including its resistor and capacitor corners, it rewrites the corner's header to -40 and 100 C and to 1.71 and 1.89 V and runs:
 
-1. at each temperature end, at the corner's own supply, every band of the ring at vtune = 0.85 V and the DTC at all four coarse settings;
-2. at each temperature end and each supply end, the bands and coarse settings that the other temperature end chose, with the ring at 0.4, 0.85 and 1.3 V.
+1. at each temperature end, at the corner's own supply (the choosing ends), every band of the ring with vtune at vpreset, and the DTC at all four coarse settings;
+2. at each temperature end and each supply end (the holding ends), every band and coarse setting that either choosing end picked, with the ring at 0.55 and 1.15 V;
+3. at a holding end, 0.4 and 0.5 V (or 1.2 and 1.3 V) in each band whose words land beyond those two points and within 0.1 V of the least margin.
 
-The ring is loaded as in the osc bench, whose circuit the bench takes from benches/osc.sp until benches/ring_fixture.spice exists. The DTC runs on the dtc bench's circuit, with its coarse search or with codes 127 and 0 on two edges for each setting needed.
+The search runs at vpreset, which the bench reads from an operating point of the fixture, because the logic holds vctrl there through the filter's preset switch. The bias cell makes vpreset as 0.4722 of the supply, so it is 0.808 V at ss_hot and 0.893 V at ff_cold.
 
-The words run from 0.8 to 1.0 GHz in 0.5 MHz steps, plus both sides of every word where the search changes band, since the worst word lies there. For each word the band is chosen as the logic's search does it, with a binary search on 64-cycle counts and then the nearer of two bands on 256-cycle counts, counting whole divider periods. The coarse setting starts from COARSE_TABLE at the word that calibration runs (F plus or minus 1/8 for a near-integer word) and moves while G is clamped or outside 72 to 120. Each choice is then held at the other temperature end and at both supply ends. The lock voltage comes from the held band's curve, linear between its three points and beyond them. G held is the word's period over the held step.
+The words run from 0.8 to 1.0 GHz in 0.5 MHz steps (FREQ from 16.00 to 20.00 in steps of 0.01), plus both sides of every word where the search's choice changes. For each word the band is chosen as the logic's search does it, with a binary search on 64-cycle counts and then the nearer of two bands on 256-cycle counts. A window of x divider periods reads floor(x) or one more, depending on the divider's phase. Wherever a count can fall either way the bench follows both, so a word near a band change is judged on every band the search can keep.
+
+The coarse setting follows the logic's calibration (the Logic notes, Clamps, coarse moves and the flags). It starts from COARSE_TABLE[band][N - 16] at the calibration word, so 17 + (2^20 - 5)/2^20, for example, calibrates at 18.125 - 5/2^20 in the column of N = 18. It then moves one step at a time while the calibrated G lies outside 72.0 to 120.0, three times at most. We take the step schedule to converge on the DTC's own G, so a G past a clamp also counts as outside the window. At F = 0 the logic never updates G, so the table's setting stands. The table reader, the calibration word and the constants are the model's control reference's own.
+
+Every choice is then held at all four holding ends, its own temperature included. The lock voltage comes from the held band's curve, linear between its points and beyond them. Between 0.55 and 1.15 V the line is good to about 5 mV. Below 0.5 V the ring's gain falls to about half at ss and -40 C, where a line from 0.55 V reads a word at 0.4 V about 50 mV high, which is why the ends are measured wherever a word lies beyond the points near the least margin. G held is the word's period over the held step, and g_margin_codes is taken over the words whose F is not 0.
+
+The DTC runs use the dtc bench's circuit with codes 127 and 0 on two reference edges for each setting, the coarse pins moving 14 ns after the second edge. They run at reltol 5e-4, where the dtc bench keeps 2e-4 for its INL. At tt, -40 C and 1.71 V the spans came out 0.05 to 0.13 % shorter at 5e-4, which moves G by 0.2 codes at most, for about a third less CPU time.
+
+Every figure below is from `signoff sim signoff/rawtide.toml drift --corner CORNER` at commit 6c14d8a, schematic, 2026-12-21.
 
 | drift bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| hold_margin_v (row band_hold, at least 0 V) | -4.81 V | -5.28 V | -4.66 V |
-| g_margin_codes (row dtc_hold, at least 0) | 6.71 | 13.39 | 16.15 |
+| hold_margin_v (row band_hold, at least 0 V) | 0.195 V | 0.004 V | 0.118 V |
+| its word and band | 981.855 MHz, band 11 | 955.753 MHz, band 15 | 845.531 MHz, band 0 |
+| chosen at, held at | 100 C 1.8 V, -40 C 1.89 V | 100 C 1.71 V, -40 C 1.89 V | 100 C 1.89 V, -40 C 1.71 V |
+| lock voltage there | 0.595 V | 0.404 V | 1.182 V |
+| g_margin_codes (row dtc_hold, at least 0) | 3.25 | 13.50 | 16.20 |
+| its word, band and coarse setting | 981.855 MHz, band 11, coarse 0 | 999.500 MHz, band 15, coarse 0 | 800.500 MHz, band 0, coarse 3 |
+| G chosen, G held | 118.87 at 100 C 1.8 V, 124.75 at -40 C 1.89 V | 77.50 at -40 C 1.71 V, held there | 111.80 at -40 C 1.89 V, held there |
+| vpreset | 0.850 V | 0.808 V | 0.893 V |
 
-The lock voltage misses by volts because the first-cut ring moves by about a third from -40 to 100 C at one band, and its gain covers a few %. The extrapolated voltages only show how far outside the range the word lands. band_hold stays open in signoff/pending until the ring's redesign for drift and supply lands, and that redesign, not the reference path, is what makes it pass.
+Both rows are met at all three corners, and band_hold has come off signoff/pending. At ss_hot, however, band_hold holds by 4 mV, against the 50 mV that the design aims at. Its worst word lies at the change from band 14 to band 15 at 100 C, where the search can keep band 15 and the loop locks at 0.622 V. At -40 C and 1.89 V band 15 runs 2.5 % faster at 0.55 V than at 100 C and 1.71 V, and its gain below 0.5 V is only 6.7 %/V, which takes the lock voltage down to 0.404 V. Two things outside the reference path set this figure:
+- the top band drifts far more with temperature than the middle one (at ss, 1.71 V and vpreset, band 15 runs 2.0 % faster at -40 C than at 100 C, band 8 only 0.4 %);
+- vpreset follows the supply to 0.808 V at 1.71 V, 42 mV under the middle of the range, so every band chosen at ss_hot starts that much nearer 0.4 V.
 
-G stays at least 6.7 codes from its clamps in every case. The worst case at tt is a word near 988 MHz chosen at -40 C, where the ring runs slow, picks a high band and the table starts on a short range. The window rule moves coarse until G lands at 120.0, and holding at 100 C and 1.89 V takes G to 121.3. Every case is listed in drift_cases.txt in the run folder, and the log names the worst word, band, temperatures and supplies.
+The ring's own check by the row's rule (the Ring oscillator notes, Drift and band hold) found 0.106 V at ss. It chose the nearest band at 0.85 V. The search at vpreset accounts for about 40 mV of the difference, and the counts, which can keep the faster band of a pair one count (0.4 %) early, for up to about 25 mV. We have not traced the rest.
+
+At tt the present tables leave G 3.25 codes from its clamp. The word 981.855 MHz gets band 11 at 100 C, the table (from the ring before its redesign) starts it on coarse 0, and G calibrates at 118.87, inside the window. At -40 C and 1.89 V the DTC is 4.9 % faster and G reaches 124.75. The tables that the next `make characterise` writes start band 11 on coarse 1 at N = 19, and the least margin at tt becomes 14.56 codes (Coarse and gain tables). At ss_hot and ff_cold the ends of the coarse range set the margin. At ss the top words would need a range shorter than coarse 0 gives (G 77.5 at 999.5 MHz), and at ff the bottom words one longer than coarse 3 (G 111.8 at 800.5 MHz), so no table can do better there.
+
+Every case is listed in drift_cases.txt in the run folder, drift_runs.json holds the band frequencies, curves and DTC steps, and the log names the worst word, band, temperatures and supplies.
 
 ## CPU time
 
+User plus system time of one `signoff sim`, from /usr/bin/time, schematic, on the shared machine. The dtc and drift rows are runs of 2026-12-21 at 6c14d8a (the dtc deck is unchanged there), and the bbpd row comes from the earlier runs and was not repeated.
+
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| dtc | 301 s | 285 s | 282 s |
+| dtc | 346 s | 270 s | 281 s |
 | bbpd | 66 s | 61 s | 78 s |
-| drift | 190 s | 126 s | 135 s |
+| drift | 189 s | 184 s | 188 s |
+
+The drift bench's budget is 4 CPU minutes a corner. At tt its 189 s split into 39 s for the two searches, 33 s for the DTC at the choosing ends, 62 s for the held curves and 52 s for the DTC at the four holding ends. At ss_hot and ff_cold two holding ends are the choosing ends, so their DTC runs are shared, and the ends of the range added 19 to 25 s. Earlier forms of the bench, with three points on every held band, took 253 and 264 s at tt, and the CPU time of one deck moved by up to a fifth between runs with the machine's load.
 
 The dtc bench is over its aim of 3 CPU minutes. Its deck is the same as before, apart from its tolerances, but the cells it loads cost more. The resistor DTC has more nodes, and the bbpd, which the bench keeps as the DTC's load together with the PFD, now carries its trim and seven latches. In a 16-code sweep at tt (reltol 5e-4), putting the bbpd's input inverter in place of the whole bbpd cut the time from 50 to 19 CPU seconds. A lighter bbpd latch, or a dtc bench loaded by the bbpd's input stage alone, would bring it under 3 minutes, and the second would need the project's agreement that the input stage is the next stage.
