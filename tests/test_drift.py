@@ -5,6 +5,7 @@ import pytest
 
 from benches import drift, tables
 from benches.measure import MeasureError
+
 G_MAX = 127 + 255 / 256
 
 # a ring whose bands sit 6 % apart, band 8 at 900 MHz
@@ -58,10 +59,15 @@ def test_search_stays_inside_the_bands():
 
 
 def test_search_branches_on_a_binary_step_too():
-    # band 8 counts 64.5 in 64 cycles: kept or dropped, the comparison then decides between 7, 8 and 9
+    # band 8 counts 64.5 in 64 cycles, so its bit is kept or dropped, and either path's
+    # comparison (8 against 9, or 7 against 8) keeps band 8
     word = BANDS[8] * 64 / 64.5
     assert drift.search_bands(BANDS, word) == (8,)
     assert drift.search_counts(BANDS[8], word, 64) == (64, 65)
+    # with band 7 just under the word, the path that drops band 8 keeps band 7 instead
+    bands = BANDS.copy()
+    bands[7] = word * 0.999
+    assert drift.search_bands(bands, word) == (7, 8)
 
 
 def test_search_counts_whole_periods_and_one_more():
