@@ -124,6 +124,8 @@ Both rows are met at all three corners, and band_hold has come off signoff/pendi
 - the top band drifts far more with temperature than the middle one (at ss, 1.71 V and vpreset, band 15 runs 2.0 % faster at -40 C than at 100 C, band 8 only 0.4 %);
 - vpreset follows the supply to 0.808 V at 1.71 V, 42 mV under the middle of the range, so every band chosen at ss_hot starts that much nearer 0.4 V.
 
+Note that at 6.7 %/V the 4 mV margin is only 0.03 % of frequency. An error in the ring's frequencies that is common to the search and the held runs cancels, but one that differs between band 15 at 100 C and at -40 C does not, so this figure should not be read as better than about 10 mV (the ring settles to within 0.06 % in the runs' 3.5 ns, which is 9 mV here).
+
 The ring's own check by the row's rule (the Ring oscillator notes, Drift and band hold) found 0.106 V at ss. It chose the nearest band at 0.85 V. The search at vpreset accounts for about 40 mV of the difference, and the counts, which can keep the faster band of a pair one count (0.4 %) early, for up to about 25 mV. We have not traced the rest.
 
 At tt the present tables leave G 3.25 codes from its clamp. The word 981.855 MHz gets band 11 at 100 C, the table (from the ring before its redesign) starts it on coarse 0, and G calibrates at 118.87, inside the window. At -40 C and 1.89 V the DTC is 4.9 % faster and G reaches 124.75. The tables that the next `make characterise` writes start band 11 on coarse 1 at N = 19, and the least margin at tt becomes 14.56 codes (Coarse and gain tables). At ss_hot and ff_cold the ends of the coarse range set the margin. At ss the top words would need a range shorter than coarse 0 gives (G 77.5 at 999.5 MHz), and at ff the bottom words one longer than coarse 3 (G 111.8 at 800.5 MHz), so no table can do better there.
