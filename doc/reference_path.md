@@ -65,6 +65,8 @@ The code passes seven latches (the DTC's latch cell) that are open only while re
 
 The spans come from the decision point itself, found by bisection at codes 0, 64 and 127. The steps come from one short run per code, at every carry below 64 (0 to 1, 1 to 2, 3 to 4, up to 63 to 64), and at 2 to 3, 64 to 65 and 126 to 127. In a binary array the steps that can reverse are the carries, and the steps are largest at the low codes, where the ramp on ref_trim is fastest. Each run times the edge by the area between ref_dtc and the comparator's reference input over a fixed window, because their crossings scatter by 0.2 ps with the time step while the areas change smoothly from code to code.
 
+The planted circuit fault tests/faults/bbpd_trim_bit0_copy.patch draws the bit-0 group with two units, as if copied from bit 1. Applied to a copy of the project at 94c7a11 and run with `signoff sim signoff/rawtide.toml bbpd --corner tt` (schematic, 2026-12-21), it gave a largest step of 2.57 ps, so bbpd_trim_step misses, while every other bbpd row was still met. The carries from odd codes to the next power of two then moved the edge by as little as 0.001 ps, which the monotonic row, counting steps of zero or less, did not catch.
+
 ## Coarse and gain tables
 
 At the start of calibration the logic takes the coarse setting from COARSE_TABLE[band][N - 16] and G from GAIN_TABLE[coarse][N - 16]. `make characterise` (`python3 -m benches.tables`) runs the model, osc, dtc and bbpd benches at tt and writes rtl/rawtide_tables.svh from the osc and dtc benches, together with the logic bench's plant parameters (the Logic bench notes, Plant). Rerun it on a clean tree whenever the ring or the DTC changes, and commit both outputs with the change.
