@@ -22,7 +22,8 @@ PRESET_VTUNE = 0.85
 CURVE_TUNES = (0.4, PRESET_VTUNE, 1.3)
 CHOSEN_TUNES = (0.6, 1.1)
 KVCO_STEP = 0.05
-INJECTION = 1e-6
+# probe current into vring, either way, about 1 % of the ring's feed
+INJECTION = 5e-6
 BBPD_SEEDS = (1, 2, 3)
 NOISE_OFFSETS = np.geomspace(1e3, 100e6, 600)
 BANDWIDTH_TARGET = 1e6
@@ -57,10 +58,10 @@ def ring_chain(corner, log, scope):
     cpu = 0.0
 
     # Every band at the preset, for the search's choice. These runs are sized for a ring a
-    # little slower than the slow corner's, 0.45 GHz at band 0 and 5.9 % a band, so that every
+    # little slower than the slow corner's, 0.40 GHz at band 0 and 5.2 % a band, so that every
     # corner gets four periods or more.
     bands = np.arange(blocks.BAND_COUNT)
-    guess = 0.45e9 * 1.059**bands
+    guess = 0.40e9 * 1.052**bands
     preset, _, used = blocks.ring_runs(corner, folder / "preset", bands, np.full(bands.size, PRESET_VTUNE),
                                        band_periods(guess), cycles=5)
     cpu += used
@@ -95,20 +96,20 @@ def ring_chain(corner, log, scope):
 
     # chosen bands: two more curve points, and the points around each lock voltage
     chosen = {ratio: estimate[0] for ratio, estimate in estimates.items()}
-    runs = [(band, tune, 0.0, 0.0) for band in sorted(set(chosen.values())) for tune in CHOSEN_TUNES]
+    runs = [(band, tune, 0.0) for band in sorted(set(chosen.values())) for tune in CHOSEN_TUNES]
     for ratio, (band, vtune, _) in estimates.items():
-        runs += [(band, vtune - KVCO_STEP, 0.0, 0.0), (band, vtune + KVCO_STEP, 0.0, 0.0)]
+        runs += [(band, vtune - KVCO_STEP, 0.0), (band, vtune + KVCO_STEP, 0.0)]
     nominal_band, nominal_vtune, _ = estimates[nominal]
     probes = 0
     if scope.noise:
-        runs += [(nominal_band, nominal_vtune, 0.0, 0.0), (nominal_band, nominal_vtune, INJECTION, 0.0),
-                 (nominal_band, nominal_vtune, 0.0, INJECTION)]
+        runs += [(nominal_band, nominal_vtune, 0.0), (nominal_band, nominal_vtune, INJECTION),
+                 (nominal_band, nominal_vtune, -INJECTION)]
         probes = 3
     freqs, powers, used = blocks.ring_runs(
         corner, folder / "chosen", [r[0] for r in runs], [r[1] for r in runs],
-        band_periods([preset[r[0]] for r in runs]), vbn=[r[2] for r in runs], vbp=[r[3] for r in runs])
+        band_periods([preset[r[0]] for r in runs]), inject=[r[2] for r in runs])
     cpu += used
-    for (band, tune, _, _), frequency in zip(runs[:len(runs) - probes], freqs[:len(runs) - probes]):
+    for (band, tune, _), frequency in zip(runs[:len(runs) - probes], freqs[:len(runs) - probes]):
         points[band][tune] = frequency
 
     curves = band_curves(points)
@@ -121,12 +122,15 @@ def ring_chain(corner, log, scope):
     if not scope.noise:
         return result
 
-    # the ring's sensitivity to its bias lines is taken at the estimate, next to the lock point
+    # the ring's sensitivity to the current into vring, taken at the estimate next to the lock point
     if locks[nominal]["band"] != nominal_band:
         raise blocks.BlockError("the nominal lock point moved to another band once its curve was measured")
-    base, with_vbn, with_vbp = freqs[-3:]
-    sensitivity = dict(vbn=(with_vbn - base) / INJECTION, vbp=(with_vbp - base) / INJECTION)
+    base, raised, lowered = freqs[-3:]
+    feed_gain = (raised - lowered) / (2 * INJECTION)
+    if feed_gain <= 0:
+        raise blocks.BlockError(f"the ring slows down by {-feed_gain * 1e-12:.3f} MHz/uA with more current into vring")
     ring_power = float(powers[-3])
+    log(f"model: ring frequency {base / 1e6:.1f} MHz, {feed_gain * 1e-12:.3f} MHz/uA of current into vring")
 
     # impulse sensitivity at the nominal lock point
     period = 1 / targets[nominal]
@@ -140,13 +144,15 @@ def ring_chain(corner, log, scope):
     cpu += used
     data = measure.load_wrdata(isf_folder / "isf.txt")
     waves = [data["ring1"], data["ring2"], data["ring3"]]
-    phases, isf, ring_period, residual = blocks.impulse_sensitivity(data["time"], waves, kicks, period,
-                                                                    corner.vdd / 2)
+    # the ring's nodes swing between ground and vring, so edges are taken at half of vring
+    settled = data["time"] >= kicks[0] - 4 * period
+    level = float(np.mean(data["vring"][settled])) / 2
+    phases, isf, ring_period, residual = blocks.impulse_sensitivity(data["time"], waves, kicks, period, level)
     log(f"model: impulse sensitivity from {kicks.size} kicks of {blocks.ISF_CHARGE * 1e15:g} fC, "
-        f"edge fit residual {residual * 1e15:.0f} fs")
+        f"edge fit residual {residual * 1e15:.0f} fs, edges at {level:.3f} V")
 
     # the ring frozen over one clean cycle before the kicks
-    rises = measure.crossings(data["time"], data["ring1"], corner.vdd / 2, "rise")
+    rises = measure.crossings(data["time"], data["ring1"], level, "rise")
     start = rises[rises < kicks[0] - ring_period][-1]
     freeze_phases, levels = blocks.freeze_levels(data["time"], waves, start, ring_period)
     quiet = (data["time"] >= start - 2 * ring_period) & (data["time"] <= start + ring_period)
@@ -154,14 +160,16 @@ def ring_chain(corner, log, scope):
     deck = blocks.write_deck(
         corner, "model_ring_noise.sp", noise_folder,
         vectors=dict(freeze_band=[nominal_band], freeze_tune=[locks[nominal]["vtune"]],
-                     freeze_vbn=[np.mean(data["vbn"][quiet])], freeze_vbp=[np.mean(data["vbp"][quiet])],
+                     freeze_vring=[np.mean(data["vring"][quiet])],
                      freeze_ring1=levels[0], freeze_ring2=levels[1], freeze_ring3=levels[2]),
         counts={"freeze_count": freeze_phases.size})
     _, used = blocks.run_ngspice(deck)
     cpu += used
-    stage = blocks.stage_noise(noise_folder, freeze_phases.size)
-    result.update(isf=(phases, isf), freeze_phases=freeze_phases, stage=stage, sensitivity=sensitivity,
-                  ring_power=ring_power, ring_hz=1 / ring_period, noise_folder=noise_folder, cpu=cpu)
+    instances = blocks.vco_instances(corner.netlist)
+    stage = blocks.stage_noise(noise_folder, freeze_phases.size, stage=f"xvco.{instances['stages'][0]}.")
+    result.update(isf=(phases, isf), freeze_phases=freeze_phases, stage=stage, stage_count=len(instances["stages"]),
+                  instances=instances, feed_gain=feed_gain, ring_power=ring_power, ring_hz=1 / ring_period,
+                  noise_folder=noise_folder, cpu=cpu)
     return result
 
 
@@ -272,6 +280,36 @@ def other_chain(corner, locks_ready, ring, log, scope):
 
 
 # noise sources
+# The ring's devices outside its stages and reference, by the group of the feed they belong
+# to. MPBIAS is the ibias diode whose copies bias the follower and the sink.
+FIXED_PATH = ("xmpfix", "xrfilt", "xcfilt")
+CONTROL_PATH = ("xmpctl", "xmnfol", "xmpfbk", "xrc", "xmpfb", "xmpsk", "xmnskd", "xmnsink", "xmpbias")
+FEED_NAMES = {"ring_fixed": "fixed share", "ring_control": "control share", "ring_reference": "ring's reference",
+              "ring_other": "other ring devices", "bias": "bias cell"}
+
+
+def feed_category(device, instances):
+    """Category of a device's noise at the held vring, or None for what is counted elsewhere.
+
+    The stages are counted through the impulse sensitivity and the filter in its own run.
+    """
+    parts = device.lower().split(".")
+    if "xbias" in parts:
+        return "bias"
+    if "xvco" not in parts:
+        return None
+    inside = parts[parts.index("xvco") + 1] if parts.index("xvco") + 1 < len(parts) else ""
+    if inside in instances["stages"]:
+        return None
+    if inside in instances["reference"]:
+        return "ring_reference"
+    if inside in FIXED_PATH:
+        return "ring_fixed"
+    if inside in CONTROL_PATH:
+        return "ring_control"
+    return "ring_other"
+
+
 def spectrum_by_category(path, categories):
     """Sum of the devices' spectra in each category, keyed by instance prefix."""
     frequency, devices = blocks.load_noise(path)
@@ -292,22 +330,27 @@ def noise_sources(ring, other, f_ref):
     sensitivity = np.interp(ring["freeze_phases"], phases, isf, period=1.0)
     white, flicker = 0.0, []
     for device, (device_white, device_flicker, exponent) in ring["stage"].items():
-        rate, term = noise.isf_terms(sensitivity, device_white, device_flicker, exponent, stages=3)
+        rate, term = noise.isf_terms(sensitivity, device_white, device_flicker, exponent,
+                                     stages=ring["stage_count"])
         white += rate
         if term[0] > 0:
             flicker.append(term)
     sources["ring stages"] = dict(kind="ring_phase", category="ring", white=white,
                                   flicker=[list(term) for term in flicker])
 
-    # the ring's bias lines: current noise into vbn and vbp times the ring's sensitivity to it
-    for line in ("vbn", "vbp"):
-        frequency, sums = spectrum_by_category(ring["noise_folder"] / f"{line}_noise.txt",
-                                               {"xbias": "bias", "xvco": "ring"})
-        gain = ring["sensitivity"][line]
-        for category, psd in sums.items():
-            sources[f"ring {line} from {'bias cell' if category == 'bias' else 'ring'}"] = dict(
-                kind="frequency", category=category, frequency_hz=frequency.tolist(),
-                psd=(gain**2 * psd).tolist())
+    # the ring's feed: current noise into the held vring times the ring's gain from that current
+    frequency, devices = blocks.load_noise(ring["noise_folder"] / "vring_noise.txt")
+    sums = {}
+    for device, (total, _) in devices.items():
+        category = feed_category(device, ring["instances"])
+        if category is not None:
+            sums[category] = sums.get(category, np.zeros_like(total)) + total
+    if not any(category.startswith("ring_") for category in sums):
+        raise blocks.BlockError("no device of the ring's feed in the vring noise run")
+    for category, psd in sums.items():
+        sources[f"vring from {FEED_NAMES[category]}"] = dict(
+            kind="frequency", category=category, frequency_hz=frequency.tolist(),
+            psd=(ring["feed_gain"]**2 * psd).tolist())
 
     # pump output current, steered into vctrl only for the reset pulse: white noise scales
     # by the duty, slow noise by its square

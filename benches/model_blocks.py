@@ -144,6 +144,30 @@ def netlist_ports(netlist, cell):
     raise BlockError(f"{netlist}: no subcircuit {cell}")
 
 
+def vco_instances(netlist):
+    """Instance names, in lower case, of the ring's stages and of its reference inside the vco cell."""
+    found = {"stages": [], "reference": []}
+    inside = False
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "vco"]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside and words and words[0].lower().startswith("x"):
+            cell = [word for word in words[1:] if "=" not in word][-1]
+            if cell == "vco_stage":
+                found["stages"].append(words[0].lower())
+            elif cell == "vco_ref":
+                found["reference"].append(words[0].lower())
+    if not inside:
+        raise BlockError(f"{netlist}: no subcircuit vco")
+    if len(found["stages"]) != 3 or not found["reference"]:
+        raise BlockError(f"{netlist}: the vco cell has {len(found['stages'])} vco_stage instances and "
+                         f"{len(found['reference'])} vco_ref, not three and one")
+    return found
+
+
 # noise files
 def load_noise(path):
     """Per-device noise spectra of a wrdata file of the noise plot (squared densities).
@@ -188,23 +212,23 @@ def split_noise(frequency, total, flicker, white_at, flicker_from, flicker_to):
 
 
 # ring
-RING_SETTLE = 3e-9
+RING_SETTLE = 3.5e-9
 RING_PERIODS = 6
 BAND_COUNT = 16
 
 
-def ring_runs(corner, folder, bands, tunes, periods, vbn=None, vbp=None, cycles=RING_PERIODS):
+def ring_runs(corner, folder, bands, tunes, periods, inject=None, cycles=RING_PERIODS):
     """Frequency and ring power of each (band, vtune) run of benches/model_ring.sp.
 
-    Each run's time step is its period over 50, and the frequency it gives carries a bias of
-    a few tenths of a percent that depends on that step, so points that are compared (the
-    points of one band's curve) must share their period.
+    inject is a current into vring for each run. Each run's time step is its period over 50,
+    and the frequency it gives carries a bias of a few tenths of a percent that depends on
+    that step, so points that are compared (the points of one band's curve) must share their
+    period.
     """
     bands = np.asarray(bands, dtype=int)
     count = bands.size
     vectors = dict(run_bands=bands, run_tunes=tunes, run_periods=periods, run_cycles=np.full(count, cycles),
-                   run_vbn=np.zeros(count) if vbn is None else vbn,
-                   run_vbp=np.zeros(count) if vbp is None else vbp)
+                   run_inject=np.zeros(count) if inject is None else inject)
     deck = write_deck(corner, "model_ring.sp", folder, vectors=vectors, counts={"run_count": count})
     _, cpu = run_ngspice(deck)
     frequencies, powers = [], []

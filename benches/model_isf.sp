@@ -1,18 +1,16 @@
 rawtide-synth model bench: the ring's impulse sensitivity from small charge kicks into ring1
 
-.include $ROOT/benches/model_ring_fixture.spice
+.include $ROOT/benches/ring_fixture.spice
 
 * KLU is faster than the default solver on this deck.
 .option klu
-
-.ic v(xvco.ring1)=0
 
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
 option method=trap
-save xvco.ring1 xvco.ring2 xvco.ring3 xvco.vbn xvco.vbp vmeter_vco#branch
+save xvco.ring1 xvco.ring2 xvco.ring3 xvco.vring vmeter_vco#branch
 
 * The bench adds the kick source (ikick into xvco.ring1) and composes isf_band, isf_tune
 * and isf_period in the const plot. 200 steps a period keep the edge times to a small
@@ -29,9 +27,8 @@ tran $&step $&stop 0 $&step
 let ring1 = v(xvco.ring1)
 let ring2 = v(xvco.ring2)
 let ring3 = v(xvco.ring3)
-let vbn = v(xvco.vbn)
-let vbp = v(xvco.vbp)
+let vring = v(xvco.vring)
 let supply_current = i(vmeter_vco)
-wrdata isf.txt ring1 ring2 ring3 vbn vbp supply_current
+wrdata isf.txt ring1 ring2 ring3 vring supply_current
 .endc
 .end

@@ -1,15 +1,12 @@
 rawtide-synth model bench: ring frequency at chosen bands and control voltages
 
-.include $ROOT/benches/model_ring_fixture.spice
+.include $ROOT/benches/ring_fixture.spice
 
-* small currents into the ring's bias lines, for its frequency sensitivity to them
-iinject_vbn 0 xvco.vbn 0
-iinject_vbp 0 xvco.vbp 0
+* probe current into vring, for the frequency's sensitivity to the ring's feed
+iinject_vring 0 xvco.vring 0
 
 * KLU is faster than the default solver on this deck.
 .option klu
-
-.ic v(xvco.ring1)=0
 
 .control
 set num_threads=1
@@ -18,8 +15,8 @@ set wr_singlescale
 option method=trap
 save vco_out vmeter_vco#branch
 
-* The bench composes run_bands, run_tunes, run_vbn, run_vbp, run_periods and run_cycles in
-* the const plot, with their length in run_count. Each run settles for 3 ns and then lasts
+* The bench composes run_bands, run_tunes, run_inject, run_periods and run_cycles in the
+* const plot, with their length in run_count. Each run settles for 3.5 ns and then lasts
 * run_cycles of the periods given, 50 steps a period.
 let index = 0
 while index < run_count
@@ -29,10 +26,9 @@ while index < run_count
   alter vselect2 dc = floor(band/4) - 2*floor(band/8)
   alter vselect3 dc = floor(band/8)
   alter vtune_source dc = run_tunes[index]
-  alter iinject_vbn dc = run_vbn[index]
-  alter iinject_vbp dc = run_vbp[index]
+  alter iinject_vring dc = run_inject[index]
   let step = run_periods[index]/50
-  let stop = 3e-9 + run_cycles[index]*run_periods[index]
+  let stop = 3.5e-9 + run_cycles[index]*run_periods[index]
   tran $&step $&stop
   let vco_wave = v(vco_out)
   let supply_current = i(vmeter_vco)

@@ -5,7 +5,7 @@ import numpy as np
 TWO_PI = 2 * np.pi
 JITTER_LOW = 10e3
 JITTER_HIGH = 25e6
-CATEGORIES = ("ring", "pump", "filter", "reference", "bias")
+CATEGORIES = ("ring", "ring_fixed", "ring_control", "ring_reference", "ring_other", "pump", "filter", "reference", "bias")
 KINDS = ("ring_phase", "frequency", "pump_current", "tune_voltage", "reference_time")
 
 
