@@ -2,6 +2,7 @@
 
 import argparse
 import dataclasses
+import json
 import resource
 import sys
 import threading
@@ -479,7 +480,7 @@ def extract_parameters(corner, log, scope=Scope()):
     parameters, misfit = build_parameters(corner, ring, other, sources, 0.0)
     if scope.noise:
         # the bbpd sees the loop's own jitter at the nominal ratio
-        nominal_loop = loop_at(parameters, ring, scope.nominal)
+        nominal_loop = loop_at(parameters, ring, scope.nominal, blocks.vtoi_response(other["lpf"]))
         parameters.bbpd_jitter_s = jitter_at(parameters, nominal_loop, scope.nominal)[0]["total"]
         parameters.check()
     return Extraction(parameters=parameters, trim_v=other["cycles"]["trim"], ring=ring, other=other,
@@ -511,12 +512,16 @@ def add_band_curve(corner, extraction, band, log):
 
 
 # loop figures
-def loop_at(parameters, ring, ratio):
+def loop_at(parameters, ring, ratio, vtoi=None):
+    """Loop figures at one ratio. vtoi is (frequencies, transfer) of the V-to-I, normalized to
+    one at low frequency, which the filter's measured transimpedance is taken through."""
     lock = ring["locks"][ratio]
     icp = (parameters.icp_up_a + parameters.icp_dn_a) / 2
-    transimpedance = continuous.Transimpedance(parameters.filter_response["frequency_hz"],
-                                               np.array(parameters.filter_response["real_ohm"])
-                                               + 1j * np.array(parameters.filter_response["imag_ohm"]))
+    frequency = np.asarray(parameters.filter_response["frequency_hz"], dtype=float)
+    response = np.array(parameters.filter_response["real_ohm"]) + 1j * np.array(parameters.filter_response["imag_ohm"])
+    if vtoi is not None:
+        response = response * continuous.Transimpedance(*vtoi)(frequency)
+    transimpedance = continuous.Transimpedance(frequency, response)
     bandwidth, margin = continuous.loop_figures(icp, lock["kvco"], ratio, transimpedance, F_REF)
 
     def gain(offset):
@@ -572,7 +577,12 @@ def main(argv=None):
     parameters, ring, other, misfit = extraction.parameters, extraction.ring, extraction.other, extraction.misfit_db
     (corner.folder / "parameters.json").write_text(parameters.to_json())
 
-    loops = {ratio: loop_at(parameters, ring, ratio) for ratio in RATIOS}
+    vtoi = blocks.vtoi_response(other["lpf"])
+    (corner.folder / "vtoi.json").write_text(json.dumps(dict(
+        frequency_hz=vtoi[0].tolist(), real=vtoi[1].real.tolist(), imag=vtoi[1].imag.tolist())))
+    lag_1mhz = -float(np.degrees(np.angle(continuous.Transimpedance(*vtoi)(1e6))))
+    log(f"model: the V-to-I lags by {lag_1mhz:.2f} degrees at 1 MHz, in the loop gain with the filter")
+    loops = {ratio: loop_at(parameters, ring, ratio, vtoi) for ratio in RATIOS}
     jitters = {ratio: jitter_at(parameters, loops[ratio], ratio) for ratio in RATIOS}
     worst_jitter = max(RATIOS, key=lambda ratio: jitters[ratio][0]["total"])
 
@@ -605,6 +615,7 @@ def main(argv=None):
         "margin_ratio": margin_ratio,
         **{f"bandwidth_n{ratio:g}_mhz".replace(".", "p"): loops[ratio]["bandwidth"] / 1e6 for ratio in RATIOS},
         **{f"phase_margin_n{ratio:g}_deg".replace(".", "p"): loops[ratio]["margin"] for ratio in RATIOS},
+        "vtoi_lag_deg": lag_1mhz,
         "ring_power_mw": ring["ring_power"],
         "icp_ua": (parameters.icp_up_a + parameters.icp_dn_a) / 2 * 1e6,
         "pump_mismatch_pct": measure.mismatch_pct(parameters.icp_up_a, parameters.icp_dn_a),

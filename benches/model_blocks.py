@@ -802,6 +802,19 @@ def filter_response(data):
     return frequency, data["t_real"] + 1j * data["t_imag"], data["z_real"] + 1j * data["z_imag"]
 
 
+def vtoi_response(data):
+    """Frequencies and the V-to-I's transfer from vtune to the ring's feed current, over its value
+    at the lowest frequency."""
+    try:
+        frequency = np.asarray(data["frequency"], dtype=float)
+        transfer = np.asarray(data["g_real"], dtype=float) + 1j * np.asarray(data["g_imag"], dtype=float)
+    except KeyError as error:
+        raise BlockError(f"the filter run wrote no {error.args[0]}") from None
+    if frequency.size < 2 or not np.all(np.isfinite(transfer)) or transfer[0] == 0:
+        raise BlockError("the V-to-I's transfer is empty, not a number or zero at its lowest frequency")
+    return frequency, transfer / transfer[0]
+
+
 def fit_ladder(frequency, transimpedance, guess):
     """R1, C1, C2, R3 and C3 (C3 with the ring's input) of the ladder nearest the measurement.
 

@@ -20,6 +20,11 @@ rband2 band2_drive band2 1k
 rband3 band3_drive band3 1k
 xvco vtune band0 band1 band2 band3 ibias_vco vco_out vdd 0 vco
 
+* vring held for AC by a large capacitor behind a meter, so the V-to-I's output current can be
+* read; at DC the hold is open and the ring stays at its own operating point
+vmeter_vring xvco.vring vring_hold 0
+chold_vring vring_hold 0 1
+
 * pump current into vctrl, preset switch open
 * 1 GOhm only sets the operating point, far above the pump's own output resistance.
 iac 0 vctrl dc 0 ac 1
@@ -55,7 +60,10 @@ let z_real = real(v(vctrl))
 let z_imag = imag(v(vctrl))
 let t_real = real(v(vtune))
 let t_imag = imag(v(vtune))
-wrdata lpf_ac.txt z_real z_imag t_real t_imag
+let vtoi = i(vmeter_vring)/v(vtune)
+let g_real = real(vtoi)
+let g_imag = imag(vtoi)
+wrdata lpf_ac.txt z_real z_imag t_real t_imag g_real g_imag
 destroy all
 
 if with_noise > 0

@@ -432,3 +432,71 @@ def test_a_band_added_later_gets_its_own_curve(tmp_path, monkeypatch):
     assert low[-1] / low[0] == pytest.approx(frequency[-1] / frequency[0])
     assert np.allclose(added.parameters.curve(12)[1], curves[12][1])
     assert extraction.ring["measured"] == [8]
+
+
+# the ring's feed
+VCO_CELL = """.subckt vco vtune band0 band1 band2 band3 ibias vco_out vdd vss
+xref ibias vdd vss pg vco_ref
+XMPFIX vring pg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=352 nf=44
+xstage1 ring3 vring vss ring1 vco_stage
+xstage2 ring1 vring vss ring2 vco_stage
+xstage3 ring2 vring vss ring3 vco_stage
+xdecoder band0 band1 band2 band3 vdd vss en1 vco_decoder
+.ends
+"""
+
+
+def test_vco_instances_reads_stages_and_reference(tmp_path):
+    (tmp_path / "cells.spice").write_text(VCO_CELL)
+    assert blocks.vco_instances(tmp_path / "cells.spice") == {"stages": ["xstage1", "xstage2", "xstage3"],
+                                                                "reference": ["xref"]}
+
+
+@pytest.mark.parametrize("change", [("xstage3 ring2 vring vss ring3 vco_stage\n", ""),
+                                    ("xref ibias vdd vss pg vco_ref", "xref ibias vdd vss pg other_ref"),
+                                    (".subckt vco ", ".subckt oscillator ")])
+def test_vco_cell_without_three_stages_and_a_reference_fails(tmp_path, change):
+    (tmp_path / "cells.spice").write_text(VCO_CELL.replace(*change))
+    with pytest.raises(blocks.BlockError):
+        blocks.vco_instances(tmp_path / "cells.spice")
+
+
+INSTANCES = {"stages": ["xstage1", "xstage2", "xstage3"], "reference": ["xref"]}
+
+
+@pytest.mark.parametrize("device, category", [
+    ("m.xvco.xref.xmpb.msky130_fd_pr__pfet_01v8_lvt", "ring_reference"),
+    ("q.xvco.xref.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40", "ring_reference"),
+    ("m.xvco.xmpfix.msky130_fd_pr__pfet_01v8_lvt", "ring_fixed"),
+    ("r.xvco.xrfilt.rbody", "ring_fixed"),
+    ("m.xvco.xmpctl.msky130_fd_pr__pfet_01v8_lvt", "ring_control"),
+    ("r.xvco.xrc.rbody", "ring_control"),
+    ("m.xvco.xnew_device.msky130_fd_pr__nfet_01v8", "ring_other"),
+    ("m.xvco.xstage2.xmp.msky130_fd_pr__pfet_01v8", None),
+    ("r.xlpf.xr3.rbody", None),
+    ("m.xbias.xmn_ref.msky130_fd_pr__nfet_01v8", "bias"),
+])
+def test_feed_devices_fall_into_their_paths(device, category):
+    assert bench.feed_category(device, INSTANCES) == category
+
+
+def test_vtoi_response_is_normalized_at_its_lowest_frequency():
+    frequency = np.geomspace(1e3, 1e9, 61)
+    pole = 30e6
+    transfer = -2e-4 / (1 + 1j * frequency / pole)
+    data = {"frequency": frequency, "g_real": transfer.real, "g_imag": transfer.imag}
+    found_frequency, found = blocks.vtoi_response(data)
+    at = np.argmin(np.abs(found_frequency - 1e6))
+    assert found[0] == pytest.approx(1.0)
+    lag = np.arctan(found_frequency[at] / pole) - np.arctan(found_frequency[0] / pole)
+    assert -np.degrees(np.angle(found[at])) == pytest.approx(np.degrees(lag), rel=1e-6)
+
+
+@pytest.mark.parametrize("data", [{"frequency": np.array([1e3, 1e4]), "g_real": np.array([1.0, 1.0])},
+                                  {"frequency": np.array([1e3, 1e4]), "g_real": np.array([0.0, 1.0]),
+                                   "g_imag": np.array([0.0, 0.0])},
+                                  {"frequency": np.array([1e3, 1e4]), "g_real": np.array([np.nan, 1.0]),
+                                   "g_imag": np.array([0.0, 0.0])}])
+def test_vtoi_response_missing_zero_or_garbled_fails(data):
+    with pytest.raises(blocks.BlockError):
+        blocks.vtoi_response(data)

@@ -13,11 +13,15 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 OUTPUT = Path(__file__).with_suffix(".png")
 CATEGORIES = {
-    "ring": ("ring stages", "ring vbn from ring", "ring vbp from ring"),
-    "bias": ("ring vbn from bias cell", "ring vbp from bias cell", "pump from bias cell", "vtune from bias cell"),
+    "ring stages": ("ring stages",),
+    "ring reference": ("vring from ring's reference",),
+    "ring fixed share": ("vring from fixed share",),
+    "ring control share": ("vring from control share",),
+    "ring, other devices": ("vring from other ring devices",),
+    "bias cell": ("vring from bias cell", "pump from bias cell", "vtune from bias cell"),
     "pump": ("pump from pump",),
     "filter": ("vtune from filter",),
-    "reference": ("refbuf edges", "dtc edges", "pfd edges", "divider edges"),
+    "reference path": ("refbuf edges", "dtc edges", "pfd edges", "divider edges"),
 }
 
 
