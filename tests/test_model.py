@@ -264,3 +264,30 @@ def test_band_curve_running_backwards_fails():
     data["band_curves"]["8"][0] = [1.3, 0.85, 0.4]
     with pytest.raises(ValueError):
         Parameters.from_json(json.dumps(data))
+
+
+# filter choice
+def test_vtoi_lag_takes_its_own_phase_off_the_margin():
+    from model import filter_choice
+
+    frequency = np.geomspace(1e3, 1e9, 121)
+    pole = 20e6
+    lag = continuous.Transimpedance(frequency, 1 / (1 + 1j * frequency / pole))
+    values = (8.5e3, 108e-12, 1.8e-12, 19e3, 0.5e-12)
+    flat_cases = [(ICP, 136e6, 18.25, 1.0, 1.0, filter_choice.flat)]
+    lag_cases = [(ICP, 136e6, 18.25, 1.0, 1.0, lag)]
+    flat_bandwidth, flat_margin = filter_choice.figures(values, flat_cases, 50e6)
+    lag_bandwidth, lag_margin = filter_choice.figures(values, lag_cases, 50e6)
+    assert lag_bandwidth[0] == pytest.approx(flat_bandwidth[0], rel=0.01)
+    expected = np.degrees(np.arctan(lag_bandwidth[0] / pole))
+    assert flat_margin[0] - lag_margin[0] == pytest.approx(expected, rel=0.05)
+
+
+def test_vtoi_file_missing_or_garbled_fails(tmp_path):
+    from model import filter_choice
+
+    with pytest.raises(ValueError):
+        filter_choice.read_vtoi(tmp_path / "vtoi.json")
+    (tmp_path / "vtoi.json").write_text(json.dumps({"frequency_hz": [1e3, 1e4], "real": [1.0]}))
+    with pytest.raises(ValueError):
+        filter_choice.read_vtoi(tmp_path / "vtoi.json")
