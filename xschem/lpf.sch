@@ -14,13 +14,13 @@ T {Third-order loop filter with preset switch} -420 -520 0 0 0.4 0.4 {}
 T {Every MIM has its bottom plate (c1, metal 3) on vss, so the plate with the large parasitic to substrate
 is shorted and substrate noise stays off zero, vctrl and vtune. Top plates (c0) take the filter nodes.} -420 -470 0 0 0.25 0.25 {}
 T {zero} 0 -140 0 0 0.3 0.3 {}
-T {C1 is 34 units of 1.82 pF, 61.9 pF for the zero at 159 kHz with R1.
+T {C1 is 59 units of 1.82 pF, 108 pF for the zero at 174 kHz with R1.
 30 um is the largest side the kit draws for one MIM.} 300 -130 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 40 -40 0 0 {name=R1 W=1.41 L=69.11 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 40 -40 0 0 {name=R1 W=1.41 L=35.62 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 40 -70 0 0 {name=l1 lab=vctrl}
 C {devices/lab_pin.sym} 40 -10 0 0 {name=l2 lab=zero}
 C {devices/lab_pin.sym} 20 -40 0 0 {name=l3 lab=vss}
-T {R1 16.2 kOhm centres the bandwidth between ss_hot and ff_cold (model bench), 1.41 um wide (a kit width)} 65 -85 0 0 0.2 0.2 {}
+T {R1 8.49 kOhm puts the bandwidth at 0.84 to 1.09 MHz over the corners and ratios (model bench), 1.41 um wide (a kit width)} 65 -85 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 40 120 0 0 {name=C1_0 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 40 90 0 0 {name=l4 lab=zero}
 C {devices/lab_pin.sym} 40 150 0 0 {name=l5 lab=vss}
@@ -157,21 +157,121 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 820 820 0 0 {name=C1_33 model=cap_mim_m3_1 W=3
 C {devices/lab_pin.sym} 820 790 0 0 {name=l70 lab=zero}
 C {devices/lab_pin.sym} 820 850 0 0 {name=l71 lab=vss}
 T {C1 unit, 30 um kit limit} 845 775 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 820 0 0 {name=C1_34 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1080 790 0 0 {name=l200 lab=zero}
+C {devices/lab_pin.sym} 1080 850 0 0 {name=l201 lab=vss}
+T {C1 unit, 30 um kit limit} 1105 775 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 820 0 0 {name=C1_35 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1340 790 0 0 {name=l202 lab=zero}
+C {devices/lab_pin.sym} 1340 850 0 0 {name=l203 lab=vss}
+T {C1 unit, 30 um kit limit} 1365 775 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 40 960 0 0 {name=C1_36 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 40 930 0 0 {name=l204 lab=zero}
+C {devices/lab_pin.sym} 40 990 0 0 {name=l205 lab=vss}
+T {C1 unit, 30 um kit limit} 65 915 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 960 0 0 {name=C1_37 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 930 0 0 {name=l206 lab=zero}
+C {devices/lab_pin.sym} 300 990 0 0 {name=l207 lab=vss}
+T {C1 unit, 30 um kit limit} 325 915 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 960 0 0 {name=C1_38 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 560 930 0 0 {name=l208 lab=zero}
+C {devices/lab_pin.sym} 560 990 0 0 {name=l209 lab=vss}
+T {C1 unit, 30 um kit limit} 585 915 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 820 960 0 0 {name=C1_39 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 820 930 0 0 {name=l210 lab=zero}
+C {devices/lab_pin.sym} 820 990 0 0 {name=l211 lab=vss}
+T {C1 unit, 30 um kit limit} 845 915 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 960 0 0 {name=C1_40 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1080 930 0 0 {name=l212 lab=zero}
+C {devices/lab_pin.sym} 1080 990 0 0 {name=l213 lab=vss}
+T {C1 unit, 30 um kit limit} 1105 915 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 960 0 0 {name=C1_41 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1340 930 0 0 {name=l214 lab=zero}
+C {devices/lab_pin.sym} 1340 990 0 0 {name=l215 lab=vss}
+T {C1 unit, 30 um kit limit} 1365 915 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 40 1100 0 0 {name=C1_42 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 40 1070 0 0 {name=l216 lab=zero}
+C {devices/lab_pin.sym} 40 1130 0 0 {name=l217 lab=vss}
+T {C1 unit, 30 um kit limit} 65 1055 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1100 0 0 {name=C1_43 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 1070 0 0 {name=l218 lab=zero}
+C {devices/lab_pin.sym} 300 1130 0 0 {name=l219 lab=vss}
+T {C1 unit, 30 um kit limit} 325 1055 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 1100 0 0 {name=C1_44 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 560 1070 0 0 {name=l220 lab=zero}
+C {devices/lab_pin.sym} 560 1130 0 0 {name=l221 lab=vss}
+T {C1 unit, 30 um kit limit} 585 1055 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 820 1100 0 0 {name=C1_45 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1070 0 0 {name=l222 lab=zero}
+C {devices/lab_pin.sym} 820 1130 0 0 {name=l223 lab=vss}
+T {C1 unit, 30 um kit limit} 845 1055 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 1100 0 0 {name=C1_46 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1080 1070 0 0 {name=l224 lab=zero}
+C {devices/lab_pin.sym} 1080 1130 0 0 {name=l225 lab=vss}
+T {C1 unit, 30 um kit limit} 1105 1055 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 1100 0 0 {name=C1_47 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1340 1070 0 0 {name=l226 lab=zero}
+C {devices/lab_pin.sym} 1340 1130 0 0 {name=l227 lab=vss}
+T {C1 unit, 30 um kit limit} 1365 1055 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 40 1240 0 0 {name=C1_48 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 40 1210 0 0 {name=l228 lab=zero}
+C {devices/lab_pin.sym} 40 1270 0 0 {name=l229 lab=vss}
+T {C1 unit, 30 um kit limit} 65 1195 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1240 0 0 {name=C1_49 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 1210 0 0 {name=l230 lab=zero}
+C {devices/lab_pin.sym} 300 1270 0 0 {name=l231 lab=vss}
+T {C1 unit, 30 um kit limit} 325 1195 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 1240 0 0 {name=C1_50 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 560 1210 0 0 {name=l232 lab=zero}
+C {devices/lab_pin.sym} 560 1270 0 0 {name=l233 lab=vss}
+T {C1 unit, 30 um kit limit} 585 1195 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 820 1240 0 0 {name=C1_51 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1210 0 0 {name=l234 lab=zero}
+C {devices/lab_pin.sym} 820 1270 0 0 {name=l235 lab=vss}
+T {C1 unit, 30 um kit limit} 845 1195 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 1240 0 0 {name=C1_52 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1080 1210 0 0 {name=l236 lab=zero}
+C {devices/lab_pin.sym} 1080 1270 0 0 {name=l237 lab=vss}
+T {C1 unit, 30 um kit limit} 1105 1195 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 1240 0 0 {name=C1_53 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1340 1210 0 0 {name=l238 lab=zero}
+C {devices/lab_pin.sym} 1340 1270 0 0 {name=l239 lab=vss}
+T {C1 unit, 30 um kit limit} 1365 1195 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 40 1380 0 0 {name=C1_54 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 40 1350 0 0 {name=l240 lab=zero}
+C {devices/lab_pin.sym} 40 1410 0 0 {name=l241 lab=vss}
+T {C1 unit, 30 um kit limit} 65 1335 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1380 0 0 {name=C1_55 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 1350 0 0 {name=l242 lab=zero}
+C {devices/lab_pin.sym} 300 1410 0 0 {name=l243 lab=vss}
+T {C1 unit, 30 um kit limit} 325 1335 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 1380 0 0 {name=C1_56 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 560 1350 0 0 {name=l244 lab=zero}
+C {devices/lab_pin.sym} 560 1410 0 0 {name=l245 lab=vss}
+T {C1 unit, 30 um kit limit} 585 1335 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 820 1380 0 0 {name=C1_57 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1350 0 0 {name=l246 lab=zero}
+C {devices/lab_pin.sym} 820 1410 0 0 {name=l247 lab=vss}
+T {C1 unit, 30 um kit limit} 845 1335 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 1380 0 0 {name=C1_58 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1080 1350 0 0 {name=l248 lab=zero}
+C {devices/lab_pin.sym} 1080 1410 0 0 {name=l249 lab=vss}
+T {C1 unit, 30 um kit limit} 1105 1335 0 0 0.2 0.2 {}
 T {second pole} 1700 -140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -40 0 0 {name=C2_0 model=cap_mim_m3_1 W=30 L=11.33 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -40 0 0 {name=C2_0 model=cap_mim_m3_1 W=30 L=14.63 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 -70 0 0 {name=l72 lab=vctrl}
 C {devices/lab_pin.sym} 1700 -10 0 0 {name=l73 lab=vss}
-T {C2 half, two give 1.38 pF = C1/45, the most margin the 50 MHz attenuation allows} 1725 -85 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 100 0 0 {name=C2_1 model=cap_mim_m3_1 W=30 L=11.33 MF=1 spiceprefix=X}
+T {C2 half, two give 1.78 pF = C1/61, the most margin that 343 Ohm at 50 MHz allows} 1725 -85 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 100 0 0 {name=C2_1 model=cap_mim_m3_1 W=30 L=14.63 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 70 0 0 {name=l74 lab=vctrl}
 C {devices/lab_pin.sym} 1700 130 0 0 {name=l75 lab=vss}
 T {C2 half} 1725 55 0 0 0.2 0.2 {}
 T {third pole} 2100 -140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 -40 0 0 {name=R3 W=1.41 L=108.74 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2100 -40 0 0 {name=R3 W=1.41 L=81.49 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2100 -70 0 0 {name=l76 lab=vctrl}
 C {devices/lab_pin.sym} 2100 -10 0 0 {name=l77 lab=vtune}
 C {devices/lab_pin.sym} 2080 -40 0 0 {name=l78 lab=vss}
-T {R3 25.4 kOhm, pole near 8 MHz with C3 and about 0.3 pF of ring gate; a small C3 loads C2 less} 2125 -85 0 0 0.2 0.2 {}
+T {R3 19.1 kOhm, pole near 10 MHz with C3 and the ring's 0.3 pF input; a small C3 loads C2 less} 2125 -85 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 100 0 0 {name=C3 model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 70 0 0 {name=l79 lab=vtune}
 C {devices/lab_pin.sym} 2100 130 0 0 {name=l80 lab=vss}
