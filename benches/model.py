@@ -348,7 +348,10 @@ def noise_sources(ring, other, f_ref):
             sums[category] = sums.get(category, np.zeros_like(total)) + total
     if not any(category.startswith("ring_") for category in sums):
         raise blocks.BlockError("no device of the ring's feed in the vring noise run")
+    # a group whose devices give exactly nothing at vring (today the decoder and restorer) is left out
     for category, psd in sums.items():
+        if not np.any(psd > 0):
+            continue
         sources[f"vring from {FEED_NAMES[category]}"] = dict(
             kind="frequency", category=category, frequency_hz=frequency.tolist(),
             psd=(ring["feed_gain"]**2 * psd).tolist())
