@@ -33,7 +33,7 @@ Both rows are met at every corner. loop_bandwidth has 13 % of room at ff_cold an
 
 ## Filter values
 
-The redesigned ring's gain is about 1.75 times the first cut's, and as a share of frequency it hardly moves with the corner (14.6 to 15.7 %/V). Kvco/N is therefore nearly the same at every ratio, and the loop gain spreads only with Icp (beta multiplier, 95 to 102 uA) and with the filter's own R and C corners. Icp R1 goes as 1/(mu R), so the product rises from ff_cold to ss_hot, and the bandwidth spreads by 1.30 over the corners and ratios.
+The redesigned ring's gain is about 1.75 times the first cut's, and as a share of frequency it hardly moves with the corner (14.6 to 15.7 %/V). Kvco/N is therefore nearly the same at every ratio, and the loop gain spreads mostly with Icp (beta multiplier, 95 to 102 uA) and with the filter's own R and C corners. Icp R1 goes as 1/(mu R), so the product rises from ff_cold to ss_hot, and the bandwidth spreads by 1.30 over the corners and ratios.
 
 model/filter_choice.py chooses the values from the three corners' parameter sets. It takes Icp, Kvco and the V-to-I's transfer at each corner and ratio, and the corner's R and C scales from the fitted R1 and C1, and searches the ideal ladder (with 0.3 pF for vtune's input) for the most margin at the worst case with every bandwidth inside a window. With C1 held at the first-cut 61.9 pF no choice reached 55 degrees (the note Loop filter: 33 degrees of margin on the redesigned ring's gain), so C1 was allowed to grow with the gain. We kept the attenuation at 50 MHz of the filter before (|Z| = 343 Ohm) and asked for 0.84 to 1.25 MHz, so that the bandwidth stays near the specification's 1 MHz rather than at the edge of the row. The ideal ladder gave 58.4 degrees at the worst case, and the measured transimpedance gives 57.5.
 
@@ -47,7 +47,7 @@ model/filter_choice.py chooses the values from the three corners' parameter sets
 
 The zero is at 175 kHz and the third pole near 10 MHz with vtune's input (lpf bench, tt). Note that the ring's gain times |Z| at 50 MHz is now about 1.75 times what it was, so the same ripple at vctrl gives a reference spur about 5 dB higher. The refspur bench is not built yet, and it will tell whether that matters.
 
-The lpf bench's rows hold with these values (`signoff sim signoff/rawtide.toml lpf`, 2026-12-21, schematic):
+The lpf bench's rows hold with these values (`signoff sim signoff/rawtide.toml lpf`, 2026-12-21, schematic of commit 35151f3):
 
 | Figure | Row | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -73,7 +73,7 @@ Random jitter is an estimate. ngspice has no periodic noise analysis and its dev
 | Source | How it is measured | Transfer to the output phase |
 |---|---|---|
 | ring stages | impulse sensitivity h at ring1 from 20 kicks of 1 fC in one transient, and device noise from .noise with the three ring nodes frozen at 20 points of a cycle and vring held at its running level | 1 / (1 + G) |
-| ring's feed: fixed share, control share, the ring's reference | .noise current into the held vring, times the ring's frequency change for 5 uA into vring either way | FM, 1 / (f (1 + G)) |
+| ring's feed: fixed share, control share, the ring's reference | .noise current into the held vring, with the ring's nodes at the last frozen point, times the ring's frequency change for 5 uA into vring either way | FM, 1 / (f (1 + G)) |
 | bias cell | the bias cell's devices in the same vring run, and in the pump's and filter's | as the path it takes |
 | pump, OTA and trim | .noise current into a held vctrl with both currents steered there, times the steering duty for white noise and its square for flicker | 2 pi N / Icp x G / (1 + G) |
 | filter resistors and switch | .noise at vtune with the pump open | Kvco / f / (1 + G) |
@@ -91,7 +91,7 @@ The ring's feed is split by the device's place in the vco cell. The fixed share 
 
 N = 16 is the worst ratio at every corner. The jitter row (15 ps) is missed by a factor of 3.3 to 3.9, and the ring's reference (vco_ref) gives nearly all of it. Its branch current is copied 44 times into the fixed share, which is about 90 % of the ring's current, and the ring's frequency follows that current (1.09 MHz/uA at tt, so about 0.7 % of frequency for 1 % of current). At 1 MHz the reference puts about 1.6e-10 A/rtHz into vring at tt, mostly from its OTA's load pair (XMN3, XMN4), the second branch's pfet (XMPB) and resistor (XR2), and the input pair. The RC on MPFIX's gate has its pole near 11 MHz, so it passes all of this. The loop suppresses it only below its bandwidth, so the output sits at -76 to -77 dBc/Hz from 200 kHz to 1 MHz at ss_hot (plot below).
 
-Without the reference, the model gives 9.8 ps at tt, 13.3 ps at ss_hot and 9.2 ps at ff_cold, of which the fixed share's own devices (MPFIX and the 3.6 kOhm on its gate) are the largest part. As what-ifs on the same parameter sets:
+Without the reference, the model gives 9.8 ps at tt, 13.3 ps at ss_hot and 9.2 ps at ff_cold, of which the fixed share's own devices (MPFIX and the 3.6 kOhm on its gate) are the largest part. As what-ifs, worked out outside the bench from the same runs' parameter sets with the model's own functions:
 
 | Change to the ring's feed noise | tt (ps) | ss_hot (ps) | ff_cold (ps) |
 |---|---|---|---|
@@ -178,7 +178,7 @@ The loop's transistor runs are noiseless and nominal, so its model takes the bbp
 | worst spur (dBc), row frac_spur | -31.4 at 19 + 4093/4096 | -23.1 at 17 + 61/4096 | -23.1 at 19 + 4093/4096 |
 | worst spur among words that are not near-integer (dBc) | -44.3 at 16 + 1365/4096 | -43.5 at 19 + 3500/4096 | -45.9 at 18 + 2731/4096 |
 
-lock_time is met at every corner, with 1.6 us of room at ff_cold, 1.4 to 4.4 us longer than on the first-cut ring. frac_spur is met at tt by 1.4 dB and missed by about 7 dB at ss_hot and ff_cold, at near-integer words. Away from integers every corner has 13 dB or more of room. On the first-cut ring such misses were traced to the logic's calibration of near-integer words (the note Model: calibration ends far from the DTC's gain at ss_hot and ff_cold), and these runs were not traced again. The spur figures carry the bbpd's jitter of 45 to 51 ps, which comes from the same reference noise that the jitter row misses by.
+lock_time is met at every corner, with 1.6 us of room at ff_cold. It is 1.4 to 4.4 us longer than in the runs on the first-cut ring. frac_spur is met at tt by 1.4 dB and missed by about 7 dB at ss_hot and ff_cold, at near-integer words. Away from integers every corner has 13 dB or more of room. On the first-cut ring such misses were traced to the logic's calibration of near-integer words (the note Model: calibration ends far from the DTC's gain at ss_hot and ff_cold), and these runs were not traced again. The spur figures carry the bbpd's jitter of 45 to 51 ps, which comes from the same reference noise that the jitter row misses by.
 
 | CPU seconds, user and system | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -194,7 +194,7 @@ tests/faults/lpf_c2_decimal.patch draws both halves of C2 146.3 um long in place
 ## What the estimate leaves out
 
 - The frozen circuits are operating points at each instant, not the large-signal trajectory, so a dynamic node's memory between instants is not there.
-- vring is held in the frozen runs and in the V-to-I's AC run. The pole of vring's own node (its decoupling MIM against the ring's conductance, far above the loop bandwidth) and the stages' noise that returns through vring are not in the estimate.
+- vring is held in the frozen runs and in the V-to-I's AC run. The pole of vring's own node (its decoupling MIM against the ring's conductance, estimated far above the loop bandwidth) and the stages' noise that returns through vring are not in the estimate.
 - The ring's impulse sensitivity and frozen noise come from N = 18.25's band and lock point and serve the other ratios as well. At ss_hot the edge fit of the kick run leaves 360 fs rms against 48 to 56 fs at the other corners, so the stages' figure there is the least sure.
 - The pump's OTA reaches vctrl only through charge sharing at the steering edges, which the static noise run does not see.
 - The frozen-edge formula counts a stage driven by a slow input, such as the sharpener's first stage on the DTC's ramp, more than once over, so the reference figure is an upper estimate. The PFD's dn path is taken equal to its up path.
