@@ -29,7 +29,7 @@ The bandwidth is the unity-gain frequency of G and the margin is 180 degrees plu
 | ff_cold | 18.25 | 3 | 0.710 | 139.5 | 102.4 | 0.885 | 61.2 |
 | ff_cold | 20 | 5 | 0.696 | 146.4 | 102.4 | 0.851 | 61.1 |
 
-Both rows are met at every corner. loop_bandwidth has 13 % of room at ff_cold and 20 % at ss_hot, and phase_margin has 2.5 degrees at ss_hot, where the second and third poles sit lowest.
+Both rows are met at every corner. loop_bandwidth has 13 % of room at ff_cold and 20 % at ss_hot, and phase_margin has 2.5 degrees at ss_hot, where the second and third poles sit lowest. At the other temperature end within each process the bandwidth leaves the row's window, which the section Temperature crossings shows.
 
 ## Filter values
 
@@ -186,6 +186,19 @@ lock_time is met at every corner, with 1.6 us of room at ff_cold. It is 1.4 to 4
 | of which the bench's own Python (the discrete path mostly) | 16 | 17 | 16 |
 
 The budget is 300 a corner. The ring chain's five decks take 81 to 97 of these seconds.
+
+## Temperature crossings
+
+The locked corners tie each process to one temperature, but the pump's current comes from the beta multiplier and follows temperature strongly, so we also ran the bench at the other temperature end within each process (`signoff sim signoff/rawtide.toml model --corner tt --at temp=-40,100`, `--corner ss_hot --at temp=-40` and `--corner ff_cold --at temp=100`, 2026-12-21 at 0865601, whose benches are those of 1c561e1). These runs are outside CI.
+
+| Process and temperature | Icp (uA) | Bandwidth over N (MHz) | Least margin (deg) | Jitter (ps) | frac_spur (dBc) | lock_time (us) |
+|---|---|---|---|---|---|---|
+| ss, -40 C | 64.9 | 0.698 to 0.756 | 63.0 | 70.1 | -20.2 | 37.7 |
+| tt, -40 C | 79.9 | 0.744 to 0.844 | 62.4 | 60.7 | -30.5 | 35.4 |
+| tt, 100 C | 117.2 | 1.201 to 1.217 | 58.5 | 48.0 | -32.5 | 35.4 |
+| ff, 100 C | 151.7 | 1.250 to 1.346 | 59.0 | 38.5 | -25.8 | 38.3 |
+
+loop_bandwidth is missed at ss and -40 C (by 7 %), at tt and -40 C (by 0.8 %) and at ff and 100 C (by 1.2 %). Icp spans 2.34 over these runs while the ring's gain as a share of frequency hardly moves, so the bandwidth spans 1.93 against the row's window of 1.77, and no filter can meet both ends (the note Loop filter: the bandwidth leaves the row at the temperature crossings). The margin holds everywhere. The fix is a pump current that does not follow mobility with temperature, or the plan's pump current code.
 
 ## Planted fault
 
