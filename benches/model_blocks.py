@@ -247,8 +247,8 @@ def ring_runs(corner, folder, bands, tunes, periods, inject=None, cycles=RING_PE
 # impulse sensitivity
 ISF_KICKS = 20
 ISF_SPACING = 2
-# The fed ring takes about seven periods to settle at ss_hot (vring and the fixed share's
-# gate come up together), so the kicks start after twelve.
+# The fed ring takes about seven periods to settle at ss_hot, while vring is still rising, so
+# the kicks start after twelve.
 ISF_WARMUP = 12
 ISF_CHARGE = 1e-15
 ISF_WIDTH = 10e-12
