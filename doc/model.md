@@ -1,6 +1,6 @@
 # Phase-domain model
 
-The model predicts the loop's bandwidth, phase margin and random jitter, and its discrete-time path the lock time and fractional spurs, from parameters that the model bench measures on the schematic at the same corner, just before the model runs. The continuous-time part is model/continuous.py (loop gain, bandwidth, margin, lock points) and model/noise.py (phase noise by source and its jitter). model/discrete.py steps the plant (model/plant.py) one edge at a time around the logic's bit-exact reference (model/control.py). model/parameters.py holds the parameter set that every part reads. Every figure below comes from `signoff sim signoff/rawtide.toml model --corner CORNER`, each corner with its own output folder, on 2026-12-21 at commit 1c561e1 (tt from 08:31, ss_hot from 08:33, ff_cold from 08:35 UTC), run on the schematic decks of the redesigned ring, so each is a model figure with schematic parameters.
+The model predicts the loop's bandwidth, phase margin and random jitter, and its discrete-time path the lock time and fractional spurs, from parameters that the model bench measures on the schematic at the same corner, just before the model runs. The continuous-time part is model/continuous.py (loop gain, bandwidth, margin, lock points) and model/noise.py (phase noise by source and its jitter). model/discrete.py steps the plant (model/plant.py) one edge at a time around the logic's bit-exact reference (model/control.py). model/parameters.py holds the parameter set that every part reads. Every figure below comes from `signoff sim signoff/rawtide.toml model --corner CORNER`, each corner with its own output folder, on 2026-12-21 at commit 18ec1ec (tt from 08:53, ss_hot from 08:56, ff_cold from 08:58 UTC), run on the schematic decks of the redesigned ring, so each is a model figure with schematic parameters.
 
 ## Loop gain
 
@@ -72,7 +72,7 @@ Random jitter is an estimate. ngspice has no periodic noise analysis and its dev
 
 | Source | How it is measured | Transfer to the output phase |
 |---|---|---|
-| ring stages | impulse sensitivity h at ring1 from 20 kicks of 1 fC in one transient, and device noise from .noise with the three ring nodes frozen at 20 points of a cycle and vring held at its running level | 1 / (1 + G) |
+| ring stages | impulse sensitivity h at ring1 from 20 kicks of 1 fC in one transient, after twelve periods of settling, and device noise from .noise with the three ring nodes frozen at 20 points of a cycle and vring held at its running level | 1 / (1 + G) |
 | ring's feed: fixed share, control share, the ring's reference | .noise current into the held vring, with the ring's nodes at the last frozen point, times the ring's frequency change for 5 uA into vring either way | FM, 1 / (f (1 + G)) |
 | bias cell | the bias cell's devices in the same vring run, and in the pump's and filter's | as the path it takes |
 | pump, OTA and trim | .noise current into a held vctrl with both currents steered there, times the steering duty for white noise and its square for flicker | 2 pi N / Icp x G / (1 + G) |
@@ -85,25 +85,25 @@ The ring's feed is split by the device's place in the vco cell. The fixed share 
 
 | Corner, N = 16 | Total (ps) | Ring stages | Ring's reference | Fixed share | Control share | Bias cell | Pump | Filter | Reference path |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 53.4 | 3.3 | 52.5 | 8.7 | 1.8 | 2.6 | 0.41 | 0.73 | 0.56 |
-| ss_hot | 58.2 | 7.8 | 56.7 | 9.6 | 2.1 | 4.2 | 0.53 | 0.84 | 0.56 |
-| ff_cold | 49.7 | 3.7 | 48.8 | 8.0 | 1.4 | 2.2 | 0.34 | 0.63 | 0.82 |
+| tt | 53.5 | 3.7 | 52.5 | 8.7 | 1.8 | 2.6 | 0.41 | 0.73 | 0.56 |
+| ss_hot | 57.9 | 4.5 | 56.7 | 9.6 | 2.1 | 4.2 | 0.53 | 0.84 | 0.56 |
+| ff_cold | 49.7 | 3.8 | 48.8 | 8.0 | 1.4 | 2.2 | 0.34 | 0.63 | 0.82 |
 
 N = 16 is the worst ratio at every corner. The jitter row (15 ps) is missed by a factor of 3.3 to 3.9, and the ring's reference (vco_ref) gives nearly all of it. Its branch current is copied 44 times into the fixed share, which is about 90 % of the ring's current, and the ring's frequency follows that current (1.09 MHz/uA at tt, so about 0.7 % of frequency for 1 % of current). At 1 MHz the reference puts about 1.6e-10 A/rtHz into vring at tt, mostly from its OTA's load pair (XMN3, XMN4), the second branch's pfet (XMPB) and resistor (XR2), and the input pair. The RC on MPFIX's gate has its pole near 11 MHz, so it passes all of this. The loop suppresses it only below its bandwidth, so the output sits at -76 to -77 dBc/Hz from 200 kHz to 1 MHz at ss_hot (plot below).
 
-Without the reference, the model gives 9.8 ps at tt, 13.3 ps at ss_hot and 9.2 ps at ff_cold, of which the fixed share's own devices (MPFIX and the 3.6 kOhm on its gate) are the largest part. As what-ifs, worked out outside the bench from the same runs' parameter sets with the model's own functions:
+Without the reference, the model gives 10.0 ps at tt, 11.6 ps at ss_hot and 9.3 ps at ff_cold, of which the fixed share's own devices (MPFIX and the 3.6 kOhm on its gate) are the largest part. As what-ifs, worked out outside the bench from the same runs' parameter sets with the model's own functions:
 
 | Change to the ring's feed noise | tt (ps) | ss_hot (ps) | ff_cold (ps) |
 |---|---|---|---|
-| none | 53.4 | 58.2 | 49.7 |
-| reference's noise current halved | 28.0 | 31.3 | 26.1 |
-| reference's noise current a fifth | 14.4 | 17.4 | 13.4 |
-| reference and fixed share low-passed at 100 kHz | 12.7 | 15.5 | 11.7 |
-| reference and fixed share low-passed at 10 kHz | 5.0 | 9.4 | 4.8 |
+| none | 53.5 | 57.9 | 49.7 |
+| reference's noise current halved | 28.1 | 30.6 | 26.1 |
+| reference's noise current a fifth | 14.5 | 16.2 | 13.5 |
+| reference and fixed share low-passed at 100 kHz | 12.9 | 14.1 | 11.8 |
+| reference and fixed share low-passed at 10 kHz | 5.3 | 6.9 | 4.9 |
 
-So the row needs either a reference five (tt) to eight (ss_hot) times quieter at vring or, more simply, the fixed share's gate filtered well below the loop bandwidth. The ring stages' 3.3 to 7.8 ps show that the ring itself does not need more current.
+So the row needs either a reference four (ff_cold) to six (ss_hot) times quieter at vring or, more simply, the fixed share's gate filtered well below the loop bandwidth. The ring stages' 3.7 to 4.5 ps show that the ring itself does not need more current.
 
-![Output phase noise by source at ss_hot, N = 16, model, estimate, from signoff sim signoff/rawtide.toml model --corner ss_hot on 2026-12-21 at 1c561e1](plots/phase_noise.png)
+![Output phase noise by source at ss_hot, N = 16, model, estimate, from signoff sim signoff/rawtide.toml model --corner ss_hot on 2026-12-21 at 18ec1ec](plots/phase_noise.png)
 
 doc/plots/phase_noise.py draws this plot from the run folder's phase_noise.npz.
 
@@ -133,7 +133,7 @@ The ladder fit puts R3 near 90 kOhm and C3 near 0.2 pF, far from the drawn 19.1 
 
 The DTC table holds all 128 codes at each coarse setting. The chosen setting's bit weights and a bow that grows as the square of the switched load come from 11 codes. The other settings keep that shape, scaled to their own delays at codes 0 and 127, so the INL above is the model's and not the dtc bench's sweep. Each DTC run starts with one cycle at code 0, which we drop, because the first cycle after start-up reads about 1 ps long while the second already matches the third within 0.01 ps.
 
-The bbpd's offset is bisected in eight halvings of +-40 ps at the zero-offset code 64, read on the comparator's latch 4 ns after ref_dtc. Without mismatch it is -0.2 ps at tt, so the schematic alone hides the offset. With mismatch it reaches -24.7 ps at ss_hot, inside the trim's reach of more than 60 ps each way. The trim step is the change of the trim's own delay from code 0 to code 127 over 127. bbpd_jitter_s is the loop's own integrated jitter at N = 18.25 (48, 51 and 45 ps), because that is what the flop sees.
+The bbpd's offset is bisected in eight halvings of +-40 ps at the zero-offset code 64, read on the comparator's latch 4 ns after ref_dtc. Without mismatch it is -0.2 ps at tt, so the schematic alone hides the offset. With mismatch it reaches -24.7 ps at ss_hot, inside the trim's reach of more than 60 ps each way. The trim step is the change of the trim's own delay from code 0 to code 127 over 127. bbpd_jitter_s is the loop's own integrated jitter at N = 18.25 (48, 50 and 45 ps), because that is what the flop sees.
 
 ## One extraction for two benches
 
@@ -178,27 +178,27 @@ The loop's transistor runs are noiseless and nominal, so its model takes the bbp
 | worst spur (dBc), row frac_spur | -31.4 at 19 + 4093/4096 | -23.1 at 17 + 61/4096 | -23.1 at 19 + 4093/4096 |
 | worst spur among words that are not near-integer (dBc) | -44.3 at 16 + 1365/4096 | -43.5 at 19 + 3500/4096 | -45.9 at 18 + 2731/4096 |
 
-lock_time is met at every corner, with 1.6 us of room at ff_cold. It is 1.4 to 4.4 us longer than in the runs on the first-cut ring. frac_spur is met at tt by 1.4 dB and missed by about 7 dB at ss_hot and ff_cold, at near-integer words. Away from integers every corner has 13 dB or more of room. On the first-cut ring such misses were traced to the logic's calibration of near-integer words (the note Model: calibration ends far from the DTC's gain at ss_hot and ff_cold), and these runs were not traced again. The spur figures carry the bbpd's jitter of 45 to 51 ps, which comes from the same reference noise that the jitter row misses by.
+lock_time is met at every corner, with 1.6 us of room at ff_cold. It is 1.4 to 4.4 us longer than in the runs on the first-cut ring. frac_spur is met at tt by 1.4 dB and missed by about 7 dB at ss_hot and ff_cold, at near-integer words. Away from integers every corner has 13 dB or more of room. On the first-cut ring such misses were traced to the logic's calibration of near-integer words (the note Model: calibration ends far from the DTC's gain at ss_hot and ff_cold), and these runs were not traced again. The spur figures carry the bbpd's jitter of 45 to 50 ps, which comes from the same reference noise that the jitter row misses by.
 
 | CPU seconds, user and system | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| whole bench (/usr/bin/time around signoff sim) | 219 | 206 | 238 |
-| of which the bench's own Python (the discrete path mostly) | 16 | 17 | 16 |
+| whole bench (/usr/bin/time around signoff sim) | 232 | 237 | 270 |
+| of which the bench's own Python (the discrete path mostly) | 18 | 17 | 16 |
 
-The budget is 300 a corner. The ring chain's five decks take 81 to 97 of these seconds.
+The budget is 300 a corner. The ring chain's five decks take 92 to 109 of these seconds. At ff_cold the bench used 270 of its 300 s, on a machine shared with other runs.
 
 ## Temperature crossings
 
-The locked corners tie each process to one temperature, but the pump's current comes from the beta multiplier and follows temperature strongly, so we also ran the bench at the other temperature end within each process (`signoff sim signoff/rawtide.toml model --corner tt --at temp=-40,100`, `--corner ss_hot --at temp=-40` and `--corner ff_cold --at temp=100`, 2026-12-21 at 0865601, whose benches are those of 1c561e1). These runs are outside CI.
+The locked corners tie each process to one temperature, but the pump's current comes from the beta multiplier and follows temperature strongly, so we also ran the bench at the other temperature end within each process (`signoff sim signoff/rawtide.toml model --corner tt --at temp=-40,100`, `--corner ss_hot --at temp=-40` and `--corner ff_cold --at temp=100`, 2026-12-21 at 18ec1ec). These runs are outside CI.
 
 | Process and temperature | Icp (uA) | Bandwidth over N (MHz) | Least margin (deg) | Jitter (ps) | frac_spur (dBc) | lock_time (us) |
 |---|---|---|---|---|---|---|
 | ss, -40 C | 64.9 | 0.698 to 0.756 | 63.0 | 70.1 | -20.2 | 37.7 |
 | tt, -40 C | 79.9 | 0.744 to 0.844 | 62.4 | 60.7 | -30.5 | 35.4 |
-| tt, 100 C | 117.2 | 1.201 to 1.217 | 58.5 | 48.0 | -32.5 | 35.4 |
-| ff, 100 C | 151.7 | 1.250 to 1.346 | 59.0 | 38.5 | -25.8 | 38.3 |
+| tt, 100 C | 117.2 | 1.201 to 1.217 | 58.5 | 47.9 | -32.5 | 35.4 |
+| ff, 100 C | 151.7 | 1.250 to 1.346 | 59.0 | 38.3 | -25.8 | 38.3 |
 
-loop_bandwidth is missed at ss and -40 C (by 7 %), at tt and -40 C (by 0.8 %) and at ff and 100 C (by 1.2 %). Icp spans 2.34 over these runs while the ring's gain as a share of frequency hardly moves, so the bandwidth spans 1.93 against the row's window of 1.77, and no filter can meet both ends (the note Loop filter: the bandwidth leaves the row at the temperature crossings). The margin holds everywhere. The fix is a pump current that does not follow mobility with temperature, or the plan's pump current code.
+loop_bandwidth is missed at ss and -40 C (by 7 %), at tt and -40 C (by 0.8 %) and at ff and 100 C (by 1.2 %). Icp spans 2.34 over these runs while the ring's gain as a share of frequency hardly moves, so the bandwidth spans 1.93 against the row's window of 1.77, and no filter can meet both ends (the note Loop filter: the bandwidth leaves the row at the temperature crossings). The margin holds everywhere. The fix is a pump current that does not follow mobility with temperature, or the plan's pump current code. The lpf bench at the same four points (`signoff sim signoff/rawtide.toml lpf`, 2026-12-21, schematic) gives preset_us of 2.58 to 4.61 and hold_leak_pa of 1.8 to 6.6, so its rows hold there.
 
 ## Planted fault
 
@@ -208,7 +208,7 @@ tests/faults/lpf_c2_decimal.patch draws both halves of C2 146.3 um long in place
 
 - The frozen circuits are operating points at each instant, not the large-signal trajectory, so a dynamic node's memory between instants is not there.
 - vring is held in the frozen runs and in the V-to-I's AC run. The pole of vring's own node (its decoupling MIM against the ring's conductance, estimated far above the loop bandwidth) and the stages' noise that returns through vring are not in the estimate.
-- The ring's impulse sensitivity and frozen noise come from N = 18.25's band and lock point and serve the other ratios as well. At ss_hot the edge fit of the kick run leaves 360 fs rms against 48 to 56 fs at the other corners, so the stages' figure there is the least sure.
+- The ring's impulse sensitivity and frozen noise come from N = 18.25's band and lock point and serve the other ratios as well. The edge fit of the kick run leaves 44 to 53 fs rms.
 - The pump's OTA reaches vctrl only through charge sharing at the steering edges, which the static noise run does not see.
 - The frozen-edge formula counts a stage driven by a slow input, such as the sharpener's first stage on the DTC's ramp, more than once over, so the reference figure is an upper estimate. The PFD's dn path is taken equal to its up path.
 - Supply noise is not in the model.
