@@ -101,7 +101,7 @@ Without the reference, the model gives 10.0 ps at tt, 11.6 ps at ss_hot and 9.3 
 | reference and fixed share low-passed at 100 kHz | 12.9 | 14.1 | 11.8 |
 | reference and fixed share low-passed at 10 kHz | 5.3 | 6.9 | 4.9 |
 
-So the row needs either a reference four (ff_cold) to six (ss_hot) times quieter at vring or, more simply, the fixed share's gate filtered well below the loop bandwidth. The ring stages' 3.7 to 4.5 ps show that the ring itself does not need more current.
+So the row needs either a reference four (ff_cold) to six (ss_hot) times quieter at vring or, more simply, its noise filtered well below the loop bandwidth before it reaches MPFIX, for example by a much slower RC on MPFIX's gate. Note that the last two rows filter MPFIX's own channel noise as well, which a gate RC would not, so they are the best case. The ring stages' 3.7 to 4.5 ps show that the ring itself does not need more current.
 
 ![Output phase noise by source at ss_hot, N = 16, model, estimate, from signoff sim signoff/rawtide.toml model --corner ss_hot on 2026-12-21 at 18ec1ec](plots/phase_noise.png)
 
@@ -185,7 +185,7 @@ lock_time is met at every corner, with 1.6 us of room at ff_cold. It is 1.4 to 4
 | whole bench (/usr/bin/time around signoff sim) | 232 | 237 | 270 |
 | of which the bench's own Python (the discrete path mostly) | 18 | 17 | 16 |
 
-The budget is 300 a corner. The ring chain's five decks take 92 to 109 of these seconds. At ff_cold the bench used 270 of its 300 s, on a machine shared with other runs.
+The budget is 300 a corner, and ff_cold used 270 of it on a machine shared with other runs. The ring chain's five decks take 92 to 109 of these seconds.
 
 ## Temperature crossings
 
