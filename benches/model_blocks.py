@@ -144,6 +144,30 @@ def netlist_ports(netlist, cell):
     raise BlockError(f"{netlist}: no subcircuit {cell}")
 
 
+def vco_instances(netlist):
+    """Instance names, in lower case, of the ring's stages and of its reference inside the vco cell."""
+    found = {"stages": [], "reference": []}
+    inside = False
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "vco"]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside and words and words[0].lower().startswith("x"):
+            cell = [word for word in words[1:] if "=" not in word][-1]
+            if cell == "vco_stage":
+                found["stages"].append(words[0].lower())
+            elif cell == "vco_ref":
+                found["reference"].append(words[0].lower())
+    if not inside:
+        raise BlockError(f"{netlist}: no subcircuit vco")
+    if len(found["stages"]) != 3 or not found["reference"]:
+        raise BlockError(f"{netlist}: the vco cell has {len(found['stages'])} vco_stage instances and "
+                         f"{len(found['reference'])} vco_ref, not three and one")
+    return found
+
+
 # noise files
 def load_noise(path):
     """Per-device noise spectra of a wrdata file of the noise plot (squared densities).
@@ -188,23 +212,23 @@ def split_noise(frequency, total, flicker, white_at, flicker_from, flicker_to):
 
 
 # ring
-RING_SETTLE = 3e-9
+RING_SETTLE = 3.5e-9
 RING_PERIODS = 6
 BAND_COUNT = 16
 
 
-def ring_runs(corner, folder, bands, tunes, periods, vbn=None, vbp=None, cycles=RING_PERIODS):
+def ring_runs(corner, folder, bands, tunes, periods, inject=None, cycles=RING_PERIODS):
     """Frequency and ring power of each (band, vtune) run of benches/model_ring.sp.
 
-    Each run's time step is its period over 50, and the frequency it gives carries a bias of
-    a few tenths of a percent that depends on that step, so points that are compared (the
-    points of one band's curve) must share their period.
+    inject is a current into vring for each run. Each run's time step is its period over 50,
+    and the frequency it gives carries a bias of a few tenths of a percent that depends on
+    that step, so points that are compared (the points of one band's curve) must share their
+    period.
     """
     bands = np.asarray(bands, dtype=int)
     count = bands.size
     vectors = dict(run_bands=bands, run_tunes=tunes, run_periods=periods, run_cycles=np.full(count, cycles),
-                   run_vbn=np.zeros(count) if vbn is None else vbn,
-                   run_vbp=np.zeros(count) if vbp is None else vbp)
+                   run_inject=np.zeros(count) if inject is None else inject)
     deck = write_deck(corner, "model_ring.sp", folder, vectors=vectors, counts={"run_count": count})
     _, cpu = run_ngspice(deck)
     frequencies, powers = [], []
@@ -223,7 +247,9 @@ def ring_runs(corner, folder, bands, tunes, periods, vbn=None, vbp=None, cycles=
 # impulse sensitivity
 ISF_KICKS = 20
 ISF_SPACING = 2
-ISF_WARMUP = 6
+# The fed ring takes about seven periods to settle at ss_hot, while vring is still rising, so
+# the kicks start after twelve.
+ISF_WARMUP = 12
 ISF_CHARGE = 1e-15
 ISF_WIDTH = 10e-12
 # edges this soon after a kick still carry its amplitude disturbance
@@ -776,6 +802,19 @@ def filter_response(data):
     """Frequencies and the measured transimpedance from vctrl current to vtune."""
     frequency = np.asarray(data["frequency"], dtype=float)
     return frequency, data["t_real"] + 1j * data["t_imag"], data["z_real"] + 1j * data["z_imag"]
+
+
+def vtoi_response(data):
+    """Frequencies and the V-to-I's transfer from vtune to the ring's feed current, over its value
+    at the lowest frequency."""
+    try:
+        frequency = np.asarray(data["frequency"], dtype=float)
+        transfer = np.asarray(data["g_real"], dtype=float) + 1j * np.asarray(data["g_imag"], dtype=float)
+    except KeyError as error:
+        raise BlockError(f"the filter run wrote no {error.args[0]}") from None
+    if frequency.size < 2 or not np.all(np.isfinite(transfer)) or transfer[0] == 0:
+        raise BlockError("the V-to-I's transfer is empty, not a number or zero at its lowest frequency")
+    return frequency, transfer / transfer[0]
 
 
 def fit_ladder(frequency, transimpedance, guess):
