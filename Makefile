@@ -62,6 +62,14 @@ check: setup all
 	status=0; signoff run signoff/rawtide.toml || status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
+# the ring's current noise and its start-up at the three corners, one ngspice at a time
+.PHONY: ring-noise
+ring-noise: netlist
+	@for corner in tt ss_hot ff_cold; do \
+		$(PYTHON) -m benches.ring_noise --corner $$corner || exit 1; \
+		$(PYTHON) -m benches.ring_noise --corner $$corner --startup --out build/ring_noise/startup_$$corner || exit 1; \
+	done
+
 # the closed loop at tt with its lock transient plot
 # signoff sim keeps a command bench's output in the run's log until the bench ends, so we follow
 # that log while it runs and print signoff's rows after it. The plot is drawn whenever the settling

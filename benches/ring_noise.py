@@ -1,0 +1,289 @@
+"""Ring noise: current noise into vring by source, and the jitter it gives behind a 1 MHz high-pass."""
+
+import argparse
+import math
+import os
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from benches import measure
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches/ring_noise.sp"
+LIMITS = ROOT / "signoff/rawtide.limits.toml"
+CELLS = ("vco", "lpf", "bias", "outbuf", "div23_tspc")
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+
+STARTUP_DECK = ROOT / "benches/ring_startup.sp"
+STARTUP_RAMPS = ("1e-6", "10e-6")
+
+POINT = "alter vselect3 dc = 1\nalter vtune_source dc = 0.85\n"
+INJECT = 15e-6
+SETTLE = 4e-9
+BAND_LOW, BAND_HIGH = 10e3, 25e6
+LOOP_CORNER = 1e6
+
+# Each device goes to the first group whose prefix its name starts with.
+GROUPS = (
+    ("fixed share", ("xvco.xmpfix", "xvco.xrfilt", "xvco.xmpbypass", "xvco.xmpstartn", "xvco.xmnstartn",
+                     "xvco.xmnleak")),
+    ("reference", ("xvco.xref.",)),
+    ("control share", ("xvco.xmpctl", "xvco.xmpfbk", "xvco.xmnfol", "xvco.xrc", "xvco.xmpfb",
+                       "xvco.xmpsk", "xvco.xmnskd", "xvco.xmnsink")),
+    ("filter", ("xlpf.",)),
+    ("bias cell", ("xvco.xmpbias", "xbias.", "xload_cp")),
+)
+
+
+class NoiseError(RuntimeError):
+    """A run or a file that cannot give the ring's noise."""
+
+
+# corner header
+def corner_header(name, limits=LIMITS):
+    """Model includes, temperature and supply of one corner of the locked limits file."""
+    try:
+        corners = {corner["name"]: corner for corner in tomllib.loads(limits.read_text())["corner"]}
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        raise NoiseError(f"{limits}: no corner table ({error})") from error
+    if name not in corners:
+        raise NoiseError(f"{limits}: no corner {name}")
+    corner = corners[name]
+    process = corner["process"]
+    res = {"high": "high", "low": "low"}.get(corner.get("res"), "nom")
+    cap = {"high": "high", "low": "low"}.get(corner.get("cap"), "nom")
+    rescap_res = {"nom": "typical"}.get(res, res)
+    rescap_cap = {"nom": "typical"}.get(cap, cap)
+    lines = [f"* {name}"]
+    lines += [f".param {key}=1" for key in ("corner_factor", "process_mc_factor", "mismatch_factor")]
+    lines += [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0"]
+    files = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{res}.spice",
+             f"continuous/parameters_cap_{cap}.spice"]
+    files += [f"continuous/models_{part}.spice" for part in ("global", "fet", "bjt", "diodes", "resistors",
+                                                              "capacitors")]
+    files += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
+              f"rescap/res_{rescap_res}__cap_{rescap_cap}.spice",
+              f"rescap/res_{rescap_res}__cap_{rescap_cap}__lin.spice"]
+    for part in files:
+        if not (KIT / part).exists():
+            raise NoiseError(f"{KIT / part}: missing")
+        lines.append(f".include {KIT / part}")
+    lines += [f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    return "\n".join(lines) + "\n", float(corner["vdd"])
+
+
+def cell_netlist(folder, cells=ROOT / "build/netlist"):
+    parts = []
+    for cell in CELLS:
+        path = cells / f"{cell}.spice"
+        if not path.exists():
+            raise NoiseError(f"{path}: missing (make netlist)")
+        parts.append(path.read_text())
+    netlist = folder / "cells.spice"
+    netlist.write_text("\n".join(parts))
+    return netlist
+
+
+def run(corner, folder, band=8, vtune=0.85, cells=ROOT / "build/netlist", deck=DECK):
+    """Runs a deck at one corner and point; returns the ngspice CPU seconds."""
+    folder = folder.resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header, _ = corner_header(corner)
+    (folder / "header.spice").write_text(header)
+    netlist = cell_netlist(folder, cells)
+    title, body = deck.read_text().split("\n", 1)
+    body = body.replace("$ROOT", str(ROOT))
+    if deck == DECK:
+        if POINT not in body:
+            raise NoiseError(f"{deck}: no band 8 point to replace")
+        bits = [(band >> bit) & 1 for bit in range(4)]
+        point = "".join(f"alter vselect{bit} dc = {value}\n" for bit, value in enumerate(bits))
+        body = body.replace(POINT, point + f"alter vtune_source dc = {vtune}\n")
+    stem = deck.stem
+    (folder / f"{stem}.sp").write_text(f"{title} at {corner}, band {band}, vtune {vtune} V\n"
+                                       f".include {folder / 'header.spice'}\n.include {netlist}\n{body}")
+    with open(folder / f"{stem}.out", "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", f"{stem}.sp", "-o", f"{stem}.log"], cwd=folder,
+                                   stdout=output, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    log = folder / f"{stem}.log"
+    text = (log.read_text(errors="replace") if log.exists() else "") + (folder / f"{stem}.out").read_text()
+    errors = [line for line in text.splitlines()
+              if line.lstrip().lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
+    if os.waitstatus_to_exitcode(status) != 0 or errors:
+        raise NoiseError(f"ngspice failed on {folder / stem}.sp: {errors[0].strip() if errors else 'exit status'}")
+    return usage.ru_utime + usage.ru_stime
+
+
+# post
+def ring_frequency(path, vdd):
+    data = measure.load_columns(path, ("time", "vco_wave", "ring_wave"))
+    time = data["time"]
+    keep = time >= SETTLE
+    frequency = measure.frequency(time[keep], data["vco_wave"][keep], vdd / 2)
+    return frequency, float(np.mean(data["ring_wave"][keep]))
+
+
+def current_slope(frequency, frequency_up, frequency_down, current, inject=INJECT):
+    """(df/f) / (dI/I) from runs with inject into vring and out of it."""
+    if min(frequency, frequency_up, frequency_down, current) <= 0:
+        raise NoiseError("frequencies and the current must be positive")
+    slope = (frequency_up - frequency_down) / frequency / (2 * inject / current)
+    if slope <= 0:
+        raise NoiseError(f"the ring slowed down with more current (slope {slope:.3f}): runs swapped?")
+    return slope
+
+
+def group_of(device):
+    for name, prefixes in GROUPS:
+        if device.startswith(prefixes):
+            return name
+    return "ring and others"
+
+
+def load_spectra(path):
+    """Frequencies and each device's squared noise current (A^2/Hz) from the noise plot's wrdata."""
+    data = measure.load_wrdata(path)
+    frequency = data.pop("frequency", None)
+    if frequency is None:
+        raise NoiseError(f"{path}: no frequency column")
+    devices = {}
+    for name, values in data.items():
+        # a device's total is the vector that has a flicker part beside it
+        if not name.startswith("onoise") or not (name + ".1overf" in data or name + "_1overf" in data):
+            continue
+        device = name[len("onoise") + 1:]
+        if device[:2] in ("m.", "q.", "r."):
+            device = device[2:]
+        devices[device] = np.asarray(values, dtype=float)
+    if not devices:
+        raise NoiseError(f"{path}: no device spectra (run the noise analysis with a summary)")
+    if "onoise_spectrum" not in data:
+        raise NoiseError(f"{path}: no onoise_spectrum")
+    return np.asarray(frequency, dtype=float), devices, np.asarray(data["onoise_spectrum"], dtype=float)
+
+
+def jitter_s(frequency, relative, slope, low=BAND_LOW, high=BAND_HIGH, corner=LOOP_CORNER):
+    """rms jitter of relative current noise (1/Hz) behind a first-order high-pass at corner.
+
+    The ring's frequency moves by slope times the relative current, so its phase noise is
+    (slope f0)^2 relative / fm^2, and the jitter, that phase over 2 pi f0, does not depend on f0.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    relative = np.asarray(relative, dtype=float)
+    if not np.all(np.isfinite(relative)) or np.any(relative < 0):
+        raise NoiseError("noise density is negative or not a number")
+    if frequency[0] > low or frequency[-1] < high:
+        raise NoiseError(f"spectrum spans {frequency[0]:g} to {frequency[-1]:g} Hz, not {low:g} to {high:g}")
+    grid = np.geomspace(low, high, 2000)
+    density = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(np.maximum(relative, 1e-300))))
+    phase = slope**2 * density / (grid**2 + corner**2)
+    return math.sqrt(np.trapezoid(phase, grid)) / (2 * math.pi)
+
+
+def summarise(folder, vdd):
+    frequency, ring_mean = ring_frequency(folder / "ring_tran_0.txt", vdd)
+    frequency_up, _ = ring_frequency(folder / "ring_tran_15e-6.txt", vdd)
+    frequency_down, _ = ring_frequency(folder / "ring_tran_-15e-6.txt", vdd)
+    current = float(measure.load_columns(folder / "ring_op.txt", ("ring_current",))["ring_current"][0])
+    slope = current_slope(frequency, frequency_up, frequency_down, current)
+    spectrum, devices, total = load_spectra(folder / "ring_noise.txt")
+    groups = {}
+    for device, values in devices.items():
+        groups.setdefault(group_of(device), []).append((device, values))
+    result = {"frequency_hz": frequency, "vring_v": ring_mean, "current_a": current, "slope": slope,
+              "jitter_ps": jitter_s(spectrum, total / current**2, slope) * 1e12, "groups": {}}
+    for name, members in groups.items():
+        summed = sum(values for _, values in members)
+        worst = sorted(members, key=lambda item: -jitter_s(spectrum, item[1] / current**2, slope))[:3]
+        result["groups"][name] = {
+            "jitter_ps": jitter_s(spectrum, summed / current**2, slope) * 1e12,
+            "at_100k": float(np.sqrt(np.interp(1e5, spectrum, summed))),
+            "at_1m": float(np.sqrt(np.interp(1e6, spectrum, summed))),
+            "top": [(device, jitter_s(spectrum, values / current**2, slope) * 1e12) for device, values in worst]}
+    return result
+
+
+def settle_time(time, error, tolerance, after):
+    """First time from after on when |error| stays within tolerance; None if it never does."""
+    time = np.asarray(time, dtype=float)
+    outside = np.nonzero((np.abs(np.asarray(error, dtype=float)) > tolerance) & (time >= after))[0]
+    if outside.size == 0:
+        return after
+    if outside[-1] == time.size - 1:
+        return None
+    return float(time[outside[-1] + 1])
+
+
+def startup_summary(folder):
+    """Gate error of the fixed share after each ramp, as a share of its current."""
+    op = measure.load_columns(folder / "ring_startup_op.txt", ("gate_final", "fix_gm", "fix_current"))
+    final = float(op["gate_final"][0])
+    per_volt = float(op["fix_gm"][0] / abs(op["fix_current"][0]))
+    result = {}
+    for ramp in STARTUP_RAMPS:
+        data = measure.load_columns(folder / f"ring_startup_{ramp}.txt", ("time", "gate", "reference_gate", "start_n"))
+        time, error = data["time"], (data["gate"] - final) * per_volt
+        ramp_end = float(ramp)
+        last = time >= time[-1] - 10e-6
+        result[ramp] = {"reference_ripple_mv": float(np.ptp(data["reference_gate"][last]) * 1e3),
+                        "to_1pct": settle_time(time, error, 0.01, ramp_end),
+                        "to_0.1pct": settle_time(time, error, 0.001, ramp_end),
+                        "bypass_off": settle_time(time, data["start_n"] - data["start_n"].max(), 0.1, ramp_end),
+                        "at_end_pct": float(error[-1] * 100)}
+    return result
+
+
+def report(corner, result):
+    print(f"ring_noise {corner}: {result['frequency_hz'] / 1e9:.4f} GHz, vring {result['vring_v']:.3f} V, "
+          f"I {result['current_a'] * 1e6:.1f} uA, (df/f)/(dI/I) {result['slope']:.3f}, "
+          f"jitter {result['jitter_ps']:.2f} ps (schematic, estimate)")
+    for name, group in sorted(result["groups"].items(), key=lambda item: -item[1]["jitter_ps"]):
+        top = ", ".join(f"{device} {value:.2f}" for device, value in group["top"])
+        print(f"  {name:16s} {group['jitter_ps']:7.2f} ps  {group['at_100k'] * 1e12:8.2f} pA/rtHz at 100 kHz"
+              f"  {group['at_1m'] * 1e12:8.2f} at 1 MHz  ({top})")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--band", type=int, default=8)
+    parser.add_argument("--vtune", type=float, default=0.85)
+    parser.add_argument("--startup", action="store_true", help="run the start-up deck instead")
+    parser.add_argument("--out", type=Path)
+    parser.add_argument("--cells", type=Path, default=ROOT / "build/netlist", help="folder of the cells' netlists")
+    options = parser.parse_args(argv)
+    folder = options.out or ROOT / "build/ring_noise" / f"{options.corner}_b{options.band}_{options.vtune}"
+    if options.startup:
+        try:
+            seconds = run(options.corner, folder, cells=options.cells, deck=STARTUP_DECK)
+            result = startup_summary(folder)
+        except (NoiseError, measure.MeasureError) as error:
+            print(f"ring_startup: {error}", file=sys.stderr)
+            return 1
+        for ramp, figures in result.items():
+            times = ", ".join(f"{key} {figures[key] * 1e6:.2f}" if figures[key] is not None else f"{key} never"
+                              for key in ("to_1pct", "to_0.1pct", "bypass_off"))
+            print(f"ring_startup {options.corner}, {float(ramp) * 1e6:g} us ramp, us from the start: {times}, "
+                  f"{figures['at_end_pct']:+.4f} % at 40 us, pg ripple {figures['reference_ripple_mv']:.2f} mV "
+                  f"over the last 10 us (schematic)")
+        print(f"  ngspice CPU time {seconds:.1f} s")
+        return 0
+    try:
+        seconds = run(options.corner, folder, options.band, options.vtune, options.cells)
+        _, vdd = corner_header(options.corner)
+        result = summarise(folder, vdd)
+    except (NoiseError, measure.MeasureError) as error:
+        print(f"ring_noise: {error}", file=sys.stderr)
+        return 1
+    report(options.corner, result)
+    print(f"  ngspice CPU time {seconds:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,225 @@
+import math
+
+import numpy as np
+import pytest
+
+from benches import ring_noise
+from benches.measure import MeasureError
+from benches.ring_noise import NoiseError
+
+FREQUENCY = np.geomspace(1e3, 1e8, 51)
+
+
+def analytic_white(level, slope, low=1e4, high=25e6, corner=1e6):
+    integral = (math.atan(high / corner) - math.atan(low / corner)) / corner
+    return slope * math.sqrt(level * integral) / (2 * math.pi)
+
+
+def analytic_flicker(coefficient, slope, low=1e4, high=25e6, corner=1e6):
+    def primitive(f):
+        return math.log(f**2 / (f**2 + corner**2)) / (2 * corner**2)
+    return slope * math.sqrt(coefficient * (primitive(high) - primitive(low))) / (2 * math.pi)
+
+
+def write_noise(path, columns):
+    names = list(columns)
+    rows = zip(*(columns[name] for name in names))
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+
+
+# jitter
+def test_white_noise_gives_its_known_jitter():
+    level = 1e-15
+    jitter = ring_noise.jitter_s(FREQUENCY, np.full(FREQUENCY.size, level), 0.8)
+    assert jitter == pytest.approx(analytic_white(level, 0.8), rel=0.01)
+
+
+def test_flicker_noise_gives_its_known_jitter():
+    jitter = ring_noise.jitter_s(FREQUENCY, 1e-9 / FREQUENCY, 1.0)
+    assert jitter == pytest.approx(analytic_flicker(1e-9, 1.0), rel=0.01)
+
+
+def test_jitter_follows_the_slope_and_the_loop_corner():
+    white = np.full(FREQUENCY.size, 1e-15)
+    base = ring_noise.jitter_s(FREQUENCY, white, 1.0)
+    assert ring_noise.jitter_s(FREQUENCY, white, 2.0) == pytest.approx(2 * base, rel=1e-6)
+    assert ring_noise.jitter_s(FREQUENCY, white, 1.0, corner=2e6) < 0.8 * base
+
+
+def test_jitter_needs_the_whole_band():
+    with pytest.raises(NoiseError):
+        ring_noise.jitter_s(np.geomspace(1e5, 1e8, 31), np.full(31, 1e-15), 1.0)
+
+
+def test_jitter_refuses_negative_or_missing_density():
+    density = np.full(FREQUENCY.size, 1e-15)
+    density[10] = -1e-15
+    with pytest.raises(NoiseError):
+        ring_noise.jitter_s(FREQUENCY, density, 1.0)
+    density[10] = np.nan
+    with pytest.raises(NoiseError):
+        ring_noise.jitter_s(FREQUENCY, density, 1.0)
+
+
+# slope against current
+def test_current_slope_known_answer():
+    assert ring_noise.current_slope(1e9, 1.006e9, 0.994e9, 1e-3, inject=15e-6) == pytest.approx(0.4)
+
+
+def test_current_slope_refuses_swapped_runs():
+    with pytest.raises(NoiseError):
+        ring_noise.current_slope(1e9, 0.994e9, 1.006e9, 1e-3)
+
+
+def test_current_slope_refuses_a_missing_current():
+    with pytest.raises(NoiseError):
+        ring_noise.current_slope(1e9, 1.006e9, 0.994e9, 0.0)
+
+
+# noise files
+def test_spectra_take_device_totals_only(tmp_path):
+    path = tmp_path / "ring_noise.txt"
+    write_noise(path, {
+        "frequency": FREQUENCY,
+        "onoise.m.xvco.xmpfix.msky130_fd_pr__pfet_01v8_lvt": np.full(FREQUENCY.size, 4e-22),
+        "onoise.m.xvco.xmpfix.msky130_fd_pr__pfet_01v8_lvt.1overf": np.full(FREQUENCY.size, 3e-22),
+        "onoise.m.xvco.xmpfix.msky130_fd_pr__pfet_01v8_lvt.id": np.full(FREQUENCY.size, 1e-22),
+        "onoise_r.xvco.xrfilt1.x0.rbody": np.full(FREQUENCY.size, 1e-23),
+        "onoise_r.xvco.xrfilt1.x0.rbody_1overf": np.zeros(FREQUENCY.size),
+        "onoise_spectrum": np.full(FREQUENCY.size, 4.1e-22),
+    })
+    frequency, devices, total = ring_noise.load_spectra(path)
+    assert sorted(devices) == ["xvco.xmpfix.msky130_fd_pr__pfet_01v8_lvt", "xvco.xrfilt1.x0.rbody"]
+    assert devices["xvco.xmpfix.msky130_fd_pr__pfet_01v8_lvt"][0] == pytest.approx(4e-22)
+    assert total[0] == pytest.approx(4.1e-22)
+    assert frequency[-1] == pytest.approx(1e8)
+
+
+def test_spectra_without_devices_fail(tmp_path):
+    path = tmp_path / "ring_noise.txt"
+    write_noise(path, {"frequency": FREQUENCY, "onoise_spectrum": np.full(FREQUENCY.size, 1e-22)})
+    with pytest.raises(NoiseError):
+        ring_noise.load_spectra(path)
+
+
+def test_missing_or_garbled_noise_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        ring_noise.load_spectra(tmp_path / "absent.txt")
+    path = tmp_path / "garbled.txt"
+    path.write_text("frequency onoise_spectrum\n1e3 not-a-number\n")
+    with pytest.raises(MeasureError):
+        ring_noise.load_spectra(path)
+
+
+def test_devices_go_to_their_groups():
+    assert ring_noise.group_of("xvco.xmpfix.msky130_fd_pr__pfet_01v8_lvt") == "fixed share"
+    assert ring_noise.group_of("xvco.xrfilt3.x0.rbody") == "fixed share"
+    assert ring_noise.group_of("xvco.xref.xmn4.msky130_fd_pr__nfet_01v8") == "reference"
+    assert ring_noise.group_of("xvco.xmpctl.msky130_fd_pr__pfet_01v8_lvt") == "control share"
+    assert ring_noise.group_of("xbias.xmn_ref.msky130_fd_pr__nfet_01v8") == "bias cell"
+    assert ring_noise.group_of("xlpf.xr3.rbody") == "filter"
+    assert ring_noise.group_of("xvco.xstage1.xmp.msky130_fd_pr__pfet_01v8") == "ring and others"
+
+
+# start-up
+def test_settle_time_known_answer():
+    time = np.linspace(0, 10e-6, 101)
+    error = 0.05 * np.exp(-time / 1e-6)
+    settled = ring_noise.settle_time(time, error, 0.001, 1e-6)
+    assert settled == pytest.approx(1e-6 * math.log(50), abs=0.1e-6)
+
+
+def test_settle_time_sees_both_signs_and_never():
+    time = np.linspace(0, 10e-6, 101)
+    assert ring_noise.settle_time(time, -0.05 * np.exp(-time / 1e-6), 0.001, 0) == pytest.approx(
+        ring_noise.settle_time(time, 0.05 * np.exp(-time / 1e-6), 0.001, 0))
+    assert ring_noise.settle_time(time, np.full(time.size, 0.01), 0.001, 0) is None
+
+
+# corners
+def test_header_names_the_corner_and_its_kit_files():
+    header, vdd = ring_noise.corner_header("ss_hot")
+    assert vdd == pytest.approx(1.71)
+    assert ".temp 100" in header
+    assert "parameters_fet_ss.spice" in header and "res_high__cap_high.spice" in header
+
+
+def test_unknown_corner_or_missing_limits_fail(tmp_path):
+    with pytest.raises(NoiseError):
+        ring_noise.corner_header("nokit")
+    with pytest.raises(NoiseError):
+        ring_noise.corner_header("tt", limits=tmp_path / "absent.toml")
+
+
+# whole summaries on made-up run folders
+def write_ring_run(path, frequency, vring=1.1, vdd=1.8):
+    time = np.arange(0, 20e-9, 1 / (200 * frequency))
+    write_noise(path, {"time": time, "vco_wave": vdd / 2 * (1 + np.sin(2 * np.pi * frequency * time)),
+                       "ring_wave": np.full(time.size, vring)})
+
+
+def ring_folder(folder, up, down, current=6e-4, level=1e-15):
+    write_ring_run(folder / "ring_tran_0.txt", 1.0e9)
+    write_ring_run(folder / "ring_tran_15e-6.txt", up)
+    write_ring_run(folder / "ring_tran_-15e-6.txt", down)
+    write_noise(folder / "ring_op.txt", {"vdd": [1.8], "ring_current": [current]})
+    density = np.full(FREQUENCY.size, level * current**2)
+    write_noise(folder / "ring_noise.txt", {
+        "frequency": FREQUENCY,
+        "onoise.m.xvco.xmpfix.msky130_fd_pr__pfet_01v8_lvt": 0.75 * density,
+        "onoise.m.xvco.xmpfix.msky130_fd_pr__pfet_01v8_lvt.1overf": 0.5 * density,
+        "onoise.m.xvco.xref.xmn4.msky130_fd_pr__nfet_01v8": 0.25 * density,
+        "onoise.m.xvco.xref.xmn4.msky130_fd_pr__nfet_01v8.1overf": 0.1 * density,
+        "onoise_spectrum": density,
+    })
+
+
+def test_summary_known_answer(tmp_path):
+    ring_folder(tmp_path, up=1.02e9, down=0.98e9)
+    result = ring_noise.summarise(tmp_path, 1.8)
+    slope = 0.04 / (30e-6 / 6e-4)
+    assert result["slope"] == pytest.approx(slope, rel=0.01)
+    assert result["jitter_ps"] == pytest.approx(analytic_white(1e-15, slope) * 1e12, rel=0.02)
+    assert result["groups"]["fixed share"]["jitter_ps"] == pytest.approx(math.sqrt(0.75) * result["jitter_ps"], rel=1e-3)
+    assert result["groups"]["reference"]["jitter_ps"] == pytest.approx(0.5 * result["jitter_ps"], rel=1e-3)
+
+
+def test_summary_refuses_swapped_injection_runs(tmp_path):
+    ring_folder(tmp_path, up=0.98e9, down=1.02e9)
+    with pytest.raises(NoiseError):
+        ring_noise.summarise(tmp_path, 1.8)
+
+
+def test_summary_fails_without_its_operating_point(tmp_path):
+    ring_folder(tmp_path, up=1.02e9, down=0.98e9)
+    (tmp_path / "ring_op.txt").unlink()
+    with pytest.raises(MeasureError):
+        ring_noise.summarise(tmp_path, 1.8)
+
+
+def startup_folder(folder, frozen):
+    write_noise(folder / "ring_startup_op.txt",
+                {"supply": [1.8], "gate_final": [0.96], "fix_gm": [3.5e-3], "fix_current": [-6e-4]})
+    time = np.linspace(0, 40e-6, 4001)
+    for ramp in ring_noise.STARTUP_RAMPS:
+        end = float(ramp)
+        gate = 0.96 + 0.1 * np.exp(-np.maximum(time - end, 0) / 1e-6) + frozen
+        start_n = np.where(time > end + 8e-6, 1.8, 0.0)
+        write_noise(folder / f"ring_startup_{ramp}.txt",
+                    {"time": time, "gate": gate, "reference_gate": np.full(time.size, 0.96), "start_n": start_n})
+
+
+def test_startup_known_answer(tmp_path):
+    startup_folder(tmp_path, frozen=2e-5)
+    per_volt = 3.5e-3 / 6e-4
+    result = ring_noise.startup_summary(tmp_path)["1e-6"]
+    # 0.1 V of error decays below 1 % of the current at ln(0.1 per_volt / 0.01) time constants
+    assert result["to_1pct"] == pytest.approx(1e-6 + 1e-6 * math.log(0.1 * per_volt / 0.01), abs=0.02e-6)
+    assert result["bypass_off"] == pytest.approx(9e-6, abs=0.02e-6)
+    assert result["at_end_pct"] == pytest.approx(2e-5 * per_volt * 100, rel=0.01)
+    assert result["reference_ripple_mv"] == pytest.approx(0.0)
+
+
+def test_startup_that_never_settles_says_so(tmp_path):
+    startup_folder(tmp_path, frozen=5e-4)
+    assert ring_noise.startup_summary(tmp_path)["1e-6"]["to_0.1pct"] is None
