@@ -39,15 +39,124 @@ C {devices/lab_pin.sym} -380 -630 0 1 {name=l9 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -420 -600 0 0 {name=l10 sig_type=std_logic lab=pg_filtered}
 C {devices/lab_pin.sym} -380 -570 0 1 {name=l11 sig_type=std_logic lab=vring}
 C {devices/lab_pin.sym} -380 -600 0 1 {name=l12 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} -700 -600 0 0 {name=RFILT W=1 L=10 model=res_high_po spiceprefix=X mult=1}
-T {3.6 kOhm; with CFILT a pole near 11 MHz, which keeps ring kickback out of the reference loop} -675 -610 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} -700 -630 0 0 {name=l13 sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} -700 -570 0 0 {name=l14 sig_type=std_logic lab=pg_filtered}
-C {devices/lab_pin.sym} -720 -600 0 0 {name=l15 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -700 -300 0 0 {name=CFILT model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
-T {4 pF to vdd, so the gate follows supply steps} -675 -310 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} -700 -330 0 0 {name=l16 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -700 -270 0 0 {name=l17 sig_type=std_logic lab=pg_filtered}
+T {fixed share's gate filter} -1300 -1760 0 0 0.4 0.4 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} -1300 -1600 0 0 {name=RFILT1 L=500 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {4 MOhm in eight segments; with the 28 pF a pole near 1.4 kHz} -1275 -1610 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -1300 -1630 0 0 {name=l301 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} -1300 -1570 0 0 {name=l302 sig_type=std_logic lab=filter1}
+C {devices/lab_pin.sym} -1320 -1600 0 0 {name=l303 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} -1100 -1600 0 0 {name=RFILT2 L=500 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {as RFILT1} -1075 -1610 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -1100 -1630 0 0 {name=l304 sig_type=std_logic lab=filter1}
+C {devices/lab_pin.sym} -1100 -1570 0 0 {name=l305 sig_type=std_logic lab=filter2}
+C {devices/lab_pin.sym} -1120 -1600 0 0 {name=l306 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} -900 -1600 0 0 {name=RFILT3 L=500 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {as RFILT1} -875 -1610 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -900 -1630 0 0 {name=l307 sig_type=std_logic lab=filter2}
+C {devices/lab_pin.sym} -900 -1570 0 0 {name=l308 sig_type=std_logic lab=filter3}
+C {devices/lab_pin.sym} -920 -1600 0 0 {name=l309 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} -700 -1600 0 0 {name=RFILT4 L=500 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {as RFILT1} -675 -1610 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -700 -1630 0 0 {name=l310 sig_type=std_logic lab=filter3}
+C {devices/lab_pin.sym} -700 -1570 0 0 {name=l311 sig_type=std_logic lab=filter4}
+C {devices/lab_pin.sym} -720 -1600 0 0 {name=l312 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} -500 -1600 0 0 {name=RFILT5 L=500 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {as RFILT1} -475 -1610 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -500 -1630 0 0 {name=l313 sig_type=std_logic lab=filter4}
+C {devices/lab_pin.sym} -500 -1570 0 0 {name=l314 sig_type=std_logic lab=filter5}
+C {devices/lab_pin.sym} -520 -1600 0 0 {name=l315 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} -300 -1600 0 0 {name=RFILT6 L=500 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {as RFILT1} -275 -1610 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -300 -1630 0 0 {name=l316 sig_type=std_logic lab=filter5}
+C {devices/lab_pin.sym} -300 -1570 0 0 {name=l317 sig_type=std_logic lab=filter6}
+C {devices/lab_pin.sym} -320 -1600 0 0 {name=l318 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} -100 -1600 0 0 {name=RFILT7 L=500 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {as RFILT1} -75 -1610 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -100 -1630 0 0 {name=l319 sig_type=std_logic lab=filter6}
+C {devices/lab_pin.sym} -100 -1570 0 0 {name=l320 sig_type=std_logic lab=filter7}
+C {devices/lab_pin.sym} -120 -1600 0 0 {name=l321 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 100 -1600 0 0 {name=RFILT8 L=500 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {as RFILT1} 125 -1610 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 100 -1630 0 0 {name=l322 sig_type=std_logic lab=filter7}
+C {devices/lab_pin.sym} 100 -1570 0 0 {name=l323 sig_type=std_logic lab=pg_filtered}
+C {devices/lab_pin.sym} 80 -1600 0 0 {name=l324 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1300 -1400 0 0 {name=CFILT1 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+T {4 pF to vdd, so the gate follows supply steps} -1275 -1410 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -1300 -1430 0 0 {name=l325 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -1300 -1370 0 0 {name=l326 sig_type=std_logic lab=pg_filtered}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1100 -1400 0 0 {name=CFILT2 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+T {as CFILT1} -1075 -1410 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -1100 -1430 0 0 {name=l327 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -1100 -1370 0 0 {name=l328 sig_type=std_logic lab=pg_filtered}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -900 -1400 0 0 {name=CFILT3 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+T {as CFILT1} -875 -1410 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -900 -1430 0 0 {name=l329 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -900 -1370 0 0 {name=l330 sig_type=std_logic lab=pg_filtered}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -700 -1400 0 0 {name=CFILT4 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+T {as CFILT1} -675 -1410 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -700 -1430 0 0 {name=l331 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -700 -1370 0 0 {name=l332 sig_type=std_logic lab=pg_filtered}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -500 -1400 0 0 {name=CFILT5 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+T {as CFILT1} -475 -1410 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -500 -1430 0 0 {name=l333 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -500 -1370 0 0 {name=l334 sig_type=std_logic lab=pg_filtered}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -1400 0 0 {name=CFILT6 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+T {as CFILT1} -275 -1410 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -300 -1430 0 0 {name=l335 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -300 -1370 0 0 {name=l336 sig_type=std_logic lab=pg_filtered}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -100 -1400 0 0 {name=CFILT7 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+T {as CFILT1} -75 -1410 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -100 -1430 0 0 {name=l337 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -100 -1370 0 0 {name=l338 sig_type=std_logic lab=pg_filtered}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1300 -1200 0 0 {name=CPG1 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+T {8 pF to vdd on pg, the load that keeps the reference loop stable now that MPFIX sits behind the filter} -1275 -1210 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -1300 -1230 0 0 {name=l400 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -1300 -1170 0 0 {name=l401 sig_type=std_logic lab=pg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1100 -1200 0 0 {name=CPG2 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+T {as CPG1} -1075 -1210 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -1100 -1230 0 0 {name=l402 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -1100 -1170 0 0 {name=l403 sig_type=std_logic lab=pg}
+T {filter bypass at power-up} 500 -1560 0 0 0.4 0.4 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -1400 0 0 {name=CSTART model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+T {2 pF; start follows a supply ramp up} 625 -1410 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 600 -1430 0 0 {name=l226 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 600 -1370 0 0 {name=l227 sig_type=std_logic lab=start}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -1200 0 0 {name=MNLEAK W=1 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {about 0.16 uA from the sink mirror, so start falls below the inverter's threshold some 6 us after the ramp} 645 -1210 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 620 -1230 0 1 {name=l228 sig_type=std_logic lab=start}
+C {devices/lab_pin.sym} 580 -1200 0 0 {name=l229 sig_type=std_logic lab=sink_bias}
+C {devices/lab_pin.sym} 620 -1170 0 1 {name=l230 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 -1200 0 1 {name=l231 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -1400 0 0 {name=MPSTARTN W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {start inverter; a strong pull-up holds start_n high, so the bypass stays off while ngspice steps gmin towards the operating point} 945 -1410 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 920 -1430 0 1 {name=l232 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 880 -1400 0 0 {name=l233 sig_type=std_logic lab=start}
+C {devices/lab_pin.sym} 920 -1370 0 1 {name=l234 sig_type=std_logic lab=start_n}
+C {devices/lab_pin.sym} 920 -1400 0 1 {name=l235 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -1200 0 0 {name=MNSTARTN W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {weak pull-down, so start_n falls only while start is near vdd} 945 -1210 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 920 -1230 0 1 {name=l236 sig_type=std_logic lab=start_n}
+C {devices/lab_pin.sym} 880 -1200 0 0 {name=l237 sig_type=std_logic lab=start}
+C {devices/lab_pin.sym} 920 -1170 0 1 {name=l238 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 920 -1200 0 1 {name=l239 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -1400 0 0 {name=MPBYPASS W=2 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {about 20 kOhm while start_n is low; its channel charge at turn-off moves the gate by about 0.1 mV} 1245 -1410 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1220 -1430 0 1 {name=l240 sig_type=std_logic lab=pg_filtered}
+C {devices/lab_pin.sym} 1180 -1400 0 0 {name=l241 sig_type=std_logic lab=start_n}
+C {devices/lab_pin.sym} 1220 -1370 0 1 {name=l242 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 1220 -1400 0 1 {name=l243 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 -300 0 0 {name=MPFB W=6 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -188,8 +188,8 @@ C {devices/lab_pin.sym} 420 570 0 1 {name=l69 sig_type=std_logic lab=ota_out}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l70 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 420 630 0 1 {name=l71 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 600 0 1 {name=l72 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 400 0 0 {name=CC model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
-T {dominant pole of the reference loop} 725 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 400 0 0 {name=CC model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+T {dominant pole of the reference loop, 1 pF; 128 fF let the loop ring at ff_cold once pg carried its own 8 pF} 725 390 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 700 370 0 0 {name=l73 sig_type=std_logic lab=ota_out}
 C {devices/lab_pin.sym} 700 430 0 0 {name=l74 sig_type=std_logic lab=vss}
 T {start-up} 1000 40 0 0 0.4 0.4 {}
