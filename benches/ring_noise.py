@@ -22,6 +22,9 @@ STARTUP_DECK = ROOT / "benches/ring_startup.sp"
 STARTUP_RAMPS = ("1e-6", "10e-6")
 
 POINT = "alter vselect3 dc = 1\nalter vtune_source dc = 0.85\n"
+# signoff's own start-up file: the kit's models read differently without hsa behaviour
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+
 INJECT = 15e-6
 SETTLE = 4e-9
 BAND_LOW, BAND_HIGH = 10e3, 25e6
@@ -106,8 +109,11 @@ def run(corner, folder, band=8, vtune=0.85, cells=ROOT / "build/netlist", deck=D
     stem = deck.stem
     (folder / f"{stem}.sp").write_text(f"{title} at {corner}, band {band}, vtune {vtune} V\n"
                                        f".include {folder / 'header.spice'}\n.include {netlist}\n{body}")
+    (folder / "spice").mkdir(exist_ok=True)
+    (folder / "spice/.spiceinit").write_text(SPICEINIT)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder / "spice"))
     with open(folder / f"{stem}.out", "w") as output:
-        process = subprocess.Popen(["ngspice", "-b", f"{stem}.sp", "-o", f"{stem}.log"], cwd=folder,
+        process = subprocess.Popen(["ngspice", "-b", f"{stem}.sp", "-o", f"{stem}.log"], cwd=folder, env=environment,
                                    stdout=output, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
     log = folder / f"{stem}.log"

@@ -3,8 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from benches import ring_noise
+from benches import ring_hold, ring_noise
 from benches.measure import MeasureError
+from benches.ring_hold import HoldError
 from benches.ring_noise import NoiseError
 
 FREQUENCY = np.geomspace(1e3, 1e8, 51)
@@ -223,3 +224,56 @@ def test_startup_known_answer(tmp_path):
 def test_startup_that_never_settles_says_so(tmp_path):
     startup_folder(tmp_path, frozen=5e-4)
     assert ring_noise.startup_summary(tmp_path)["1e-6"]["to_0.1pct"] is None
+
+
+# band hold from the osc tables
+
+
+def hold_table(shift=0.0):
+    """16 bands 5.2 % apart, 15 %/V of gain about 0.85 V, all moved by shift (a share)."""
+    curves = {}
+    for band in range(16):
+        centre = 0.6e9 * 1.052**band * (1 + shift)
+        curves[band] = [(vtune, centre * (1 + 0.15 * (vtune - 0.85))) for vtune in (0.4, 0.5, 0.85, 1.2, 1.3)]
+    return curves
+
+
+def hold_tables(shift_cold, shift_hot):
+    tables = {}
+    for temp, shift in ((-40.0, shift_cold), (100.0, shift_hot)):
+        for vdd in ring_hold.SUPPLIES:
+            tables[temp, vdd] = hold_table(shift)
+    return tables
+
+
+def test_hold_known_answer():
+    # a ring 1.5 % slower when hot: a band chosen cold needs 0.1 V more when hot
+    cases = ring_hold.hold_cases(hold_tables(0.0, -0.015), 1.8)
+    worst = min(cases, key=lambda case: case[0])
+    shifts = [case[5] - 0.85 - (case[1] / (0.6e9 * 1.052**case[4]) - 1) / 0.15 for case in cases
+              if case[2][0] == -40.0 and case[3][0] == 100.0]
+    assert max(abs(shift - 0.1) for shift in shifts) < 0.01
+    assert worst[0] < 0.45 - 0.1 + 0.01
+
+
+def test_hold_worst_in_both_orders():
+    slow_hot = min(ring_hold.hold_cases(hold_tables(0.0, -0.015), 1.8), key=lambda case: case[0])
+    slow_cold = min(ring_hold.hold_cases(hold_tables(-0.015, 0.0), 1.8), key=lambda case: case[0])
+    assert slow_hot[0] == pytest.approx(slow_cold[0], abs=0.01)
+    assert slow_hot[2][0] == -40.0 and slow_cold[2][0] == 100.0
+
+
+def test_hold_table_errors(tmp_path):
+    with pytest.raises(HoldError):
+        ring_hold.read_table(tmp_path / "absent.txt")
+    path = tmp_path / "osc_table.txt"
+    path.write_text("# band vtune_v frequency_ghz\n0 0.85 0.8\n")
+    with pytest.raises(HoldError):
+        ring_hold.read_table(path)
+    path.write_text("0 0.85 fast\n")
+    with pytest.raises(HoldError):
+        ring_hold.read_table(path)
+    tables = hold_tables(0.0, 0.0)
+    del tables[-40.0, 1.8]
+    with pytest.raises(HoldError):
+        ring_hold.hold_cases(tables, 1.8)
