@@ -118,14 +118,14 @@ C {devices/lab_pin.sym} -1100 -1230 0 0 {name=l402 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -1100 -1170 0 0 {name=l403 sig_type=std_logic lab=pg}
 T {filter bypass at power-up} 500 -1560 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -1400 0 0 {name=CSTART model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
-T {2 pF; start follows a supply ramp up} 625 -1410 0 0 0.2 0.2 {}
+T {2 pF; lifts start with a supply ramp, and with MNLEAK sets how long the bypass stays on} 625 -1410 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 600 -1430 0 0 {name=l226 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 600 -1370 0 0 {name=l227 sig_type=std_logic lab=start}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -1200 0 0 {name=MNLEAK W=1 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {about 0.16 uA from the sink mirror, so start falls below the inverter's threshold some 6 us after the ramp} 645 -1210 0 0 0.2 0.2 {}
+T {long copy of the sink diode, a fraction of a uA; the bypass opens 10 to 14 us after a 1 us ramp} 645 -1210 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 -1230 0 1 {name=l228 sig_type=std_logic lab=start}
 C {devices/lab_pin.sym} 580 -1200 0 0 {name=l229 sig_type=std_logic lab=sink_bias}
 C {devices/lab_pin.sym} 620 -1170 0 1 {name=l230 sig_type=std_logic lab=vss}
@@ -152,7 +152,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -1400 0 0 {name=MPBYPASS W=2 L=0.5 nf=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {about 20 kOhm while start_n is low; its channel charge at turn-off moves the gate by about 0.1 mV} 1245 -1410 0 0 0.2 0.2 {}
+T {lvt for overdrive at pg's level; 2 um wide, so pg_filtered is within 0.1 % of its current 3.5 to 6 us into a 1 us ramp} 1245 -1410 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1220 -1430 0 1 {name=l240 sig_type=std_logic lab=pg_filtered}
 C {devices/lab_pin.sym} 1180 -1400 0 0 {name=l241 sig_type=std_logic lab=start_n}
 C {devices/lab_pin.sym} 1220 -1370 0 1 {name=l242 sig_type=std_logic lab=pg}

@@ -1,6 +1,6 @@
 # Ring oscillator
 
-The ring (cell vco) is three plain inverters on an internal supply node, vring, which is fed a current rather than a voltage. A current-fed ring settles at the vring where its inverters draw exactly that current, so its frequency is set by the current and the node capacitance, and the supply pin does not enter. We feed it two currents: a fixed share from a bandgap-type reference inside the cell, whose temperature slope cancels the ring's own, and a control share from vtune through a flipped-follower V-to-I. Both are referred to res_high_po, so the gain as a share of frequency (Kvco/f) does not follow the resistor corner. Each ring node carries a fixed MIM and 15 graded band MIMs, and an AC-coupled restorer brings ring3 to full-swing CMOS at vco_out.
+The ring (cell vco) is three plain inverters on an internal supply node, vring, which is fed a current rather than a voltage. A current-fed ring settles at the vring where its inverters draw exactly that current, so its frequency is set by the current and the node capacitance, and the supply pin does not enter. We feed it two currents: a fixed share from a bandgap-type reference inside the cell, whose temperature slope cancels the ring's own, and a control share from vtune through a flipped-follower V-to-I. Both are referred to res_high_po, so the gain as a share of frequency (Kvco/f) does not follow the resistor corner. The fixed share's gate is low-passed at about 1.4 kHz, far below the loop's 1 MHz, because the ring's frequency follows its current and the loop cannot correct noise on that current above its bandwidth. Each ring node carries a fixed MIM and 15 graded band MIMs, and an AC-coupled restorer brings ring3 to full-swing CMOS at vco_out.
 
 The first cut's problems were a gain that followed the corner (band gaps at ss_hot), 33 % of drift from -40 to 100 C at a fixed band and vtune, and 62 %/V of supply pushing. The redesign holds a band by its own compensation, with no slow tuning path.
 
@@ -20,22 +20,38 @@ The port list is the first cut's.
 
 The ring draws a current I from vring, and at a fixed current it runs roughly as I^0.75 (exploratory decks, tt). The current has two parts.
 
-- The fixed share (MPFIX, 44 units of the reference branch, about 530 uA at tt) copies the branch current of a Banba reference: two pnp branches (1 and 8 units) whose voltages an error amplifier holds equal, with 12.7 kOhm for the PTAT part and 72 kOhm for the CTAT part. The branch current is 14.2 uA at tt and falls by 14 % from -40 to 100 C (11.5 to 14 % at the three processes, operating point).
-- The control share (MPCTL, 56 uA at tt and 0.85 V) copies the current of RC (7.4 kOhm), across which a flipped follower puts vtune less one Vgs.
+- The fixed share (MPFIX, 44 units of the reference branch, about 620 uA at tt with band 8 at 0.85 V) copies, through the gate filter, the branch current of a Banba reference: two pnp branches (1 and 8 units) whose voltages an error amplifier holds equal, with 12.7 kOhm for the PTAT part and 72 kOhm for the CTAT part. The branch current is 14.2 uA at tt and falls by 14 % from -40 to 100 C (11.5 to 14 % at the three processes, operating point).
+- The control share (MPCTL, 60 uA at tt and 0.85 V) copies the current of RC (7.4 kOhm), across which a flipped follower puts vtune less one Vgs.
 
 By the sizes, a ring node carries about 195 fF at band 15 and twice that at band 0. The fixed MIM (5.5 um square, 64 fF) is a third of it at band 15, and the MIMs together are two thirds at band 0. The rest is the inverters' gates and junctions, the 12 fF wire estimate and the off band switches.
 
-Both currents go as one over the sheet resistance of res_high_po, so the gain Kvco/f, which is the control share's slope over the total current, does not move with the resistor corner. It comes out at 14.6 to 15.7 %/V at the three corners, about 139 MHz/V at 912.5 MHz at tt.
+Both currents go as one over the sheet resistance of res_high_po, so the gain Kvco/f, which is the control share's slope over the total current, does not move with the resistor corner. It comes out at 14.7 to 15.8 %/V at the three corners, about 139 MHz/V at 912.5 MHz at tt.
 
 At a fixed current a ring with these devices speeds up by about 5 % from -40 to 100 C, alike at the three processes (a test ring at 700 uA; with low-Vt pfets it slowed down by 7 to 9 % and varied more with the process, see the failure note on that). The copies do not follow the branch current exactly: vring falls from 1.18 to 1.01 V over the range at tt, which gives MPFIX more output current, and the control share grows as the follower's Vgs falls. The R1/R2 mix was set on the whole ring, and what remains at band 8 and 0.85 V is 0.6 % or less from -40 to 100 C (the table under Drift and band hold).
 
 Supply rejection comes from the current feed. The inverters' nfets are low-Vt, which holds vring between 0.96 and 1.24 V over the bands, vtune and the corners' temperature and supply ends, so the pfet copies keep at least 0.47 V at 1.71 V and stay in saturation. The reference has its own error amplifier. The band decoder, the band switches' gates and the restorer are on vdd, but none of them sets the frequency.
 
+## The fixed share's gate filter
+
+The reference's output pg reaches MPFIX's gate (pg_filtered) through eight res_high_po segments, each 0.35 um by 500 um (RFILT1 to RFILT8, 4 MOhm in all at tt), and pg_filtered carries 28 pF of MIM to vdd (CFILT1 to CFILT7, 45 um square each). That puts the pole near 1.4 kHz at tt, and it moves with the resistor corner. The capacitors go to vdd, so the gate follows supply steps and MPFIX's Vgs holds. No DC current flows in the resistor, so the operating point is the one the ring had with its gate on pg. The chain's inner nodes are filter1 to filter7.
+
+The filter trades two noises. Below its pole it passes the reference's noise, and above it the resistor's own thermal noise on the gate falls as sqrt(4kT/R) / (2 pi f C). MPFIX runs at a gm over I of about 5.7 per volt, so every 1 nV/rtHz on its gate is 5.7 ppm/rtHz of relative current. For a given pole a larger C gives less noise, and the resistor's share of the jitter goes as 1/sqrt(R C^2). With 4 MOhm and 28 pF that share is about 2 ps (Noise, below). The resistor is res_high_po and not the denser res_xhigh_po, whose model broke the osc bench and hid its own noise (see that failure note).
+
+### Power-up bypass
+
+The filter's time constant is about 110 us, longer than the 40 us the specification allows for lock from power-up, so MPBYPASS (an lvt pfet, 2 um by 0.5 um) shorts the resistor chain while start_n is low. At power-up CSTART (2 pF of MIM to vdd) lifts the node start with the supply, and MNLEAK, a 1 um by 16 um copy of the sink diode, slowly discharges it. Once start falls below the inverter's threshold, start_n goes high and the bypass opens. The inverter's pull-up is strong (4 um by 0.15 um) so that start_n stays high, and the bypass off, while ngspice steps gmin towards an operating point. With a weak pull-up the divider bench lost its operating point at ff_cold (see that failure note).
+
+The bypass needs a supply ramp fast enough to lift start. The start-up deck covers 1 us and 10 us ramps. A ramp much slower than 10 us would leave the bypass off, and the ring would then take about 0.5 ms to reach its frequency.
+
+### The reference loop
+
+MPFIX's gate used to load pg. Behind the filter it does not, and the reference loop oscillated after a supply ramp (failure note on the reference loop). pg now carries 8 pF of MIM to vdd (CPG1 and CPG2), and the error amplifier's compensation capacitor CC is 1 pF (22 um square) instead of 128 fF. The start-up deck shows no ripple on pg over its last 10 us at any of the three corners after either ramp.
+
 ## Bands
 
-Band k's capacitor is on while the band code is below k, so band 15 has all 15 off. The MIMs run from 2.04 um square (C15) to 2.89 um (C1), sized in simulation (tt, 0.85 V) for equal steps of 5.2 %, which is 15 steps of 2.13 in frequency. Each sits on a 0.5 um band switch to vss. With 14.6 to 15.7 %/V of gain a band spans 14 to 15 % over 0.4 to 1.3 V, so adjacent bands overlap by 53 % or more at every corner and at both temperature and supply ends.
+Band k's capacitor is on while the band code is below k, so band 15 has all 15 off. The MIMs run from 2.04 um square (C15) to 2.89 um (C1), sized in simulation (tt, 0.85 V) for equal steps of 5.2 %, which is 15 steps of 2.13 in frequency. Each sits on a 0.5 um band switch to vss. With 14.7 to 15.8 %/V of gain a band spans 14 to 15 % over 0.4 to 1.3 V, so adjacent bands overlap by 53 % or more at every corner and at both temperature and supply ends.
 
-The range is centred so that both process ends cover 0.8 to 1.0 GHz at both temperature and supply ends: ss at -40 C reaches 1.077 GHz at 1.71 V, and ff at 100 C comes down to 0.763 GHz at 1.89 V.
+The range is centred so that both process ends cover 0.8 to 1.0 GHz at both temperature and supply ends: ss at -40 C reaches 1.078 GHz at 1.71 V, and ff at 100 C comes down to 0.763 GHz at 1.89 V.
 
 ## Restorer
 
@@ -43,47 +59,92 @@ ring3 drives a 20 fF MIM into an inverter biased at its own threshold by a 100 k
 
 ## Results
 
-From the osc bench (`signoff sim signoff/rawtide.toml osc --corner CORNER`), schematic, 2026-12-21. Kvco/f is the middle band's at 0.85 V, and the spread is that of every band's own gain between 0.5 and 1.2 V.
+From the osc bench (`signoff sim signoff/rawtide.toml osc --corner CORNER`), schematic, 2026-12-21, run on the ring with its 4 MOhm gate filter. Kvco/f is the middle band's at 0.85 V, and the spread is that of every band's own gain between 0.5 and 1.2 V.
 
 | Figure | Row | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| f_low_ghz (band 0, 0.4 V) | at most 0.8 | 0.542 | 0.405 | 0.756 |
-| f_high_ghz (band 15, 1.3 V) | at least 1.0 | 1.330 | 1.057 | 1.720 |
-| overlap_min_pct | at least 10 | 63.4 | 60.4 | 64.8 |
-| kvco_pct_per_v | | 15.2 | 15.7 | 14.6 |
-| gain_flatness_pct (0.5 to 1.2 V) | at most 10 | 3.5 | 3.6 | 4.1 |
-| kvco_band_spread_pct | | 4.8 | 7.1 | 4.1 |
-| supply_pushing_pct_per_v | at most 5 | 0.75 | 0.06 | 1.63 |
-| vco_power_mw | | 1.62 | 1.28 | 2.07 |
-| osc bench CPU time (user time of signoff sim) | at most 4 minutes | 2.2 min | 2.2 min | 2.6 min |
+| f_low_ghz (band 0, 0.4 V) | at most 0.8 | 0.543 | 0.405 | 0.756 |
+| f_high_ghz (band 15, 1.3 V) | at least 1.0 | 1.331 | 1.057 | 1.721 |
+| overlap_min_pct | at least 10 | 63.4 | 60.3 | 65.0 |
+| kvco_pct_per_v | | 15.2 | 15.8 | 14.7 |
+| gain_flatness_pct (0.5 to 1.2 V) | at most 10 | 3.7 | 3.7 | 4.4 |
+| kvco_band_spread_pct | | 5.7 | 6.8 | 3.5 |
+| supply_pushing_pct_per_v | at most 5 | 0.72 | 0.07 | 1.54 |
+| vco_power_mw | | 1.62 | 1.29 | 2.07 |
+| osc bench CPU time (user time of signoff sim) | at most 4 minutes | 2.0 min | 1.9 min | 2.5 min |
 
 ## Drift and band hold
 
-The same bench run at both temperature ends and at 1.71, 1.8 and 1.89 V within each corner's process (`--at temp=-40,100 --at vdd=1.71,1.8,1.89`, schematic, 2026-12-21) gives the drift at a fixed band and vtune. Band 8 at 0.85 V, against its value at -40 C and 1.8 V:
+The same bench run at both temperature ends and at 1.71, 1.8 and 1.89 V within each corner's process (`signoff sim signoff/rawtide.toml osc --corner CORNER -j 2 --at temp=-40,100 --at vdd=1.71,1.8,1.89`, schematic, 2026-12-21, with the 4 MOhm gate filter) gives the drift at a fixed band and vtune. Band 8 at 0.85 V, against its value at -40 C and 1.8 V:
 
 | Process | -40 C 1.71 V | -40 C 1.89 V | 100 C 1.71 V | 100 C 1.8 V | 100 C 1.89 V |
 |---|---|---|---|---|---|
-| tt (0.873 GHz) | -0.19 % | +0.10 % | -0.63 % | -0.58 % | -0.58 % |
-| ss (0.675 GHz) | -0.20 % | +0.08 % | -0.57 % | -0.56 % | -0.54 % |
-| ff (1.176 GHz) | -0.17 % | +0.08 % | +0.16 % | +0.11 % | +0.01 % |
+| tt (0.874 GHz) | -0.17 % | +0.10 % | -0.62 % | -0.58 % | -0.56 % |
+| ss (0.675 GHz) | -0.20 % | +0.12 % | -0.56 % | -0.55 % | -0.56 % |
+| ff (1.177 GHz) | -0.18 % | +0.06 % | +0.16 % | +0.11 % | +0.01 % |
 
-From the same tables we worked out band_hold's figure by its rule: for words every 0.5 MHz from 0.8 to 1.0 GHz, the band whose frequency at 0.85 V is nearest the word at one temperature end and 1.8 V, then the lock voltage on that band's measured curve at the other end and at 1.71, 1.8 and 1.89 V, and at the same end at 1.71 and 1.89 V. The least distance from 0.4 and 1.3 V is 0.208 V at tt, 0.113 V at ss and 0.181 V at ff, so every lock voltage stays inside 0.45 to 1.25 V. Choosing at the corner's own supply (1.71 V at ss, 1.89 V at ff) gives 0.106 and 0.194 V. The worst words are one at the top band at ss (0.9635 GHz on band 15, chosen at 100 C, 0.513 V at -40 C and 1.89 V) and one at the bottom band at ff (0.838 GHz on band 0, 1.119 V). This check reads the osc tables. band_hold itself is the drift bench's figure.
+`python3 -m benches.ring_hold FOLDER --corner CORNER --choose-vdd 1.8 1.71 1.89` works out band_hold's figure from those tables by its rule. For words every 0.5 MHz from 0.8 to 1.0 GHz it takes the band whose frequency at 0.85 V is nearest the word at one temperature end and 1.8 V, then the lock voltage on that band's measured curve at the other end at 1.71, 1.8 and 1.89 V, and at the same end at 1.71 and 1.89 V. The least distance from 0.4 and 1.3 V is 0.208 V at tt, 0.115 V at ss and 0.184 V at ff, so every lock voltage stays inside 0.45 to 1.25 V. Choosing at the corner's own supply (1.71 V at ss, 1.89 V at ff) gives 0.108 and 0.192 V. The worst words are one at the top band at ss (0.964 GHz on band 15, chosen at 100 C, 0.515 V at -40 C and 1.89 V) and one at the bottom band at ff (0.838 GHz on band 0, chosen at 100 C, 1.116 V at -40 C and 1.71 V). This check reads the osc tables. band_hold itself is the drift bench's figure.
 
-The crossings that the first cut missed now cover the range: ss at -40 C and 1.71 V tops out at 1.077 GHz, and ff at 100 C and 1.89 V bottoms out at 0.763 GHz. At ss and -40 C the V-to-I compresses below 0.5 V (the follower's Vgs is highest there), and the gain between 0.4 and 0.5 V drops to about 8 %/V. Over 0.5 to 1.2 V gain_flatness_pct stays at 7.2 % or less at every temperature and supply end. Note that a frequency read to 0.02 % moves a 0.175 V segment's gain by about 1 %, so these figures are good to about 1.5 %.
+The crossings that the first cut missed now cover the range: ss at -40 C and 1.71 V tops out at 1.078 GHz, and ff at 100 C and 1.89 V bottoms out at 0.763 GHz. At ss and -40 C the V-to-I compresses at low vtune (the follower's Vgs is highest there), most at 1.71 V, where the gain from 0.5 to 0.675 V is 12 % under that from 0.675 to 0.85 V. Over 0.5 to 1.2 V gain_flatness_pct is at most 5.4 % at tt, 9.6 % at ss (at -40 C and 1.71 V) and 5.0 % at ff across the six conditions. The ring with 3.6 kOhm on MPFIX's gate gives 9.66 % at ss, -40 C and 1.71 V in the same run form, so this is the V-to-I's and not the filter's. Note that a frequency read to 0.02 % moves a 0.175 V segment's gain by about 1 %, so these figures are good to about 1.5 %.
+
+## Noise
+
+The ring's frequency follows its current. Injecting 15 uA into vring and taking it out again moves band 8 at 0.85 V by 0.79 of the relative change in current at all three corners, so any noise current into vring becomes frequency noise, and above the loop's bandwidth the loop does not take it out. benches/ring_noise.sp measures that current noise on the fixture. It first runs the ring and reads vring's mean, then holds vring at that mean and the three ring nodes at the same level, so that the stages draw no current, and runs .noise on the current into the hold from 1 kHz to 100 MHz with the default solver. vtune sits behind the lpf cell's R3 and C3 as in the osc bench. benches/ring_noise.py sorts the devices into groups and turns each group's share into jitter behind a first-order high-pass at 1 MHz that stands for the loop:
+
+    sigma^2 = (k / 2 pi)^2 * integral over 10 kHz to 25 MHz of S_I(f) / I^2 / (f^2 + 1 MHz^2) df
+
+where k is the measured slope (0.79), I the current into vring and S_I its noise density. The ring's frequency cancels. This is our own estimate for sizing. `make ring-noise` runs the noise and start-up decks at the three corners, one ngspice at a time. The model bench gives the figure of record, with the loop's own transfer, the ring's stages, the pump and the reference path.
+
+| Group | Devices |
+|---|---|
+| fixed share | MPFIX, the gate filter RFILT1 to RFILT8, the bypass and its timer |
+| reference | everything in vco_ref |
+| control share | MNFOL, MPFBK, MPCTL, RC, MPFB, the sink MPSK, MNSKD and MNSINK |
+| bias cell | the bias cell and MPBIAS, reaching the ring through MPFB and MPSK, whose gates are on ibias |
+| filter | the loop filter's R3 at vtune, which the model counts with the filter |
+
+`python3 -m benches.ring_noise --corner CORNER`, band 8 at 0.85 V, schematic, 2026-12-21, estimate in ps rms from 10 kHz to 25 MHz. "Before" is the ring with 3.6 kOhm and 4 pF on MPFIX's gate:
+
+| Group | tt before | tt | ss_hot before | ss_hot | ff_cold before | ff_cold |
+|---|---|---|---|---|---|---|
+| fixed share | 6.14 | 2.76 | 7.03 | 2.89 | 5.23 | 2.72 |
+| of which the gate filter's resistor | 5.85 | 2.05 | 6.68 | 1.87 | 5.00 | 2.25 |
+| of which MPFIX | 1.85 | 1.85 | 2.21 | 2.21 | 1.53 | 1.53 |
+| reference | 42.70 | 1.10 | 46.84 | 0.89 | 37.34 | 1.32 |
+| control share | 1.32 | 1.32 | 1.68 | 1.68 | 1.03 | 1.03 |
+| bias cell | 2.14 | 1.34 | 3.49 | 1.64 | 1.66 | 1.07 |
+| filter (R3) | 0.58 | 0.58 | 0.72 | 0.72 | 0.46 | 0.46 |
+| all | 43.21 | 3.56 | 47.52 | 3.90 | 37.75 | 3.40 |
+| current into vring (uA) | 678 | 678 | 560 | 560 | 828 | 828 |
+| CPU time of the deck | | 14 s | | 14 s | | 16 s |
+
+At ss_hot the control share's noise grows with vtune, while the fixed share's weighs more at low vtune, where the total current is lower. At 0.45 V the estimate is 4.10 ps and at 1.25 V it is 3.68 ps (`--vtune 0.45` and `--vtune 1.25`). The worst point we ran is therefore 4.1 ps, at ss_hot and 0.45 V, which leaves room under the specification's 15 ps for the ring's stages (10 to 12.5 ps in the model on the first cut), the pump and the reference path.
+
+What is left is MPFIX's own noise, the filter resistor and the V-to-I. Before the change part of the bias cell's share came through the reference, whose error amplifier and start-up run from ibias, and the filter now takes that out. The rest comes through MPFB and MPSK, whose gates still sit on ibias. Taking those two gates from pg_filtered would remove most of it, at the cost of a follower current that follows the reference instead of the bias cell.
 
 ## For the loop
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Kvco at 912.5 MHz (MHz/V) | 139 | 143 | 133 |
+| Kvco at 912.5 MHz (MHz/V) | 139 | 144 | 134 |
 | V-to-I lag at 1 MHz, vtune 0.45 / 0.85 / 1.25 V (degrees) | 3.7 / 1.9 / 1.6 | 3.7 / 2.2 / 2.1 | 4.4 / 1.6 / 1.3 |
 | vtune input capacitance (pF) | 0.3 | | |
 
-The gain is about 1.75 times the first cut's 80 MHz/V, so the filter and pump need retuning for it. The V-to-I lag and the input capacitance come from ac runs of the cell with vring held at 1.12 V (schematic, 2026-12-21). Note that the pump's reference current still comes from the beta multiplier, whose current goes as 1/(mu R^2). Icp R1 therefore goes as 1/(mu R) while Kvco/f no longer moves, so the loop gain follows the corner and temperature through the pump alone (the bias bench gives 8.0 uA at tt and -40 C and 11.8 uA at tt and 100 C, both at 1.71 V). Referring Icp to the ring's reference would cancel that, but the reference's branch current is 14.2, 11.6 and 17.6 uA at tt, ss_hot and ff_cold (operating point), a spread of 1.52 against the 1.35 that bias_pump_current allows. The pump's reference is therefore unchanged.
+Kvco at 912.5 MHz is the middle band's Kvco/f at 0.85 V from the osc runs under Results, times 912.5 MHz. The gain is about 1.75 times the first cut's 80 MHz/V, so the filter and pump need retuning for it. The V-to-I lag and the input capacitance come from ac runs of the cell with vring held at 1.12 V (schematic, 2026-12-21). Note that the pump's reference current still comes from the beta multiplier, whose current goes as 1/(mu R^2). Icp R1 therefore goes as 1/(mu R) while Kvco/f no longer moves, so the loop gain follows the corner and temperature through the pump alone (the bias bench gives 8.0 uA at tt and -40 C and 11.8 uA at tt and 100 C, both at 1.71 V). Referring Icp to the ring's reference would cancel that, but the reference's branch current is 14.2, 11.6 and 17.6 uA at tt, ss_hot and ff_cold (operating point), a spread of 1.52 against the 1.35 that bias_pump_current allows. The pump's reference is therefore unchanged.
 
 ## Start-up
 
-From a 1 us supply ramp with the bias cell (transient in the fixture, schematic, 2026-12-21), band 8 at 0.85 V is within 0.01 % of its final frequency 0.5 us after the ramp ends, both at ss, -40 C, 1.71 V and at ff, 100 C, 1.89 V. At the end of the ramp it is 0.9 % and 0.3 % low. The reference's start-up kicks branch A from ibias until a copy of its mirror lifts the sense node.
+The reference's start-up kicks branch A from ibias until a copy of its mirror lifts the sense node, and the gate filter's bypass then carries pg onto pg_filtered until start_n rises. benches/ring_startup.sp ramps the fixture's supply from zero in 1 us and in 10 us and follows pg_filtered for 40 us against its operating point. The ring is held still through 1 Ohm on ring1 so that the run can take 20 ns steps, and its current still flows through stage 1's pfet. We give the gate's error as MPFIX's relative current, gm over I times the error, which moves the frequency by 0.79 of that. `python3 -m benches.ring_noise --corner CORNER --startup` runs it (schematic, 2026-12-21):
+
+| Figure, 1 us ramp / 10 us ramp | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| current within 0.1 %, us from the ramp's start | 4.8 / 11.3 | 6.1 / 12.3 | 3.5 / 10.4 |
+| bypass open, us from the ramp's start | 12.2 / 17.0 | 14.2 / 19.1 | 10.1 / 14.8 |
+| current error at 40 us | +0.0070 / +0.0072 % | +0.0060 / +0.0062 % | +0.0069 / +0.0073 % |
+| pg's ripple over the last 10 us | 0 / 0 | 0 / 0 | 0 / 0 |
+| CPU time of the deck | 6.7 s | 10.8 s | 7.6 s |
+
+The error left at 40 us decays with the filter's 110 us time constant. The ring's frequency itself is not measured in this deck.
 
 ## The osc bench
 
