@@ -118,6 +118,16 @@ where k is the measured slope (0.79), I the current into vring and S_I its noise
 | current into vring (uA) | 678 | 678 | 560 | 560 | 828 | 828 |
 | CPU time of the deck | | 14 s | | 14 s | | 16 s |
 
+The noise current into vring at tt, in pA/rtHz, from the same runs:
+
+| Group | 100 kHz before | 100 kHz | 1 MHz before | 1 MHz |
+|---|---|---|---|---|
+| fixed share | 28.7 | 14.5 | 27.9 | 7.8 |
+| reference | 274 | 3.4 | 164 | 0.20 |
+| control share | 6.5 | 6.5 | 5.5 | 5.5 |
+| bias cell | 14.2 | 8.5 | 8.0 | 4.9 |
+| filter (R3) | 2.7 | 2.7 | 2.6 | 2.6 |
+
 At ss_hot the control share's noise grows with vtune, while the fixed share's weighs more at low vtune, where the total current is lower. At 0.45 V the estimate is 4.10 ps and at 1.25 V it is 3.68 ps (`--vtune 0.45` and `--vtune 1.25`). The worst point we ran is therefore 4.1 ps, at ss_hot and 0.45 V, which leaves room under the specification's 15 ps for the ring's stages (10 to 12.5 ps in the model on the first cut), the pump and the reference path.
 
 What is left is MPFIX's own noise, the filter resistor and the V-to-I. Before the change part of the bias cell's share came through the reference, whose error amplifier and start-up run from ibias, and the filter now takes that out. The rest comes through MPFB and MPSK, whose gates still sit on ibias. Taking those two gates from pg_filtered would remove most of it, at the cost of a follower current that follows the reference instead of the bias cell.
