@@ -32,8 +32,8 @@ LOOP_CORNER = 1e6
 
 # Each device goes to the first group whose prefix its name starts with.
 GROUPS = (
-    ("fixed share", ("xvco.xmpfix", "xvco.xrfilt", "xvco.xmpbypass", "xvco.xmpstartn", "xvco.xmnstartn",
-                     "xvco.xmnleak")),
+    ("fixed share", ("xvco.xmpfix", "xvco.xrfilt", "xvco.xmpbypass", "xvco.xmnbypass", "xvco.xmpstart",
+                     "xvco.xmnstart", "xvco.xmnleak")),
     ("reference", ("xvco.xref.",)),
     ("control share", ("xvco.xmpctl", "xvco.xmpfbk", "xvco.xmnfol", "xvco.xrc", "xvco.xmpfb",
                        "xvco.xmpsk", "xvco.xmnskd", "xvco.xmnsink")),
@@ -47,8 +47,11 @@ class NoiseError(RuntimeError):
 
 
 # corner header
-def corner_header(name, limits=LIMITS):
-    """Model includes, temperature and supply of one corner of the locked limits file."""
+def corner_header(name, limits=LIMITS, temp=None, vdd=None):
+    """Model includes, temperature and supply of one corner of the locked limits file.
+
+    temp and vdd, where given, replace the corner's own, for the crossings of the ranges.
+    """
     try:
         corners = {corner["name"]: corner for corner in tomllib.loads(limits.read_text())["corner"]}
     except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
@@ -75,8 +78,10 @@ def corner_header(name, limits=LIMITS):
         if not (KIT / part).exists():
             raise NoiseError(f"{KIT / part}: missing")
         lines.append(f".include {KIT / part}")
-    lines += [f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
-    return "\n".join(lines) + "\n", float(corner["vdd"])
+    temp = corner["temp"] if temp is None else temp
+    vdd = float(corner["vdd"] if vdd is None else vdd)
+    lines += [f".temp {temp}", f".param vdd={vdd}"]
+    return "\n".join(lines) + "\n", vdd
 
 
 def cell_netlist(folder, cells=ROOT / "build/netlist"):
@@ -91,11 +96,11 @@ def cell_netlist(folder, cells=ROOT / "build/netlist"):
     return netlist
 
 
-def run(corner, folder, band=8, vtune=0.85, cells=ROOT / "build/netlist", deck=DECK):
+def run(corner, folder, band=8, vtune=0.85, cells=ROOT / "build/netlist", deck=DECK, temp=None, vdd=None):
     """Runs a deck at one corner and point; returns the ngspice CPU seconds."""
     folder = folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    header, _ = corner_header(corner)
+    header, _ = corner_header(corner, temp=temp, vdd=vdd)
     (folder / "header.spice").write_text(header)
     netlist = cell_netlist(folder, cells)
     title, body = deck.read_text().split("\n", 1)
@@ -259,6 +264,8 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--band", type=int, default=8)
     parser.add_argument("--vtune", type=float, default=0.85)
+    parser.add_argument("--temp", type=float, help="temperature in place of the corner's")
+    parser.add_argument("--vdd", type=float, help="supply in place of the corner's")
     parser.add_argument("--startup", action="store_true", help="run the start-up deck instead")
     parser.add_argument("--out", type=Path)
     parser.add_argument("--cells", type=Path, default=ROOT / "build/netlist", help="folder of the cells' netlists")
@@ -266,7 +273,8 @@ def main(argv=None):
     folder = options.out or ROOT / "build/ring_noise" / f"{options.corner}_b{options.band}_{options.vtune}"
     if options.startup:
         try:
-            seconds = run(options.corner, folder, cells=options.cells, deck=STARTUP_DECK)
+            seconds = run(options.corner, folder, cells=options.cells, deck=STARTUP_DECK, temp=options.temp,
+                          vdd=options.vdd)
             result = startup_summary(folder)
         except (NoiseError, measure.MeasureError) as error:
             print(f"ring_startup: {error}", file=sys.stderr)
@@ -280,8 +288,9 @@ def main(argv=None):
         print(f"  ngspice CPU time {seconds:.1f} s")
         return 0
     try:
-        seconds = run(options.corner, folder, options.band, options.vtune, options.cells)
-        _, vdd = corner_header(options.corner)
+        seconds = run(options.corner, folder, options.band, options.vtune, options.cells, temp=options.temp,
+                      vdd=options.vdd)
+        _, vdd = corner_header(options.corner, temp=options.temp, vdd=options.vdd)
         result = summarise(folder, vdd)
     except (NoiseError, measure.MeasureError) as error:
         print(f"ring_noise: {error}", file=sys.stderr)

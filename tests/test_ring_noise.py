@@ -277,3 +277,9 @@ def test_hold_table_errors(tmp_path):
     del tables[-40.0, 1.8]
     with pytest.raises(HoldError):
         ring_hold.hold_cases(tables, 1.8)
+
+
+def test_header_takes_a_crossing():
+    header, vdd = ring_noise.corner_header("ss_hot", temp=-40, vdd=1.71)
+    assert ".temp -40" in header and ".temp 100" not in header
+    assert vdd == pytest.approx(1.71) and ".param vdd=1.71" in header

@@ -148,11 +148,38 @@ C {devices/lab_pin.sym} 920 -1230 0 1 {name=l236 sig_type=std_logic lab=start_n}
 C {devices/lab_pin.sym} 880 -1200 0 0 {name=l237 sig_type=std_logic lab=start}
 C {devices/lab_pin.sym} 920 -1170 0 1 {name=l238 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 -1200 0 1 {name=l239 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -1400 0 0 {name=MPBYPASS W=2 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -1400 0 0 {name=MPSTARTB W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {lvt for overdrive at pg's level; 2 um wide, so pg_filtered is within 0.1 % of its current 3.5 to 6 us into a 1 us ramp} 1245 -1410 0 0 0.2 0.2 {}
+T {second inverter, so the nfet half of the bypass sees a full vdd gate} 1545 -1410 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1520 -1430 0 1 {name=l501 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1480 -1400 0 0 {name=l502 sig_type=std_logic lab=start_n}
+C {devices/lab_pin.sym} 1520 -1370 0 1 {name=l503 sig_type=std_logic lab=bypass_on}
+C {devices/lab_pin.sym} 1520 -1400 0 1 {name=l504 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -1200 0 0 {name=MNSTARTB W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {as MPSTARTB} 1545 -1210 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1520 -1230 0 1 {name=l505 sig_type=std_logic lab=bypass_on}
+C {devices/lab_pin.sym} 1480 -1200 0 0 {name=l506 sig_type=std_logic lab=start_n}
+C {devices/lab_pin.sym} 1520 -1170 0 1 {name=l507 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1520 -1200 0 1 {name=l508 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -1200 0 0 {name=MNBYPASS W=1 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {nfet half of the bypass; the pfet half alone barely conducts at ss, -40 C and 1.71 V, where pg sits at 0.73 V} 1245 -1210 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1220 -1230 0 1 {name=l509 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 1180 -1200 0 0 {name=l510 sig_type=std_logic lab=bypass_on}
+C {devices/lab_pin.sym} 1220 -1170 0 1 {name=l511 sig_type=std_logic lab=pg_filtered}
+C {devices/lab_pin.sym} 1220 -1200 0 1 {name=l512 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -1400 0 0 {name=MPBYPASS W=1 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {pfet half of the bypass; lvt for overdrive at pg's level} 1245 -1410 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1220 -1430 0 1 {name=l240 sig_type=std_logic lab=pg_filtered}
 C {devices/lab_pin.sym} 1180 -1400 0 0 {name=l241 sig_type=std_logic lab=start_n}
 C {devices/lab_pin.sym} 1220 -1370 0 1 {name=l242 sig_type=std_logic lab=pg}

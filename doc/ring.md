@@ -39,7 +39,7 @@ The filter trades two noises. Below its pole it passes the reference's noise, an
 
 ### Power-up bypass
 
-The filter's time constant is about 110 us, longer than the 40 us the specification allows for lock from power-up, so MPBYPASS (an lvt pfet, 2 um by 0.5 um) shorts the resistor chain while start_n is low. At power-up CSTART (2 pF of MIM to vdd) lifts the node start with the supply, and MNLEAK, a 1 um by 16 um copy of the sink diode, slowly discharges it. Once start falls below the inverter's threshold, start_n goes high and the bypass opens. The inverter's pull-up is strong (4 um by 0.15 um) so that start_n stays high, and the bypass off, while ngspice steps gmin towards an operating point. With a weak pull-up the divider bench lost its operating point at ff_cold (see that failure note).
+The filter's time constant is about 110 us, longer than the 40 us the specification allows for lock from power-up, so a transmission gate shorts the resistor chain while start_n is low. Its halves are MPBYPASS (lvt pfet, gate start_n) and MNBYPASS (lvt nfet, gate bypass_on), each 1 um by 0.5 um. The nfet half is needed at ss, -40 C and 1.71 V, where pg sits at 0.73 V and the pfet alone left the ring 20 % slow at 40 us (see that failure note). At power-up CSTART (2 pF of MIM to vdd) lifts the node start with the supply, and MNLEAK, a 1 um by 16 um copy of the sink diode, slowly discharges it. Once start falls below the first inverter's threshold, start_n goes high, bypass_on goes low and the gate opens. The first inverter's pull-up is strong (4 um by 0.15 um) so that start_n stays high, and the bypass off, while ngspice steps gmin towards an operating point. With a weak pull-up the divider bench lost its operating point at ff_cold (see that failure note).
 
 The bypass needs a supply ramp fast enough to lift start. The start-up deck covers 1 us and 10 us ramps. A ramp much slower than 10 us would leave the bypass off, and the ring would then take about 0.5 ms to reach its frequency.
 
@@ -65,13 +65,15 @@ From the osc bench (`signoff sim signoff/rawtide.toml osc --corner CORNER`), sch
 |---|---|---|---|---|
 | f_low_ghz (band 0, 0.4 V) | at most 0.8 | 0.543 | 0.405 | 0.756 |
 | f_high_ghz (band 15, 1.3 V) | at least 1.0 | 1.331 | 1.057 | 1.721 |
-| overlap_min_pct | at least 10 | 63.4 | 60.3 | 65.0 |
+| overlap_min_pct | at least 10 | 63.4 | 60.3 | 64.5 |
 | kvco_pct_per_v | | 15.2 | 15.8 | 14.7 |
-| gain_flatness_pct (0.5 to 1.2 V) | at most 10 | 3.7 | 3.7 | 4.4 |
-| kvco_band_spread_pct | | 5.7 | 6.8 | 3.5 |
-| supply_pushing_pct_per_v | at most 5 | 0.72 | 0.07 | 1.54 |
+| gain_flatness_pct (0.5 to 1.2 V) | at most 10 | 3.2 | 3.7 | 3.6 |
+| kvco_band_spread_pct | | 5.7 | 6.5 | 4.0 |
+| supply_pushing_pct_per_v | at most 5 | 0.72 | 0.03 | 1.38 |
 | vco_power_mw | | 1.62 | 1.29 | 2.07 |
-| osc bench CPU time (user time of signoff sim) | at most 4 minutes | 2.0 min | 1.9 min | 2.5 min |
+| osc bench CPU time (user time of signoff sim) | at most 4 minutes | 2.0 min | 1.9 min | 2.4 min |
+
+Adding the bypass's nfet half, which carries no current at the operating point, moved gain flatness by up to 0.8 points and pushing by up to 0.16 %/V against the runs before it. That is the 0.01 to 0.02 % of frequency that the note under Drift and band hold allows for.
 
 ## Drift and band hold
 
@@ -111,12 +113,12 @@ where k is the measured slope (0.79), I the current into vring and S_I its noise
 | of which the gate filter's resistor | 5.85 | 2.05 | 6.68 | 1.87 | 5.00 | 2.25 |
 | of which MPFIX | 1.85 | 1.85 | 2.21 | 2.21 | 1.53 | 1.53 |
 | reference | 42.70 | 1.10 | 46.84 | 0.89 | 37.34 | 1.32 |
-| control share | 1.32 | 1.32 | 1.68 | 1.68 | 1.03 | 1.03 |
+| control share | 1.32 | 1.32 | 1.68 | 1.68 | 1.02 | 1.02 |
 | bias cell | 2.14 | 1.34 | 3.49 | 1.64 | 1.66 | 1.07 |
 | filter (R3) | 0.58 | 0.58 | 0.72 | 0.72 | 0.46 | 0.46 |
-| all | 43.21 | 3.56 | 47.52 | 3.90 | 37.75 | 3.40 |
+| all | 43.21 | 3.56 | 47.52 | 3.90 | 37.75 | 3.39 |
 | current into vring (uA) | 678 | 678 | 560 | 560 | 828 | 828 |
-| CPU time of the deck | | 14 s | | 14 s | | 16 s |
+| CPU time of the deck | | 16 s | | 17 s | | 18 s |
 
 The noise current into vring at tt, in pA/rtHz, from the same runs:
 
@@ -146,15 +148,15 @@ Kvco at 912.5 MHz is the middle band's Kvco/f at 0.85 V from the osc runs under 
 
 The reference's start-up kicks branch A from ibias until a copy of its mirror lifts the sense node, and the gate filter's bypass then carries pg onto pg_filtered until start_n rises. benches/ring_startup.sp ramps the fixture's supply from zero in 1 us and in 10 us and follows pg_filtered for 40 us against its operating point. The ring is held still through 1 Ohm on ring1 so that the run can take 20 ns steps, and its current still flows through stage 1's pfet. We give the gate's error as MPFIX's relative current, gm over I times the error, which moves the frequency by 0.79 of that. `python3 -m benches.ring_noise --corner CORNER --startup` runs it (schematic, 2026-12-21):
 
-| Figure, 1 us ramp / 10 us ramp | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| current within 0.1 %, us from the ramp's start | 4.8 / 11.3 | 6.1 / 12.3 | 3.5 / 10.4 |
-| bypass open, us from the ramp's start | 12.2 / 17.0 | 14.2 / 19.1 | 10.1 / 14.8 |
-| current error at 40 us | +0.0070 / +0.0072 % | +0.0060 / +0.0062 % | +0.0069 / +0.0073 % |
-| pg's ripple over the last 10 us | 0 / 0 | 0 / 0 | 0 / 0 |
-| CPU time of the deck | 6.7 s | 10.8 s | 7.6 s |
+| Figure, 1 us ramp / 10 us ramp | tt | ss_hot | ff_cold | ss, -40 C, 1.71 V | ff, 100 C, 1.71 V |
+|---|---|---|---|---|---|
+| current within 0.1 %, us from the ramp's start | 4.3 / 10.0 | 6.1 / 11.8 | 3.1 / 10.0 | 4.3 / 11.5 | 4.3 / 10.4 |
+| bypass open, us from the ramp's start | 12.2 / 17.0 | 14.2 / 19.1 | 10.1 / 14.8 | 19.6 / 24.9 | 6.7 / 11.7 |
+| current error at 40 us | -0.012 / -0.012 % | -0.006 / -0.006 % | -0.014 / -0.015 % | -0.019 / -0.020 % | +0.006 / +0.066 % |
+| pg's ripple over the last 10 us | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| CPU time of the deck | 8.9 s | 12.1 s | 8.2 s | 7.5 s | 99 s |
 
-The error left at 40 us decays with the filter's 110 us time constant. The ring's frequency itself is not measured in this deck.
+The crossings are run with `--temp` and `--vdd` in place of the corner's own. What is left at 40 us is mostly the bypass's channel charge, and it decays with the filter's 110 us time constant. At ff, 100 C and 1.71 V the timer is shortest, and after a 10 us ramp the bypass opens 1.7 us after the ramp's end with 0.066 % still to settle. The ring's frequency itself is not measured in this deck.
 
 ## The osc bench
 
