@@ -39,7 +39,7 @@ The filter trades two noises. Below its pole it passes the reference's noise, an
 
 ### Power-up bypass
 
-The filter's time constant is about 110 us, longer than the 40 us the specification allows for lock from power-up, so a transmission gate shorts the resistor chain while start_n is low. Its halves are MPBYPASS (lvt pfet, gate start_n) and MNBYPASS (lvt nfet, gate bypass_on), each 1 um by 0.5 um. The nfet half is needed at ss, -40 C and 1.71 V, where pg sits at 0.73 V and the pfet alone left the ring 20 % slow at 40 us (see that failure note). At power-up CSTART (2 pF of MIM to vdd) lifts the node start with the supply, and MNLEAK, a 1 um by 16 um copy of the sink diode, slowly discharges it. Once start falls below the first inverter's threshold, start_n goes high, bypass_on goes low and the gate opens. The first inverter's pull-up is strong (4 um by 0.15 um) so that start_n stays high, and the bypass off, while ngspice steps gmin towards an operating point. With a weak pull-up the divider bench lost its operating point at ff_cold (see that failure note).
+The filter's time constant is about 110 us, longer than the 40 us the specification allows for lock from power-up, so a transmission gate shorts the resistor chain while start_n is low. Its halves are MPBYPASS (lvt pfet, gate start_n) and MNBYPASS (lvt nfet, gate bypass_on), each 1 um by 0.5 um. The nfet half is needed at ss, -40 C and 1.71 V, where pg sits at 0.73 V and the pfet alone left MPFIX's current 20 % low at 40 us (see that failure note). At power-up CSTART (2 pF of MIM to vdd) lifts the node start with the supply, and MNLEAK, a 1 um by 16 um copy of the sink diode, slowly discharges it. Once start falls below the first inverter's threshold, start_n goes high, bypass_on goes low and the gate opens. The first inverter's pull-up is strong (4 um by 0.15 um) so that start_n stays high, and the bypass off, while ngspice steps gmin towards an operating point. With a weak pull-up the divider bench lost its operating point at ff_cold (see that failure note).
 
 The bypass needs a supply ramp fast enough to lift start. The start-up deck covers 1 us and 10 us ramps. A ramp much slower than 10 us would leave the bypass off, and the ring would then take about 0.5 ms to reach its frequency.
 

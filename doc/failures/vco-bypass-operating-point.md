@@ -4,4 +4,4 @@ With the 4 MOhm gate filter and its power-up bypass (MPBYPASS, 2 um by 0.5 um), 
 
 ngspice's gmin stepping starts with a large conductance on every node. That pulled start_n, the bypass's gate, towards ground through the inverter's weak 1 um by 1 um pull-up, so the bypass conducted in the early steps and joined pg to the filter node. The inverter's pull-up is now 4 um by 0.15 um, which holds start_n high against gmin, and the bench found its operating point by dynamic gmin stepping with the 2 um by 0.5 um bypass (119 CPU seconds for the whole bench, no count errors). A 0.42 um bypass would have avoided it too, but it left the ring 2.2 % off its frequency 40 us after a 1 us ramp at tt.
 
-The search stays sensitive. With the bypass made a transmission gate of two 1 um devices (the note on the bypass at ss, -40 C and 1.71 V) the same bench failed dynamic and true gmin stepping and found its point by source stepping (114 CPU seconds, no count errors). The deck holds vtune at vdd, far outside the V-to-I's range, and a .nodeset on the ring's bias nodes or a vtune inside the range would make its search robust.
+The search stays sensitive. With the bypass made a transmission gate of two 1 um devices (the note on the bypass at ss, -40 C and 1.71 V) the same bench failed dynamic and true gmin stepping and found its point by source stepping (114 CPU seconds, no count errors). The deck holds vtune at vdd, far outside the V-to-I's range. We have not tried a .nodeset or a vtune inside the range in that deck, which is not the ring's own.
