@@ -35,7 +35,7 @@ Supply rejection comes from the current feed. The inverters' nfets are low-Vt, w
 
 The reference's output pg reaches MPFIX's gate (pg_filtered) through eight res_high_po segments, each 0.35 um by 500 um (RFILT1 to RFILT8, 4 MOhm in all at tt), and pg_filtered carries 28 pF of MIM to vdd (CFILT1 to CFILT7, 45 um square each). That puts the pole near 1.4 kHz at tt, and it moves with the resistor corner. The capacitors go to vdd, so the gate follows supply steps and MPFIX's Vgs holds. No DC current flows in the resistor, so the operating point is the one the ring had with its gate on pg. The chain's inner nodes are filter1 to filter7.
 
-The filter trades two noises. Below its pole it passes the reference's noise, and above it the resistor's own thermal noise on the gate falls as sqrt(4kT/R) / (2 pi f C). MPFIX runs at a gm over I of about 5.7 per volt, so every 1 nV/rtHz on its gate is 5.7 ppm/rtHz of relative current. For a given pole a larger C gives less noise, and the resistor's share of the jitter goes as 1/sqrt(R C^2). With 4 MOhm and 28 pF that share is about 2 ps (Noise, below). The resistor is res_high_po and not the denser res_xhigh_po, whose model broke the osc bench and hid its own noise (see that failure note).
+The filter trades two noises. Below its pole it passes the reference's noise, and above it the resistor's own thermal noise on the gate falls as sqrt(4kT/R) / (2 pi f C). MPFIX runs at a gm over I of about 5.7 per volt, so every 1 uV/rtHz on its gate is 5.7 ppm/rtHz of relative current. For a given pole a larger C gives less noise, and the resistor's share of the jitter goes as 1/sqrt(R C^2). With 4 MOhm and 28 pF that share is about 2 ps (Noise, below). The resistor is res_high_po and not the denser res_xhigh_po, whose model broke the osc bench and hid its own noise (see that failure note).
 
 ### Power-up bypass
 
@@ -45,7 +45,7 @@ The bypass needs a supply ramp fast enough to lift start. The start-up deck cove
 
 ### The reference loop
 
-MPFIX's gate used to load pg. Behind the filter it does not, and the reference loop oscillated after a supply ramp (failure note on the reference loop). pg now carries 8 pF of MIM to vdd (CPG1 and CPG2), and the error amplifier's compensation capacitor CC is 1 pF (22 um square) instead of 128 fF. The start-up deck shows no ripple on pg over its last 10 us at any of the three corners after either ramp.
+MPFIX's gate used to load pg. Behind the filter it does not, and the reference loop oscillated after a supply ramp (failure note on the reference loop). pg now carries 8 pF of MIM to vdd (CPG1 and CPG2), and the error amplifier's compensation capacitor CC is 1 pF (22 um square) instead of 128 fF. The start-up deck shows no ripple on pg over its last 10 us at the three corners and at both crossings it runs, after either ramp.
 
 ## Bands
 
