@@ -51,7 +51,7 @@ MPFIX's gate used to load pg. Behind the filter it does not, and the reference l
 
 Band k's capacitor is on while the band code is below k, so band 15 has all 15 off. The MIMs run from 2.04 um square (C15) to 2.89 um (C1), sized in simulation (tt, 0.85 V) for equal steps of 5.2 %, which is 15 steps of 2.13 in frequency. Each sits on a 0.5 um band switch to vss. With 14.7 to 15.8 %/V of gain a band spans 14 to 15 % over 0.4 to 1.3 V, so adjacent bands overlap by 53 % or more at every corner and at both temperature and supply ends.
 
-The range is centred so that both process ends cover 0.8 to 1.0 GHz at both temperature and supply ends: ss at -40 C reaches 1.078 GHz at 1.71 V, and ff at 100 C comes down to 0.763 GHz at 1.89 V.
+The range is centred so that both process ends cover 0.8 to 1.0 GHz at both temperature and supply ends: ss at -40 C reaches 1.078 GHz at 1.71 V, and ff at 100 C comes down to 0.764 GHz at 1.89 V.
 
 ## Restorer
 
@@ -81,13 +81,13 @@ The same bench run at both temperature ends and at 1.71, 1.8 and 1.89 V within e
 
 | Process | -40 C 1.71 V | -40 C 1.89 V | 100 C 1.71 V | 100 C 1.8 V | 100 C 1.89 V |
 |---|---|---|---|---|---|
-| tt (0.874 GHz) | -0.17 % | +0.10 % | -0.62 % | -0.58 % | -0.56 % |
-| ss (0.675 GHz) | -0.20 % | +0.12 % | -0.56 % | -0.55 % | -0.56 % |
-| ff (1.177 GHz) | -0.18 % | +0.06 % | +0.16 % | +0.11 % | +0.01 % |
+| tt (0.874 GHz) | -0.21 % | +0.09 % | -0.64 % | -0.59 % | -0.57 % |
+| ss (0.675 GHz) | -0.20 % | +0.12 % | -0.55 % | -0.55 % | -0.56 % |
+| ff (1.177 GHz) | -0.20 % | +0.04 % | +0.16 % | +0.11 % | +0.02 % |
 
-`python3 -m benches.ring_hold FOLDER --corner CORNER --choose-vdd 1.8 1.71 1.89` works out band_hold's figure from those tables by its rule. For words every 0.5 MHz from 0.8 to 1.0 GHz it takes the band whose frequency at 0.85 V is nearest the word at one temperature end and 1.8 V, then the lock voltage on that band's measured curve at the other end at 1.71, 1.8 and 1.89 V, and at the same end at 1.71 and 1.89 V. The least distance from 0.4 and 1.3 V is 0.208 V at tt, 0.115 V at ss and 0.184 V at ff, so every lock voltage stays inside 0.45 to 1.25 V. Choosing at the corner's own supply (1.71 V at ss, 1.89 V at ff) gives 0.108 and 0.192 V. The worst words are one at the top band at ss (0.964 GHz on band 15, chosen at 100 C, 0.515 V at -40 C and 1.89 V) and one at the bottom band at ff (0.838 GHz on band 0, chosen at 100 C, 1.116 V at -40 C and 1.71 V). This check reads the osc tables. band_hold itself is the drift bench's figure.
+`python3 -m benches.ring_hold FOLDER --corner CORNER --choose-vdd 1.8 1.71 1.89` works out band_hold's figure from those tables by its rule. For words every 0.5 MHz from 0.8 to 1.0 GHz it takes the band whose frequency at 0.85 V is nearest the word at one temperature end and 1.8 V, then the lock voltage on that band's measured curve at the other end at 1.71, 1.8 and 1.89 V, and at the same end at 1.71 and 1.89 V. The least distance from 0.4 and 1.3 V is 0.208 V at tt, 0.115 V at ss and 0.180 V at ff, so every lock voltage stays inside 0.45 to 1.25 V. Choosing at the corner's own supply (1.71 V at ss, 1.89 V at ff) gives 0.108 and 0.188 V. The worst words are one at the top band at ss (0.964 GHz on band 15, chosen at 100 C, 0.515 V at -40 C and 1.89 V) and one at the bottom band at ff (0.8385 GHz on band 0, chosen at 100 C, 1.120 V at -40 C and 1.71 V). This check reads the osc tables. band_hold itself is the drift bench's figure.
 
-The crossings that the first cut missed now cover the range: ss at -40 C and 1.71 V tops out at 1.078 GHz, and ff at 100 C and 1.89 V bottoms out at 0.763 GHz. At ss and -40 C the V-to-I compresses at low vtune (the follower's Vgs is highest there), most at 1.71 V, where the gain from 0.5 to 0.675 V is 12 % under that from 0.675 to 0.85 V. Over 0.5 to 1.2 V gain_flatness_pct is at most 5.4 % at tt, 9.6 % at ss (at -40 C and 1.71 V) and 5.0 % at ff across the six conditions. The ring with 3.6 kOhm on MPFIX's gate gives 9.66 % at ss, -40 C and 1.71 V in the same run form, so this is the V-to-I's and not the filter's. Note that a frequency read to 0.02 % moves a 0.175 V segment's gain by about 1 %, so these figures are good to about 1.5 %.
+The crossings that the first cut missed now cover the range: ss at -40 C and 1.71 V tops out at 1.078 GHz, and ff at 100 C and 1.89 V bottoms out at 0.764 GHz. At ss and -40 C the V-to-I compresses at low vtune (the follower's Vgs is highest there), most at 1.71 V, where the gain from 0.5 to 0.675 V is 12 % under that from 0.675 to 0.85 V. Over 0.5 to 1.2 V gain_flatness_pct is at most 4.9 % at tt, 9.6 % at ss (at -40 C and 1.71 V) and 5.1 % at ff across the six conditions. The ring with 3.6 kOhm on MPFIX's gate gives 9.66 % at ss, -40 C and 1.71 V in the same run form, so this is the V-to-I's and not the filter's. Note that a frequency read to 0.02 % moves a 0.175 V segment's gain by about 1 %, so these figures are good to about 1.5 %.
 
 ## Noise
 
