@@ -69,6 +69,8 @@ RING_LEAD_START = 2e-9
 RING_LEAD_PERIODS = 16
 REFERENCE_EDGE = 500e-12
 PAIR_WINDOW = 5e-9
+# vctrl is read this long before the second pumped pair, after the first pair's charge
+CORRECTION_GUARD = 1e-9
 
 RING_MAX_STEP = 20e-12
 SETTLE_MAX_STEP = 100e-12
@@ -536,8 +538,9 @@ def cycle_figures(data, vdd, reference_start=LEAD_REFERENCE):
     """Count and correction sign of the transistor run, and its supply power.
 
     The count is checked in every divider period that starts once the reference has started; the
-    period before it opens at the divider's first edge after reset. The correction and the power are
-    taken from the first pair the pump acts on to the last divider edge.
+    period before it opens at the divider's first edge after reset. The correction is vctrl's change
+    from the first pair the pump acts on to just before the next pair, and the power is taken from
+    the first pair to the last divider edge.
     """
     ref_paired, div_paired, divider = pumped_pairs(data, vdd)
     error = (div_paired - ref_paired) * 1e12
@@ -552,8 +555,13 @@ def cycle_figures(data, vdd, reference_start=LEAD_REFERENCE):
         count_errors += count != expected
     time = data["time"]
     vctrl = data["v(xtop.xcore.vctrl)"]
+    if ref_paired.size < 2:
+        raise LoopError(f"{ref_paired.size} pumped pairs in the transistor run, fewer than two")
     first = min(ref_paired[0], div_paired[0])
-    change = float(np.interp(divider[-1], time, vctrl) - np.interp(first, time, vctrl))
+    # The first pair's charge alone: over ten cycles the loop answers the step, overshoots and
+    # follows the ring's small offset from its curve, so the net change says nothing of the sign.
+    second = min(ref_paired[1], div_paired[1]) - CORRECTION_GUARD
+    change = float(np.interp(second, time, vctrl) - np.interp(first, time, vctrl))
     inside = (time >= first) & (time <= divider[-1])
     return {
         "cycle_count_errors": float(count_errors),

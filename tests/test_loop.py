@@ -312,6 +312,30 @@ def test_cycle_figures_count_only_from_the_reference_start_and_pump_from_its_ena
     assert figures["cycle_periods"] == 8
 
 
+def test_cycle_figures_take_the_sign_from_the_first_pair_alone():
+    data = cycle_data(RATIOS, RATIOS, 0.0)
+    time = data["time"]
+    # the pairs start at 21.0 and 40.8 ns: down by 3 mV after the first, then up by 20 mV as the
+    # loop overshoots
+    data["v(xtop.xcore.vctrl)"] = 0.8 - 3e-3 * (time > 22e-9) + 20e-3 * np.clip((time - 42e-9) / 100e-9, 0, 1)
+    figures = loop.cycle_figures(data, VDD, reference_start=0.0)
+    assert figures["correction_mv"] == pytest.approx(-3.0, abs=0.01)
+    assert figures["correction_sign_errors"] == 0
+    # up after the first pair, then down: the wrong sign, whatever follows
+    data["v(xtop.xcore.vctrl)"] = 0.8 + 3e-3 * (time > 22e-9) - 20e-3 * np.clip((time - 42e-9) / 100e-9, 0, 1)
+    figures = loop.cycle_figures(data, VDD, reference_start=0.0)
+    assert figures["correction_mv"] == pytest.approx(3.0, abs=0.01)
+    assert figures["correction_sign_errors"] == 1
+
+
+def test_cycle_figures_need_two_pumped_pairs():
+    # the pump comes on before the last pair only
+    stop = float(cycle_data(RATIOS, RATIOS, -0.01)["time"][-1])
+    data = cycle_data(RATIOS, RATIOS, -0.01, pump_at=stop - 30e-9)
+    with pytest.raises(loop.LoopError, match="pumped pairs"):
+        loop.cycle_figures(data, VDD)
+
+
 def test_cycle_figures_need_one_pump_enable():
     data = cycle_data(RATIOS, RATIOS, -0.01)
     data["v(d_pump_enable)"] = np.zeros_like(data["time"])
