@@ -1,7 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases through it and reported only faults they could show. The table keeps each finding with its failing case, its severity, the fix, and the test or run that covers it. A second review of the plan added cases S1 to S5, found by reading the plan; S2 to S5 are not simulated yet. Every figure here is from the schematic. The block benches' figures and the loop's are from the CI run of 2026-12-20 (`make check`, which runs `signoff run signoff/rawtide.toml`), the band steps from the osc tables of the loop bench's own osc runs on the same day, and the swap-run figures from `make loop-swaps`, as each row says.
+The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases through it and reported only faults they could show. Three later reviews added cases: S1 to S5 from reading the plan's second revision, L1 to L10 from the first transistor loop, and V1 to V4 from the plan's revision after that. The tables keep each finding with its failing case, its severity, the fix, and the test or run that covers it now.
+
+Every figure here is from the schematic unless it says model. The runs named are `signoff sim signoff/rawtide.toml BENCH --corner CORNER` on 2026-12-21, each at the commit given in the notes that the row points to (the Ring oscillator, Reference path, Phase-domain model, Closed loop and Logic bench notes), and the CI run of 2026-12-20 for the rows that have not changed since.
+
+First review
+------------
 
 .. list-table::
    :header-rows: 1
@@ -15,70 +20,179 @@ The plan was reviewed before any design work by reviewers who had no part in it.
    * - R1
      - At N = 18, F = 0.25 the divider edge is early by a of a period. A DTC delay of +a doubled the sawtooth at the detector, and no unsigned gain could cancel it.
      - misses the fractional spur, calibration fails
-     - The code is G (1 - a) + O. The divider has ratio latency 0, and the code uses the accumulator after the add, one rule for RTL, loop bench and model.
-     - The RTL tests check the codes 75, 50, 25, 100 at F = 0.25 in Icarus and in d_cosim (met). The loop bench's settling run at F = 0.25 prints sawtooth_pp_ps, the detector error's peak to peak over the last 40 cycles against 822 ps uncancelled: 15.5 ps at tt, 15.6 at ss_hot and 12.7 at ff_cold in the CI run of 2026-12-20, project row loop_sawtooth of at most 25 ps (met at every corner). The LMS runs from a gain 20 % low and high wait for the logic (pending).
+     - The code is G (1 - a). The divider has ratio latency 0, and the code uses the accumulator after the add, one rule for RTL, loop bench and model.
+     - The RTL's directed tests check the codes at F = 0.25 in Icarus and in d_cosim. The loop bench's settling run prints sawtooth_pp_ps (project row loop_sawtooth, at most 25 ps): 15.1 ps at tt and 11.0 at ss_hot in the runs of 2026-12-21. Met.
    * - R2
      - One count in 64 cycles is coarser than a band's reach, so at ss_hot the search kept a band that needed vctrl near 1.5 V.
      - loop fails to lock for some words
-     - 25 % designed overlap, a final 256-cycle comparison of the two bracketing bands, and up to two band steps on drift.
-     - The bands are built with 26.5 % overlap at tt (osc bench). The search, its logic bench case and the model's sweep of words across band edges wait for the logic and the model (pending).
+     - Designed overlap, a final 256-cycle comparison of the two bracketing bands, and up to two band steps on drift.
+     - The redesigned ring's bands overlap by 60 % or more at every corner (osc bench). The logic bench's lock_band_overlap case locks at a word in the overlap of bands 7 and 8, and the drift bench follows both outcomes of every count to the band the search keeps. Met.
    * - R3
      - The windowed lock detector flagged lock 1.5 % off frequency and never flagged it at integer words.
      - false lock, lock time fails
      - A never-reset count of reference minus divider edges, lock within one count for 4 x 64 cycles.
-     - Waits for the logic and its bench (pending).
+     - Logic bench: frequency_offset_no_lock never asserts lock 1.5 % off, integer_word locks at 17.0, and cycle_slip and reference_stop set loss_of_lock. A departure of the count lasting 8 cycles is a loss, which also catches a dropped edge that the loop walks back (the failure note "Logic bench: cycle_slip's outcome hung on the modulator's phase"). Met.
    * - R4
      - The loop gain spread over corners and N moved the crossover from 0.70 to 1.9 MHz and the margin to 50 degrees.
      - misses bandwidth and margin
-     - Ring gain proportional to frequency, pump and ring fixed current from one beta multiplier, C1/C2 = 30, fallback of a pump current code.
-     - The ring's gain is 8.66 %/V at tt, flat within 5.1 % over 0.5 to 1.2 V (osc bench). The filter's third pole loads its second, which leaves about 56 degrees at tt by a hand estimate from the lpf bench (failure note: Loop filter: the third pole loads the second). Bandwidth and margin at three N and three corners wait for the model (pending).
+     - Ring gain proportional to frequency, pump and ring current referred to one resistor type, margin set by the model at every corner and N.
+     - Model bench at tt, ss_hot and ff_cold, N = 16, 18.25 and 20: loop_bandwidth and phase_margin met at every corner (model, the Phase-domain model notes). At the other temperature end within a process the pump current's spread takes the bandwidth out of its window, which the crossings run must settle (pending, crossings).
    * - R5
-     - Binary band capacitors give steps that shrink toward the low bands, so coverage fell to a ratio of 2.1 against the 2.3 to 2.6 that corners need.
+     - Binary band capacitors give steps that shrink toward the low bands, so coverage fell short at the corners.
      - misses the osc rows at a corner
-     - The band code is decoded into 15 thermometer capacitors with equal steps of about 5.9 %.
-     - osc bench at tt: 0.553 to 1.420 GHz, steps 5.8 to 6.0 %, overlap 26.5 % (met). At ss_hot the gain falls to 5.9 %/V while the steps grow to 7.2 %, and the overlap is -36 % (pending, failure note: Ring: band overlap is lost at ss_hot).
+     - 15 thermometer band capacitors with graded sizes for equal steps.
+     - osc bench: steps of 5.2 %, least overlap 63.4, 60.4 and 64.8 % at tt, ss_hot and ff_cold. Met.
    * - R6
      - A DTC range set at ff_cold alone is twice as long at ss_hot, so its step and INL pass the spur budget.
      - misses the fractional spur at ss_hot
-     - A 2-bit coarse range sets 1.35 to 1.6 ns at each corner, and INL is held in ps.
-     - dtc bench, every code at the corner's coarse setting: 1468 ps and INL 2.2 ps at tt, 1470 and 1.9 at ss_hot, 1476.5 and 2.4 at ff_cold (met). Four settings cover a spread of 1.97 against the 2.17 from ff_cold to ss_hot, so a crossing between corners may fall under 1250 ps; the crossings run is pending.
+     - A 2-bit coarse range, with INL held in ps.
+     - dtc bench: range 1365.6, 1619.4 and 1418.8 ps and INL 2.1, 1.9 and 2.1 ps at tt, ss_hot and ff_cold (Reference path notes). Met at the corners; the crossings are pending (L7).
    * - R7
      - Sign-LMS drifted G to a clamp at integer and near-integer words, where a - 1/2 keeps one sign.
      - false cal_error, spur margin
-     - G is updated only while a - 1/2 has taken both signs, F = 0 holds G, near-integer words calibrate at F + 1/8.
-     - Waits for the logic and its bench (pending).
+     - G is updated only while a - 1/2 has taken both signs, F = 0 holds G, near-integer words calibrate at F plus or minus 1/8.
+     - Logic bench: integer_word, half_word, near_integer_word, near_integer_18 and near_integer_19_99 against the control reference. Met. The model's spur sweep includes near-integer words (frac_spur, below).
    * - R8
      - The sense-amplifier flop resolved 0.2 to 0.4 ns after the divider edge that clocks the LMS flops, which then took the old decision.
      - calibration fails on about half the words
      - bb_early is retimed on the falling edge of ref_clk and paired with the sign from one update earlier.
-     - bbpd bench: bb_early settles 11.2 ns before the next div_clk edge at tt, 11.2 at ss_hot and 11.3 at ff_cold, project row bbpd_settled_before_div_clk of at least 5 ns (met). The pairing waits for the logic (pending).
+     - bbpd bench: bb_early settles 11.2 ns before the next div_clk edge at every corner (project row bbpd_settled_before_div_clk). The pairing is in the RTL and the control reference, and the planted fault lms_pairing_late, which pairs the sign one edge early, gives 23 failures in the logic bench. Met.
    * - R9
      - The CPU budget left out faults, logic, flow and the block runs of the model and refspur benches.
      - margin only
-     - Re-counted at about 205 CPU-minutes, with the loop bench at 25 a corner.
-     - The measured CPU times are in Closed loop, section CPU time. The whole transistor loop is about 100 times too slow to settle in CI, so the loop bench uses the two-run form. Even so, CI took 188 CPU-minutes in its run of 2026-12-20 without the model, logic, flow and faults, with the loop bench at 38 to 44 a corner against the 25 planned: the budget is not met (open).
+     - Recounted, with a budget of 180 CPU-minutes for the whole of CI (L4, V4).
+     - .ci/run prints the whole run's CPU-minutes; the table by bench is in the CPU time notes.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
    * - S1
-     - With the bbpd's offset and the pump's static error making bb_early nearly constant, sign-LMS steps O the same way every update. O delays ref_dtc for the PFD and the bbpd alike, the loop moves div_out along, and O winds up to a clamp with no equilibrium.
+     - With the bbpd's offset and the pump's static error making bb_early nearly constant, a DTC offset O stepped by sign-LMS has no equilibrium and winds to a clamp.
      - misses the fractional spur, G cannot converge
-     - O leaves the LMS. bb_early trims a small delay on one bbpd input, after the branch to the PFD, and the model carries the bbpd offset and the static phase error.
-     - The swap runs show the case: raising O by 10 codes (116 ps of DTC delay) moved the detector's mean error only from 2.1 ps to 3.1 ps at tt with every block a stand-in (Loop swap runs, `make loop-swaps`, schematic), because the loop carries the divider along, so O gives the loop no handle on the bbpd's view. The LMS and the delay trim wait for the logic (pending, review2-case1).
+     - O leaves the code. The offset loop steps a 7-bit delay trim (bbtrim) on the bbpd's own ref_dtc input, after the PFD's branch, and the model carries the bbpd's offset and the static phase error.
+     - bbpd bench: trim span 74.1, 83.8 and 63.3 ps each way and largest step 1.29, 1.44 and 1.14 ps at the three corners, monotonic. Logic bench offset_and_jitter (30 ps offset, 10 ps jitter): G converges and bbtrim ends within a step of its balance. The model's spur sweep runs with the bbpd's offset from three mismatch seeds (frac_spur, pending at ss_hot and ff_cold, see the list).
    * - S2
-     - Bands are 5.9 % apart, so the loop may lock 0.115 V from the end of vtune, about 1 % of frequency. The ring's fixed current from the beta multiplier goes as 1/mu and nearly doubles from -40 to 100 C, so a band chosen cold runs out of control voltage as the die warms. Every run chooses its band at its own corner, so every row passes.
+     - A band chosen at start-up can't hold lock as temperature or supply moves.
      - loses lock in use
-     - Compensate the ring's fixed current for temperature and supply, widen the control share until one band holds the rest of the drift, rescale the filter, and add a row that chooses the band at one extreme and holds it to the other.
-     - Not simulated yet; open (pending, review2-case2). The loop bench's bands at the three corners (8 at tt, 12 at ss_hot, 3 at ff_cold) show the spread that process, supply and temperature together give, not the drift of one part.
+     - The ring is current-fed from a temperature-compensated reference, so one band holds; the locked row band_hold measures it.
+     - drift bench: hold_margin_v 0.197, 0.005 and 0.118 V at tt, ss_hot and ff_cold (row band_hold, at least 0). Met, with only 5 mV at ss_hot against the 50 mV aimed at, set by the top band's temperature slope and vpreset following the supply (Reference path notes, Drift bench).
    * - S3
-     - A word within 1/64 of an integer is calibrated at F + 1/8 after lock is asserted, so the output runs 6.25 MHz off with lock high, and 19.99 would ask for ratio 21.
-     - wrong output frequency flagged as locked
-     - Calibrate such words before lock is asserted, hold lock low until the loop has settled at the requested word, and use F - 1/8 just below 20.
-     - Waits for the logic and its bench (pending, review2-case3).
+     - Lock stays high while near-integer calibration runs the output at F + 1/8, and 19.99 would calibrate above the divider's range.
+     - wrong clock flagged good
+     - Near-integer words calibrate before lock at F + 1/8, or F - 1/8 where that would pass 20, and lock waits until the loop has settled at the requested word.
+     - Logic bench near_integer_18 and near_integer_19_99: the output is at the requested word when lock is asserted, and lock holds. The model's lock_time is the worst of 18.25 and 18 + 2^-20, from power-up. Met.
    * - S4
-     - G is held for near-integer words after one calibration, so a 5 % drift of the DTC's delay with temperature leaves a 16 ps sawtooth fundamental, a -26 dBc spur inside the loop bandwidth.
+     - G is frozen for near-integer words after start-up, so a 5 % drift of the DTC's delay leaves an in-band spur.
      - misses the fractional spur in use
-     - Keep updating G at the requested word from bb_early in the cycles after each accumulator wrap, and test with a drifting DTC gain.
-     - Waits for the logic and its bench (pending, review2-case4).
+     - G keeps tracking at the requested word in the cycles after each accumulator wrap.
+     - Logic bench dtc_drift: the DTC's gain ramps 5 % after lock, and G follows within 1 code. Met.
    * - S5
-     - A FREQ write while locked has no defined action: a large change stops short in the present band and reports a failure, and a small one keeps lock and cal_done high with G wrong for the new period.
+     - A FREQ write while locked has no defined action.
      - retuning fails
-     - A write clears lock and cal_done, takes the new word atomically and restarts from band search; the logic bench steps 0.8 to 1.0 GHz and back.
-     - Waits for the logic and its bench (pending, review2-case5).
+     - A write clears lock and cal_done, takes the word whole and restarts from band search.
+     - Logic bench frequency_sweep (16.0, 20.0, 16.0) and frequency_steps (900 to 903 MHz). Met.
+
+Review of the first transistor loop
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - L1
+     - Band gaps at ss_hot: overlap -36 %.
+     - misses osc_band_overlap
+     - The ring's redesign, with the same 4-bit code.
+     - osc bench at every corner: overlap 63.4, 60.4 and 64.8 %. Met.
+   * - L2
+     - The osc bench loaded the ring differently from the core, with two points a band.
+     - model and lock-voltage error, CPU
+     - One ring fixture (benches/ring_fixture.spice) for the osc, model, drift and loop benches, with five or more vtune points a band and the gain from the curve.
+     - The tuning-curve plot draws the measured points. The transistor run starts within 0.2 % at tt (-917 ppm) and ff_cold, and 0.38 % off at ss_hot, where it still takes one probe (Closed loop notes). Open at ss_hot.
+   * - L3
+     - Margin and settling: the third pole loads the second, and the settled error still drifted over the last 40 cycles.
+     - phase_margin at a corner, static error read too early
+     - The model sets the filter for margin at every corner and N, from the measured transimpedance.
+     - Model bench: least margin 61.1, 57.5 and 61.1 degrees at tt, ss_hot and ff_cold (row at least 55). Loop bench settle_drift_ps (project row loop_settle_drift, at most 5 ps): 1.90 at tt and 0.13 at ss_hot. Met.
+   * - L4
+     - CI took 188 CPU-minutes before the model, logic, faults and flow.
+     - CI refused
+     - A budget of 180 CPU-minutes for the whole of CI, printed by .ci/run.
+     - .ci/run's printed figure, and the CPU time notes by bench.
+   * - L5
+     - benches/dtc.sp ran with device bypass.
+     - dtc rows unproven
+     - No deck uses bypass.
+     - Every deck runs with bypass off (Reference path notes, DTC). Met.
+   * - L6
+     - The whole transistor loop has only run ten cycles.
+     - lock on transistors unproven
+     - One whole-transistor settling run at tt outside CI, with the extracted pump.
+     - Waits for the pump's layout (pending, cp-layout).
+   * - L7
+     - The DTC's coarse settings and the PFD's reset pulse sit near their limits at the crossings of process and temperature.
+     - dtc_range and reset pulse at a crossing
+     - Run the dtc, pfd, osc and divider benches at the crossings and fix what misses.
+     - The crossings run is not made yet (pending, crossings). The ring's own crossings are covered by the drift bench (L10).
+   * - L8
+     - `make lock-tt` ran 28 minutes silent and exited before its plot.
+     - the main job fails on a fresh machine
+     - The target follows the bench's log, draws its plot whenever the settling run left data, and reports the rows.
+     - `make lock-tt` as in the README. Met.
+   * - L9
+     - The ring followed the supply at 62 %/V.
+     - band_hold, supply-induced jitter and spurs
+     - The current-fed ring with its own reference.
+     - osc bench supply_pushing_pct_per_v 0.72, 0.03 and 1.38 at tt, ss_hot and ff_cold (project row osc_supply_pushing, at most 5). Met.
+   * - L10
+     - The locked corners did not bound the ring: ss at -40 C and ff at 100 C missed the range.
+     - the output range fails at two crossings
+     - The ring covers 0.8 to 1.0 GHz at both temperature ends within every process.
+     - drift bench at every corner (band_hold, met above). ss at -40 C and 1.71 V reaches 1.077 GHz and ff at 100 C and 1.89 V comes down to 0.763 GHz (Ring oscillator notes). Met.
+
+Review of the second revision
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - V1
+     - A drift path at 50 times the loop's time constant recentres too fast and saturates the bbpd trim.
+     - calibration fails during recentring
+     - No slow drift path: the ring's compensation holds the band (S2).
+     - Not applicable to this ring. band_hold is met without one (drift bench).
+   * - V2
+     - FREQ writes walk a drift integrator to its rail.
+     - loss of lock after a run of writes
+     - No drift integrator. Every FREQ write restarts from the band search at vpreset.
+     - Logic bench frequency_steps (1 MHz writes). Met.
+   * - V3
+     - The DTC can't follow temperature after lock if its delay moves more than its coarse setting spans.
+     - frac_spur misses in the field
+     - A resistor-leg ramp whose delay hardly follows supply and temperature, and the project row dtc_hold.
+     - drift bench g_margin_codes 14.7, 13.5 and 16.2 at tt, ss_hot and ff_cold (row dtc_hold, at least 0). Met.
+   * - V4
+     - The CPU split did not add up.
+     - CI refused on 2 cores
+     - The split set from measured minutes, with lean block decks and no probes where the ring meets its table.
+     - .ci/run's printed figure, and the CPU time notes.
