@@ -446,7 +446,9 @@ def loop_deck(corner, presets, swapped, folder, name, control, stop, saves):
         "* start at the lock point, with the detector idle",
         f".ic v(xtop.xcore.vctrl)={presets.vctrl:.5f} v(xtop.xcore.vtune)={presets.vtune:.5f} "
         f"v(xtop.xcore.xlpf.zero)={presets.zero:.5f}",
-        *([] if "pfd" in swapped else [f".ic v(xtop.xcore.xpfd.up_n)={corner.vdd} v(xtop.xcore.xpfd.dn_n)={corner.vdd}"]),
+        # The detector's idle state is a hint only: held by .ic, the transistor run's operating point
+        # failed at ff_cold with the ring's gate filter in, and the hint finds the same state.
+        *([] if "pfd" in swapped else [f".nodeset v(xtop.xcore.xpfd.up_n)={corner.vdd} v(xtop.xcore.xpfd.dn_n)={corner.vdd}"]),
         *([] if "cp" in swapped else [f".ic v(xtop.xcore.xcp.trim)={presets.trim:.5f}"]),
         ".control",
         "set num_threads=1",
