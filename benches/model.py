@@ -283,7 +283,9 @@ def other_chain(corner, locks_ready, ring, log, scope):
 # noise sources
 # The ring's devices outside its stages and reference, by the group of the feed they belong
 # to. MPBIAS is the ibias diode whose copies bias the follower and the sink.
-FIXED_PATH = ("xmpfix", "xrfilt", "xcfilt")
+# The gate filter's segments are numbered (xrfilt1, xcfilt1 and on), so the fixed path matches
+# by prefix, and its power-up bypass belongs to it too.
+FIXED_PATH = ("xmpfix", "xrfilt", "xcfilt", "xmnbypass", "xmpbypass")
 CONTROL_PATH = ("xmpctl", "xmnfol", "xmpfbk", "xrc", "xmpfb", "xmpsk", "xmnskd", "xmnsink", "xmpbias")
 FEED_NAMES = {"ring_fixed": "fixed share", "ring_control": "control share", "ring_reference": "ring's reference",
               "ring_other": "other ring devices", "bias": "bias cell"}
@@ -304,7 +306,7 @@ def feed_category(device, instances):
         return None
     if inside in instances["reference"]:
         return "ring_reference"
-    if inside in FIXED_PATH:
+    if inside.startswith(FIXED_PATH):
         return "ring_fixed"
     if inside in CONTROL_PATH:
         return "ring_control"
