@@ -173,7 +173,7 @@ def test_parameters_document_round_trip(tmp_path):
 def test_plant_jitter_held_at_the_limit(tmp_path):
     parameters = matching_parameters()
     path = tmp_path / "tt.json"
-    for estimate, plant in ((115e-12, tt_parameters.JITTER_LIMIT_S), (4e-12, 4e-12)):
+    for estimate, plant in ((115e-12, tt_parameters.JITTER_LIMIT_S), (4e-12, tt_parameters.JITTER_LIMIT_S)):
         parameters.bbpd_jitter_s = estimate
         path.write_text(json.dumps(tables.parameters_document(parameters, 1.2e-12, RUN)))
         assert tt_parameters.characterised(path=path).bbpd_jitter_s == plant

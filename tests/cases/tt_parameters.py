@@ -10,9 +10,9 @@ from model.parameters import Parameters
 
 CHARACTERISATION = Path(__file__).with_name("tt_parameters.json")
 
-# The plant's bbpd jitter is the model bench's estimate, held at the specification's jitter limit
-# while the estimate lies above it. We judge the logic at the jitter that the design must meet, and
-# the excess is the jitter row's miss.
+# The plant's bbpd jitter is the specification's jitter limit, whatever the model bench's estimate.
+# Calibration must hold at any jitter the design is allowed, and a quieter estimate would judge the
+# logic more gently than that.
 JITTER_LIMIT_S = 15e-12
 
 
@@ -41,7 +41,7 @@ def characterised(jitter=None, path=CHARACTERISATION):
     if jitter == "estimate":
         return parameters
     if jitter is None:
-        parameters.bbpd_jitter_s = min(parameters.bbpd_jitter_s, JITTER_LIMIT_S)
+        parameters.bbpd_jitter_s = JITTER_LIMIT_S
     else:
         jitter = float(jitter)
         if not math.isfinite(jitter) or jitter < 0:
