@@ -8,19 +8,19 @@ reg_addr walks over FREQ, CTRL, STATUS, GAIN and an unused address between write
 
 The plant and the logic's tables come from one characterisation at tt. `make characterise` (benches/tables.py) runs the model bench, then the osc and dtc benches, then the bbpd bench, all at tt on the same commit. From the model bench's parameters.json it writes tests/cases/tt_parameters.json, which the plant reads, and from the osc and dtc benches it writes rtl/rawtide_tables.svh. The model bench still types in the bbpd's trim step (1.5 ps, the design value), so the command takes the bbpd bench's mean step in its place. Both outputs name the run in their first line, and the command stops if the model's bands at 0.85 V or its DTC steps differ from the osc and dtc benches' by more than 1 %, which would mean that the runs did not see one circuit. Rerun it on a clean tree whenever the ring, the DTC or the bbpd changes, and commit both files together. It took 758 CPU seconds on 2026-12-21 (`/usr/bin/time`), most of it in the model and dtc benches.
 
-The present files come from `make characterise` on 2026-12-21 at commit 1bbeddd, on the schematic. The model bench and the osc and dtc benches agreed within 0.26 % on the bands and 0.36 % on the DTC steps.
+The present files come from `make characterise` on 2026-12-21 at commit 2e6a8ae, on the schematic of the redesigned ring with its gate filter and the retuned loop filter. The model bench and the osc and dtc benches agreed within 0.34 % at most, at the DTC step at coarse 2. The command took 677 CPU seconds (`/usr/bin/time`).
 
 | Plant parameter at tt | Value | Bench |
 |---|---|---|
-| Band 8 at 0.85 V | 916.4 MHz | model |
-| DTC step at coarse 0 to 3 | 8.43, 10.75, 13.86, 17.85 ps | model |
+| Band 8 at 0.85 V | 874.3 MHz | model |
+| DTC step at coarse 0 to 3 | 8.43, 10.75, 13.81, 17.85 ps | model |
 | Pump current, up and down mean | 98.4 uA | model |
-| Static phase error | -5.0 ps | model |
-| bbpd offset, worst of three mismatch seeds | -16.8 ps | model |
+| Static phase error | -5.2 ps | model |
+| bbpd offset, worst of three mismatch seeds | -16.9 ps | model |
 | bbtrim step | 1.196 ps | bbpd |
-| bbpd jitter, the loop's integrated jitter at N = 18.25 | 114.6 ps rms estimate, 15 ps in the plant | model |
+| bbpd jitter, the loop's integrated jitter at N = 18.25 | 4.59 ps rms estimate, 15 ps in the plant | model |
 
-The jitter is the one figure the plant does not take as measured. The model bench's estimate is 114.6 ps, against the specification's limit of 15 ps on the same integral, and the ring's bias noise that sets it is listed in signoff/pending under the jitter row. We run the plant with the estimate held at 15 ps, so the logic is judged at the jitter the design must meet. A run at the whole estimate is recorded under Results.
+The jitter is the one figure the plant does not take as measured. We run the plant at the specification's jitter limit of 15 ps whatever the estimate, so the logic is judged at the most jitter the design is allowed. On the first-cut ring the estimate was 114.6 ps and the plant was held down to 15 ps. With the ring's gate filter it is 4.59 ps, and a plant at the estimate would judge calibration more gently than the limit asks.
 
 tests/cases/tt_parameters.py also keeps the first-cut set typed in by hand (the first DTC and ring, from the CI run of 2026-12-20), which the model's unit tests pair with the test tables in tests/cases/rawtide_tables.svh. The logic bench does not use it.
 
@@ -71,6 +71,8 @@ register_traffic writes random words (integer, near-integer and ordinary) and ra
 
 ## Results
 
+From `signoff sim signoff/rawtide.toml logic --corner tt` on 2026-12-21 on the code of commit b634b1a, with the tables and plant of `make characterise` at 2e6a8ae and the plant at 15 ps: `failures = 0` and `unknown_outputs = 0` over the 21 cases, in 77.6 CPU seconds. The case figures below come from the earlier run on the first-cut ring's characterisation.
+
 From `signoff sim signoff/rawtide.toml logic --corner tt` on 2026-12-21 at commit a374a30: rawtide_ctrl in Icarus 13 around the model's plant with the characterised tt parameters (model figures from schematic block runs). The run gives `failures = 0` and `unknown_outputs = 0`, so the logic_bench and logic_reset rows are met. The 21 cases simulate 101,730 reference cycles, and the whole command took 67.8 CPU seconds (`/usr/bin/time`), against the bench's budget of 5 CPU-minutes.
 
 | Case | Figure |
@@ -89,7 +91,7 @@ Lock at an ordinary word comes at 32.35 to 32.57 us. PRESET adds 6 cycles, and g
 
 The planted logic fault (tests/faults/lms_pairing_late.patch, the LMS sign taken one edge early), applied to a copy of the project at a374a30, gives `failures = 23` with `python3 -m benches.logic` (60.7 CPU seconds). Each of the 17 cases with a fractional word differs from the reference during its first calibration, and 6 of them also miss one of their own checks: G in lock_18_25, near_integer_19_99, offset_and_jitter, gain_preset_far and dtc_drift, and cal_error in calibration_error.
 
-With the plant at the model's whole jitter estimate of 114.6 ps rms (`python3 -m benches.logic --bbpd-jitter estimate`, same day and commit, 67.2 CPU seconds), six cases miss: half_word (G 102.13 against 100.56), near_integer_18 (G 101.13 against 102.64), near_integer_19_99 (G 95.89 against 93.65), dtc_drift (G 99.56 against 98.35), calibration_error (no cal_error within 4000 cycles) and gain_preset_far (G 90.61 against 101.94, with cal_done set). At that jitter the noise alone puts a fair share of each gear's updates in both directions, so the convergence tests pass with G 16 codes off. cycle_slip and every check of lock held with loss_of_lock low still pass there. These figures are not a row. They show that calibration cannot be trusted at the ring's present jitter, which its redesign must bring under the specification's 15 ps in any case.
+With the plant at the first-cut ring's whole jitter estimate of 114.6 ps rms (`python3 -m benches.logic --bbpd-jitter estimate`, same day and commit, 67.2 CPU seconds), six cases miss: half_word (G 102.13 against 100.56), near_integer_18 (G 101.13 against 102.64), near_integer_19_99 (G 95.89 against 93.65), dtc_drift (G 99.56 against 98.35), calibration_error (no cal_error within 4000 cycles) and gain_preset_far (G 90.61 against 101.94, with cal_done set). At that jitter the noise alone puts a fair share of each gear's updates in both directions, so the convergence tests pass with G 16 codes off. cycle_slip and every check of lock held with loss_of_lock low still pass there. These figures are not a row. They show that calibration cannot be trusted at the ring's present jitter, which its redesign must bring under the specification's 15 ps in any case.
 
 ## Reference and RTL
 
