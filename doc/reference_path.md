@@ -109,18 +109,21 @@ Every choice is then held at all four holding ends, its own temperature included
 
 The DTC runs use the dtc bench's circuit with codes 127 and 0 on two reference edges for each setting, the coarse pins moving 14 ns after the second edge. They run at reltol 5e-4, where the dtc bench keeps 2e-4 for its INL. At tt, -40 C and 1.71 V the spans came out 0.05 to 0.13 % shorter at 5e-4, which moves G by 0.2 codes at most, for about a third less CPU time.
 
-Every figure below is from `signoff sim signoff/rawtide.toml drift --corner CORNER` at commit 6c14d8a, schematic, 2026-12-21.
+Every figure below is from `signoff sim signoff/rawtide.toml drift --corner CORNER` at commit 0570c3b, schematic, 2026-12-21, on the ring with its gate filter and the tables of `make characterise` at 2e6a8ae.
 
 | drift bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| hold_margin_v (row band_hold, at least 0 V) | 0.195 V | 0.004 V | 0.118 V |
-| its word and band | 981.855 MHz, band 11 | 955.753 MHz, band 15 | 845.531 MHz, band 0 |
-| chosen at, held at | 100 C 1.8 V, -40 C 1.89 V | 100 C 1.71 V, -40 C 1.89 V | 100 C 1.89 V, -40 C 1.71 V |
-| lock voltage there | 0.595 V | 0.404 V | 1.182 V |
-| g_margin_codes (row dtc_hold, at least 0) | 3.25 | 13.50 | 16.20 |
-| its word, band and coarse setting | 981.855 MHz, band 11, coarse 0 | 999.500 MHz, band 15, coarse 0 | 800.500 MHz, band 0, coarse 3 |
-| G chosen, G held | 118.87 at 100 C 1.8 V, 124.75 at -40 C 1.89 V | 77.50 at -40 C 1.71 V, held there | 111.80 at -40 C 1.89 V, held there |
+| hold_margin_v (row band_hold, at least 0 V) | 0.197 V | 0.005 V | 0.118 V |
+| its word and band | 995.899 MHz, band 10 | 956.118 MHz, band 15 | 845.966 MHz, band 0 |
+| chosen at, held at | -40 C 1.8 V, 100 C 1.71 V | 100 C 1.71 V, -40 C 1.89 V | 100 C 1.89 V, -40 C 1.71 V |
+| lock voltage there | 1.103 V | 0.405 V | 1.182 V |
+| g_margin_codes (row dtc_hold, at least 0) | 14.68 | 13.50 | 16.20 |
+| its word, band and coarse setting | 846.555 MHz, band 8, coarse 1 | 999.500 MHz, band 15, coarse 0 | 800.500 MHz, band 0, coarse 3 |
+| G chosen, G held | 107.68 at 100 C 1.8 V, 113.32 at -40 C 1.89 V | 77.50 at -40 C 1.71 V, held there | 111.80 at -40 C 1.89 V, held there |
 | vpreset | 0.850 V | 0.808 V | 0.893 V |
+| CPU seconds (user and system) | 238 | 222 | 237 |
+
+The run at 6c14d8a, before the gate filter and the new tables, gave 0.195, 0.004 and 0.118 V, and 3.25, 13.50 and 16.20 codes. The new tables moved tt's G margin from 3.25 to 14.68 codes, as the dry computation with the exponent of 1.5 had said.
 
 Both rows are met at all three corners, and band_hold has come off signoff/pending. At ss_hot, however, band_hold holds by 4 mV, against the 50 mV that the design aims at. Its worst word lies at the change from band 14 to band 15 at 100 C, where the search can keep band 15 and the loop locks at 0.622 V. At -40 C and 1.89 V band 15 runs 2.5 % faster at 0.55 V than at 100 C and 1.71 V, and its gain below 0.5 V is only 6.7 %/V, which takes the lock voltage down to 0.404 V. Two things outside the reference path set this figure:
 - the top band drifts far more with temperature than the middle one (at ss, 1.71 V and vpreset, band 15 runs 2.0 % faster at -40 C than at 100 C, band 8 only 0.4 %);
