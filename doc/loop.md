@@ -71,44 +71,42 @@ step_error_pct compares the step response with the model's from the same start. 
 
 over the 10 averages. A model twice the transistors' response gives 100 %, and one of the wrong sign 200 %.
 
-![Lock window and step at tt, schematic, settling run of make lock-tt on 2026-12-21 at commit b01e528, the bench's earlier form](plots/lock_transient.png)
+![Lock window and step at tt, schematic, settling run of the loop bench at tt on 2026-12-21 at commit 5ec8f7f](plots/lock_transient.png)
 
 ## The ring against its table
 
 The transistor run measures its ring over 16 periods from 2 ns after the lead-in's reference edge and compares it with the ring curve at the preset vtune. The ring runs some 600 ppm faster at tt once the reference has started, with vtune unchanged, so a measurement before that edge reads low (failure note Loop: the ring measured before the reference ran read 600 ppm slow). Within 0.2 % of the curve the run goes on. Off by more than that, it stops at the end of the lead-in, which has then served as a probe, and starts once more from the vtune that the curve's gain gives, with one correction and no secant. The second start measures its ring in the same way and places the reference with it.
 
-The curve now comes from the model bench's ring fixture, which loads the ring with the output buffer into 200 fF, the first divider cell and the bias cell. In the loop the ring still runs about 0.45 % slower than that curve at tt, so every corner starts twice. We checked that the pump's input on the bias cell does not explain it: the ring's bias current at the operating point is the same with the pump as with the fixture's diode. We have not found the cause.
+The curve comes from the model bench's extraction, whose ring decks now include the osc bench's fixture (benches/ring_fixture.spice). In the runs below the ring started 0.15 % slow at tt and 0.13 % fast at ff_cold, inside the 0.2 %, so both went on without a probe. At ss_hot it started 0.38 % slow and took one probe, after which it ran within 7 ppm of the curve. We have not found what sets the remaining offset at ss_hot.
 
 ## Figures
 
-From `signoff sim signoff/rawtide.toml loop --corner CORNER --out build/signoff/loop_CORNER` on 2026-12-21 at commit e5aa508 (tt from 06:26, ss_hot from 06:46, ff_cold from 06:56 UTC), schematic, one run at each corner. Every row of the bench is met at every corner. The signed figures without a row are read from the run folders' detector_error.txt and cycles waveforms.
+From `signoff sim signoff/rawtide.toml loop --corner CORNER --out build/signoff/loop_CORNER` on 2026-12-21, schematic, one run at each corner: tt and ff_cold at commit 5ec8f7f (tables of `make characterise` at 2e6a8ae), ss_hot at commit 2e6a8ae with the tables before it. Every row of the bench is met at every corner. The ss_hot run held the detector's idle state by .ic, which the later commit turned into a hint (failure note Loop: the transistor run found no operating point at ff_cold).
 
 | Figure | Run | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Frequency error over the lock window (ppm), rows lock_typical and lock | settling | 5.93 | 8.62 | 4.86 |
-| Static error (ps), row static_phase_error | settling | 9.66 | 17.72 | 6.95 |
-| Mean error in the lock window, signed (ps) | settling | +9.66 | +17.72 | -6.95 |
-| Drift of the mean across the lock window (ps), project row loop_settle_drift | settling | 0.93 | 1.73 | 0.38 |
-| Detector error peak to peak in the lock window (ps), project row loop_sawtooth | settling | 14.6 | 14.2 | 11.9 |
-| First pumped error, against the model's static error (ps) | settling | -8.6, wanted -5.0 | -1.1, wanted +4.3 | +5.4, wanted +9.6 |
-| First error after the step (ps) | settling | -204.8 | -203.9 | -203.2 |
-| Step response against the model (%), row model_agreement | settling and model | 3.79 | 3.15 | 6.18 |
-| Ring against its curve at the preset vtune (ppm) | transistor, first start | -4534 | -9579 | -1001 |
-| Ring at the second start's vtune (ppm) | transistor | +50 | +564 | no second start |
-| First pumped error, wanted -200 (ps) | transistor | -220.3 | -242.2 | -202.8 |
-| Error at the tenth pumped cycle (ps) | transistor | -188.7 | -555.7 | +68.4 |
-| Count errors, project row loop_cycle_count | transistor | 0 in 12 periods | 0 in 12 | 0 in 11 |
-| vctrl change over the run (mV) | transistor | -13.2 | -33.0 | -0.4 |
-| Correction of the wrong sign, project row loop_correction_sign | transistor | 0 | 0 | 0 |
-| Supply power (mW), row power | transistor | 3.91 | 3.50 | 4.35 |
+| Presets from the model: band, coarse, G, bbtrim | model | 9, 1, 101.50, 60 | 14, 0, 85.50, 66 | 2, 3, 97.66, 78 |
+| Frequency error over the lock window (ppm), rows lock_typical and lock | settling | 7.80 | 4.61 | 12.40 |
+| Static error (ps), row static_phase_error | settling | 9.38 | 17.25 | 5.36 |
+| Drift of the mean across the lock window (ps), project row loop_settle_drift | settling | 1.73 | 0.13 | 3.69 |
+| Detector error peak to peak in the lock window (ps), project row loop_sawtooth | settling | 15.0 | 11.0 | 15.2 |
+| First pumped error, against the model's static error (ps) | settling | -12.1, wanted -5.2 | -2.1, wanted +4.3 | +8.3, wanted +15.4 |
+| First error after the step (ps) | settling | -203.3 | -205.4 | -204.9 |
+| Step response against the model (%), row model_agreement | settling and model | 1.84 | 4.40 | 6.19 |
+| Ring against its curve at the preset vtune (ppm) | transistor | -1475 | -3788, then -7 after one probe | +1330 |
+| First pumped error, wanted -200 (ps) | transistor | -198.7 | -199.9 | -199.8 |
+| vctrl change from the first pumped pair's charge (mV), project row loop_correction_sign | transistor | -2.64 | -3.17 | -2.08 |
+| Count errors, project row loop_cycle_count | transistor | 0 | 0 | 0 |
+| Supply power (mW), row power | transistor | 4.65 | 4.04 | 5.44 |
+| CPU seconds, whole bench (/usr/bin/time) | | 1621 | 1113 | 1841 |
 
-The settling run holds its lock window within 20 ppm and 40 ps at every corner, and the model follows its step response within 6.2 %. Its static error is not the pump run's: the pump run drives both detector inputs through equal inverters, while in the settling run div_out is the stand-in's bridge output, a 100 ps ramp, and ref_dtc comes from the DTC's sharpener, so the detector sees two different edges. The first pumped errors of both runs land up to 42 ps off the wanted ones, which the placement's exact DTC step between the lead-in edge's code and the first pumped edge's code may explain. We have not checked that.
+The settling run holds its lock window within 20 ppm and 40 ps at every corner, and the model follows its step response within 6.2 %. Its static error is not the pump run's: the pump run drives both detector inputs through equal inverters, while in the settling run div_out is the stand-in's bridge output, a 100 ps ramp, and ref_dtc comes from the DTC's sharpener, so the detector sees two different edges. The power rose from 3.9 to 4.65 mW at tt with the redesigned ring, whose fixed current is about 530 uA.
 
-The transistor run's error at ss_hot grows from -242 to -556 ps over its ten cycles. One correction of vtune from -9579 ppm left the ring 564 ppm fast, outside the 0.2 % that the first start is held to, and ten cycles are too few for the loop to pull that in, although vctrl moves the right way. At ff_cold the ring started within 0.1 % and drifts the other way, from -203 to +68 ps. Both runs meet their rows, which judge the count and the correction's sign, but neither shows the loop settling.
+The correction's sign is read from the first pumped pair alone. Over all ten cycles the faster loop answers the step and overshoots, so the net change of vctrl says nothing about the first correction (failure note Loop: the correction's sign was read over all ten cycles).
 
 ## What the loop does not cover yet
 
-- The ring in the loop runs 0.1 % (ff_cold) to 1 % (ss_hot) slower than the model bench's ring curve, so the transistor run starts twice at tt and ss_hot, and one correction leaves it 564 ppm off at ss_hot.
+- The ring in the loop starts 0.38 % off the model's curve at ss_hot, so the transistor run takes one probe there.
 - The settling run's static error comes with the stand-in divider's edge at the detector, not the divider's own.
 - The swap runs (Loop swap runs, `make loop-swaps`) were made with the bench's form of 2026-12-20 and have not been run with this one.
-- The lock transient plot above is from `make lock-tt` at commit b01e528, before the bench took the model bench's extraction, and has not been redrawn.
+- The whole loop on transistors has run ten cycles at a time only, and one whole-transistor settling run with the extracted pump belongs to the pump's layout.

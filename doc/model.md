@@ -1,6 +1,6 @@
 # Phase-domain model
 
-The model predicts the loop's bandwidth, phase margin and random jitter, and its discrete-time path the lock time and fractional spurs, from parameters that the model bench measures on the schematic at the same corner, just before the model runs. The continuous-time part is model/continuous.py (loop gain, bandwidth, margin, lock points) and model/noise.py (phase noise by source and its jitter). model/discrete.py steps the plant (model/plant.py) one edge at a time around the logic's bit-exact reference (model/control.py). model/parameters.py holds the parameter set that every part reads. Every figure below comes from `signoff sim signoff/rawtide.toml model --corner CORNER`, each corner with its own output folder, on 2026-12-21 at commit 18ec1ec (tt from 08:53, ss_hot from 08:56, ff_cold from 08:58 UTC), run on the schematic decks of the redesigned ring, so each is a model figure with schematic parameters.
+The model predicts the loop's bandwidth, phase margin and random jitter, and its discrete-time path the lock time and fractional spurs, from parameters that the model bench measures on the schematic at the same corner, just before the model runs. The continuous-time part is model/continuous.py (loop gain, bandwidth, margin, lock points) and model/noise.py (phase noise by source and its jitter). model/discrete.py steps the plant (model/plant.py) one edge at a time around the logic's bit-exact reference (model/control.py). model/parameters.py holds the parameter set that every part reads. Every figure below comes from `signoff sim signoff/rawtide.toml model --corner CORNER`, each corner with its own output folder, on 2026-12-21 at commit 0570c3b (all three from 09:37 UTC), run on the schematic decks of the redesigned ring with its gate filter, so each is a model figure with schematic parameters. The sections on the filter's values and the temperature crossings keep runs at 18ec1ec, before the gate filter, and say so.
 
 ## Loop gain
 
@@ -19,17 +19,17 @@ The bandwidth is the unity-gain frequency of G and the margin is 180 degrees plu
 
 | Corner | N | Band | vtune (V) | Kvco (MHz/V) | Icp (uA) | Bandwidth (MHz) | Margin (deg) |
 |---|---|---|---|---|---|---|---|
-| tt | 16 | 6 | 0.933 | 123.6 | 98.4 | 1.000 | 61.2 |
-| tt | 18.25 | 9 | 0.798 | 136.3 | 98.4 | 0.969 | 61.4 |
-| tt | 20 | 11 | 0.735 | 149.0 | 98.4 | 0.966 | 61.5 |
-| ss_hot | 16 | 11 | 0.919 | 121.3 | 95.4 | 1.094 | 57.7 |
-| ss_hot | 18.25 | 14 | 0.687 | 140.4 | 95.4 | 1.109 | 57.5 |
-| ss_hot | 20 | 15 | 0.921 | 144.5 | 95.4 | 1.046 | 58.5 |
-| ff_cold | 16 | 0 | 0.789 | 127.8 | 102.4 | 0.922 | 61.2 |
-| ff_cold | 18.25 | 3 | 0.710 | 139.5 | 102.4 | 0.885 | 61.2 |
-| ff_cold | 20 | 5 | 0.696 | 146.4 | 102.4 | 0.851 | 61.1 |
+| tt | 16 | 6 | 0.931 | 125.3 | 98.4 | 1.013 | 61.1 |
+| tt | 18.25 | 9 | 0.795 | 137.5 | 98.4 | 0.977 | 61.4 |
+| tt | 20 | 11 | 0.733 | 145.3 | 98.4 | 0.944 | 61.6 |
+| ss_hot | 16 | 11 | 0.918 | 123.7 | 95.4 | 1.114 | 57.4 |
+| ss_hot | 18.25 | 14 | 0.686 | 141.5 | 95.4 | 1.117 | 57.3 |
+| ss_hot | 20 | 15 | 0.920 | 143.4 | 95.4 | 1.039 | 58.6 |
+| ff_cold | 16 | 0 | 0.788 | 115.0 | 102.4 | 0.836 | 61.1 |
+| ff_cold | 18.25 | 3 | 0.708 | 141.0 | 102.4 | 0.894 | 61.2 |
+| ff_cold | 20 | 5 | 0.694 | 144.9 | 102.4 | 0.843 | 61.1 |
 
-Both rows are met at every corner. loop_bandwidth has 13 % of room at ff_cold and 20 % at ss_hot, and phase_margin has 2.5 degrees at ss_hot, where the second and third poles sit lowest. At the other temperature end within each process the bandwidth leaves the row's window, which the section Temperature crossings shows.
+Both rows are met at every corner. loop_bandwidth has 11 % of room at ff_cold and 16 % at ss_hot, and phase_margin has 2.3 degrees at ss_hot, where the second and third poles sit lowest. At the other temperature end within each process the bandwidth leaves the row's window, which the section Temperature crossings shows.
 
 ## Filter values
 
