@@ -174,4 +174,4 @@ benches/ring_fixture.spice holds everything around the ring, so that the osc ben
 
 The bench runs five vtune points in every band (0.4, 0.5, 0.85, 1.2 and 1.3 V), 0.675 and 1.025 V in band 8 for the gain segments, and band 8 at 0.85 V at 1.71 and 1.89 V. Each run lets the ring settle for 3.5 ns, after which its frequency is within 0.06 % of the value it holds from 10 to 40 ns, and then measures five periods with a step of a fiftieth of a period. Each band's first run, at 1.3 V, is sized from the band below, and its measured frequency sizes the band's other points. osc_table.txt holds every point (band, vtune_v, frequency_ghz).
 
-In the core the loop's ring starts from the same state. From the operating point its frequency rises by 0.07 % over the next 2 us, as the plates of the off band capacitors settle (band 8 at 0.85 V, ff at 100 C and 1.89 V, transient in the fixture), so the table should hold within 0.2 % for the loop's transistor run without its probes. That run has not been made here.
+In the core the loop's ring starts from the same state. From the operating point its frequency rises by 0.07 % over the next 2 us, as the plates of the off band capacitors settle (band 8 at 0.85 V, ff at 100 C and 1.89 V, transient in the fixture), so the table should hold within 0.2 % for the loop's transistor run without its probes. In the loop bench's runs of 2026-12-21 (Closed loop notes, Figures) the ring started 0.15 % slow at tt and 0.13 % fast at ff_cold, inside that, but 0.38 % slow at ss_hot, where the run still takes one probe.
