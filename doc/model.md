@@ -85,25 +85,15 @@ The ring's feed is split by the device's place in the vco cell. The fixed share 
 
 | Corner, N = 16 | Total (ps) | Ring stages | Ring's reference | Fixed share | Control share | Bias cell | Pump | Filter | Reference path |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 53.5 | 3.7 | 52.5 | 8.7 | 1.8 | 2.6 | 0.41 | 0.73 | 0.56 |
-| ss_hot | 57.9 | 4.5 | 56.7 | 9.6 | 2.1 | 4.2 | 0.53 | 0.84 | 0.56 |
-| ff_cold | 49.7 | 3.8 | 48.8 | 8.0 | 1.4 | 2.2 | 0.34 | 0.63 | 0.82 |
+| tt | 5.12 | 3.54 | 0.22 | 2.60 | 1.73 | 1.69 | 0.41 | 0.74 | 0.56 |
+| ss_hot | 5.61 | 3.53 | 0.19 | 3.01 | 2.07 | 2.09 | 0.53 | 0.85 | 0.57 |
+| ff_cold | 5.06 | 3.80 | 0.27 | 2.45 | 1.39 | 1.45 | 0.33 | 0.59 | 0.80 |
 
-N = 16 is the worst ratio at every corner. The jitter row (15 ps) is missed by a factor of 3.3 to 3.9, and the ring's reference (vco_ref) gives nearly all of it. Its branch current is copied 44 times into the fixed share, which is about 90 % of the ring's current, and the ring's frequency follows that current (1.09 MHz/uA at tt, so about 0.7 % of frequency for 1 % of current). At 1 MHz the reference puts about 1.6e-10 A/rtHz into vring at tt, mostly from its OTA's load pair (XMN3, XMN4), the second branch's pfet (XMPB) and resistor (XR2), and the input pair. The RC on MPFIX's gate has its pole near 11 MHz, so it passes all of this. The loop suppresses it only below its bandwidth, so the output sits at -76 to -77 dBc/Hz from 200 kHz to 1 MHz at ss_hot (plot below).
+These are the CI run of 2026-12-21 on commit 1941ffd (`make check`), whose totals match the runs at 0570c3b named above. The later commit only moved the gate filter's numbered resistors and its bypass from the ring's other devices into the fixed share, where they belong, so the other devices now give 0.002 ps.
 
-Without the reference, the model gives 10.0 ps at tt, 11.6 ps at ss_hot and 9.3 ps at ff_cold, of which the fixed share's own devices (MPFIX and the 3.6 kOhm on its gate) are the largest part. As what-ifs, worked out outside the bench from the same runs' parameter sets with the model's own functions:
+N = 16 is the worst ratio at every corner, and the jitter row (15 ps) and its stretch (12 ps) are met with room at every corner. On the first-cut ring of this redesign the ring's reference (vco_ref) gave 48.8 to 56.7 ps of a 49.7 to 57.9 ps total, because its noise reached MPFIX's gate through an RC whose pole was near 11 MHz. MPFIX's gate now sits behind 4 MOhm and 28 pF, a pole near 1.4 kHz, so the reference's noise is filtered far below the loop bandwidth and gives 0.2 to 0.3 ps (the Ring oscillator notes, The fixed share's gate filter). What is left is spread over the ring's stages (3.5 to 3.8 ps), MPFIX and the filter's resistors (2.5 to 3.0 ps), the control path and the bias cell. The ring stages' share shows that the ring does not need more current.
 
-| Change to the ring's feed noise | tt (ps) | ss_hot (ps) | ff_cold (ps) |
-|---|---|---|---|
-| none | 53.5 | 57.9 | 49.7 |
-| reference's noise current halved | 28.1 | 30.6 | 26.1 |
-| reference's noise current a fifth | 14.5 | 16.2 | 13.5 |
-| reference and fixed share low-passed at 100 kHz | 12.9 | 14.1 | 11.8 |
-| reference and fixed share low-passed at 10 kHz | 5.3 | 6.9 | 4.9 |
-
-So the row needs either a reference four (ff_cold) to six (ss_hot) times quieter at vring or, more simply, its noise filtered well below the loop bandwidth before it reaches MPFIX, for example by a much slower RC on MPFIX's gate. Note that the last two rows filter MPFIX's own channel noise as well, which a gate RC would not, so they are the best case. The ring stages' 3.7 to 4.5 ps show that the ring itself does not need more current.
-
-![Output phase noise by source at ss_hot, N = 16, model, estimate, from signoff sim signoff/rawtide.toml model --corner ss_hot on 2026-12-21 at 18ec1ec](plots/phase_noise.png)
+![Output phase noise by source at ss_hot, N = 16, model, estimate, from signoff sim signoff/rawtide.toml model --corner ss_hot on 2026-12-21 at 0570c3b](plots/phase_noise.png)
 
 doc/plots/phase_noise.py draws this plot from the run folder's phase_noise.npz.
 
@@ -173,21 +163,27 @@ The loop's transistor runs are noiseless and nominal, so its model takes the bbp
 
 | Discrete path | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| lock from power-up at 18.25 (us) | 32.35 | 35.49 | 34.93 |
-| lock from power-up at 18 + 2^-20 (us), row lock_time | 35.37 | 37.59 | 38.37 |
-| worst spur (dBc), row frac_spur | -31.4 at 19 + 4093/4096 | -23.1 at 17 + 61/4096 | -23.1 at 19 + 4093/4096 |
-| worst spur among words that are not near-integer (dBc) | -44.3 at 16 + 1365/4096 | -43.5 at 19 + 3500/4096 | -45.9 at 18 + 2731/4096 |
+| lock from power-up at 18.25 (us) | 32.35 | 35.35 | 34.67 |
+| lock from power-up at 18 + 2^-20 (us), row lock_time | 35.37 | 38.01 | 37.39 |
+| worst spur (dBc), row frac_spur | -41.1 at 16 + 3/4096 | -39.5 at 18 + 2731/4096 | -30.4 at 16 + 3/4096 |
+| next worst word (dBc) | -43.5 at 19 + 4093/4096 | -39.7 at 16 + 1365/4096 | -34.7 at 17 + 61/4096 |
 
-lock_time is met at every corner, with 1.6 us of room at ff_cold. It is 1.4 to 4.4 us longer than in the runs on the first-cut ring. frac_spur is met at tt by 1.4 dB and missed by about 7 dB at ss_hot and ff_cold, at near-integer words. Away from integers every corner has 13 dB or more of room. On the first-cut ring such misses were traced to the logic's calibration of near-integer words (the note Model: calibration ends far from the DTC's gain at ss_hot and ff_cold), and these runs were not traced again. The spur figures carry the bbpd's jitter of 45 to 50 ps, which comes from the same reference noise that the jitter row misses by.
+lock_time is met at every corner, with 2.0 us of room at ss_hot. frac_spur is met at every corner, by only 0.4 dB at ff_cold, where one near-integer word (16 + 3/4096) sets it. That word calibrates at F + 1/8, so G ends about 0.8 % short of the requested word's period even when calibration converges, which alone would give about -42 dBc, and we have not traced the rest. The spur sweep plot shows every word at the three corners. Before the ring's gate filter the same sweep missed by 7 dB at ss_hot and ff_cold, with 45 to 50 ps of jitter at the bbpd. In a scratch run of the control reference on the older first-cut ring's ss_hot parameters (104 ps at the bbpd, 2026-12-21), gear A balanced its directions at G = 112 against the 98 that the DTC needed, and the same parameters with the jitter set to 15 ps met the row at both corners (-30.6 dBc at ss_hot, -37.5 at ff_cold). The spur figures carry the bbpd's jitter as the loop's own estimate (4.6 ps at tt).
+
+![Worst fractional spur of each word of the sweep, model with schematic parameters, signoff sim signoff/rawtide.toml model at tt, ss_hot and ff_cold on 2026-12-21 at 0570c3b](plots/spur_sweep.png)
+
+doc/plots/spur_sweep.py draws it from the three run folders' logs.
 
 | CPU seconds, user and system | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| whole bench (/usr/bin/time around signoff sim) | 232 | 237 | 270 |
-| of which the bench's own Python (the discrete path mostly) | 18 | 17 | 16 |
+| whole bench (/usr/bin/time around signoff sim, runs at 0570c3b) | 282 | 289 | 341 |
+| the bench's own cpu_s in the CI run at 1941ffd | 246 | 273 | 353 |
 
-The budget is 300 a corner, and ff_cold used 270 of it on a machine shared with other runs. The ring chain's five decks take 92 to 109 of these seconds.
+The budget is 300 a corner, and ff_cold misses it by about a sixth.
 
 ## Temperature crossings
+
+These runs were made before the ring's gate filter, so their jitter and spur figures are the first-cut ring's. The bandwidth and margin depend on the pump and the filter, which have not changed since.
 
 The locked corners tie each process to one temperature, but the pump's current comes from the beta multiplier and follows temperature strongly, so we also ran the bench at the other temperature end within each process (`signoff sim signoff/rawtide.toml model --corner tt --at temp=-40,100`, `--corner ss_hot --at temp=-40` and `--corner ff_cold --at temp=100`, 2026-12-21 at 18ec1ec). These runs are outside CI.
 
