@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases through it and reported only faults they could show. Three later reviews added cases: S1 to S5 from reading the plan's second revision, L1 to L10 from the first transistor loop, and V1 to V4 from the plan's revision after that. The tables keep each finding with its failing case, its severity, the fix, and the test or run that covers it now.
 
-Every figure here is from the schematic unless it says model. The runs named are `signoff sim signoff/rawtide.toml BENCH --corner CORNER` on 2026-12-21, each at the commit given in the notes that the row points to (the Ring oscillator, Reference path, Phase-domain model, Closed loop and Logic bench notes), and the CI run of 2026-12-20 for the rows that have not changed since.
+Every figure here is from the schematic unless it says model, and comes from the CI run of 2026-12-21 on commit 1941ffd (`make check`, which runs `signoff run signoff/rawtide.toml` over tt, ss_hot and ff_cold) by the bench named. The notes that each row points to (the Ring oscillator, Reference path, Phase-domain model, Closed loop and Logic bench notes) give the runs behind them.
 
 First review
 ------------
@@ -21,7 +21,7 @@ First review
      - At N = 18, F = 0.25 the divider edge is early by a of a period. A DTC delay of +a doubled the sawtooth at the detector, and no unsigned gain could cancel it.
      - misses the fractional spur, calibration fails
      - The code is G (1 - a). The divider has ratio latency 0, and the code uses the accumulator after the add, one rule for RTL, loop bench and model.
-     - The RTL's directed tests check the codes at F = 0.25 in Icarus and in d_cosim. The loop bench's settling run prints sawtooth_pp_ps (project row loop_sawtooth, at most 25 ps): 15.1 ps at tt and 11.0 at ss_hot in the runs of 2026-12-21. Met.
+     - The RTL's directed tests check the codes at F = 0.25 in Icarus and in d_cosim. The loop bench's settling run prints sawtooth_pp_ps (project row loop_sawtooth, at most 25 ps): 15.0 ps at tt, 12.2 at ss_hot and 15.2 at ff_cold. Met.
    * - R2
      - One count in 64 cycles is coarser than a band's reach, so at ss_hot the search kept a band that needed vctrl near 1.5 V.
      - loop fails to lock for some words
@@ -41,7 +41,7 @@ First review
      - Binary band capacitors give steps that shrink toward the low bands, so coverage fell short at the corners.
      - misses the osc rows at a corner
      - 15 thermometer band capacitors with graded sizes for equal steps.
-     - osc bench: steps of 5.2 %, least overlap 63.4, 60.4 and 64.8 % at tt, ss_hot and ff_cold. Met.
+     - osc bench: steps of 5.2 %, least overlap 63.4, 60.3 and 64.5 % at tt, ss_hot and ff_cold. Met.
    * - R6
      - A DTC range set at ff_cold alone is twice as long at ss_hot, so its step and INL pass the spur budget.
      - misses the fractional spur at ss_hot
@@ -56,7 +56,7 @@ First review
      - The sense-amplifier flop resolved 0.2 to 0.4 ns after the divider edge that clocks the LMS flops, which then took the old decision.
      - calibration fails on about half the words
      - bb_early is retimed on the falling edge of ref_clk and paired with the sign from one update earlier.
-     - bbpd bench: bb_early settles 11.2 ns before the next div_clk edge at every corner (project row bbpd_settled_before_div_clk). The pairing is in the RTL and the control reference, and the planted fault lms_pairing_late, which pairs the sign one edge early, gives 23 failures in the logic bench. Met.
+     - bbpd bench: bb_early settles 11.1 to 11.3 ns before the next div_clk edge at the three corners (project row bbpd_settled_before_div_clk). The pairing is in the RTL and the control reference, and the planted fault lms_pairing_late, which pairs the sign one edge early, gives 23 failures in the logic bench. Met.
    * - R9
      - The CPU budget left out faults, logic, flow and the block runs of the model and refspur benches.
      - margin only
@@ -117,17 +117,17 @@ Review of the first transistor loop
      - Band gaps at ss_hot: overlap -36 %.
      - misses osc_band_overlap
      - The ring's redesign, with the same 4-bit code.
-     - osc bench at every corner: overlap 63.4, 60.4 and 64.8 %. Met.
+     - osc bench at every corner: overlap 63.4, 60.3 and 64.5 %. Met.
    * - L2
      - The osc bench loaded the ring differently from the core, with two points a band.
      - model and lock-voltage error, CPU
      - One ring fixture (benches/ring_fixture.spice) for the osc, model, drift and loop benches, with five or more vtune points a band and the gain from the curve.
-     - The tuning-curve plot draws the measured points. The transistor run starts within 0.2 % at tt (-917 ppm) and ff_cold, and 0.38 % off at ss_hot, where it still takes one probe (Closed loop notes). Open at ss_hot.
+     - The tuning-curve plot draws the measured points. The transistor run starts within 0.2 % of the curve at tt (-1475 ppm) and ff_cold (+1330 ppm) with no probe, but 0.38 % off at ss_hot (-3799 ppm), where it still takes one (Closed loop notes). Open at ss_hot.
    * - L3
      - Margin and settling: the third pole loads the second, and the settled error still drifted over the last 40 cycles.
      - phase_margin at a corner, static error read too early
      - The model sets the filter for margin at every corner and N, from the measured transimpedance.
-     - Model bench: least margin 61.1, 57.5 and 61.1 degrees at tt, ss_hot and ff_cold (row at least 55). Loop bench settle_drift_ps (project row loop_settle_drift, at most 5 ps): 1.90 at tt and 0.13 at ss_hot. Met.
+     - Model bench: least margin 61.1, 57.5 and 61.1 degrees at tt, ss_hot and ff_cold (row at least 55). Loop bench settle_drift_ps (project row loop_settle_drift, at most 5 ps): 1.73, 1.25 and 3.69 ps. Met.
    * - L4
      - CI took 188 CPU-minutes before the model, logic, faults and flow.
      - CI refused
