@@ -9,47 +9,64 @@ rawtide-synth is a fractional-N charge-pump PLL on SKY130 that clocks the sampli
                   └─ ref_clk ─ logic ◄──────────┘        pump_enable      div_clk ─ divider ◄─ p[3:0]
 ```
 
-Every analog block is a transistor-level xschem schematic under xschem/, netlisted by `make` into build/netlist/. The divider chain, the analog core and the IP top are hand-written SPICE under spice/. The modulator is SystemVerilog under rtl/, and runs inside the loop's ngspice deck through d_cosim (Icarus). The rest of the logic (sign-LMS calibration, band search, sequencer, lock detection, registers), the phase-domain model and the layout of the pump are not built yet; signoff/pending lists them.
+Every analog block is a transistor-level xschem schematic under xschem/, netlisted by `make` into build/netlist/. The divider chain, the analog core and the IP top are hand-written SPICE under spice/. The logic (modulator and DTC code, bbpd offset loop, sign-LMS calibration, band search, start-up sequencer, lock detection and registers) is one SystemVerilog top, rawtide_ctrl, under rtl/, and runs inside the loop's ngspice deck through d_cosim (Icarus). The phase-domain model and its discrete-time path are Python under model/, and the benches that measure the blocks and drive the model are under benches/. The layout of the pump, the reference-spur bench and the logic's flow are not built yet; signoff/pending lists them.
 
 ## Results
 
-First-cut transistors, from the schematic (no layout is drawn yet). Every figure below comes from the CI run of 2026-12-20 on commit c5f4e3b (`make check`, which runs `signoff run signoff/rawtide.toml` over tt, ss_hot and ff_cold), by the bench named beside it; while designing, each bench was run alone as `signoff sim signoff/rawtide.toml BENCH --corner tt`. Every row not met is in signoff/pending, which CI prints.
+Every figure below comes from the CI run of 2026-12-21 on commit 1941ffd (`make check`, which runs `signoff run signoff/rawtide.toml` over tt, ss_hot and ff_cold), on the schematic with junction areas and estimated wire loads, by the bench named beside it. No layout is drawn yet. Model figures take their parameters from block runs at the same corner, and the jitter is an estimate. Every row not met is in signoff/pending, which CI prints.
 
-| Row | Limit | tt | Worst of the three corners | Bench and run |
+| Row | Limit | tt | Worst of the three corners | Bench |
 |---|---|---|---|---|
-| Lowest frequency, any band, 0.4 V (osc_low_end) | at most 0.8 GHz | 0.553 GHz | 0.717 GHz, ff_cold | osc, schematic |
-| Highest frequency, any band, 1.3 V (osc_high_end) | at least 1.0 GHz | 1.420 GHz | 1.157 GHz, ss_hot | osc, schematic |
-| Least band overlap (osc_band_overlap) | at least 10 % | 26.5 % | -36.0 %, ss_hot: missed, pending | osc, schematic |
-| Pump mismatch after trim (pump_mismatch) | at most 2 % | 0.24 % | 0.42 %, ss_hot | pump, schematic |
-| Pump mismatch, 10 mismatch samples (pump_mismatch_mc) | at most 2 % | 1.36 % worst sample | tt only | pump, schematic, seeds 1 to 10 |
-| Pump mismatch with the trim held (printed) | none | 2.29 % | 4.33 %, ss_hot | pump, schematic |
-| DTC range (dtc_range) | at least 1250 ps | 1468 ps (coarse 2, INL 2.2 ps) | 1468 ps, tt | dtc, schematic |
-| Divider count errors, ratios 16 to 20 (divider_counts) | 0 | 0 | 0 | divider, schematic |
-| Output frequency error, last 40 cycles (lock_typical, lock) | at most 20 ppm | 4.5 ppm | 8.1 ppm, ss_hot | loop, settling run: stand-in ring, divider and output buffer, every other block as transistors |
-| Static phase error at 912.5 MHz (static_phase_error) | at most 40 ps | 11.1 ps | 24.5 ps, ss_hot | loop, settling run as above |
-| Detector error peak to peak after the DTC (project row loop_sawtooth) | at most 25 ps | 15.5 ps | 15.6 ps, ss_hot | loop, settling run as above |
-| Count errors and wrong-sign corrections in ten cycles (project rows loop_cycle_count, loop_correction_sign) | 0 | 0 and 0 | 0 and 0 | loop, transistor run: every block as transistors |
-| Supply power in lock, output buffer included (power) | at most 30 mW | 3.78 mW | tt only | loop, transistor run as above |
+| Lowest frequency, any band, 0.4 V (osc_low_end) | at most 0.8 GHz | 0.543 GHz | 0.756 GHz, ff_cold | osc |
+| Highest frequency, any band, 1.3 V (osc_high_end) | at least 1.0 GHz | 1.331 GHz | 1.057 GHz, ss_hot | osc |
+| Least band overlap (osc_band_overlap) | at least 10 % | 63.4 % | 60.3 %, ss_hot | osc |
+| Supply pushing, middle band (project row osc_supply_pushing) | at most 5 %/V | 0.72 %/V | 1.38 %/V, ff_cold | osc |
+| Band held from one temperature and supply end to the others (band_hold) | at least 0 V | 0.197 V | 0.005 V, ss_hot | drift |
+| G held from one end to the others (project row dtc_hold) | at least 0 codes | 14.7 | 13.5, ss_hot | drift |
+| Pump mismatch after trim (pump_mismatch) | at most 2 % | 0.24 % | 0.42 %, ss_hot | pump |
+| Pump mismatch, 10 mismatch samples (pump_mismatch_mc) | at most 2 % | 1.36 % worst sample | tt only | pump, seeds 1 to 10 |
+| Pump mismatch with the trim held (printed) | none | 2.29 % | 4.33 % | pump |
+| DTC range (dtc_range) | at least 1250 ps | 1366 ps (coarse 1, INL 2.1 ps) | 1366 ps, tt | dtc |
+| Divider count errors, ratios 16 to 20 (divider_counts) | 0 | 0 | 0 | divider |
+| Loop bandwidth, worst of N = 16, 18.25, 20 (loop_bandwidth) | 0.75 to 1.33 MHz | 0.944 MHz | 0.836 MHz, ff_cold; 1.117 MHz, ss_hot | model |
+| Phase margin, worst of the three N (phase_margin) | at least 55 deg | 61.1 deg | 57.3 deg, ss_hot | model |
+| Fractional spur after calibration, sweep of ten words (frac_spur) | at most -30 dBc | -41.1 dBc | -30.4 dBc, ff_cold | model |
+| Jitter, 10 kHz to 25 MHz, estimate (jitter, jitter_stretch) | at most 15 ps (stretch 12) | 5.12 ps | 5.61 ps, ss_hot | model |
+| Power-up to lock, worst of 18.25 and 18 + 2^-20 (lock_time) | at most 40 us | 35.4 us | 38.0 us, ss_hot | model |
+| Output frequency error, last 40 cycles (lock_typical, lock) | at most 20 ppm | 7.8 ppm | 12.4 ppm, ff_cold | loop, settling run: stand-in ring, divider and output buffer, every other block as transistors |
+| Static phase error at 912.5 MHz (static_phase_error) | at most 40 ps | 9.4 ps | 17.5 ps, ss_hot | loop, settling run |
+| Step response against the model (model_agreement) | at most 20 % | 1.8 % | 6.2 %, ff_cold | loop, settling run and model |
+| Count errors and wrong-sign corrections in ten cycles (project rows loop_cycle_count, loop_correction_sign) | 0 | 0 and 0 | 0 and 0 | loop, transistor run: every block as transistors, rawtide_ctrl in d_cosim |
+| Supply power in lock, output buffer included (power) | at most 30 mW | 4.65 mW | tt only | loop, transistor run |
+| Logic bench failures and unknown outputs after reset (logic_bench, logic_reset) | 0 | 0 and 0 | no corners | logic |
 
-![Lock transient at tt, schematic, loop bench settling run in the CI run of 2026-12-20](doc/plots/lock_transient.png)
+Two rows hold with little room. frac_spur at ff_cold is set by one near-integer word (16 + 3/4096, -30.4 dBc) whose calibration ends a few codes from the DTC's gain, while the other words of the sweep lie under -34 dBc. band_hold at ss_hot has 5 mV, because the top band drifts 2 % from -40 to 100 C there and vpreset follows the supply. The Phase-domain model notes and the Reference path notes give the details.
 
-The whole transistor loop takes 2.5 to 4 CPU seconds a simulated nanosecond (schematic runs of 2026-12-20, in the Closed loop notes), so a run that settles from 200 ps would take hours a corner, and the loop bench uses the specification's two-run form: a settling run of 140 reference cycles with the ring and divider as stand-ins fitted to the osc bench at the corner, and a run of ten reference cycles on transistors alone, started in lock, which shows the right count in every divider period and a correction of the right sign. The loop starts from the band, coarse setting, DTC gain and trim that the osc, dtc and pump benches give at the same corner, with the reference 200 ps late, at N = 18, F = 0.25 (912.5 MHz), where the DTC must cancel a 0.75-period sawtooth at the detector.
+![Lock window and step at tt, schematic, loop bench settling run on 2026-12-21 at commit 5ec8f7f](doc/plots/lock_transient.png)
 
-doc/ holds the Design review table, the Closed loop notes (presets, the two runs, figures and CPU times), the Loop swap runs from stand-ins to transistors, one short note for each design failure met, and the plots: the 16 tuning curves at tt below and the lock transient above.
+The whole transistor loop takes 1.5 to 2.4 CPU seconds a simulated nanosecond, so a run that settles from 200 ps would take hours a corner, and the loop bench uses the specification's two-run form: a settling run with the ring and divider as stand-ins fitted to the model bench's ring curve at the corner, and a run of ten reference cycles on transistors alone, started in lock, which shows the right count in every divider period and a correction of the right sign. The loop starts from the band, coarse setting, DTC gain and bbpd trim that the model's bit-exact calibration gives at the same corner, with the reference 200 ps late, at N = 18.25 (912.5 MHz).
+
+doc/ holds the Design review table, the notes on the ring, the reference path, the logic and its bench, the model and the closed loop, the CPU time of each bench, one short note for each design failure met, and the plots: the tuning curves below, the lock transient above, the output phase noise by source at ss_hot and the fractional spur sweep.
 
 ![Tuning curves of the 16 bands at tt, schematic, osc bench](doc/plots/tuning_curves.png)
+
+![Output phase noise by source at ss_hot, N = 16, model estimate](doc/plots/phase_noise.png)
+
+![Worst fractional spur of each word of the sweep at the three corners, model](doc/plots/spur_sweep.png)
 
 ## Running it
 
 Both commands do their own set-up (Python packages from requirements.txt, netlists and the RTL image) on a machine that has the tools below.
 
 ```
-make lock-tt      # the closed loop at tt: presets from the block benches, both loop runs, and doc/plots/lock_transient.png
-make check        # unit tests, then `signoff run signoff/rawtide.toml` over every bench and corner, then signoff/pending
+make lock-tt        # the closed loop at tt: presets from the model's calibration, both loop runs, and doc/plots/lock_transient.png
+make check          # unit tests, then `signoff run signoff/rawtide.toml` over every bench and corner, then signoff/pending
+make characterise   # the logic's tables and the logic bench's plant from one run at tt (about 11 CPU-minutes, outside CI)
+make ring-noise     # the ring's own noise and start-up decks at the three corners (outside CI)
 ```
 
-`make check` is the test command of CI (.ci/run). In the CI run of 2026-12-20 on commit c5f4e3b it took 32 minutes on 8 cores and 188 CPU-minutes, so at least 94 minutes on 2: over the project's aims of 30 and 75 minutes. The loop bench's settling run, about 19 CPU-minutes a corner, is the longest single run and sets the time on 8 cores; the Closed loop notes give the CPU time by run, and what would bring it down. Longer runs, such as `make loop-swaps`, are make targets that record their results in doc/.
+`make check` is the test command of CI (.ci/run). In the CI run of 2026-12-21 on commit 1941ffd it took 31.6 minutes on 8 cores and 175.8 CPU-minutes (.ci/run's figure), against the budget of 180, so about 90 minutes on 2 cores. The loop bench takes 25 to 28 CPU-minutes a corner and the planted faults 17, and the CPU time notes give every bench's share. Longer runs, such as `make loop-swaps`, are make targets that record their results in doc/.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command of this workplace, which judges every bench against the locked rows in signoff/rawtide.limits.toml (a copy of the locked limits, included by signoff/rawtide.toml). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on signoff/pending. It also needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, xschem, Yosys (for checking the RTL), the SKY130 PDK under $PDK_ROOT (sky130A) and Python 3.11 with the packages in requirements.txt.
+The project needs `signoff`, the sign-off command of this workplace, which judges every bench against the locked rows in signoff/rawtide.limits.toml (a copy of the locked limits, included by signoff/rawtide.toml). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on signoff/pending. It also needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, xschem, Yosys (for checking the RTL), the SKY130 PDK under $PDK_ROOT (sky130A) and Python 3.11 with the packages in requirements.txt (cocotb for the logic bench among them).

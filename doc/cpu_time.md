@@ -17,7 +17,19 @@ Each figure below is the user plus system time of one `signoff sim`, taken with 
 | logic (no corners) | 78 | | | 300 | b634b1a |
 | make characterise (model, osc, dtc and bbpd at tt, outside CI) | 677 | | | | 2e6a8ae |
 
-The loop bench misses its share at tt and ff_cold, and the model and dtc benches at some corners. The whole run is what CI holds to 180 minutes, and .ci/run's printed figure for the run of 2026-12-21 is in the README.
+The loop bench misses its share at tt and ff_cold, and the model and dtc benches at some corners.
+
+## The whole run
+
+The CI run of 2026-12-21 on commit 1941ffd (`bash .ci/run` in a clean clone with an empty HOME, 8 cores, nothing else running) took 175.8 CPU-minutes by .ci/run's figure, against the budget of 180, and 31.6 minutes of wall time. The benches' own figures in that run:
+
+| CPU s in the CI run | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| loop (cpu_s) | 1496 | 1509 | 1673 |
+| model (cpu_s) | 246 | 273 | 353 |
+| drift (cpu_s) | 258 | 244 | 258 |
+
+The planted faults ran the model bench and the bbpd bench at all three corners and the logic bench once, 327 s of wall time and about 17 CPU-minutes. That leaves only 4 CPU-minutes of room. The ways we see to win more are a ring curve that the loop's ring meets within 0.2 % at ss_hot (one probe, 92 s), a dtc bench loaded by the bbpd's input stage alone (about 60 % of its 15 minutes, if that stage is agreed to be the next stage), and a shorter settling run once the step window is judged in fewer cycles.
 
 The pump, divider, pfd, lpf, bias and outbuf benches were not timed again here. The earlier figures at tt were 505 s for the pump (its nominal run and ten mismatch samples), 93 s for the divider, 44 s for the pfd, and 3 s or less for the lpf, bias and outbuf.
 
