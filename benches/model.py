@@ -282,11 +282,12 @@ def other_chain(corner, locks_ready, ring, log, scope):
 
 # noise sources
 # The ring's devices outside its stages and reference, by the group of the feed they belong
-# to. MPBIAS is the ibias diode whose copies bias the follower and the sink.
-# The gate filter's segments are numbered (xrfilt1, xcfilt1 and on), so the fixed path matches
-# by prefix, and its power-up bypass belongs to it too.
-FIXED_PATH = ("xmpfix", "xrfilt", "xcfilt", "xmnbypass", "xmpbypass")
-CONTROL_PATH = ("xmpctl", "xmnfol", "xmpfbk", "xrc", "xmpfb", "xmpsk", "xmnskd", "xmnsink", "xmpbias")
+# to, matched by prefix. The gate filter's segments are numbered (xrfilt1, xcfilt1 and on), and
+# its power-up bypass and timer belong to the fixed path. MPBIAS is the ibias diode whose copies
+# bias the follower and the sink, so its noise counts with the bias cell's.
+FIXED_PATH = ("xmpfix", "xrfilt", "xcfilt", "xmnbypass", "xmpbypass", "xmpstart", "xmnstart", "xmnleak")
+CONTROL_PATH = ("xmpctl", "xmnfol", "xmpfbk", "xrc", "xmpfb", "xmpsk", "xmnskd", "xmnsink")
+BIAS_PATH = ("xmpbias",)
 FEED_NAMES = {"ring_fixed": "fixed share", "ring_control": "control share", "ring_reference": "ring's reference",
               "ring_other": "other ring devices", "bias": "bias cell"}
 
@@ -310,6 +311,8 @@ def feed_category(device, instances):
         return "ring_fixed"
     if inside in CONTROL_PATH:
         return "ring_control"
+    if inside in BIAS_PATH:
+        return "bias"
     return "ring_other"
 
 

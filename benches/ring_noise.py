@@ -11,6 +11,8 @@ from pathlib import Path
 import numpy as np
 
 from benches import measure
+from benches import model as model_bench
+from benches import model_blocks as blocks
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches/ring_noise.sp"
@@ -30,16 +32,11 @@ SETTLE = 4e-9
 BAND_LOW, BAND_HIGH = 10e3, 25e6
 LOOP_CORNER = 1e6
 
-# Each device goes to the first group whose prefix its name starts with.
-GROUPS = (
-    ("fixed share", ("xvco.xmpfix", "xvco.xrfilt", "xvco.xmpbypass", "xvco.xmnbypass", "xvco.xmpstart",
-                     "xvco.xmnstart", "xvco.xmnleak")),
-    ("reference", ("xvco.xref.",)),
-    ("control share", ("xvco.xmpctl", "xvco.xmpfbk", "xvco.xmnfol", "xvco.xrc", "xvco.xmpfb",
-                       "xvco.xmpsk", "xvco.xmnskd", "xvco.xmnsink")),
-    ("filter", ("xlpf.",)),
-    ("bias cell", ("xvco.xmpbias", "xbias.", "xload_cp")),
-)
+# The ring's feed is grouped as the model bench groups it. The fixture's filter and the pump's
+# diode load on the bias cell are not in the model bench's vring run, so they are named here.
+FEED_GROUPS = {"ring_fixed": "fixed share", "ring_reference": "reference", "ring_control": "control share",
+               "bias": "bias cell", "ring_other": "ring and others"}
+FIXTURE_GROUPS = (("filter", ("xlpf.",)), ("bias cell", ("xload_cp",)))
 
 
 class NoiseError(RuntimeError):
@@ -149,33 +146,26 @@ def current_slope(frequency, frequency_up, frequency_down, current, inject=INJEC
     return slope
 
 
-def group_of(device):
-    for name, prefixes in GROUPS:
-        if device.startswith(prefixes):
+def group_of(device, instances):
+    """The group of a device named as in the noise plot (m.xvco.xmpfix..., r.xlpf.xr3...)."""
+    category = model_bench.feed_category(device, instances)
+    if category is not None:
+        return FEED_GROUPS[category]
+    inside = device.split(".", 1)[1] if device[:2] in ("m.", "q.", "r.", "c.") else device
+    for name, prefixes in FIXTURE_GROUPS:
+        if inside.startswith(prefixes):
             return name
     return "ring and others"
 
 
 def load_spectra(path):
-    """Frequencies and each device's squared noise current (A^2/Hz) from the noise plot's wrdata."""
-    data = measure.load_wrdata(path)
-    frequency = data.pop("frequency", None)
-    if frequency is None:
-        raise NoiseError(f"{path}: no frequency column")
-    devices = {}
-    for name, values in data.items():
-        # a device's total is the vector that has a flicker part beside it
-        if not name.startswith("onoise") or not (name + ".1overf" in data or name + "_1overf" in data):
-            continue
-        device = name[len("onoise") + 1:]
-        if device[:2] in ("m.", "q.", "r."):
-            device = device[2:]
-        devices[device] = np.asarray(values, dtype=float)
-    if not devices:
-        raise NoiseError(f"{path}: no device spectra (run the noise analysis with a summary)")
-    if "onoise_spectrum" not in data:
-        raise NoiseError(f"{path}: no onoise_spectrum")
-    return np.asarray(frequency, dtype=float), devices, np.asarray(data["onoise_spectrum"], dtype=float)
+    """Frequencies, each device's squared noise current (A^2/Hz) and their sum, from the noise plot's wrdata."""
+    try:
+        frequency, devices = blocks.load_noise(path)
+    except blocks.BlockError as error:
+        raise NoiseError(str(error)) from error
+    totals = {device: total for device, (total, _) in devices.items()}
+    return frequency, totals, sum(totals.values())
 
 
 def jitter_s(frequency, relative, slope, low=BAND_LOW, high=BAND_HIGH, corner=LOOP_CORNER):
@@ -203,9 +193,10 @@ def summarise(folder, vdd):
     current = float(measure.load_columns(folder / "ring_op.txt", ("ring_current",))["ring_current"][0])
     slope = current_slope(frequency, frequency_up, frequency_down, current)
     spectrum, devices, total = load_spectra(folder / "ring_noise.txt")
+    instances = blocks.vco_instances(folder / "cells.spice")
     groups = {}
     for device, values in devices.items():
-        groups.setdefault(group_of(device), []).append((device, values))
+        groups.setdefault(group_of(device, instances), []).append((device, values))
     result = {"frequency_hz": frequency, "vring_v": ring_mean, "current_a": current, "slope": slope,
               "jitter_ps": jitter_s(spectrum, total / current**2, slope) * 1e12, "groups": {}}
     for name, members in groups.items():
@@ -292,7 +283,7 @@ def main(argv=None):
                       vdd=options.vdd)
         _, vdd = corner_header(options.corner, temp=options.temp, vdd=options.vdd)
         result = summarise(folder, vdd)
-    except (NoiseError, measure.MeasureError) as error:
+    except (NoiseError, measure.MeasureError, blocks.BlockError) as error:
         print(f"ring_noise: {error}", file=sys.stderr)
         return 1
     report(options.corner, result)

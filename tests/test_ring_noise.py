@@ -3,9 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from benches import ring_hold, ring_noise
+from benches import ring_noise
 from benches.measure import MeasureError
-from benches.ring_hold import HoldError
 from benches.ring_noise import NoiseError
 
 FREQUENCY = np.geomspace(1e3, 1e8, 51)
@@ -85,13 +84,13 @@ def test_spectra_take_device_totals_only(tmp_path):
         "onoise.m.xvco.xmpfix.msky130_fd_pr__pfet_01v8_lvt": np.full(FREQUENCY.size, 4e-22),
         "onoise.m.xvco.xmpfix.msky130_fd_pr__pfet_01v8_lvt.1overf": np.full(FREQUENCY.size, 3e-22),
         "onoise.m.xvco.xmpfix.msky130_fd_pr__pfet_01v8_lvt.id": np.full(FREQUENCY.size, 1e-22),
-        "onoise_r.xvco.xrfilt1.x0.rbody": np.full(FREQUENCY.size, 1e-23),
-        "onoise_r.xvco.xrfilt1.x0.rbody_1overf": np.zeros(FREQUENCY.size),
+        "onoise.r.xvco.xrfilt1.x0.rbody": np.full(FREQUENCY.size, 1e-23),
+        "onoise.r.xvco.xrfilt1.x0.rbody_1overf": np.zeros(FREQUENCY.size),
         "onoise_spectrum": np.full(FREQUENCY.size, 4.1e-22),
     })
     frequency, devices, total = ring_noise.load_spectra(path)
-    assert sorted(devices) == ["xvco.xmpfix.msky130_fd_pr__pfet_01v8_lvt", "xvco.xrfilt1.x0.rbody"]
-    assert devices["xvco.xmpfix.msky130_fd_pr__pfet_01v8_lvt"][0] == pytest.approx(4e-22)
+    assert sorted(devices) == ["m.xvco.xmpfix.msky130_fd_pr__pfet_01v8_lvt", "r.xvco.xrfilt1.x0.rbody"]
+    assert devices["m.xvco.xmpfix.msky130_fd_pr__pfet_01v8_lvt"][0] == pytest.approx(4e-22)
     assert total[0] == pytest.approx(4.1e-22)
     assert frequency[-1] == pytest.approx(1e8)
 
@@ -112,14 +111,23 @@ def test_missing_or_garbled_noise_file_fails(tmp_path):
         ring_noise.load_spectra(path)
 
 
-def test_devices_go_to_their_groups():
-    assert ring_noise.group_of("xvco.xmpfix.msky130_fd_pr__pfet_01v8_lvt") == "fixed share"
-    assert ring_noise.group_of("xvco.xrfilt3.x0.rbody") == "fixed share"
-    assert ring_noise.group_of("xvco.xref.xmn4.msky130_fd_pr__nfet_01v8") == "reference"
-    assert ring_noise.group_of("xvco.xmpctl.msky130_fd_pr__pfet_01v8_lvt") == "control share"
-    assert ring_noise.group_of("xbias.xmn_ref.msky130_fd_pr__nfet_01v8") == "bias cell"
-    assert ring_noise.group_of("xlpf.xr3.rbody") == "filter"
-    assert ring_noise.group_of("xvco.xstage1.xmp.msky130_fd_pr__pfet_01v8") == "ring and others"
+INSTANCES = {"stages": ["xstage1", "xstage2", "xstage3"], "reference": ["xref"]}
+
+
+@pytest.mark.parametrize("device, group", [
+    ("m.xvco.xmpfix.msky130_fd_pr__pfet_01v8_lvt", "fixed share"),
+    ("r.xvco.xrfilt3.rbody", "fixed share"),
+    ("m.xvco.xmnleak.msky130_fd_pr__nfet_01v8", "fixed share"),
+    ("m.xvco.xref.xmn4.msky130_fd_pr__nfet_01v8", "reference"),
+    ("m.xvco.xmpctl.msky130_fd_pr__pfet_01v8_lvt", "control share"),
+    ("m.xvco.xmpbias.msky130_fd_pr__pfet_01v8_lvt", "bias cell"),
+    ("m.xbias.xmn_ref.msky130_fd_pr__nfet_01v8", "bias cell"),
+    ("m.xload_cp.msky130_fd_pr__nfet_01v8", "bias cell"),
+    ("r.xlpf.xr3.rbody", "filter"),
+    ("m.xvco.xstage1.xmp.msky130_fd_pr__pfet_01v8", "ring and others"),
+])
+def test_devices_go_to_the_model_benchs_groups(device, group):
+    assert ring_noise.group_of(device, INSTANCES) == group
 
 
 # start-up
@@ -159,7 +167,17 @@ def write_ring_run(path, frequency, vring=1.1, vdd=1.8):
                        "ring_wave": np.full(time.size, vring)})
 
 
+VCO_CELL = """.subckt vco vtune band0 band1 band2 band3 ibias vco_out vdd vss
+xref ibias vdd vss pg vco_ref
+xstage1 ring3 ring1 vring vss vco_stage
+xstage2 ring1 ring2 vring vss vco_stage
+xstage3 ring2 ring3 vring vss vco_stage
+.ends
+"""
+
+
 def ring_folder(folder, up, down, current=6e-4, level=1e-15):
+    (folder / "cells.spice").write_text(VCO_CELL)
     write_ring_run(folder / "ring_tran_0.txt", 1.0e9)
     write_ring_run(folder / "ring_tran_15e-6.txt", up)
     write_ring_run(folder / "ring_tran_-15e-6.txt", down)
@@ -224,59 +242,6 @@ def test_startup_known_answer(tmp_path):
 def test_startup_that_never_settles_says_so(tmp_path):
     startup_folder(tmp_path, frozen=5e-4)
     assert ring_noise.startup_summary(tmp_path)["1e-6"]["to_0.1pct"] is None
-
-
-# band hold from the osc tables
-
-
-def hold_table(shift=0.0):
-    """16 bands 5.2 % apart, 15 %/V of gain about 0.85 V, all moved by shift (a share)."""
-    curves = {}
-    for band in range(16):
-        centre = 0.6e9 * 1.052**band * (1 + shift)
-        curves[band] = [(vtune, centre * (1 + 0.15 * (vtune - 0.85))) for vtune in (0.4, 0.5, 0.85, 1.2, 1.3)]
-    return curves
-
-
-def hold_tables(shift_cold, shift_hot):
-    tables = {}
-    for temp, shift in ((-40.0, shift_cold), (100.0, shift_hot)):
-        for vdd in ring_hold.SUPPLIES:
-            tables[temp, vdd] = hold_table(shift)
-    return tables
-
-
-def test_hold_known_answer():
-    # a ring 1.5 % slower when hot: a band chosen cold needs 0.1 V more when hot
-    cases = ring_hold.hold_cases(hold_tables(0.0, -0.015), 1.8)
-    worst = min(cases, key=lambda case: case[0])
-    shifts = [case[5] - 0.85 - (case[1] / (0.6e9 * 1.052**case[4]) - 1) / 0.15 for case in cases
-              if case[2][0] == -40.0 and case[3][0] == 100.0]
-    assert max(abs(shift - 0.1) for shift in shifts) < 0.01
-    assert worst[0] < 0.45 - 0.1 + 0.01
-
-
-def test_hold_worst_in_both_orders():
-    slow_hot = min(ring_hold.hold_cases(hold_tables(0.0, -0.015), 1.8), key=lambda case: case[0])
-    slow_cold = min(ring_hold.hold_cases(hold_tables(-0.015, 0.0), 1.8), key=lambda case: case[0])
-    assert slow_hot[0] == pytest.approx(slow_cold[0], abs=0.01)
-    assert slow_hot[2][0] == -40.0 and slow_cold[2][0] == 100.0
-
-
-def test_hold_table_errors(tmp_path):
-    with pytest.raises(HoldError):
-        ring_hold.read_table(tmp_path / "absent.txt")
-    path = tmp_path / "osc_table.txt"
-    path.write_text("# band vtune_v frequency_ghz\n0 0.85 0.8\n")
-    with pytest.raises(HoldError):
-        ring_hold.read_table(path)
-    path.write_text("0 0.85 fast\n")
-    with pytest.raises(HoldError):
-        ring_hold.read_table(path)
-    tables = hold_tables(0.0, 0.0)
-    del tables[-40.0, 1.8]
-    with pytest.raises(HoldError):
-        ring_hold.hold_cases(tables, 1.8)
 
 
 def test_header_takes_a_crossing():
