@@ -85,7 +85,7 @@ The same bench run at both temperature ends and at 1.71, 1.8 and 1.89 V within e
 | ss (0.675 GHz) | -0.20 % | +0.12 % | -0.55 % | -0.55 % | -0.56 % |
 | ff (1.177 GHz) | -0.20 % | +0.04 % | +0.16 % | +0.11 % | +0.02 % |
 
-`python3 -m benches.ring_hold FOLDER --corner CORNER --choose-vdd 1.8 1.71 1.89` works out band_hold's figure from those tables by its rule. For words every 0.5 MHz from 0.8 to 1.0 GHz it takes the band whose frequency at 0.85 V is nearest the word at one temperature end and 1.8 V, then the lock voltage on that band's measured curve at the other end at 1.71, 1.8 and 1.89 V, and at the same end at 1.71 and 1.89 V. The least distance from 0.4 and 1.3 V is 0.208 V at tt, 0.115 V at ss and 0.180 V at ff, so every lock voltage stays inside 0.45 to 1.25 V. Choosing at the corner's own supply (1.71 V at ss, 1.89 V at ff) gives 0.108 and 0.188 V. The worst words are one at the top band at ss (0.964 GHz on band 15, chosen at 100 C, 0.515 V at -40 C and 1.89 V) and one at the bottom band at ff (0.8385 GHz on band 0, chosen at 100 C, 1.120 V at -40 C and 1.71 V). This check reads the osc tables. band_hold itself is the drift bench's figure.
+band_hold itself is the drift bench's figure, which chooses each word's band by the logic's own search at one temperature end and holds it to the other end and both supply ends (Reference path notes, Drift bench). In the CI run of 2026-12-21 on commit 1941ffd it gave 0.197 V at tt, 0.005 V at ss_hot and 0.118 V at ff_cold, schematic. The margin at ss_hot is thin because the top band drifts 2 % from -40 to 100 C at ss, against 0.6 % for band 8 in the table above, and because vpreset, where the search runs, follows the supply.
 
 The crossings that the first cut missed now cover the range: ss at -40 C and 1.71 V tops out at 1.078 GHz, and ff at 100 C and 1.89 V bottoms out at 0.764 GHz. At ss and -40 C the V-to-I compresses at low vtune (the follower's Vgs is highest there), most at 1.71 V, where the gain from 0.5 to 0.675 V is 12 % under that from 0.675 to 0.85 V. Over 0.5 to 1.2 V gain_flatness_pct is at most 4.9 % at tt, 9.6 % at ss (at -40 C and 1.71 V) and 5.1 % at ff across the six conditions. The ring with 3.6 kOhm on MPFIX's gate gives 9.66 % at ss, -40 C and 1.71 V in the same run form, so this is the V-to-I's and not the filter's. Note that a frequency read to 0.02 % moves a 0.175 V segment's gain by about 1 %, so these figures are good to about 1.5 %.
 
@@ -105,7 +105,7 @@ where k is the measured slope (0.79), I the current into vring and S_I its noise
 | bias cell | the bias cell and MPBIAS, reaching the ring through MPFB and MPSK, whose gates are on ibias |
 | filter | the loop filter's R3 at vtune, which the model counts with the filter |
 
-`python3 -m benches.ring_noise --corner CORNER`, band 8 at 0.85 V, schematic, 2026-12-21, estimate in ps rms from 10 kHz to 25 MHz. "Before" is the ring with 3.6 kOhm and 4 pF on MPFIX's gate:
+`python3 -m benches.ring_noise --corner CORNER`, band 8 at 0.85 V, schematic, 2026-12-21, estimate in ps rms from 10 kHz to 25 MHz. "Before" is the ring with 3.6 kOhm and 4 pF on MPFIX's gate and the first filter (R3 25.4 kOhm), run at the ring's own commits. The other columns are the runs at commit 2c4f12d with the retuned filter (R3 19.1 kOhm), which moved the filter's row alone. The groups are the model bench's, which the deck takes from it:
 
 | Group | tt before | tt | ss_hot before | ss_hot | ff_cold before | ff_cold |
 |---|---|---|---|---|---|---|
@@ -114,11 +114,11 @@ where k is the measured slope (0.79), I the current into vring and S_I its noise
 | of which MPFIX | 1.85 | 1.85 | 2.21 | 2.21 | 1.53 | 1.53 |
 | reference | 42.70 | 1.10 | 46.84 | 0.89 | 37.34 | 1.32 |
 | control share | 1.32 | 1.32 | 1.68 | 1.68 | 1.02 | 1.02 |
-| bias cell | 2.14 | 1.34 | 3.49 | 1.64 | 1.66 | 1.07 |
-| filter (R3) | 0.58 | 0.58 | 0.72 | 0.72 | 0.46 | 0.46 |
-| all | 43.21 | 3.56 | 47.52 | 3.90 | 37.75 | 3.39 |
+| bias cell | 2.14 | 1.33 | 3.49 | 1.63 | 1.66 | 1.07 |
+| filter (R3) | 0.58 | 0.51 | 0.72 | 0.64 | 0.46 | 0.40 |
+| all | 43.21 | 3.55 | 47.52 | 3.88 | 37.75 | 3.39 |
 | current into vring (uA) | 678 | 678 | 560 | 560 | 828 | 828 |
-| CPU time of the deck | | 16 s | | 17 s | | 18 s |
+| CPU time of the deck | | 17 s | | 19 s | | 21 s |
 
 The noise current into vring at tt, in pA/rtHz, from the same runs:
 
@@ -128,9 +128,9 @@ The noise current into vring at tt, in pA/rtHz, from the same runs:
 | reference | 274 | 3.4 | 164 | 0.20 |
 | control share | 6.5 | 6.5 | 5.5 | 5.5 |
 | bias cell | 14.2 | 8.5 | 8.0 | 4.9 |
-| filter (R3) | 2.7 | 2.7 | 2.6 | 2.6 |
+| filter (R3) | 2.7 | 2.3 | 2.6 | 2.3 |
 
-At ss_hot the control share's noise grows with vtune, while the fixed share's weighs more at low vtune, where the total current is lower. At 0.45 V the estimate is 4.10 ps and at 1.25 V it is 3.68 ps (`--vtune 0.45` and `--vtune 1.25`). The worst point we ran is therefore 4.1 ps, at ss_hot and 0.45 V, which leaves room under the specification's 15 ps for the ring's stages (10 to 12.5 ps in the model on the first cut), the pump and the reference path.
+At ss_hot the control share's noise grows with vtune, while the fixed share's weighs more at low vtune, where the total current is lower. At 0.45 V the estimate is 4.10 ps and at 1.25 V it is 3.68 ps (`--vtune 0.45` and `--vtune 1.25`). These two runs were made with the first filter. The worst point we ran is therefore 4.1 ps, at ss_hot and 0.45 V, which leaves room under the specification's 15 ps for the ring's stages (10 to 12.5 ps in the model on the first cut), the pump and the reference path.
 
 What is left is MPFIX's own noise, the filter resistor and the V-to-I. Before the change part of the bias cell's share came through the reference, whose error amplifier and start-up run from ibias, and the filter now takes that out. The rest comes through MPFB and MPSK, whose gates still sit on ibias. Taking those two gates from pg_filtered would remove most of it, at the cost of a follower current that follows the reference instead of the bias cell.
 
