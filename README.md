@@ -65,7 +65,7 @@ make characterise   # the logic's tables and the logic bench's plant from one ru
 make ring-noise     # the ring's own noise and start-up decks at the three corners (outside CI)
 ```
 
-`make check` is the test command of CI (.ci/run). In the CI run of 2026-12-21 on commit 1941ffd it took 31.6 minutes on 8 cores and 175.8 CPU-minutes (.ci/run's figure), against the budget of 180, so about 90 minutes on 2 cores. The loop bench takes 25 to 28 CPU-minutes a corner and the planted faults 17, and the CPU time notes give every bench's share. Longer runs, such as `make loop-swaps`, are make targets that record their results in doc/.
+`make check` is the test command of CI (.ci/run). In the CI run of 2026-12-21 on commit 1941ffd it took 31.6 minutes on 8 cores and 175.8 CPU-minutes (.ci/run's figure), against the budget of 180, so about 90 minutes on 2 cores. A second run on commit 46b1f41, with the same rows met, took 153.6 CPU-minutes. The loop bench takes 25 to 28 CPU-minutes a corner and the planted faults 17, and the CPU time notes give every bench's share. Longer runs, such as `make loop-swaps`, are make targets that record their results in doc/.
 
 ## Tools
 

@@ -85,11 +85,11 @@ The ring's feed is split by the device's place in the vco cell (feed_category in
 
 | Corner, N = 16 | Total (ps) | Ring stages | Ring's reference | Fixed share | Control share | Bias cell | Pump | Filter | Reference path |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 5.12 | 3.54 | 0.22 | 2.60 | 1.73 | 1.69 | 0.41 | 0.74 | 0.56 |
-| ss_hot | 5.61 | 3.53 | 0.19 | 3.01 | 2.07 | 2.09 | 0.53 | 0.85 | 0.57 |
-| ff_cold | 5.06 | 3.80 | 0.27 | 2.45 | 1.39 | 1.45 | 0.33 | 0.59 | 0.80 |
+| tt | 5.12 | 3.54 | 0.22 | 2.60 | 1.73 | 1.70 | 0.41 | 0.74 | 0.56 |
+| ss_hot | 5.61 | 3.53 | 0.19 | 3.01 | 2.06 | 2.10 | 0.53 | 0.85 | 0.57 |
+| ff_cold | 5.06 | 3.80 | 0.27 | 2.45 | 1.38 | 1.45 | 0.33 | 0.59 | 0.80 |
 
-These are the CI run of 2026-12-21 on commit 1941ffd (`make check`), whose totals match the runs at 0570c3b named above. The later commit only moved the gate filter's numbered resistors and its bypass from the ring's other devices into the fixed share, where they belong, so the other devices now give 0.002 ps.
+These are the CI run of 2026-12-21 on commit 46b1f41 (`make check`), whose totals match the runs at 0570c3b named above. The commits between moved the gate filter's numbered resistors, its bypass and timer from the ring's other devices into the fixed share and MPBIAS from the control share into the bias cell, so the other devices now give nothing.
 
 N = 16 is the worst ratio at every corner, and the jitter row (15 ps) and its stretch (12 ps) are met with room at every corner. On the first-cut ring of this redesign the ring's reference (vco_ref) gave 48.8 to 56.7 ps of a 49.7 to 57.9 ps total, because its noise reached MPFIX's gate through an RC whose pole was near 11 MHz. MPFIX's gate now sits behind 4 MOhm and 28 pF, a pole near 1.4 kHz, so the reference's noise is filtered far below the loop bandwidth and gives 0.2 to 0.3 ps (the Ring oscillator notes, The fixed share's gate filter). What is left is spread over the ring's stages (3.5 to 3.8 ps), MPFIX and the filter's resistors (2.5 to 3.0 ps), the control path and the bias cell. The ring stages' share shows that the ring does not need more current.
 
