@@ -6,9 +6,9 @@ CELLS := refbuf dtc pfd bbpd cp lpf vco div23_tspc div23 outbuf bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all setup netlist rtl test check lock-tt loop-swaps characterise clean
+.PHONY: all setup netlist rtl layout test check lock-tt loop-swaps characterise clean
 
-all: netlist rtl
+all: netlist rtl layout
 
 netlist: $(NETLISTS)
 
@@ -18,6 +18,12 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sch) $(w
 	@mkdir -p build/netlist "$(HOME)/.xschem"
 	cd xschem && xschem --rcfile xschemrc -n -s -q -x --tcl 'set undo_type memory' -o ../build/netlist $*.sch
 	@if grep -Eqw 'net[0-9]+' $@; then echo "$@: unlabelled net (a pin touches no label)"; grep -Ew 'net[0-9]+' $@; rm -f $@; exit 1; fi
+
+# the drawn pump: Magic places the kit's devices and the script's wiring, and writes the GDS
+layout: build/layout/cp.gds
+
+build/layout/cp.gds: layout/cp.py
+	$(PYTHON) layout/cp.py
 
 # Icarus image of the logic, which ngspice's d_cosim (ivlng) loads, and the logic's testbenches
 RTL_SOURCES := $(RTL) rtl/rawtide_tables.svh

@@ -76,47 +76,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 420 400 0 0 {name=CBN model=cap_mim_m3_1 W=22 
 C {devices/lab_pin.sym} 420 370 0 0 {name=l25 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 420 430 0 0 {name=l26 sig_type=std_logic lab=vss}
 T {1 pF keeps edges off the sink gates} 380 450 0 0 0.2 0.2 {}
-T {wire estimates} -40 650 0 0 0.3 0.3 {}
-C {devices/capa.sym} 0 760 0 0 {name=Cwire_vctrl m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 730 0 0 {name=l27 sig_type=std_logic lab=vctrl}
-C {devices/lab_pin.sym} 0 790 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {wire estimate} -40 810 0 0 0.2 0.2 {}
-C {devices/capa.sym} 420 760 0 0 {name=Cwire_dummy m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 420 730 0 0 {name=l29 sig_type=std_logic lab=dummy}
-C {devices/lab_pin.sym} 420 790 0 0 {name=l30 sig_type=std_logic lab=vss}
-T {wire estimate} 380 810 0 0 0.2 0.2 {}
-C {devices/capa.sym} 840 760 0 0 {name=Cwire_trim m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 840 730 0 0 {name=l31 sig_type=std_logic lab=trim}
-C {devices/lab_pin.sym} 840 790 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {wire estimate} 800 810 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1260 760 0 0 {name=Cwire_vbp m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1260 730 0 0 {name=l33 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 1260 790 0 0 {name=l34 sig_type=std_logic lab=vss}
-T {wire estimate} 1220 810 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1680 760 0 0 {name=Cwire_vbn m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1680 730 0 0 {name=l35 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 1680 790 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {wire estimate} 1640 810 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2100 760 0 0 {name=Cwire_ibias m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2100 730 0 0 {name=l37 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 2100 790 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {wire estimate} 2060 810 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 960 0 0 {name=Cwire_reset m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 930 0 0 {name=l39 sig_type=std_logic lab=reset}
-C {devices/lab_pin.sym} 0 990 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {wire estimate} -40 1010 0 0 0.2 0.2 {}
-C {devices/capa.sym} 420 960 0 0 {name=Cwire_reset_b m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 420 930 0 0 {name=l41 sig_type=std_logic lab=reset_b}
-C {devices/lab_pin.sym} 420 990 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {wire estimate} 380 1010 0 0 0.2 0.2 {}
-C {devices/capa.sym} 840 960 0 0 {name=Cwire_decision m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 840 930 0 0 {name=l43 sig_type=std_logic lab=decision}
-C {devices/lab_pin.sym} 840 990 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {wire estimate} 800 1010 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1260 960 0 0 {name=Cwire_decision_b m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1260 930 0 0 {name=l45 sig_type=std_logic lab=decision_b}
-C {devices/lab_pin.sym} 1260 990 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {wire estimate} 1220 1010 0 0 0.2 0.2 {}
 T {pump, replica, comparator, trim and OTA} -40 1210 0 0 0.3 0.3 {}
 C {cp_main.sym} 200 1320 0 0 {name=XMAIN}
 C {devices/lab_pin.sym} 50 1250 0 0 {name=l47 sig_type=std_logic lab=up}

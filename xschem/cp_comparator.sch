@@ -443,24 +443,3 @@ C {devices/lab_pin.sym} 2080 2100 0 0 {name=l186 sig_type=std_logic lab=decision
 C {devices/lab_pin.sym} 2120 2130 0 1 {name=l187 sig_type=std_logic lab=latch_b}
 C {devices/lab_pin.sym} 2120 2100 0 1 {name=l188 sig_type=std_logic lab=vdd}
 T {series pair, twice minimum} 2060 2150 0 0 0.2 0.2 {}
-T {wire estimates} -40 2350 0 0 0.3 0.3 {}
-C {devices/capa.sym} 0 2460 0 0 {name=Cwire_clock m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 2430 0 0 {name=l189 sig_type=std_logic lab=clock}
-C {devices/lab_pin.sym} 0 2490 0 0 {name=l190 sig_type=std_logic lab=vss}
-T {wire estimate} -40 2510 0 0 0.2 0.2 {}
-C {devices/capa.sym} 420 2460 0 0 {name=Cwire_pre_p m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 420 2430 0 0 {name=l191 sig_type=std_logic lab=pre_p}
-C {devices/lab_pin.sym} 420 2490 0 0 {name=l192 sig_type=std_logic lab=vss}
-T {wire estimate} 380 2510 0 0 0.2 0.2 {}
-C {devices/capa.sym} 840 2460 0 0 {name=Cwire_pre_n m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 840 2430 0 0 {name=l193 sig_type=std_logic lab=pre_n}
-C {devices/lab_pin.sym} 840 2490 0 0 {name=l194 sig_type=std_logic lab=vss}
-T {wire estimate} 800 2510 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1260 2460 0 0 {name=Cwire_out_p m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1260 2430 0 0 {name=l195 sig_type=std_logic lab=out_p}
-C {devices/lab_pin.sym} 1260 2490 0 0 {name=l196 sig_type=std_logic lab=vss}
-T {wire estimate} 1220 2510 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1680 2460 0 0 {name=Cwire_out_n m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1680 2430 0 0 {name=l197 sig_type=std_logic lab=out_n}
-C {devices/lab_pin.sym} 1680 2490 0 0 {name=l198 sig_type=std_logic lab=vss}
-T {wire estimate} 1640 2510 0 0 0.2 0.2 {}

@@ -245,28 +245,3 @@ C {devices/lab_pin.sym} 1240 1360 0 0 {name=l98 sig_type=std_logic lab=gate_sink
 C {devices/lab_pin.sym} 1280 1390 0 1 {name=l99 sig_type=std_logic lab=sink_drain}
 C {devices/lab_pin.sym} 1280 1360 0 1 {name=l100 sig_type=std_logic lab=vss}
 T {equal to the vctrl switch} 1220 1410 0 0 0.2 0.2 {}
-T {wire estimates} -40 1610 0 0 0.3 0.3 {}
-C {devices/capa.sym} 0 1720 0 0 {name=Cwire_source_drain m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 1690 0 0 {name=l101 sig_type=std_logic lab=source_drain}
-C {devices/lab_pin.sym} 0 1750 0 0 {name=l102 sig_type=std_logic lab=vss}
-T {wire estimate} -40 1770 0 0 0.2 0.2 {}
-C {devices/capa.sym} 420 1720 0 0 {name=Cwire_sink_drain m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 420 1690 0 0 {name=l103 sig_type=std_logic lab=sink_drain}
-C {devices/lab_pin.sym} 420 1750 0 0 {name=l104 sig_type=std_logic lab=vss}
-T {wire estimate} 380 1770 0 0 0.2 0.2 {}
-C {devices/capa.sym} 840 1720 0 0 {name=Cwire_gate_source_out m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 840 1690 0 0 {name=l105 sig_type=std_logic lab=gate_source_out}
-C {devices/lab_pin.sym} 840 1750 0 0 {name=l106 sig_type=std_logic lab=vss}
-T {wire estimate} 800 1770 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1260 1720 0 0 {name=Cwire_gate_source_dummy m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1260 1690 0 0 {name=l107 sig_type=std_logic lab=gate_source_dummy}
-C {devices/lab_pin.sym} 1260 1750 0 0 {name=l108 sig_type=std_logic lab=vss}
-T {wire estimate} 1220 1770 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1680 1720 0 0 {name=Cwire_gate_sink_out m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1680 1690 0 0 {name=l109 sig_type=std_logic lab=gate_sink_out}
-C {devices/lab_pin.sym} 1680 1750 0 0 {name=l110 sig_type=std_logic lab=vss}
-T {wire estimate} 1640 1770 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2100 1720 0 0 {name=Cwire_gate_sink_dummy m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2100 1690 0 0 {name=l111 sig_type=std_logic lab=gate_sink_dummy}
-C {devices/lab_pin.sym} 2100 1750 0 0 {name=l112 sig_type=std_logic lab=vss}
-T {wire estimate} 2060 1770 0 0 0.2 0.2 {}

@@ -198,16 +198,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 840 1040 0 0 {name=CC model=cap_mim_m3_1 W=22 
 C {devices/lab_pin.sym} 840 1010 0 0 {name=l81 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 840 1070 0 0 {name=l82 sig_type=std_logic lab=out}
 T {1 pF Miller, 50 degrees at 100 uA into the output} 800 1090 0 0 0.2 0.2 {}
-T {wire estimates} -40 1290 0 0 0.3 0.3 {}
-C {devices/capa.sym} 0 1400 0 0 {name=Cwire_x m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 1370 0 0 {name=l83 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 0 1430 0 0 {name=l84 sig_type=std_logic lab=vss}
-T {wire estimate} -40 1450 0 0 0.2 0.2 {}
-C {devices/capa.sym} 420 1400 0 0 {name=Cwire_tail_n m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 420 1370 0 0 {name=l85 sig_type=std_logic lab=tail_n}
-C {devices/lab_pin.sym} 420 1430 0 0 {name=l86 sig_type=std_logic lab=vss}
-T {wire estimate} 380 1450 0 0 0.2 0.2 {}
-C {devices/capa.sym} 840 1400 0 0 {name=Cwire_tail_p m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 840 1370 0 0 {name=l87 sig_type=std_logic lab=tail_p}
-C {devices/lab_pin.sym} 840 1430 0 0 {name=l88 sig_type=std_logic lab=vss}
-T {wire estimate} 800 1450 0 0 0.2 0.2 {}

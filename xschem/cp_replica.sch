@@ -83,16 +83,3 @@ C {devices/lab_pin.sym} 820 540 0 0 {name=l28 sig_type=std_logic lab=reset_b}
 C {devices/lab_pin.sym} 860 570 0 1 {name=l29 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 860 540 0 1 {name=l30 sig_type=std_logic lab=vdd}
 T {reset at high vctrl, 1 um settles well within 9 ns} 800 590 0 0 0.2 0.2 {}
-T {wire estimates} -40 790 0 0 0.3 0.3 {}
-C {devices/capa.sym} 0 900 0 0 {name=Cwire_source_drain m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 870 0 0 {name=l31 sig_type=std_logic lab=source_drain}
-C {devices/lab_pin.sym} 0 930 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {wire estimate} -40 950 0 0 0.2 0.2 {}
-C {devices/capa.sym} 420 900 0 0 {name=Cwire_sink_drain m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 420 870 0 0 {name=l33 sig_type=std_logic lab=sink_drain}
-C {devices/lab_pin.sym} 420 930 0 0 {name=l34 sig_type=std_logic lab=vss}
-T {wire estimate} 380 950 0 0 0.2 0.2 {}
-C {devices/capa.sym} 840 900 0 0 {name=Cwire_sense m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 840 870 0 0 {name=l35 sig_type=std_logic lab=sense}
-C {devices/lab_pin.sym} 840 930 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {wire estimate} 800 950 0 0 0.2 0.2 {}
