@@ -182,32 +182,34 @@ CAPS = {
 ROWS = [
     ["sink.dummy.left", "main.XMTRIM", "main.XMSNK.a", "replica.XMSNK.a",
      "replica.XMSNK.b", "main.XMSNK.b", "replica.XMTRIM", "sink.dummy.right"],
-    ["source.dummy.left", "main.XMSRC.a", "replica.XMSRC.a", "replica.XMSRC.b", "main.XMSRC.b",
-     "source.dummy.right", "main.XMSOUT", "main.XMSDUM", "replica.XMSW", "replica.XMRP",
-     "XMB5", "XMB1", "XMB2", "ota.XMPT", "ota.XMP1", "ota.XMP2", "ota.XMPO",
+    ["replica.XMSW", "main.XMSDUM", "main.XMSOUT",
+     "source.dummy.left", "main.XMSRC.a", "replica.XMSRC.a", "replica.XMSRC.b", "main.XMSRC.b",
+     "source.dummy.right", "XMB5", "XMB1", "XMB2", "ota.XMPT", "ota.XMP1", "ota.XMP2", "ota.XMPO",
      "ota.XMPA1", "ota.XMPA2", "ota.XMPA1C", "ota.XMPA2C", "ota.XMPC2", "ota.XMPC2C"],
-    ["ota.XMNO.a", "ota.XMNO.b", "XMB3", "ota.XMNT", "ota.XMN1", "ota.XMN2",
-     "ota.XMNC1", "ota.XMNC1C", "ota.XMNB1", "ota.XMNB2", "ota.XMNB1C", "ota.XMNB2C"],
-    ["XMB4", "main.XMKOUT", "main.XMKDUM", "replica.XMKW", "replica.XMRN",
-     "main.XMNEN", "main.XMNSOA", "main.XMNSOB", "main.XMNSDA", "main.XMNSDB",
-     "main.XMNKOA", "main.XMNKOB", "main.XMNKDA", "main.XMNKDB",
-     "trim.XMBN", "trim.XMBND", "trim.XMSN", "trim.XMIN2", "trim.XMIN1",
-     "comparator.XMANT", "comparator.XMAN1", "comparator.XMAN2",
-     "comparator.XMAF1", "comparator.XMAF2", "comparator.XMAF1C", "comparator.XMAF2C",
-     "comparator.XM1", "comparator.XM2", "comparator.XMT", "comparator.XM3", "comparator.XM4",
-     "comparator.XMNCK1", "comparator.XMNCK2", "comparator.XMNDL1", "comparator.XMNDL2",
-     "comparator.XMNDL3", "comparator.XMNDL4", "comparator.XMNOA", "comparator.XMNOB",
-     "comparator.XMNLAA", "comparator.XMNLAB", "comparator.XMNLBA", "comparator.XMNLBB"],
-    ["main.XMPEN", "main.XMPSOA", "main.XMPSOB", "main.XMPSDA", "main.XMPSDB",
-     "main.XMPKOA", "main.XMPKOB", "main.XMPKDA", "main.XMPKDB",
-     "trim.XMBPD", "trim.XMBP", "trim.XMIP1", "trim.XMIP2", "trim.XMSP",
-     "comparator.XMAPT", "comparator.XMAP1", "comparator.XMAP2", "comparator.XMAL1", "comparator.XMAL2",
-     "comparator.XM5", "comparator.XM6", "comparator.XM7", "comparator.XM8", "comparator.XM9", "comparator.XM10",
-     "comparator.XMPCK1", "comparator.XMPCK2", "comparator.XMPDL1", "comparator.XMPDL2",
-     "comparator.XMPDL3", "comparator.XMPDL4", "comparator.XMPOA", "comparator.XMPOB",
-     "comparator.XMPLAA", "comparator.XMPLAB", "comparator.XMPLBA", "comparator.XMPLBB"],
+    ["replica.XMKW", "main.XMKDUM", "main.XMKOUT", "XMB3", "XMB4", "ota.XMNT", "ota.XMN1", "ota.XMN2",
+     "ota.XMNC1", "ota.XMNC1C", "ota.XMNB1", "ota.XMNB2", "ota.XMNB1C", "ota.XMNB2C", "ota.XMNO.a", "ota.XMNO.b"],
+    ["comparator.XMPCK1", "comparator.XMNCK1", "comparator.XMNCK2", "comparator.XMPCK2",
+     "comparator.XMPDL1", "comparator.XMNDL1", "comparator.XMNDL2", "comparator.XMPDL2",
+     "comparator.XMPDL3", "comparator.XMNDL3", "comparator.XMNDL4", "comparator.XMPDL4",
+     "replica.XMRP", "replica.XMRN",
+     "comparator.XMAN1", "comparator.XMAP1", "comparator.XMAN2", "comparator.XMAP2",
+     "comparator.XMANT", "comparator.XMAPT", "comparator.XMAF1", "comparator.XMAF1C",
+     "comparator.XMAL2", "comparator.XMAL1", "comparator.XMAF2C", "comparator.XMAF2",
+     "comparator.XM9", "comparator.XM1", "comparator.XM3", "comparator.XM5", "comparator.XM7",
+     "comparator.XMT", "comparator.XM8", "comparator.XM6", "comparator.XM4", "comparator.XM2", "comparator.XM10",
+     "comparator.XMNOA", "comparator.XMPOA", "comparator.XMNOB", "comparator.XMPOB",
+     "comparator.XMNLAA", "comparator.XMPLAA", "comparator.XMPLAB", "comparator.XMNLAB",
+     "comparator.XMNLBA", "comparator.XMPLBA", "comparator.XMPLBB", "comparator.XMNLBB"],
+    ["trim.XMSP", "trim.XMSN", "trim.XMIN2", "trim.XMIN1", "trim.XMIP2", "trim.XMIP1",
+     "trim.XMBND", "trim.XMBPD", "trim.XMBN", "trim.XMBP",
+     "main.XMNEN", "main.XMPEN", "main.XMPSOA", "main.XMNSOA", "main.XMNSOB", "main.XMPSOB",
+     "main.XMPSDA", "main.XMPSDB", "main.XMNSDB", "main.XMNSDA",
+     "main.XMNKOA", "main.XMNKOB", "main.XMPKOB", "main.XMPKOA",
+     "main.XMPKDA", "main.XMNKDA", "main.XMNKDB", "main.XMPKDB"],
 ]
-CAP_ROW = ["XCBP", "XCBN", "trim.XCINT1", "trim.XCINT2", "ota.XCC", "XCDUM", "replica.XCSENSE"]
+# the row whose devices share the comparator's own guard ring
+COMPARATOR_ROW = 3
+CAP_ROW = ["replica.XCSENSE", "XCDUM", "trim.XCINT1", "trim.XCINT2", "ota.XCC", "XCBN", "XCBP"]
 
 PORTS = ["up", "upb", "dn", "dnb", "ref_clk", "pump_enable", "ibias", "vctrl", "vdd", "vss"]
 PROBED = ["trim", "vbp", "vbn", "dummy", "sense", "reset", "reset_b", "decision", "decision_b"]
@@ -217,7 +219,9 @@ DEVICE_GAP = 1.5
 CAP_GAP = 5.0
 TRACK_WIDTH = 0.4
 TRACK_PITCH = 0.8
-CHANNEL_MARGIN = 1.2
+CHANNEL_MARGIN = 2.0
+RING_CLEARANCE = 0.8
+TRACK_GAP = 1.0
 SPINE_WIDTH = 0.5
 SPINE_PITCH = 1.0
 COLUMN_WIDTH = 0.23
@@ -328,6 +332,25 @@ class Drawing:
             self.lines.append(f"port make {port}")
 
 
+def guard_ring(drawing, box, rail_y):
+    """A p-tap ring on box (left, bottom, right, top), tied by its left side to the track at rail_y."""
+    left, bottom, right, top = box
+    for x1, y1, x2, y2 in [(left, bottom, right, bottom + 0.29), (left, top - 0.29, right, top),
+                           (left, bottom, left + 0.29, top), (right - 0.29, bottom, right, top)]:
+        drawing.paint("psd", x1, y1, x2, y2)
+        if x2 - x1 > y2 - y1:
+            drawing.paint("psc", x1 + 0.4, y1 + 0.06, x2 - 0.4, y2 - 0.06)
+            drawing.paint("li", x1, y1 + 0.06, x2, y2 - 0.06)
+        else:
+            drawing.paint("psc", x1 + 0.06, y1 + 0.4, x2 - 0.06, y2 - 0.4)
+            drawing.paint("li", x1 + 0.06, y1, x2 - 0.06, y2)
+    tie = top - 0.8
+    drawing.paint("mcon", left + 0.06, tie, left + 0.23, tie + 0.17)
+    drawing.paint("metal1", left, tie - 0.06, left + 0.29, rail_y)
+    drawing.square("metal1", left + 0.145, rail_y, 0.32)
+    drawing.square("via1", left + 0.145, rail_y, VIA1)
+
+
 def build():
     BUILD.mkdir(parents=True, exist_ok=True)
     for stale in BUILD.glob("*.mag"):
@@ -335,199 +358,227 @@ def build():
     geometry = measure_devices()
     drawing = Drawing()
 
-    # widths and heights of rows
+    def device(name):
+        return geometry[cell_key(*DEVICES[name][:4])]
+
     def size(name):
-        box = geometry[cell_key(*DEVICES[name][:4])]["boundary"]
+        box = device(name)["boundary"]
         return box[2] - box[0], box[3] - box[1]
 
-    row_heights = [max(size(name)[1] for name in row) for row in ROWS]
+    # Channels lie between the rows. The part under row r holds the gates of row r, and the part
+    # over row r holds its drains, sources and rails. The part under the last row + 1 holds the
+    # capacitors' plates.
+    top_part = ("gate", len(ROWS))
+    parts = [(kind, r) for r in range(len(ROWS)) for kind in ("gate", "terminal")] + [top_part]
+    order = {part: number for number, part in enumerate(parts)}
 
-    # tracks of each channel: terminals of the row below, then gates of the row above
-    channels = []
-    for index, row in enumerate(ROWS):
-        lower = []
+    # devices from left to right in each row
+    device_x = {}
+    for row in ROWS:
+        x = 0.0
         for name in row:
-            kind, _, _, nf, drain, gate, source = DEVICES[name]
-            rail = "vdd" if kind.startswith("p") else "vss"
-            for net in [rail, source, drain]:
-                if net not in lower:
-                    lower.append(net)
-        upper = []
-        if index + 1 < len(ROWS):
-            for name in ROWS[index + 1]:
-                gate = DEVICES[name][5]
-                if gate not in upper:
-                    upper.append(gate)
-        else:
-            for name in CAP_ROW:
-                for net in CAPS[name][2:]:
-                    if net not in upper:
-                        upper.append(net)
-        channels.append((lower, upper))
-    first_gates = []
-    for name in ROWS[0]:
-        if DEVICES[name][5] not in first_gates:
-            first_gates.append(DEVICES[name][5])
+            device_x[name] = x
+            x += size(name)[0] + DEVICE_GAP
+    cap_x = {}
+    x = 0.0
+    for name in CAP_ROW:
+        w, l = CAPS[name][:2]
+        cap = geometry[f"cap_{w}_{l}"]
+        cap_x[name] = x + 2.0
+        x += 2.0 + (cap["plate"][2] - cap["boundary"][0]) + CAP_GAP
 
-    # vertical positions: gate channel under row 0, then row, channel, row, ...
-    track_y = []          # per channel: net -> list of y
-    y = 0.0
-    bottom_tracks = {}
-    for net in first_gates:
-        bottom_tracks[net] = y + TRACK_WIDTH / 2
-        y += TRACK_PITCH
-    y += CHANNEL_MARGIN
+    # where each terminal meets its channel, before anything is drawn
+    points = defaultdict(lambda: defaultdict(list))
+    for r, row in enumerate(ROWS):
+        for name in row:
+            kind, _, _, _, drain, gate, source = DEVICES[name]
+            geo = device(name)
+            dx = device_x[name] - geo["boundary"][0]
+            for number, column in enumerate(geo["columns"]):
+                points[("terminal", r)][source if number % 2 == 0 else drain].append((column[0] + column[2]) / 2 + dx)
+            points[("gate", r)][gate].append((geo["gates"][0][0] + geo["gates"][0][2]) / 2 + dx)
+            ring = geo["ring_left"]
+            points[("terminal", r)]["vdd" if kind.startswith("p") else "vss"].append((ring[0] + ring[2]) / 2 + dx)
+    first, last = ROWS[COMPARATOR_ROW][0], ROWS[COMPARATOR_ROW][-1]
+    comparator_ring = [device_x[first] - RING_CLEARANCE, None,
+                       device_x[last] + size(last)[0] + RING_CLEARANCE, None]
+    points[("terminal", COMPARATOR_ROW)]["vss"].append(comparator_ring[0] + 0.145)
+
+    drops = []
+    for name in CAP_ROW:
+        w, l, top_net, bottom_net = CAPS[name]
+        cap = geometry[f"cap_{w}_{l}"]
+        dx = cap_x[name] - cap["boundary"][0]
+        bottom_drop = cap["plate"][2] + dx - 1.0
+        top_drop = cap["plate"][0] + dx - 2.0
+        points[top_part][bottom_net].append(bottom_drop)
+        points[top_part][top_net].append(top_drop)
+        drops += [bottom_drop, top_drop]
+
+    # Each net in more than one part gets a metal3 spine near the middle of its terminals. A spine
+    # that would come within a pitch of another over the same channels, or of a capacitor's drop,
+    # moves to the next free place.
+    nets = defaultdict(list)
+    for part in parts:
+        for net in points[part]:
+            nets[net].append(part)
+    occupied = [(x, order[top_part], order[top_part]) for x in drops]
+    spine_x = {}
+    for net, used in nets.items():
+        if len(used) < 2 and net not in PORTS and net not in PROBED:
+            continue
+        xs = sorted(x for part in used for x in points[part][net])
+        first, last = min(order[part] for part in used), max(order[part] for part in used)
+        wanted = round(xs[len(xs) // 2] / SPINE_PITCH) * SPINE_PITCH
+        for step in range(200):
+            candidate = wanted + (step + 1) // 2 * SPINE_PITCH * (1 if step % 2 else -1)
+            if all(abs(candidate - x) >= SPINE_PITCH or last < low or first > high for x, low, high in occupied):
+                break
+        else:
+            sys.exit(f"no place for the spine of {net}")
+        spine_x[net] = candidate
+        occupied.append((candidate, first, last))
+
+    # Tracks share a height in their channel part wherever their spans leave a gap.
+    spans = {}
+    slot = {}
+    slots_in = {}
+    for part in parts:
+        ends = []
+        for net, xs in sorted(points[part].items(), key=lambda item: min(item[1] + [spine_x.get(item[0], 1e9)])):
+            low = min(xs + ([spine_x[net]] if net in spine_x else []))
+            high = max(xs + ([spine_x[net]] if net in spine_x else []))
+            spans[(part, net)] = (low, high)
+            for number, end in enumerate(ends):
+                if end + TRACK_GAP < low:
+                    break
+            else:
+                number = len(ends)
+                ends.append(None)
+            ends[number] = high
+            slot[(part, net)] = number
+        slots_in[part] = len(ends)
+
+    # heights: gate part, row, terminal part, ... and the capacitors last
+    part_y = {}
     row_y = []
-    for index, (lower, upper) in enumerate(channels):
+    y = 0.0
+    for r, row in enumerate(ROWS):
+        part_y[("gate", r)] = y
+        y += slots_in[("gate", r)] * TRACK_PITCH + CHANNEL_MARGIN
         row_y.append(y)
-        y += row_heights[index] + CHANNEL_MARGIN
-        tracks = {"lower": {}, "upper": {}}
-        for net in lower:
-            tracks["lower"][net] = y + TRACK_WIDTH / 2
-            y += TRACK_PITCH
-        for net in upper:
-            tracks["upper"][net] = y + TRACK_WIDTH / 2
-            y += TRACK_PITCH
-        y += CHANNEL_MARGIN
-        track_y.append(tracks)
+        y += max(size(name)[1] for name in row) + CHANNEL_MARGIN
+        if r == COMPARATOR_ROW:
+            comparator_ring[1] = row_y[r] - RING_CLEARANCE
+            comparator_ring[3] = row_y[r] + max(size(name)[1] for name in row) + RING_CLEARANCE
+        part_y[("terminal", r)] = y
+        y += slots_in[("terminal", r)] * TRACK_PITCH
+    part_y[top_part] = y
+    y += slots_in[top_part] * TRACK_PITCH + CHANNEL_MARGIN + 1.0
     cap_y = y
 
-    # every track, with the x extent it must cover
-    tracks = []           # [net, y, x_low, x_high]
-    def track(net, y_value, x):
-        for item in tracks:
-            if item[0] == net and abs(item[1] - y_value) < 1e-6:
-                item[2] = min(item[2], x)
-                item[3] = max(item[3], x)
-                return
-        tracks.append([net, y_value, x, x])
+    def track_y(part, net):
+        return part_y[part] + slot[(part, net)] * TRACK_PITCH + TRACK_WIDTH / 2
 
-    # devices
-    for index, row in enumerate(ROWS):
-        x = 0.0
-        wells = []
-        below = bottom_tracks if index == 0 else track_y[index - 1]["upper"]
-        above = track_y[index]["lower"]
+    def land(x, y_value):
+        drawing.square("metal1", x, y_value, 0.32)
+        drawing.square("via1", x, y_value, VIA1)
+
+    # devices, with their columns up, gates down and rings to their rail
+    for r, row in enumerate(ROWS):
+        wells = [[]]
         for name in row:
             kind, w, l, nf, drain, gate, source = DEVICES[name]
-            device = geometry[cell_key(kind, w, l, nf)]
-            left, bottom = device["boundary"][0], device["boundary"][1]
-            dx, dy = x - left, row_y[index] - bottom
-            drawing.lines.append(f"box {grid(x):.3f}um {grid(row_y[index]):.3f}um {grid(x):.3f}um {grid(row_y[index]):.3f}um")
+            geo = device(name)
+            dx, dy = device_x[name] - geo["boundary"][0], row_y[r] - geo["boundary"][1]
+            drawing.lines.append(f"box {grid(device_x[name]):.3f}um {grid(row_y[r]):.3f}um "
+                                 f"{grid(device_x[name]):.3f}um {grid(row_y[r]):.3f}um")
             drawing.lines.append(f"magic::gencell sky130::{MODELS[kind]} {name.replace('.', '_')} "
                                  f"{device_parameters(kind, w, l, nf)}")
 
-            # drain and source columns up to their tracks
-            for number, column in enumerate(device["columns"]):
+            for number, column in enumerate(geo["columns"]):
                 net = source if number % 2 == 0 else drain
                 centre = (column[0] + column[2]) / 2 + dx
-                target = above[net]
+                target = track_y(("terminal", r), net)
                 drawing.paint("metal1", centre - COLUMN_WIDTH / 2, column[3] + dy - 0.1, centre + COLUMN_WIDTH / 2, target)
-                drawing.square("metal1", centre, target, 0.32)
-                drawing.square("via1", centre, target, VIA1)
-                track(net, target, centre)
+                land(centre, target)
 
-            # gates joined and dropped to their track
-            gates = device["gates"]
+            gates = geo["gates"]
             gate_bottom = min(g[1] for g in gates) + dy
             gate_top = max(g[3] for g in gates) + dy
             drawing.paint("metal1", gates[0][0] + dx, gate_bottom, gates[-1][2] + dx, gate_top)
             centre = (gates[0][0] + gates[0][2]) / 2 + dx
-            target = below[gate]
+            target = track_y(("gate", r), gate)
             drawing.paint("metal1", centre - COLUMN_WIDTH / 2, target, centre + COLUMN_WIDTH / 2, gate_top)
-            drawing.square("metal1", centre, target, 0.32)
-            drawing.square("via1", centre, target, VIA1)
-            track(gate, target, centre)
+            land(centre, target)
 
-            # guard ring to its rail at the top left corner
             rail = "vdd" if kind.startswith("p") else "vss"
-            ring = device["ring_left"]
+            ring = geo["ring_left"]
             centre = (ring[0] + ring[2]) / 2 + dx
-            ring_top = device["ring_top"]
-            corner = (ring_top[1] + ring_top[3]) / 2 + dy
-            target = above[rail]
+            corner = (geo["ring_top"][1] + geo["ring_top"][3]) / 2 + dy
+            target = track_y(("terminal", r), rail)
             drawing.square("mcon", centre, corner, 0.17)
             drawing.paint("metal1", centre - 0.145, corner - 0.145, centre + 0.145, target)
-            drawing.square("metal1", centre, target, 0.32)
-            drawing.square("via1", centre, target, VIA1)
-            track(rail, target, centre)
+            land(centre, target)
 
-            if device["well"]:
-                well = device["well"]
-                wells.append((well[0] + dx, well[1] + dy, well[2] + dx, well[3] + dy))
-            x += size(name)[0] + DEVICE_GAP
+            if geo["well"]:
+                well = geo["well"]
+                wells[-1].append((well[0] + dx, well[1] + dy, well[2] + dx, well[3] + dy))
+            elif wells[-1]:
+                wells.append([])
 
-        # one n-well under a row of pfets, since separate wells would need 1.27 um between them
-        if wells:
-            drawing.paint("nwell", min(w[0] for w in wells), min(w[1] for w in wells),
-                          max(w[2] for w in wells), max(w[3] for w in wells))
+        # one n-well under each run of neighbouring pfets, since separate wells need 1.27 um between them
+        for run in wells:
+            if run:
+                drawing.paint("nwell", min(w[0] for w in run), min(w[1] for w in run),
+                              max(w[2] for w in run), max(w[3] for w in run))
 
-    # MIM capacitors above the last channel
-    x = 0.0
-    upper = track_y[-1]["upper"]
+        if r == COMPARATOR_ROW:
+            guard_ring(drawing, comparator_ring, track_y(("terminal", r), "vss"))
+
+    # MIM capacitors over the last channel, plates down on metal3
     for name in CAP_ROW:
         w, l, top_net, bottom_net = CAPS[name]
         cap = geometry[f"cap_{w}_{l}"]
-        left, bottom = cap["boundary"][0], cap["boundary"][1]
-        shift = 2.0
-        dx, dy = x + shift - left, cap_y - bottom
-        drawing.lines.append(f"box {grid(x + shift):.3f}um {grid(cap_y):.3f}um {grid(x + shift):.3f}um {grid(cap_y):.3f}um")
+        dx, dy = cap_x[name] - cap["boundary"][0], cap_y - cap["boundary"][1]
+        drawing.lines.append(f"box {grid(cap_x[name]):.3f}um {grid(cap_y):.3f}um {grid(cap_x[name]):.3f}um {grid(cap_y):.3f}um")
         drawing.lines.append(f"magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 {name.replace('.', '_')} w {w} l {l}")
         plate = [cap["plate"][0] + dx, cap["plate"][1] + dy, cap["plate"][2] + dx, cap["plate"][3] + dy]
         contact = [cap["contact"][0] + dx, cap["contact"][1] + dy, cap["contact"][2] + dx, cap["contact"][3] + dy]
 
-        # bottom plate straight down on metal3
         centre = plate[2] - 1.0
-        target = upper[bottom_net]
+        target = track_y(top_part, bottom_net)
         drawing.paint("metal3", centre - SPINE_WIDTH / 2, target - 0.3, centre + SPINE_WIDTH / 2, plate[1] + 0.5)
         drawing.square("via2", centre, target, VIA2)
         drawing.square("metal2", centre, target, 0.5)
-        track(bottom_net, target, centre)
 
-        # top plate out on metal4 to the left, then down
+        # The top plate leaves on metal4 to a pad clear of the bottom plate, since capm.11 wants
+        # 1.34 um from the plate to any other metal3.
         pad = plate[0] - 2.0
         middle = (contact[1] + contact[3]) / 2
         drawing.paint("metal4", pad - 0.4, middle - 0.4, contact[0] + 0.5, middle + 0.4)
         drawing.paint("metal3", pad - 0.4, middle - 0.4, pad + 0.4, middle + 0.4)
         drawing.square("via3", pad, middle, VIA3)
-        target = upper[top_net]
+        target = track_y(top_part, top_net)
         drawing.paint("metal3", pad - SPINE_WIDTH / 2, target - 0.3, pad + SPINE_WIDTH / 2, middle)
         drawing.square("via2", pad, target, VIA2)
         drawing.square("metal2", pad, target, 0.5)
-        track(top_net, target, pad)
 
-        x = plate[2] + CAP_GAP
+    # tracks and spines
+    for (part, net), (low, high) in spans.items():
+        y_value = track_y(part, net)
+        drawing.paint("metal2", low - 0.3, y_value - TRACK_WIDTH / 2, high + 0.3, y_value + TRACK_WIDTH / 2)
+    for net, x in spine_x.items():
+        ys = [track_y(part, net) for part in nets[net]]
+        for y_value in ys:
+            drawing.square("via2", x, y_value, VIA2)
+        drawing.paint("metal3", x - SPINE_WIDTH / 2, min(ys) - 0.4, x + SPINE_WIDTH / 2, max(ys) + 0.4)
 
-    # spines for nets on more than one track, left of the rows
-    count = defaultdict(int)
-    for net, *_ in tracks:
-        count[net] += 1
-    spined = [net for net in dict.fromkeys(net for net, *_ in tracks) if count[net] > 1 or net in PORTS or net in PROBED]
-    spine_x = {net: -2.0 - number * SPINE_PITCH for number, net in enumerate(spined)}
-    for net in spined:
-        ys = [item[1] for item in tracks if item[0] == net]
-        for item in tracks:
-            if item[0] == net:
-                item[2] = min(item[2], spine_x[net])
-                drawing.square("via2", spine_x[net], item[1], VIA2)
-        low = min(ys) - 0.4
-        if net in PORTS:
-            low = -1.0
-        drawing.paint("metal3", spine_x[net] - SPINE_WIDTH / 2, low, spine_x[net] + SPINE_WIDTH / 2, max(ys) + 0.4)
-
-    for net, y_value, x_low, x_high in tracks:
-        drawing.paint("metal2", x_low - 0.3, y_value - TRACK_WIDTH / 2, x_high + 0.3, y_value + TRACK_WIDTH / 2)
-
-    # labels: ports at the bottom ends of their spines, probed nets on their spines
-    for number, net in enumerate(PORTS):
+    # labels on the spines
+    for net in PORTS + [net for net in PROBED if net not in PORTS]:
         x = spine_x[net]
-        drawing.label(net, "metal3", x - SPINE_WIDTH / 2, -1.0, x + SPINE_WIDTH / 2, -0.5)
-    for net in PROBED:
-        if net in PORTS:
-            continue
-        ys = [item[1] for item in tracks if item[0] == net]
-        x = spine_x[net]
-        drawing.label(net, "metal3", x - SPINE_WIDTH / 2, min(ys) - 0.2, x + SPINE_WIDTH / 2, min(ys) + 0.2)
+        y_value = min(track_y(part, net) for part in nets[net])
+        drawing.label(net, "metal3", x - SPINE_WIDTH / 2, y_value - 0.2, x + SPINE_WIDTH / 2, y_value + 0.2)
 
     drawing.lines += ["select top cell", "gds write cp.gds"]
     run_magic("\n".join(drawing.lines), "cp")
