@@ -6,7 +6,7 @@ CELLS := refbuf dtc pfd bbpd cp lpf vco div23_tspc div23 outbuf bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all setup netlist rtl layout test check lock-tt loop-swaps characterise clean
+.PHONY: all setup netlist rtl layout layout-plot test check lock-tt loop-swaps characterise clean
 
 all: netlist rtl layout
 
@@ -24,6 +24,10 @@ layout: build/layout/cp.gds
 
 build/layout/cp.gds: layout/cp.py
 	$(PYTHON) layout/cp.py
+
+# the committed plot of the drawn pump
+layout-plot: build/layout/cp.gds
+	$(PYTHON) doc/plots/cp_layout.py
 
 # Icarus image of the logic, which ngspice's d_cosim (ivlng) loads, and the logic's testbenches
 RTL_SOURCES := $(RTL) rtl/rawtide_tables.svh

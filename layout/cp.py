@@ -186,7 +186,7 @@ ROWS = [
      "source.dummy.left", "main.XMSRC.a", "replica.XMSRC.a", "replica.XMSRC.b", "main.XMSRC.b",
      "source.dummy.right", "XMB5", "XMB1", "XMB2", "ota.XMPT", "ota.XMP1", "ota.XMP2", "ota.XMPO",
      "ota.XMPA1", "ota.XMPA2", "ota.XMPA1C", "ota.XMPA2C", "ota.XMPC2", "ota.XMPC2C"],
-    ["replica.XMKW", "main.XMKDUM", "main.XMKOUT", "XMB3", "XMB4", "ota.XMNT", "ota.XMN1", "ota.XMN2",
+    ["replica.XMKW", "main.XMKDUM", "main.XMKOUT", "ota.XMNT", "ota.XMN1", "ota.XMN2",
      "ota.XMNC1", "ota.XMNC1C", "ota.XMNB1", "ota.XMNB2", "ota.XMNB1C", "ota.XMNB2C", "ota.XMNO.a", "ota.XMNO.b"],
     ["comparator.XMPCK1", "comparator.XMNCK1", "comparator.XMNCK2", "comparator.XMPCK2",
      "comparator.XMPDL1", "comparator.XMNDL1", "comparator.XMNDL2", "comparator.XMPDL2",
@@ -200,18 +200,22 @@ ROWS = [
      "comparator.XMNOA", "comparator.XMPOA", "comparator.XMNOB", "comparator.XMPOB",
      "comparator.XMNLAA", "comparator.XMPLAA", "comparator.XMPLAB", "comparator.XMNLAB",
      "comparator.XMNLBA", "comparator.XMPLBA", "comparator.XMPLBB", "comparator.XMNLBB"],
-    ["trim.XMSP", "trim.XMSN", "trim.XMIN2", "trim.XMIN1", "trim.XMIP2", "trim.XMIP1",
-     "trim.XMBND", "trim.XMBPD", "trim.XMBN", "trim.XMBP",
-     "main.XMNEN", "main.XMPEN", "main.XMPSOA", "main.XMNSOA", "main.XMNSOB", "main.XMPSOB",
+    ["main.XMNEN", "main.XMPEN", "main.XMPSOA", "main.XMNSOA", "main.XMNSOB", "main.XMPSOB",
      "main.XMPSDA", "main.XMPSDB", "main.XMNSDB", "main.XMNSDA",
      "main.XMNKOA", "main.XMNKOB", "main.XMPKOB", "main.XMPKOA",
-     "main.XMPKDA", "main.XMNKDA", "main.XMNKDB", "main.XMPKDB"],
+     "main.XMPKDA", "main.XMNKDA", "main.XMNKDB", "main.XMPKDB", "XMB3", "XMB4",
+     "trim.XMIP1", "trim.XMIP2", "trim.XMSP", "trim.XMIN2", "trim.XMSN", "trim.XMIN1",
+     "trim.XMBND", "trim.XMBPD", "trim.XMBN", "trim.XMBP"],
 ]
 # the row whose devices share the comparator's own guard ring
 COMPARATOR_ROW = 3
-CAP_ROW = ["replica.XCSENSE", "XCDUM", "trim.XCINT1", "trim.XCINT2", "ota.XCC", "XCBN", "XCBP"]
+CAP_ROW = ["replica.XCSENSE", "XCDUM", "XCBN", "XCBP", "trim.XCINT1", "trim.XCINT2", "ota.XCC"]
 
 PORTS = ["up", "upb", "dn", "dnb", "ref_clk", "pump_enable", "ibias", "vctrl", "vdd", "vss"]
+# The sensing node and the trim node keep other spines three pitches away. A 1.8 V edge on a
+# neighbouring spine moved the 2 pF trim node by 2 mV, more than two of its steps.
+QUIET = ["sense", "trim"]
+QUIET_CLEARANCE = 3.0
 PROBED = ["trim", "vbp", "vbn", "dummy", "sense", "reset", "reset_b", "decision", "decision_b"]
 
 # spacing and wire sizes, um
@@ -422,22 +426,24 @@ def build():
     for part in parts:
         for net in points[part]:
             nets[net].append(part)
-    occupied = [(x, order[top_part], order[top_part]) for x in drops]
+    occupied = [(x, order[top_part], order[top_part], SPINE_PITCH) for x in drops]
     spine_x = {}
     for net, used in nets.items():
         if len(used) < 2 and net not in PORTS and net not in PROBED:
             continue
         xs = sorted(x for part in used for x in points[part][net])
         first, last = min(order[part] for part in used), max(order[part] for part in used)
+        clearance = QUIET_CLEARANCE if net in QUIET else SPINE_PITCH
         wanted = round(xs[len(xs) // 2] / SPINE_PITCH) * SPINE_PITCH
         for step in range(200):
             candidate = wanted + (step + 1) // 2 * SPINE_PITCH * (1 if step % 2 else -1)
-            if all(abs(candidate - x) >= SPINE_PITCH or last < low or first > high for x, low, high in occupied):
+            if all(abs(candidate - x) >= max(clearance, other) or last < low or first > high
+                   for x, low, high, other in occupied):
                 break
         else:
             sys.exit(f"no place for the spine of {net}")
         spine_x[net] = candidate
-        occupied.append((candidate, first, last))
+        occupied.append((candidate, first, last, clearance))
 
     # Tracks share a height in their channel part wherever their spans leave a gap.
     spans = {}

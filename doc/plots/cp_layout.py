@@ -41,11 +41,11 @@ def main():
     region_of = {}
     for name, (layer, datatype), _ in LAYERS:
         index = layout.find_layer(layer, datatype)
-        region = kdb.Region() if index is None else kdb.Region(top.begin_shapes_rec(index)).merged()
+        region = kdb.Region() if index is None else kdb.Region(top.begin_shapes_rec(index)).merged().decompose_trapezoids_to_region()
         region_of[name] = region
 
     box = top.dbbox()
-    figure, axes = plt.subplots(figsize=(9, 9 * box.height() / box.width() + 0.8), dpi=110)
+    figure, axes = plt.subplots(figsize=(10, 10 * box.height() / box.width() + 1.4), dpi=110)
     handles = []
     for name, _, colour in LAYERS:
         polygons = [[(point.x * layout.dbu, point.y * layout.dbu) for point in polygon.each_point_hull()]
@@ -63,7 +63,7 @@ def main():
     axes.set_xlabel("um")
     axes.set_ylabel("um")
     axes.set_title(f"cp as drawn, {box.width():.0f} um x {box.height():.0f} um (build/layout/cp.gds)")
-    axes.legend(handles=handles, loc="upper right", fontsize=7, framealpha=0.9)
+    axes.legend(handles=handles, loc="upper center", bbox_to_anchor=(0.5, -0.12), ncol=len(handles), fontsize=7)
     figure.tight_layout()
     figure.savefig(OUTPUT)
     print(f"wrote {OUTPUT}")
