@@ -20,10 +20,15 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sch) $(w
 	@if grep -Eqw 'net[0-9]+' $@; then echo "$@: unlabelled net (a pin touches no label)"; grep -Ew 'net[0-9]+' $@; rm -f $@; exit 1; fi
 
 # the drawn pump: Magic places the kit's devices and the script's wiring, and writes the GDS
-layout: build/layout/cp.gds
+layout: build/layout/cp.gds build/layout/cp.spice
 
 build/layout/cp.gds: layout/cp.py
 	$(PYTHON) layout/cp.py
+
+# the netlist that the benches simulate: Magic's extraction with each device's fingers merged,
+# which runs the pump bench in about half the time of the finger-by-finger netlist
+build/layout/cp.spice: build/layout/cp.gds build/netlist/cp.spice layout/cp_extract.py
+	$(PYTHON) layout/cp_extract.py
 
 # the committed plot of the drawn pump
 layout-plot: build/layout/cp.gds
