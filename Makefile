@@ -74,7 +74,7 @@ test: setup all
 # the test command of the README and of CI
 check: setup all
 	$(PYTHON) -m pytest -q tests
-	status=0; signoff run signoff/rawtide.toml || status=$$?; \
+	status=0; for config in signoff/cp.toml signoff/rawtide.toml; do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # the ring's current noise and its start-up at the three corners, one ngspice at a time
