@@ -20,16 +20,16 @@ rref ref_src ref_clk 1k
 vpulse pulse_src 0 pulse(0 {vdd} 6.95n 50p 50p 300p 20n)
 vlock lock_en 0 pwl(0.0n 0 6.0n 0 6.1n {vdd} 166.0n {vdd} 166.1n 0 406.0n 0 406.1n {vdd} 506.0n {vdd}
 + 506.1n 0 746.0n 0 746.1n {vdd} 846.0n {vdd} 846.1n 0 1086.0n 0 1086.1n {vdd} 1186.0n {vdd} 1186.1n 0
-+ 2826.0n 0 2826.1n {vdd} 3026.0n {vdd} 3026.1n 0 4966.0n 0 4966.1n {vdd} 5166.0n {vdd} 5166.1n 0 6206.0n 0
-+ 6206.1n {vdd} 6406.0n {vdd} 6406.1n 0 8146.0n 0 8146.1n {vdd} 8346.0n {vdd} 8346.1n 0)
++ 3626.0n 0 3626.1n {vdd} 3826.0n {vdd} 3826.1n 0 5766.0n 0 5766.1n {vdd} 5966.0n {vdd} 5966.1n 0 7006.0n 0
++ 7006.1n {vdd} 7206.0n {vdd} 7206.1n 0 8946.0n 0 8946.1n {vdd} 9146.0n {vdd} 9146.1n 0)
 vholdup hold_up 0 pwl(0.0n 0 167.0n 0 167.1n {vdd} 287.0n {vdd} 287.1n 0 507.0n 0 507.1n {vdd} 627.0n {vdd}
 + 627.1n 0 847.0n 0 847.1n {vdd} 967.0n {vdd} 967.1n 0 1187.0n 0 1187.1n {vdd} 1307.0n {vdd} 1307.1n 0
-+ 3027.0n 0 3027.1n {vdd} 3147.0n {vdd} 3147.1n 0 5167.0n 0 5167.1n {vdd} 5287.0n {vdd} 5287.1n 0 6407.0n 0
-+ 6407.1n {vdd} 6527.0n {vdd} 6527.1n 0 8347.0n 0 8347.1n {vdd} 8467.0n {vdd} 8467.1n 0)
++ 3827.0n 0 3827.1n {vdd} 3947.0n {vdd} 3947.1n 0 5967.0n 0 5967.1n {vdd} 6087.0n {vdd} 6087.1n 0 7207.0n 0
++ 7207.1n {vdd} 7327.0n {vdd} 7327.1n 0 9147.0n 0 9147.1n {vdd} 9267.0n {vdd} 9267.1n 0)
 vholddn hold_dn 0 pwl(0.0n 0 287.0n 0 287.1n {vdd} 407.0n {vdd} 407.1n 0 627.0n 0 627.1n {vdd} 747.0n {vdd}
 + 747.1n 0 967.0n 0 967.1n {vdd} 1087.0n {vdd} 1087.1n 0 1307.0n 0 1307.1n {vdd} 1427.0n {vdd} 1427.1n 0
-+ 3147.0n 0 3147.1n {vdd} 3267.0n {vdd} 3267.1n 0 5287.0n 0 5287.1n {vdd} 5407.0n {vdd} 5407.1n 0 6527.0n 0
-+ 6527.1n {vdd} 6647.0n {vdd} 6647.1n 0 8467.0n 0 8467.1n {vdd} 8587.0n {vdd} 8587.1n 0)
++ 3947.0n 0 3947.1n {vdd} 4067.0n {vdd} 4067.1n 0 6087.0n 0 6087.1n {vdd} 6207.0n {vdd} 6207.1n 0 7327.0n 0
++ 7327.1n {vdd} 7447.0n {vdd} 7447.1n 0 9267.0n 0 9267.1n {vdd} 9387.0n {vdd} 9387.1n 0)
 bup up_src 0 v=max(min(v(pulse_src), v(lock_en)), v(hold_up))
 bupb upb_src 0 v={vdd} - max(min(v(pulse_src), v(lock_en)), v(hold_up))
 bdn dn_src 0 v=max(min(v(pulse_src), v(lock_en)), v(hold_dn))
@@ -42,10 +42,11 @@ venable enable_src 0 {vdd}
 renable enable_src pump_enable 1k
 
 * held control voltage: 0.4, 0.7, 1.0 and 1.3 V untrimmed, then the same trimmed
-* The trim runs 80, 95, 50 and 85 cycles before the trimmed holds, which covers its travel
-* between the points at ss_hot with about 15 % to spare.
+* The trim runs 120, 95, 50 and 85 cycles before the trimmed holds. The first run starts from
+* mid-scale, from where the trim took up to 73 cycles to settle in the mismatch run on the
+* extraction. The others cover its travel between the points at ss_hot with about 15 % to spare.
 vvctrl vctrl 0 pwl(0.0n 0.4 409.0n 0.4 411.0n 0.7 749.0n 0.7 751.0n 1.0 1089.0n 1.0 1091.0n 1.3 1429.0n 1.3
-+ 1431.0n 0.4 3269.0n 0.4 3271.0n 0.7 5409.0n 0.7 5411.0n 1.0 6649.0n 1.0 6651.0n 1.3)
++ 1431.0n 0.4 4069.0n 0.4 4071.0n 0.7 6209.0n 0.7 6211.0n 1.0 7449.0n 1.0 7451.0n 1.3)
 
 * untrimmed part
 * The trim node is held at mid-scale, the gate voltage of a trim copy at 12.5 uA, until the
@@ -63,7 +64,7 @@ xcp up upb dn dnb ref_clk pump_enable ibias vctrl vdd 0 cp
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-tran 100p 8.588u 0 2n
+tran 100p 9.388u 0 2n
 let i_vctrl = i(vvctrl)
 let i_supply = i(vsup)
 let supply = v(vdd)

@@ -13,7 +13,7 @@ from benches.measure import MeasureError, crossings, load_columns, mismatch_pct,
 CYCLES = 4
 # trim samples at the end of the first trimmed point that give its final level and dither step
 TAIL = 20
-# settled: every later sample within this many dither steps of the final level
+# settled: every later sample within this many dither steps of the final level, or the final dither's span
 SETTLE_STEPS = 3
 # power is taken over the lock-like cycles just before the first trimmed hold
 POWER_CYCLES = 8
@@ -52,13 +52,24 @@ def window(edges, start, stop, period):
 
 
 def settle_time(times, samples):
-    """Time of the first trim sample after which all stay within SETTLE_STEPS dither steps of the end."""
+    """Time of the first trim sample after which all stay in the final dither's band.
+
+    The band is SETTLE_STEPS dither steps about the final level, widened to the tail's own span and
+    one step more. The trim's dither can be a sawtooth of small rises and one large fall, since the
+    integrator's two current sources differ, and such a dither spans more than three median steps.
+    A tail whose halves differ by more than two steps is still travelling, where a trim that
+    slews moves about one step every cycle.
+    """
     if samples.size < 2 * TAIL:
         raise MeasureError(f"only {samples.size} trim samples in the first trimmed point")
     tail = samples[-TAIL:]
     final = float(np.mean(tail))
-    step = float(np.median(np.abs(np.diff(tail))))
-    outside = np.nonzero(np.abs(samples - final) > SETTLE_STEPS * max(step, 1e-5))[0]
+    step = max(float(np.median(np.abs(np.diff(tail)))), 1e-5)
+    if abs(np.mean(tail[:TAIL // 2]) - np.mean(tail[TAIL // 2:])) > 2 * step:
+        return None, final, step
+    low = min(float(tail.min()) - step, final - SETTLE_STEPS * step)
+    high = max(float(tail.max()) + step, final + SETTLE_STEPS * step)
+    outside = np.nonzero((samples < low) | (samples > high))[0]
     first = outside[-1] + 1 if outside.size else 0
     if first > samples.size - TAIL:
         return None, final, step

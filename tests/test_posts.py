@@ -646,6 +646,24 @@ def test_pump_table_lists_every_point():
     assert rows[3].split()[1] == "0.9000"
 
 
+def test_pump_settle_time_takes_a_sawtooth_dither_as_settled():
+    # four rises of 0.85 mV and one fall of 3.4 mV each five cycles, after a travel of 40 mV
+    times = np.arange(60) * PERIOD
+    travel = np.linspace(0.85, 0.89, 20)
+    sawtooth = 0.9 + 0.85e-3 * (np.arange(40) % 5)
+    settled, final, step = pump.settle_time(times, np.concatenate([travel, sawtooth]))
+    assert settled == pytest.approx(times[20])
+    assert final == pytest.approx(0.9 + 1.7e-3)
+    assert step == pytest.approx(0.85e-3)
+
+
+def test_pump_settle_time_rejects_a_trim_still_travelling_in_the_tail():
+    times = np.arange(60) * PERIOD
+    ramp = 0.86 + 0.5e-3 * np.arange(60) + 0.25e-3 * (np.arange(60) % 2)
+    settled, _, _ = pump.settle_time(times, ramp)
+    assert settled is None
+
+
 def test_pump_fails_on_a_trim_that_has_not_settled():
     with pytest.raises(MeasureError, match="trim not settled"):
         pump.report(pump_run(UNTRIMMED, TRIMMED, trim_jump=1900e-9))
