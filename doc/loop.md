@@ -110,3 +110,47 @@ The correction's sign is read from the first pumped pair alone. Over all ten cyc
 - The settling run's static error comes with the stand-in divider's edge at the detector, not the divider's own.
 - The swap runs (Loop swap runs, `make loop-swaps`) were made with the bench's form of 2026-12-20 and have not been run with this one.
 - The whole loop on transistors has run ten cycles at a time only, and one whole-transistor settling run with the extracted pump belongs to the pump's layout.
+
+## Reference spur
+
+The reference spur comes from the ripple that the detector and the pump leave on vtune in lock, once a reference period. The refspur bench (`signoff sim signoff/rawtide.toml refspur --corner tt`, command `python3 -m benches.refspur`) measures that ripple with the ring's input as the filter's load and turns each harmonic into a sideband by narrow-band FM, spur = 20 log10(Kvco A_n / (2 f_n)), with A_n the ripple's amplitude at f_n = n x 50 MHz. spur_dbc is the worst of the first five harmonics, and the row ref_spur holds it at -30 dBc or below (ref_spur_stretch at -35).
+
+The bench makes its own ring runs, on the ring fixture that the osc and model benches use:
+
+1. vpreset from an operating point, then the logic's band search for 912.5 MHz (the drift bench's search rule) on the bands' frequencies at vpreset. Each band runs only when the search asks for it, which came to four bands at each corner.
+2. Three points of the chosen band 50 mV apart around the expected lock voltage. A parabola through them gives the lock voltage and Kvco there.
+
+It then finds the lock point of the detector and pump, with the filter but not the ring on vtune:
+
+3. The trim's static balance at the lock voltage (the model bench's pump balance run).
+4. A search run at zero detector offset, with the trim released from its balance, and a second one at least 10 ps further on, from the first run's settled trim. A line through the two charges a cycle gives the offset at which the net charge is zero, and the pump's slope. At tt, for example, the charge was -1.21 fC at zero offset and -0.03 fC at +12.14 ps, so zero charge lies at +12.45 ps with a slope of 97.5 uA.
+
+The lock run has the same detector, pump, bias and filter, and the vco cell on vtune with its band code, output buffer and first divider cell. The filter's three capacitors start at the lock voltage, the trim at the search's settled level and the divided clock at the zero-charge offset. The ring is held still through 1 Ohm on ring1. Against the running ring this moved the harmonics of vtune by 0.33 uV at most (tt) and cut the run's CPU time threefold (failure note Refspur: the running ring made the lock run too slow for its budget). After two lead cycles, vtune is taken over a window of four whole reference periods. The line through the four cycles' means is removed, which takes out a drift and leaves a periodic ripple alone, and bin 4n of the window's DFT is harmonic n.
+
+The window counts as in lock when its mean net charge a cycle, over the measured slope, is within 1 ps of zero, and when vtune's drift across it is below what a steady 10 ps error would give through the drawn filter. The bench prints both, and it stops with an error when either is exceeded. vtune's drift is the weaker test, because the trim's dither moves the charge of single cycles by up to 0.1 fC and vtune's cycle means with it (failure note Refspur: vtune's drift over the window followed the trim's dither). Every run of the bench sets chgtol = 1e-17, without which the pump's charge a cycle came out 0.5 fC off (failure note Refspur: the pump's charge a cycle came from ngspice's charge tolerance).
+
+### Figures
+
+From `signoff sim signoff/rawtide.toml refspur --corner CORNER --out build/signoff/refspur_CORNER` on 2026-12-21 at commit 8d642d0, schematic cp (the layout key of cp is not in signoff/rawtide.toml yet), one run at each corner. The bench prints which cp it simulated. It reaches into cp only at the trim net (xcp.trim, for the preset), so it should run unchanged on the extracted cp once that key lands, provided the layout labels that net trim. No layout of cp exists yet, so this has not been run.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Band kept by the search, vpreset | 9, 0.850 V | 14, 0.808 V | 2, 0.893 V |
+| Lock voltage, Kvco | 0.795 V, 139.1 MHz/V | 0.685 V, 141.7 MHz/V | 1.031 V, 134.7 MHz/V |
+| Zero-charge offset (divider after reference), pump slope | +12.45 ps, 97.5 uA | +16.64 ps, 96.4 uA | +0.57 ps, 98.9 uA |
+| Window's net charge a cycle, as detector error | +0.030 fC, +0.30 ps | -0.002 fC, -0.02 ps | +0.058 fC, +0.59 ps |
+| vtune drift across the window, limit | +10.5 uV, 61.0 uV | +9.0 uV, 60.3 uV | +2.6 uV, 61.8 uV |
+| Ripple on vtune, peak to peak | 21.5 uV | 9.7 uV | 100.9 uV |
+| Ripple at 50, 100, 150, 200, 250 MHz | 3.38, 2.20, 1.77, 1.45, 1.15 uV | 1.51, 1.06, 0.80, 0.62, 0.49 uV | 23.10, 10.01, 7.73, 6.13, 5.13 uV |
+| Spur at each harmonic | -106.6, -116.3, -121.7, -126.0, -129.9 dBc | -113.4, -122.5, -128.5, -133.2, -137.1 dBc | -90.1, -103.4, -109.2, -113.7, -117.2 dBc |
+| spur_dbc (row ref_spur, at most -30) | -106.6 dBc | -113.4 dBc | -90.1 dBc |
+| Worst bin between harmonics | -95.4 dBc | -112.5 dBc | -92.9 dBc |
+| CPU seconds, the bench's cpu_s (/usr/bin/time of signoff sim) | 86.0 (87.9) | 93.6 (95.8) | 99.6 (101.6) |
+
+The spur is 60 dB or more under the specification's limit at every corner, and the fundamental is the worst harmonic everywhere. It is highest at ff_cold, where the zero-charge offset is only 0.6 ps and the fundamental is seven times that at tt. We have not yet separated which part of the pump's pulse sets it there.
+
+The bins between harmonics hold the trim's dither, which moves the charge of single cycles by up to 0.1 fC in a pattern that does not repeat in four cycles. At ss_hot they come within 1 dB of the fundamental, and there the harmonics are not resolved from the dither's leakage. The dither itself is a spur at fractions of the reference, near -93 dBc at ff_cold in this window, and a longer window would be needed to place it.
+
+Two simplifications lean the same way or do not matter at these levels. The FM rule takes the ring's gain at DC, while the V-to-I's own lag at 50 MHz can only lower the real spur. ref_clk leads ref_dtc by a fixed 1.5 ns, while in the loop at F = 0.25 it moves with the DTC code, which is a fractional pattern rather than the reference spur.
+
+The lock run spends 35 to 45 CPU seconds of the bench's 86 to 100, the two search runs 15 to 16, the ring runs 22 to 30 and the pump balance 7 to 9 (the bench's own log of CPU seconds by deck, same runs).
