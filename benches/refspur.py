@@ -29,9 +29,9 @@ FIRST_EDGE = 3.5e-9
 # cycles start 2 ns before each reference edge, before ref_clk rises
 CYCLE_LEAD = 2e-9
 TAIL = 0.2e-9
-# The trim comes within its dither of its settled level in the first cycle from its static
-# balance at every corner, so the first cycle of each search run is left out.
-SEARCH_SETTLE_CYCLES, SEARCH_MEASURED_CYCLES = 1, 2
+# On the extraction the trim settles some 8 mV below its static balance at tt, at about 1.6 mV a
+# cycle, so the first five cycles of each search run are left out.
+SEARCH_SETTLE_CYCLES, SEARCH_MEASURED_CYCLES = 5, 2
 # The second search point lies at least 10 ps from the first, because single cycles scatter by
 # up to 0.1 fC, and a step of under a picosecond gave a slope of 13 uA at ff_cold.
 ICP_NOMINAL = 100e-6
@@ -58,7 +58,8 @@ def cp_source(netlist_text):
     """'extracted' when the netlist carries Magic's extraction of cp, 'schematic' when it carries cp's schematic."""
     if not any(line.split()[:2] == [".subckt", "cp"] for line in netlist_text.splitlines()):
         raise SpurError("the netlist holds no subcircuit cp")
-    return "extracted" if "* cp, extracted by Magic" in netlist_text else "schematic"
+    # signoff heads its own extraction "extracted by Magic" and the project's "extracted by the project"
+    return "extracted" if "* cp, extracted by " in netlist_text else "schematic"
 
 
 # measurements

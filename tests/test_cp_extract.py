@@ -49,7 +49,7 @@ def test_parallel_fingers_become_one_device():
 def test_ports_in_schematic_order_and_passives_kept():
     text, _, _ = cp_extract.merge_fingers(FINGERS, ["vss", "out", "in", "vdd"], cell="block")
     lines = text.splitlines()
-    assert lines[0].startswith("* cp extracted")
+    assert lines[0].startswith("* cp, extracted by Magic")
     assert lines[1] == ".subckt block vss out in vdd"
     assert "X4 out vss sky130_fd_pr__cap_mim_m3_1 l=7 w=7" in lines
     assert "C0 out in 1.5f" in lines and "C1 out vss 2.5f" in lines

@@ -249,5 +249,6 @@ def test_cp_source_tells_the_extraction_from_the_schematic():
     extracted = "* cp, extracted by Magic\n.subckt cp up upb dn dnb ref_clk pump_enable ibias vctrl vdd vss\n.ends cp\n"
     assert refspur.cp_source(schematic) == "schematic"
     assert refspur.cp_source(extracted) == "extracted"
+    assert refspur.cp_source(extracted.replace("by Magic", "by the project")) == "extracted"
     with pytest.raises(refspur.SpurError):
         refspur.cp_source("* pfd\n.subckt pfd ref_dtc div_out up upb dn dnb vdd vss\n.ends\n")
