@@ -252,7 +252,9 @@ def run_magic(script, name):
     result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(path)],
                             cwd=BUILD, capture_output=True, text=True)
     (BUILD / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
+    # Magic exits 0 after most errors, so an empty or missing GDS counts as a failure too.
+    written = BUILD / f"{name}.gds"
+    if result.returncode != 0 or not written.is_file() or written.stat().st_size == 0:
         sys.exit(f"magic failed on {path}, see {name}.log")
 
 
@@ -294,10 +296,9 @@ def measure_devices():
         boundary = um(boxes(cell, layout, 235, 4)[0])
         if key.startswith("cap_"):
             plate = max((um(b) for b in boxes(cell, layout, 70, 20)), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
-            top_plate = um(boxes(cell, layout, 89, 44)[0])
             contact = [um(b) for b in boxes(cell, layout, 71, 20)]
             contact = max(contact, key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
-            geometry[key] = {"boundary": boundary, "plate": plate, "top_plate": top_plate, "contact": contact}
+            geometry[key] = {"boundary": boundary, "plate": plate, "contact": contact}
             continue
         kind, w, l, nf = kinds[key]
         metal = sorted((um(b) for b in boxes(cell, layout, 68, 20)), key=lambda b: b[0])
@@ -329,11 +330,9 @@ class Drawing:
     def square(self, layer, x, y, size):
         self.paint(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
-    def label(self, text, layer, x1, y1, x2, y2, port=None):
+    def label(self, text, layer, x1, y1, x2, y2):
         self.lines.append(f"box {grid(x1):.3f}um {grid(y1):.3f}um {grid(x2):.3f}um {grid(y2):.3f}um")
         self.lines.append(f"label {text} c {layer}")
-        if port is not None:
-            self.lines.append(f"port make {port}")
 
 
 def guard_ring(drawing, box, rail_y):
@@ -370,7 +369,7 @@ def build():
         return box[2] - box[0], box[3] - box[1]
 
     # Channels lie between the rows. The part under row r holds the gates of row r, and the part
-    # over row r holds its drains, sources and rails. The part under the last row + 1 holds the
+    # over row r holds its drains, sources and rails. One more part, over the last row, holds the
     # capacitors' plates.
     top_part = ("gate", len(ROWS))
     parts = [(kind, r) for r in range(len(ROWS)) for kind in ("gate", "terminal")] + [top_part]
