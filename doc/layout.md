@@ -80,6 +80,10 @@ The pump bench (benches/pump.sp) was run on the extraction with `signoff sim sig
 
 The untrimmed figures agree within 0.1 %, because wiring capacitance does not change the DC currents. The trimmed figures move by up to a percentage point, and dn ends below up at every trimmed point. The trim balances the replica, so anything that shifts the replica's balance point moves the main pump's residual too. We see three effects of the wiring that can do that, and we have not separated their shares. The reset chain is slower with its extra 10 fF a node, so the sensing window is shorter and a fixed charge kick from the reset switches needs a larger current to cancel it. The sensing node carries 55 fF more, which lowers the signal for a given mismatch against the comparator's own offset. The comparator's differential nets are not exactly balanced either (pre_n 23.9 fF against pre_p 21.5 fF, out_p 20.9 fF against out_n 18.3 fF). At ss_hot the trim takes 1.21 us of the 1.59 us that the bench allows before the first trimmed hold. It still steps by a few millivolts whenever the integrator's switches change over, from the charge on their 4 to 5 fF source nodes, against a dither step of about 0.75 mV.
 
+Ten fixed-seed mismatch samples at tt on the same extraction (a scratch configuration with cp_mismatch and samples = 10, run by `signoff sim` on 2026-12-21, 1776 CPU-s in all) all settled, with trimmed mismatch from 0.26 % to 1.24 % (sample 8) and untrimmed from 1.98 % to 3.07 %. signoff/cp.toml has no mismatch row, because the locked limits of the drawn pump carry none.
+
+A layout with shared tap rings around the arrays was also tried and left the trim unsettled at ff_cold (failure note "Pump layout: shared rings on the arrays left the trim unsettled at ff_cold").
+
 ## Planted faults
 
 | Fault | What it does | Result |
