@@ -2,7 +2,7 @@
 
 The pump (cell cp) is the one drawn block of rawtide-synth. It holds the main pump, its replica, the sensing capacitor, the clocked comparator, the trim integrator with its mismatch-current mirror, the OTA that holds dummy at vctrl, and the pump's own bias diodes. `make layout` runs layout/cp.py, which starts Magic twice. The first run generates one copy of each distinct device with the kit's generators, and the script reads from its GDS where the contact columns, gate contacts and guard ring of each device lie. The second run places every device of the schematic with the same generators, paints the wiring and writes build/layout/cp.gds. Neither the GDS nor the .mag files are committed.
 
-The cell is 272 um wide and 151 um tall (cp.area_um2 = 41168 um2). doc/plots/cp_layout.png shows it, drawn by `make layout-plot` from the GDS of the commit that carries it.
+The cell is 272 um wide and 151 um tall (cp.area_um2 = 41168 um2). The plot below is drawn from the layout itself (build/layout/cp.gds) by `make layout-plot`, on 2026-12-21.
 
 ![cp as drawn](plots/cp_layout.png)
 
@@ -13,7 +13,7 @@ Devices sit in five rows, with channels of metal2 tracks between them and the MI
 | Row | Contents | Why there |
 |---|---|---|
 | 0 (bottom) | sink array: dummy, main trim device, main half, replica half, replica half, main half, replica trim device, dummy | the sinks of main and replica interleaved in one row |
-| 1 | replica source switch XMSW, main switches XMSDUM and XMSOUT, source array (dummy, main, replica, replica, main, dummy), bias pfets XMB5, XMB1, XMB2, the OTA's pfets | the switches sit at the end of the array they steer, one pfet n-well for the whole row |
+| 1 | replica source switch XMSW, main switches XMSDUM and XMSOUT, source array (dummy, main, replica, replica, main, dummy), bias pfets XMB5, XMB1, XMB2, the OTA's pfets | the switches sit at the end of the array they steer, and the whole row shares one n-well |
 | 2 | replica sink switch XMKW, main switches XMKDUM and XMKOUT, the OTA's nfets, its output sink XMNO in two halves of 21 fingers | low-impedance nets only, so the long OTA sink costs nothing |
 | 3 | the comparator in its own p-tap guard ring: clock buffers, reset delay chain, replica reset switches XMRP and XMRN, preamplifier, StrongARM, output inverters and NOR latch | n and p side by side, in signal order, so each stage's output meets the next stage's gates within a few um |
 | 4 | the main pump's gate drivers (enable inverter, NAND and NOR gates), bias diodes XMB3 and XMB4, trim integrator | the trim switches sit between their own current sources and above the latch that drives them |
@@ -25,7 +25,7 @@ Each pfet row, and each run of neighbouring pfets in the mixed rows, shares one 
 
 ## Wiring
 
-Every device is generated with its gate contacts at the bottom. Its source and drain columns run straight up on metal1 into the channel above the row, its gates are joined on metal1 and dropped into the channel below, and its guard ring is tied by a stub from the ring's top left corner up to its rail. Each channel therefore has two parts: the upper part holds the gate nets of the row above, and the lower part holds the drains, sources and rails of the row below. Columns coming up and gate drops coming down never meet on metal1.
+Every device is generated with its gate contacts at the bottom. Its source and drain columns run straight up on metal1 into the channel above the row, its gates are joined on metal1 and dropped into the channel below, and its guard ring is tied by a stub from the ring's top left corner up to its rail. Each channel therefore has two parts. The upper part holds the gate nets of the row above, and the lower part holds the drains, sources and rails of the row below. Columns coming up and gate drops coming down never meet on metal1.
 
 A net runs along a channel on a metal2 track that spans only its own terminals. Tracks share a height when their spans leave at least 1 um between them. A net that appears in more than one channel part gets one vertical metal3 spine, placed near the middle of its terminals and moved to the next free place if another spine over the same channels would come within 1 um. The sensing node and the trim node keep other spines 3 um away, because a 1.8 V edge on a neighbouring spine moved the trim node by 2 mV, more than two of its steps. The MIM bottom plates come down to their tracks on metal3, and each top plate leaves on metal4 to a metal3 pad 2 um from its plate and comes down from there, since capm.11 needs 1.34 um between a plate and any other metal3.
 
@@ -56,7 +56,7 @@ signoff/cp.toml includes the locked signoff/cp.limits.toml and adds the cell, it
 | spec: cp_mismatch at tt, ss_hot and ff_cold | met, worst 1.31 % at ss_hot | 193 to 199 CPU-s a corner |
 | faults | the layout fault is caught, the comparator fault is not (see below) | about 570 CPU-s |
 
-Magic extracts capacitance only (parasitics = "c"). Of the 2420 fF, vss takes about 1640 fF and vdd about 1000 fF, mostly the MIM bottom plates and the rails' own tracks over the substrate. The nets that matter for the trim carry far less:
+Magic extracts capacitance only (parasitics = "c"). Of the 2420 fF, capacitors with one end on vss make about 1640 fF and those on vdd about 1000 fF. The nets that the trim loop depends on carry the following.
 
 | Net | Extracted wiring | What the schematic assumed |
 |---|---|---|
@@ -78,7 +78,7 @@ The pump bench (benches/pump.sp) was run on the extraction with `signoff sim sig
 | ss_hot | 0.43 % | 1.31 % | 4.33 % | 4.29 % | 1.21 us | 193 s |
 | ff_cold | 0.23 % | 0.58 % | 2.11 % | 2.16 % | 0.27 us | 199 s |
 
-The untrimmed figures agree within 0.1 %, because wiring capacitance does not change the DC currents. The trimmed figures move by up to a percentage point, and dn ends below up at every trimmed point. The trim balances the replica, so anything that shifts the replica's balance point moves the main pump's residual too. We see three effects of the wiring that can do that, and we have not separated their shares. The reset chain is slower with its extra 10 fF a node, so the sensing window is shorter and a fixed charge kick from the reset switches needs a larger current to cancel it. The sensing node carries 55 fF more, which lowers the signal for a given mismatch against the comparator's own offset. The comparator's differential nets are not exactly balanced either (pre_n 23.9 fF against pre_p 21.5 fF, out_p 20.9 fF against out_n 18.3 fF). At ss_hot the trim takes 1.21 us of the 1.59 us that the bench allows before the first trimmed hold. It still steps by a few millivolts whenever the integrator's switches change over, from the charge on their 4 to 5 fF source nodes, against a dither step of about 0.75 mV.
+The untrimmed figures agree within 0.1 %, because wiring capacitance does not change the DC currents. The trimmed figures move by up to a percentage point, and dn ends below up at every trimmed point. The trim balances the replica, so anything that shifts the replica's balance point moves the main pump's residual too. We see three effects of the wiring that can do that, and we have not separated their shares. The reset chain is slower with its extra 10 fF a node, so the sensing window is shorter and a fixed charge kick from the reset switches needs a larger current to cancel it. The sensing node carries 50 fF more than the schematic assumed, which lowers the signal for a given mismatch against the comparator's own offset. The comparator's differential nets are not exactly balanced either (pre_n 23.9 fF against pre_p 21.5 fF, out_p 20.9 fF against out_n 18.3 fF). At ss_hot the trim takes 1.21 us of the 1.59 us that the bench allows before the first trimmed hold. It still steps by a few millivolts whenever the integrator's switches change over, from the charge on their 4 to 5 fF source nodes, against a dither step of about 0.75 mV.
 
 Ten fixed-seed mismatch samples at tt on the same extraction (a scratch configuration with cp_mismatch and samples = 10, run by `signoff sim` on 2026-12-21, 1776 CPU-s in all) all settled, with trimmed mismatch from 0.26 % to 1.24 % (sample 8) and untrimmed from 1.98 % to 3.07 %. signoff/cp.toml has no mismatch row, because the locked limits of the drawn pump carry none.
 
