@@ -153,10 +153,14 @@ def report(data):
     sample_times = edges[(edges > release) & (edges < first_hold)]
     settled, final, step = settle_time(sample_times, np.interp(sample_times, t, data["trim"]))
     entries.append(f"first trimmed point: trim ends at {final:.4f} V, dither step {step * 1e3:.2f} mV")
-    # a mismatch read before the trim has settled is no trimmed figure
+    # A trim that runs away still gives the holds' mismatch, so trim_settled says whether that
+    # figure is a trimmed one, and its own row fails the run when it is not.
     if settled is None:
-        raise MeasureError(f"trim not settled within the {(first_hold - release) * 1e6:.2f} us before the first trimmed hold")
-    entries.append(("trim_settle_us", (settled - release) * 1e6))
+        entries.append(f"trim not settled within the {(first_hold - release) * 1e6:.2f} us before the first trimmed hold")
+        entries.append(("trim_settled", 0.0))
+    else:
+        entries.append(("trim_settled", 1.0))
+        entries.append(("trim_settle_us", (settled - release) * 1e6))
 
     # Power in lock-like operation, over whole cycles
     lock = edges[(edges > first_hold - POWER_CYCLES * period - period / 2) & (edges < first_hold)]

@@ -664,9 +664,14 @@ def test_pump_settle_time_rejects_a_trim_still_travelling_in_the_tail():
     assert settled is None
 
 
-def test_pump_fails_on_a_trim_that_has_not_settled():
-    with pytest.raises(MeasureError, match="trim not settled"):
-        pump.report(pump_run(UNTRIMMED, TRIMMED, trim_jump=1900e-9))
+def test_pump_flags_a_trim_that_has_not_settled():
+    entries = pump.report(pump_run(UNTRIMMED, TRIMMED, trim_jump=1900e-9))
+    figures = dict(entry for entry in entries if isinstance(entry, tuple))
+    assert figures["trim_settled"] == 0
+    assert "trim_settle_us" not in figures
+    assert figures["mismatch_pct"] == pytest.approx(100 * 0.5 / 99.75)
+    assert any("trim not settled" in entry for entry in entries if isinstance(entry, str))
+    assert pump_figures(pump_run(UNTRIMMED, TRIMMED))["trim_settled"] == 1
 
 
 def test_pump_trim_table_has_the_trimmed_levels_in_order():
