@@ -470,7 +470,8 @@ def loop_deck(corner, presets, swapped, folder, name, control, stop, saves):
 # measurement
 EDGE_SAVES = ["v(ref_in)", "v(xtop.xcore.ref_dtc)", "v(xtop.div_out)", "v(xtop.xcore.vtune)",
               "v(xtop.xcore.vctrl)", "v(d_pump_enable)", "i(vsup)"]
-RATIO_SAVES = ["v(xtop.xcore.vco_out)", "v(xtop.p0)", "v(xtop.p1)", "v(xtop.p2)", "v(xtop.p3)"]
+RING_SAVES = ["v(xtop.xcore.vco_out)"]
+RATIO_SAVES = RING_SAVES + ["v(xtop.p0)", "v(xtop.p1)", "v(xtop.p2)", "v(xtop.p3)"]
 
 
 def edges(data, node, vdd):
@@ -598,11 +599,14 @@ def check_run(log_text):
                         f"{LEAD_REFERENCE * 1e9:.0f} ns, so that edge has no code of its own")
 
 
-def settling_run(corner, presets, swapped, folder):
+def settling_run(corner, presets, swapped, folder, table_hz=None):
+    """The settling run; with table_hz the lead-in measures the ring and sets the divider's period from it,
+    which a run with the transistor ring needs."""
     folder.mkdir(parents=True, exist_ok=True)
     stop = LEAD_STOP + LEAD_MARGIN + (4 + SETTLE_LEAD_CYCLES + LOCK_CYCLES + STEP_CYCLES) * REFERENCE_PERIOD
-    control = placement_lines(corner, presets.static_s) + settling_control(corner)
-    deck = loop_deck(corner, presets, swapped, folder, "settle", control, stop, EDGE_SAVES)
+    control = placement_lines(corner, presets.static_s, table_hz, check=False) + settling_control(corner)
+    saves = EDGE_SAVES + (RING_SAVES if table_hz is not None else [])
+    deck = loop_deck(corner, presets, swapped, folder, "settle", control, stop, saves)
     text, cpu = run_ngspice(deck, folder)
     check_run(text)
     figures, response, errors = settling_figures(measure.load_wrdata(folder / "settle.txt"), corner.vdd)

@@ -413,3 +413,29 @@ def test_placement_measures_the_ring_only_when_asked_and_stops_only_on_a_check()
     assert "ring_lead_hz" in checked and "ring_off_table" in checked
     measured = "\n".join(loop.placement_lines(Corner, -loop.PHASE_STEP, 912e6, check=False))
     assert "ring_lead_hz" in measured and "ring_off_table" not in measured
+
+
+def test_settling_run_measures_the_ring_only_when_given_a_table(tmp_path, monkeypatch):
+    decks = []
+
+    class Stop(Exception):
+        pass
+
+    def run(deck, folder):
+        decks.append(deck.read_text())
+        raise Stop
+
+    monkeypatch.setattr(loop, "build_image", lambda folder, presets, stand_in: folder / "loop_logic.vvp")
+    monkeypatch.setattr(loop, "run_ngspice", run)
+    presets = loop.Presets(band=9, coarse=1, gain=25984, bbtrim=60, vctrl=0.8, vtune=0.8, zero=0.8, trim=0.9,
+                           curve=[(0.7, 880e6), (0.9, 940e6)], kvco_hz_per_v=137e6, static_s=-5e-12, icp=50e-6,
+                           dtc_delay0=1e-9, dtc_step=10e-12)
+    corner = blocks.Corner(name="tt", vdd=VDD, temp=27, header=tmp_path / "header.spice",
+                           netlist=tmp_path / "cells.spice", folder=tmp_path)
+    for table_hz in (None, loop.TARGET_HZ):
+        with pytest.raises(Stop):
+            loop.settling_run(corner, presets, (), tmp_path / f"run{len(decks)}", table_hz)
+    plain, measured = decks
+    assert "vco_out" not in plain and "ring_lead_hz" not in plain
+    assert "ring_lead_hz" in measured and "save v(ref_in)" in measured and "v(xtop.xcore.vco_out)" in measured
+    assert "ring_off_table" not in measured
