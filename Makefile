@@ -6,7 +6,7 @@ CELLS := refbuf dtc pfd bbpd cp lpf vco div23_tspc div23 outbuf bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all setup netlist rtl test check lock-tt loop-swaps characterise clean
+.PHONY: all setup netlist rtl test check lock-tt loop-swaps whole-loop characterise clean
 
 all: netlist rtl
 
@@ -99,6 +99,20 @@ characterise: setup all
 loop-swaps: setup all
 	signoff sim signoff/rawtide.toml loop --corner tt
 	$(PYTHON) -m benches.swaps
+
+# one settling run of the loop at tt with every block as transistors, about 1.5 CPU-hours (outside CI)
+# CP_NETLIST=build/netlist/cp.spice runs it on the schematic pump.
+CP_NETLIST ?= build/extracted/cp.spice
+WHOLE_LOOP := build/whole_loop
+
+whole-loop: setup all
+	@if [ ! -f $(CP_NETLIST) ]; then \
+		echo "whole-loop: $(CP_NETLIST) missing (signoff extract signoff/cp.toml cp writes it; CP_NETLIST=build/netlist/cp.spice takes the schematic pump)"; \
+		exit 1; \
+	fi
+	@mkdir -p $(WHOLE_LOOP)
+	set -o pipefail; $(PYTHON) -m benches.whole_loop --cp-netlist $(CP_NETLIST) --folder $(WHOLE_LOOP) 2>&1 | tee $(WHOLE_LOOP).log
+	$(PYTHON) doc/plots/whole_loop.py $(WHOLE_LOOP)
 
 clean:
 	rm -rf build
