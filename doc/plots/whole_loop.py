@@ -36,7 +36,8 @@ def main():
     args = parser.parse_args()
     whole, settling, step, record = read_run(args.run)
 
-    figure, axis = plt.subplots(figsize=(8, 3.8))
+    figure, (axis, difference) = plt.subplots(2, 1, figsize=(8, 5.5), sharex=True,
+                                              gridspec_kw=dict(height_ratios=(2, 1)))
     for errors, label in ((settling, "settling run: stand-in ring, divider and output buffer"),
                           (whole, "every block as transistors")):
         axis.plot(np.arange(len(errors)), errors[:, 1], ".-", markersize=3, linewidth=0.8, label=label)
@@ -47,11 +48,19 @@ def main():
               label="model, from the whole run's lock mean")
     axis.axvspan(window[0] - 0.5, window[-1] + 0.5, color="0.92", label="lock window")
     axis.axhline(0, color="grey", linewidth=0.6)
-    axis.set_xlabel("reference cycle from the first pumped edge (the reference is 200 ps later from the shaded end)")
     axis.set_ylabel("div_out - ref_dtc (ps)")
     axis.set_title(f"912.5 MHz (N = 18.25), tt, {record['pump']} pump (make whole-loop)")
     axis.legend(loc="lower left", fontsize=8)
-    axis.grid(alpha=0.3)
+
+    # difference by cycle, counted from each run's first pumped edge
+    count = min(len(whole), len(settling))
+    difference.plot(np.arange(count), whole[:count, 1] - settling[:count, 1], ".-", markersize=3, linewidth=0.8,
+                    color="0.2")
+    difference.axvspan(window[0] - 0.5, window[-1] + 0.5, color="0.92")
+    difference.set_ylabel("whole - settling (ps)")
+    difference.set_xlabel("reference cycle from the first pumped edge (the reference is 200 ps later from the shaded end)")
+    for panel in (axis, difference):
+        panel.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(args.output, dpi=90)
     return 0
