@@ -92,6 +92,23 @@ def subckt_ports(text, name):
     return [ports.split() for found, ports in SUBCKT.findall(joined) if found.lower() == name.lower()]
 
 
+def subckt_nodes(text, name):
+    """Every word on the element lines of the first definition of NAME, lowercased."""
+    words, inside = set(), False
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        parts = line.split()
+        if not parts or parts[0].startswith("*"):
+            continue
+        if parts[0].lower() == ".subckt":
+            inside = len(parts) > 1 and parts[1].lower() == name.lower()
+        elif parts[0].lower().startswith(".ends"):
+            if inside:
+                break
+        elif inside:
+            words.update(word.lower() for word in parts[1:])
+    return words
+
+
 def assemble_netlist(cells, cp_netlist, output, schematics=SCHEMATICS):
     """The cells' schematics in order, with cp taken from cp_netlist; the result must define cp exactly once,
     with the schematic's ports."""
@@ -116,6 +133,9 @@ def assemble_netlist(cells, cp_netlist, output, schematics=SCHEMATICS):
     if len(expected) != 1 or [port.lower() for port in found[0]] != [port.lower() for port in expected[0]]:
         raise WholeError(f"{cp_netlist}: cp has ports {' '.join(found[0])}, the schematic "
                          f"{' '.join(expected[0]) if expected else 'none'}")
+    # The loop deck starts the trim loop by .ic on xcp.trim, so the node must keep its name.
+    if "trim" not in subckt_nodes(Path(cp_netlist).read_text(), "cp"):
+        raise WholeError(f"{cp_netlist}: cp has no node named trim, which the loop deck starts by .ic")
     output.write_text(text)
     return output
 

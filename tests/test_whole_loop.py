@@ -15,7 +15,8 @@ def schematics(folder, cells=("refbuf", "cp", "lpf")):
     for cell in cells:
         ports = CP_PORTS if cell == "cp" else "a b vdd vss"
         extra = "\n.subckt cp_main a b\n.ends" if cell == "cp" else ""
-        (folder / f"{cell}.spice").write_text(f"** {cell}\n.subckt {cell} {ports}\nR1 a b 1k\n.ends{extra}\n")
+        body = "XMAIN up upb dn dnb trim vctrl cp_main" if cell == "cp" else "R1 a b 1k"
+        (folder / f"{cell}.spice").write_text(f"** {cell}\n.subckt {cell} {ports}\n{body}\n.ends{extra}\n")
     return folder
 
 
@@ -23,7 +24,7 @@ def schematics(folder, cells=("refbuf", "cp", "lpf")):
 def test_netlist_takes_cp_from_its_own_file(tmp_path):
     cells = schematics(tmp_path / "cells")
     extracted = tmp_path / "cp_extracted.spice"
-    extracted.write_text("* flat\n.subckt cp up upb dn dnb ref_clk pump_enable\n+ ibias vctrl vdd vss\nC1 vctrl 0 1f\n.ends\n.end\n")
+    extracted.write_text("* flat\n.subckt cp up upb dn dnb ref_clk pump_enable\n+ ibias vctrl vdd vss\nC1 vctrl 0 1f\nC2 trim 0 1f\n.ends\n.end\n")
     output = whole_loop.assemble_netlist(["refbuf", "cp", "lpf"], extracted, tmp_path / "out.spice", cells)
     text = output.read_text()
     assert "C1 vctrl 0 1f" in text and "cp_main" not in text
@@ -61,6 +62,14 @@ def test_netlist_fails_on_other_ports(tmp_path):
     swapped.write_text(".subckt cp upb up dn dnb ref_clk pump_enable ibias vctrl vdd vss\n.ends\n")
     with pytest.raises(WholeError, match="ports"):
         whole_loop.assemble_netlist(["cp"], swapped, tmp_path / "out.spice", cells)
+
+
+def test_netlist_fails_without_the_trim_node(tmp_path):
+    cells = schematics(tmp_path / "cells")
+    unnamed = tmp_path / "unnamed.spice"
+    unnamed.write_text(f".subckt cp {CP_PORTS}\nC1 a_120_48# 0 1f\n.ends\n.subckt other trim\nC1 trim 0 1f\n.ends\n")
+    with pytest.raises(WholeError, match="trim"):
+        whole_loop.assemble_netlist(["cp"], unnamed, tmp_path / "out.spice", cells)
 
 
 # corner files
