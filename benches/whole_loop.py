@@ -205,6 +205,39 @@ def find_vtune(corner, presets, folder):
 
 
 # report
+def run_trace(folder, vdd, block=loop.AVERAGE_CYCLES):
+    """The lock window's two halves, vtune at the start and over the last cycles, and with the ring saved, its
+    frequency and the mean vtune in blocks of cycles from the first pumped edge."""
+    try:
+        errors = np.loadtxt(folder / "detector_error.txt", ndmin=2)
+    except (OSError, ValueError) as error:
+        raise WholeError(f"{folder}: no detector errors ({error})") from error
+    data = measure.load_wrdata(folder / "settle.txt")
+    window = errors[errors[:, 2] == 1, 1]
+    if window.size < 2 or errors.shape[0] < block + 1:
+        raise WholeError(f"{folder}: {window.size} cycles in the lock window, {errors.shape[0]} in all")
+    time, vtune = data["time"], data["v(xtop.xcore.vtune)"]
+
+    def mean_vtune(start, stop):
+        inside = (time >= start) & (time <= stop)
+        if np.count_nonzero(inside) < 2:
+            raise WholeError(f"{folder}: no vtune samples from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+        return float(np.trapezoid(vtune[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+    half = window.size // 2
+    trace = dict(window_first_half_ps=float(np.mean(window[:half])), window_last_half_ps=float(np.mean(window[half:])),
+                 vtune_start_v=float(vtune[0]), vtune_end_v=mean_vtune(errors[-block - 1, 0], errors[-1, 0]), blocks=[])
+    if "v(xtop.xcore.vco_out)" in data:
+        ring = measure.crossings(time, data["v(xtop.xcore.vco_out)"], vdd / 2, "rise")
+        for first in range(0, errors.shape[0] - block, block):
+            start, stop = errors[first, 0], errors[first + block, 0]
+            edges = ring[(ring >= start) & (ring < stop)]
+            if edges.size < 2:
+                raise WholeError(f"{folder}: no ring edges from {start * 1e9:.2f} ns")
+            trace["blocks"].append((first, mean_vtune(edges[0], edges[-1]), (edges.size - 1) / (edges[-1] - edges[0])))
+    return trace
+
+
 def comparison_rows(whole, settling, model_static_ps):
     """Rows of the figures table: name, whole run, settling run, model."""
     rows = []
@@ -216,6 +249,15 @@ def comparison_rows(whole, settling, model_static_ps):
             model = f"wanted {model_static_ps:+.1f}"
         rows.append((label, form.format(whole[key]), form.format(settling[key]), model))
     return rows
+
+
+def trace_rows(whole, settling):
+    return [("Mean of the window's first half (ps)", f"{whole['window_first_half_ps']:+.1f}",
+             f"{settling['window_first_half_ps']:+.1f}"),
+            ("Mean of the window's last half (ps)", f"{whole['window_last_half_ps']:+.1f}",
+             f"{settling['window_last_half_ps']:+.1f}"),
+            ("vtune at the start (mV)", f"{1e3 * whole['vtune_start_v']:.2f}", f"{1e3 * settling['vtune_start_v']:.2f}"),
+            ("vtune over the last 4 cycles (mV)", f"{1e3 * whole['vtune_end_v']:.2f}", f"{1e3 * settling['vtune_end_v']:.2f}")]
 
 
 def markdown_table(header, rows):
@@ -251,7 +293,8 @@ def main(argv=None):
     cp_netlist = args.cp_netlist.resolve()
     corner = prepare(folder, cp_netlist)
     pump = "schematic" if cp_netlist == (SCHEMATICS / "cp.spice").resolve() else "extracted"
-    log(f"whole: {started:%Y-%m-%d %H:%M}, commit {commit()}, corner {corner.name} ({corner.vdd} V, {corner.temp:g} C)")
+    revision = commit()
+    log(f"whole: {started:%Y-%m-%d %H:%M}, commit {revision}, corner {corner.name} ({corner.vdd} V, {corner.temp:g} C)")
     log(f"whole: header {corner.header}, netlist {corner.netlist}, cp from {cp_netlist} ({pump})")
 
     # presets from the model, as the loop bench takes them
@@ -283,6 +326,8 @@ def main(argv=None):
     whole["step_error_pct"] = loop.step_error_pct(whole_response, model_response)
     settling["step_error_pct"] = loop.step_error_pct(settling_response, model_response)
     ring = loop.lead_ring_hz((folder / "whole/settle.log").read_text(errors="replace"))
+    whole_trace = run_trace(folder / "whole", corner.vdd)
+    settling_trace = run_trace(folder / "settle", corner.vdd)
     np.savetxt(folder / "step_response.txt", np.column_stack([whole_response, settling_response, model_response]),
                header="whole_ps settling_ps model_ps (detector error from the lock window's mean, by cycle after the step)")
 
@@ -296,7 +341,7 @@ def main(argv=None):
         "",
         f"## Whole-transistor settling run at {corner.name}, {pump} pump",
         "",
-        f"Run {started:%Y-%m-%d} at commit {commit()}: python3 -m benches.whole_loop --cp-netlist {cp_netlist}",
+        f"Run {started:%Y-%m-%d} at commit {revision}: python3 -m benches.whole_loop --cp-netlist {cp_netlist}",
         f"Presets: band {presets.band}, coarse {presets.coarse}, G {presets.gain / 256:.3f}, bbtrim {presets.bbtrim}, "
         f"trim {presets.trim:.4f} V, model vtune {presets.vtune:.5f} V, static error {presets.static_s * 1e12:+.2f} ps",
         "",
@@ -307,6 +352,13 @@ def main(argv=None):
         "",
         markdown_table(("Figure", "Whole transistors", "Settling run (stand-ins)", "Model"),
                        comparison_rows(whole, settling, presets.static_s * 1e12)),
+        "",
+        markdown_table(("Trace", "Whole transistors", "Settling run (stand-ins)"), trace_rows(whole_trace, settling_trace)),
+        "",
+        "Ring and vtune of the whole run in blocks of 4 cycles from the first pumped edge",
+        "",
+        markdown_table(("From cycle", "vtune (mV)", "Ring (MHz)"),
+                       [(first, f"{1e3 * vtune:.2f}", f"{hz / 1e6:.4f}") for first, vtune, hz in whole_trace["blocks"]]),
         "",
         "Step response, detector error from the lock window's mean, by cycle after the step (ps)",
         "",
@@ -323,6 +375,7 @@ def main(argv=None):
     log("\n".join(report))
     (folder / "figures.json").write_text(json.dumps(dict(whole=whole, settling=settling, probes=probes,
                                                          ring_offset_ppm=1e6 * (ring / loop.TARGET_HZ - 1),
+                                                         whole_trace=whole_trace, settling_trace=settling_trace,
                                                          model_static_error_ps=presets.static_s * 1e12,
                                                          pump=pump, cpu_s=total), indent=1))
     return 0

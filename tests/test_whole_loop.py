@@ -178,6 +178,40 @@ def test_step_rows_by_cycle_and_lengths():
         whole_loop.step_rows([-200.0, -150.0], [-201.0], [-199.0, -145.0])
 
 
+def write_run(folder, ring_hz=1e9, with_ring=True):
+    folder.mkdir()
+    edges = 100e-9 + np.arange(12) * 20e-9
+    np.savetxt(folder / "detector_error.txt",
+               np.column_stack([edges, [0, 0, 0, 0, 1, 2, 3, 4, -200, -150, -100, -50], [0] * 4 + [1] * 4 + [2] * 4]))
+    time = np.linspace(0, 400e-9, 400001)
+    columns = {"time": time, "v(xtop.xcore.vtune)": 0.8 - 0.01 * time / 400e-9}
+    if with_ring:
+        columns["v(xtop.xcore.vco_out)"] = np.where(np.sin(2 * np.pi * ring_hz * time) > 0, 1.8, 0.0)
+    names = list(columns)
+    rows = "\n".join(" ".join(f"{columns[name][index]:.6e}" for name in names) for index in range(0, time.size, 10))
+    (folder / "settle.txt").write_text(" ".join(names) + "\n" + rows + "\n")
+
+
+def test_run_trace_known_answers(tmp_path):
+    write_run(tmp_path / "run", ring_hz=0.9e9)
+    trace = whole_loop.run_trace(tmp_path / "run", 1.8)
+    assert trace["window_first_half_ps"] == pytest.approx(1.5) and trace["window_last_half_ps"] == pytest.approx(3.5)
+    assert trace["vtune_start_v"] == pytest.approx(0.8)
+    # the last four cycles run from 240 to 320 ns
+    assert trace["vtune_end_v"] == pytest.approx(0.8 - 0.01 * 280e-9 / 400e-9, abs=1e-6)
+    assert [first for first, _, _ in trace["blocks"]] == [0, 4]
+    first, vtune, ring = trace["blocks"][1]
+    assert ring == pytest.approx(0.9e9, rel=1e-3) and vtune == pytest.approx(0.8 - 0.01 * 220e-9 / 400e-9, abs=2e-5)
+
+
+def test_run_trace_without_the_ring_or_the_errors(tmp_path):
+    write_run(tmp_path / "run", with_ring=False)
+    assert whole_loop.run_trace(tmp_path / "run", 1.8)["blocks"] == []
+    (tmp_path / "run/detector_error.txt").unlink()
+    with pytest.raises(WholeError):
+        whole_loop.run_trace(tmp_path / "run", 1.8)
+
+
 # plot
 def plot_module():
     spec = importlib.util.spec_from_file_location("whole_loop_plot", loop.ROOT / "doc/plots/whole_loop.py")
