@@ -28,8 +28,9 @@ FOLDER = ROOT / "build/whole_loop"
 CORNER = "tt"
 SEED = 1
 
-# The transistor ring sits some 1500 ppm off the model's curve at tt, which the loop would take
-# microseconds to pull in, so the run starts from the vtune that lead-in probes find for the target.
+# The transistor ring sits some 1500 ppm off the model's curve at tt, which moves the divider's edge
+# about 29 ps a cycle until the loop has pulled vtune in, so the run starts from the vtune that
+# lead-in probes find for the target.
 PROBE_TOLERANCE = 20e-6
 PROBE_LIMIT = 4
 # a secant's gain further than this factor from the curve's comes from a probe gone wrong
@@ -292,7 +293,8 @@ def main(argv=None):
     folder = args.folder.resolve()
     cp_netlist = args.cp_netlist.resolve()
     corner = prepare(folder, cp_netlist)
-    pump = "schematic" if cp_netlist == (SCHEMATICS / "cp.spice").resolve() else "extracted"
+    pump = {(SCHEMATICS / "cp.spice").resolve(): "schematic",
+            (ROOT / "build/extracted/cp.spice").resolve(): "extracted"}.get(cp_netlist, f"{cp_netlist.name}")
     revision = commit()
     log(f"whole: {started:%Y-%m-%d %H:%M}, commit {revision}, corner {corner.name} ({corner.vdd} V, {corner.temp:g} C)")
     log(f"whole: header {corner.header}, netlist {corner.netlist}, cp from {cp_netlist} ({pump})")

@@ -85,11 +85,11 @@ Step response, as the loop bench computes it (detector error less the lock windo
 
 ## What the run shows
 
-The whole loop holds lock and answers the step: the first error after the step is -199.3 ps against the model's -197.4, and over the first 16 cycles the three responses stay within about 20 ps of each other. Its lock window, though, has not settled. The mean error fell from -30.6 ps over the window's first 20 cycles to -41.8 ps over its last 20, which is where the 29 ppm and the 11 ps of drift come from, and vtune fell steadily from 804.41 mV at the start to 799.56 mV at the end, about 740 ppm of ring frequency at 137.5 MHz/V. The stand-in run's vtune stayed within 0.2 mV of its start.
+The whole loop holds lock and answers the step: the first error after the step is -199.3 ps against the model's -197.4, and over the first 16 cycles the three responses stay within about 25 ps of each other. Its lock window, though, has not settled. The mean error fell from -30.6 ps over the window's first 20 cycles to -41.8 ps over its last 20, which is where the 29 ppm and the 11 ps of drift come from, and vtune fell steadily from 804.41 mV at the start to 799.56 mV at the end, about 740 ppm of ring frequency at 137.5 MHz/V. The stand-in run's vtune stayed within 0.2 mV of its start.
 
-The ring itself speeds up after the transient starts. We ran the ring fixture of the osc bench alone (band 9, vctrl held at 804.41 mV, 1.2 us from the operating point, `ngspice -b` on the target's header and netlist, 237 CPU s) and measured its frequency over 80 ns windows. It rose from 912.53 MHz at 20 ns to 912.72 MHz at 1.12 us, about 210 ppm, at a falling rate (60 ppm in the first 100 ns, under 10 ppm a 100 ns at the end), while the means of vtune, pg, pg_filtered and vring held within 0.02 mV. A 600 ns run of the same fixture with every node saved put the slow state in the off band capacitors of the ring's second stage, whose plates the operating point leaves some 0.45 V below their running level (failure note Loop: the transistor ring crept faster through the whole run). In the loop the creep is larger, and the loop follows it like a frequency ramp, with a phase error that grows while the ramp lasts. The stand-in ring has none. The 600 ppm that the transistor run's ring gained in the first 20 ns after the reference's first edge (failure note Loop: the ring measured before the reference ran read 600 ppm slow) may be the start of the same creep, which we have not checked.
+The ring itself speeds up after the transient starts. We ran the ring fixture of the osc bench alone (band 9, vctrl held at 804.41 mV, 1.2 us from the operating point, `ngspice -b` on the target's header and netlist, 237 CPU s) and measured its frequency over 80 ns windows. It rose from 912.53 MHz at 20 ns to 912.72 MHz at 1.12 us, about 210 ppm, at a falling rate (60 ppm in the first 100 ns, under 10 ppm a 100 ns at the end), while the means of vtune, pg, pg_filtered and vring held within 0.02 mV. A 600 ns run of the same fixture with every node saved points to the off band capacitors of the ring's second stage, whose plates the operating point leaves some 0.45 V below those of the other stages and which climb slowly through their switches' junctions. Starting every off plate at 0.5 V did not remove the creep (failure note Loop: the transistor ring crept faster through the whole run). In the loop the creep is larger, and the loop follows it like a frequency ramp, with a phase error that grows while the ramp lasts. The stand-in ring has none. The 600 ppm that the transistor run's ring gained in the first 20 ns after the reference's first edge (failure note Loop: the ring measured before the reference ran read 600 ppm slow) may be the start of the same creep, which we have not checked.
 
-The whole run's lock figures are therefore a measure of the ring's creep at the start of a transient, not of the loop's static error, and they are not a result against static_phase_error or lock. A settled figure needs a start in which the ring's slow state has settled, and then one more run of about 2 CPU-hours. The failure note Loop: the transistor ring crept faster through the whole run gives the ways we see to get that start. The step error of 17.0 % has the same cause in part, because the window's mean that the response is taken from is still moving: from cycle 17 on, the whole run's response lies 10 to 20 ps above the model's.
+The whole run's lock figures are therefore a measure of the ring's creep at the start of a transient, not of the loop's static error, and they are not a result against static_phase_error or lock. A settled figure needs a start in which the ring's slow state has settled, and then one more run of about 2 CPU-hours. The failure note Loop: the transistor ring crept faster through the whole run gives the ways we see to get that start. The step error of 17.0 % has the same cause in part, because the window's mean that the response is taken from is still moving: from cycle 17 on, the whole run's response lies 8 to 20 ps above the model's.
 
 ## CPU time
 
