@@ -212,10 +212,12 @@ COMPARATOR_ROW = 3
 CAP_ROW = ["replica.XCSENSE", "XCDUM", "XCBN", "XCBP", "trim.XCINT1", "trim.XCINT2", "ota.XCC"]
 
 PORTS = ["up", "upb", "dn", "dnb", "ref_clk", "pump_enable", "ibias", "vctrl", "vdd", "vss"]
-# The sensing node and the trim node keep other spines three pitches away. A 1.8 V edge on a
-# neighbouring spine moved the 2 pF trim node by 2 mV, more than two of its steps.
+# Other spines keep away from the quiet nets. A 1.8 V edge on a neighbouring spine moved the 2 pF
+# trim node by 2 mV, more than two of its steps. The reset spine 4 um from the sense spine gave
+# them 0.95 fF, and reset's fall at the start of the sensing window then cost the trimmed pump
+# about 0.25 % of mismatch, so sense keeps 6 um.
 QUIET = ["sense", "trim"]
-QUIET_CLEARANCE = 3.0
+QUIET_CLEARANCE = {"sense": 6.0, "trim": 3.0}
 PROBED = ["trim", "vbp", "vbn", "dummy", "sense", "reset", "reset_b", "decision", "decision_b"]
 
 # spacing and wire sizes, um
@@ -432,7 +434,7 @@ def build():
             continue
         xs = sorted(x for part in used for x in points[part][net])
         first, last = min(order[part] for part in used), max(order[part] for part in used)
-        clearance = QUIET_CLEARANCE if net in QUIET else SPINE_PITCH
+        clearance = QUIET_CLEARANCE.get(net, SPINE_PITCH)
         wanted = round(xs[len(xs) // 2] / SPINE_PITCH) * SPINE_PITCH
         for step in range(200):
             candidate = wanted + (step + 1) // 2 * SPINE_PITCH * (1 if step % 2 else -1)
@@ -444,25 +446,31 @@ def build():
         spine_x[net] = candidate
         occupied.append((candidate, first, last, clearance))
 
-    # Tracks share a height in their channel part wherever their spans leave a gap.
+    # Tracks share a height in their channel part wherever their spans leave a gap. In a terminal
+    # part the quiet nets take the lowest heights, beside the rings of the row below, so their own
+    # columns cross no other net's track on the way up.
+    def placing_order(item):
+        net, xs = item
+        return (part[0] != "terminal" or net not in QUIET, min(xs + [spine_x.get(net, 1e9)]))
+
     spans = {}
     slot = {}
     slots_in = {}
     for part in parts:
-        ends = []
-        for net, xs in sorted(points[part].items(), key=lambda item: min(item[1] + [spine_x.get(item[0], 1e9)])):
+        heights = []
+        for net, xs in sorted(points[part].items(), key=placing_order):
             low = min(xs + ([spine_x[net]] if net in spine_x else []))
             high = max(xs + ([spine_x[net]] if net in spine_x else []))
             spans[(part, net)] = (low, high)
-            for number, end in enumerate(ends):
-                if end + TRACK_GAP < low:
-                    break
-            else:
-                number = len(ends)
-                ends.append(None)
-            ends[number] = high
+            number = 0
+            while number < len(heights) and any(start - TRACK_GAP < high and low < end + TRACK_GAP
+                                                for start, end in heights[number]):
+                number += 1
+            if number == len(heights):
+                heights.append([])
+            heights[number].append((low, high))
             slot[(part, net)] = number
-        slots_in[part] = len(ends)
+        slots_in[part] = len(heights)
 
     # heights: gate part, row, terminal part, ... and the capacitors last
     part_y = {}
