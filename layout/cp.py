@@ -213,9 +213,8 @@ CAP_ROW = ["replica.XCSENSE", "XCDUM", "XCBN", "XCBP", "trim.XCINT1", "trim.XCIN
 
 PORTS = ["up", "upb", "dn", "dnb", "ref_clk", "pump_enable", "ibias", "vctrl", "vdd", "vss"]
 # Other spines keep away from the quiet nets. A 1.8 V edge on a neighbouring spine moved the 2 pF
-# trim node by 2 mV, more than two of its steps. The reset spine 4 um from the sense spine gave
-# them 0.95 fF, and reset's fall at the start of the sensing window then cost the trimmed pump
-# about 0.25 % of mismatch, so sense keeps 6 um.
+# trim node by 2 mV, more than two of its steps. Sense keeps 6 um because reset falls as the
+# sensing window opens, and its spine at 4 um added about 0.3 fF to sense.
 QUIET = ["sense", "trim"]
 QUIET_CLEARANCE = {"sense": 6.0, "trim": 3.0}
 PROBED = ["trim", "vbp", "vbn", "dummy", "sense", "reset", "reset_b", "decision", "decision_b"]
