@@ -2,7 +2,7 @@
 
 The pump (cell cp) is the one drawn block of rawtide-synth. It holds the main pump, its replica, the sensing capacitor, the clocked comparator, the trim integrator with its mismatch-current mirror, the OTA that holds dummy at vctrl, and the pump's own bias diodes. `make layout` runs layout/cp.py, which starts Magic twice. The first run generates one copy of each distinct device with the kit's generators, and the script reads from its GDS where the contact columns, gate contacts and guard ring of each device lie. The second run places every device of the schematic with the same generators, paints the wiring and writes build/layout/cp.gds. Neither the GDS nor the .mag files are committed.
 
-The cell is 272 um wide and 151 um tall (cp.area_um2 = 41168 um2). The plot below is drawn from the layout itself (build/layout/cp.gds) by `make layout-plot`, on 2026-12-21.
+The cell is 271.8 um wide and 150.7 um tall (cp.area_um2 = 40950 um2). The plot below is drawn from the layout itself (build/layout/cp.gds) by `make layout-plot`, on 2026-12-21.
 
 ![cp as drawn](plots/cp_layout.png)
 
@@ -27,60 +27,60 @@ Each pfet row, and each run of neighbouring pfets in the mixed rows, shares one 
 
 Every device is generated with its gate contacts at the bottom. Its source and drain columns run straight up on metal1 into the channel above the row, its gates are joined on metal1 and dropped into the channel below, and its guard ring is tied by a stub from the ring's top left corner up to its rail. Each channel therefore has two parts. The upper part holds the gate nets of the row above, and the lower part holds the drains, sources and rails of the row below. Columns coming up and gate drops coming down never meet on metal1.
 
-A net runs along a channel on a metal2 track that spans only its own terminals. Tracks share a height when their spans leave at least 1 um between them. A net that appears in more than one channel part gets one vertical metal3 spine, placed near the middle of its terminals and moved to the next free place if another spine over the same channels would come within 1 um. The sensing node and the trim node keep other spines 3 um away, because a 1.8 V edge on a neighbouring spine moved the trim node by 2 mV, more than two of its steps. The MIM bottom plates come down to their tracks on metal3, and each top plate leaves on metal4 to a metal3 pad 2 um from its plate and comes down from there, since capm.11 needs 1.34 um between a plate and any other metal3.
+A net runs along a channel on a metal2 track that spans only its own terminals. Tracks share a height when their spans leave at least 1 um between them. In the part of a channel above a row, the sensing node and the trim node take the lowest free height, next to the rings of the row below, so their own columns cross no other net's track on the way up. A net that appears in more than one channel part gets one vertical metal3 spine, placed near the middle of its terminals and moved to the next free place if another spine over the same channels would come within 1 um. The trim node keeps other spines 3 um away, because a 1.8 V edge on a neighbouring spine moved the trim node by 2 mV, more than two of its steps. The sensing node keeps them 6 um away, because reset falls as the sensing window opens and its spine at 4 um added about 0.3 fF to sense (failure note "Pump layout: the sensing node picked up the comparator's timing edges"). The MIM bottom plates come down to their tracks on metal3, and each top plate leaves on metal4 to a metal3 pad 2 um from its plate and comes down from there, since capm.11 needs 1.34 um between a plate and any other metal3.
 
 Each port and each inner net that the benches probe is labelled on its metal3 spine, at the spine's lowest track, so the extraction keeps its name. A level above reaches a port by a via3 onto that spine.
 
 | Net | Kind | Spine x (um) | Label y (um) |
 |---|---|---|---|
-| up, upb, dn, dnb | port | 11, 29, 48, 41 | 101.1 |
-| pump_enable | port | 16 | 100.3 |
-| ref_clk | port | 4 | 73.0 |
+| up, upb, dn, dnb | port | 11, 29, 52, 40 | 100.3 |
+| pump_enable | port | 16 | 99.5 |
+| ref_clk | port | 4 | 72.2 |
 | ibias | port | 143 | 13.3 |
-| vctrl | port | 27 | 16.5 |
+| vctrl | port | 27 | 14.1 |
 | vdd, vss | port | 111, 92 | 14.9, 0.2 |
-| trim, vbp, vbn, dummy, sense | probed | 185, 125, 87, 144, 44 | 1.0, 15.7, 1.8, 14.1, 40.2 |
-| reset, reset_b, decision, decision_b | probed | 40, 37, 167, 173 | 74.6, 73.8, 73.8, 73.0 |
+| trim, vbp, vbn, dummy, sense | probed | 185, 125, 87, 144, 46 | 1.0, 15.7, 1.8, 14.9, 37.8 |
+| reset, reset_b, decision, decision_b | probed | 40, 37, 167, 173 | 73.8, 73.0, 73.0, 72.2 |
 
 The spine positions follow from the placement, so they move when the rows change. build/layout/cp.tcl, which the script writes, lists every label with its box.
 
 ## Sign-off
 
-signoff/cp.toml includes the locked signoff/cp.limits.toml and adds the cell, its layout and the pump bench. The results below come from `signoff run signoff/cp.toml -j 1` on 2026-12-21 (1068 CPU-s in all, faults included), on the layout described here.
+signoff/cp.toml includes the locked signoff/cp.limits.toml and adds the cell, its layout and the pump bench. The checks below come from `signoff run signoff/cp.toml --only drc,lvs,pex` on 2026-12-21, on the layout described here. The faults were last run on the layout before the sense and trim track rules and were not rerun on this one.
 
 | Check | Result | Time |
 |---|---|---|
-| drc (the kit's KLayout deck and Magic's full rules) | no violation | 16 s alone |
-| lvs (Magic extraction, netgen) | 121 devices and 10 ports match, with parallel fingers merged and the dummies dropped | 5 s |
-| pex | build/signoff/cp/netlists/cp.spice, cp.wiring_fF = 2420 | 5 s |
-| spec: cp_mismatch at tt, ss_hot and ff_cold | met, worst 1.31 % at ss_hot | 193 to 199 CPU-s a corner |
-| faults | the layout fault is caught, the comparator fault is not (see below) | about 570 CPU-s |
+| drc (the kit's KLayout deck and Magic's full rules) | no violation | 11 s |
+| lvs (Magic extraction, netgen) | 121 devices and 10 ports match, with parallel fingers merged and the dummies dropped | 4 s |
+| pex | build/signoff/cp/netlists/cp.spice, cp.wiring_fF = 2450 | 4 s |
 
-Magic extracts capacitance only (parasitics = "c"). Of the 2420 fF, capacitors with one end on vss make about 1640 fF and those on vdd about 1000 fF. The nets that the trim loop depends on carry the following.
+Magic extracts capacitance only (parasitics = "c"). Of the 2450 fF, capacitors with one end on vss make about 1640 fF and those on vdd about 950 fF. The nets that the trim loop depends on carry the following, counted as the sum of the extracted capacitors on each net.
 
 | Net | Extracted wiring | What the schematic assumed |
 |---|---|---|
-| sense | 55 fF | 5 fF |
-| trim | 168 fF | 20 fF (beside 2 pF of MIM) |
-| dummy | 330 fF | 20 fF (the OTA's output) |
-| reset, reset_b | 10 fF, 12 fF | 10 fF each |
-| delay1, delay2 of the reset chain | 10 fF, 9 fF | none |
-| charge_p, charge_n of the integrator | 4 fF, 5 fF | none |
-| decision, decision_b | 14 fF, 22 fF | 5 fF each |
+| sense | 53 fF, of which 0.6 fF to reset and 0.8 fF to the comparator clock | 5 fF |
+| trim | 167 fF | 20 fF (beside 2 pF of MIM) |
+| dummy | 292 fF | 20 fF (the OTA's output) |
+| reset, reset_b | 10 fF, 11 fF | 10 fF each |
+| delay1, delay2 of the reset chain | 9 fF, 9 fF | none |
+| charge_p, charge_n of the integrator | 4.5 fF, 4.6 fF | none |
+| pre_n, pre_p of the preamplifier | 24.8 fF, 21.5 fF | none |
+| out_p, out_n of the StrongARM | 18.4 fF, 18.6 fF | none |
+| decision, decision_b | 14 fF, 21 fF | 5 fF each |
 
 ## Mismatch on the extraction
 
-The pump bench (benches/pump.sp) was run on the extraction with `signoff sim signoff/cp.toml pump --corner CORNER` and on the schematic with the same command and `--schematic`, on 2026-12-21. The extracted figures equal those of the whole run above. The schematic no longer carries its estimated wire loads, and a schematic run takes about 65 CPU-s a corner.
+The pump bench (benches/pump.sp) was run on the extraction with `signoff sim signoff/cp.toml pump --corner CORNER --out build/signoff/cp_CORNER -j 1` on 2026-12-21. The schematic figures come from the same command with `--schematic` on the same day. The schematic no longer carries its estimated wire loads, and a schematic run takes 43 to 53 CPU-s a corner.
 
-| Corner | Trimmed, schematic | Trimmed, extracted | Untrimmed, schematic | Untrimmed, extracted | Trim settled after, extracted | CPU, extracted |
-|---|---|---|---|---|---|---|
-| tt | 0.32 % | 1.06 % | 2.29 % | 2.33 % | 0.21 us | 193 s |
-| ss_hot | 0.43 % | 1.31 % | 4.33 % | 4.29 % | 1.21 us | 193 s |
-| ff_cold | 0.23 % | 0.58 % | 2.11 % | 2.16 % | 0.27 us | 199 s |
+| Corner | Trimmed, schematic | Trimmed, extracted | Untrimmed, extracted | Trim settled after, extracted | CPU, extracted (`/usr/bin/time`) |
+|---|---|---|---|---|---|
+| tt | 0.28 % | 0.45 % | 2.32 % | 0.55 us | 67 s |
+| ss_hot | 0.45 % | 0.53 % | 4.30 % | 1.45 us | 66 s |
+| ff_cold | 0.34 % | 0.43 % | 2.16 % | 0.33 us | 77 s |
 
-The untrimmed figures agree within 0.1 %, because wiring capacitance does not change the DC currents. The trimmed figures move by up to a percentage point, and dn ends below up at every trimmed point. The trim balances the replica, so anything that shifts the replica's balance point moves the main pump's residual too. We see three effects of the wiring that can do that, and we have not separated their shares. The reset chain is slower with its extra 10 fF a node, so the sensing window is shorter and a fixed charge kick from the reset switches needs a larger current to cancel it. The sensing node carries 50 fF more than the schematic assumed, which lowers the signal for a given mismatch against the comparator's own offset. The comparator's differential nets are not exactly balanced either (pre_n 23.9 fF against pre_p 21.5 fF, out_p 20.9 fF against out_n 18.3 fF). At ss_hot the trim takes 1.21 us of the 1.59 us that the bench allows before the first trimmed hold. It still steps by a few millivolts whenever the integrator's switches change over, from the charge on their 4 to 5 fF source nodes, against a dither step of about 0.75 mV.
+The layout before the sense and trim track rules gave 1.16 %, 1.39 % and 0.62 % at the same corners (tt rerun on 2026-12-21, the other two from the pump bench's earlier runs), with dn below up at every trimmed point. Most of that offset came from nets that switch at the edges of the sensing window, reset and the comparator clock above all (failure note "Pump layout: the sensing node picked up the comparator's timing edges"). At ss_hot the trim now takes 1.45 us of the 1.59 us that the bench allows before the first trimmed hold, against 1.21 us before.
 
-Ten fixed-seed mismatch samples at tt on the same extraction (a scratch configuration with cp_mismatch and samples = 10, run by `signoff sim` on 2026-12-21, 1776 CPU-s in all) all settled, with trimmed mismatch from 0.26 % to 1.24 % (sample 8) and untrimmed from 1.98 % to 3.07 %. signoff/cp.toml has no mismatch row, because the locked limits of the drawn pump carry none.
+The ten-sample mismatch run at tt (`signoff sim signoff/rawtide.toml pump --corner tt --out build/signoff/mc_tt -j 3`, row pump_mismatch_mc, 2026-12-21, 799 CPU-s in all) still misses. Every sample settled, and the trimmed mismatch ran from 0.52 % to 4.41 % (mean 1.62 %), with sample 1 (4.41 %) and sample 8 (3.45 %) above 2 %. Both miss at vctrl = 0.4 V, where the trim left dn 4.4 % above up in sample 1 and 3.5 % below it in sample 8. The same run on the layout before the track rules gave 0.28 % to 3.69 % (mean 1.20 %) with three samples above 2 %. Note that the two runs do not draw the same mismatch for a given sample, because the extraction numbers its devices in a different order, so the untrimmed figure of sample 1 is 3.17 % on one layout and 2.35 % on the other. Ten samples do not separate the two layouts' spreads, while the systematic offset that the track rules remove is 0.2 to 0.9 percentage points, depending on the corner.
 
 A layout with shared tap rings around the arrays was also tried and left the trim unsettled at ff_cold (failure note "Pump layout: shared rings on the arrays left the trim unsettled at ff_cold").
 
