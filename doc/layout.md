@@ -46,7 +46,7 @@ The spine positions follow from the placement, so they move when the rows change
 
 ## Sign-off
 
-signoff/cp.toml includes the locked signoff/cp.limits.toml and adds the cell, its layout and the pump bench. The checks below come from `signoff run signoff/cp.toml --only drc,lvs,pex` on 2026-12-21, on the layout described here. The faults were last run on the layout before the sense and trim track rules and were not rerun on this one.
+signoff/cp.toml includes the locked signoff/cp.limits.toml and adds the cell, its layout and the pump bench. The checks below come from `signoff run signoff/cp.toml --only drc,lvs,pex` on 2026-12-21, on the layout described here. The planted faults come from `signoff run signoff/cp.toml --only faults -j 3` on the same day (407 CPU-s).
 
 | Check | Result | Time |
 |---|---|---|
@@ -89,6 +89,6 @@ A layout with shared tap rings around the arrays was also tried and left the tri
 | Fault | What it does | Result |
 |---|---|---|
 | tests/faults/cp_replica_sink_on_main.patch | the second replica half of the sink array is wired to the main pump's sink node | caught by lvs, which finds the main sink at W = 66.3 um and the replica's at 22.1 um |
-| tests/faults/cp_comparator_inputs_swapped.patch | sense and dummy exchanged at the comparator, in the schematic and in the layout script alike, so lvs still matches | not caught |
+| tests/faults/cp_comparator_inputs_swapped.patch | sense and dummy exchanged at the comparator, in the schematic and in the layout script alike, so lvs still matches | caught by cp_mismatch, 22.1 % to 43.5 % at the three corners (worst at ff_cold) |
 
-Under the comparator fault the trim loop has positive feedback and the trim falls all through the run at every corner (at tt from 0.92 V at the first trimmed point to 0.56 V at the end). The pump bench's post script prints no mismatch_pct when the trim has not settled before the first trimmed hold, so cp_mismatch gives no value, and signoff does not count a missing value as a catch. The fault stays in signoff/cp.toml as a listed miss (signoff/pending) until the post prints the mismatch of an unsettled trim as well.
+Under the comparator fault the trim loop has positive feedback and the trim runs away (at tt from 1.03 V at the first trimmed hold to 1.29 V at the last). The pump bench still reports the mismatch of the holds, which is far above the specification's 2 %.
