@@ -5,21 +5,13 @@ import pytest
 
 from benches import drift, tables
 from benches.measure import MeasureError
+from tests.wrdata import write_wrdata
 
 G_MAX = 127 + 255 / 256
 
 # a ring whose bands sit 6 % apart, band 8 at 900 MHz
 BANDS = 900e6 * 1.06 ** (np.arange(16) - 8)
 COLD, HOT = drift.Condition(-40.0, 1.8), drift.Condition(100.0, 1.8)
-
-
-def write_wrdata(path, columns):
-    names = list(columns)
-    table = np.column_stack([np.asarray(columns[name], dtype=float) for name in names])
-    with open(path, "w") as handle:
-        handle.write(" " + " ".join(names) + "\n")
-        for row in table:
-            handle.write(" " + " ".join(f"{value:.15e}" for value in row) + "\n")
 
 
 def sine_run(path, frequency, vdd=1.8, stop=12e-9):

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from benches.measure import MeasureError
+from tests.wrdata import write_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.8
@@ -55,15 +56,6 @@ def grid(*corner_lists, stop):
     for corners in corner_lists:
         times.update(time for time, _ in corners if 0.0 <= time <= stop)
     return np.array(sorted(times))
-
-
-def write_wrdata(path, columns):
-    names = list(columns)
-    table = np.column_stack([np.asarray(columns[name], dtype=float) for name in names])
-    with open(path, "w") as handle:
-        handle.write(" " + " ".join(names) + "\n")
-        for row in table:
-            handle.write(" " + " ".join(f"{value:.15e}" for value in row) + "\n")
 
 
 def figures_of(text):

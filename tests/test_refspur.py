@@ -5,19 +5,11 @@ import pytest
 
 from benches import refspur
 from benches.measure import MeasureError
+from tests.wrdata import write_wrdata
 
 PERIOD = refspur.REFERENCE_PERIOD
 KVCO = 140e6
 VDD = 1.8
-
-
-def write_wrdata(path, columns):
-    names = list(columns)
-    table = np.column_stack([np.asarray(columns[name], dtype=float) for name in names])
-    with open(path, "w") as handle:
-        handle.write(" " + " ".join(names) + "\n")
-        for row in table:
-            handle.write(" " + " ".join(f"{value:.15e}" for value in row) + "\n")
 
 
 def vtune_wave(cycles=6, tones=(), drift_per_cycle=0.0, step=10e-12):

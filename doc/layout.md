@@ -54,6 +54,12 @@ signoff/cp.toml includes the locked signoff/cp.limits.toml and adds the cell, it
 | lvs (Magic extraction, netgen) | 121 devices and 10 ports match, with parallel fingers merged and the dummies dropped | 4 s |
 | pex | build/signoff/cp/netlists/cp.spice, cp.wiring_fF = 2450 | 4 s |
 
+### The netlist the benches simulate
+
+Every bench of both configurations simulates build/layout/cp.spice, which `make layout` writes with layout/cp_extract.py (the `extracted` key in signoff/cp.toml and signoff/rawtide.toml). The script runs Magic's flat extraction with every coupling capacitor, as signoff's own does, and then merges each set of parallel fingers into one device with the summed width and junctions and the finger count as nf, which is how the schematic states its devices. signoff's lvs and pex check that netlist against the schematic and against Magic's capacitance. Magic's own netlist has 262 transistors, one per finger, and runs the pump bench about 2.5 times slower (failure note "Pump: the finger-by-finger extraction tripled the pump bench's time").
+
+The two forms give the same pump at the corners (0.449 % trimmed at tt in both), but not the same mismatch draws, since the kit draws once per device. The ten-sample run on the finger-by-finger form of this layout gave 0.34 % to 1.97 % (pump bench, tt, 2026-12-21, a configuration without the `extracted` key), against 0.52 % to 4.41 % on the merged form below.
+
 Magic extracts capacitance only (parasitics = "c"). Of the 2450 fF, capacitors with one end on vss make about 1640 fF and those on vdd about 950 fF. The nets that the trim loop depends on carry the following, counted as the sum of the extracted capacitors on each net.
 
 | Net | Extracted wiring | What the schematic assumed |
