@@ -31,7 +31,7 @@ The settling run's own lead-in measured the ring at -9.9 ppm.
 ## Running it
 
 ```
-make whole-loop                                  # the pump from build/extracted/cp.spice (signoff extract signoff/cp.toml cp)
+make whole-loop                                  # the drawn pump, build/layout/cp.spice from make layout
 make whole-loop CP_NETLIST=build/netlist/cp.spice  # the schematic pump
 ```
 
@@ -81,8 +81,6 @@ Step response, as the loop bench computes it (detector error less the lock windo
 | 19 | +21.1 | +4.4 | +11.8 | 39 | +45.6 | +19.2 | +26.5 |
 | 20 | +19.8 | +12.2 | +9.0 | 40 | +40.1 | +23.3 | +20.0 |
 
-![Detector error of the whole-transistor run over the settling run's, tt, schematic, make whole-loop on 2026-12-21 at commit 56fae55](plots/whole_loop.png)
-
 ## What the run shows
 
 The whole loop holds lock and answers the step: the first error after the step is -199.3 ps against the model's -197.4, and over the first 16 cycles the three responses stay within about 25 ps of each other. Its lock window, though, has not settled. The mean error fell from -30.6 ps over the window's first 20 cycles to -41.8 ps over its last 20, which is where the 29 ppm and the 11 ps of drift come from, and vtune fell steadily from 804.41 mV at the start to 799.56 mV at the end, about 740 ppm of ring frequency at 137.5 MHz/V. The stand-in run's vtune stayed within 0.2 mV of its start.
@@ -103,6 +101,23 @@ The whole run's lock figures are therefore a measure of the ring's creep at the 
 
 The whole-transistor settling run took 5890 CPU s for 1.84 us of simulated time, 3.2 CPU s a nanosecond, against the 1.5 to 2.4 of the loop bench's transistor runs in the Closed loop notes. It saves vco_out throughout, which the ring's measurement in the lead-in needs. The machine was shared with other runs, and the CPU time notes found such figures moving by up to a factor of two with the load.
 
-## Not run yet
+## Results at tt, extracted pump
 
-The run with the extracted pump waits for build/extracted/cp.spice, and signoff/pending lists it. The run has been made at tt alone.
+From `make whole-loop` on 2026-12-21 at commit b96b93c, tt, with the pump from its extraction (build/layout/cp.spice, the layout of that commit, before the sense and trim track rules of the Charge pump layout notes) and every other block from its schematic. The presets came from the same block runs on the extraction: band 9, coarse 1, G 101.500, bbtrim 84 and trim 0.9027 V, with the model's static error at +24.14 ps. Two probes put the ring at -11 ppm from 912.5 MHz at vtune 0.80444 V.
+
+| Figure | Whole transistors | Settling run (stand-ins) | Model | Limit (specification) |
+|---|---|---|---|---|
+| Frequency error over the lock window (ppm) | 39.18 | 0.48 | | at most 20 (lock_typical, lock) |
+| Static error, magnitude of the window's mean (ps) | 24.78 | 23.74 | 24.14 | at most 40 (static_phase_error) |
+| Drift of the mean across the lock window (ps) | 13.68 | 0.51 | | |
+| Detector error peak to peak in the lock window (ps) | 43.1 | 10.2 | | |
+| First pumped error (ps) | +26.6 | +18.0 | wanted +24.1 | |
+| First error after the step, from the window's mean (ps) | -199.7 | -205.0 | -197.4 | |
+| Step response against the model (%) | 17.76 | 3.42 | | at most 20 (model_agreement) |
+| CPU of the run (s) | 5054 | 847 | | |
+
+![Detector error of the whole-transistor run over the settling run's, tt, extracted pump, make whole-loop on 2026-12-21 at commit b96b93c](plots/whole_loop.png)
+
+The extracted pump moves the static error from about 9 ps to about 24 ps in all three (the stand-in run, the whole run and the model), because its zero-charge offset moves from +12.5 to +27.8 ps at tt (Closed loop notes, Reference spur). The static error of the whole run agrees with the settling run's within 1 ps and with the model's within 0.7 ps, and its step response follows the model's over the first 16 cycles within about 20 ps. The lock window shows the same ring creep as the schematic run: the window's mean drifts by 13.7 ps, and the frequency error of 39 ppm misses the specification's 20 ppm on this run. The loop bench's rows, which CI takes from the two-run form, are met. Until the ring's slow state is settled at the start, the whole run's frequency error stays an open item in signoff/pending.
+
+The whole-transistor settling run took 5054 CPU s, and the target 6484 CPU s (about 1.8 CPU-hours) in all.
