@@ -45,3 +45,18 @@ The transistor run and the settling run dominate, and they run side by side, so 
 ## The model bench
 
 The ring chain's decks (16 bands, the chosen curves, the vring probe, the impulse sensitivity and the frozen noise) take 110 to 130 s, the DTC's coarse search and bit codes 60 to 66 s, the three bbpd mismatch seeds 27 to 30 s and the divider 20 to 28 s. The bench's own Python, mostly the discrete path's lock and spur runs, takes 16 to 18 s.
+
+## The drawn pump's run of 2026-12-21
+
+The CI run on commit 409b379 (`bash .ci/run` in a clean clone with an empty HOME, 8 cores) took 196.8 CPU-minutes and 41 minutes of wall time, over the budget of 180. For its first 28 minutes it shared the machine with one other ngspice run (the whole-transistor settling run). This is the first run in which every bench simulates the pump from its extraction, with the drawn pump's own configuration (signoff/cp.toml) beside the loop's and the reference spur bench added.
+
+| CPU s in the CI run (409b379) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| loop (cpu_s) | 1641 | 1609 | 1873 |
+| model (cpu_s) | 271 | 276 | 366 |
+| drift (cpu_s) | 222 | 208 | 216 |
+| refspur (cpu_s) | 74 | 67 | 78 |
+
+At ss_hot the loop's transistor run took one ring probe (139 s), because its ring started 0.38 % off the table. The pump bench takes 67 to 77 CPU-s a run on the extraction, against 43 to 53 s on the schematic (the pump bench alone at each corner, Charge pump layout notes). It runs 13 times in signoff/rawtide.toml (three corners and ten mismatch samples) and 6 times in signoff/cp.toml (three corners and the comparator fault's three), an estimated 21 to 24 CPU-minutes in all. signoff/cp.toml's drc, lvs and pex take under half a minute.
+
+The loop bench grew by 15 to 30 % against the run on 46b1f41, more than the pump's share of the netlist explains, and the machine's load moved such figures by up to 13 % before. The overrun stands in signoff/pending (ci-cpu). The ways we see to win it back are the same as before (a ring curve that the loop's ring meets at ss_hot, a lighter load on the dtc bench, a shorter settling run) and one more: the pump bench's lock-like cycles between its holds, which most of its run time goes to.
