@@ -59,4 +59,4 @@ The CI run on commit 409b379 (`bash .ci/run` in a clean clone with an empty HOME
 
 At ss_hot the loop's transistor run took one ring probe (139 s), because its ring started 0.38 % off the table. The pump bench takes 67 to 77 CPU-s a run on the extraction, against 43 to 53 s on the schematic (the pump bench alone at each corner, Charge pump layout notes). It runs 13 times in signoff/rawtide.toml (three corners and ten mismatch samples) and 6 times in signoff/cp.toml (three corners and the comparator fault's three), an estimated 21 to 24 CPU-minutes in all. signoff/cp.toml's drc, lvs and pex take under half a minute.
 
-The loop bench grew by 15 to 30 % against the run on 46b1f41, more than the pump's share of the netlist explains, and the machine's load moved such figures by up to 13 % before. The overrun stands in signoff/pending (ci-cpu). The ways we see to win it back are the same as before (a ring curve that the loop's ring meets at ss_hot, a lighter load on the dtc bench, a shorter settling run) and one more: the pump bench's lock-like cycles between its holds, which most of its run time goes to.
+The loop bench took 7 to 33 % more than in the two earlier runs, and the machine's load moved such figures by up to 13 % before. The overrun stands in signoff/pending (ci-cpu). The ways we see to win it back are the same as before (a ring curve that the loop's ring meets at ss_hot, a lighter load on the dtc bench, a shorter settling run) and a shorter pump bench.

@@ -123,7 +123,7 @@ The bench makes its own ring runs, on the ring fixture that the osc and model be
 It then finds the lock point of the detector and pump, with the filter but not the ring on vtune:
 
 3. The trim's static balance at the lock voltage (the model bench's pump balance run).
-4. A search run at zero detector offset, with the trim released from its balance, and a second one at least 10 ps further on, from the first run's settled trim. A line through the two charges a cycle gives the offset at which the net charge is zero, and the pump's slope. At tt, for example, the charge was -1.21 fC at zero offset and -0.03 fC at +12.14 ps, so zero charge lies at +12.45 ps with a slope of 97.5 uA.
+4. A search run at zero detector offset, with the trim released from its balance, and a second one at least 10 ps further on, from the first run's settled trim. Each leaves out its first five cycles, while the trim settles. A line through the two charges a cycle gives the offset at which the net charge is zero, and the pump's slope. At tt, for example, the charge was -1.21 fC at zero offset and -0.03 fC at +12.14 ps, so zero charge lies at +12.45 ps with a slope of 97.5 uA.
 
 The lock run has the same detector, pump, bias and filter, and the vco cell on vtune with its band code, output buffer and first divider cell. The filter's three capacitors start at the lock voltage, the trim at the search's settled level and the divided clock at the zero-charge offset. The ring is held still through 1 Ohm on ring1. Against the running ring this moved the harmonics of vtune by 0.33 uV at most (tt) and cut the run's CPU time threefold (failure note Refspur: the running ring made the lock run too slow for its budget). After two lead cycles, vtune is taken over a window of four whole reference periods. The line through the four cycles' means is removed, which takes out a drift and leaves a periodic ripple alone, and bin 4n of the window's DFT is harmonic n.
 
@@ -131,7 +131,9 @@ The window counts as in lock when its mean net charge a cycle, over the measured
 
 ### Figures
 
-From `signoff sim signoff/rawtide.toml refspur --corner CORNER --out build/signoff/refspur_CORNER` on 2026-12-21 at commit 8d642d0, schematic cp (the layout key of cp is not in signoff/rawtide.toml yet), one run at each corner. The bench prints which cp it simulated. It reaches into cp only at the trim net (xcp.trim, for the preset), so it should run unchanged on the extracted cp once that key lands, provided the layout labels that net trim. No layout of cp exists yet, so this has not been run.
+With the pump from its extraction, the CI run of 2026-12-21 on commit 409b379 gave spur_dbc = -85.4, -87.5 and -83.9 dBc at tt, ss_hot and ff_cold (refspur bench, extracted pump, every other block schematic), 55 dB or more under the limit. The drawn pump's trim settles about 8 mV below its static balance at tt, so each search run now leaves out its first five cycles (failure note Refspur: the drawn pump's trim was still travelling in the search runs), and at tt the zero-charge offset moved from +12.45 ps to +27.8 ps.
+
+The table below is from `signoff sim signoff/rawtide.toml refspur --corner CORNER --out build/signoff/refspur_CORNER` on 2026-12-21 at commit 8d642d0, with the schematic pump, one run at each corner. The bench prints which pump it simulated.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
