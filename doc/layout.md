@@ -86,7 +86,7 @@ The pump bench (benches/pump.sp) was run on the extraction with `signoff sim sig
 
 The layout before the sense and trim track rules gave 1.16 %, 1.39 % and 0.62 % at the same corners (tt rerun on 2026-12-21, the other two from the pump bench's earlier runs), with dn below up at every trimmed point. Most of that offset came from nets that switch at the edges of the sensing window, reset and the comparator clock above all (failure note "Pump layout: the sensing node picked up the comparator's timing edges"). At ss_hot the trim now takes 1.45 us of the 2.39 us (120 cycles) that the bench allows before the first trimmed hold, against 1.21 us before.
 
-The ten-sample mismatch run at tt (`signoff sim signoff/rawtide.toml pump --corner tt --out build/signoff/mc_tt -j 3`, row pump_mismatch_mc, 2026-12-21, 799 CPU-s in all) still misses. Every sample settled, and the trimmed mismatch ran from 0.52 % to 4.41 % (mean 1.62 %), with sample 1 (4.41 %) and sample 8 (3.45 %) above 2 %. Both miss at vctrl = 0.4 V, where the trim left dn 4.4 % above up in sample 1 and 3.5 % below it in sample 8. The same run on the layout before the track rules gave 0.28 % to 3.69 % (mean 1.20 %) with three samples above 2 %. Note that the two runs do not draw the same mismatch for a given sample, because the extraction numbers its devices in a different order, so the untrimmed figure of sample 1 is 3.17 % on one layout and 2.35 % on the other. Ten samples do not separate the two layouts' spreads, while the systematic offset that the track rules remove is 0.2 to 0.9 percentage points, depending on the corner.
+The ten-sample mismatch run at tt (`signoff sim signoff/rawtide.toml pump --corner tt --out build/signoff/mc_tt -j 3`, row pump_mismatch_mc, 2026-12-21, 799 CPU-s in all) still misses. Every sample settled, and the trimmed mismatch ran from 0.52 % to 4.41 % (mean 1.62 %), with sample 1 (4.41 %) and sample 8 (3.45 %) above 2 %. Both miss at vctrl = 0.4 V, where the trim left dn 4.4 % above up in sample 1 and 3.5 % below it in sample 8. The same run on the layout before the track rules gave 0.28 % to 3.69 % (mean 1.20 %) with three samples above 2 %. Note that the two runs do not draw the same mismatch for a given sample, because the extraction numbers its devices in a different order, so the untrimmed figure of sample 1 is 3.17 % on one layout and 2.35 % on the other. Ten samples do not separate the two layouts' spreads, while the systematic offset that the track rules remove is 0.2 to 0.9 percentage points, depending on the corner. On the extraction the comparator's offset counts for more than on the schematic. A source of 10 mV in series with the preamplifier's sense inputs moved the trimmed mismatch by 0.68 % at vctrl = 0.4 V and by 0.5 % at 0.7 V, either sign (pump bench deck at tt on a copy of the extracted netlist, 2026-12-21), where the schematic's analysis gave 0.24 % for 11 mV (failure note "Pump: 100 um2 was not enough in the mismatch run"). The input pair's own sigma is about 4.5 mV (pfet_01v8_lvt, 6 by 1 um), so the comparator alone can take a sample near the limit, and this is where we would look first for the two outliers.
 
 A layout with shared tap rings around the arrays was also tried and left the trim unsettled at ff_cold (failure note "Pump layout: shared rings on the arrays left the trim unsettled at ff_cold").
 
