@@ -115,7 +115,7 @@ loop-swaps: setup all
 	signoff sim signoff/rawtide.toml loop --corner tt
 	$(PYTHON) -m benches.swaps
 
-# one settling run of the loop at tt with every block as transistors, about 1.5 CPU-hours (outside CI)
+# one settling run of the loop at tt with every block as transistors, about 1.8 CPU-hours (outside CI)
 # CP_NETLIST=build/netlist/cp.spice runs it on the schematic pump.
 CP_NETLIST ?= build/layout/cp.spice
 WHOLE_LOOP := build/whole_loop

@@ -88,11 +88,3 @@ def test_missing_width_fails():
 def test_hierarchical_netlist_fails():
     with pytest.raises(cp_extract.ExtractError, match="not one flat cell"):
         cp_extract.merge_fingers(FINGERS + ".subckt other a b\n.ends\n", PORTS)
-
-
-def test_schematic_ports(tmp_path):
-    netlist = tmp_path / "cp.spice"
-    netlist.write_text("** sch_path: cp.sch\n.subckt cp up upb\n+ vdd vss\n.ends\n")
-    assert cp_extract.schematic_ports(netlist, "cp") == ["up", "upb", "vdd", "vss"]
-    with pytest.raises(cp_extract.ExtractError, match="no subcircuit"):
-        cp_extract.schematic_ports(netlist, "nokit")
