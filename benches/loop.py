@@ -704,8 +704,10 @@ def main(argv=None):
                    vtune_preset_v=presets.vtune, kvco_mhz_per_v=presets.kvco_hz_per_v / 1e6,
                    model_static_error_ps=presets.static_s * 1e12, model_settle_cycles=lock["settle_cycles"],
                    pump_static_error_ps=parameters.static_phase_error_s * 1e12)
+    figures["reused_decks"] = len(blocks.REUSED)
     for name, seconds in list(blocks.CPU_BY_DECK.items()) + sorted(CPU_BY_RUN.items()):
-        log(f"loop: CPU {seconds:.1f} s in {name.replace(str(corner.folder) + '/', '')}")
+        reused = " (the earlier run of the same deck, reused)" if name in blocks.REUSED else ""
+        log(f"loop: CPU {seconds:.1f} s in {name.replace(str(corner.folder) + '/', '')}{reused}")
     for name, value in figures.items():
         measure.print_figure(name, value)
     sys.stdout.flush()

@@ -641,6 +641,10 @@ def main(argv=None):
     log("model: CPU seconds by deck: " + ", ".join(
         f"{name.replace(str(corner.folder) + '/', '')} {seconds:.1f}" for name, seconds in blocks.CPU_BY_DECK.items())
         + f"; the bench's own Python {usage.ru_utime + usage.ru_stime:.1f}")
+    if blocks.REUSED:
+        log("model: reused the earlier runs of the same decks in " + ", ".join(
+            name.replace(str(corner.folder) + '/', '') for name in blocks.REUSED))
+    figures["reused_decks"] = len(blocks.REUSED)
     np.savez(corner.folder / "phase_noise.npz", offset=NOISE_OFFSETS, ratio=worst_jitter,
              **{name: spectrum for name, spectrum in jitters[worst_jitter][1].items()})
     (corner.folder / "model.log").write_text("\n".join(lines) + "\n")

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import deck_cache
 from benches import measure
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -74,12 +75,13 @@ def write_deck(corner, template, folder, extra="", vectors=None, counts=None, he
     return deck
 
 
-# CPU seconds of each deck run, by its folder
+# CPU seconds of each deck run, by its folder, and the folders whose run was reused
 CPU_BY_DECK = {}
+REUSED = []
 
 
-def run_ngspice(deck):
-    """Runs a deck in its folder; returns its log and the CPU seconds that ngspice used."""
+def simulate(deck):
+    """Runs a deck in its folder and returns the CPU seconds that ngspice used."""
     folder = deck.parent
     log = folder / "run.log"
     with open(folder / "run.out", "w") as output:
@@ -87,16 +89,42 @@ def run_ngspice(deck):
                                    stdout=output, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
     code = os.waitstatus_to_exitcode(status)
-    text = (log.read_text(errors="replace") if log.exists() else "") + (folder / "run.out").read_text(errors="replace")
+    failure = run_failure(run_text(folder))
+    if code != 0 or failure:
+        raise BlockError(f"ngspice failed on {deck}: {failure or f'exit status {code}'}")
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_text(folder):
+    log = folder / "run.log"
+    return (log.read_text(errors="replace") if log.exists() else "") + (folder / "run.out").read_text(errors="replace")
+
+
+def run_failure(text):
     errors = [line for line in text.splitlines()
               if line.lstrip().lower().startswith("error") or "fatal" in line.lower()
               or "timestep too small" in line.lower() or "simulation(s) aborted" in line
               or "no such vector" in line.lower()]
-    if code != 0 or errors:
-        detail = errors[0].strip() if errors else f"exit status {code}"
-        raise BlockError(f"ngspice failed on {deck}: {detail}")
-    CPU_BY_DECK[str(folder)] = usage.ru_utime + usage.ru_stime
-    return text, usage.ru_utime + usage.ru_stime
+    return errors[0].strip() if errors else None
+
+
+def run_ngspice(deck):
+    """Runs a deck in its folder, or reuses the same deck's earlier run; returns its log and CPU seconds.
+
+    A reused run counts no CPU time here, since the bench that ran it counted it.
+    """
+    try:
+        cpu, reused = deck_cache.cached_run(deck, simulate)
+    except deck_cache.CacheError as error:
+        raise BlockError(str(error)) from None
+    text = run_text(deck.parent)
+    failure = run_failure(text)
+    if failure:
+        raise BlockError(f"ngspice failed on {deck}: {failure}")
+    CPU_BY_DECK[str(deck.parent)] = cpu
+    if reused:
+        REUSED.append(str(deck.parent))
+    return text, cpu
 
 
 def read_values(text, names):
