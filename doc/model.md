@@ -147,6 +147,8 @@ The loop's transistor runs are noiseless and nominal, so its model takes the bbp
 
 `signoff sim signoff/rawtide.toml model --corner CORNER` runs `python3 -m benches.model`. It prints the netlist and corner it simulated, runs the extraction with the full scope, and then the model. Its log lists the CPU seconds of every deck.
 
+Every block deck of the model, loop and reference spur benches goes through benches/deck_cache.py. A deck whose text, included subcircuits, kit files, simulator and start-up file match an earlier run takes that run's log and output files from build/cache/ngspice/ instead of simulating again. Only the subcircuits that the deck instantiates count, and the run folder and the project's root are taken out of the text. So the loop bench's block extraction and the model bench at the same corner share the decks they have in common, and the copy that signoff makes for a planted fault in the loop filter simulates again only the decks that contain the filter. A failed run is never kept. A reused deck counts no CPU time in the bench that reuses it, and the log names it (figure reused_decks).
+
 | Printed figure | Meaning |
 |---|---|
 | bandwidth_mhz, phase_margin_deg | worst over N = 16, 18.25 and 20 (rows loop_bandwidth, phase_margin) |
@@ -160,6 +162,7 @@ The loop's transistor runs are noiseless and nominal, so its model takes the bbp
 | frac_spur_dbc | the worst spur over the sweep of ten words, near-integer ones included (row frac_spur) |
 | ring_power_mw, icp_ua, pump_mismatch_pct, static_phase_error_ps, bbpd_offset_mismatch_ps, bbtrim_step_ps, dtc_inl_ps, divider_delay_ps | block figures the model used |
 | cpu_s | ngspice's CPU seconds and the bench's own |
+| reused_decks | decks whose earlier run was reused |
 
 | Discrete path | tt | ss_hot | ff_cold |
 |---|---|---|---|
