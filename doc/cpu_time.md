@@ -60,3 +60,16 @@ The CI run on commit 409b379 (`bash .ci/run` in a clean clone with an empty HOME
 At ss_hot the loop's transistor run took one ring probe (139 s), because its ring started 0.38 % off the table. The pump bench takes 67 to 77 CPU-s a run on the extraction, against 43 to 53 s on the schematic (the pump bench alone at each corner, Charge pump layout notes). It runs 13 times in signoff/rawtide.toml (three corners and ten mismatch samples) and 6 times in signoff/cp.toml (three corners and the comparator fault's three), an estimated 21 to 24 CPU-minutes in all. signoff/cp.toml's drc, lvs and pex take under half a minute.
 
 The loop bench took 7 to 33 % more than in the two earlier runs, and the machine's load moved such figures by up to 13 % before. The overrun stands in signoff/pending (ci-cpu). The ways we see to win it back are the same as before (a ring curve that the loop's ring meets at ss_hot, a lighter load on the dtc bench, a shorter settling run) and a shorter pump bench.
+
+## Reused block decks
+
+The model bench, the loop bench's block extraction and the reference spur bench run their block decks through one cache (Model notes, The model bench). A deck that has already run with the same text, the same instantiated subcircuits, kit files, simulator and start-up file takes the earlier run's log and files. The figures below come from `signoff sim signoff/rawtide.toml model --corner tt` on 2026-12-21 at commit 3177aa3, one after another on the machine shared with two other runs, and each printed the same figures as a run with an empty cache.
+
+| Model bench at tt, CPU s (/usr/bin/time) | |
+|---|---|
+| empty cache | 302 |
+| after the loop bench's block extraction at the same corner (6 decks reused: bias, DTC search, ring preset, divider, pump balance, pump) | 176 |
+| every deck reused | 25 |
+| in a copy with the planted fault lpf_c2_decimal (10 decks reused, phase_margin 35.9 degrees, caught) | 139 |
+
+The loop bench's own block extraction at tt took 145 to 155 CPU-s with an empty cache and none when every deck was reused, with the same presets. The fault's model bench is simulated at three corners in CI, so the planted filter fault costs about 8 CPU-minutes less, and the main run saves about 2 minutes a corner between the model and loop benches.
