@@ -82,8 +82,8 @@ DEVICES = {
     "comparator.XMNCK2": ("n", 1, 0.15, 1, "comparator_clock", "comparator_clock_b", "vss"),
     "comparator.XMPCK2": ("p", 2, 0.15, 1, "comparator_clock", "comparator_clock_b", "vdd"),
     "comparator.XMNDL1": ("n", 0.42, 1.5, 1, "comparator_delay1", "comparator_clock", "vss"),
-    "comparator.XMPDL1": ("p", 0.84, 1.5, 1, "comparator_delay1", "comparator_clock", "vdd"),
-    "comparator.XMNDL2": ("n", 0.42, 1.5, 1, "comparator_delay2", "comparator_delay1", "vss"),
+    "comparator.XMPDL1": ("p", 0.84, 0.15, 1, "comparator_delay1", "comparator_clock", "vdd"),
+    "comparator.XMNDL2": ("n", 0.42, 0.15, 1, "comparator_delay2", "comparator_delay1", "vss"),
     "comparator.XMPDL2": ("p", 0.84, 1.5, 1, "comparator_delay2", "comparator_delay1", "vdd"),
     "comparator.XMNDL3": ("n", 0.5, 0.15, 1, "reset_b", "comparator_delay2", "vss"),
     "comparator.XMPDL3": ("p", 1, 0.15, 1, "reset_b", "comparator_delay2", "vdd"),
@@ -97,16 +97,16 @@ DEVICES = {
     "comparator.XMAP1": ("pl", 6, 1, 1, "comparator_fold_1", "sense", "comparator_pre_tail_p"),
     "comparator.XMAP2": ("pl", 6, 1, 1, "comparator_fold_2", "dummy", "comparator_pre_tail_p"),
     "comparator.XMAPT": ("p", 9.2, 4, 1, "comparator_pre_tail_p", "vbp", "vdd"),
-    "comparator.XMAF1": ("n", 1, 1, 1, "comparator_fold_1", "comparator_fold_1", "vss"),
-    "comparator.XMAF2": ("n", 1, 1, 1, "comparator_fold_2", "comparator_fold_2", "vss"),
-    "comparator.XMAF1C": ("n", 1, 1, 1, "comparator_pre_p", "comparator_fold_1", "vss"),
-    "comparator.XMAF2C": ("n", 1, 1, 1, "comparator_pre_n", "comparator_fold_2", "vss"),
-    "comparator.XMAL1": ("pl", 2, 0.5, 1, "comparator_pre_n", "comparator_pre_n", "vdd"),
-    "comparator.XMAL2": ("pl", 2, 0.5, 1, "comparator_pre_p", "comparator_pre_p", "vdd"),
+    "comparator.XMAF1": ("n", 2, 2, 1, "comparator_fold_1", "comparator_fold_1", "vss"),
+    "comparator.XMAF2": ("n", 2, 2, 1, "comparator_fold_2", "comparator_fold_2", "vss"),
+    "comparator.XMAF1C": ("n", 2, 2, 1, "comparator_pre_p", "comparator_fold_1", "vss"),
+    "comparator.XMAF2C": ("n", 2, 2, 1, "comparator_pre_n", "comparator_fold_2", "vss"),
+    "comparator.XMAL1": ("pl", 2, 2, 1, "comparator_pre_n", "comparator_pre_n", "vdd"),
+    "comparator.XMAL2": ("pl", 2, 2, 1, "comparator_pre_p", "comparator_pre_p", "vdd"),
 
     # comparator StrongARM
-    "comparator.XM1": ("n", 2, 0.3, 1, "comparator_node_p", "comparator_pre_p", "comparator_tail"),
-    "comparator.XM2": ("n", 2, 0.3, 1, "comparator_node_q", "comparator_pre_n", "comparator_tail"),
+    "comparator.XM1": ("n", 4, 0.6, 1, "comparator_node_p", "comparator_pre_p", "comparator_tail"),
+    "comparator.XM2": ("n", 4, 0.6, 1, "comparator_node_q", "comparator_pre_n", "comparator_tail"),
     "comparator.XMT": ("n", 2, 0.15, 1, "comparator_tail", "comparator_clock", "vss"),
     "comparator.XM3": ("n", 1, 0.15, 1, "comparator_out_n", "comparator_out_p", "comparator_node_p"),
     "comparator.XM4": ("n", 1, 0.15, 1, "comparator_out_p", "comparator_out_n", "comparator_node_q"),
@@ -217,6 +217,13 @@ PORTS = ["up", "upb", "dn", "dnb", "ref_clk", "pump_enable", "ibias", "vctrl", "
 # sensing window opens, and its spine at 4 um added about 0.3 fF to sense.
 QUIET = ["sense", "trim"]
 QUIET_CLEARANCE = {"sense": 6.0, "trim": 3.0}
+# The comparator's signal path keeps an empty track height from the nets that switch at the edges
+# of the sensing window. Beside the comparator clock, dummy took 12 fF and dipped by 8 mV as the
+# window opened, and one preamplifier output took 1.7 fF more than the other, which the StrongARM
+# read as an offset of tens of mV.
+SIGNALS = ["sense", "dummy", "comparator_pre_p", "comparator_pre_n", "comparator_node_p", "comparator_node_q",
+           "comparator_out_p", "comparator_out_n"]
+TIMING = ["comparator_clock", "comparator_clock_b", "reset", "reset_b", "ref_clk"]
 PROBED = ["trim", "vbp", "vbn", "dummy", "sense", "reset", "reset_b", "decision", "decision_b"]
 
 # spacing and wire sizes, um
@@ -461,13 +468,19 @@ def build():
             low = min(xs + ([spine_x[net]] if net in spine_x else []))
             high = max(xs + ([spine_x[net]] if net in spine_x else []))
             spans[(part, net)] = (low, high)
+            avoid = TIMING if net in SIGNALS else SIGNALS if net in TIMING else []
+
+            def taken(number, nets=None):
+                return 0 <= number < len(heights) and any(
+                    start - TRACK_GAP < high and low < end + TRACK_GAP and (nets is None or other in nets)
+                    for start, end, other in heights[number])
+
             number = 0
-            while number < len(heights) and any(start - TRACK_GAP < high and low < end + TRACK_GAP
-                                                for start, end in heights[number]):
+            while taken(number) or taken(number - 1, avoid) or taken(number + 1, avoid):
                 number += 1
-            if number == len(heights):
+            while len(heights) <= number:
                 heights.append([])
-            heights[number].append((low, high))
+            heights[number].append((low, high, net))
             slot[(part, net)] = number
         slots_in[part] = len(heights)
 

@@ -61,8 +61,8 @@ C {devices/lab_pin.sym} 1700 190 0 1 {name=l17 sig_type=std_logic lab=delay1}
 C {devices/lab_pin.sym} 1660 220 0 0 {name=l18 sig_type=std_logic lab=clock}
 C {devices/lab_pin.sym} 1700 250 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1700 220 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {long channel, 0.4 ns of the reset delay} 1640 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 220 0 0 {name=MPDL1 W=0.84 L=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {long channel, delays the rise of reset} 1640 270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 220 0 0 {name=MPDL1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -70,8 +70,8 @@ C {devices/lab_pin.sym} 2120 190 0 1 {name=l21 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2080 220 0 0 {name=l22 sig_type=std_logic lab=clock}
 C {devices/lab_pin.sym} 2120 250 0 1 {name=l23 sig_type=std_logic lab=delay1}
 C {devices/lab_pin.sym} 2120 220 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {long channel, 0.4 ns of the reset delay} 2060 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 420 0 0 {name=MNDL2 W=0.42 L=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {short, so the sensing window opens within 1 ns of ref_clk falling} 2060 270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 420 0 0 {name=MNDL2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -79,7 +79,7 @@ C {devices/lab_pin.sym} 20 390 0 1 {name=l25 sig_type=std_logic lab=delay2}
 C {devices/lab_pin.sym} -20 420 0 0 {name=l26 sig_type=std_logic lab=delay1}
 C {devices/lab_pin.sym} 20 450 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 420 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {long channel, 0.4 ns of the reset delay} -40 470 0 0 0.2 0.2 {}
+T {short, so the sensing window opens within 1 ns of ref_clk falling} -40 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 420 0 0 {name=MPDL2 W=0.84 L=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -88,7 +88,7 @@ C {devices/lab_pin.sym} 440 390 0 1 {name=l29 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 400 420 0 0 {name=l30 sig_type=std_logic lab=delay1}
 C {devices/lab_pin.sym} 440 450 0 1 {name=l31 sig_type=std_logic lab=delay2}
 C {devices/lab_pin.sym} 440 420 0 1 {name=l32 sig_type=std_logic lab=vdd}
-T {long channel, 0.4 ns of the reset delay} 380 470 0 0 0.2 0.2 {}
+T {long channel, delays the rise of reset} 380 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 420 0 0 {name=MNDL3 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -180,7 +180,7 @@ C {devices/lab_pin.sym} 2080 780 0 0 {name=l70 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 2120 810 0 1 {name=l71 sig_type=std_logic lab=pre_tail_p}
 C {devices/lab_pin.sym} 2120 780 0 1 {name=l72 sig_type=std_logic lab=vdd}
 T {10 uA tail, one source finger} 2060 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 980 0 0 {name=MAF1 W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 980 0 0 {name=MAF1 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -188,8 +188,8 @@ C {devices/lab_pin.sym} 20 950 0 1 {name=l73 sig_type=std_logic lab=fold_1}
 C {devices/lab_pin.sym} -20 980 0 0 {name=l74 sig_type=std_logic lab=fold_1}
 C {devices/lab_pin.sym} 20 1010 0 1 {name=l75 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 980 0 1 {name=l76 sig_type=std_logic lab=vss}
-T {load of the lower pair} -40 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 980 0 0 {name=MAF2 W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {load of the lower pair, 4 um2 against offset} -40 1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 980 0 0 {name=MAF2 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -197,8 +197,8 @@ C {devices/lab_pin.sym} 440 950 0 1 {name=l77 sig_type=std_logic lab=fold_2}
 C {devices/lab_pin.sym} 400 980 0 0 {name=l78 sig_type=std_logic lab=fold_2}
 C {devices/lab_pin.sym} 440 1010 0 1 {name=l79 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 440 980 0 1 {name=l80 sig_type=std_logic lab=vss}
-T {load of the lower pair} 380 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 980 0 0 {name=MAF1C W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {load of the lower pair, 4 um2 against offset} 380 1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 980 0 0 {name=MAF1C W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -206,8 +206,8 @@ C {devices/lab_pin.sym} 860 950 0 1 {name=l81 sig_type=std_logic lab=pre_p}
 C {devices/lab_pin.sym} 820 980 0 0 {name=l82 sig_type=std_logic lab=fold_1}
 C {devices/lab_pin.sym} 860 1010 0 1 {name=l83 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 860 980 0 1 {name=l84 sig_type=std_logic lab=vss}
-T {folds the lower pair onto the outputs} 800 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 980 0 0 {name=MAF2C W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {folds the lower pair onto the outputs, 4 um2 against offset} 800 1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 980 0 0 {name=MAF2C W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -215,8 +215,8 @@ C {devices/lab_pin.sym} 1280 950 0 1 {name=l85 sig_type=std_logic lab=pre_n}
 C {devices/lab_pin.sym} 1240 980 0 0 {name=l86 sig_type=std_logic lab=fold_2}
 C {devices/lab_pin.sym} 1280 1010 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1280 980 0 1 {name=l88 sig_type=std_logic lab=vss}
-T {folds the lower pair onto the outputs} 1220 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 980 0 0 {name=MAL1 W=2 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {folds the lower pair onto the outputs, 4 um2 against offset} 1220 1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 980 0 0 {name=MAL1 W=2 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -224,8 +224,8 @@ C {devices/lab_pin.sym} 1700 950 0 1 {name=l89 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1660 980 0 0 {name=l90 sig_type=std_logic lab=pre_n}
 C {devices/lab_pin.sym} 1700 1010 0 1 {name=l91 sig_type=std_logic lab=pre_n}
 C {devices/lab_pin.sym} 1700 980 0 1 {name=l92 sig_type=std_logic lab=vdd}
-T {lvt diode load, outputs near 1.15 V} 1640 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 980 0 0 {name=MAL2 W=2 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {long lvt diode load, gain 2.4 at vctrl = 0.4 V, outputs near 0.8 V} 1640 1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 980 0 0 {name=MAL2 W=2 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -233,9 +233,9 @@ C {devices/lab_pin.sym} 2120 950 0 1 {name=l93 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2080 980 0 0 {name=l94 sig_type=std_logic lab=pre_p}
 C {devices/lab_pin.sym} 2120 1010 0 1 {name=l95 sig_type=std_logic lab=pre_p}
 C {devices/lab_pin.sym} 2120 980 0 1 {name=l96 sig_type=std_logic lab=vdd}
-T {lvt diode load, outputs near 1.15 V} 2060 1030 0 0 0.2 0.2 {}
+T {long lvt diode load, gain 2.4 at vctrl = 0.4 V, outputs near 0.8 V} 2060 1030 0 0 0.2 0.2 {}
 T {StrongARM} -40 1230 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1340 0 0 {name=M1 W=2 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 1340 0 0 {name=M1 W=4 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -243,8 +243,8 @@ C {devices/lab_pin.sym} 20 1310 0 1 {name=l97 sig_type=std_logic lab=node_p}
 C {devices/lab_pin.sym} -20 1340 0 0 {name=l98 sig_type=std_logic lab=pre_p}
 C {devices/lab_pin.sym} 20 1370 0 1 {name=l99 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 20 1340 0 1 {name=l100 sig_type=std_logic lab=vss}
-T {input pair} -40 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 1340 0 0 {name=M2 W=2 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {input pair, 2.4 um2 against offset} -40 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 1340 0 0 {name=M2 W=4 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -252,7 +252,7 @@ C {devices/lab_pin.sym} 440 1310 0 1 {name=l101 sig_type=std_logic lab=node_q}
 C {devices/lab_pin.sym} 400 1340 0 0 {name=l102 sig_type=std_logic lab=pre_n}
 C {devices/lab_pin.sym} 440 1370 0 1 {name=l103 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 440 1340 0 1 {name=l104 sig_type=std_logic lab=vss}
-T {input pair} 380 1390 0 0 0.2 0.2 {}
+T {input pair, 2.4 um2 against offset} 380 1390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 1340 0 0 {name=MT W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
