@@ -74,6 +74,11 @@ CORRECTION_GUARD = 1e-9
 
 RING_MAX_STEP = 20e-12
 SETTLE_MAX_STEP = 100e-12
+# ngspice lowers trtol from 7 to 1 for the whole circuit once a deck holds an XSPICE device. The
+# transistor run sets it back, since its bridges and logic hold no analog state and its step is
+# capped at RING_MAX_STEP anyway. The settling run keeps 1: at 7 its 100 ps steps put some 15 ps
+# of scatter on the detector's edges.
+RING_TRTOL = 7
 
 SWAPPABLE = ("vco", "divider", "pfd", "cp", "dtc", "refbuf", "lpf", "outbuf", "bias", "bbpd")
 SETTLING_STAND_INS = ("vco", "divider", "outbuf")
@@ -409,7 +414,7 @@ def cycles_control():
     ]
 
 
-def loop_deck(corner, presets, swapped, folder, name, control, stop, saves):
+def loop_deck(corner, presets, swapped, folder, name, control, stop, saves, trtol=None):
     stand_in = "divider" in swapped
     # With the ring and divider as stand-ins nothing runs at the ring's rate, so the step is
     # bounded by the reference edges alone.
@@ -454,6 +459,7 @@ def loop_deck(corner, presets, swapped, folder, name, control, stop, saves):
         "set num_threads=1",
         "set wr_vecnames",
         "set wr_singlescale",
+        *([] if trtol is None else [f"set xtrtol={trtol}"]),
         f"save {' '.join(saves)}",
         f"stop when time > {LEAD_STOP}",
         f"tran 5p {stop:.6e} 0 {longest_step:.0e}",
@@ -629,7 +635,7 @@ def cycle_run(corner, presets, folder):
     saves = EDGE_SAVES + RATIO_SAVES
     name = "cycles"
     control = placement_lines(corner, -PHASE_STEP, table_hz) + cycles_control()
-    text, cpu = run_ngspice(loop_deck(corner, presets, (), folder, name, control, stop, saves), folder)
+    text, cpu = run_ngspice(loop_deck(corner, presets, (), folder, name, control, stop, saves, RING_TRTOL), folder)
     check_run(text)
     ring = lead_ring_hz(text)
     figures = {"cycles_ring_offset_ppm": 1e6 * (ring / table_hz - 1), "cycles_vtune_v": presets.vtune}
@@ -641,7 +647,8 @@ def cycle_run(corner, presets, folder):
         name = "cycles_corrected"
         control = placement_lines(corner, -PHASE_STEP, TARGET_HZ, check=False) + cycles_control()
         figures["cycles_probe_cpu_s"] = cpu
-        text, cpu = run_ngspice(loop_deck(corner, presets, (), folder, name, control, stop, saves), folder)
+        text, cpu = run_ngspice(loop_deck(corner, presets, (), folder, name, control, stop, saves, RING_TRTOL),
+                                folder)
         check_run(text)
         figures["cycles_vtune_v"] = vtune
         figures["cycles_ring_corrected_ppm"] = 1e6 * (lead_ring_hz(text) / TARGET_HZ - 1)

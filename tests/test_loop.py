@@ -439,3 +439,32 @@ def test_settling_run_measures_the_ring_only_when_given_a_table(tmp_path, monkey
     assert "vco_out" not in plain and "ring_lead_hz" not in plain
     assert "ring_lead_hz" in measured and "save v(ref_in)" in measured and "v(xtop.xcore.vco_out)" in measured
     assert "ring_off_table" not in measured
+
+
+def test_only_the_transistor_run_sets_trtol_back(tmp_path, monkeypatch):
+    decks = []
+
+    class Stop(Exception):
+        pass
+
+    def run(deck, folder):
+        decks.append(deck.read_text())
+        raise Stop
+
+    monkeypatch.setattr(loop, "build_image", lambda folder, presets, stand_in: folder / "loop_logic.vvp")
+    monkeypatch.setattr(loop, "run_ngspice", run)
+    presets = loop.Presets(band=9, coarse=1, gain=25984, bbtrim=60, vctrl=0.8, vtune=0.8, zero=0.8, trim=0.9,
+                           curve=[(0.7, 880e6), (0.9, 940e6)], kvco_hz_per_v=137e6, static_s=-5e-12, icp=50e-6,
+                           dtc_delay0=1e-9, dtc_step=10e-12)
+    corner = blocks.Corner(name="tt", vdd=VDD, temp=27, header=tmp_path / "header.spice",
+                           netlist=tmp_path / "cells.spice", folder=tmp_path)
+    with pytest.raises(Stop):
+        loop.cycle_run(corner, presets, tmp_path / "cycles")
+    with pytest.raises(Stop):
+        loop.settling_run(corner, presets, loop.SETTLING_STAND_INS, tmp_path / "settle")
+    cycles, settle = decks
+    lines = cycles.splitlines()
+    tran = next(index for index, line in enumerate(lines) if line.startswith("tran "))
+    assert lines.index(f"set xtrtol={loop.RING_TRTOL}") < tran
+    assert lines[tran].split()[-1] == f"{loop.RING_MAX_STEP:.0e}"
+    assert "xtrtol" not in settle
