@@ -60,3 +60,67 @@ The CI run on commit 409b379 (`bash .ci/run` in a clean clone with an empty HOME
 At ss_hot the loop's transistor run took one ring probe (139 s), because its ring started 0.38 % off the table. The pump bench takes 67 to 77 CPU-s a run on the extraction, against 43 to 53 s on the schematic (the pump bench alone at each corner, Charge pump layout notes). It runs 13 times in signoff/rawtide.toml (three corners and ten mismatch samples) and 6 times in signoff/cp.toml (three corners and the comparator fault's three), an estimated 21 to 24 CPU-minutes in all. signoff/cp.toml's drc, lvs and pex take under half a minute.
 
 The loop bench took 7 to 33 % more than in the two earlier runs, and the machine's load moved such figures by up to 13 % before. The overrun stands in signoff/pending (ci-cpu). The ways we see to win it back are the same as before (a ring curve that the loop's ring meets at ss_hot, a lighter load on the dtc bench, a shorter settling run) and a shorter pump bench.
+
+## Step control of the loop bench
+
+ngspice lowers trtol from its default of 7 to 1 for the whole circuit as soon as a deck holds an XSPICE device, and prints "Reducing trtol to 1 for xspice 'A' devices". Both loop decks hold the logic's d_cosim image and its bridges, so both ran at 1. The block extraction's decks hold no XSPICE device, and all of them but the DTC's, which sets trtol = 1 and reltol = 2e-4 itself, run at 7. At trtol 1 the transistor run was bound by its truncation error rather than by its 20 ps cap. Only 19 % of its steps sat at the cap, and a quarter of its solves were thrown away. The transistor run now sets trtol back to 7 with `set xtrtol=7`, and its log says "Override trtol to 7 for xspice 'A' devices". It keeps the 20 ps cap, which gives some 55 steps a ring period, and 86 % of its steps now sit at the cap. The settling run keeps trtol 1 and its 100 ps cap.
+
+### Candidates on copies of single decks
+
+Each candidate ran on a copy of one deck of the bench run at tt on 2026-12-21 (`signoff sim signoff/rawtide.toml loop --corner tt`, schematic with the extracted pump, commit 0a20098), with `rusage all` added, one ngspice a deck. Its figures come from the bench's own measurement code. The count of Newton iterations does not depend on the machine's load, while the CPU seconds (user and system, /usr/bin/time) of one deck moved by up to two thirds between runs (the unchanged transistor deck took 778 s in the bench and 470 s in its copy).
+
+| Deck, change | Accepted, rejected steps | Newton iterations | CPU s | Figures |
+|---|---|---|---|---|
+| transistor run as it was (20 ps cap, trtol 1) | 22580, 8011 | 112666 | 470 | ring -1489 ppm from its curve, first pumped error -200.4 ps, vctrl change -2.69 mV, 4.693 mW, no count or sign error |
+| transistor run, 40 ps cap | 22083, 10057 | 119708 | 784 | -1399 ppm, -200.8 ps, -2.70 mV, 4.693 mW, none |
+| transistor run, trtol 7 | 13994, 704 | 62094 | 420 | -1604 ppm, -199.9 ps, -2.68 mV, 4.696 mW, none |
+| settling run as it was (100 ps cap, trtol 1) | 37839, 10483 | 176803 | 526 | 3.34 ppm, static error 14.75 ps, drift 1.06 ps, sawtooth 11.9 ps, step against the model 4.87 %, first error after the step -193.4 ps |
+| settling run, 200 ps cap | 31865, 11377 | 163873 | 546 | 3.74 ppm, 14.65 ps, 1.19 ps, 11.5 ps, 5.53 %, -204.1 ps |
+| settling run, 400 ps cap | 29453, 11699 | 161580 | 533 | 4.68 ppm, 14.61 ps, 0.98 ps, 11.6 ps, 4.44 %, -203.0 ps |
+| settling run, 1 ns cap | 27552, 11455 | 167763 | 560 | 6.02 ppm, 14.01 ps, 3.59 ps, 121.6 ps, 41.2 %, -223.7 ps |
+| settling run, trtol 0.5 | 45945, 14638 | 214037 | 482 | 3.16 ppm, 14.99 ps, 1.05 ps, 9.7 ps, 5.51 %, -202.9 ps |
+| settling run, trtol 2 | 31175, 7179 | 145801 | 381 | 0.83 ppm, 12.11 ps, 0.91 ps, 16.2 ps, 2.67 %, -205.2 ps |
+| settling run, trtol 7 | 22559, 2491 | 100693 | 368 | 3.71 ppm, 8.24 ps, 1.95 ps, 46.6 ps, 11.6 %, -212.7 ps |
+
+A longer cap saves nothing in the transistor run, because the rejected steps rise as the accepted ones fall. At trtol 7 it needs 45 % fewer iterations, and its figures move by about as much as the 40 ps cap moves them. Its ten detector errors, cycle by cycle, differ from the run as it was by 14.5 ps at most at trtol 7 and by 12.4 ps with the 40 ps cap, in opposite directions. They follow the ring, whose frequency moved by 115 and 90 ppm.
+
+In the settling run a longer cap saves under 9 % of the iterations, because the quiet part of each reference period is cheap, and it saved no CPU time that we could measure. We left it at 100 ps. The run at trtol 0.5 serves as the reference for the settling run's own numerical spread. Against it the run as it was differs by 0.24 ps of static error, 2.2 ps of sawtooth, 0.6 % of step error and 9.5 ps in the first error after the step, and the 200 ps cap by about as much. Any trtol above 1 moves the lock window by more than that (failure note Loop: the settling run's detector edges scattered at trtol 7).
+
+### The bench before and after
+
+Both columns of each corner come from `signoff sim signoff/rawtide.toml loop --corner CORNER --out build/signoff/loop_CORNER -j 1` on 2026-12-21, schematic with the extracted pump, before at commit 0a20098 and after at bca8fc7, one corner at a time. The settling run's deck did not change, and all of its figures came out the same to the last printed digit.
+
+| Figure | Run | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
+|---|---|---|---|---|---|---|---|
+| freq_error_ppm (rows lock_typical and lock) | settling | 3.34 | 3.34 | 0.34 | 0.34 | 12.02 | 12.02 |
+| static_error_ps (row static_phase_error) | settling | 14.75 | 14.75 | 28.47 | 28.47 | 2.12 | 2.12 |
+| settle_drift_ps (project row loop_settle_drift) | settling | 1.06 | 1.06 | 0.15 | 0.15 | 3.47 | 3.47 |
+| sawtooth_pp_ps (project row loop_sawtooth) | settling | 11.86 | 11.86 | 11.34 | 11.34 | 15.26 | 15.26 |
+| step_error_pct (row model_agreement) | settling and model | 4.87 | 4.87 | 4.60 | 4.60 | 6.85 | 6.85 |
+| Ring against its curve at the preset vtune (ppm) | transistor | -1489 | -1604 | -3818 | -3916 | +1332 | +1061 |
+| Ring after the probe's correction (ppm) | transistor | | | -1 | +67 | | |
+| First pumped error, wanted -200 (ps) | transistor | -200.4 | -199.9 | -204.2 | -201.9 | -198.7 | -197.6 |
+| vctrl change from the first pair (mV) | transistor | -2.69 | -2.68 | -3.52 | -3.47 | -1.98 | -1.96 |
+| correction_sign_errors (project row loop_correction_sign) | transistor | 0 | 0 | 0 | 0 | 0 | 0 |
+| cycle_count_errors (project row loop_cycle_count) | transistor | 0 | 0 | 0 | 0 | 0 | 0 |
+| power_mw (row power) | transistor | 4.693 | 4.696 | 4.072 | 4.073 | 5.482 | 5.487 |
+| CPU s, block extraction | | 130 | 106 | 134 | 90 | 138 | 117 |
+| CPU s, settling run | | 706 | 438 | 652 | 385 | 565 | 415 |
+| CPU s, ring probe | | | | 133 | 58 | | |
+| CPU s, transistor run | | 778 | 279 | 624 | 254 | 714 | 277 |
+| CPU s, whole bench (cpu_s) | | 1617 | 826 | 1546 | 789 | 1420 | 812 |
+
+The whole bench took 43 to 49 % less CPU time, but much of that came from the machine. The unchanged settling run took 26 to 41 % less in the same runs, and the unchanged block extraction 15 to 33 % less. The Newton iterations of copies of the transistor decks (tt on the decks above, ss_hot and ff_cold on the decks of these bench runs, `rusage all` added) give the saving at an equal load:
+
+| Transistor deck | Iterations before | Iterations after | Saved |
+|---|---|---|---|
+| tt, the run | 112666 | 62094 | 45 % |
+| ss_hot, the ring probe | 18786 | 11300 | 40 % |
+| ss_hot, the run from the corrected vtune | 98682 | 59124 | 40 % |
+| ff_cold, the run | 133327 | 70236 | 47 % |
+
+The two ff_cold copies ran side by side and took 654 and 365 CPU-s, 44 % less. If the transistor run's CPU time goes with its iterations and the rest of the bench stays as it was in the before runs, the bench takes 1265 s in place of 1617 at tt (22 % less), 1240 in place of 1546 at ss_hot (20 %) and 1079 in place of 1420 at ff_cold (24 %). ss_hot is at the 20 % line, because its settling run, which did not change, is the largest share there.
+
+At ff_cold the ring's offset from its curve moved by 271 ppm, more than at tt, and stayed well inside the 0.2 % beyond which the run takes a probe. After the probe at ss_hot the ring started 67 ppm fast, where it had started 1 ppm slow, because the one correction takes the curve's gain and no secant.
+
+A 200 ps cap in the settling run saved 6 % of its iterations at ss_hot (165966 to 156402) and moved the lock window's first error by 2.8 ps there and the frequency error by 1.7 ppm at ff_cold (copies of the before decks), so we did not take it. The ring probe at ss_hot is still needed, since the transistor ring started 0.39 % slow of its curve there after the change too. That curve comes from the model bench's extraction, which the loop bench calls and which we did not change.

@@ -61,6 +61,8 @@ The settling run has stand-ins for the ring, the divider and the output buffer, 
 
 The transistor run has every block as transistors. It starts at the model's lock point with the reference 200 ps late and runs ten pumped cycles. It gives cycle_count_errors (divider periods, from the lead-in's reference edge on, whose ring cycles differ from the modulator's ratio), correction_sign_errors (1 if vctrl moves the wrong way for the first pumped error) and power_mw (the mean supply power from the first pumped pair to the last divider edge, output buffer included).
 
+ngspice lowers its truncation tolerance trtol from 7 to 1 for the whole circuit once a deck holds an XSPICE device, which both loop decks do for the logic and its bridges. The transistor run sets it back to 7 (`set xtrtol=7`, and its log says "Override trtol to 7 for xspice 'A' devices"), and its steps are capped at 20 ps, some 55 to a ring period. The settling run keeps trtol 1 and a 100 ps cap, since at 7 its detector edges scattered by some 15 ps (failure note Loop: the settling run's detector edges scattered at trtol 7). The runs behind both choices are in the CPU time notes (Step control of the loop bench).
+
 The divider takes a new ratio with no latency: the p that the logic sets after a div_clk edge governs the period that edge opens (divider bench, and the failure note Divider: ratio latency with div_out at the first mod_out). The modulator's code for the next reference edge uses the accumulator after its add, so divider edge k + 1 comes a periods early and the DTC delays reference edge k + 1 by (1 - a) periods.
 
 ## Model agreement
