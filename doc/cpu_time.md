@@ -123,4 +123,4 @@ The two ff_cold copies ran side by side and took 654 and 365 CPU-s, 44 % less. I
 
 At ff_cold the ring's offset from its curve moved by 271 ppm, more than at tt, and stayed well inside the 0.2 % beyond which the run takes a probe. After the probe at ss_hot the ring started 67 ppm fast, where it had started 1 ppm slow, because the one correction takes the curve's gain and no secant.
 
-A 200 ps cap in the settling run saved 6 % of its iterations at ss_hot (165966 to 156402) and moved the lock window's first error by 2.8 ps there and the frequency error by 1.7 ppm at ff_cold (copies of the before decks), so we did not take it. A 30 ps cap in the transistor run at trtol 7 (copies of the after decks) saved 19 % of the iterations at ss_hot and 7 % at ff_cold, but moved the ring by -419 and -253 ppm and the first pumped error at ff_cold by 6.3 ps, so the cap stays at 20 ps. The ring probe at ss_hot is still needed, since the transistor ring started 0.39 % slow of its curve there after the change too. That curve comes from the model bench's extraction, which the loop bench calls and which we did not change.
+A 200 ps cap in the settling run saved 6 % of its iterations at ss_hot (165966 to 156402) and moved the lock window's first error by 2.8 ps there and the frequency error by 1.7 ppm at ff_cold (copies of the before decks), so we did not take it. A 30 ps cap in the transistor run at trtol 7 (copies of the after decks) saved 19 % of the iterations at ss_hot and 7 % at ff_cold, but moved the ring by -419 and -253 ppm and the first pumped error at ff_cold by 6.3 ps. At tt it put the ring 2030 ppm slow of its curve, beyond the 0.2 % at which the run takes a probe. The cap stays at 20 ps. The ring probe at ss_hot is still needed, since the transistor ring started 0.39 % slow of its curve there after the change too. That curve comes from the model bench's extraction, which the loop bench calls and which we did not change.
