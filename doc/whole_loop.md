@@ -116,8 +116,28 @@ From `make whole-loop` on 2026-12-21 at commit b96b93c, tt, with the pump from i
 | Step response against the model (%) | 17.76 | 3.42 | | at most 20 (model_agreement) |
 | CPU of the run (s) | 5054 | 847 | | |
 
-![Detector error of the whole-transistor run over the settling run's, tt, extracted pump, make whole-loop on 2026-12-21 at commit b96b93c](plots/whole_loop.png)
 
 The extracted pump moves the static error from about 9 ps to about 24 ps in all three (the stand-in run, the whole run and the model), because its zero-charge offset moves from +12.5 to +27.8 ps at tt (Closed loop notes, Reference spur). The static error of the whole run agrees with the settling run's within 1 ps and with the model's within 0.7 ps, and its step response follows the model's over the first 16 cycles within about 20 ps. The lock window shows the same ring creep as the schematic run: the window's mean drifts by 13.7 ps, and the frequency error of 39 ppm misses the specification's 20 ppm on this run. The loop bench's rows, which CI takes from the two-run form, are met. Until the ring's slow state is settled at the start, the whole run's frequency error stays an open item in signoff/pending.
 
 The whole-transistor settling run took 5054 CPU s, and the target 6484 CPU s (about 1.8 CPU-hours) in all.
+
+## Results at tt, extracted pump with the larger comparator
+
+From `make whole-loop` on 2026-12-21 at commit b4ce6fb, tt, with the pump from its extraction after the comparator's offset fix (failure note Pump: the comparator's offset at low vctrl took two mismatch samples past 2 %) and every other block from its schematic. The presets were band 9, coarse 1, G 101.500, bbtrim 79 and trim 0.9089 V, with the model's static error at +17.64 ps. Two probes put the ring at -20 ppm from 912.5 MHz at vtune 0.80447 V, and the whole run's own lead-in measured -19.7 ppm.
+
+| Figure | Whole transistors | Settling run (stand-ins) | Model | Limit (specification) |
+|---|---|---|---|---|
+| Frequency error over the lock window (ppm) | 32.96 | 3.48 | | at most 20 (lock_typical, lock) |
+| Static error, magnitude of the window's mean (ps) | 26.48 | 21.69 | 17.64 | at most 40 (static_phase_error) |
+| Mean of the window's first half, last half (ps) | -20.8, -32.1 | +21.3, +22.1 | | |
+| Drift of the mean across the lock window (ps) | 11.33 | 0.85 | | |
+| Detector error peak to peak in the lock window (ps) | 37.8 | 12.0 | | |
+| First pumped error (ps) | +17.9 | +12.4 | wanted +17.6 | |
+| First error after the step, from the window's mean (ps) | -199.0 | -204.5 | | |
+| Step response against the model (%) | 17.89 | 2.37 | | at most 20 (model_agreement) |
+| vtune, start and mean over the last four cycles (mV) | 804.47, 799.57 | 794.83, 794.94 | 794.83 | |
+| CPU of the run (s) | 4520 | 416 | | |
+
+![Detector error of the whole-transistor run over the settling run's, tt, extracted pump, make whole-loop on 2026-12-21 at commit b4ce6fb](plots/whole_loop.png)
+
+The run repeats what the earlier one on the extraction showed. The whole loop holds lock and answers the step, and its step error (17.9 %) is within the specification's 20 %. Its lock window is still moving with the ring's creep: the mean fell by 11.3 ps across the window and vtune by 4.9 mV, so the frequency error of 33 ppm misses the specification's 20 ppm in this run and stays on the pending list (whole-loop-lock). The window's mean has the opposite sign in the two runs, and its magnitude of 26.5 ps is within the specification's 40 ps. The target took 5225 CPU s in all (block extraction 88 s, ring probes 196 s), on a machine shared with one CI run for the last 40 minutes.
