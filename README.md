@@ -13,7 +13,7 @@ Every analog block is a transistor-level xschem schematic under xschem/, netlist
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-21 on commit 409b379 (`make check`, which runs `signoff run` on signoff/cp.toml and signoff/rawtide.toml over tt, ss_hot and ff_cold), by the bench named beside it. The pump is simulated from its extraction in every bench (build/layout/cp.spice, Magic's extraction of the drawn cell with parallel fingers merged), and every other block from its schematic with junction areas and estimated wire loads. Rows marked extracted are the pump's own rows, measured on the extraction alone. Model figures take their parameters from block runs at the same corner, the pump's from its extraction, and the jitter is an estimate. Every row not met is in signoff/pending, which CI prints.
+Every figure below comes from the CI run of 2026-12-21 on commit 8ee102e (`make check`, which runs `signoff run` on signoff/cp.toml and signoff/rawtide.toml over tt, ss_hot and ff_cold), by the bench named beside it. The pump is simulated from its extraction in every bench (build/layout/cp.spice, Magic's extraction of the drawn cell with parallel fingers merged), and every other block from its schematic with junction areas and estimated wire loads. Rows marked extracted are the pump's own rows, measured on the extraction alone. Model figures take their parameters from block runs at the same corner, the pump's from its extraction, and the jitter is an estimate. Every row not met is in signoff/pending, which CI prints.
 
 | Row | Limit | tt | Worst of the three corners | Bench |
 |---|---|---|---|---|
@@ -23,29 +23,29 @@ Every figure below comes from the CI run of 2026-12-21 on commit 409b379 (`make 
 | Supply pushing, middle band (project row osc_supply_pushing) | at most 5 %/V | 0.72 %/V | 1.38 %/V, ff_cold | osc |
 | Band held from one temperature and supply end to the others (band_hold) | at least 0 V | 0.197 V | 0.005 V, ss_hot | drift |
 | G held from one end to the others (project row dtc_hold) | at least 0 codes | 14.7 | 13.5, ss_hot | drift |
-| Pump mismatch after trim (pump_mismatch, and cp_mismatch in signoff/cp.toml) | at most 2 % | 0.45 % | 0.53 %, ss_hot | pump, extracted |
-| Pump mismatch, 10 mismatch samples (pump_mismatch_mc) | at most 2 % | 4.41 % worst sample, two of ten above 2 % (not met, pending) | tt only | pump, extracted, seeds 1 to 10 |
-| Pump mismatch with the trim held (printed) | none | 2.32 % | 4.30 %, ss_hot | pump, extracted |
-| Reference spur, worst of five harmonics (ref_spur, ref_spur_stretch) | at most -30 dBc (stretch -35) | -85.4 dBc | -83.9 dBc, ff_cold | refspur: detector, extracted pump and filter in lock, ring's gain from its own run |
+| Pump mismatch after trim (pump_mismatch, and cp_mismatch in signoff/cp.toml) | at most 2 % | 0.15 % | 0.21 %, ss_hot | pump, extracted |
+| Pump mismatch, 10 mismatch samples (pump_mismatch_mc) | at most 2 % | 0.97 % worst sample (0.12 % least) | tt only | pump, extracted, seeds 1 to 10 |
+| Pump mismatch with the trim held (printed) | none | 2.33 % | 4.32 %, ss_hot | pump, extracted |
+| Reference spur, worst of five harmonics (ref_spur, ref_spur_stretch) | at most -30 dBc (stretch -35) | -86.7 dBc | -86.7 dBc, tt | refspur: detector, extracted pump and filter in lock, ring's gain from its own run |
 | DTC range (dtc_range) | at least 1250 ps | 1366 ps (coarse 1, INL 2.1 ps) | 1366 ps, tt | dtc |
 | Divider count errors, ratios 16 to 20 (divider_counts) | 0 | 0 | 0 | divider |
-| Loop bandwidth, worst of N = 16, 18.25, 20 (loop_bandwidth) | 0.75 to 1.33 MHz | 0.943 MHz | 0.836 MHz, ff_cold; 1.117 MHz, ss_hot | model |
+| Loop bandwidth, worst of N = 16, 18.25, 20 (loop_bandwidth) | 0.75 to 1.33 MHz | 0.944 MHz | 0.836 MHz, ff_cold; 1.117 MHz, ss_hot | model |
 | Phase margin, worst of the three N (phase_margin) | at least 55 deg | 61.1 deg | 57.3 deg, ss_hot | model |
-| Fractional spur after calibration, sweep of ten words (frac_spur) | at most -30 dBc | -41.1 dBc | -35.4 dBc, ff_cold | model |
+| Fractional spur after calibration, sweep of ten words (frac_spur) | at most -30 dBc | -41.1 dBc | -28.9 dBc, ff_cold (not met, pending); -30.6 dBc, ss_hot | model |
 | Jitter, 10 kHz to 25 MHz, estimate (jitter, jitter_stretch) | at most 15 ps (stretch 12) | 5.12 ps | 5.61 ps, ss_hot | model |
 | Power-up to lock, worst of 18.25 and 18 + 2^-20 (lock_time) | at most 40 us | 35.4 us | 38.7 us, ss_hot | model |
-| Output frequency error, last 40 cycles (lock_typical, lock) | at most 20 ppm | 3.0 ppm | 10.1 ppm, ff_cold | loop, settling run: stand-in ring, divider and output buffer, every other block as transistors |
-| Static phase error at 912.5 MHz (static_phase_error) | at most 40 ps | 14.9 ps | 28.1 ps, ss_hot | loop, settling run |
-| Step response against the model (model_agreement) | at most 20 % | 4.6 % | 6.8 %, ff_cold | loop, settling run and model |
+| Output frequency error, last 40 cycles (lock_typical, lock) | at most 20 ppm | 3.0 ppm | 13.7 ppm, ff_cold | loop, settling run: stand-in ring, divider and output buffer, every other block as transistors |
+| Static phase error at 912.5 MHz (static_phase_error) | at most 40 ps | 21.8 ps | 31.7 ps, ss_hot | loop, settling run |
+| Step response against the model (model_agreement) | at most 20 % | 2.4 % | 5.8 %, ff_cold | loop, settling run and model |
 | Count errors and wrong-sign corrections in ten cycles (project rows loop_cycle_count, loop_correction_sign) | 0 | 0 and 0 | 0 and 0 | loop, transistor run: every block as transistors, rawtide_ctrl in d_cosim |
-| Supply power in lock, output buffer included (power) | at most 30 mW | 4.69 mW | tt only | loop, transistor run |
+| Supply power in lock, output buffer included (power) | at most 30 mW | 4.70 mW | tt only | loop, transistor run |
 | Logic bench failures and unknown outputs after reset (logic_bench, logic_reset) | 0 | 0 and 0 | no corners | logic |
 
-Two rows hold with little room. band_hold at ss_hot has 5 mV, because the top band drifts 2 % from -40 to 100 C there and vpreset follows the supply. phase_margin at ss_hot has 2.3 degrees. The extraction moved the pump's zero-charge offset from +12.5 to +27.8 ps at tt, and the static phase error rose with it (9.4 to 14.9 ps at tt, 17.5 to 28.1 ps at ss_hot, Charge pump layout notes and Closed loop notes). The ten-sample mismatch run misses at vctrl = 0.4 V in two samples on the extraction, where the schematic's ten samples stay under 1.3 %, and the cause is not found yet.
+Three rows hold with little room or miss. frac_spur misses at ff_cold by 1.1 dB and has 0.6 dB at ss_hot. Each time a near-integer word sets it (16 + 3/4096 and 19 + 4093/4096), and those words' spurs moved with the pump's static charge a cycle when the comparator was enlarged against its offset (pending, with the figures). band_hold at ss_hot has 5 mV, because the top band drifts 2 % from -40 to 100 C there and vpreset follows the supply. phase_margin at ss_hot has 2.3 degrees. The extraction moves the pump's zero-charge offset, and the static phase error with it (9.4 ps at tt on the schematic pump, 21.8 ps now; Charge pump layout notes and Closed loop notes). The ten-sample mismatch run is met on the extraction since the comparator got more preamplifier gain, larger devices where its offset came from and an earlier sensing window (failure note Pump: the comparator's offset at low vctrl took two mismatch samples past 2 %).
 
 ![Lock window and step at tt, schematic, loop bench settling run on 2026-12-21 at commit 5ec8f7f](doc/plots/lock_transient.png)
 
-The whole transistor loop takes 1.5 to 2.4 CPU seconds a simulated nanosecond, so a run that settles from 200 ps would take hours a corner, and the loop bench uses the specification's two-run form: a settling run with the ring and divider as stand-ins fitted to the model bench's ring curve at the corner, and a run of ten reference cycles on transistors alone, started in lock, which shows the right count in every divider period and a correction of the right sign. The loop starts from the band, coarse setting, DTC gain and bbpd trim that the model's bit-exact calibration gives at the same corner, with the reference 200 ps late, at N = 18.25 (912.5 MHz). One whole-transistor settling run at tt, outside CI (`make whole-loop`, about 1.8 CPU-hours), holds lock with the extracted pump at a static error of 24.8 ps and answers the step within 17.8 % of the model, but its lock window drifts with the transistor ring, which speeds up at a fixed vtune through the run, and its frequency error of 39 ppm misses the specification's 20 ppm there (Whole-transistor settling run notes, and pending).
+The whole transistor loop takes 1.5 to 2.4 CPU seconds a simulated nanosecond, so a run that settles from 200 ps would take hours a corner, and the loop bench uses the specification's two-run form: a settling run with the ring and divider as stand-ins fitted to the model bench's ring curve at the corner, and a run of ten reference cycles on transistors alone, started in lock, which shows the right count in every divider period and a correction of the right sign. The loop starts from the band, coarse setting, DTC gain and bbpd trim that the model's bit-exact calibration gives at the same corner, with the reference 200 ps late, at N = 18.25 (912.5 MHz). One whole-transistor settling run at tt, outside CI (`make whole-loop`, about 1.8 CPU-hours), holds lock with the extracted pump at a static error of 26.5 ps and answers the step within 17.9 % of the model, but its lock window drifts with the transistor ring, which speeds up at a fixed vtune through the run, and its frequency error of 33 ppm misses the specification's 20 ppm there (Whole-transistor settling run notes, and pending).
 
 doc/ holds the Design review table, the notes on the ring, the reference path, the logic and its bench, the model and the closed loop, the CPU time of each bench, one short note for each design failure met, and the plots: the tuning curves below, the lock transient above, the output phase noise by source at ss_hot and the fractional spur sweep.
 
@@ -70,7 +70,7 @@ make whole-loop     # one whole-transistor settling run at tt with the extracted
 make layout-plot    # doc/plots/cp_layout.png from the drawn pump
 ```
 
-`make check` is the test command of CI (.ci/run). In the CI run of 2026-12-21 on commit 409b379 it took 41 minutes on 8 cores and 196.8 CPU-minutes (.ci/run's figure), over the budget of 180 (pending, ci-cpu). The loop bench takes 27 to 31 CPU-minutes a corner, the drawn pump's configuration about 8, and the CPU time notes give every bench's share. Longer runs, such as `make loop-swaps` and `make whole-loop`, are make targets that record their results in doc/.
+`make check` is the test command of CI (.ci/run). In the CI run of 2026-12-21 on commit 8ee102e it took 25 minutes on 8 cores and 106.5 CPU-minutes (.ci/run's figure), against the budget of 180, with nothing else running. The loop bench took 10 to 12 CPU-minutes a corner, and the CPU time notes give every bench's share and how much the figure moves when the machine is shared. Longer runs, such as `make loop-swaps` and `make whole-loop`, are make targets that record their results in doc/.
 
 ## Tools
 

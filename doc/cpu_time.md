@@ -137,3 +137,17 @@ The two ff_cold copies ran side by side and took 654 and 365 CPU-s, 44 % less. I
 At ff_cold the ring's offset from its curve moved by 271 ppm, more than at tt, and stayed well inside the 0.2 % beyond which the run takes a probe. After the probe at ss_hot the ring started 67 ppm fast, where it had started 1 ppm slow, because the one correction takes the curve's gain and no secant.
 
 A 200 ps cap in the settling run saved 6 % of its iterations at ss_hot (165966 to 156402) and moved the lock window's first error by 2.8 ps there and the frequency error by 1.7 ppm at ff_cold (copies of the before decks), so we did not take it. A 30 ps cap in the transistor run at trtol 7 (copies of the after decks) saved 19 % of the iterations at ss_hot and 7 % at ff_cold, but moved the ring by -419 and -253 ppm and the first pumped error at ff_cold by 6.3 ps. At tt it put the ring 2030 ppm slow of its curve, beyond the 0.2 % at which the run takes a probe. The cap stays at 20 ps. The ring probe at ss_hot is still needed, since the transistor ring started 0.39 % slow of its curve there after the change too. That curve comes from the model bench's extraction, which the loop bench calls and which we did not change.
+
+## The runs of d7f7609 and 8ee102e
+
+Both runs are `bash .ci/run` in a clean clone with an empty HOME on 8 cores, with the deck cache, the transistor run at trtol 7 and the larger comparator in. The benches and circuits of the two commits are the same (8ee102e changes docs and the pending list only). The run on d7f7609 shared the machine with one whole-transistor settling run (`make whole-loop`) for all but its last minutes and took 180.5 CPU-minutes and 38 minutes of wall time. The run on 8ee102e had the machine to itself and took 106.5 CPU-minutes and 25 minutes. One extra ngspice was enough to make every bench of the full run about 1.7 times slower in CPU time, so the budget is judged on a run with nothing else on the machine.
+
+| CPU s in the CI run on 8ee102e | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| loop (cpu_s) | 624 | 636 | 722 |
+| loop: settling run, transistor run, ring probe, block extraction | 339, 235, none, 48 | 342, 229, 45, 18 | 410, 262, none, 48 |
+| model (cpu_s) | 160 | 192 | 198 |
+| drift (cpu_s) | 170 | 162 | 167 |
+| refspur (cpu_s) | 56 | 51 | 55 |
+
+The loop and model benches reused 3 to 6 and 0 to 3 decks of each other's at each corner. In the run on d7f7609 the loop bench took 1246 to 1418 s a corner and the model bench 267 to 359 s.
