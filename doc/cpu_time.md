@@ -140,7 +140,7 @@ A 200 ps cap in the settling run saved 6 % of its iterations at ss_hot (165966 t
 
 ## The runs of d7f7609 and 8ee102e
 
-Both runs are `bash .ci/run` in a clean clone with an empty HOME on 8 cores, with the deck cache, the transistor run at trtol 7 and the larger comparator in. The benches and circuits of the two commits are the same (8ee102e changes docs and the pending list only). The run on d7f7609 shared the machine with one whole-transistor settling run (`make whole-loop`) for all but its last minutes and took 180.5 CPU-minutes and 38 minutes of wall time. The run on 8ee102e had the machine to itself and took 106.5 CPU-minutes and 25 minutes. One extra ngspice was enough to make every bench of the full run about 1.7 times slower in CPU time, so the budget is judged on a run with nothing else on the machine.
+Both runs are `bash .ci/run` in a clean clone with an empty HOME on 8 cores, with the deck cache, the transistor run at trtol 7 and the larger comparator in. The benches and circuits of the two commits are the same (8ee102e changes docs and the pending list only). The run on d7f7609 shared the machine with one whole-transistor settling run (`make whole-loop`) for all but its last minutes and took 180.5 CPU-minutes and 38 minutes of wall time. The run on 8ee102e had the machine to itself and took 106.5 CPU-minutes and 25 minutes. With one extra ngspice beside it the same work took 1.7 times the CPU time, so we judge the budget on a run with nothing else on the machine.
 
 | CPU s in the CI run on 8ee102e | tt | ss_hot | ff_cold |
 |---|---|---|---|
