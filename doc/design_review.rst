@@ -142,7 +142,7 @@ Review of the first transistor loop
      - The whole transistor loop has only run ten cycles.
      - lock on transistors unproven
      - One whole-transistor settling run at tt outside CI, with the extracted pump.
-     - `make whole-loop` at tt with the extracted pump (Whole-transistor settling run notes): it holds lock and answers the 200 ps step, with a static error of 24.8 ps against 23.7 ps in the settling run and 24.1 ps in the model, and a step error of 17.8 %. Its frequency error over the lock window is 39.2 ppm, over the specification's 20 ppm, because the transistor ring speeds up at a fixed vtune through the run (the off band capacitors of its second stage settle slowly). Run made; the ring's slow start is open (pending, whole-loop-lock).
+     - `make whole-loop` at tt with the extracted pump and the larger comparator (Whole-transistor settling run notes, commit b4ce6fb): it holds lock and answers the 200 ps step, with a static error of 26.5 ps against 21.7 ps in the settling run and 17.6 ps in the model, and a step error of 17.9 %. Its frequency error over the lock window is 33.0 ppm (39.2 ppm in the earlier run on the first extraction), over the specification's 20 ppm, because the transistor ring speeds up at a fixed vtune through the run (the off band capacitors of its second stage settle slowly). Run made; the ring's slow start is open (pending, whole-loop-lock).
    * - L7
      - The DTC's coarse settings and the PFD's reset pulse sit near their limits at the crossings of process and temperature.
      - dtc_range and reset pulse at a crossing
