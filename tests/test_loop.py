@@ -415,15 +415,17 @@ def test_placement_measures_the_ring_only_when_asked_and_stops_only_on_a_check()
     assert "ring_lead_hz" in measured and "ring_off_table" not in measured
 
 
-def test_settling_run_measures_the_ring_only_when_given_a_table(tmp_path, monkeypatch):
-    decks = []
+class DeckStop(Exception):
+    pass
 
-    class Stop(Exception):
-        pass
+
+def stopped_runs(tmp_path, monkeypatch):
+    """Decks that the loop's runs write, each stopped before ngspice, with a corner and presets."""
+    decks = []
 
     def run(deck, folder):
         decks.append(deck.read_text())
-        raise Stop
+        raise DeckStop
 
     monkeypatch.setattr(loop, "build_image", lambda folder, presets, stand_in: folder / "loop_logic.vvp")
     monkeypatch.setattr(loop, "run_ngspice", run)
@@ -432,8 +434,13 @@ def test_settling_run_measures_the_ring_only_when_given_a_table(tmp_path, monkey
                            dtc_delay0=1e-9, dtc_step=10e-12)
     corner = blocks.Corner(name="tt", vdd=VDD, temp=27, header=tmp_path / "header.spice",
                            netlist=tmp_path / "cells.spice", folder=tmp_path)
+    return decks, corner, presets
+
+
+def test_settling_run_measures_the_ring_only_when_given_a_table(tmp_path, monkeypatch):
+    decks, corner, presets = stopped_runs(tmp_path, monkeypatch)
     for table_hz in (None, loop.TARGET_HZ):
-        with pytest.raises(Stop):
+        with pytest.raises(DeckStop):
             loop.settling_run(corner, presets, (), tmp_path / f"run{len(decks)}", table_hz)
     plain, measured = decks
     assert "vco_out" not in plain and "ring_lead_hz" not in plain
@@ -442,25 +449,10 @@ def test_settling_run_measures_the_ring_only_when_given_a_table(tmp_path, monkey
 
 
 def test_only_the_transistor_run_sets_trtol_back(tmp_path, monkeypatch):
-    decks = []
-
-    class Stop(Exception):
-        pass
-
-    def run(deck, folder):
-        decks.append(deck.read_text())
-        raise Stop
-
-    monkeypatch.setattr(loop, "build_image", lambda folder, presets, stand_in: folder / "loop_logic.vvp")
-    monkeypatch.setattr(loop, "run_ngspice", run)
-    presets = loop.Presets(band=9, coarse=1, gain=25984, bbtrim=60, vctrl=0.8, vtune=0.8, zero=0.8, trim=0.9,
-                           curve=[(0.7, 880e6), (0.9, 940e6)], kvco_hz_per_v=137e6, static_s=-5e-12, icp=50e-6,
-                           dtc_delay0=1e-9, dtc_step=10e-12)
-    corner = blocks.Corner(name="tt", vdd=VDD, temp=27, header=tmp_path / "header.spice",
-                           netlist=tmp_path / "cells.spice", folder=tmp_path)
-    with pytest.raises(Stop):
+    decks, corner, presets = stopped_runs(tmp_path, monkeypatch)
+    with pytest.raises(DeckStop):
         loop.cycle_run(corner, presets, tmp_path / "cycles")
-    with pytest.raises(Stop):
+    with pytest.raises(DeckStop):
         loop.settling_run(corner, presets, loop.SETTLING_STAND_INS, tmp_path / "settle")
     cycles, settle = decks
     lines = cycles.splitlines()
