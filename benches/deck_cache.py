@@ -23,7 +23,7 @@ def kit_root():
     return Path(value).resolve() if value else None
 
 
-def kit_stamp(path):
+def file_stamp(path):
     stat = path.stat()
     return f"{path}:{stat.st_size}:{stat.st_mtime_ns}"
 
@@ -68,7 +68,7 @@ class Netlist:
                     raise CacheError(f"{path}: the included file {name} does not exist")
                 if self.kit and self.kit in included.parents:
                     (self.top if inside is None else self.subcircuits[inside]).append(
-                        f".{match.group(1).lower()} <{kit_stamp(included)}>{match.group(3)}")
+                        f".{match.group(1).lower()} <{file_stamp(included)}>{match.group(3)}")
                 else:
                     self.read(included, seen | {path})
                 continue
@@ -121,7 +121,7 @@ def simulator_key(folder):
     binary = shutil.which("ngspice")
     if binary is None:
         raise CacheError("ngspice is not on the path")
-    parts.append(f"ngspice:{kit_stamp(Path(binary).resolve())}")
+    parts.append(f"ngspice:{file_stamp(Path(binary).resolve())}")
     folders = [Path.home(), folder]
     if os.environ.get("SPICE_USERINIT_DIR"):
         folders.append(Path(os.environ["SPICE_USERINIT_DIR"]))
@@ -149,7 +149,7 @@ def deck_key(deck):
     named = sorted({token for token in re.findall(r"(?<![\w.$])/[^\s'\"=(),]+", text) if Path(token).is_file()})
     parts = [text.replace(str(folder), "$FOLDER").replace(str(ROOT), "$ROOT")]
     kit = netlist.kit
-    parts += sorted(f"named file: {kit_stamp(Path(token)) if kit and kit in Path(token).resolve().parents else hashlib.sha256(Path(token).read_bytes()).hexdigest()}"
+    parts += sorted(f"named file: {file_stamp(Path(token)) if kit and kit in Path(token).resolve().parents else hashlib.sha256(Path(token).read_bytes()).hexdigest()}"
                     for token in named)
     parts.append(simulator_key(folder))
     return hashlib.sha256("\n".join(parts).encode()).hexdigest()
@@ -161,13 +161,11 @@ def snapshot(folder):
 
 
 def restore(entry, folder):
-    meta = json.loads((entry / "meta.json").read_text())
-    for name in meta["files"]:
+    for name in json.loads((entry / "meta.json").read_text())["files"]:
         source = entry / "files" / name
         if not source.is_file():
             raise CacheError(f"{entry}: the stored run lacks {name}")
         shutil.copyfile(source, folder / name)
-    return meta
 
 
 def cached_run(deck, run, cache=None):

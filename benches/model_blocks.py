@@ -111,20 +111,17 @@ def run_failure(text):
 def run_ngspice(deck):
     """Runs a deck in its folder, or reuses the same deck's earlier run; returns its log and CPU seconds.
 
-    A reused run counts no CPU time here, since the bench that ran it counted it.
+    A reused run counts no CPU time here, since the bench that ran it counted it. Only runs that
+    passed simulate's checks are ever kept.
     """
     try:
         cpu, reused = deck_cache.cached_run(deck, simulate)
     except deck_cache.CacheError as error:
         raise BlockError(str(error)) from None
-    text = run_text(deck.parent)
-    failure = run_failure(text)
-    if failure:
-        raise BlockError(f"ngspice failed on {deck}: {failure}")
     CPU_BY_DECK[str(deck.parent)] = cpu
     if reused:
         REUSED.append(str(deck.parent))
-    return text, cpu
+    return run_text(deck.parent), cpu
 
 
 def read_values(text, names):

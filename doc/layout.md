@@ -97,6 +97,6 @@ A layout with shared tap rings around the arrays was also tried and left the tri
 | Fault | What it does | Result |
 |---|---|---|
 | tests/faults/cp_replica_sink_on_main.patch | the second replica half of the sink array is wired to the main pump's sink node | caught by lvs, which finds the main sink at W = 66.3 um and the replica's at 22.1 um, and again by lvs on a patched copy of the present layout |
-| tests/faults/cp_comparator_inputs_swapped.patch | sense and dummy exchanged at the comparator, in the schematic and in the layout script alike, so lvs still matches | caught by cp_mismatch, 22.1 % to 43.5 % at the three corners (worst at ff_cold). On the present layout a patched copy gives 11.2 % at tt with the trim unsettled (pump bench, extracted, 2026-12-21), and the other corners have not been run |
+| tests/faults/cp_comparator_inputs_swapped.patch | sense and dummy exchanged at the comparator, in the schematic and in the layout script alike, so lvs still matches | caught by cp_mismatch, 22.1 % to 43.5 % at the three corners (worst at ff_cold). In the CI run on 8ee102e (present layout, extracted) it gave 7.7 % to 13.1 % at the three corners, worst at ff_cold. |
 
 Under the comparator fault the trim loop has positive feedback and the trim runs away (at tt from 1.03 V at the first trimmed hold to 1.29 V at the last). The pump bench still reports the mismatch of the holds, which is far above the specification's 2 %.
