@@ -25,6 +25,7 @@ CASES = (
     "integer_word", "half_word", "near_integer_word", "near_integer_18", "near_integer_19_99",
     "offset_and_jitter", "dtc_drift", "frequency_sweep", "frequency_steps", "calibration_error",
     "reset_mid_run", "reference_stop", "register_traffic", "late_reference", "gain_preset_far",
+    "ring_bypass", "move_rescale",
 )
 
 

@@ -236,7 +236,7 @@ def presets_from(parameters, lock, trim_v):
 LOGIC_INPUTS = ("rst_n", "ref_clk", "div_clk", "bb_early")
 LOGIC_OUTPUTS = ([f"p{bit}" for bit in reversed(range(4))] + [f"code{bit}" for bit in reversed(range(7))]
                  + [f"coarse{bit}" for bit in reversed(range(2))] + [f"bbtrim{bit}" for bit in reversed(range(7))]
-                 + [f"band{bit}" for bit in reversed(range(4))] + ["pump_enable", "hold", "lock"])
+                 + [f"band{bit}" for bit in reversed(range(4))] + ["pump_enable", "hold", "ring_bypass", "lock"])
 
 
 def build_image(folder, presets, stand_in):

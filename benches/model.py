@@ -13,7 +13,7 @@ import numpy as np
 
 from benches import measure
 from benches import model_blocks as blocks
-from model import continuous, discrete, noise
+from model import continuous, control, discrete, noise
 from model.parameters import Parameters
 
 F_REF = 50e6
@@ -559,10 +559,12 @@ def discrete_rows(parameters, log):
     the sweep of words, from the discrete-time path with the logic's bit-exact reference."""
     worst_lock, lock_times = discrete.lock_time_worst(parameters)
     worst_spur, levels, offsets = discrete.fractional_spurs(parameters)
+    log(f"model: the ring's bypass opens {control.BYPASS_RELEASE_CYCLES} reference cycles after reset, within "
+        "the lock times below")
     for word, seconds in zip((discrete.TYPICAL_WORD, discrete.NEAR_INTEGER_WORD), lock_times):
         log(f"model: lock from power-up at {discrete.ratio(word):.7f}: {seconds * 1e6:.2f} us")
     for word, level, offset in zip(discrete.SPUR_WORDS, levels, offsets):
-        log(f"model: worst spur at {discrete.ratio(word):.7f}: {level:.1f} dBc at {offset / 1e3:.1f} kHz")
+        log(f"model: worst spur at {discrete.ratio(word):.7f}: {level:.1f} dBc at {offset / 1e3:.3f} kHz")
     return dict(lock_time_us=worst_lock * 1e6, frac_spur_dbc=worst_spur)
 
 

@@ -14,6 +14,7 @@ NEAR_INTEGER = 1 << 14
 CALIBRATION_OFFSET = 1 << 17
 WORD_MAX = 20 << 20
 COUNT_MASK = 0x3FF
+TIMER_MASK = 0x7FF
 
 # constants of the logic
 BIAS_CYCLES = 100
@@ -21,12 +22,16 @@ SEARCH_SETTLE = 4
 SEARCH_CYCLES = 64
 COMPARE_CYCLES = 256
 RETRY_PRESET_CYCLES = 128
+PRESET_LIMIT_CYCLES = 256
 ACQUIRE_CYCLES = 200
 ACQUIRE_LIMIT = 4
+LOCK_LIMIT_CYCLES = 1024
 MAX_RETRIES = 2
+BYPASS_RELEASE_CYCLES = BIAS_CYCLES + SEARCH_CYCLES
 FAST_TRIM_UPDATES = 64
 TRIM_COUNT_LIMIT = 8
-GEAR_A_STEP, GEAR_A_MIN_UPDATES, GEAR_A_MAX_UPDATES = 64, 64, 320
+GEAR_A_FIRST_STEP, GEAR_A_FIRST_MIN_UPDATES = 192, 64
+GEAR_A_STEP, GEAR_A_MIN_UPDATES, GEAR_A_MAX_UPDATES = 64, 32, 320
 GEAR_A_WINDOW, GEAR_A_SHARE = 32, 12
 GEAR_B_STEP, GEAR_B_UPDATES, GEAR_B_SHARE = 16, 128, 32
 MAX_RESTARTS = 3
@@ -36,7 +41,10 @@ DRIFT_LOW = 72 << 8
 DRIFT_HIGH = 120 << 8
 MAX_COARSE_MOVES = 3
 CLAMP_ERROR_UPDATES = 1024
-MOVE_CYCLES = 150
+CLAMP_MOVE_UPDATES = 4
+MOVE_CYCLES = 120
+SCALE_STEPS = 9
+TRACK_COARSE_STEP, TRACK_COARSE_UPDATES = 16, 8
 LOCK_WINDOW = 256
 LOCK_TOLERANCE = 1
 LOSS_LIMIT = 2
@@ -60,6 +68,7 @@ STATE_NAMES = ("OFF", "BIAS", "SEARCH", "COMPARE", "PRESET", "ACQUIRE", "CAL", "
 HOLD_STATES = (OFF, BIAS, SEARCH, COMPARE, PRESET)
 CALIBRATION_WORD_STATES = (PRESET, ACQUIRE, CAL)
 TRACKING_STATES = (LOCKWAIT, LOCKED)
+CLOSED_STATES = (ACQUIRE, CAL, MOVE, LOCKWAIT)
 
 # register map
 FREQ, CTRL, STATUS, GAIN = range(4)
@@ -159,6 +168,17 @@ def preset_gain(value):
     return min(G_MAX, max(G_MIN, value << 8))
 
 
+def rescaled_gain(gain, integer, fraction):
+    """G at the move from a near-integer word's calibration word to the requested word (N, F):
+    G W_cal / W, with W_cal - W = +-2^17, so G +- round(G 2^17 / W), inside G_MIN and G_MAX."""
+    word = (integer << 20) + fraction
+    return _step_gain(gain, ((gain << 18) // word + 1) >> 1, word + CALIBRATION_OFFSET <= WORD_MAX)
+
+
+def _step_gain(gain, delta, up):
+    return min(gain + delta, G_MAX) if up else max(gain - delta, G_MIN)
+
+
 @dataclass(frozen=True)
 class Settings:
     integer: int = RESET_INTEGER
@@ -173,6 +193,7 @@ class Settings:
     bbtrim_override: int = 0
     bbtrim_value: int = 0
     freq_written: int = 0
+    move: int = 0
     preset: int = 0
 
 
@@ -226,6 +247,8 @@ class RefDomain:
         self.loss_of_lock = 0
         self.search_fail = 0
         self.freq_written = 0
+        self.ring_bypass = 1
+        self.bypass_timer = 0
         self.search = Search()
         self.detector = LockDetector()
         self.count_sync = [0, 0]
@@ -271,6 +294,7 @@ class DivDomain:
         self.coarse_moves = 0
         self.restarts = 0
         self.gear_b = 0
+        self.second_pass = 0
         self.gear_count = 0
         self.gear_b_raises = 0
         self.directions = 0
@@ -278,6 +302,12 @@ class DivDomain:
         self.low_age = SINCE_SATURATED
         self.high_age = SINCE_SATURATED
         self.clamp_run = 0
+        self.moving_previous = 0
+        self.scaling = 0
+        self.scale_count = 0
+        self.scale_remainder = 0
+        self.scale_quotient = 0
+        self.coarse_updates = 0
         self.schedule_done = 0
         self.cal_done = 0
         self.cal_error = 0
@@ -420,7 +450,8 @@ class Control:
                         cal_enable=ref.field(1, 1), lms_step=ref.field(2, 2), coarse_override=ref.field(9, 1),
                         coarse_value=ref.field(10, 2), gain_preset=ref.field(12, 8),
                         bbtrim_override=ref.field(20, 1), bbtrim_value=ref.field(21, 7),
-                        freq_written=ref.freq_written, preset=int(ref.state == PRESET))
+                        freq_written=ref.freq_written, move=int(ref.state == MOVE),
+                        preset=int(ref.state == PRESET))
 
     def _sequence(self, count, schedule_synced, word_sent, delivered, loss_event, freq_write):
         ref = self.ref
@@ -449,15 +480,21 @@ class Control:
         loss = checking and (abs(lock_offset) >= LOSS_LIMIT
                              or (lock_offset != 0 and detector.slip_count == SLIP_CYCLES - 1))
 
+        # a loss in lock, and a drift or a lock window that never holds before lock
+        lost = checking and (loss or loss_event)
+        timed_out = state == LOCKWAIT and not window_pass and ref.timer >= LOCK_LIMIT_CYCLES - 1
+        retry = state in CLOSED_STATES and (drift or timed_out)
+
         # next state
-        next_state, timer = state, (ref.timer + 1) & 0xFF
+        next_state, timer = state, (ref.timer + 1) & TIMER_MASK
         retries = ref.retries
         search_start = band_load = close = window_begin = False
         band_step = 0
         lock_set = lock_clear = fail_set = False
         if not enable:
             next_state, timer = OFF, 0
-        elif restart or (state == BIAS and ref.timer == BIAS_CYCLES - 1):
+        elif restart or lost or (state == BIAS and ref.timer == BIAS_CYCLES - 1):
+            lock_clear = lost
             timer, retries = 0, 0
             if band_override:
                 band_load = True
@@ -465,6 +502,13 @@ class Control:
             else:
                 search_start = True
                 next_state = SEARCH
+        elif retry and ref.retries == MAX_RETRIES:
+            next_state, fail_set = FAIL, True
+        elif retry:
+            # the band steps in the drift's direction, and stays after a timeout with D at zero
+            retries = ref.retries + 1
+            band_step = (difference > 0) - (difference < 0)
+            next_state, timer = PRESET, 0
         elif state == OFF:
             next_state, timer = BIAS, 0
         elif state == SEARCH:
@@ -477,18 +521,12 @@ class Control:
                 next_state, timer = PRESET, 0
         elif state == PRESET:
             # vctrl's 128 cycles after a band retry, then the settings that carry the presets
-            if ref.retries == 0 or ref.timer == RETRY_PRESET_CYCLES - 1:
-                timer = ref.timer
-                if delivered:
-                    next_state, timer, close = ACQUIRE, 0, True
-        elif state == ACQUIRE:
-            if drift and ref.retries == MAX_RETRIES:
+            if (ref.retries == 0 or ref.timer >= RETRY_PRESET_CYCLES - 1) and delivered:
+                next_state, timer, close = ACQUIRE, 0, True
+            elif ref.timer == PRESET_LIMIT_CYCLES - 1:
                 next_state, fail_set = FAIL, True
-            elif drift:
-                retries = ref.retries + 1
-                band_step = 1 if difference > 0 else -1
-                next_state, timer = PRESET, 0
-            elif ref.timer == ACQUIRE_CYCLES - 1:
+        elif state == ACQUIRE:
+            if ref.timer == ACQUIRE_CYCLES - 1:
                 next_state = CAL
         elif state == CAL:
             if schedule_synced:
@@ -499,12 +537,10 @@ class Control:
             if not word_sent:
                 timer = ref.timer
             elif ref.timer == MOVE_CYCLES - 1:
-                next_state, window_begin = LOCKWAIT, True
+                next_state, timer, window_begin = LOCKWAIT, 0, True
         elif state == LOCKWAIT:
             if window_pass and not loss_event:
                 next_state, lock_set = LOCKED, True
-        elif state == LOCKED:
-            lock_clear = loss
 
         # band register and search counters
         self._search_edge(count, window, step_end, result_next, search_start, band_load, band_step)
@@ -535,11 +571,15 @@ class Control:
             ref.lock = 0
         elif lock_set:
             ref.lock = 1
+        if ref.ring_bypass:
+            if ref.bypass_timer == BYPASS_RELEASE_CYCLES - 1:
+                ref.ring_bypass = 0
+            ref.bypass_timer = (ref.bypass_timer + 1) & 0xFF
         if freq_write:
             ref.loss_of_lock = 0
             ref.search_fail = 0
         else:
-            if lock_clear or (loss_event and checking):
+            if lost:
                 ref.loss_of_lock = 1
             if fail_set:
                 ref.search_fail = 1
@@ -617,8 +657,8 @@ class Control:
 
         # calibration, offset loop and modulator on the registers before this edge
         settings = div.settings
-        start, update = self._calibrate(settings, bb_early, calibrate, track)
-        self._offset_loop(settings, bb_early, start, update)
+        start, update, fast_start = self._calibrate(settings, bb_early, calibrate, track)
+        self._offset_loop(settings, bb_early, start, update, fast_start)
         div.cal_previous = calibrate
         div.judged_previous = div.judged
         div.judged = div.accumulator
@@ -673,9 +713,9 @@ class Control:
 
         # sign-LMS step and clamps
         if tracking:
-            step = 1 << settings.lms_step
+            step = TRACK_COARSE_STEP if div.coarse_updates else 1 << settings.lms_step
         else:
-            step = GEAR_B_STEP if div.gear_b else GEAR_A_STEP
+            step = GEAR_B_STEP if div.gear_b else GEAR_A_STEP if div.second_pass else GEAR_A_FIRST_STEP
         rise = 1 if bb_early == sign else 0
         total = div.gain + step if rise else div.gain - step
         over, under = total > G_MAX, total < G_MIN
@@ -697,10 +737,11 @@ class Control:
 
         # coarse moves, on a clamp or outside the drift window after a converged gear B
         moves_left = div.coarse_moves != MAX_COARSE_MOVES
-        clamp_move = (calibrating and enabled and moves_left
+        clamp_move = (calibrating and enabled and moves_left and div.clamp_run >= CLAMP_MOVE_UPDATES - 1
                       and ((over and div.coarse != 3) or (under and div.coarse != 0)))
         gear_a = counted and not clamp_move and not div.gear_b
-        gear_a_done = gear_a and count >= GEAR_A_MIN_UPDATES and (fraction_zero or window_balanced)
+        minimum = GEAR_A_MIN_UPDATES if div.second_pass else GEAR_A_FIRST_MIN_UPDATES
+        gear_a_done = gear_a and count >= minimum and (fraction_zero or window_balanced)
         gear_a_stuck = gear_a and not gear_a_done and count == GEAR_A_MAX_UPDATES
         gear_b_done = counted and not clamp_move and div.gear_b and count == GEAR_B_UPDATES
         converged = gear_b_done and (fraction_zero or gear_b_balanced)
@@ -716,13 +757,16 @@ class Control:
         at_clamp = gain_next in (G_MIN, G_MAX)
         clamp_run = min(div.clamp_run + 1, CLAMP_ERROR_UPDATES) if at_clamp else 0
 
+        fast_start = gear_a_done and not div.second_pass and not settings.bbtrim_override
         if start:
             div.coarse_moves = div.restarts = 0
             div.gear_b = div.gear_count = div.gear_b_raises = 0
+            div.second_pass = 0
             div.low_age = div.high_age = SINCE_SATURATED
             div.clamp_run = 0
             div.schedule_done = 0 if settings.cal_enable else 1
             div.cal_done = 0
+            div.coarse_updates = 0
         else:
             if not calibrate:
                 div.schedule_done = 0
@@ -737,9 +781,10 @@ class Control:
                     div.coarse_moves += 1
                 else:
                     div.restarts += 1
-                div.gear_b = div.gear_count = div.gear_b_raises = 0
+                div.second_pass = div.gear_b = div.gear_count = div.gear_b_raises = 0
             elif gear_a_done:
-                div.gear_b = 1
+                div.gear_b = div.second_pass
+                div.second_pass = 1
                 div.gear_count = div.gear_b_raises = 0
             elif counted:
                 div.gear_count = count
@@ -752,6 +797,10 @@ class Control:
                 div.clamp_run = clamp_run
                 if clamp_run == CLAMP_ERROR_UPDATES:
                     div.cal_error = 1
+            if enabled and tracking and div.coarse_updates:
+                div.coarse_updates -= 1
+
+        self._rescale(settings)
 
         # presets, ahead of any update at the same edge
         if settings.preset:
@@ -762,13 +811,36 @@ class Control:
         # A FREQ write holds the flags at zero until the next calibration starts.
         if settings.freq_written:
             div.cal_done = div.cal_error = div.clamp_run = 0
-        return start, update
+        return start, update, fast_start
 
-    def _offset_loop(self, settings, bb_early, start, update):
+    def _rescale(self, settings):
+        """The move's rescaling of G: nine div_clk edges of a restoring division after the move flag
+        is first held, then G moves by half of one more than the quotient, as the RTL computes it."""
+        div = self.div
+        word = (settings.integer << 20) + settings.fraction
+        moving_before, div.moving_previous = div.moving_previous, settings.move
+        if settings.move and not moving_before and settings.cal_enable:
+            div.scaling, div.scale_count = 1, 0
+            div.scale_remainder, div.scale_quotient = div.gain << 9, 0
+        elif div.scaling and not settings.move:
+            div.scaling = 0
+        elif div.scaling:
+            doubled = div.scale_remainder << 1
+            bit = 1 if doubled >= word else 0
+            quotient = div.scale_quotient << 1 | bit
+            if div.scale_count == SCALE_STEPS - 1:
+                div.scaling = 0
+                div.gain = _step_gain(div.gain, (quotient + 1) >> 1, word + CALIBRATION_OFFSET <= WORD_MAX)
+                div.coarse_updates = TRACK_COARSE_UPDATES
+            div.scale_count += 1
+            div.scale_remainder = doubled - word if bit else doubled
+            div.scale_quotient = quotient & 0xFF
+
+    def _offset_loop(self, settings, bb_early, start, update, fast_start):
         div = self.div
         if start:
             div.bbtrim = settings.bbtrim_value if settings.bbtrim_override else RESET_BBTRIM
-            div.fast_updates = div.trim_count = 0
+            div.fast_updates, div.trim_count = FAST_TRIM_UPDATES, 0
         elif settings.bbtrim_override:
             div.bbtrim = settings.bbtrim_value
         elif update:
@@ -782,6 +854,8 @@ class Control:
                 elif count == -TRIM_COUNT_LIMIT:
                     div.bbtrim, count = _clamp(div.bbtrim + 1, 0, 127), 0
                 div.trim_count = count
+        if fast_start:
+            div.fast_updates = 0
 
     # outputs
 
@@ -795,6 +869,7 @@ class Control:
             "band": ref.band,
             "pump_enable": 0 if ref.state in HOLD_STATES else 1,
             "hold": 1 if ref.state in HOLD_STATES else 0,
+            "ring_bypass": ref.ring_bypass,
             "lock": ref.lock & (div.ref_lost ^ 1),
         }
 

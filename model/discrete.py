@@ -4,23 +4,34 @@ import math
 
 import numpy as np
 
-from model import control
+from model import continuous, control
 from model.control import Control
 from model.plant import DIV_RISE, REF_RISE, Plant
 
 TYPICAL_WORD = (18, 1 << 18)
 NEAR_INTEGER_WORD = (18, 1)
 
-# Spur sweep: fractions j * 2^20 / SPUR_RECORD, so that every word's pattern repeats within one
-# record and its spurs fall on whole bins. j = 3 and SPUR_RECORD - 3 are near-integer words.
+# Spur sweep. Fractions j * 2^20 / SPUR_RECORD repeat within one record, so their spurs fall on
+# whole bins: the ten first words, 3/4096 above and below every integer from 16 to 20, and two
+# near 1/2. The words 2^-20 from an integer repeat only every 2^20 cycles (21 ms), and are
+# measured from one whole period of the DTC's residual (slow_word_spur).
 SPUR_RECORD = 4096
+RECORD_STEP = control.FULL_SCALE // SPUR_RECORD
 SPUR_WORDS = (
-    (16, 3 * 256), (16, 1365 * 256), (17, 61 * 256), (17, 2048 * 256),
-    (18, 1024 * 256), (18, 2731 * 256), (19, 200 * 256), (19, 3500 * 256),
-    (19, (SPUR_RECORD - 3) * 256), (16, (SPUR_RECORD - 61) * 256),
+    (16, 3 * RECORD_STEP), (16, 1365 * RECORD_STEP), (17, 61 * RECORD_STEP), (17, 2048 * RECORD_STEP),
+    (18, 1024 * RECORD_STEP), (18, 2731 * RECORD_STEP), (19, 200 * RECORD_STEP), (19, 3500 * RECORD_STEP),
+    (19, (SPUR_RECORD - 3) * RECORD_STEP), (16, (SPUR_RECORD - 61) * RECORD_STEP),
+    (17, 3 * RECORD_STEP), (18, 3 * RECORD_STEP), (19, 3 * RECORD_STEP),
+    (16, (SPUR_RECORD - 3) * RECORD_STEP), (17, (SPUR_RECORD - 3) * RECORD_STEP),
+    (18, (SPUR_RECORD - 3) * RECORD_STEP),
+    (16, 2045 * RECORD_STEP), (18, 2051 * RECORD_STEP),
+    (16, 1), (17, 1), (18, 1), (19, 1), (19, control.FULL_SCALE - 1),
 )
 # Bins below this hold the window's own leakage of the mean and of any slow settling.
 FIRST_SPUR_BIN = 3
+# The loop's own record of a slow word must follow the DTC's residual at its accumulator values
+# within this, rms, for the whole period's residual to stand for the output.
+STATIC_AGREEMENT_S = 1e-12
 
 
 class LoopError(RuntimeError):
@@ -48,6 +59,8 @@ class Loop:
         self.writes = []
         self.ref_edges = 0
         self.lock_times = []
+        # the accumulator after the add at each divider edge, in step with plant.div_times
+        self.accumulators = []
 
     def write(self, address, data):
         """A register write at the next ref_clk edge (queued behind earlier ones, one an edge)."""
@@ -65,6 +78,7 @@ class Loop:
                 self.lock_times.append(event.time)
         elif event.kind == DIV_RISE:
             logic.clock(div=True, bb_early=plant.bb_early)
+            self.accumulators.append(logic.div.accumulator)
         plant.drive(logic.outputs())
         return event
 
@@ -150,9 +164,72 @@ def output_errors(plant, word, first, count):
     return errors - errors.mean()
 
 
+def pattern_period(fraction):
+    """Reference cycles in which the modulator's pattern at this fraction repeats."""
+    return control.FULL_SCALE // math.gcd(fraction, control.FULL_SCALE)
+
+
+def static_errors(plant, word, coarse, gain, accumulators):
+    """The DTC's residual at each accumulator value: the delay of the code that G and the value
+    give, less (1 - a) output periods, mean removed. Where the loop follows the pattern, this is the
+    timing error of the divider edge after the one whose add left the value."""
+    values = np.asarray(accumulators, dtype=np.int64)
+    codes = np.minimum((gain * (control.FULL_SCALE - values) + (1 << 27)) >> 28, 127)
+    delays = plant.dtc_delay[coarse]
+    delays = delays[0] + plant.dtc_gain_scale * (delays[codes] - delays[0])
+    period = 1 / (plant.parameters.f_ref_hz * ratio(word))
+    errors = delays - (1 - values / control.FULL_SCALE) * period
+    return errors - errors.mean()
+
+
+def closed_loop_response(parameters, band, vtune, word):
+    """|H(f)| from the reference's phase to the output's, at the lock point, from the filter's ladder
+    and the ring's gain there."""
+    icp = (parameters.icp_up_a + parameters.icp_dn_a) / 2
+    kvco = parameters.kvco_hz_per_v(band, vtune)
+    transimpedance = continuous.ladder(parameters.r1_ohm, parameters.c1_f, parameters.c2_f,
+                                       parameters.r3_ohm, parameters.c3_f)
+
+    def response(frequency_hz):
+        gain = continuous.open_loop_gain(frequency_hz, icp, kvco, ratio(word), transimpedance, parameters.f_ref_hz)
+        return np.abs(gain / (1 + gain))
+    return response
+
+
+def slow_word_spur(loop, word, first, record):
+    """Worst spur and offset of a word whose pattern outlasts the record, from one whole period.
+
+    A pattern this slow lies almost wholly inside the loop's bandwidth, where the output follows the
+    DTC's residual, so we take the residual at every accumulator value of a period from the coarse
+    setting and G that the loop holds, shape it by the closed loop, and read its spurs coherently.
+    The loop's own record must first agree with the residual at the same accumulator values.
+    """
+    plant, logic = loop.plant, loop.control
+    integer, fraction = word
+    coarse, gain = logic.div.coarse, logic.div.gain
+    if len(loop.accumulators) != len(plant.div_times):
+        raise LoopError("the accumulator record is out of step with the divider edges")
+    measured = output_errors(plant, word, first, record)
+    expected = static_errors(plant, word, coarse, gain, loop.accumulators[first - 1:first - 1 + record])
+    disagreement = float(np.sqrt(np.mean((measured - expected) ** 2)))
+    if not disagreement <= STATIC_AGREEMENT_S:
+        raise LoopError(f"word {word}: the loop's record is {disagreement * 1e12:.2f} ps rms from the DTC's "
+                        f"residual, over the {STATIC_AGREEMENT_S * 1e12:g} ps that the whole-period figure needs")
+    values = (loop.accumulators[-1] + fraction * np.arange(pattern_period(fraction), dtype=np.int64)) \
+        % control.FULL_SCALE
+    levels, offsets = spur_spectrum(static_errors(plant, word, coarse, gain, values),
+                                    plant.parameters.f_ref_hz, plant.parameters.f_ref_hz * ratio(word))
+    response = closed_loop_response(plant.parameters, plant.band, plant.vtune, word)
+    with np.errstate(divide="ignore"):
+        levels = levels[1:] + 20 * np.log10(response(offsets[1:]))
+    index = int(np.argmax(levels))
+    return float(levels[index]), float(offsets[1:][index])
+
+
 def fractional_spur(parameters, word, seed=1, settle_cycles=600, record=SPUR_RECORD, cycle_limit=4000,
                     tables=None):
-    """Worst spur (dBc) and its offset (Hz) of one word, measured over record divider edges after lock."""
+    """Worst spur (dBc) and its offset (Hz) of one word, measured over record divider edges after lock,
+    or over one whole period of the DTC's residual when the word's pattern outlasts the record."""
     loop = start(parameters, word, seed, tables)
     loop.run_until_locked(cycle_limit)
     loop.run_cycles(settle_cycles)
@@ -160,6 +237,8 @@ def fractional_spur(parameters, word, seed=1, settle_cycles=600, record=SPUR_REC
     loop.run_cycles(record + 2)
     if not loop.control.ref.lock:
         raise LoopError(f"word {word}: lock lost during the spur record")
+    if pattern_period(word[1]) > record:
+        return slow_word_spur(loop, word, first, record)
     errors = output_errors(loop.plant, word, first, record)
     return worst_spur(errors, parameters.f_ref_hz, parameters.f_ref_hz * ratio(word))
 

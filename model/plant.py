@@ -177,6 +177,7 @@ class Plant:
         self.band = 0
         self.pump_enable = 0
         self.hold = 1
+        self.ring_bypass = 1
 
         # divider
         self.divider_target = None
@@ -208,7 +209,17 @@ class Plant:
     # logic side
 
     def drive(self, outputs):
-        """Outputs of the logic just after the last edge: p, code, coarse, bbtrim, band, pump_enable, hold."""
+        """Outputs of the logic just after the last edge: p, code, coarse, bbtrim, band, pump_enable, hold
+        and ring_bypass.
+
+        The band curves are the ring's with its fixed share settled, which the gate filter's bypass
+        gives from the bias's start and the filter holds once the bypass opens. A bypass that opens
+        before the bias is up would leave the filter short of that, so the plant refuses it.
+        """
+        bypass = int(outputs.get("ring_bypass", self.ring_bypass))
+        if self.ring_bypass and not bypass and not self.bias_up:
+            raise RuntimeError(f"plant: the ring's bypass opened at {self.time * 1e6:.2f} us, before the bias was up")
+        self.ring_bypass = bypass
         self.code = int(outputs["code"])
         self.coarse = int(outputs["coarse"])
         self.bbtrim = int(outputs["bbtrim"])

@@ -4,9 +4,11 @@
 // calibration flags. coarse and G take their presets while the sequencer holds the loop open in
 // PRESET, and calibration starts from them. Each update pairs bb_early with the accumulator value
 // that set the judged reference edge's code, which is the one held one edge before the present
-// register. After the offset loop's fast phase, gear A runs until its recent updates go both ways
-// and gear B for a fixed count, and a gear B that leans one way restarts the schedule. G then
-// tracks the DTC at a smaller step.
+// register. Gear A runs until its recent updates go both ways, first at half a code, then again at
+// a quarter after the offset loop's fast phase, and gear B runs for a fixed count. A gear B that
+// leans one way restarts the schedule. G then tracks the DTC at a smaller step. A near-integer word's G is calibrated 1/8 away, so at the move
+// to the requested word a short division rescales it to the requested word's period, and the
+// first tracking updates after the move take a coarser step.
 module rawtide_cal (
     input  logic        div_clk,
     input  logic        rst_n,
@@ -22,6 +24,7 @@ module rawtide_cal (
     input  logic [1:0]  coarse_value,
     input  logic [7:0]  gain_preset,
     input  logic        preset,
+    input  logic        moving,
     input  logic        clear_flags,
     input  logic [19:0] accumulator,
     input  logic        bb_early,
@@ -29,6 +32,7 @@ module rawtide_cal (
     output logic [15:0] gain,
     output logic [1:0]  coarse,
     output logic        start,
+    output logic        fast_start,
     output logic        update,
     output logic        schedule_done,
     output logic        cal_done,
@@ -43,8 +47,10 @@ module rawtide_cal (
     localparam logic [15:0] G_MAX       = 16'h7FFF;
     localparam logic [15:0] WINDOW_LOW  = 16'h4800;
     localparam logic [15:0] WINDOW_HIGH = 16'h7800;
+    localparam logic [15:0] GEAR_A_FIRST_STEP = 16'd192;
+    localparam logic [8:0]  GEAR_A_FIRST_MIN_UPDATES = 9'd64;
     localparam logic [15:0] GEAR_A_STEP = 16'd64;
-    localparam logic [8:0]  GEAR_A_MIN_UPDATES = 9'd64;
+    localparam logic [8:0]  GEAR_A_MIN_UPDATES = 9'd32;
     localparam logic [8:0]  GEAR_A_MAX_UPDATES = 9'd320;
     localparam logic [5:0]  GEAR_A_WINDOW = 6'd32;
     localparam logic [5:0]  GEAR_A_SHARE = 6'd12;
@@ -54,7 +60,13 @@ module rawtide_cal (
     localparam logic [1:0]  MAX_COARSE_MOVES = 2'd3;
     localparam logic [1:0]  MAX_RESTARTS = 2'd3;
     localparam logic [10:0] CLAMP_ERROR_UPDATES = 11'd1024;
+    localparam logic [10:0] CLAMP_MOVE_UPDATES = 11'd4;
     localparam logic [7:0]  AGE_LIMIT = 8'd255;
+    localparam logic [25:0] WORD_TOP = {1'b0, 5'd20, 20'd0};
+    localparam logic [25:0] EIGHTH = 26'h2_0000;
+    localparam logic [3:0]  SCALE_STEPS = 4'd9;
+    localparam logic [15:0] TRACK_COARSE_STEP = 16'd16;
+    localparam logic [3:0]  TRACK_COARSE_UPDATES = 4'd8;
 
     // integer preset to Q8.8, inside the clamps
     function automatic logic [15:0] preset_gain(input logic [7:0] value);
@@ -78,6 +90,7 @@ module rawtide_cal (
     logic [7:0]  high_age_next;
     logic [1:0]  moves;
     logic [1:0]  restarts;
+    logic        second_pass;
     logic        gear_b;
     logic [8:0]  gear_count;
     logic [31:0] directions;
@@ -85,6 +98,12 @@ module rawtide_cal (
     logic [7:0]  gear_b_raises;
     logic [10:0] clamp_run;
     logic [10:0] clamp_run_next;
+    logic        moving_previous;
+    logic        scaling;
+    logic [3:0]  scale_count;
+    logic [24:0] scale_remainder;
+    logic [7:0]  scale_quotient;
+    logic [3:0]  coarse_updates;
 
     logic        sign;
     logic        jump;
@@ -128,6 +147,16 @@ module rawtide_cal (
     logic [1:0]  coarse_preset;
     logic [7:0]  table_gain;
     logic [15:0] gain_loaded;
+    logic [24:0] word;
+    logic        scale_start;
+    logic        scale_end;
+    logic [25:0] doubled;
+    logic        quotient_bit;
+    logic [8:0]  quotient;
+    logic [9:0]  delta;
+    logic        scale_up;
+    logic [16:0] rescaled_sum;
+    logic [15:0] rescaled;
 
     // modes
     assign start       = calibrate && !calibrate_previous;
@@ -156,7 +185,8 @@ module rawtide_cal (
     assign counted = calibrating && cal_enable && !trim_fast && (enabled || fraction_zero);
 
     // sign-LMS step and clamps
-    assign step = tracking ? (16'd1 << lms_step) : gear_b ? GEAR_B_STEP : GEAR_A_STEP;
+    assign step = !tracking ? (gear_b ? GEAR_B_STEP : second_pass ? GEAR_A_STEP : GEAR_A_FIRST_STEP)
+                : (coarse_updates != 4'd0) ? TRACK_COARSE_STEP : (16'd1 << lms_step);
 
     assign rise    = (bb_early == sign);
     assign raised  = {1'b0, gain} + {1'b0, step};
@@ -182,12 +212,17 @@ module rawtide_cal (
                                 && (gear_b_raises_next <= GEAR_B_UPDATES[7:0] - GEAR_B_SHARE);
 
     // gear ends, coarse moves and restarts
+    // A clamp moves coarse only when G has also sat at a clamp through the three enabled updates
+    // before it, so that one update that goes the wrong way from a preset at G_MIN moves nothing.
     assign clamp_move = calibrating && enabled && (moves != MAX_COARSE_MOVES)
+                        && (clamp_run >= CLAMP_MOVE_UPDATES - 11'd1)
                         && ((over && coarse != 2'd3) || (under && coarse != 2'd0));
 
     assign gear_a       = counted && !clamp_move && !gear_b;
-    assign gear_a_done  = gear_a && (count_next >= GEAR_A_MIN_UPDATES) && (fraction_zero || window_balanced);
+    assign gear_a_done  = gear_a && (count_next >= (second_pass ? GEAR_A_MIN_UPDATES : GEAR_A_FIRST_MIN_UPDATES))
+                          && (fraction_zero || window_balanced);
     assign gear_a_stuck = gear_a && !gear_a_done && (count_next == GEAR_A_MAX_UPDATES);
+    assign fast_start   = gear_a_done && !second_pass;
     assign gear_b_done  = counted && !clamp_move && gear_b && (count_next == GEAR_B_UPDATES);
     assign converged    = gear_b_done && (fraction_zero || gear_b_balanced);
     assign restart      = (gear_a_stuck || (gear_b_done && !converged)) && (restarts != MAX_RESTARTS);
@@ -204,6 +239,21 @@ module rawtide_cal (
     assign gain_moved   = preset_gain(GAIN_TABLE[(coarse_moved * 5 + column) * 8 +: 8]);
     assign gain_next    = move ? gain_moved : gain_after;
 
+    // Rescaling at the move. The calibration word is 1/8 above the requested word W (below, when
+    // that would pass 20), so G W_cal / W = G +- G 2^17 / W. Nine steps of a restoring division of
+    // G 2^18 by W give its quotient, and half of one more than that is G 2^17 / W rounded.
+    assign word         = {ratio_integer, ratio_fraction};
+    assign scale_start  = moving && !moving_previous && cal_enable;
+    assign scale_end    = scaling && moving && (scale_count == SCALE_STEPS - 4'd1);
+    assign doubled      = {scale_remainder, 1'b0};
+    assign quotient_bit = (doubled >= {1'b0, word});
+    assign quotient     = {scale_quotient, quotient_bit};
+    assign delta        = ({1'b0, quotient} + 10'd1) >> 1;
+    assign scale_up     = ({1'b0, word} + EIGHTH <= WORD_TOP);
+    assign rescaled_sum = scale_up ? {1'b0, gain} + {7'd0, delta} : {1'b0, gain} - {7'd0, delta};
+    assign rescaled     = (scale_up && rescaled_sum > {1'b0, G_MAX}) ? G_MAX
+                        : (!scale_up && rescaled_sum < {1'b0, G_MIN}) ? G_MIN : rescaled_sum[15:0];
+
     // clamp run for cal_error
     assign clamp_run_next = (gain_next == G_MIN || gain_next == G_MAX)
                             ? ((clamp_run == CLAMP_ERROR_UPDATES) ? clamp_run : clamp_run + 11'd1)
@@ -212,12 +262,19 @@ module rawtide_cal (
     always_ff @(posedge div_clk or negedge rst_n) begin
         if (!rst_n) begin
             calibrate_previous <= 1'b0;
+            moving_previous    <= 1'b0;
+            scaling            <= 1'b0;
+            scale_count        <= '0;
+            scale_remainder    <= '0;
+            scale_quotient     <= '0;
+            coarse_updates     <= '0;
             judged             <= '0;
             judged_previous    <= '0;
             gain               <= GAIN_RESET;
             coarse             <= COARSE_RESET;
             moves              <= '0;
             restarts           <= '0;
+            second_pass        <= 1'b0;
             gear_b             <= 1'b0;
             gear_count         <= '0;
             directions         <= '0;
@@ -231,20 +288,23 @@ module rawtide_cal (
             cal_error          <= 1'b0;
         end else begin
             calibrate_previous <= calibrate;
+            moving_previous    <= moving;
             judged             <= accumulator;
             judged_previous    <= judged;
 
             if (start) begin
-                moves         <= '0;
-                restarts      <= '0;
-                gear_b        <= 1'b0;
-                gear_count    <= '0;
-                gear_b_raises <= '0;
-                low_age       <= AGE_LIMIT;
-                high_age      <= AGE_LIMIT;
-                clamp_run     <= '0;
-                schedule_done <= !cal_enable;
-                cal_done      <= 1'b0;
+                moves          <= '0;
+                restarts       <= '0;
+                second_pass    <= 1'b0;
+                gear_b         <= 1'b0;
+                gear_count     <= '0;
+                gear_b_raises  <= '0;
+                low_age        <= AGE_LIMIT;
+                high_age       <= AGE_LIMIT;
+                clamp_run      <= '0;
+                schedule_done  <= !cal_enable;
+                cal_done       <= 1'b0;
+                coarse_updates <= '0;
             end else begin
                 if (!calibrate) begin
                     schedule_done <= 1'b0;
@@ -266,11 +326,13 @@ module rawtide_cal (
                     restarts <= restarts + 2'd1;
                 end
                 if (move || restart) begin
+                    second_pass   <= 1'b0;
                     gear_b        <= 1'b0;
                     gear_count    <= '0;
                     gear_b_raises <= '0;
                 end else if (gear_a_done) begin
-                    gear_b        <= 1'b1;
+                    second_pass   <= 1'b1;
+                    gear_b        <= second_pass;
                     gear_count    <= '0;
                     gear_b_raises <= '0;
                 end else if (counted) begin
@@ -289,6 +351,29 @@ module rawtide_cal (
                     if (clamp_run_next == CLAMP_ERROR_UPDATES) begin
                         cal_error <= 1'b1;
                     end
+                end
+
+                if (enabled && tracking && coarse_updates != 4'd0) begin
+                    coarse_updates <= coarse_updates - 4'd1;
+                end
+            end
+
+            // rescaling, dropped when the sequencer leaves MOVE first
+            if (scale_start) begin
+                scaling         <= 1'b1;
+                scale_count     <= '0;
+                scale_remainder <= {gain, 9'd0};
+                scale_quotient  <= '0;
+            end else if (scaling && !moving) begin
+                scaling <= 1'b0;
+            end else if (scaling) begin
+                scale_count     <= scale_count + 4'd1;
+                scale_remainder <= quotient_bit ? 25'(doubled - {1'b0, word}) : doubled[24:0];
+                scale_quotient  <= quotient[7:0];
+                if (scale_end) begin
+                    scaling        <= 1'b0;
+                    gain           <= rescaled;
+                    coarse_updates <= TRACK_COARSE_UPDATES;
                 end
             end
 

@@ -21,12 +21,13 @@ module rawtide_ctrl (
     output logic [3:0]  band,
     output logic        pump_enable,
     output logic        hold,
+    output logic        ring_bypass,
     output logic        lock
 );
 
-    localparam int SETTINGS_WIDTH = 54;
+    localparam int SETTINGS_WIDTH = 55;
     localparam logic [SETTINGS_WIDTH-1:0] SETTINGS_RESET = {
-        5'd18, 20'h4_0000, 1'b0, 4'd8, 1'b1, 2'd2, 1'b0, 2'd0, 8'd0, 1'b0, 7'd0, 1'b0, 1'b0
+        5'd18, 20'h4_0000, 1'b0, 4'd8, 1'b1, 2'd2, 1'b0, 2'd0, 8'd0, 1'b0, 7'd0, 1'b0, 1'b0, 1'b0
     };
     localparam int SNAPSHOT_WIDTH = 27;
     localparam logic [3:0] SEARCH = 4'd2;
@@ -34,6 +35,7 @@ module rawtide_ctrl (
     localparam logic [3:0] PRESET = 4'd4;
     localparam logic [3:0] ACQUIRE = 4'd5;
     localparam logic [3:0] CAL = 4'd6;
+    localparam logic [3:0] MOVE = 4'd7;
     localparam logic [3:0] LOCKWAIT = 4'd8;
     localparam logic [3:0] LOCKED = 4'd9;
     localparam logic [SNAPSHOT_WIDTH-1:0] SNAPSHOT_RESET = {16'h5F00, 2'd2, 7'd64, 1'b0, 1'b0};
@@ -73,6 +75,7 @@ module rawtide_ctrl (
     logic        compare_done;
     logic        drift;
     logic        drift_up;
+    logic        drift_down;
     logic        window_pass;
     logic        loss;
     logic [9:0]  edge_count;
@@ -102,12 +105,14 @@ module rawtide_ctrl (
     logic        bbtrim_override;
     logic [6:0]  bbtrim_value;
     logic        clear_flags;
+    logic        moving;
     logic        preset;
     logic        calibrate_synced;
     logic        track_synced;
     logic [19:0] accumulator;
     logic [15:0] gain;
     logic        trim_start;
+    logic        trim_fast_start;
     logic        trim_update;
     logic        trim_fast;
     logic        schedule_done;
@@ -125,10 +130,10 @@ module rawtide_ctrl (
     rawtide_sequencer sequencer (
         .ref_clk, .rst_n(ref_rst_n),
         .enable(ctrl[0]), .band_override(ctrl[4]), .freq_write, .near_integer,
-        .search_done, .search_top, .compare_done, .drift, .drift_up, .window_pass, .loss,
+        .search_done, .search_top, .compare_done, .drift, .drift_up, .drift_down, .window_pass, .loss,
         .schedule_done(schedule_done_synced), .word_sent, .settings_delivered, .ref_lost_event(lost_event),
         .state, .retries, .lock(ref_lock), .loss_of_lock, .search_fail,
-        .hold, .pump_enable, .calibrate, .track, .freq_written,
+        .hold, .pump_enable, .ring_bypass, .calibrate, .track, .freq_written,
         .search_start, .band_load, .band_step_up, .band_step_down, .close, .window_begin
     );
 
@@ -144,7 +149,7 @@ module rawtide_ctrl (
         .ref_clk, .rst_n(ref_rst_n), .count(edge_count), .close,
         .counting(state >= ACQUIRE), .window_begin, .waiting(state == LOCKWAIT),
         .checking(state == LOCKED && ref_lock),
-        .drift, .drift_up, .window_pass, .loss
+        .drift, .drift_up, .drift_down, .window_pass, .loss
     );
 
     rawtide_edge_count edges (
@@ -157,15 +162,15 @@ module rawtide_ctrl (
     );
 
     // settings to div_clk: the active word, near-integer flag, band, CTRL's calibration fields and
-    // the preset flag
+    // the move and preset flags
     assign use_calibration_word = (state == PRESET) || (state == ACQUIRE) || (state == CAL);
     assign settings = {
         use_calibration_word ? calibration_integer : ratio_integer,
         use_calibration_word ? calibration_fraction : ratio_fraction,
         near_integer, band, ctrl[1], ctrl[3:2], ctrl[9], ctrl[11:10], ctrl[19:12],
-        ctrl[20], ctrl[27:21], freq_written, state == PRESET
+        ctrl[20], ctrl[27:21], freq_written, state == MOVE, state == PRESET
     };
-    assign word_sent = (settings_held[53:29] == {ratio_integer, ratio_fraction});
+    assign word_sent = (settings_held[SETTINGS_WIDTH-1 -: 25] == {ratio_integer, ratio_fraction});
     assign settings_delivered = settings_idle && (settings == settings_held);
 
     rawtide_handshake #(.WIDTH(SETTINGS_WIDTH), .RESET_VALUE(SETTINGS_RESET)) settings_crossing (
@@ -177,7 +182,7 @@ module rawtide_ctrl (
 
     assign {active_integer, active_fraction, active_near_integer, active_band, cal_enable, lms_step,
             coarse_override, coarse_value, gain_preset, bbtrim_override, bbtrim_value,
-            clear_flags, preset} = settings_received;
+            clear_flags, moving, preset} = settings_received;
 
     // levels to div_clk
     rawtide_sync calibrate_sync (.clk(div_clk), .rst_n(div_rst_n), .d(calibrate), .q(calibrate_synced));
@@ -195,14 +200,14 @@ module rawtide_ctrl (
         .calibrate(calibrate_synced), .track(track_synced), .cal_enable, .lms_step,
         .near_integer(active_near_integer), .ratio_integer(active_integer),
         .ratio_fraction(active_fraction), .band(active_band),
-        .coarse_override, .coarse_value, .gain_preset, .preset, .clear_flags,
+        .coarse_override, .coarse_value, .gain_preset, .preset, .moving, .clear_flags,
         .accumulator, .bb_early, .trim_fast,
-        .gain, .coarse, .start(trim_start), .update(trim_update),
+        .gain, .coarse, .start(trim_start), .fast_start(trim_fast_start), .update(trim_update),
         .schedule_done, .cal_done, .cal_error
     );
 
     rawtide_trim offset_loop (
-        .div_clk, .rst_n(div_rst_n), .start(trim_start), .update(trim_update), .bb_early,
+        .div_clk, .rst_n(div_rst_n), .start(trim_start), .fast_start(trim_fast_start), .update(trim_update), .bb_early,
         .override(bbtrim_override), .override_value(bbtrim_value), .bbtrim, .fast(trim_fast)
     );
 

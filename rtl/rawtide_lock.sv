@@ -3,7 +3,7 @@
 // Edge counter D and the lock detector. D counts ref_clk edges minus synchronized div_clk edges
 // from the cycle the loop closes, so it stays constant in lock. Lock needs a 256-cycle window with
 // D within 1 of its value at the window's start. In lock, a move of 2 from D_lock or any
-// difference that lasts 8 cycles is a loss.
+// difference that lasts 8 cycles is a loss. Before lock, D beyond +-4 is a drift.
 module rawtide_lock (
     input  logic       ref_clk,
     input  logic       rst_n,
@@ -15,6 +15,7 @@ module rawtide_lock (
     input  logic       checking,
     output logic       drift,
     output logic       drift_up,
+    output logic       drift_down,
     output logic       window_pass,
     output logic       loss
 );
@@ -40,8 +41,9 @@ module rawtide_lock (
     assign edges = count - count_previous;
 
     // acquisition
-    assign drift    = (difference > ACQUIRE_LIMIT) || (difference < -ACQUIRE_LIMIT);
-    assign drift_up = (difference > 10'sd0);
+    assign drift      = (difference > ACQUIRE_LIMIT) || (difference < -ACQUIRE_LIMIT);
+    assign drift_up   = (difference > 10'sd0);
+    assign drift_down = (difference < 10'sd0);
 
     // lock window, in 10-bit two's complement
     assign window_offset = difference - window_reference;

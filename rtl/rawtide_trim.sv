@@ -1,12 +1,14 @@
 `timescale 1ps / 1ps
 
 // bbpd offset loop on bbtrim. It moves the bbpd's own decision point until bb_early is balanced:
-// one step every update for the first 64 updates after calibration start, then one step for
-// every net count of 8 in the same direction. bb_early = 1 moves bbtrim down.
+// one step for every net count of 8 in the same direction, and one step every update for the 64
+// updates of its fast phase, which the calibration schedule starts once G is near. bb_early = 1
+// moves bbtrim down.
 module rawtide_trim (
     input  logic       div_clk,
     input  logic       rst_n,
     input  logic       start,
+    input  logic       fast_start,
     input  logic       update,
     input  logic       bb_early,
     input  logic       override,
@@ -37,7 +39,7 @@ module rawtide_trim (
             count        <= '0;
         end else if (start) begin
             bbtrim       <= override ? override_value : BBTRIM_PRESET;
-            fast_updates <= '0;
+            fast_updates <= FAST_TRIM_UPDATES;
             count        <= '0;
         end else if (override) begin
             bbtrim <= override_value;
@@ -55,6 +57,9 @@ module rawtide_trim (
                 count  <= '0;
             end else begin
                 count <= count_next;
+            end
+            if (fast_start) begin
+                fast_updates <= '0;
             end
         end
     end

@@ -12,7 +12,7 @@ from model.control import Control, read_tables
 from model.plant import DIV_FALL, DIV_RISE, REF_FALL, REF_RISE, Plant
 
 ROOT = Path(__file__).resolve().parents[1]
-COMPARED = ("p", "code", "coarse", "bbtrim", "band", "pump_enable", "hold", "lock", "reg_rdata")
+COMPARED = ("p", "code", "coarse", "bbtrim", "band", "pump_enable", "hold", "ring_bypass", "lock", "reg_rdata")
 # reg_addr walks over these between writes, so every register is compared, and an unused address too
 READ_ADDRESSES = (control.FREQ, control.CTRL, control.STATUS, control.GAIN, 5)
 # the first mismatch of each signal is logged

@@ -9,8 +9,6 @@ from model import continuous, control
 FULL_SCALE = 1 << 20
 DTC_CODES = 127
 COARSE_SETTINGS = 4
-# G can move 24 codes in the shortest step schedule, with gear A at its minimum
-SCHEDULE_REACH = (control.GEAR_A_MIN_UPDATES * control.GEAR_A_STEP + control.GEAR_B_UPDATES * control.GEAR_B_STEP) / 256
 
 
 def ratio(word):
@@ -27,6 +25,12 @@ def calibration_ratio(word):
     if control.is_near_integer(word[1]):
         return ratio(control.calibration_word(*word))
     return ratio(word)
+
+
+def release_cycle(reset_edge):
+    """The ref_clk edge at which the ring's bypass opens, counted like reset_edge, the edge at which
+    the ref_clk domain leaves reset."""
+    return reset_edge + control.BYPASS_RELEASE_CYCLES
 
 
 def dtc_step(parameters, coarse):
@@ -111,23 +115,27 @@ def tracking_cycles(fraction, codes, lms_step):
 def diverging_coarse(tables, band, integer):
     """The coarse setting at which calibration ends when every update raises G, by the logic's rules.
 
-    Gear A never sees both directions, so each schedule runs until G clamps at G_MAX, which moves
-    coarse up with a preset from the gain table while moves are left, or until gear A's cap, which
-    restarts it while restarts are left. Restarts and moves are counted apart.
+    Gear A's first pass never sees both directions, so each schedule runs until G has clamped at
+    G_MAX for four updates in a row, which moves coarse up with a preset from the gain table while
+    moves are left, or until the pass's cap, which restarts it while restarts are left. Restarts and
+    moves are counted apart.
     """
     coarse_table, gain_table = tables
     column = min(integer - 16, 4)
     coarse = coarse_table[band][column]
     gain = control.preset_gain(gain_table[coarse][column])
-    moves = restarts = 0
+    moves = restarts = clamp_run = 0
+    clamps = (control.G_MIN, control.G_MAX)
     while True:
         for _ in range(control.GEAR_A_MAX_UPDATES):
-            if gain + control.GEAR_A_STEP > control.G_MAX and moves < control.MAX_COARSE_MOVES \
-                    and coarse < COARSE_SETTINGS - 1:
+            if gain + control.GEAR_A_FIRST_STEP > control.G_MAX and clamp_run >= control.CLAMP_MOVE_UPDATES - 1 \
+                    and moves < control.MAX_COARSE_MOVES and coarse < COARSE_SETTINGS - 1:
                 coarse, moves = coarse + 1, moves + 1
                 gain = control.preset_gain(gain_table[coarse][column])
+                clamp_run = clamp_run + 1 if gain in clamps else 0
                 break
-            gain = min(gain + control.GEAR_A_STEP, control.G_MAX)
+            gain = min(gain + control.GEAR_A_FIRST_STEP, control.G_MAX)
+            clamp_run = clamp_run + 1 if gain in clamps else 0
         else:
             if restarts == control.MAX_RESTARTS:
                 return coarse

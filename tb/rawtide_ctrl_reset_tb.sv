@@ -7,7 +7,7 @@ module rawtide_ctrl_reset_tb;
     localparam int DIV_PERIOD = 20000;
     localparam int DIV_DELAY = 1300;
     localparam int REF_CYCLES = 2500;
-    localparam int OTHER_BITS = 27;
+    localparam int OTHER_BITS = 28;
 
     logic        rst_n = 1'b1;
     logic        ref_clk = 1'b0;
@@ -24,6 +24,7 @@ module rawtide_ctrl_reset_tb;
     logic [3:0]  band;
     logic        pump_enable;
     logic        hold;
+    logic        ring_bypass;
     logic        lock;
 
     logic [31:0]           rdata_unknown [8];
@@ -70,7 +71,7 @@ module rawtide_ctrl_reset_tb;
                 if ($isunknown(reg_rdata[bit_index])) rdata_unknown[address][bit_index] = 1'b1;
             end
         end
-        others = {p, code, coarse, bbtrim, band, pump_enable, hold, lock};
+        others = {p, code, coarse, bbtrim, band, pump_enable, hold, ring_bypass, lock};
         for (int bit_index = 0; bit_index < OTHER_BITS; bit_index++) begin
             if ($isunknown(others[bit_index])) other_unknown[bit_index] = 1'b1;
         end

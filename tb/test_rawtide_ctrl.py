@@ -10,7 +10,7 @@ import numpy as np
 from model import control
 from model.control import CTRL, FREQ
 from tb import outcomes
-from tb.harness import Harness
+from tb.harness import READ_ADDRESSES, Harness
 from tb.outcomes import FULL_SCALE, ratio
 from tests.cases.tt_parameters import characterised
 
@@ -29,8 +29,15 @@ OFFSET_TOLERANCE = 5e-12
 BBTRIM_TOLERANCE = 6e-12
 # bbtrim at the end of the fast phase, in rms spreads of its dither, beside the one step it always walks
 FAST_TRIM_SPREADS = 3
-# The far preset lies this far beyond what the shortest step schedule can move G.
-FAR_PRESET_BEYOND = 5
+# A loop 1.5 % slow must be in FAIL within this many reference cycles: bias start-up and the
+# search take 893, and each of its three closings ends once D has drifted past 4 (333 cycles),
+# with 128 cycles of PRESET before the second and third
+FAIL_CYCLES = 3000
+# G_MIN, the farthest preset below one period, lies at least this far from it at 18.25
+FAR_PRESET_CODES = 30
+# the near-integer word whose move and first whole-period steps a case follows, and how many it follows
+MOVE_WORD = (17, (1 << 14) - 1)
+MOVE_JUMPS = 12
 # The calibration error case puts the output period this far above the DTC's longest range, well
 # clear of G_MAX's 127.996 codes.
 UNSPANNED_MARGIN = 1.2
@@ -73,23 +80,25 @@ def check_frequency(bench, word, name="locked frequency"):
 
 
 def check_gain(bench, word):
-    """G within GAIN_TOLERANCE of one period at the ratio it was calibrated at. A near-integer word is
-    calibrated 1/8 away and tracked only where the code steps by a whole period, which is rarer than
-    once in the cases' few hundred cycles after lock, so G still holds the calibration ratio's period."""
+    """G within GAIN_TOLERANCE of one period at the requested word. A near-integer word is calibrated
+    1/8 away, and G is rescaled to the requested word's period when the word moves back."""
     calibrated = outcomes.calibration_ratio(word)
-    gain, ideal = bench.gain(), ideal_gain(bench, calibrated)
+    gain, ideal = bench.gain(), ideal_gain(bench, ratio(word))
     bench.check("G converged", gain is not None and abs(gain - ideal) < GAIN_TOLERANCE,
-                f"G {gain} against {ideal:.2f} codes a period at {calibrated:.6f}"
-                + ("" if calibrated == ratio(word) else f" ({ideal_gain(bench, ratio(word)):.2f} at the word)"))
+                f"G {gain} against {ideal:.2f} codes a period at {ratio(word):.6f}"
+                + ("" if calibrated == ratio(word) else f", calibrated at {calibrated:.6f}"))
 
 
 def watch_fast_trim(bench):
-    """The device's bbtrim at the first ref_clk fall after the offset loop's fast phase has ended."""
+    """The device's bbtrim at the first ref_clk fall after the offset loop's fast phase, between gear
+    A's two passes, has ended."""
     seen = {}
 
     def record(bench):
         div = bench.reference.div
-        if div.calibrating and div.fast_updates == control.FAST_TRIM_UPDATES:
+        if div.calibrating and div.fast_updates != control.FAST_TRIM_UPDATES:
+            seen["fast"] = True
+        elif seen.get("fast") and div.calibrating:
             seen["bbtrim"] = bench.device["bbtrim"]
             bench.hooks.remove(record)
 
@@ -179,63 +188,82 @@ async def lock_band_overlap(dut):
 
 @cocotb.test()
 async def frequency_offset_no_lock(dut):
-    """Every band capped 1.5 % below 912.5 MHz: the divider runs slow and lock must never be asserted."""
+    """Every band capped 1.5 % below 912.5 MHz: the divider runs slow, lock must never be asserted,
+    and the sequencer must end in FAIL with search_fail set once its retries are spent."""
     word = (18, 1 << 18)
     cap = 0.985 * F_REF * ratio(word)
     parameters = tt_parameters()
     curves = {band: (voltages, np.minimum(freqs, cap)) for band, (voltages, freqs) in parameters.band_curves.items()}
     bench = await begin(dut, "frequency_offset_no_lock", word, dataclasses.replace(parameters, band_curves=curves))
-    await bench.run_cycles(2600)
+    if await bench.until(lambda bench: bench.status(4) == 1, FAIL_CYCLES, "search_fail set"):
+        failed = bench.cycles
+        measured = bench.output_frequency() / (F_REF * ratio(word)) - 1
+        await bench.run_cycles(200)
+        bench.check("search_fail set within the bound", failed <= FAIL_CYCLES,
+                    f"at cycle {failed} ({failed / F_REF * 1e6:.1f} us) against {FAIL_CYCLES}")
+        bench.check("waiting in FAIL", bench.status(26, 4) == control.FAIL and bench.status(30, 2) == control.MAX_RETRIES,
+                    f"state {bench.status(26, 4)}, retries {bench.status(30, 2)}")
+        bench.check("output 1.5 % low", abs(measured + 0.015) < 0.001, f"{measured * 100:.3f} %")
     bench.check("lock never asserted", not bench.lock_cycles, f"lock at cycles {bench.lock_cycles}")
-    bench.check("waiting in LOCKWAIT", bench.status(26, 4) == control.LOCKWAIT, f"state {bench.status(26, 4)}")
-    measured = bench.output_frequency() / (F_REF * ratio(word)) - 1
-    bench.check("output 1.5 % low", abs(measured + 0.015) < 0.001, f"{measured * 100:.3f} %")
+    bench.check("loss_of_lock low", bench.status(1) == 0)
     bench.finish()
 
 
 async def drop_edge(bench, accumulator):
     """Drops a reference edge at the first edge after 100 cycles at which the accumulator holds this
-    value, and returns D less D_lock at each of the 400 cycles that follow."""
+    value, and returns D less D_lock at each cycle until the loss is flagged (at most 40)."""
     await bench.run_cycles(100)
     while bench.reference.div.accumulator != accumulator:
         await bench.run_cycles(1)
     detector = bench.reference.ref.detector
     offsets = []
-
-    def offset(bench):
-        offsets.append(detector.difference - detector.difference_locked)
-
-    bench.hooks.append(offset)
     bench.plant.reference.phase_step(1 / F_REF)
-    await bench.run_cycles(400)
-    bench.hooks.remove(offset)
+    while bench.device["lock"] and len(offsets) < 40:
+        offsets.append(detector.difference - detector.difference_locked)
+        await bench.run_cycles(1)
     return offsets
 
 
-def check_loss(bench, where, offsets, slipped):
+async def check_loss_and_relock(bench, where, offsets, word):
+    """A loss flagged at the 8th edge of a departure of one count, or at once on two, then the search
+    started again and the loop locked again with loss_of_lock still set."""
     away = sum(1 for value in offsets if value)
-    outcome = "slipped, D a count off" if slipped else "followed back to D_lock"
-    bench.check(f"{outcome} {where}", away > 0 and (offsets[-1] != 0) == slipped,
-                f"D off D_lock for {away} cycles, {offsets[-1]} at the end")
+    bench.check(f"loss flagged within {control.SLIP_CYCLES + 3} cycles {where}",
+                0 < away and len(offsets) <= control.SLIP_CYCLES + 3,
+                f"D off D_lock for {away} of the {len(offsets)} cycles before the lock pin fell")
+    # STATUS is read once in every walk of the register addresses
+    await bench.run_cycles(len(READ_ADDRESSES) + 1)
     bench.check(f"loss_of_lock set {where}", bench.status(1) == 1, f"STATUS {bench.registers.get(control.STATUS)}")
-    bench.check(f"lock pin low {where}", bench.device["lock"] == 0)
+    bench.check(f"search started again {where}", bench.status(26, 4) == control.SEARCH and bench.device["hold"] == 1,
+                f"state {bench.status(26, 4)}")
+    lost = bench.plant.time
+    if await bench.until_locked(LOCK_CYCLES):
+        await bench.run_cycles(SETTLE_CYCLES)
+        taken = bench.plant.time - lost
+        bench.check(f"locked again within 40 us {where}", taken < 40e-6, f"{taken * 1e6:.2f} us")
+        check_frequency(bench, word, f"frequency after the relock {where}")
+        bench.check(f"loss_of_lock still set in the relock {where}", bench.status(1) == 1 and bench.status(0) == 1,
+                    f"STATUS {bench.registers.get(control.STATUS)}")
 
 
 @cocotb.test()
 async def cycle_slip(dut):
-    """A reference edge dropped in lock must set loss_of_lock. After an accumulator wrap the loop
-    slips a period. At 1/2 it walks the output back a whole period instead, D returns to D_lock,
-    and the walk must still count as a loss. A FREQ write relocks between the two."""
+    """A reference edge dropped in lock must set loss_of_lock, start the search again and lock again
+    with the flag still set. After an accumulator wrap the loop slips a period; at 1/2 it would walk
+    the output back a whole period instead, and that walk must count as a loss too. A FREQ write
+    clears the flag between the two."""
     word = (18, 1 << 18)
     bench = await begin(dut, "cycle_slip", word)
     if await bench.until_locked(LOCK_CYCLES):
         offsets = await drop_edge(bench, 0)
-        check_loss(bench, "after a wrap", offsets, slipped=True)
+        await check_loss_and_relock(bench, "after a wrap", offsets, word)
 
         bench.write(FREQ, word[0] << 20 | word[1])
+        await bench.run_cycles(len(READ_ADDRESSES) + 1)
+        bench.check("loss_of_lock cleared by the write", bench.status(1) == 0)
         if await bench.until_locked(LOCK_CYCLES):
             offsets = await drop_edge(bench, control.HALF)
-            check_loss(bench, "at 1/2", offsets, slipped=False)
+            await check_loss_and_relock(bench, "at 1/2", offsets, word)
     bench.finish()
 
 
@@ -485,6 +513,85 @@ async def register_traffic(dut):
     bench.finish()
 
 
+# the ring's gate-filter bypass (C1)
+
+@cocotb.test()
+async def ring_bypass(dut):
+    """The bypass is closed from reset through bias start-up and into the band search's first count,
+    and opens at the 164th ref_clk edge after the ref_clk domain leaves reset, though a FREQ write
+    comes before that. A FREQ write after lock leaves it open, and the relock is unaffected."""
+    word = (19, 0)
+    bench = await begin(dut, "ring_bypass")
+    seen = {}
+
+    def watch(bench):
+        if "reset" not in seen and bench.reference.ref.running:
+            seen["reset"] = bench.cycles
+        if "open" not in seen and not bench.device["ring_bypass"]:
+            seen["open"] = bench.cycles
+            seen["state"] = bench.reference.state
+        if "open" in seen and bench.device["ring_bypass"]:
+            seen["closed again"] = bench.cycles
+
+    bench.hooks.append(watch)
+    await bench.run_cycles(50)
+    bench.check("closed through bias start-up", bench.device["ring_bypass"] == 1)
+    bench.write(FREQ, word[0] << 20 | word[1])
+    if await lock_at(bench, word):
+        check_flags(bench)
+        release = outcomes.release_cycle(seen.get("reset", -1000))
+        bench.check("opened 164 cycles after the reset's release", seen.get("open") == release,
+                    f"open at cycle {seen.get('open')}, reset released at {seen.get('reset')}")
+        bench.check("opened during the band search", seen.get("state") == control.SEARCH,
+                    f"sequencer {seen.get('state')}")
+        second = (18, 1 << 18)
+        await relock(bench, second)
+        bench.check("open through the write and the relock", "closed again" not in seen and not bench.device["ring_bypass"],
+                    f"closed again at {seen.get('closed again')}")
+    bench.finish()
+
+
+# the move of a near-integer word (C4)
+
+@cocotb.test()
+async def move_rescale(dut):
+    """At a near-integer word calibrated 1/8 above, G must take G (N + F) at calibration over (N + F)
+    requested once the word moves back, and the first tracking updates at the code's whole-period
+    steps must take 16 LSBs, then 2^lms_step."""
+    word = MOVE_WORD
+    bench = await begin(dut, "move_rescale", word)
+    seen = {"jumps": []}
+
+    def watch(bench):
+        div = bench.reference.div
+        state = bench.reference.state
+        if state == control.MOVE and "held" not in seen and not div.scaling and div.settings.move:
+            seen["held"] = div.gain
+        if state == control.MOVE and "held" in seen and not div.scaling and div.gain != seen["held"]:
+            seen.setdefault("moved", div.gain)
+        if state in control.TRACKING_STATES and len(seen["jumps"]) < MOVE_JUMPS + 1:
+            if not seen["jumps"] or seen["jumps"][-1] != div.gain:
+                seen["jumps"].append(div.gain)
+
+    bench.hooks.append(watch)
+    if await bench.until_locked(LOCK_CYCLES):
+        expected = control.rescaled_gain(seen.get("held", 0), *word)
+        bench.check("G rescaled at the move", seen.get("moved") == expected,
+                    f"G {seen.get('held', 0) / 256:.3f} at calibration, {(seen.get('moved') or 0) / 256:.3f} after the "
+                    f"move against {expected / 256:.3f}")
+        needed = outcomes.jump_interval(word[1]) * MOVE_JUMPS
+        await bench.run_cycles(math.ceil(needed))
+        steps = [abs(after - before) for before, after in zip(seen["jumps"], seen["jumps"][1:])]
+        coarse = [1 << (control.TRACK_COARSE_STEP.bit_length() - 1)] * control.TRACK_COARSE_UPDATES
+        bench.check("coarse steps at the first whole-period steps", len(steps) >= MOVE_JUMPS
+                    and steps[:control.TRACK_COARSE_UPDATES] == coarse
+                    and set(steps[control.TRACK_COARSE_UPDATES:]) == {1 << 2},
+                    f"steps {steps}")
+        check_gain(bench, word)
+        bench.check("lock held", bench.device["lock"] == 1 and bench.status(1) == 0)
+    bench.finish()
+
+
 # rule cases: a reference that starts late, and a gain preset far off
 
 @cocotb.test()
@@ -506,20 +613,21 @@ async def late_reference(dut):
 
 @cocotb.test()
 async def gain_preset_far(dut):
-    """G preset further under one period at 18.25 than the shortest step schedule can move it, at the
-    coarse setting that the tables give for the band the search is expected to keep. Gear A must run
-    on until G is near, and cal_done comes with G converged at the table's setting."""
+    """G preset at G_MIN, as far under one period at 18.25 as G can start, at the coarse setting that
+    the tables give for the band the search is expected to keep. Gear A's first pass must run on
+    until G is near, the one update that may go the wrong way from the clamp at the start must move
+    no coarse setting, and cal_done comes with G converged at the table's setting."""
     word = (18, 1 << 18)
     parameters = tt_parameters()
     coarse_table, _ = control.read_tables()
     band = outcomes.search_band(parameters, ratio(word))
     ideal = outcomes.codes_a_period(parameters, coarse_table[band][word[0] - 16], ratio(word))
-    preset = math.floor(ideal - outcomes.SCHEDULE_REACH - FAR_PRESET_BEYOND)
+    preset = control.G_MIN >> 8
     bench = await begin(dut, "gain_preset_far", word, parameters, ctrl=control.RESET_CTRL | preset << 12)
     if await lock_at(bench, word):
         offset = ideal_gain(bench, ratio(word)) - control.preset_gain(preset) / 256
-        bench.check("preset beyond the shortest schedule's reach", offset > outcomes.SCHEDULE_REACH,
-                    f"{offset:.2f} codes from preset {preset}")
+        bench.check("preset far under one period", offset > FAR_PRESET_CODES,
+                    f"{offset:.2f} codes from preset {preset}, {ideal:.2f} expected a period")
         check_flags(bench)
         check_gain(bench, word)
         expected = bench.reference.coarse_table[bench.device["band"]][word[0] - 16]

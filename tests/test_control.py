@@ -225,18 +225,28 @@ def calibrating(tables, gain_preset=0, ctrl=0):
     return logic
 
 
-def past_fast_phase(logic, verdict=lambda logic: 0):
-    for _ in range(control.FAST_TRIM_UPDATES):
+def to_fast_phase(logic, verdict=lambda logic: 0, limit=400):
+    """Runs gear A's first pass to its end, where the offset loop's fast phase starts."""
+    for _ in range(limit):
+        if logic.div.fast_updates != control.FAST_TRIM_UPDATES:
+            return
         cycle(logic, verdict(logic))
+    raise AssertionError("gear A's first pass did not end")
 
 
-def test_lms_waits_for_the_fast_trim_phase(tables):
-    """G keeps its preset through the offset loop's 64 fast updates, whatever bb_early says."""
+def test_lms_holds_g_through_the_fast_trim_phase(tables):
+    """Calibration starts with the offset loop slow. When gear A's first pass ends, G holds through
+    the loop's 64 fast updates, whatever bb_early says, and the second pass then steps by 64."""
     logic = calibrating(tables, gain_preset=100)
-    past_fast_phase(logic, judged_sign)
-    assert logic.gain == 100 << 8 and logic.div.fast_updates == control.FAST_TRIM_UPDATES
+    assert logic.div.fast_updates == control.FAST_TRIM_UPDATES
+    to_fast_phase(logic, toward(100 << 8))
+    held = logic.gain
+    for _ in range(control.FAST_TRIM_UPDATES):
+        cycle(logic, judged_sign(logic))
+    assert logic.gain == held and logic.div.fast_updates == control.FAST_TRIM_UPDATES
+    assert logic.div.second_pass == 1 and logic.div.gear_b == 0
     cycle(logic, judged_sign(logic))
-    assert logic.gain == (100 << 8) + 64
+    assert logic.gain == held + control.GEAR_A_STEP
 
 
 def test_lms_holds_no_fast_phase_under_bbtrim_override(tables):
@@ -248,20 +258,21 @@ def test_lms_holds_no_fast_phase_under_bbtrim_override(tables):
 
 
 def test_lms_sign_and_step(tables):
-    """bb_early equal to s of the judged value raises G by 64 at each enabled update, unequal lowers it."""
+    """bb_early equal to s of the judged value raises G by 192 at each enabled update of gear A's
+    first pass, unequal lowers it, once both signs have been seen."""
     for agree, direction in ((True, 1), (False, -1)):
         logic = calibrating(tables)
-        past_fast_phase(logic)
         steps = []
         for _ in range(24):
             before = logic.gain
             sign = judged_sign(logic)
             cycle(logic, sign if agree else 1 - sign)
             steps.append(logic.gain - before)
-        assert set(steps) == {64 * direction}
+        assert steps[0] == 0 and set(steps[3:]) == {192 * direction}
 
 
-def test_bbtrim_fast_phase(tables):
+def test_bbtrim_slow_then_fast(tables):
+    """From calibration start bbtrim moves one step in 8 net updates, and in the fast phase one an update."""
     logic = running(tables, band_override=8)
     run_to(logic, control.CAL, 400)
     while not logic.div.calibrating:
@@ -269,10 +280,14 @@ def test_bbtrim_fast_phase(tables):
     assert logic.div.bbtrim == 64
     for _ in range(10):
         cycle(logic, 1)
-    assert logic.div.bbtrim == 54
+    assert logic.div.bbtrim == 63
+    to_fast_phase(logic, toward(94 << 8))
+    trim = logic.div.bbtrim
+    for _ in range(10):
+        cycle(logic, 1)
     for _ in range(4):
         cycle(logic, 0)
-    assert logic.div.bbtrim == 58
+    assert logic.div.bbtrim == trim - 6
 
 
 def test_calibration_ends_and_reports(tables):
@@ -296,21 +311,29 @@ def test_clamp_moves_coarse(tables):
 
 
 def test_gear_a_ends_when_its_window_goes_both_ways(tables):
-    """From 66.0 toward 94.8, gear A runs past its minimum and ends at the first update whose last 32
-    hold 12 or more of each direction, then gear B converges with no restart."""
+    """From 66.0 toward 118.8, gear A's first pass runs past its minimum of 64 and ends at the first
+    update whose last 32 hold 12 or more of each direction. The second pass, after the fast trim
+    phase, does the same from its minimum of 32, then gear B converges with no restart."""
     logic = calibrating(tables, gain_preset=66)
-    verdict = toward(0x5ECD)
-    past_fast_phase(logic, verdict)
-    raises = []
-    while not logic.div.gear_b:
-        before = logic.gain
+    verdict = toward(0x76CD)
+
+    def run_pass(finished):
+        raises = []
+        while not finished():
+            before = logic.gain
+            cycle(logic, verdict(logic))
+            if logic.gain != before:
+                raises.append(logic.gain > before)
+        window = raises[-control.GEAR_A_WINDOW:]
+        assert control.GEAR_A_SHARE <= sum(window) <= control.GEAR_A_WINDOW - control.GEAR_A_SHARE
+        return len(raises)
+
+    assert run_pass(lambda: logic.div.second_pass) > control.GEAR_A_FIRST_MIN_UPDATES
+    for _ in range(control.FAST_TRIM_UPDATES):
         cycle(logic, verdict(logic))
-        raises.append(logic.gain > before)
-    window = raises[-control.GEAR_A_WINDOW:]
-    assert len(raises) > control.GEAR_A_MIN_UPDATES
-    assert control.GEAR_A_SHARE <= sum(window) <= control.GEAR_A_WINDOW - control.GEAR_A_SHARE
+    assert run_pass(lambda: logic.div.gear_b) >= control.GEAR_A_MIN_UPDATES
     run_to(logic, control.LOCKWAIT, 600, bb_early=verdict)
-    assert logic.div.cal_done == 1 and logic.div.restarts == 0 and abs(logic.gain - 0x5ECD) <= 32
+    assert logic.div.cal_done == 1 and logic.div.restarts == 0 and abs(logic.gain - 0x76CD) <= 32
 
 
 @pytest.mark.parametrize("period, restarted", [(4, False), (5, True)])
@@ -318,7 +341,6 @@ def test_gear_b_converges_on_a_quarter_each_way(tables, period, restarted):
     """Gear B lowering G at every 4th update (32 of 128) has converged; at every 5th (25) it restarts."""
     logic = calibrating(tables, gain_preset=94)
     verdict = toward(0x5E40)
-    past_fast_phase(logic, verdict)
     while not logic.div.gear_b:
         cycle(logic, verdict(logic))
     for update in range(control.GEAR_B_UPDATES):
@@ -433,7 +455,8 @@ def test_single_slip_sets_loss_after_8_cycles(tables):
 
 @pytest.mark.parametrize("departed, lost", [(7, False), (8, True), (15, True)])
 def test_departure_that_returns(tables, departed, lost):
-    """D one count off for a few edges and back, as when the loop walks a dropped edge back."""
+    """D one count off for a few edges and back, as when the loop walks a dropped edge back. A
+    departure of 8 edges is a loss, which starts the search again at once."""
     logic = locked(tables)
     while not logic.outputs()["lock"]:
         cycle(logic)
@@ -443,10 +466,13 @@ def test_departure_that_returns(tables, departed, lost):
         if index == departed:
             logic.clock(div=True)
         detector = logic.ref.detector
-        seen += control._signed10(detector.difference - detector.difference_locked) != 0
+        if logic.state == control.LOCKED:
+            seen += control._signed10(detector.difference - detector.difference_locked) != 0
         cycle(logic)
-    assert seen == departed
+    assert seen == (control.SLIP_CYCLES if lost else departed)
     assert logic.outputs()["lock"] == (not lost)
+    # under band override the sequencer starts again at PRESET
+    assert (logic.state == control.LOCKED) == (not lost) and logic.ref.retries == 0
     assert logic.read(control.STATUS) >> 1 & 1 == lost
 
 
@@ -490,6 +516,172 @@ def test_reference_stop_drops_lock(tables):
         cycle(logic)
     assert logic.read(control.STATUS) >> 1 & 1
     assert not logic.outputs()["lock"]
+
+
+# the ring's bypass
+
+def test_ring_bypass_opens_at_164_whatever_the_writes(tables):
+    """Closed from reset, open at the 164th ref_clk edge after the ref_clk domain leaves reset, and
+    neither a FREQ write before that nor one after moves it. A reset closes it again."""
+    logic = Control(tables)
+    assert logic.outputs()["ring_bypass"] == 1
+    logic.clock(ref=True)
+    logic.clock(ref=True)
+    assert logic.ref.running
+    for edge in range(1, 200):
+        write = (control.FREQ, 19 << 20) if edge == 50 else None
+        logic.clock(ref=True, write=write)
+        assert logic.outputs()["ring_bypass"] == (1 if edge < control.BYPASS_RELEASE_CYCLES else 0), edge
+    assert control.BYPASS_RELEASE_CYCLES == 164
+    logic.clock(ref=True, write=(control.FREQ, 18 << 20))
+    for _ in range(600):
+        logic.clock(ref=True)
+    assert logic.outputs()["ring_bypass"] == 0
+    logic.set_reset(0)
+    assert logic.outputs()["ring_bypass"] == 1
+
+
+# a sequencer that always ends
+
+def closed_loop(tables, drops=()):
+    """A reference under band override at band 8 from power-up, div_clk with every ref_clk edge but
+    for the cycles in drops, counted from loop closing."""
+    logic = running(tables, band_override=8)
+    states = []
+    closed = None
+    for cycles in range(4000):
+        if logic.state == control.ACQUIRE and closed is None:
+            closed = cycles
+        skip = closed is not None and (cycles - closed) in drops
+        cycle(logic, toward(0x5ECD)(logic), skip_div=skip)
+        if not states or states[-1][1] != logic.state:
+            states.append((cycles, logic.state))
+        if logic.state == control.FAIL:
+            break
+    return logic, states
+
+
+def test_drift_in_calibration_retries(tables):
+    """Five divider edges lost in CAL take D past +-4: the sequencer retries at once, stepping the
+    band up toward the slow divider, and closes the loop again."""
+    logic, states = closed_loop(tables, drops=range(250, 300, 10))
+    order = [state for _, state in states]
+    assert order == [control.BIAS, control.PRESET, control.ACQUIRE, control.CAL, control.PRESET, control.ACQUIRE,
+                     control.CAL, control.LOCKWAIT, control.LOCKED]
+    closed = states[2][0]
+    assert states[4][0] - closed < 300 and logic.ref.retries == 1 and logic.ref.band == 9
+
+
+def test_loss_in_lock_searches_again_with_the_flag_sticky(tables):
+    logic = locked(tables)
+    while not logic.outputs()["lock"]:
+        cycle(logic)
+    for _ in range(2):
+        cycle(logic, skip_div=True)
+    for _ in range(10):
+        if logic.state != control.LOCKED:
+            break
+        cycle(logic)
+    # under band override the search is skipped and the sequencer starts again at PRESET
+    assert logic.state == control.PRESET and logic.ref.loss_of_lock == 1 and not logic.outputs()["lock"]
+    run_to(logic, control.LOCKED, 2000, bb_early=toward(0x5ECD))
+    while not logic.outputs()["lock"]:
+        cycle(logic)
+    assert logic.read(control.STATUS) & 3 == 3
+
+
+def test_lockwait_times_out_after_1024_cycles(tables):
+    """D two counts off and back every 64 cycles in LOCKWAIT: no window holds, D never passes +-4,
+    and each LOCKWAIT lasts 1024 cycles before a retry, the third ending in FAIL."""
+    logic = running(tables, band_override=8)
+    entered = []
+    count = 0
+    for _ in range(8000):
+        if logic.state == control.LOCKWAIT:
+            if not entered or entered[-1][1] is not None:
+                entered.append([count, None])
+            phase = (count - entered[-1][0]) % 64
+            if phase in (10, 11):
+                cycle(logic, skip_div=True)
+            elif phase in (40, 41):
+                cycle(logic)
+                logic.clock(div=True)
+            else:
+                cycle(logic)
+        else:
+            if entered and entered[-1][1] is None:
+                entered[-1][1] = count
+            if logic.state == control.FAIL:
+                break
+            cycle(logic, toward(0x5ECD)(logic))
+        count += 1
+    assert [end - begin for begin, end in entered] == [control.LOCK_LIMIT_CYCLES] * 3
+    assert logic.state == control.FAIL and logic.read(control.STATUS) >> 4 & 1
+    assert not logic.outputs()["lock"]
+
+
+def test_preset_without_div_clk_fails(tables):
+    """A div_clk that never runs holds the settings undelivered: PRESET gives up at its 256th cycle."""
+    logic = running(tables, band_override=8)
+    entered = None
+    for cycles in range(600):
+        logic.clock(ref=True)
+        if logic.state == control.PRESET and entered is None:
+            entered = cycles
+        if logic.state == control.FAIL:
+            break
+    assert logic.state == control.FAIL and logic.ref.search_fail == 1
+    assert cycles - entered == control.PRESET_LIMIT_CYCLES
+
+
+# the move of a near-integer word
+
+@pytest.mark.parametrize("gain, word, expected", [
+    (102 << 8, (18, 1), 26293),
+    (90 << 8, (19, (1 << 20) - 1), 22896),
+    (100 << 8, (16, 3 << 8), 25800),
+    (control.G_MAX, (16, 1), control.G_MAX),
+    (control.G_MIN, (19, (1 << 20) - 1), control.G_MIN),
+])
+def test_rescaled_gain(gain, word, expected):
+    """G (N + F) at calibration over (N + F) requested, rounded to the LSB and clamped: up by about
+    1/(8 N) when calibrated above (102.0 at 18.125 + 2^-20 is 102.708 at 18 + 2^-20), down when
+    calibrated below (90.0 at 19.875 - 2^-20 is 89.438 at 20 - 2^-20)."""
+    assert control.rescaled_gain(gain, *word) == expected
+
+
+def test_move_rescales_g_nine_edges_after_the_word_arrives(tables):
+    """At 18 + 2^-20, G is calibrated at 18.125 + 2^-20 and rescaled once the requested word has
+    reached the div_clk domain in MOVE, and the first tracking updates take 16 LSBs."""
+    logic = running(tables, band_override=8, fraction=1)
+    run_to(logic, control.MOVE, 2000, bb_early=toward(0x5ECD))
+    held = logic.gain
+    edges = 0
+    while not logic.div.settings.move:
+        cycle(logic)
+    while logic.gain == held:
+        cycle(logic)
+        edges += 1
+        assert edges < 20
+    assert edges == control.SCALE_STEPS + 1
+    assert logic.gain == control.rescaled_gain(held, 18, 1)
+    assert logic.div.coarse_updates == control.TRACK_COARSE_UPDATES
+    run_to(logic, control.LOCKWAIT, control.MOVE_CYCLES + 10)
+
+
+def test_one_clamp_from_a_preset_at_g_min_moves_nothing(tables):
+    """A preset at G_MIN and a single update that would lower it: G stays at the clamp and coarse
+    holds, and only the fourth consecutive clamp moves coarse down."""
+    logic = calibrating(tables, gain_preset=64)
+    coarse = logic.div.coarse
+    clamps = 0
+    for _ in range(40):
+        cycle(logic, 1 - judged_sign(logic))
+        if logic.div.coarse != coarse:
+            break
+        clamps += logic.div.clamp_run > clamps
+    assert logic.div.coarse == coarse - 1
+    assert clamps == control.CLAMP_MOVE_UPDATES - 1
 
 
 # registers

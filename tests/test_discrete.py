@@ -99,9 +99,10 @@ def test_locks_at_word(parameters, tables, word):
 
 
 def test_lock_time_worst_is_near_integer(parameters, tables):
+    """18 + 2^-20 takes MOVE's 121 cycles (2.42 us) more than 18.25, and a few of calibration."""
     worst, times = discrete.lock_time_worst(parameters, tables=tables)
     assert worst == times.max() == times[1]
-    assert times[1] - times[0] == pytest.approx(3.1e-6, abs=0.3e-6)
+    assert times[1] - times[0] == pytest.approx(2.5e-6, abs=0.3e-6)
 
 
 def test_lock_time_reports_no_lock(parameters, tables):
@@ -110,11 +111,83 @@ def test_lock_time_reports_no_lock(parameters, tables):
 
 
 def test_fractional_spur_sweep(parameters, tables):
-    words = ((18, 1024 * 256), (19, (RECORD - 3) * 256))
+    """A coherent word's spurs fall on whole bins of the record, and 18 + 2^-20's on multiples of
+    50 MHz / 2^20, the rate at which its pattern repeats."""
+    words = ((18, 1024 * 256), (19, (RECORD - 3) * 256), (18, 1))
     worst, levels, offsets = discrete.fractional_spurs(parameters, words, settle_cycles=300, tables=tables)
     assert worst == levels.max()
-    assert offsets[1] == pytest.approx(3 * F_REF / RECORD)
+    bins = offsets / (F_REF / np.array([RECORD, RECORD, 1 << 20]))
+    assert np.allclose(bins, np.round(bins)) and np.all(bins >= 1)
     assert np.all(levels < -30)
+
+
+def test_sweep_holds_near_integer_words_on_both_sides_of_every_integer():
+    words = set(discrete.SPUR_WORDS)
+    assert len(words) == len(discrete.SPUR_WORDS) >= 20
+    for integer in range(16, 20):
+        assert (integer, 3 * 256) in words and (integer, 1) in words
+        assert (integer, (RECORD - 3) * 256) in words
+    assert (19, (1 << 20) - 1) in words
+    assert sum(1 for _, fraction in words if abs(fraction - (1 << 19)) < 1 << 12) >= 3
+
+
+@pytest.mark.parametrize("fraction, period", [(1, 1 << 20), ((1 << 20) - 1, 1 << 20), (3 * 256, 4096),
+                                              (1 << 18, 4), (0, 1)])
+def test_pattern_period(fraction, period):
+    assert discrete.pattern_period(fraction) == period
+
+
+class StillPlant:
+    """A plant whose DTC is exactly linear: 10 ps a code from 1 ns."""
+
+    def __init__(self, word, scale=1.0):
+        self.parameters = type("P", (), {"f_ref_hz": F_REF})()
+        self.dtc_delay = np.tile(1e-9 + 10e-12 * np.arange(128), (4, 1))
+        self.dtc_gain_scale = scale
+
+
+def test_static_errors_of_an_exact_gain_are_the_quantization():
+    """G of one period leaves only the rounding of the code, under half a code either way; G 2 %
+    short leaves a sawtooth of 2 % of a period."""
+    word = (20, 1)
+    period = 1 / (F_REF * 20)
+    exact = round(period / 10e-12 * 256)
+    values = np.arange(0, 1 << 20, 97)
+    quantized = discrete.static_errors(StillPlant(word), word, 2, exact, values)
+    assert np.ptp(quantized) < 10.5e-12 and np.ptp(quantized) > 9e-12
+    short = discrete.static_errors(StillPlant(word), word, 2, round(exact * 0.98), values)
+    assert np.ptp(short) == pytest.approx(0.02 * period, abs=11e-12)
+    # with G short the code falls short by more as (1 - a) grows, so the error is lowest just after a wrap
+    assert short[1] < short[-1]
+
+
+def test_closed_loop_response_passes_low_and_cuts_high(parameters):
+    response = discrete.closed_loop_response(parameters, 8, 0.85, (18, 1 << 18))
+    assert response(np.array([1e3]))[0] == pytest.approx(1, abs=1e-3)
+    assert response(np.array([20e6]))[0] < 0.1
+
+
+def test_slow_word_needs_its_record_to_follow_the_residual(parameters, tables):
+    """The whole-period figure of a slow word stands only when the loop's own record follows the
+    DTC's residual. Edges moved 5 ps in half the record break that, and an accumulator record out
+    of step with the divider edges is refused."""
+    word = (18, 1)
+    loop = discrete.start(parameters, word, tables=tables)
+    loop.run_until_locked(4000)
+    loop.run_cycles(300)
+    first = len(loop.plant.div_times)
+    loop.run_cycles(RECORD + 2)
+    level, offset = discrete.slow_word_spur(loop, word, first, RECORD)
+    assert level < -30 and offset >= F_REF / (1 << 20)
+    times = list(loop.plant.div_times)
+    for index in range(first, first + RECORD // 2):
+        loop.plant.div_times[index] += 5e-12
+    with pytest.raises(discrete.LoopError, match="rms from the DTC"):
+        discrete.slow_word_spur(loop, word, first, RECORD)
+    loop.plant.div_times[:] = times
+    loop.accumulators.pop()
+    with pytest.raises(discrete.LoopError, match="out of step"):
+        discrete.slow_word_spur(loop, word, first, RECORD)
 
 
 def test_spur_sweep_sees_an_uncalibrated_dtc(parameters, tables):

@@ -100,7 +100,7 @@ def test_case_list_is_the_test_module():
     """Every case the bench expects is a cocotb test, and every cocotb test is expected."""
     text = (logic.ROOT / "tb" / f"{logic.TEST_MODULE}.py").read_text()
     tests = re.findall(r"^@cocotb\.test\(\)\nasync def (\w+)\(", text, re.M)
-    assert sorted(tests) == sorted(logic.CASES) and len(set(logic.CASES)) == len(logic.CASES) == 21
+    assert sorted(tests) == sorted(logic.CASES) and len(set(logic.CASES)) == len(logic.CASES) == 23
 
 
 def test_one_case_against_the_rtl(tmp_path):

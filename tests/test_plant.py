@@ -110,6 +110,21 @@ def test_fixed_frequency_divider_period(parameters):
     assert edges[0] == pytest.approx(parameters.bias_startup_s + 18 / frequency + parameters.divider_delay_s, abs=1e-15)
 
 
+def test_ring_bypass_opens_only_after_the_bias(parameters):
+    """The band curves hold for a settled fixed share, so the bypass may open only once the bias is
+    up; before that the plant refuses it, after it the ring runs on the same curve."""
+    plant = Plant(parameters)
+    plant.drive(outputs())
+    with pytest.raises(RuntimeError, match="bypass"):
+        plant.drive(dict(outputs(), ring_bypass=0))
+    plant = Plant(parameters)
+    plant.drive(dict(outputs(), ring_bypass=1))
+    divider_edges(plant, 3)
+    assert plant.bias_up
+    plant.drive(dict(outputs(), ring_bypass=0))
+    assert plant.ring_bypass == 0 and plant.ring_frequency() == pytest.approx(parameters.ring_hz(8, 0.85))
+
+
 def test_ratio_latency_zero(parameters):
     """p set just after divider edge k governs the period that edge k opens."""
     plant = Plant(parameters)

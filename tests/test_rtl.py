@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.control import TableError, read_tables
+from model.control import TableError, read_tables, rescaled_gain
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -195,16 +195,17 @@ def test_modulator_cases_reach_every_p_and_the_clamp():
 
 CAL_LINE = re.compile(
     r"edge (\d+) start (\d) update (\d) enabled (\d) judged (\d+) previous (\d+) bb_early (\d) "
-    r"gain (\d+) coarse (\d) bbtrim (\d+) done (\d) cal_done (\d) cal_error (\d)")
+    r"gain (\d+) coarse (\d) bbtrim (\d+) done (\d) cal_done (\d) cal_error (\d) "
+    r"second (\d) gear_b (\d) fast (\d) tracking (\d)")
 CAL_FIELDS = ("edge", "start", "update", "enabled", "judged", "previous", "bb_early", "gain",
-              "coarse", "bbtrim", "done", "cal_done", "cal_error")
+              "coarse", "bbtrim", "done", "cal_done", "cal_error", "second", "gear_b", "fast", "tracking")
 
 
 def run_calibration(**settings):
     """Update lines (values held before each edge) and the final line of the LMS testbench."""
     arguments = [f"+{name}={value}" for name, value in settings.items()]
     result = run_vvp(BUILD / "rawtide_cal_tb.vvp", *arguments)
-    lines, final = [], None
+    lines, final, moves = [], None, []
     for text in result.stdout.splitlines():
         if text.startswith("edge "):
             match = CAL_LINE.fullmatch(text)
@@ -213,8 +214,11 @@ def run_calibration(**settings):
             lines.append(dict(zip(CAL_FIELDS, map(int, match.groups()))))
         elif text.startswith("final "):
             final = dict(zip(text.split()[1::2], map(int, text.split()[2::2])))
+        elif text.startswith("move "):
+            moves.append(int(text.split()[3]))
     if not lines or final is None:
         pytest.fail(f"the LMS testbench printed no updates or no final line:\n{result.stdout[-2000:]}")
+    final["moves"] = moves
     return lines, final
 
 
@@ -237,8 +241,15 @@ def coarse_path(steps):
     return path
 
 
+def gear_step(line):
+    """The step of the schedule that an update belongs to: three quarters of a code in gear A's
+    first pass, a quarter in its second, a sixteenth in gear B."""
+    return 16 if line["gear_b"] else 64 if line["second"] else 192
+
+
 def test_lms_pairs_bb_early_with_the_value_two_edges_back(built):
-    """At F = 0.25 from G = 110 toward 90.30, every gear-A update down to 94.0 moves G down."""
+    """At F = 0.25 from G = 110 toward 90.30, every update of gear A's first pass down to 90.5 moves
+    G down by three quarters of a code, from the first update at which both signs have been seen."""
     fraction = 0x4_0000
     lines, final = run_calibration(ratio_fraction=fraction, gain_preset=110, true_gain=0x5A4D)
     assert lines[0]["start"] == 1
@@ -251,9 +262,9 @@ def test_lms_pairs_bb_early_with_the_value_two_edges_back(built):
     enabled = [index for index, line in enumerate(updates) if line["enabled"]]
     gains = [updates[index + 1]["gain"] if index + 1 < len(updates) else final["gain"]
              for index in enabled]
-    assert enabled[0] == 64 and updates[0]["gain"] == 110 * 256
-    assert gains[:64] == [110 * 256 - 64 * (count + 1) for count in range(64)]
-    assert gains[63] == 94 * 256
+    assert enabled[0] <= 3 and updates[0]["gain"] == 110 * 256
+    assert gains[:26] == [110 * 256 - 192 * (count + 1) for count in range(26)]
+    assert gains[25] == 90 * 256 + 128
     assert updates[enabled[-1]]["done"] == 0 and final["cal_done"] == 1
     assert abs(final["gain"] - 0x5A4D) <= 32, final
 
@@ -270,61 +281,73 @@ def test_calibration_starts_from_the_loaded_presets(built):
     assert [(line["coarse"], line["gain"]) for line in lines[:2]] == [(1, 110 * 256)] * 2
 
 
-def test_lms_waits_for_the_fast_trim_phase(built):
-    """While the offset loop walks bbtrim over its first 64 updates, no LMS update is enabled and G
-    keeps its preset. The 65th update is the LMS's first."""
-    lines, _ = run_calibration(pattern="trim", gain_preset=94)
+def test_fast_trim_phase_sits_between_the_gear_a_passes(built):
+    """The offset loop's fast phase starts at the update after gear A's first pass ends and lasts
+    64 updates, each moving bbtrim one step, while no LMS update is enabled and G holds. The second
+    pass starts at the next update, with quarter-code steps."""
+    lines, final = run_calibration(ratio_fraction=0x4_0000, gain_preset=94, true_gain=0x5E40)
     updates = updates_of(lines)
-    assert updates[10]["bbtrim"] == 54 and updates[64]["bbtrim"] == 108
-    assert not any(line["enabled"] for line in updates[:64])
-    assert {line["gain"] for line in updates[:65]} == {94 * 256}
-    assert updates[64]["enabled"] == 1 and abs(updates[65]["gain"] - 94 * 256) == 64
+    fast = [index for index, line in enumerate(updates) if line["fast"]]
+    assert updates[0]["fast"] == 0 and len(fast) == 64 and fast == list(range(fast[0], fast[0] + 64))
+    first_pass = [line for line in updates[:fast[0]] if line["enabled"]]
+    assert len(first_pass) >= 32 and not any(line["second"] for line in updates[:fast[0]])
+    assert all(updates[index]["second"] and not updates[index]["enabled"] for index in fast)
+    assert {updates[index]["gain"] for index in fast + [fast[-1] + 1]} == {updates[fast[0]]["gain"]}
+    assert all(abs(updates[index + 1]["bbtrim"] - updates[index]["bbtrim"]) == 1 for index in fast)
+    following = updates[fast[-1] + 1]
+    assert following["second"] == 1 and following["gear_b"] == 0 and following["fast"] == 0
+    assert final["cal_done"] == 1
 
 
 def test_lms_sign_rule_on_every_update(built):
-    """G + mu when bb_early equals the judged value's top bit, G - mu otherwise, with mu 64 LSBs in
-    gear A and 16 in gear B."""
+    """G + mu when bb_early equals the judged value's top bit, G - mu otherwise, with mu 192 LSBs in
+    gear A's first pass, 64 in its second and 16 in gear B."""
     lines, final = run_calibration(ratio_fraction=0xA_5A5B, gain_preset=100, true_gain=0x6123)
     updates = updates_of(lines)
     count = 0
-    gear_b = False
     for index, line in enumerate(updates[:-1]):
         step = updates[index + 1]["gain"] - line["gain"]
         if not line["enabled"]:
             assert step == 0, line
             continue
         count += 1
-        gear_b = gear_b or abs(step) == 16
         sign = 1 if line["bb_early"] == line["judged"] >> 19 else -1
-        assert step == sign * (16 if gear_b else 64), line
+        assert step == sign * gear_step(line), line
+    assert {gear_step(line) for line in updates if line["enabled"]} == {192, 64, 16}
     assert count >= 190 and final["cal_done"] == 1
 
 
 def test_integer_word_calibrates_without_moving_g(built):
-    """At F = 0 the schedule is the fast trim phase, gear A at its minimum and gear B: 256 updates."""
+    """At F = 0 the schedule is gear A's first pass at its minimum, the fast trim phase, the second
+    pass at its minimum and gear B: 64 + 64 + 32 + 128 = 288 updates."""
     lines, final = run_calibration(ratio_fraction=0, gain_preset=100, true_gain=0x5A4D)
     updates = updates_of(lines)
-    assert len(updates) == 256
+    assert len(updates) == 288
     assert not any(line["enabled"] for line in updates)
     assert {line["gain"] for line in lines[1:]} == {100 * 256} and final["gain"] == 100 * 256
     assert final["cal_done"] == 1
 
 
 def test_gear_a_runs_until_its_last_updates_go_both_ways(built):
-    """From 66.0 toward 94.8, gear A climbs past its 64 updates and hands over to gear B at the first
-    update after which its last 32 hold at least 12 of each direction. Gear B then converges."""
-    true_gain = 0x5ECD
+    """From 66.0 toward 118.8, gear A's first pass climbs past its 64 updates and ends at the first
+    update after which its last 32 hold at least 12 of each direction. The second pass does the same
+    at a quarter code, and gear B then converges."""
+    true_gain = 0x76CD
     lines, final = run_calibration(ratio_fraction=0x4_0000, gain_preset=66, true_gain=true_gain)
     steps = enabled_steps(lines, final)
     raises = [step > 0 for step, _ in steps]
-    gear_a = next(index for index, (step, _) in enumerate(steps) if abs(step) == 16)
+    sizes = [abs(step) for step, _ in steps]
+    second = sizes.index(64)
+    gear_b = sizes.index(16)
 
-    def balanced(end):
-        return 12 <= sum(raises[end - 32:end]) <= 20
+    def balanced(start, end):
+        return end - start >= 32 and 12 <= sum(raises[end - 32:end]) <= 20
 
-    assert gear_a > 64 and all(abs(step) == 64 for step, _ in steps[:gear_a])
-    assert balanced(gear_a) and not any(balanced(end) for end in range(64, gear_a))
-    assert [abs(step) for step, _ in steps[gear_a:]] == [16] * 128
+    assert second > 64 and set(sizes[:second]) == {192}
+    assert balanced(0, second) and not any(balanced(0, end) for end in range(64, second))
+    assert set(sizes[second:gear_b]) == {64} and gear_b - second >= 32
+    assert balanced(second, gear_b) and not any(balanced(second, end) for end in range(second + 32, gear_b))
+    assert sizes[gear_b:] == [16] * 128
     assert final["cal_done"] == 1 and abs(final["gain"] - true_gain) <= 32
 
 
@@ -335,8 +358,9 @@ def test_gear_a_cap_restarts_without_a_move(built):
     lines, final = run_calibration(ratio_fraction=0x4_0000, gain_preset=100, coarse_value=3,
                                    true_gain=200 * 256)
     steps = enabled_steps(lines, final)
+    # steps of three quarters of a code, the last of them cut short at G_MAX
     assert len(steps) == 4 * 320
-    assert all(step >= 0 and step != 16 for step, _ in steps)
+    assert {step for step, _ in steps} == {0, 192, G_MAX - 100 * 256 - 37 * 192}
     assert coarse_path(steps) == [3]
     assert final["coarse"] == 3 and final["gain"] == G_MAX
     assert final["cal_done"] == 0 and final["cal_error"] == 1
@@ -344,11 +368,11 @@ def test_gear_a_cap_restarts_without_a_move(built):
 
 @pytest.mark.parametrize("drift, converged", [(10, False), (4, True)])
 def test_gear_b_needs_a_quarter_of_its_updates_each_way(built, drift, converged):
-    """The DTC's gain drifts by a few LSBs of G an update during calibration. Gear A follows at 64
-    LSBs with both directions in its window, while gear B at 16 LSBs lags: at 10 LSBs an update it
-    lowers G at fewer than 32 of its 128 updates, so each schedule restarts until three restarts are
-    spent. At 4 LSBs it lowers G at more than 32, and the first schedule ends converged."""
-    lines, final = run_calibration(ratio_fraction=0x4_0000, gain_preset=90, true_gain=90 * 256, drift=drift)
+    """The DTC's gain drifts by a few LSBs of G an update during calibration. Gear A follows at 192
+    and 64 LSBs with both directions in its window, while gear B at 16 LSBs lags: at 10 LSBs an
+    update it lowers G at fewer than 32 of its 128 updates, so each schedule restarts until three
+    restarts are spent. At 4 LSBs it lowers G at more than 32, and the first schedule ends converged."""
+    lines, final = run_calibration(ratio_fraction=0x4_0000, gain_preset=80, true_gain=80 * 256, drift=drift)
     steps = enabled_steps(lines, final)
     sizes = [abs(step) for step, _ in steps]
     gear_b_starts = [index for index in range(1, len(sizes)) if sizes[index] == 16 and sizes[index - 1] == 64]
@@ -358,7 +382,7 @@ def test_gear_b_needs_a_quarter_of_its_updates_each_way(built, drift, converged)
         assert lowered[0] >= 32 and final["cal_done"] == 1
     else:
         assert len(gear_b_starts) == 4 and all(0 < count < 32 for count in lowered)
-        assert all(sizes[start + 128] == 64 for start in gear_b_starts[:3])
+        assert all(sizes[start + 128] == 192 for start in gear_b_starts[:3])
         assert len(steps) == gear_b_starts[3] + 128 and final["cal_done"] == 0
 
 
@@ -412,12 +436,42 @@ def test_clamp_error_after_1024_updates_at_the_clamp(built):
     lines, final = run_calibration(ratio_fraction=0x4_0000, gain_preset=70, coarse_value=0,
                                    true_gain=50 * 256, track_edges=1000)
     enabled = [line for line in lines if line["enabled"]]
-    # G reaches 64.0 at enabled update 24 and sits there from then on
+    # G reaches 64.0 at enabled update 8 and sits there from then on
     at_clamp = [index for index, line in enumerate(enabled) if line["gain"] == G_MIN]
-    assert at_clamp[0] == 24
+    assert at_clamp[0] == 8
     error = next(index for index, line in enumerate(enabled) if line["cal_error"])
-    assert error == 24 + 1023, "cal_error must follow the 1024th enabled update at the clamp"
+    assert error == 8 + 1023, "cal_error must follow the 1024th enabled update at the clamp"
     assert final["cal_error"] == 1 and final["cal_done"] == 0 and final["coarse"] == 0
+
+
+@pytest.mark.parametrize("requested, calibrated", [
+    ((18, 0x3000), (18, 0x3000 + EIGHTH)),
+    ((19, 0xF_D000), (19, 0xF_D000 - EIGHTH)),
+])
+def test_move_rescales_g_and_coarsens_the_first_tracking_steps(built, requested, calibrated):
+    """G calibrated at the word 1/8 away is held for the first 9 edges of the move and then takes
+    G (N + F) at calibration over (N + F) requested, up when calibrated above and down when below.
+    The first 8 tracking updates after it step by 16 LSBs, the later ones by 2^lms_step."""
+    lines, final = run_calibration(ratio_integer=calibrated[0], ratio_fraction=calibrated[1], near_integer=1,
+                                   gain_preset=94, true_gain=0x5E40, move_edges=12, move_integer=requested[0],
+                                   move_fraction=requested[1], track_edges=3000)
+    moved = final["moves"]
+    held = moved[0]
+    expected = rescaled_gain(held, *requested)
+    exact = held * (calibrated[0] + calibrated[1] / FULL_SCALE) / (requested[0] + requested[1] / FULL_SCALE)
+    assert moved[:9] == [held] * 9 and moved[9:] == [expected] * 3
+    assert abs(expected - exact) <= 0.5 and (expected > held) == (calibrated > requested)
+    updates = [line for line in updates_of(lines) if line["tracking"]]
+    steps = [following["gain"] - line["gain"] for line, following in zip(updates, updates[1:]) if line["enabled"]]
+    assert updates[0]["gain"] == expected and len(steps) > 12
+    assert [abs(step) for step in steps[:8]] == [16] * 8 and {abs(step) for step in steps[8:]} == {4}
+
+
+def test_move_cut_short_leaves_g(built):
+    """A move flag that falls within the division's 9 edges leaves G as calibrated."""
+    _, final = run_calibration(ratio_integer=18, ratio_fraction=0x3000 + EIGHTH, near_integer=1, gain_preset=94,
+                               true_gain=0x5E40, move_edges=6, move_integer=18, move_fraction=0x3000)
+    assert len(set(final["moves"])) == 1 and final["gain"] == final["moves"][0]
 
 
 @pytest.mark.parametrize("near_integer", [1, 0])
@@ -438,13 +492,19 @@ def test_tracking_gate_for_near_integer_words(built, near_integer):
         assert all(enabled)
 
 
-def test_offset_loop_fast_then_slow(built):
-    """bb_early is 1 for the first 10 updates and 0 after: 54, 108 after 64, then one step in 8."""
+def test_offset_loop_slow_fast_slow(built):
+    """bb_early is 1 for the first 10 updates and 0 after. From 64 the slow phase steps down at the
+    8th update and up at the 20th and 28th, the fast phase then climbs a step an update to the top
+    of the range, and the slow phase holds it there. Each line holds bbtrim from before its update."""
     lines, _ = run_calibration(pattern="trim", gain_preset=94)
-    trims = [line["bbtrim"] for line in lines if line["update"]]
-    assert trims[0] == 64
-    assert trims[10] == 54 and trims[64] == 108
-    assert trims[65:72] == [108] * 7 and trims[72] == 109 and trims[80] == 110
+    updates = updates_of(lines)
+    trims = [line["bbtrim"] for line in updates]
+    fast = [index for index, line in enumerate(updates) if line["fast"]]
+    assert trims[0] == 64 and trims[7] == 64 and trims[8] == 63
+    assert trims[19] == 63 and trims[20] == 64 and trims[27] == 64 and trims[28] == 65
+    assert len(fast) == 64 and fast[0] > 28
+    assert trims[fast[0] + 1:fast[0] + 62] == [min(127, trims[fast[0]] + step) for step in range(1, 62)]
+    assert trims[fast[-1] + 1:] == [127] * len(trims[fast[-1] + 1:])
 
 
 # lock detector
@@ -513,10 +573,12 @@ def run_scenario(name):
         pytest.fail(f"scenario {name} did not finish:\n{result.stdout[-2000:]}")
     events = []
     for text in result.stdout.splitlines():
-        match = re.fullmatch(r"cycle (\d+) (state|lock|word|status|write|ref_lost|dtc) (.*)", text)
+        match = re.fullmatch(r"cycle (\d+) (state|lock|word|status|write|ref_lost|dtc|ring_bypass) (.*)", text)
         if match:
             cycle, kind, rest = match.groups()
             events.append((int(cycle), kind, rest.split()))
+        elif re.fullmatch(r"cycle \d+ released", text):
+            events.append((int(text.split()[1]), "released", []))
         elif text.startswith("reference "):
             events.append((None, text, []))
     return events
@@ -563,8 +625,9 @@ def test_power_up_search_and_lock(built):
     assert 4 <= entry[5] - entry[4] <= 8
     assert entry[6] - entry[5] == 200
     assert entry[9] - entry[8] == 256
-    # 64 updates of the fast trim phase, 64 or a few more of gear A and 128 of gear B, and the crossings
-    assert 256 <= entry[8] - entry[6] <= 280
+    # gear A's two passes at their minimum of 64 and 32 updates or a few more, the fast trim phase's
+    # 64 between them, 128 of gear B, and the crossings
+    assert 288 <= entry[8] - entry[6] <= 320
     # band 7 runs at 894 MHz and band 8 at 947 MHz with hold on, for 912.5 MHz
     assert [band for _, state, band in seen if state == 5] == [7]
     assert (entry[9], "lock", ["1"]) in events
@@ -611,19 +674,23 @@ def test_freq_write_restarts_and_words_arrive_whole(built):
     seen = states(events)
     reads = statuses(events)
 
-    # the slip sets loss_of_lock, and the write clears it at once
+    # the slip sets loss_of_lock and starts the search again, and the write clears the flag at once
     before = [status for cycle, status in reads if cycle < writes[0][0]]
-    assert before[-1]["loss_of_lock"] == 1 and before[-1]["lock"] == 0
+    assert before[-1]["loss_of_lock"] == 1 and before[-1]["lock"] == 0 and before[-1]["state"] == 2
+    first_lock = next(cycle for cycle, kind, rest in events if kind == "lock" and rest == ["1"])
+    lost = next(cycle for cycle, kind, rest in events if kind == "lock" and rest == ["0"] and cycle > first_lock)
+    assert (lost, 2) in [(entry, state) for entry, state, _ in seen]
     after = [(cycle, status) for cycle, status in reads if cycle > writes[0][0]]
     assert after[0][0] == writes[0][0] + 1
     assert after[0][1]["loss_of_lock"] == 0 and after[0][1]["state"] == 2
     assert after[1][1]["cal_done"] == 0
 
-    # every write restarts at SEARCH on the next edge, including one during a search
-    for cycle, _ in writes:
+    # every write restarts at SEARCH on the next edge, the first and the last during a search
+    for cycle, _ in writes[1:]:
         assert (cycle + 1, 2) in [(entry, state) for entry, state, _ in seen]
-    last_search = writes[3][0] + 1
-    assert next(entry for entry, state, _ in seen if state == 3 and entry > last_search) - last_search == 272
+    for cycle, _ in (writes[0], writes[3]):
+        restarted = cycle + 1
+        assert next(entry for entry, state, _ in seen if state == 3 and entry > restarted) - restarted == 272
 
     # relock at 16.0 (band 5, 799 MHz), 20.0 (band 9, 1003 MHz) and 19.5 (band 8)
     locks = [cycle for cycle, kind, rest in events if kind == "lock" and rest == ["1"]]
@@ -655,7 +722,7 @@ def test_near_integer_words_calibrate_an_eighth_away(built):
         back = max(cycle for cycle, value in words if value == word and cycle < lock_cycle)
         move = max(entry for entry, state, _ in seen if state == 7 and entry < lock_cycle)
         wait = max(entry for entry, state, _ in seen if state == 8 and entry < lock_cycle)
-        assert move < back < wait and wait - move == 151 and lock_cycle - wait == 256
+        assert move < back < wait and wait - move == 121 and lock_cycle - wait == 256
     # the calibration word is running before the loop closes
     for cycle, word in words:
         if word in calibrated:
@@ -675,6 +742,52 @@ def test_band_retries_then_fail(built):
     _, status = statuses(events)[-1]
     assert status["search_fail"] == 1 and status["retries"] == 2 and status["state"] == 10
     assert status["lock"] == 0
+
+
+def test_ring_bypass_opens_164_cycles_after_reset_whatever_the_writes(built):
+    """The bypass is closed from reset and opens at the 164th ref_clk edge after the ref_clk domain
+    leaves reset, 3.28 us, which a FREQ write before it does not move. It stays open through the
+    lock, a FREQ write after lock and the relock."""
+    events = run_scenario("bypass")
+    released = [cycle for cycle, kind, _ in events if kind == "released"]
+    changes = [(cycle, rest) for cycle, kind, rest in events if kind == "ring_bypass"]
+    writes = [cycle for cycle, kind, _ in events if kind == "write"]
+    locks = [cycle for cycle, kind, rest in events if kind == "lock" and rest == ["1"]]
+    assert len(released) == 1 and changes == [(0, ["1"]), (released[0] + 164, ["0"])]
+    assert writes[0] < released[0] + 164 < locks[0] < writes[1] < locks[1]
+    assert statuses(events)[-1][1]["lock"] == 1
+
+
+def test_lockwait_times_out_into_retries_and_fail(built):
+    """D wobbles by two counts and back while the sequencer waits for a lock window, so none holds.
+    Each LOCKWAIT ends after 1024 cycles in a band retry toward the drift, and the third failure to
+    close ends in FAIL with search_fail set."""
+    events = run_scenario("lock_timeout")
+    seen = states(events)
+    entries = [(entry, state, band) for entry, state, band in seen]
+    waits = [(following - entry, following_state, following_band)
+             for (entry, state, _), (following, following_state, following_band) in zip(entries, entries[1:])
+             if state == 8]
+    assert [length for length, _, _ in waits] == [1024] * 3
+    assert [state for _, state, _ in waits] == [4, 4, 10]
+    bands = [band for _, state, band in seen if state == 5]
+    assert len(bands) == 3 and bands == sorted(bands)
+    _, status = statuses(events)[-1]
+    assert status["search_fail"] == 1 and status["retries"] == 2 and status["lock"] == 0
+
+
+def test_drift_in_calibration_is_a_retry(built):
+    """Divider edges lost during calibration take D beyond +-4 since loop closing, which retries at
+    the next band before the schedule ends, and the loop then locks there."""
+    events = run_scenario("drift_in_cal")
+    seen = states(events)
+    assert [state for _, state, _ in seen] == [1, 2, 3, 4, 5, 6, 4, 5, 6, 8, 9]
+    calibration = [entry for entry, state, _ in seen if state == 6]
+    retry = next(entry for entry, state, _ in seen if state == 4 and entry > calibration[0])
+    assert retry - calibration[0] < 150
+    assert [band for _, state, band in seen if state == 5] == [7, 8]
+    _, status = statuses(events)[-1]
+    assert status["lock"] == 1 and status["retries"] == 1 and status["search_fail"] == 0
 
 
 def test_late_reference_sets_no_loss_of_lock(built):
@@ -844,5 +957,7 @@ def test_cosim_runs_rawtide_ctrl(built, tmp_path):
         assert got == want[2:], f"at {time * 1e9:.1f} ns: p and code {got}, expected {want[2:]}"
         settings = (word(waves, time, "band", 4), word(waves, time, "coarse", 2),
                     word(waves, time, "bbtrim", 7), word(waves, time, "hold", 1),
-                    word(waves, time, "pump_enable", 1), word(waves, time, "lock", 1))
-        assert settings == (8, 2, 64, 1, 0, 0), f"at {time * 1e9:.1f} ns: {settings}"
+                    word(waves, time, "pump_enable", 1), word(waves, time, "ring_bypass", 1),
+                    word(waves, time, "lock", 1))
+        # the ring's bypass opens 3.28 us after reset, long after the deck ends
+        assert settings == (8, 2, 64, 1, 0, 1, 0), f"at {time * 1e9:.1f} ns: {settings}"

@@ -21,6 +21,7 @@ module loop_logic #(
     output logic [3:0] band,
     output logic       pump_enable,
     output logic       hold,
+    output logic       ring_bypass,
     output logic       lock
 );
 
@@ -30,13 +31,15 @@ module loop_logic #(
     rawtide_ctrl ctrl (
         .rst_n, .ref_clk, .div_clk, .bb_early,
         .reg_addr(3'd0), .reg_wdata(32'd0), .reg_write(1'b0), .reg_rdata(),
-        .p, .code, .coarse, .bbtrim, .band, .pump_enable, .hold, .lock
+        .p, .code, .coarse, .bbtrim, .band, .pump_enable, .hold, .ring_bypass, .lock
     );
 
     // The outputs that reach the analog side take the preset values from time zero, so that the
-    // filter's preset switch and the pump stay off while the logic's own reset asks for them.
+    // filter's preset switch, the ring's gate-filter bypass and the pump stay off while the logic's
+    // own reset asks for them. The bypass keeps its 0 once released, as after the start-up count.
     initial begin
         force ctrl.sequencer.hold = 1'b0;
+        force ctrl.sequencer.ring_bypass = 1'b0;
         force ctrl.sequencer.pump_enable = 1'b0;
         force ctrl.search.band = BAND;
         force ctrl.calibration.coarse = COARSE;
@@ -76,6 +79,7 @@ module loop_logic #(
         release ctrl.sequencer.state;
         release ctrl.sequencer.lock;
         release ctrl.sequencer.hold;
+        release ctrl.sequencer.ring_bypass;
         release ctrl.sequencer.track;
         release ctrl.sequencer.calibrate;
         release ctrl.search.band;

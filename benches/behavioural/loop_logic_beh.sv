@@ -25,6 +25,7 @@ module loop_logic_beh #(
     output logic [3:0] band,
     output logic       pump_enable,
     output logic       hold,
+    output logic       ring_bypass,
     output logic       lock,
     output logic       divided
 );

@@ -44,16 +44,16 @@ actrl [d_rst_n d_ref_clk d_div_clk d_bb_early
 + d_rdata11 d_rdata10 d_rdata9 d_rdata8 d_rdata7 d_rdata6 d_rdata5 d_rdata4 d_rdata3 d_rdata2
 + d_rdata1 d_rdata0 d_p3 d_p2 d_p1 d_p0 d_code6 d_code5 d_code4 d_code3
 + d_code2 d_code1 d_code0 d_coarse1 d_coarse0 d_bbtrim6 d_bbtrim5 d_bbtrim4 d_bbtrim3 d_bbtrim2
-+ d_bbtrim1 d_bbtrim0 d_band3 d_band2 d_band1 d_band0 d_pump_enable d_hold d_lock] ctrl
++ d_bbtrim1 d_bbtrim0 d_band3 d_band2 d_band1 d_band0 d_pump_enable d_hold d_ring_bypass d_lock] ctrl
 .model ctrl d_cosim simulation="ivlng" sim_args=["build/rtl/rawtide_ctrl.vvp"] delay=300p
 
 * outputs to the analog side, each through a buf_2 into a 5 fF wire estimate
 aout [d_p3 d_p2 d_p1 d_p0 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1
 + d_code0 d_coarse1 d_coarse0 d_bbtrim6 d_bbtrim5 d_bbtrim4 d_bbtrim3 d_bbtrim2 d_bbtrim1 d_bbtrim0
-+ d_band3 d_band2 d_band1 d_band0 d_pump_enable d_hold d_lock]
++ d_band3 d_band2 d_band1 d_band0 d_pump_enable d_hold d_ring_bypass d_lock]
 + [b_p3 b_p2 b_p1 b_p0 b_code6 b_code5 b_code4 b_code3 b_code2 b_code1
 + b_code0 b_coarse1 b_coarse0 b_bbtrim6 b_bbtrim5 b_bbtrim4 b_bbtrim3 b_bbtrim2 b_bbtrim1 b_bbtrim0
-+ b_band3 b_band2 b_band1 b_band0 b_pump_enable b_hold b_lock] output_bridge
++ b_band3 b_band2 b_band1 b_band0 b_pump_enable b_hold b_ring_bypass b_lock] output_bridge
 .model output_bridge dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 
 xbuf_p3 b_p3 0 0 vdd vdd p3 sky130_fd_sc_hd__buf_2
@@ -82,6 +82,7 @@ xbuf_band1 b_band1 0 0 vdd vdd band1 sky130_fd_sc_hd__buf_2
 xbuf_band0 b_band0 0 0 vdd vdd band0 sky130_fd_sc_hd__buf_2
 xbuf_pump_enable b_pump_enable 0 0 vdd vdd pump_enable sky130_fd_sc_hd__buf_2
 xbuf_hold b_hold 0 0 vdd vdd hold sky130_fd_sc_hd__buf_2
+xbuf_ring_bypass b_ring_bypass 0 0 vdd vdd ring_bypass sky130_fd_sc_hd__buf_2
 xbuf_lock b_lock 0 0 vdd vdd lock sky130_fd_sc_hd__buf_2
 
 cp3 p3 0 5f
@@ -110,6 +111,7 @@ cband1 band1 0 5f
 cband0 band0 0 5f
 cpump_enable pump_enable 0 5f
 chold hold 0 5f
+cring_bypass ring_bypass 0 5f
 clock lock 0 5f
 
 .control
@@ -122,7 +124,8 @@ tran 20p 300n
 wrdata cosim_ctrl.txt v(ref_clk) v(div_clk)
 + v(p3) v(p2) v(p1) v(p0) v(code6) v(code5) v(code4) v(code3) v(code2)
 + v(code1) v(code0) v(coarse1) v(coarse0) v(bbtrim6) v(bbtrim5) v(bbtrim4) v(bbtrim3) v(bbtrim2)
-+ v(bbtrim1) v(bbtrim0) v(band3) v(band2) v(band1) v(band0) v(pump_enable) v(hold) v(lock)
++ v(bbtrim1) v(bbtrim0) v(band3) v(band2) v(band1) v(band0) v(pump_enable) v(hold) v(ring_bypass)
++ v(lock)
 .endc
 
 .end

@@ -17,6 +17,7 @@ module rawtide_cal_tb;
     logic [1:0]  coarse_value = 2'd0;
     logic [7:0]  gain_preset = 8'd0;
     logic        preset = 1'b0;
+    logic        moving = 1'b0;
     logic        bb_early = 1'b0;
     logic [3:0]  p;
     logic [6:0]  code;
@@ -30,12 +31,16 @@ module rawtide_cal_tb;
     logic        cal_error;
     logic [6:0]  bbtrim;
     logic        trim_fast;
+    logic        fast_start;
 
     int          value;
     int          true_gain = 'h5A4D;
     int          drift = 0;
     int          track_edges = 0;
     int          preset_edges = 2;
+    int          move_edges = 0;
+    int          move_integer = 18;
+    int          move_fraction = 0;
     int          edge_count = 0;
     int          updates = 0;
     string       pattern = "model";
@@ -48,12 +53,13 @@ module rawtide_cal_tb;
     rawtide_cal calibration (
         .div_clk, .rst_n, .calibrate, .track, .cal_enable, .lms_step, .near_integer,
         .ratio_integer, .ratio_fraction, .band, .coarse_override, .coarse_value, .gain_preset, .preset,
-        .clear_flags(1'b0), .accumulator, .bb_early, .trim_fast,
-        .gain, .coarse, .start, .update, .schedule_done, .cal_done, .cal_error
+        .moving, .clear_flags(1'b0), .accumulator, .bb_early, .trim_fast,
+        .gain, .coarse, .start, .fast_start, .update, .schedule_done, .cal_done, .cal_error
     );
 
     rawtide_trim offset_loop (
-        .div_clk, .rst_n, .start, .update, .bb_early, .override(1'b0), .override_value(7'd0), .bbtrim, .fast(trim_fast)
+        .div_clk, .rst_n, .start, .fast_start, .update, .bb_early, .override(1'b0), .override_value(7'd0), .bbtrim,
+        .fast(trim_fast)
     );
 
     // bbpd model: G above the DTC's true value makes edges with a >= 1/2 late (bb_early = 0)
@@ -84,10 +90,12 @@ module rawtide_cal_tb;
         edge_count <= edge_count + 1;
         if (update || start) begin
             $display({"edge %0d start %0d update %0d enabled %0d judged %0d previous %0d bb_early %0d ",
-                      "gain %0d coarse %0d bbtrim %0d done %0d cal_done %0d cal_error %0d"},
+                      "gain %0d coarse %0d bbtrim %0d done %0d cal_done %0d cal_error %0d ",
+                      "second %0d gear_b %0d fast %0d tracking %0d"},
                      edge_count, start, update, calibration.enabled, calibration.judged,
                      calibration.judged_previous, bb_early, gain, coarse, bbtrim, schedule_done,
-                     cal_done, cal_error);
+                     cal_done, cal_error, calibration.second_pass, calibration.gear_b, trim_fast,
+                     calibration.tracking);
             if (update) begin
                 updates   <= updates + 1;
                 true_gain <= true_gain + drift;
@@ -110,6 +118,9 @@ module rawtide_cal_tb;
         void'($value$plusargs("track_edges=%d", track_edges));
         void'($value$plusargs("preset_edges=%d", preset_edges));
         void'($value$plusargs("pattern=%s", pattern));
+        void'($value$plusargs("move_edges=%d", move_edges));
+        void'($value$plusargs("move_integer=%d", move_integer));
+        void'($value$plusargs("move_fraction=%d", move_fraction));
         for (int index = 0; index < 3; index++) begin
             judged_history[index] = '0;
             gain_history[index] = '0;
@@ -134,6 +145,19 @@ module rawtide_cal_tb;
         calibrate = 1'b1;
         for (int index = 0; index < 8000 && !schedule_done; index++) @(negedge div_clk);
         calibrate = 1'b0;
+
+        // the move to the requested word, one line an edge
+        if (move_edges > 0) begin
+            ratio_integer = move_integer[4:0];
+            ratio_fraction = move_fraction[19:0];
+            @(negedge div_clk);
+            moving = 1'b1;
+            for (int index = 0; index < move_edges; index++) begin
+                @(negedge div_clk);
+                $display("move %0d gain %0d", index, gain);
+            end
+            moving = 1'b0;
+        end
         track = (track_edges > 0);
         repeat (track_edges) @(negedge div_clk);
 

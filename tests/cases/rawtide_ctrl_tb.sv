@@ -20,10 +20,12 @@ module rawtide_ctrl_tb;
     logic [3:0]  band;
     logic        pump_enable;
     logic        hold;
+    logic        ring_bypass;
     logic        lock;
 
     bit          ref_running = 1'b1;
     logic        drop = 1'b0;
+    logic        extra = 1'b0;
     logic [15:0] lfsr = 16'hACE1;
     int          cycle = 0;
     logic [3:0]  state_seen = 4'd0;
@@ -38,7 +40,7 @@ module rawtide_ctrl_tb;
     rawtide_ring_model ring (
         .ref_clk, .band, .pump_enable, .p,
         .ratio_integer(dut.active_integer), .ratio_fraction(dut.active_fraction),
-        .drop, .div_clk
+        .drop, .extra, .div_clk
     );
 
     // reference, which the ref_lost scenario stops
@@ -72,6 +74,14 @@ module rawtide_ctrl_tb;
 
     always @(dut.ref_lost) begin
         $display("cycle %0d ref_lost %0d", cycle, dut.ref_lost);
+    end
+
+    always @(ring_bypass) begin
+        $display("cycle %0d ring_bypass %0d", cycle, ring_bypass);
+    end
+
+    always @(posedge dut.ref_rst_n) begin
+        $display("cycle %0d released", cycle);
     end
 
     always @(posedge div_clk) begin
@@ -119,6 +129,30 @@ module rawtide_ctrl_tb;
 
     task automatic wait_cycles(input int count);
         repeat (count) @(posedge ref_clk);
+    endtask
+
+    task automatic wait_state(input logic [3:0] wanted, input int limit);
+        int waited = 0;
+        while (dut.state != wanted && waited < limit) begin
+            @(posedge ref_clk);
+            waited++;
+        end
+    endtask
+
+    // D two counts up between div_clk edges, then back, again and again: no lock window holds
+    // while D stays within +-4 of its value at loop closing
+    task automatic wobble();
+        repeat (2) begin
+            @(negedge div_clk) drop = 1'b1;
+            #25000 drop = 1'b0;
+        end
+        wait_cycles(48);
+        repeat (2) begin
+            @(posedge ref_clk);
+            #5000 extra = 1'b1;
+            #3000 extra = 1'b0;
+        end
+        wait_cycles(48);
     endtask
 
     initial begin
@@ -188,6 +222,35 @@ module rawtide_ctrl_tb;
             show_status();
 
         end else if (scenario == "late_reference") begin
+            wait_lock(3000);
+            show_status();
+
+        // the ring's bypass, with FREQ writes before its release and after lock
+        end else if (scenario == "bypass") begin
+            wait_cycles(40);
+            write(3'd0, {7'd0, 5'd19, 20'h0_0000});
+            wait_lock(3000);
+            write(3'd0, {7'd0, 5'd18, 20'h4_0000});
+            wait_lock(3000);
+            show_status();
+
+        // a lock window that never holds, which times LOCKWAIT out into retries and FAIL
+        end else if (scenario == "lock_timeout") begin
+            for (int attempt = 0; attempt < 3; attempt++) begin
+                wait_state(4'd8, 4000);
+                while (dut.state == 4'd8) wobble();
+            end
+            wait_cycles(20);
+            show_status();
+
+        // divider edges lost during calibration, a drift after ACQUIRE
+        end else if (scenario == "drift_in_cal") begin
+            wait_state(4'd6, 3000);
+            repeat (5) begin
+                wait_cycles(20);
+                @(negedge div_clk) drop = 1'b1;
+                #25000 drop = 1'b0;
+            end
             wait_lock(3000);
             show_status();
 

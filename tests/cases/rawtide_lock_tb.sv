@@ -13,6 +13,7 @@ module rawtide_lock_tb;
     logic       checking = 1'b0;
     logic       drift;
     logic       drift_up;
+    logic       drift_down;
     logic       window_pass;
     logic       loss;
 
@@ -22,7 +23,7 @@ module rawtide_lock_tb;
     string scenario = "steady";
 
     rawtide_lock dut (.ref_clk, .rst_n, .count, .close, .counting, .window_begin, .waiting, .checking,
-                      .drift, .drift_up, .window_pass, .loss);
+                      .drift, .drift_up, .drift_down, .window_pass, .loss);
 
     // The count gains one edge a cycle, less those removed here (a negative count adds edges).
     function automatic int removed(input int at);

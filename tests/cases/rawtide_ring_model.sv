@@ -15,6 +15,7 @@ module rawtide_ring_model #(
     input  logic [4:0]  ratio_integer,
     input  logic [19:0] ratio_fraction,
     input  logic        drop,
+    input  logic        extra,
     output logic        div_clk
 );
 
@@ -57,6 +58,12 @@ module rawtide_ring_model #(
                 #1 next_edge = next_edge + (16 + p) * 1.0e12 / ring_hz();
             end
         end
+    end
+
+    // an extra divider edge, 2 ns wide, where a case asks for one
+    always @(posedge extra) begin
+        div_clk = 1'b1;
+        #2000 div_clk = 1'b0;
     end
 
 endmodule
