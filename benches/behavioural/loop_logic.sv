@@ -27,6 +27,7 @@ module loop_logic #(
 
     localparam logic [3:0] LOCKED = 4'd9;
     localparam logic [6:0] FAST_TRIM_UPDATES = 7'd64;
+    localparam int SETTLE_EDGES = 8;
 
     rawtide_ctrl ctrl (
         .rst_n, .ref_clk, .div_clk, .bb_early,
@@ -57,7 +58,11 @@ module loop_logic #(
         force ctrl.div_reset.meta = 1'b1;
         force ctrl.div_reset.rst_sync_n = 1'b1;
 
-        // sequencer locked, loop closed
+        // sequencer locked, loop closed. D starts at 0 and gains the edge count's synchronizer
+        // latency, and the lead-in's single reference edge moves it once more, so D_lock follows D
+        // until the reference runs steadily; a loss there would start the search again and open
+        // the loop.
+        force ctrl.lock_detector.d_lock = ctrl.lock_detector.difference;
         force ctrl.sequencer.state = LOCKED;
         force ctrl.sequencer.lock = 1'b1;
         force ctrl.sequencer.track = 1'b1;
@@ -103,6 +108,10 @@ module loop_logic #(
         force ctrl.sequencer.pump_enable = 1'b1;
         #1;
         release ctrl.sequencer.pump_enable;
+
+        repeat (SETTLE_EDGES) @(posedge ref_clk);
+        #1;
+        release ctrl.lock_detector.d_lock;
     end
 
 endmodule

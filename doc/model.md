@@ -158,20 +158,31 @@ Every block deck of the model, loop and reference spur benches goes through benc
 | jitter_bias_ps, jitter_pump_ps, jitter_filter_ps, jitter_reference_ps | the bias cell, the pump, the filter, and the reference path with the divider |
 | bandwidth_nN_mhz, phase_margin_nN_deg, jitter_ratio, bandwidth_ratio, margin_ratio | each ratio's figures, and which ratio was worst |
 | vtoi_lag_deg | the V-to-I's lag at 1 MHz |
-| lock_time_us | the worse of power-up to lock at 18.25 and at 18 + 2^-20 (row lock_time) |
-| frac_spur_dbc | the worst spur over the sweep of ten words, near-integer ones included (row frac_spur) |
+| lock_time_us | the worse of power-up to lock at 18.25 and at 18 + 2^-20, the ring's bypass release included (row lock_time) |
+| frac_spur_dbc | the worst spur over the sweep of 23 words, near-integer ones on both sides of every integer included (row frac_spur) |
 | ring_power_mw, icp_ua, pump_mismatch_pct, static_phase_error_ps, bbpd_offset_mismatch_ps, bbtrim_step_ps, dtc_inl_ps, divider_delay_ps | block figures the model used |
 | cpu_s | ngspice's CPU seconds and the bench's own |
 | reused_decks | decks whose earlier run was reused |
 
-| Discrete path | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| lock from power-up at 18.25 (us) | 32.35 | 35.35 | 34.67 |
-| lock from power-up at 18 + 2^-20 (us), row lock_time | 35.37 | 38.01 | 37.39 |
-| worst spur (dBc), row frac_spur | -41.1 at 16 + 3/4096 | -39.5 at 18 + 2731/4096 | -30.4 at 16 + 3/4096 |
-| next worst word (dBc) | -43.5 at 19 + 4093/4096 | -39.7 at 16 + 1365/4096 | -34.7 at 17 + 61/4096 |
+## Lock time and the spur sweep
 
-lock_time is met at every corner, with 2.0 us of room at ss_hot. frac_spur is met at every corner, by only 0.4 dB at ff_cold, where one near-integer word (16 + 3/4096) sets it. That word calibrates at F + 1/8, so G ends about 0.8 % short of the requested word's period even when calibration converges, which alone would give about -42 dBc, and we have not traced the rest. The spur sweep plot shows every word at the three corners. Before the ring's gate filter the same sweep missed by 7 dB at ss_hot and ff_cold, with 45 to 50 ps of jitter at the bbpd. In a scratch run of the control reference on the older first-cut ring's ss_hot parameters (104 ps at the bbpd, 2026-12-21), gear A balanced its directions at G = 112 against the 98 that the DTC needed, and the same parameters with the jitter set to 15 ps met the row at both corners (-30.6 dBc at ss_hot, -37.5 at ff_cold). The spur figures carry the bbpd's jitter as the loop's own estimate (4.6 ps at tt).
+The discrete path runs the plant around the logic's bit-exact reference from power-up, so lock_time holds the whole sequence: bias start-up, the band search, the loop's closing, calibration (for 18 + 2^-20 at 18.125 + 2^-20, then the move back) and the lock window. The reference opens the ring's gate-filter bypass at the RTL's count, 164 reference cycles (3.28 us) after reset, during the band search. The plant's band curves are those of the ring with its fixed share settled, which the bypass gives and the filter holds after it opens, so the release moves no curve, and the plant refuses a bypass that would open before the bias is up.
+
+The sweep holds 23 words. Eighteen are fractions j/4096, whose pattern repeats within the 4096-cycle record, so their spurs fall on whole bins of the Hann-windowed FFT: the ten first words, 3/4096 above and below every integer from 16 to 20 (16 + 3/4096 to 19 + 3/4096, and 16 + 4093/4096 to 19 + 4093/4096), and 16 + 2045/4096 and 18 + 2051/4096 near 1/2. The other five lie 2^-20 from an integer (16 + 2^-20 to 19 + 2^-20, and 20 - 2^-20), and their pattern repeats only every 2^20 reference cycles, 21 ms, which the discrete loop would take some six CPU-minutes a word to run.
+
+For those five we measure one whole period of the DTC's residual. The loop runs each of them from power-up to lock and on for the same 600 + 4096 cycles as the others, so calibration, the rescaling at the move and tracking are the logic's own. A pattern this slow lies almost wholly inside the loop's bandwidth, where the divider edge follows ref_dtc, so the output's timing error is the residual dtc(code) - (1 - a) T_out at each accumulator value a. The bench checks that first: over the loop's own 4096-cycle record, the output's error must follow the residual at the accumulator values the loop held within 1 ps rms, or the bench fails. It then takes the residual at all 2^20 accumulator values, from the coarse setting and G that the loop holds at the end of its record, shapes its spectrum by the closed loop's |H(f)| (the filter's ladder and the ring's gain at the lock point) and reads it with the same window, its bins falling at multiples of 47.7 Hz. Two patterns show there: a G error as a sawtooth of the whole period, with its fundamental at 47.7 Hz, and the code's rounding as a sawtooth of one LSB every 2^20 / G cycles, near 5 kHz, which gives about -40 dBc at 10 to 12 ps a code. The one tracking update at the carry inside the period is left out.
+
+| Discrete path (`signoff sim signoff/rawtide.toml model --corner CORNER`, 2026-12-21 at 73e8912) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| lock from power-up at 18.25 (us) | 33.01 | 33.59 | 33.09 |
+| lock from power-up at 18 + 2^-20 (us), row lock_time | 35.47 | 37.15 | 35.71 |
+| worst spur (dBc), row frac_spur | -38.7 at 18 + 2^-20 (47.7 Hz) | -35.9 at 17 + 2^-20 (47.7 Hz) | -40.1 at 20 - 2^-20 (4.2 kHz) |
+| worst of the 18 coherent words (dBc) | -44.0 at 18 + 4093/4096 | -36.6 at 16 + 4035/4096 | -40.2 at 18 + 2731/4096 |
+| 16 + 3/4096, the word that set the row before (dBc) | -49.4 | -46.7 | -53.5 |
+
+Both rows are met at every corner: lock_time with 2.85 us of room at ss_hot, and frac_spur with 5.9 dB. In the CI run of 4a089ac, before the move's rescaling and the schedule that balances the bbpd before gear B, they stood at 38.7 us at ss_hot and at -28.9 dBc at ff_cold (16 + 3/4096). The rescaling alone took that word to -31.2 dBc in the control reference around the same parameters, because calibration itself ended 3.3 codes short there (the failure note "Logic: calibration stalled on an unbalanced bbpd"). At ss_hot the worst words are still set by G, as scratch runs of the control reference around that run's parameters show: 17 + 2^-20 holds G 1.5 % over one period (93.56 against 92.18 codes), a sawtooth of 17.5 ps over its 21 ms, and 16 + 4035/4096 holds it 0.8 % over, whose 744.6 kHz fundamental sits near the loop's peaking. With the extracted pump the static phase error is 17.6, 37.9 and 20.2 ps at tt, ss_hot and ff_cold, and the bbpd balances 29, 46 and 32 trim steps from its preset, which is why the fast phase must come once G is near. A pump whose zero-charge offset were smaller would shorten that walk, though the rows do not need it now.
+
+The plot below still shows the sweep of ten words from the runs at 0570c3b, before the extracted pump.
 
 ![Worst fractional spur of each word of the sweep, model with schematic parameters, signoff sim signoff/rawtide.toml model at tt, ss_hot and ff_cold on 2026-12-21 at 0570c3b](plots/spur_sweep.png)
 
