@@ -107,7 +107,7 @@ The control reference follows the Logic design note register for register, and e
 - MOVE counts only edges at which the requested word has been launched.
 - STATUS lock takes ref_lost through a synchronizer, and ref_lost clears after 8 reference toggles.
 - A reference loss reaches the ref_clk domain as a toggle, and sets loss_of_lock only from LOCKED with lock asserted.
-- The offset loop's fast phase counts its first 64 updates after calibration start, and clearing cal_enable ends a calibration at the next edge.
+- The offset loop's fast phase counts 64 updates (now from the end of gear A's first pass), and clearing cal_enable ends a calibration at the next edge.
 - Gain presets saturate at G_MIN and G_MAX, from gain_preset and from the table alike.
 - A search that ends at band 15 goes on without a final count.
 - STATUS masks cal_done and cal_error from a FREQ write to the next calibration.
