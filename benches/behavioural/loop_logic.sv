@@ -21,22 +21,26 @@ module loop_logic #(
     output logic [3:0] band,
     output logic       pump_enable,
     output logic       hold,
+    output logic       ring_bypass,
     output logic       lock
 );
 
     localparam logic [3:0] LOCKED = 4'd9;
     localparam logic [6:0] FAST_TRIM_UPDATES = 7'd64;
+    localparam int SETTLE_EDGES = 8;
 
     rawtide_ctrl ctrl (
         .rst_n, .ref_clk, .div_clk, .bb_early,
         .reg_addr(3'd0), .reg_wdata(32'd0), .reg_write(1'b0), .reg_rdata(),
-        .p, .code, .coarse, .bbtrim, .band, .pump_enable, .hold, .lock
+        .p, .code, .coarse, .bbtrim, .band, .pump_enable, .hold, .ring_bypass, .lock
     );
 
     // The outputs that reach the analog side take the preset values from time zero, so that the
-    // filter's preset switch and the pump stay off while the logic's own reset asks for them.
+    // filter's preset switch, the ring's gate-filter bypass and the pump stay off while the logic's
+    // own reset asks for them. The bypass keeps its 0 once released, as after the start-up count.
     initial begin
         force ctrl.sequencer.hold = 1'b0;
+        force ctrl.sequencer.ring_bypass = 1'b0;
         force ctrl.sequencer.pump_enable = 1'b0;
         force ctrl.search.band = BAND;
         force ctrl.calibration.coarse = COARSE;
@@ -54,7 +58,11 @@ module loop_logic #(
         force ctrl.div_reset.meta = 1'b1;
         force ctrl.div_reset.rst_sync_n = 1'b1;
 
-        // sequencer locked, loop closed
+        // sequencer locked, loop closed. D starts at 0 and gains the edge count's synchronizer
+        // latency, and the lead-in's single reference edge moves it once more, so D_lock follows D
+        // until the reference runs steadily; a loss there would start the search again and open
+        // the loop.
+        force ctrl.lock_detector.d_lock = ctrl.lock_detector.difference;
         force ctrl.sequencer.state = LOCKED;
         force ctrl.sequencer.lock = 1'b1;
         force ctrl.sequencer.track = 1'b1;
@@ -76,6 +84,7 @@ module loop_logic #(
         release ctrl.sequencer.state;
         release ctrl.sequencer.lock;
         release ctrl.sequencer.hold;
+        release ctrl.sequencer.ring_bypass;
         release ctrl.sequencer.track;
         release ctrl.sequencer.calibrate;
         release ctrl.search.band;
@@ -99,6 +108,10 @@ module loop_logic #(
         force ctrl.sequencer.pump_enable = 1'b1;
         #1;
         release ctrl.sequencer.pump_enable;
+
+        repeat (SETTLE_EDGES) @(posedge ref_clk);
+        #1;
+        release ctrl.lock_detector.d_lock;
     end
 
 endmodule
