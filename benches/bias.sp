@@ -27,6 +27,10 @@ cw_ibias_cp_slow ibias_cp_slow 0 10f
 cw_ibias_vco_slow ibias_vco_slow 0 10f
 cw_vpreset_slow vpreset_slow 0 10f
 
+* a res_high_po of the filter's R1 size, for the sheet resistance at the corner
+vrsense rsense 0 1
+xrsense rsense 0 0 sky130_fd_pr__res_high_po W=1.41 L=36.69
+
 * loop filter on vpreset, switch open as in normal operation
 xlpf vctrl vtune hold vpreset vdd 0 lpf
 rhold hold 0 1k
@@ -37,7 +41,9 @@ rhold_slow hold_slow 0 1k
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-option method=trap
+* Gear, because trap kept the load diodes' gate nodes ringing from step to step after the
+* ramp, which read as a current still 2 % off its operating point at ss_hot.
+option method=gear
 tran 5n 1.1m 0 100n
 let vdd_fast = v(vdd)
 let icp = i(vmeter_cp)
@@ -47,6 +53,7 @@ let preset = v(vpreset)
 let icp_slow = i(vmeter_cp_slow)
 let ivco_slow = i(vmeter_vco_slow)
 let preset_slow = v(vpreset_slow)
-wrdata bias_tran.txt vdd_fast icp ivco ibias preset icp_slow ivco_slow preset_slow
+let rsense = -1/i(vrsense)
+wrdata bias_tran.txt vdd_fast icp ivco ibias preset icp_slow ivco_slow preset_slow rsense
 .endc
 .end

@@ -17,7 +17,9 @@ SLOW_RAMP_END = 1e-3
 SLOW_SETTLED = 1.1e-3
 SETTLE_SHARE = 0.02
 SIGNALS = ("icp", "ivco", "preset")
-COLUMNS = ("time", "vdd_fast", "ibias", *SIGNALS, *(f"{name}_slow" for name in SIGNALS))
+COLUMNS = ("time", "vdd_fast", "ibias", *SIGNALS, *(f"{name}_slow" for name in SIGNALS), "rsense")
+# The bench's res_high_po (1.41 by 36.69 um, the filter's R1) at tt and 27 C, from the bench's own run at tt.
+RSENSE_TYPICAL = 8727.9
 
 
 def value_at(t, v, when):
@@ -55,15 +57,30 @@ def startup_time(data):
     return max(times)
 
 
+def referred_current(current, resistance):
+    """The current as it would be with the corner's res_high_po at its typical value.
+
+    The pump's current is a reference voltage over a res_high_po, so this holds while
+    the reference does, whatever the resistor corner and temperature.
+    """
+    if not resistance > 0:
+        raise MeasureError(f"the sense resistor reads {resistance:g} ohm")
+    return current * resistance / RSENSE_TYPICAL
+
+
 def figures(data):
     t = data["time"]
     startup = startup_time(data)
+    icp = value_at(t, data["icp"], FAST_SETTLED)
+    resistance = value_at(t, data["rsense"], FAST_SETTLED)
 
     # settled values at the corner's supply
     window = (t >= FAST_SETTLED - 5e-6) & (t <= FAST_SETTLED)
     vdd = float(np.mean(data["vdd_fast"][window]))
     return {
-        "ibias_cp_ua": 1e6 * value_at(t, data["icp"], FAST_SETTLED),
+        "ibias_cp_ua": 1e6 * icp,
+        "ibias_cp_referred_ua": 1e6 * referred_current(icp, resistance),
+        "rsense_kohm": resistance / 1e3,
         "ibias_vco_ua": 1e6 * value_at(t, data["ivco"], FAST_SETTLED),
         "vpreset_v": value_at(t, data["preset"], FAST_SETTLED),
         "startup_us": 1e6 * startup,
@@ -71,6 +88,8 @@ def figures(data):
         # ends of the supply range
         "ibias_cp_ua_at_low": 1e6 * value_at(t, data["icp"], SUPPLY_LOW_AT),
         "ibias_cp_ua_at_high": 1e6 * value_at(t, data["icp"], SUPPLY_HIGH_AT),
+        "vpreset_v_at_low": value_at(t, data["preset"], SUPPLY_LOW_AT),
+        "vpreset_v_at_high": value_at(t, data["preset"], SUPPLY_HIGH_AT),
     }
 
 

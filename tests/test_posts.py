@@ -502,7 +502,8 @@ def test_lpf_main_fails_on_a_missing_file(tmp_path, monkeypatch, capsys):
 
 
 # bias
-def bias_run(taus=(0.3e-6, 0.5e-6, 0.2e-6), slow_taus=(2e-6, 1e-6, 1e-6), stop=1.1e-3, dead_slow=False):
+def bias_run(taus=(0.3e-6, 0.5e-6, 0.2e-6), slow_taus=(2e-6, 1e-6, 1e-6), stop=1.1e-3, dead_slow=False,
+             rsense=bias.RSENSE_TYPICAL):
     t = np.unique(np.concatenate([np.linspace(0, 60e-6, 12001), np.linspace(60e-6, 0.99e-3, 200),
                                   np.linspace(0.99e-3, 1.1e-3, 11001)]))
     t = t[t <= stop]
@@ -510,7 +511,7 @@ def bias_run(taus=(0.3e-6, 0.5e-6, 0.2e-6), slow_taus=(2e-6, 1e-6, 1e-6), stop=1
                      (55e-6, 1.89), (60e-6, VDD), (1.2e-3, VDD)])
     # currents move 10 % for 0.09 V of supply
     share = 1 + (supply - VDD) / 0.9
-    data = {"time": t, "vdd_fast": supply, "ibias": np.full_like(t, -50e-6)}
+    data = {"time": t, "vdd_fast": supply, "ibias": np.full_like(t, -50e-6), "rsense": np.full_like(t, rsense)}
     for name, final, tau, slow_tau in zip(bias.SIGNALS, (10e-6, 20e-6, 0.85), taus, slow_taus):
         data[name] = final * share * (1 - np.exp(-np.maximum(t - 1e-6, 0) / tau))
         slow = final * (1 - np.exp(-np.maximum(t - 1e-3, 0) / slow_tau))
@@ -526,6 +527,25 @@ def test_bias_known_values_and_supply_ends():
     assert result["ibias_cp_ua_at_low"] == pytest.approx(9.0, rel=1e-6)
     assert result["ibias_cp_ua_at_high"] == pytest.approx(11.0, rel=1e-6)
     assert result["bias_power_mw"] == pytest.approx(0.09, rel=1e-6)
+    assert result["vpreset_v_at_low"] == pytest.approx(0.85 * 0.9, rel=1e-6)
+    assert result["vpreset_v_at_high"] == pytest.approx(0.85 * 1.1, rel=1e-6)
+    assert result["ibias_cp_referred_ua"] == pytest.approx(10.0, rel=1e-6)
+
+
+def test_bias_referred_current_follows_the_resistor():
+    # a resistor 20 % high at the corner: 10 uA reads as 12 uA at the typical resistor
+    high = bias.figures(bias_run(rsense=1.2 * bias.RSENSE_TYPICAL))
+    assert high["ibias_cp_ua"] == pytest.approx(10.0, rel=1e-6)
+    assert high["ibias_cp_referred_ua"] == pytest.approx(12.0, rel=1e-6)
+    assert high["rsense_kohm"] == pytest.approx(1.2 * bias.RSENSE_TYPICAL / 1e3, rel=1e-6)
+    low = bias.figures(bias_run(rsense=0.5 * bias.RSENSE_TYPICAL))
+    assert low["ibias_cp_referred_ua"] == pytest.approx(5.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("rsense", [0.0, -8727.9, float("nan")])
+def test_bias_fails_on_a_garbled_sense_resistor(rsense):
+    with pytest.raises(MeasureError, match="sense resistor"):
+        bias.figures(bias_run(rsense=rsense))
 
 
 def settled_after(tau, span):
@@ -554,6 +574,10 @@ def test_bias_main_names_a_missing_column(tmp_path, monkeypatch):
     data = {name: values[::50] for name, values in bias_run().items() if name != "preset_slow"}
     write_wrdata(tmp_path / "bias_tran.txt", data)
     with pytest.raises(MeasureError, match="preset_slow"):
+        bias.main()
+    data = {name: values[::50] for name, values in bias_run().items() if name != "rsense"}
+    write_wrdata(tmp_path / "bias_tran.txt", data)
+    with pytest.raises(MeasureError, match="rsense"):
         bias.main()
 
 
