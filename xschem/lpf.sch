@@ -14,13 +14,13 @@ T {Third-order loop filter with preset switch} -420 -520 0 0 0.4 0.4 {}
 T {Every MIM has its bottom plate (c1, metal 3) on vss, so the plate with the large parasitic to substrate
 is shorted and substrate noise stays off zero, vctrl and vtune. Top plates (c0) take the filter nodes.} -420 -470 0 0 0.25 0.25 {}
 T {zero} 0 -140 0 0 0.3 0.3 {}
-T {C1 is 59 units of 1.82 pF, 108 pF for the zero at 174 kHz with R1.
+T {C1 is 59 units of 1.82 pF, 108 pF for the zero at 170 kHz with R1.
 30 um is the largest side the kit draws for one MIM.} 300 -130 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 40 -40 0 0 {name=R1 W=1.41 L=35.62 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 40 -40 0 0 {name=R1 W=1.41 L=36.69 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 40 -70 0 0 {name=l1 lab=vctrl}
 C {devices/lab_pin.sym} 40 -10 0 0 {name=l2 lab=zero}
 C {devices/lab_pin.sym} 20 -40 0 0 {name=l3 lab=vss}
-T {R1 8.49 kOhm puts the bandwidth at 0.84 to 1.09 MHz over the corners and ratios (model bench), 1.41 um wide (a kit width)} 65 -85 0 0 0.2 0.2 {}
+T {R1 8.74 kOhm centres the bandwidth near 1 MHz over the corners and ratios (model bench), 1.41 um wide (a kit width)} 65 -85 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 40 120 0 0 {name=C1_0 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 40 90 0 0 {name=l4 lab=zero}
 C {devices/lab_pin.sym} 40 150 0 0 {name=l5 lab=vss}
@@ -258,20 +258,20 @@ C {devices/lab_pin.sym} 1080 1350 0 0 {name=l248 lab=zero}
 C {devices/lab_pin.sym} 1080 1410 0 0 {name=l249 lab=vss}
 T {C1 unit, 30 um kit limit} 1105 1335 0 0 0.2 0.2 {}
 T {second pole} 1700 -140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -40 0 0 {name=C2_0 model=cap_mim_m3_1 W=30 L=14.63 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -40 0 0 {name=C2_0 model=cap_mim_m3_1 W=30 L=10.34 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 -70 0 0 {name=l72 lab=vctrl}
 C {devices/lab_pin.sym} 1700 -10 0 0 {name=l73 lab=vss}
-T {C2 half, two give 1.78 pF = C1/61, the most margin that 343 Ohm at 50 MHz allows} 1725 -85 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 100 0 0 {name=C2_1 model=cap_mim_m3_1 W=30 L=14.63 MF=1 spiceprefix=X}
+T {C2 half, two give 1.27 pF = C1/85, the most margin that 600 Ohm at 50 MHz allows} 1725 -85 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 100 0 0 {name=C2_1 model=cap_mim_m3_1 W=30 L=10.34 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 70 0 0 {name=l74 lab=vctrl}
 C {devices/lab_pin.sym} 1700 130 0 0 {name=l75 lab=vss}
 T {C2 half} 1725 55 0 0 0.2 0.2 {}
 T {third pole} 2100 -140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 -40 0 0 {name=R3 W=1.41 L=81.49 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2100 -40 0 0 {name=R3 W=1.41 L=59.78 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2100 -70 0 0 {name=l76 lab=vctrl}
 C {devices/lab_pin.sym} 2100 -10 0 0 {name=l77 lab=vtune}
 C {devices/lab_pin.sym} 2080 -40 0 0 {name=l78 lab=vss}
-T {R3 19.1 kOhm, pole near 10 MHz with C3 and the ring's 0.3 pF input; a small C3 loads C2 less} 2125 -85 0 0 0.2 0.2 {}
+T {R3 14.1 kOhm, pole near 14 MHz with C3 and the ring's 0.3 pF input; a small C3 loads C2 less} 2125 -85 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 100 0 0 {name=C3 model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 70 0 0 {name=l79 lab=vtune}
 C {devices/lab_pin.sym} 2100 130 0 0 {name=l80 lab=vss}
