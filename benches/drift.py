@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import measure
-from model import control
+from model import continuous, control
 
 ROOT = Path(__file__).resolve().parents[1]
 RING_FIXTURE = ROOT / "benches/ring_fixture.spice"
@@ -71,6 +71,14 @@ DTC_TAIL = 10e-9
 # shorter (tt, -40 C, 1.71 V) for a third less CPU time, which moves G by 0.2 codes at most.
 DTC_RELTOL = 5e-4
 
+# loop at the held lock points: the ring's gain from two runs either side of the lock voltage,
+# the pump's up current into vctrl held there, and the filter's transimpedance with the ring
+# on vtune, all at the holding end
+GAIN_STEP = 0.05
+LOOP_AC = "ac dec 20 1k 100meg"
+# The up current does not depend on the trim, which acts on the sink alone.
+PUMP_TRIM = 0.9
+PUMP_LINE = re.compile(r"^pump_up_(\d+)\s*=\s*(\S+)\s*$", re.M)
 WORKERS = 2
 
 SPAN_LINE = re.compile(r"^coarse setting\s+(\d+)\s+spans\s+(\S+)\s+s\b", re.M)
@@ -318,6 +326,173 @@ def write_cases(path, cases):
                          f"{case.gain_choose:.3f} {case.gain_hold:.3f} {case.gain_margin:.3f}\n")
 
 
+# loop at the held lock points
+def segment_gain(curve, vtune):
+    """Slope in Hz/V of the held curve's line at vtune, as lock_voltage draws it."""
+    points = sorted(curve)
+    voltages = np.array([point[0] for point in points])
+    freqs = np.array([point[1] for point in points])
+    segment = int(np.clip(np.searchsorted(voltages, vtune) - 1, 0, len(points) - 2))
+    return float((freqs[segment + 1] - freqs[segment]) / (voltages[segment + 1] - voltages[segment]))
+
+
+def loop_candidates(cases, curves):
+    """The held cases where the loop's bandwidth lies farthest either way.
+
+    The bandwidth goes as Icp R1 Kvco / N, and Kvco / N is the ring's gain over its
+    frequency times the reference, so at each holding end the cases with the least and the
+    most gain over frequency on the held curves stand for the rest. Icp R1 and the
+    filter move with the holding end, which every end answers for with its own pair.
+    Returns distinct cases, in the order of the holding ends.
+    """
+    chosen = []
+    holds = []
+    for case in cases:
+        if case.hold not in holds:
+            holds.append(case.hold)
+    for hold in holds:
+        mine = [case for case in cases if case.hold == hold]
+
+        def relative(case):
+            return segment_gain(curves[hold][case.band], case.vtune) / case.word_hz
+        for pick in (min(mine, key=relative), max(mine, key=relative)):
+            if pick not in chosen:
+                chosen.append(pick)
+    if not chosen:
+        raise DriftError("no held cases for the loop")
+    return chosen
+
+
+def loop_key(case):
+    return case.band, round(case.vtune, 4)
+
+
+def local_gain(lower, upper, step=GAIN_STEP):
+    """Hz/V from the ring's frequencies a step either side of the lock voltage."""
+    gain = (upper - lower) / (2 * step)
+    if not gain > 0:
+        raise DriftError(f"the ring's gain {gain:g} Hz/V is not positive")
+    return gain
+
+
+@dataclass
+class HeldLoop:
+    case: Case
+    kvco: float
+    icp: float
+    bandwidth: float
+    margin: float
+
+    @property
+    def relative_gain(self):
+        return self.kvco / self.case.word_hz
+
+
+def held_loop(case, kvco, icp, frequency, transimpedance, vtoi):
+    """Bandwidth and margin of the loop at a held lock point, the V-to-I's lag taken with the filter."""
+    frequency = np.asarray(frequency, dtype=float)
+    vtoi = np.asarray(vtoi, dtype=complex)
+    if vtoi.size == 0 or vtoi[0] == 0 or not np.all(np.isfinite(vtoi)):
+        raise DriftError("the V-to-I's transfer is empty, not a number or zero at its lowest frequency")
+    if not icp > 0:
+        raise DriftError(f"the pump's up current {icp:g} A is not positive")
+    ratio = case.word / 2**FRACTION_BITS
+    try:
+        response = continuous.Transimpedance(frequency, np.asarray(transimpedance, dtype=complex) * vtoi / vtoi[0])
+        bandwidth, margin = continuous.loop_figures(icp, kvco, ratio, response, F_REF)
+    except ValueError as error:
+        raise DriftError(f"the loop at {case.word_hz / 1e6:.4f} MHz held at {case.hold}: {error}") from None
+    return HeldLoop(case=case, kvco=kvco, icp=icp, bandwidth=bandwidth, margin=margin)
+
+
+def loop_extremes(loops):
+    """The held loops with the least and the most bandwidth and the least margin; the first of equals."""
+    loops = list(loops)
+    if not loops:
+        raise DriftError("no held loops to judge")
+    return (min(loops, key=lambda loop: loop.bandwidth), max(loops, key=lambda loop: loop.bandwidth),
+            min(loops, key=lambda loop: loop.margin))
+
+
+def describe_loop(loop):
+    return (f"word {loop.case.word_hz / 1e6:.4f} MHz, band {loop.case.band} chosen at {loop.case.choose}, held at "
+            f"{loop.case.hold}: lock voltage {loop.case.vtune:.3f} V, Kvco {loop.kvco / 1e6:.1f} MHz/V "
+            f"({100 * loop.relative_gain:.2f} %/V), Icp {loop.icp * 1e6:.2f} uA, bandwidth "
+            f"{loop.bandwidth / 1e6:.3f} MHz, margin {loop.margin:.1f} deg")
+
+
+def loop_file(index):
+    return f"loop_{index}.txt"
+
+
+def loop_deck(condition, header, netlist, points, gain_points):
+    """The filter's transimpedance with the ring at (band, vtune) points, then ring runs at
+    (band, vtune, estimated Hz) points for its gain there.
+
+    The ring fixture's ideal source holds vctrl, so the transimpedance from the pump's
+    current to vtune is v(vtune) over the source's current.
+    """
+    lines = ring_lines(condition, "filter and ring at the held lock points", header, netlist)
+    control_at = lines.index(".control")
+    lines[control_at:control_at] = [
+        "* vring held for AC behind a meter, so that the V-to-I's output current can be read",
+        "vmeter_vring xvco.vring vring_hold 0", "chold_vring vring_hold 0 1"]
+    lines += ["alter @vtune_source[acmag] = 1"]
+    for index, (band, vtune) in enumerate(points):
+        lines += select_band(band)
+        lines += [f"alter vtune_source dc = {vtune:g}", LOOP_AC, "let z = v(vtune)/(-i(vtune_source))",
+                  "let g = i(vmeter_vring)/v(vtune)", "let z_real = real(z)", "let z_imag = imag(z)",
+                  "let g_real = real(g)", "let g_imag = imag(g)",
+                  f"wrdata {loop_file(index)} z_real z_imag g_real g_imag", "destroy all"]
+    # The hold on vring would freeze the ring in the runs for its gain, so it goes first.
+    lines += ["alter @vtune_source[acmag] = 0", "alter chold_vring = 1e-18", "save vco_out"]
+    for band, vtune, estimate in gain_points:
+        lines += ring_run_lines(band, vtune, estimate)
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pump_deck(condition, header, netlist, vtunes):
+    """The pump's up current into vctrl held at each vtune, from a bias cell of its own."""
+    lines = [f"* rawtide-synth drift: the pump's current at the held lock points at {condition}",
+             f".include {header}", f".include {netlist}", "vsup vdd 0 {vdd}",
+             "xbias ibias_cp ibias_vco vpreset vdd 0 bias",
+             "xload_vco ibias_vco ibias_vco vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=2 "
+             "ad=2.32 as=4.64 pd=16.58 ps=33.16",
+             "cw_ibias_cp ibias_cp 0 10f", "cw_ibias_vco ibias_vco 0 10f", "cw_vpreset vpreset 0 10f",
+             "* up steered into vctrl, dn idle, both behind 1 kOhm like the detector's drivers",
+             "rup up vdd 1k", "rupb upb 0 1k", "rdn dn 0 1k", "rdnb dnb vdd 1k", "rclk ref_clk vdd 1k",
+             "renable pump_enable vdd 1k",
+             "xcp up upb dn dnb ref_clk pump_enable ibias_cp vctrl vdd 0 cp",
+             "vvctrl vctrl 0 0.85", f"vtrim_force xcp.trim 0 {PUMP_TRIM:g}",
+             ".control", "set num_threads=1"]
+    for index, vtune in enumerate(vtunes):
+        lines += [f"alter vvctrl dc = {vtune:g}", "op", f"let up_{index} = i(vvctrl)",
+                  f"echo pump_up_{index} = $&up_{index}", "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pump_currents(log, count):
+    """The pump's up current of each point, in amperes, from the deck's lines."""
+    found = {}
+    for match in PUMP_LINE.finditer(log):
+        try:
+            found[int(match.group(1))] = float(match.group(2))
+        except ValueError as error:
+            raise DriftError(f"unreadable pump line: {match.group(0)}") from error
+    missing = [index for index in range(count) if index not in found]
+    if missing:
+        raise DriftError(f"the loop log gives no pump current for point {missing}")
+    return [found[index] for index in range(count)]
+
+
+def loop_response(path):
+    """Frequencies, transimpedance and V-to-I transfer of one point's AC run."""
+    data = measure.load_columns(path, ("frequency", "z_real", "z_imag", "g_real", "g_imag"))
+    return data["frequency"], data["z_real"] + 1j * data["z_imag"], data["g_real"] + 1j * data["g_imag"]
+
+
 # decks
 def condition_header(text, condition):
     """The corner's header with its temperature and supply replaced."""
@@ -376,15 +551,20 @@ def search_deck(condition, header, netlist):
     return "\n".join(lines) + "\n"
 
 
+def ring_run_lines(band, vtune, estimate):
+    """One run of the ring at a band and vtune, its step and length sized from the estimated Hz."""
+    return select_band(band) + [
+        f"alter vtune_source dc = {vtune:g}",
+        f"tran {1 / (RING_STEPS * FAST_MARGIN * estimate):.4e} "
+        f"{RING_SETTLE + (RING_PERIODS + 0.5) / (SLOW_MARGIN * estimate):.4e}",
+        f"wrdata {ring_file(band, vtune)} v(vco_out)", "destroy all"]
+
+
 def hold_deck(condition, header, netlist, points):
     """Runs of the ring at (band, vtune, estimated Hz) points."""
     lines = ring_lines(condition, "held bands", header, netlist) + ["save vco_out"]
     for band, vtune, estimate in points:
-        lines += select_band(band)
-        lines += [f"alter vtune_source dc = {vtune:g}",
-                  f"tran {1 / (RING_STEPS * FAST_MARGIN * estimate):.4e} "
-                  f"{RING_SETTLE + (RING_PERIODS + 0.5) / (SLOW_MARGIN * estimate):.4e}",
-                  f"wrdata {ring_file(band, vtune)} v(vco_out)", "destroy all"]
+        lines += ring_run_lines(band, vtune, estimate)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -545,6 +725,56 @@ def dtc_run(corner, condition, settings):
     return {setting: span / DTC_CODES for setting, span in coarse_spans(log, settings).items()}
 
 
+def loop_run(corner, condition, points, gain_points):
+    """(frequency, transimpedance, V-to-I) of each (band, vtune) point, and the ring's
+    frequency at each gain point, keyed by (band, vtune)."""
+    folder = corner.folder / f"loop_{condition.name}"
+    run_ngspice(loop_deck(condition, corner.header_path(condition), corner.netlist, points, gain_points), folder,
+                "loop")
+    responses = {point: loop_response(folder / loop_file(index)) for index, point in enumerate(points)}
+    ring = {(band, vtune): wave_frequency(folder / ring_file(band, vtune), condition.vdd)
+            for band, vtune, _ in gain_points}
+    return responses, ring
+
+
+def pump_run(corner, condition, vtunes):
+    """The pump's up current at each vtune, keyed by vtune."""
+    folder = corner.folder / f"pump_{condition.name}"
+    log = run_ngspice(pump_deck(condition, corner.header_path(condition), corner.netlist, vtunes), folder, "pump")
+    return dict(zip(vtunes, pump_currents(log, len(vtunes))))
+
+
+def held_loops(corner, cases, curves, search, presets, choose_ends):
+    """The loop at the candidate held points, each from its own gain, pump and filter runs."""
+    candidates = loop_candidates(cases, curves)
+    by_hold = {}
+    for case in candidates:
+        points = by_hold.setdefault(case.hold, [])
+        if loop_key(case) not in points:
+            points.append(loop_key(case))
+
+    # Both runs of a point share one time step, sized at the lock voltage.
+    def gain_points(hold, points):
+        same = next(end for end in choose_ends if end.temp == hold.temp)
+        return [(band, round(vtune + side * GAIN_STEP, 4), point_estimate(search[same][band], presets[same], vtune))
+                for band, vtune in points for side in (-1, 1)]
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        loops = {hold: pool.submit(loop_run, corner, hold, points, gain_points(hold, points))
+                 for hold, points in by_hold.items()}
+        pumps = {hold: pool.submit(pump_run, corner, hold, sorted({vtune for _, vtune in points}))
+                 for hold, points in by_hold.items()}
+        loops = {hold: run.result() for hold, run in loops.items()}
+        pumps = {hold: run.result() for hold, run in pumps.items()}
+    found = []
+    for case in candidates:
+        band, vtune = loop_key(case)
+        responses, ring = loops[case.hold]
+        kvco = local_gain(ring[band, round(vtune - GAIN_STEP, 4)], ring[band, round(vtune + GAIN_STEP, 4)])
+        found.append(held_loop(case, kvco, pumps[case.hold][vtune], *responses[band, vtune]))
+    return found
+
+
 def read_tables():
     try:
         coarse, gains = control.read_tables(TABLES)
@@ -627,9 +857,28 @@ def main(argv=None):
     print(f"drift: worst lock voltage: {describe(band_case)}")
     print(f"drift: worst G: {describe(gain_case)}")
 
+    # the loop where the held lock points put its bandwidth farthest either way
+    loops = held_loops(corner, cases, curves, search, presets, choose_ends)
+    for loop in loops:
+        print(f"drift: held loop: {describe_loop(loop)}")
+    narrowest, widest, least_margin = loop_extremes(loops)
+    print(f"drift: least bandwidth held: {describe_loop(narrowest)}")
+    print(f"drift: most bandwidth held: {describe_loop(widest)}")
+    print(f"drift: least margin held: {describe_loop(least_margin)}")
+    record["held_loops"] = [dict(word_hz=loop.case.word_hz, band=loop.case.band, choose=str(loop.case.choose),
+                                 hold=str(loop.case.hold), vtune_v=loop.case.vtune, kvco_hz_per_v=loop.kvco,
+                                 icp_a=loop.icp, bandwidth_hz=loop.bandwidth, margin_deg=loop.margin)
+                            for loop in loops]
+    (corner.folder / "drift_runs.json").write_text(json.dumps(record, indent=1) + "\n")
+
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures = {"hold_margin_v": band_case.voltage_margin, "g_margin_codes": gain_case.gain_margin,
                "worst_hold_word_mhz": band_case.word_hz / 1e6, "worst_g_word_mhz": gain_case.word_hz / 1e6,
+               "held_bandwidth_least_mhz": narrowest.bandwidth / 1e6,
+               "held_bandwidth_most_mhz": widest.bandwidth / 1e6,
+               "held_margin_least_deg": least_margin.margin,
+               "held_bandwidth_least_word_mhz": narrowest.case.word_hz / 1e6,
+               "held_margin_least_word_mhz": least_margin.case.word_hz / 1e6,
                "cpu_s": usage.ru_utime + usage.ru_stime}
     for name, value in figures.items():
         measure.print_figure(name, value)

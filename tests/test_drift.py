@@ -389,3 +389,153 @@ def test_dtc_exponent_predicts_the_corner_steps(band_hz, tt_band_hz, step, tt_st
     # the first ring's exponent of 1.8 puts the fast die's step 14 to 20 % off
     if band_hz / tt_band_hz > 1:
         assert step / (tt_step * (band_hz / tt_band_hz) ** -1.8) > 1.1
+
+
+# loop at the held lock points
+COLD_LOW, HOT_HIGH = drift.Condition(-40.0, 1.71), drift.Condition(100.0, 1.89)
+
+
+def held_case(ratio, hold, band, vtune):
+    return drift.Case(word=word(ratio), choose=COLD, hold=hold, band=band, vtune=vtune, coarse=1,
+                      gain_choose=100.0, gain_hold=100.0)
+
+
+def test_segment_gain_is_the_slope_of_the_line_at_the_lock_voltage():
+    curve = [(1.15, 960e6), (0.4, 780e6), (0.55, 840e6)]
+    assert drift.segment_gain(curve, 0.45) == pytest.approx(400e6)
+    assert drift.segment_gain(curve, 0.8) == pytest.approx(200e6)
+    # beyond the points, the end segments carry on
+    assert drift.segment_gain(curve, 0.3) == pytest.approx(400e6)
+    assert drift.segment_gain(curve, 1.25) == pytest.approx(200e6)
+
+
+def test_loop_candidates_take_the_least_and_most_gain_at_each_end_in_either_order():
+    # band 3 bends at low vtune: 400 MHz/V below 0.55 V, 200 MHz/V above; band 9 has 150 MHz/V
+    curves = {hold: {3: [(0.4, 780e6), (0.55, 840e6), (1.15, 960e6)], 9: [(0.55, 900e6), (1.15, 990e6)]}
+              for hold in (COLD_LOW, HOT_HIGH)}
+    low = held_case(16.2, COLD_LOW, 3, 0.45)     # 400 MHz/V at 810 MHz, 49 %/V
+    middle = held_case(17.5, COLD_LOW, 3, 0.8)   # 200 MHz/V at 875 MHz, 23 %/V
+    flat = held_case(19.0, COLD_LOW, 9, 1.0)     # 150 MHz/V at 950 MHz, 16 %/V
+    hot = held_case(17.5, HOT_HIGH, 3, 0.8)
+    cases = [low, middle, flat, hot]
+    for order in (cases, cases[::-1]):
+        chosen = drift.loop_candidates(order, curves)
+        assert {id(case) for case in chosen} == {id(low), id(flat), id(hot)}
+        assert len(chosen) == 3
+    with pytest.raises(drift.DriftError):
+        drift.loop_candidates([], curves)
+
+
+def test_local_gain_from_the_runs_either_side():
+    assert drift.local_gain(900e6 - 7e6, 900e6 + 7e6) == pytest.approx(140e6)
+    assert drift.local_gain(900e6 - 7e6, 900e6 + 7e6, step=0.025) == pytest.approx(280e6)
+    with pytest.raises(drift.DriftError):
+        drift.local_gain(900e6 + 3.5e6, 900e6 - 3.5e6)
+    with pytest.raises(drift.DriftError):
+        drift.local_gain(900e6, float("nan"))
+
+
+LOOP_F = np.geomspace(1e3, 1e8, 101)
+R1, C1 = 8.49e3, 108e-12
+
+
+def known_loop(icp=100e-6, kvco=139e6, vtoi=None):
+    transimpedance = continuous_ladder(R1, C1)(LOOP_F)
+    return drift.held_loop(held_case(18.25, HOT_HIGH, 9, 0.8), kvco, icp, LOOP_F, transimpedance,
+                           np.ones(LOOP_F.size) if vtoi is None else vtoi)
+
+
+def continuous_ladder(r1, c1):
+    from model import continuous
+    return continuous.ladder(r1, c1, 0.0)
+
+
+def test_held_loop_bandwidth_matches_the_second_order_closed_form():
+    from model import continuous
+    loop = known_loop()
+    _, _, crossover, margin = continuous.second_order_closed_forms(100e-6, 139e6, 18.25, R1, C1)
+    assert loop.bandwidth == pytest.approx(crossover, rel=1e-3)
+    # the detector's half-period delay takes 360 fc / (2 fref) degrees from R1 C1's margin
+    assert loop.margin == pytest.approx(margin - 180 * crossover / 50e6, abs=0.05)
+    assert loop.relative_gain == pytest.approx(139e6 / 912.5e6)
+    # twice the pump current moves the crossover up, and so does twice the gain
+    assert known_loop(icp=200e-6).bandwidth > 1.5 * loop.bandwidth
+    assert known_loop(kvco=278e6).bandwidth == pytest.approx(known_loop(icp=200e-6).bandwidth)
+
+
+def test_held_loop_takes_the_vtoi_lag_normalized_to_its_first_point():
+    loop = known_loop()
+    # a transfer of 2 at DC is normalized away
+    assert known_loop(vtoi=np.full(LOOP_F.size, 2.0)).bandwidth == pytest.approx(loop.bandwidth)
+    # a lag of 5 degrees above the first point takes 5 from the margin
+    lag = np.exp(-1j * np.radians(5.0)) * np.ones(LOOP_F.size)
+    lag[0] = 1.0
+    assert known_loop(vtoi=lag).margin == pytest.approx(loop.margin - 5.0, abs=0.05)
+    # the same phase at every point, the first included, is normalized to none
+    assert known_loop(vtoi=np.exp(-1j * np.radians(5.0)) * np.ones(LOOP_F.size)).margin == pytest.approx(loop.margin)
+
+
+def test_held_loop_refuses_a_garbled_run():
+    with pytest.raises(drift.DriftError):
+        known_loop(icp=-100e-6)
+    with pytest.raises(drift.DriftError):
+        known_loop(vtoi=np.zeros(LOOP_F.size))
+    with pytest.raises(drift.DriftError):
+        drift.held_loop(held_case(18.25, HOT_HIGH, 9, 0.8), 139e6, 100e-6, LOOP_F,
+                        np.full(LOOP_F.size, np.nan), np.ones(LOOP_F.size))
+
+
+def test_loop_extremes_in_either_order():
+    def loop(bandwidth, margin):
+        return drift.HeldLoop(case=held_case(18.25, HOT_HIGH, 9, 0.8), kvco=139e6, icp=100e-6,
+                              bandwidth=bandwidth, margin=margin)
+    narrow, wide, poor = loop(0.7e6, 62.0), loop(1.4e6, 58.0), loop(1.0e6, 54.0)
+    for order in ([narrow, wide, poor], [poor, wide, narrow]):
+        least, most, margin = drift.loop_extremes(order)
+        assert least is narrow and most is wide and margin is poor
+    with pytest.raises(drift.DriftError):
+        drift.loop_extremes([])
+
+
+def test_loop_deck_runs_the_filter_then_the_ring_either_side():
+    deck = drift.loop_deck(HOT_HIGH, Path("h.spice"), Path("n.spice"), [(5, 0.4321), (12, 1.2)],
+                           [(5, 0.3821, 0.8e9), (5, 0.4821, 0.8e9)])
+    assert deck.index(".include n.spice") < deck.index("vmeter_vring xvco.vring vring_hold 0") < deck.index(".control")
+    assert "alter vtune_source dc = 0.4321" in deck and deck.count(f"\n{drift.LOOP_AC}\n") == 2
+    assert f"wrdata {drift.loop_file(1)} z_real z_imag g_real g_imag" in deck
+    assert "let z = v(vtune)/(-i(vtune_source))" in deck
+    # the ring runs come after every AC run, with only vco_out saved and one time step for both
+    assert deck.rindex(drift.LOOP_AC) < deck.index("alter chold_vring = 1e-18") < deck.index("save vco_out") \
+        < deck.index("\ntran ")
+    assert deck.count("\ntran 2.3585e-11 ") == 2 and "wrdata ring_5_0.4821.txt v(vco_out)" in deck
+
+
+def test_pump_deck_holds_vctrl_at_each_vtune():
+    deck = drift.pump_deck(HOT_HIGH, Path("h.spice"), Path("n.spice"), [0.4321, 1.2])
+    assert deck.index(".include h.spice") < deck.index(".include n.spice") < deck.index("xcp up upb dn dnb")
+    assert str(drift.RING_FIXTURE) not in deck
+    assert "rup up vdd 1k" in deck and "rdn dn 0 1k" in deck and f"vtrim_force xcp.trim 0 {drift.PUMP_TRIM:g}" in deck
+    assert deck.index("alter vvctrl dc = 0.4321") < deck.index("echo pump_up_0 = $&up_0") \
+        < deck.index("alter vvctrl dc = 1.2") < deck.index("echo pump_up_1 = $&up_1")
+
+
+def test_pump_currents_from_the_deck_lines():
+    log = "pump_up_1 = 8.5e-05\nnoise\npump_up_0 = 1.0e-04\n"
+    assert drift.pump_currents(log, 2) == [1.0e-04, 8.5e-05]
+    with pytest.raises(drift.DriftError, match="point \\[2\\]"):
+        drift.pump_currents(log, 3)
+    with pytest.raises(drift.DriftError):
+        drift.pump_currents("pump_up_0 = 1.0e-04x\n", 1)
+
+
+def test_loop_response_from_a_written_run(tmp_path):
+    path = tmp_path / "loop_0.txt"
+    write_wrdata(path, {"frequency": LOOP_F, "z_real": np.ones(LOOP_F.size), "z_imag": -np.ones(LOOP_F.size),
+                        "g_real": np.full(LOOP_F.size, 2.0), "g_imag": np.zeros(LOOP_F.size)})
+    frequency, transimpedance, vtoi = drift.loop_response(path)
+    assert transimpedance[3] == pytest.approx(1 - 1j) and vtoi[5] == pytest.approx(2.0)
+    write_wrdata(path, {"frequency": LOOP_F, "z_real": np.ones(LOOP_F.size)})
+    with pytest.raises(MeasureError):
+        drift.loop_response(path)
+    with pytest.raises(MeasureError):
+        drift.loop_response(tmp_path / "missing.txt")
