@@ -113,6 +113,92 @@ The correction's sign is read from the first pumped pair alone. Over all ten cyc
 - The swap runs (Loop swap runs, `make loop-swaps`) were made with the bench's form of 2026-12-20 and have not been run with this one.
 - The whole loop on transistors has run ten cycles at a time only, and one whole-transistor settling run with the extracted pump belongs to the pump's layout.
 
+## Loop gain: bias cell, filter and detector
+
+The loop gain is Icp R1 Kvco / (2 pi N) near the crossover. The ring holds its gain as a share of frequency (Kvco/f, about 15 %/V, Ring oscillator notes), so Kvco/N is about 15 %/V times 50 MHz at every ratio, and what is left to hold is Icp R1. R1 is res_high_po, so the pump's current is made a reference voltage over a res_high_po of the same kind, and the product follows neither the resistor corner nor the temperature.
+
+### Bias cell
+
+The bias cell keeps its beta multiplier for the ring's 20 uA (ibias_vco), which biases the ring's own reference and V-to-I. Beside it sits a bandgap-type reference of the kind the ring uses: two pnp branches (1 and 8 units) held at equal voltages by an error amplifier, with R2 (59 um, 13.9 kOhm) for the PTAT part and R1A and R1B (522 um each, 121 kOhm) for the CTAT part, all res_high_po 1.41 um wide. The branch current is (Vbe + (R1 / R2) VT ln 8) / R1, and R1 / R2 = 8.8 puts the numerator near 1.2 V with little temperature slope, so the current times any res_high_po holds. The amplifier's tail and the start-up's biases come from the beta multiplier, and the start-up is the ring's (a sense copy of the mirror and a kick into branch A while it is low).
+
+| Output | How it is made | tt |
+|---|---|---|
+| ibias_cp | one 8 um by 2 um copy of the branch, into a 1:1 nfet mirror | 10.0 uA into the pump's input |
+| vpreset | sixteen such copies (160 uA) into 5.4 kOhm of res_high_po | 0.850 V |
+| ibias_vco | the beta multiplier, as before | 20.2 uA |
+
+vpreset is a current from the reference times a res_high_po, so it holds over corners, temperature and supply as the pump's current times R1 does. It used to be a divider from the supply (0.808 V at ss_hot, 0.893 V at ff_cold). Its 5.4 kOhm source presets the filter a little faster than the divider's 6 kOhm did. The bias cell now draws 0.40 mW at tt, against 0.17 mW before.
+
+The row bias_pump_current used to hold the pump's reference within 8.5 to 11.5 uA. That current now follows 1 / res_high_po on purpose (8.4 uA at ss_hot, 12.1 uA at ff_cold), so the bench measures a res_high_po of R1's size (1.41 by 36.69 um) in the same run and prints the current referred to that resistor's typical value, ibias_cp_referred_ua = ibias_cp x R / 8.728 kOhm. The row holds it within 9.5 to 10.5 uA, which a resistor of another kind, or a reference with the ring's own R1/R2 mix (whose current falls by about 14 % from -40 to 100 C), would miss.
+
+Bias bench, `signoff sim signoff/rawtide.toml bias --corner CORNER` at 5829535, schematic, and the crossings with `--at temp=-40 --at vdd=1.71,1.89` (ss_hot), `--at temp=100 --at vdd=1.71,1.89` (ff_cold) and `--at temp=-40,100` (tt):
+
+| Figure | tt | ss_hot | ff_cold | ss, -40 C, 1.71 / 1.89 V | ff, 100 C, 1.71 / 1.89 V | tt, -40 / 100 C |
+|---|---|---|---|---|---|---|
+| ibias_cp_referred_ua (row bias_pump_current) | 10.00 | 9.88 | 10.08 | 9.88 / 10.02 | 10.06 / 10.15 | 9.99 / 9.98 |
+| ibias_cp_ua | 10.00 | 8.39 | 12.06 | 9.00 / 9.12 | 11.23 / 11.32 | 10.28 / 9.58 |
+| vpreset_v, and at 1.71 / 1.89 V | 0.850, 0.849 / 0.851 | 0.844, 0.845 at 1.89 V | 0.853, 0.851 at 1.71 V | 0.858 / 0.860 | 0.850 / 0.851 | 0.855 / 0.844 |
+| startup_us (row bias_startup, at most 2) | 0.37 | 0.34 | 0.18 | 0.59 / 0.51 | 0.17 / 0.13 | 0.47 / 0.34 |
+| bias_power_mw | 0.40 | 0.33 | 0.50 | | | |
+| CPU seconds, before (4a089ac) and after | 7.7, 15.8 | 6.4, 14.6 | 7.2, 15.1 | | | |
+
+The referred current spans 9.88 to 10.15 uA over every point run, within 1.5 % of 10 uA, where the beta multiplier's current spanned 2.3 times. vpreset spans 0.844 to 0.860 V and moves by 1 to 2 mV across the supply range. The error amplifier's loop crosses at 1.5 to 2.8 MHz with 66 to 75 degrees of margin (AC runs with the loop broken at MNDRIVE's gate, exploratory, failure note Bias: the pump's reference rang for microseconds after a fast ramp). The bench runs in Gear integration since trap kept the load diodes' gate nodes ringing (failure note Bias: trap integration read the pump's current 2 % off at ss_hot), and the larger cell doubles its CPU time.
+
+### Filter
+
+With Icp R1 held, the bandwidth's spread over corners and ratios is the ring's gain and the filter's R C corners, and model/filter_choice.py was run again on the model bench's three parameter sets with the new bias cell. The reference spur has more than 50 dB of room (Reference spur), so we let |Z| at 50 MHz grow from 337 to 600 Ohm, which costs about 5 dB of spur and buys about 3 degrees.
+
+```
+python3 -m model.filter_choice build/signoff/model_*/spec/model/*/parameters.json \
+    --reference 8.4815e3 107.3e-12 1.818e-12 19.1e3 0.5e-12 --impedance-most 600 --bandwidth 0.93e6 1.15e6
+```
+
+| Part | Before | Now | Drawn as |
+|---|---|---|---|
+| R1 | 8.49 kOhm | 8.73 kOhm | res_high_po 1.41 x 36.69 um |
+| C1 | 107.3 pF | 107.3 pF | 59 MIM units of 30 x 30 um |
+| C2 | 1.78 pF | 1.27 pF (C1/85) | two MIM halves of 30 x 10.34 um |
+| R3 | 19.1 kOhm | 14.1 kOhm | res_high_po 1.41 x 59.78 um |
+| C3 | 0.5 pF | 0.5 pF | MIM of 15.66 x 15.66 um |
+
+The ideal ladder gave 0.930 to 1.041 MHz and 63.4 degrees at the worst case, against 0.893 to 1.006 MHz and 60.2 degrees for the values before. The planted fault tests/faults/lpf_c2_decimal.patch now draws C2's halves 103.4 um long in place of 10.34 um. In a copy of 5829535 with the patch applied, the model bench at tt gave 41.7 degrees of margin at 0.795 to 0.843 MHz, so phase_margin still catches it.
+
+lpf bench, `signoff sim signoff/rawtide.toml lpf --corner CORNER` at 5829535, schematic:
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| zero, second and third pole | 170 kHz, 6.39 MHz, 29.9 MHz | 129 kHz, 4.97 MHz, 22.8 MHz | 230 kHz, 8.37 MHz, 40.0 MHz |
+| preset_us (row filter_preset, at most 5) | 2.95 | 4.16 | 2.08 |
+| hold_leak_pa (row filter_hold_leakage) | 2.1 | 6.1 | 2.3 |
+| CPU seconds | 4.9 | 5.1 (3.8 at 4a089ac) | 4.9 |
+
+The preset at ss_hot was 4.59 us at 4a089ac. The stiffer vpreset source brings it to 4.16 us.
+
+Model bench, `signoff sim signoff/rawtide.toml model --corner CORNER` at 5829535, model from schematic decks with the extracted pump, against the CI run of 8ee102e:
+
+| Corner | N = 16 | N = 18.25 | N = 20 | loop_bandwidth (0.75 to 1.33 MHz) | phase_margin (at least 55 deg) | Icp | At 8ee102e |
+|---|---|---|---|---|---|---|---|
+| tt | 1.044 MHz, 63.9 deg | 1.023 MHz, 64.1 deg | 0.972 MHz, 64.4 deg | 1.044 MHz | 63.9 deg | 97.7 uA | 0.944 MHz, 61.1 deg |
+| ss_hot | 1.011 MHz, 62.8 deg | 1.014 MHz, 62.8 deg | 0.941 MHz, 63.6 deg | 0.941 MHz | 62.8 deg | 82.4 uA | 1.117 MHz, 57.3 deg |
+| ff_cold | 1.006 MHz, 63.5 deg | 1.043 MHz, 63.4 deg | 0.987 MHz, 63.5 deg | 1.043 MHz | 63.4 deg | 117.5 uA | 0.836 MHz, 61.1 deg |
+
+The bandwidth now lies within 0.94 to 1.05 MHz at every corner and ratio, where it spread from 0.836 to 1.117 MHz, and the least margin is 62.8 degrees at ss_hot, 7.8 degrees above the row. At the held lock points of the drift bench the bandwidth stays within 0.85 to 1.06 MHz and the margin at 62.3 degrees or more (Reference path notes, Loop at the held lock points). The jitter estimate is 4.91, 5.62 and 4.47 ps, against 5.12, 5.61 and 5.06 ps in the Model notes' table, and the bias cell's share 1.58, 2.03 and 1.24 ps, against 1.70, 2.10 and 1.45 ps.
+
+The pump's current is now 82 uA at ss_hot, 16 % under tt. Its static charge a cycle fell with it (-3.20 fC, against -3.62 fC in the CI run of 8ee102e at about 95 uA), so the model's static error there stays near 38 ps (38.9 ps now). static_phase_error, the loop bench's row, had 31.7 ps at ss_hot in that CI run; the loop bench was not run on this branch.
+
+### Detector
+
+The reset pulse spreads by 1.52 from ss_hot to ff_cold, because most of it is logic on the corners' slow, hot, 1.71 V and fast, cold, 1.89 V ends, and only the delay resistor's share spreads less (1.33, with the gate capacitor flat). At 4a089ac it was 310.3, 387.3 and 254.8 ps at tt, ss_hot and ff_cold, 4.8 ps above the row's 250 ps at ff_cold. The delay resistor RD is now 5.55 um instead of 5.2 um, which centres the pulse:
+
+| pfd bench at 5829535, schematic | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| reset_pulse_ps (row pfd_reset_pulse, 250 to 400) | 314.3 | 391.8 | 258.2 |
+| room to the nearer limit | 85.7 | 8.2 | 8.2 |
+| gain_near_zero (row pfd_gain_near_zero) | 1.022 | 1.007 | 1.009 |
+| CPU seconds, at 4a089ac and now | 188, 172 | 183, 136 | 199, 187 |
+
+Each end has 8.2 ps of room, against the 9.6 ps we aimed at, which needs a spread of 1.504 or less. The sizes, capacitors and resistor kinds we tried did not bring the spread under 1.517 at a pulse that can be centred (failure note Detector: the reset pulse's spread leaves no room for 9.6 ps at both ends). The longer pulse adds to the pump's charge a cycle in lock, and the model's pump run at ss_hot gives -3.20 fC with a 398 ps pulse, against -3.01 fC with 395 ps in a run of this branch before the filter and the resistor changed (the model bench at ss_hot, schematic decks).
+
 ## Reference spur
 
 The reference spur comes from the ripple that the detector and the pump leave on vtune in lock, once a reference period. The refspur bench (`signoff sim signoff/rawtide.toml refspur --corner tt`, command `python3 -m benches.refspur`) measures that ripple with the ring's input as the filter's load and turns each harmonic into a sideband by narrow-band FM, spur = 20 log10(Kvco A_n / (2 f_n)), with A_n the ripple's amplitude at f_n = n x 50 MHz. spur_dbc is the worst of the first five harmonics, and the row ref_spur holds it at -30 dBc or below (ref_spur_stretch at -35).
@@ -133,7 +219,7 @@ The window counts as in lock when its mean net charge a cycle, over the measured
 
 ### Figures
 
-With the pump from its extraction, the CI run of 2026-12-21 on commit 409b379 gave spur_dbc = -85.4, -87.5 and -83.9 dBc at tt, ss_hot and ff_cold (refspur bench, extracted pump, every other block schematic), 55 dB or more under the limit. The drawn pump's trim settles about 8 mV below its static balance at tt, so each search run now leaves out its first five cycles (failure note Refspur: the drawn pump's trim was still travelling in the search runs), and at tt the zero-charge offset moved from +12.45 ps to +27.8 ps.
+With the pump from its extraction, the CI run of 2026-12-21 on commit 409b379 gave spur_dbc = -85.4, -87.5 and -83.9 dBc at tt, ss_hot and ff_cold (refspur bench, extracted pump, every other block schematic), 55 dB or more under the limit. With the bias cell, filter and detector of 5829535 (`signoff sim signoff/rawtide.toml refspur --corner CORNER`, same blocks) it gives -81.9, -83.0 and -79.9 dBc, 4 to 5 dB higher, as the filter's |Z| at 50 MHz of 600 Ohm in place of 337 Ohm predicts (Loop gain: bias cell, filter and detector), and still 50 dB under the limit. Its CPU time was 211, 344 and 277 s on the shared machine. The drawn pump's trim settles about 8 mV below its static balance at tt, so each search run now leaves out its first five cycles (failure note Refspur: the drawn pump's trim was still travelling in the search runs), and at tt the zero-charge offset moved from +12.45 ps to +27.8 ps.
 
 The table below is from `signoff sim signoff/rawtide.toml refspur --corner CORNER --out build/signoff/refspur_CORNER` on 2026-12-21 at commit 8d642d0, with the schematic pump, one run at each corner. The bench prints which pump it simulated.
 

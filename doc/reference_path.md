@@ -99,7 +99,7 @@ Icarus takes no array parameters, so the file holds two flat vectors. Entry [i][
 2. at each temperature end and each supply end (the holding ends), every band and coarse setting that either choosing end picked, with the ring at 0.55 and 1.15 V;
 3. at a holding end, 0.4 and 0.5 V (or 1.2 and 1.3 V) in each band whose words land beyond those two points and within 0.1 V of the least margin.
 
-The search runs at vpreset, which the bench reads from an operating point of the fixture, because the logic holds vctrl there through the filter's preset switch. The bias cell makes vpreset as 0.4722 of the supply, so it is 0.808 V at ss_hot and 0.893 V at ff_cold.
+The search runs at vpreset, which the bench reads from an operating point of the fixture, because the logic holds vctrl there through the filter's preset switch. The bias cell makes vpreset from its bandgap-type reference (Closed loop notes, Bias cell), so it sits at 0.844 to 0.853 V at the three corners and moves by under 2 mV across the supply. It used to be 0.4722 of the supply, 0.808 V at ss_hot and 0.893 V at ff_cold.
 
 The words run from 0.8 to 1.0 GHz in 0.5 MHz steps (FREQ from 16.00 to 20.00 in steps of 0.01), plus both sides of every word where the search's choice changes. For each word the band is chosen as the logic's search does it, with a binary search on 64-cycle counts and then the nearer of two bands on 256-cycle counts. A window of x divider periods reads floor(x) or one more, depending on the divider's phase. Wherever a count can fall either way the bench follows both, so a word near a band change is judged on every band the search can keep.
 
@@ -108,6 +108,38 @@ The coarse setting follows the logic's calibration (the Logic notes, Clamps, coa
 Every choice is then held at all four holding ends, its own temperature included. The lock voltage comes from the held band's curve, linear between its points and beyond them. Between 0.55 and 1.15 V the line is good to about 5 mV. Below 0.5 V the ring's gain falls to about half at ss and -40 C, where a line from 0.55 V reads a word at 0.4 V about 50 mV high, which is why the ends are measured wherever a word lies beyond the points near the least margin. G held is the word's period over the held step, and g_margin_codes is taken over the words whose F is not 0.
 
 The DTC runs use the dtc bench's circuit with codes 127 and 0 on two reference edges for each setting, the coarse pins moving 14 ns after the second edge. They run at reltol 5e-4, where the dtc bench keeps 2e-4 for its INL. At tt, -40 C and 1.71 V the spans came out 0.05 to 0.13 % shorter at 5e-4, which moves G by 0.2 codes at most, for about a third less CPU time.
+
+### Loop at the held lock points
+
+The same cases also give the loop's bandwidth and margin where the held band locks. The bandwidth goes as Icp R1 Kvco / N, and Kvco / N is the ring's gain over its frequency times 50 MHz, so at each holding end the bench takes the case with the least and the case with the most gain over frequency on its held curves (the line through the curve's points there). For each of these up to eight cases it runs, at the holding end:
+- the ring 50 mV either side of the lock voltage, both runs with one time step, for the local gain;
+- the filter's transimpedance from a current into vctrl to vtune, by AC analysis from 1 kHz to 100 MHz with the ring on vtune at the held band and lock voltage, and the V-to-I's transfer from the same run, with vring held for AC as in the model bench;
+- the pump's up current into vctrl held at the lock voltage, on a bias cell of its own, with the trim forced to 0.9 V (the trim acts on the sink alone).
+
+The model's continuous part (model/continuous.py) then gives the crossover and the margin, with the detector's half-period delay, as the model bench does. The bench prints held_bandwidth_least_mhz, held_bandwidth_most_mhz and held_margin_least_deg with the case of each, for the project rows loop_bandwidth_held_low and loop_bandwidth_held_high (both 0.75 to 1.33 MHz) and phase_margin_held (at least 55 degrees). The ring runs follow the filter's AC runs in one deck per holding end, with the hold on vring set to 1e-18 F in between (failure note Drift bench: the ring runs after the filter's AC runs did not oscillate), and the pump has a small deck of its own, because its operating point in the ring's deck cost more than the whole pump deck.
+
+| Held loop, drift bench at 5829535 | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| held_bandwidth_least_mhz (row loop_bandwidth_held_low) | 0.927 | 0.852 | 0.935 |
+| its word, band, holding end and lock voltage | 996.630 MHz, band 10, -40 C 1.71 V, 1.057 V | 962.000 MHz, band 15, -40 C 1.89 V, 0.495 V | 965.366 MHz, band 3, -40 C 1.71 V, 1.110 V |
+| the ring's gain there | 14.32 %/V | 12.72 %/V | 14.33 %/V |
+| held_bandwidth_most_mhz (row loop_bandwidth_held_high) | 1.057 | 1.051 | 1.028 |
+| held_margin_least_deg (row phase_margin_held) | 63.3 | 62.3 | 63.0 |
+| Icp over the held points | 92.7 to 101.2 uA | 81.8 to 89.7 uA | 108.6 to 117.6 uA |
+
+The bandwidth stays within 0.85 to 1.06 MHz over the held points and the margin at 62.3 degrees or more. The least bandwidth at ss_hot comes from the ring's lower gain at 0.495 V, and the pump's current moves by about 4 % with the supply at a fixed temperature.
+
+The runs at 5829535 also moved the bench's other figures, because vpreset no longer follows the supply (Closed loop notes, Bias cell):
+
+| drift bench at 5829535 | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| hold_margin_v (row band_hold) | 0.189 V | 0.085 V | 0.161 V |
+| its word, band, holding end and lock voltage | 981.42 MHz, band 11, -40 C 1.89 V, 0.591 V | 961.37 MHz, band 15, -40 C 1.89 V, 0.485 V | 840.77 MHz, band 0, -40 C 1.71 V, 1.139 V |
+| g_margin_codes (row dtc_hold) | 12.72 | 13.50 | 16.20 |
+| vpreset at the choosing ends | 0.850 V | 0.858 V at -40 C, 0.844 V at 100 C | 0.853 V at -40 C, 0.851 V at 100 C |
+| CPU seconds (user and system), of which the held loop's decks | 837, 122 | 689, 86 | 672, 89 |
+
+These runs shared the machine with other simulations (a load average of 6 to 8 on 8 cores), and the bench at 4a089ac took 550 CPU seconds at tt in the same conditions against 170 in the CI run of 8ee102e, so the times are about four times a free machine's. The held loop's decks are 11 to 15 % of each run.
 
 Every figure below is from `signoff sim signoff/rawtide.toml drift --corner CORNER` at commit 0570c3b, schematic, 2026-12-21, on the ring with its gate filter and the tables of `make characterise` at 2e6a8ae.
 
@@ -128,6 +160,8 @@ The run at 6c14d8a, before the gate filter and the new tables, gave 0.195, 0.004
 Both rows are met at all three corners, and band_hold has come off signoff/pending. At ss_hot, however, band_hold holds by 4 mV, against the 50 mV that the design aims at. Its worst word lies at the change from band 14 to band 15 at 100 C, where the search can keep band 15 and the loop locks at 0.622 V. At -40 C and 1.89 V band 15 runs 2.5 % faster at 0.55 V than at 100 C and 1.71 V, and its gain below 0.5 V is only 6.7 %/V, which takes the lock voltage down to 0.404 V. Two things outside the reference path set this figure:
 - the top band drifts far more with temperature than the middle one (at ss, 1.71 V and vpreset, band 15 runs 2.0 % faster at -40 C than at 100 C, band 8 only 0.4 %);
 - vpreset follows the supply to 0.808 V at 1.71 V, 42 mV under the middle of the range, so every band chosen at ss_hot starts that much nearer 0.4 V.
+
+The second has gone since vpreset comes from the bias cell's reference. At 5829535 the search at ss_hot runs at 0.844 V, its worst case locks at 0.485 V, and band_hold is 0.085 V (the tables above).
 
 Note that at 6.7 %/V the 4 mV margin is only 0.03 % of frequency. An error in the ring's frequencies that is common to the search and the held runs cancels, but one that differs between band 15 at 100 C and at -40 C does not, so this figure should not be read as better than about 10 mV (the ring settles to within 0.06 % in the runs' 3.5 ns, which is 9 mV here).
 
