@@ -77,12 +77,11 @@ check: setup all
 	status=0; for config in signoff/cp.toml signoff/rawtide.toml; do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-# the ring's current noise and its start-up at the three corners, one ngspice at a time
+# the ring's current noise at the three corners, one ngspice at a time
 .PHONY: ring-noise
 ring-noise: netlist
 	@for corner in tt ss_hot ff_cold; do \
 		$(PYTHON) -m benches.ring_noise --corner $$corner || exit 1; \
-		$(PYTHON) -m benches.ring_noise --corner $$corner --startup --out build/ring_noise/startup_$$corner || exit 1; \
 	done
 
 # the closed loop at tt with its lock transient plot

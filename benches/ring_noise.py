@@ -20,8 +20,6 @@ LIMITS = ROOT / "signoff/rawtide.limits.toml"
 CELLS = ("vco", "lpf", "bias", "outbuf", "div23_tspc")
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
 
-STARTUP_DECK = ROOT / "benches/ring_startup.sp"
-STARTUP_RAMPS = ("1e-6", "10e-6")
 
 POINT = "alter vselect3 dc = 1\nalter vtune_source dc = 0.85\n"
 # signoff's own start-up file: the kit's models read differently without hsa behaviour
@@ -210,36 +208,6 @@ def summarise(folder, vdd):
     return result
 
 
-def settle_time(time, error, tolerance, after):
-    """First time from after on when |error| stays within tolerance; None if it never does."""
-    time = np.asarray(time, dtype=float)
-    outside = np.nonzero((np.abs(np.asarray(error, dtype=float)) > tolerance) & (time >= after))[0]
-    if outside.size == 0:
-        return after
-    if outside[-1] == time.size - 1:
-        return None
-    return float(time[outside[-1] + 1])
-
-
-def startup_summary(folder):
-    """Gate error of the fixed share after each ramp, as a share of its current."""
-    op = measure.load_columns(folder / "ring_startup_op.txt", ("gate_final", "fix_gm", "fix_current"))
-    final = float(op["gate_final"][0])
-    per_volt = float(op["fix_gm"][0] / abs(op["fix_current"][0]))
-    result = {}
-    for ramp in STARTUP_RAMPS:
-        data = measure.load_columns(folder / f"ring_startup_{ramp}.txt", ("time", "gate", "reference_gate", "start_n"))
-        time, error = data["time"], (data["gate"] - final) * per_volt
-        ramp_end = float(ramp)
-        last = time >= time[-1] - 10e-6
-        result[ramp] = {"reference_ripple_mv": float(np.ptp(data["reference_gate"][last]) * 1e3),
-                        "to_1pct": settle_time(time, error, 0.01, ramp_end),
-                        "to_0.1pct": settle_time(time, error, 0.001, ramp_end),
-                        "bypass_off": settle_time(time, data["start_n"] - data["start_n"].max(), 0.1, ramp_end),
-                        "at_end_pct": float(error[-1] * 100)}
-    return result
-
-
 def report(corner, result):
     print(f"ring_noise {corner}: {result['frequency_hz'] / 1e9:.4f} GHz, vring {result['vring_v']:.3f} V, "
           f"I {result['current_a'] * 1e6:.1f} uA, (df/f)/(dI/I) {result['slope']:.3f}, "
@@ -257,27 +225,10 @@ def main(argv=None):
     parser.add_argument("--vtune", type=float, default=0.85)
     parser.add_argument("--temp", type=float, help="temperature in place of the corner's")
     parser.add_argument("--vdd", type=float, help="supply in place of the corner's")
-    parser.add_argument("--startup", action="store_true", help="run the start-up deck instead")
     parser.add_argument("--out", type=Path)
     parser.add_argument("--cells", type=Path, default=ROOT / "build/netlist", help="folder of the cells' netlists")
     options = parser.parse_args(argv)
     folder = options.out or ROOT / "build/ring_noise" / f"{options.corner}_b{options.band}_{options.vtune}"
-    if options.startup:
-        try:
-            seconds = run(options.corner, folder, cells=options.cells, deck=STARTUP_DECK, temp=options.temp,
-                          vdd=options.vdd)
-            result = startup_summary(folder)
-        except (NoiseError, measure.MeasureError) as error:
-            print(f"ring_startup: {error}", file=sys.stderr)
-            return 1
-        for ramp, figures in result.items():
-            times = ", ".join(f"{key} {figures[key] * 1e6:.2f}" if figures[key] is not None else f"{key} never"
-                              for key in ("to_1pct", "to_0.1pct", "bypass_off"))
-            print(f"ring_startup {options.corner}, {float(ramp) * 1e6:g} us ramp, us from the start: {times}, "
-                  f"{figures['at_end_pct']:+.4f} % at 40 us, pg ripple {figures['reference_ripple_mv']:.2f} mV "
-                  f"over the last 10 us (schematic)")
-        print(f"  ngspice CPU time {seconds:.1f} s")
-        return 0
     try:
         seconds = run(options.corner, folder, options.band, options.vtune, options.cells, temp=options.temp,
                       vdd=options.vdd)

@@ -130,21 +130,6 @@ def test_devices_go_to_the_model_benchs_groups(device, group):
     assert ring_noise.group_of(device, INSTANCES) == group
 
 
-# start-up
-def test_settle_time_known_answer():
-    time = np.linspace(0, 10e-6, 101)
-    error = 0.05 * np.exp(-time / 1e-6)
-    settled = ring_noise.settle_time(time, error, 0.001, 1e-6)
-    assert settled == pytest.approx(1e-6 * math.log(50), abs=0.1e-6)
-
-
-def test_settle_time_sees_both_signs_and_never():
-    time = np.linspace(0, 10e-6, 101)
-    assert ring_noise.settle_time(time, -0.05 * np.exp(-time / 1e-6), 0.001, 0) == pytest.approx(
-        ring_noise.settle_time(time, 0.05 * np.exp(-time / 1e-6), 0.001, 0))
-    assert ring_noise.settle_time(time, np.full(time.size, 0.01), 0.001, 0) is None
-
-
 # corners
 def test_header_names_the_corner_and_its_kit_files():
     header, vdd = ring_noise.corner_header("ss_hot")
@@ -214,34 +199,6 @@ def test_summary_fails_without_its_operating_point(tmp_path):
     (tmp_path / "ring_op.txt").unlink()
     with pytest.raises(MeasureError):
         ring_noise.summarise(tmp_path, 1.8)
-
-
-def startup_folder(folder, frozen):
-    write_noise(folder / "ring_startup_op.txt",
-                {"supply": [1.8], "gate_final": [0.96], "fix_gm": [3.5e-3], "fix_current": [-6e-4]})
-    time = np.linspace(0, 40e-6, 4001)
-    for ramp in ring_noise.STARTUP_RAMPS:
-        end = float(ramp)
-        gate = 0.96 + 0.1 * np.exp(-np.maximum(time - end, 0) / 1e-6) + frozen
-        start_n = np.where(time > end + 8e-6, 1.8, 0.0)
-        write_noise(folder / f"ring_startup_{ramp}.txt",
-                    {"time": time, "gate": gate, "reference_gate": np.full(time.size, 0.96), "start_n": start_n})
-
-
-def test_startup_known_answer(tmp_path):
-    startup_folder(tmp_path, frozen=2e-5)
-    per_volt = 3.5e-3 / 6e-4
-    result = ring_noise.startup_summary(tmp_path)["1e-6"]
-    # 0.1 V of error decays below 1 % of the current at ln(0.1 per_volt / 0.01) time constants
-    assert result["to_1pct"] == pytest.approx(1e-6 + 1e-6 * math.log(0.1 * per_volt / 0.01), abs=0.02e-6)
-    assert result["bypass_off"] == pytest.approx(9e-6, abs=0.02e-6)
-    assert result["at_end_pct"] == pytest.approx(2e-5 * per_volt * 100, rel=0.01)
-    assert result["reference_ripple_mv"] == pytest.approx(0.0)
-
-
-def test_startup_that_never_settles_says_so(tmp_path):
-    startup_folder(tmp_path, frozen=5e-4)
-    assert ring_noise.startup_summary(tmp_path)["1e-6"]["to_0.1pct"] is None
 
 
 def test_header_takes_a_crossing():
