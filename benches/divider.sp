@@ -9,7 +9,7 @@ vsup vdd 0 {vdd}
 vmeter_divider vdd vdd_divider 0
 
 * ring at its top band, band 15 with vtune at vdd, with the bias cell's 20 uA as an ideal sink
-xvco vdd band_top band_top band_top band_top ibias_vco clk vdd 0 vco
+xvco vdd band_top band_top band_top band_top ibias_vco 0 clk vdd 0 vco
 rband vdd band_top 1k
 ibias_vco ibias_vco 0 20u
 cw_ibias_vco ibias_vco 0 10f

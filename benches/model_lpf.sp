@@ -18,7 +18,7 @@ rband0 band0_drive band0 1k
 rband1 band1_drive band1 1k
 rband2 band2_drive band2 1k
 rband3 band3_drive band3 1k
-xvco vtune band0 band1 band2 band3 ibias_vco vco_out vdd 0 vco
+xvco vtune band0 band1 band2 band3 ibias_vco 0 vco_out vdd 0 vco
 
 * vring held for AC by a large capacitor behind a meter, so the V-to-I's output current can be
 * read; at DC the hold is open and the ring stays at its own operating point

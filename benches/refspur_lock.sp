@@ -12,7 +12,7 @@ rband0 band0_source band0 1k
 rband1 band1_source band1 1k
 rband2 band2_source band2 1k
 rband3 band3_source band3 1k
-xvco vtune band0 band1 band2 band3 ibias_vco vco_out vdd 0 vco
+xvco vtune band0 band1 band2 band3 ibias_vco 0 vco_out vdd 0 vco
 
 * The ring is held still through 1 Ohm, and its current still flows through stage 1's pfet. At
 * tt the running ring moved the ripple's harmonics on vtune by 0.33 uV at most against the held

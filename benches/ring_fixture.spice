@@ -23,7 +23,7 @@ rband1 band1_drive band1 1k
 rband2 band2_drive band2 1k
 rband3 band3_drive band3 1k
 
-xvco vtune band0 band1 band2 band3 ibias_vco vco_out vdd_vco 0 vco
+xvco vtune band0 band1 band2 band3 ibias_vco 0 vco_out vdd_vco 0 vco
 
 * bias cell, its pump output into a diode like the pump's input
 xbias ibias_cp ibias_vco vpreset vdd 0 bias

@@ -22,7 +22,7 @@ rband2 band2 0 1k
 
 * vctrl carries only the filter: the pump is off during the search, and hold presets vctrl to vpreset
 xlpf vctrl vtune hold vpreset vdd 0 lpf
-xvco vtune band0 band1 band2 band3 ibias_vco vco_out vdd 0 vco
+xvco vtune band0 band1 band2 band3 ibias_vco bypass vco_out vdd 0 vco
 xbias ibias_cp ibias_vco vpreset vdd 0 bias
 xload_cp ibias_cp ibias_cp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
@@ -55,7 +55,7 @@ wrdata ring_startup_op.txt supply fix_final control_final
 set supply = "$&supply"
 destroy all
 
-save vdd bypass xvco.pg xvco.pg_filtered
+save vdd bypass xvco.pg xvco.pg_filtered xvco.bypass_n
 save @m.xvco.xmpfix.msky130_fd_pr__pfet_01v8_lvt[id] @m.xvco.xmpctl.msky130_fd_pr__pfet_01v8_lvt[id]
 
 * ramps of 1 us, 100 us and 1 ms, each run to 25 us after the release of reset
@@ -75,7 +75,8 @@ foreach ramp 1e-6 100e-6 1e-3
   let bypass_wave = v(bypass)
   let gate = v(xvco.pg_filtered)
   let reference_gate = v(xvco.pg)
-  wrdata ring_startup_{$ramp}.txt fix control supply_wave bypass_wave gate reference_gate
+  let bypass_n_wave = v(xvco.bypass_n)
+  wrdata ring_startup_{$ramp}.txt fix control supply_wave bypass_wave bypass_n_wave gate reference_gate
   destroy all
 end
 .endc

@@ -15,9 +15,10 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from benches.measure import MeasureError, load_columns, print_figure
 
-# the deck's ramps, as its foreach names them. The row takes the ordinary ramps, 100 us and 1 ms.
-# The 1 us ramp is printed only: there the ring's reference is itself still starting during the
-# first count (ring notes, Start-up), which the bypass can't help.
+# the deck's ramps, as its foreach names them. The first count's figure takes the ordinary ramps,
+# 100 us and 1 ms. After the 1 us ramp the ring's reference is itself still starting during the
+# first count (ring notes, Start-up), which no bypass can help, so that figure is printed alone;
+# the error at the search's end takes all three ramps.
 RAMPS = ("1e-6", "100e-6", "1e-3")
 ROW_RAMPS = ("100e-6", "1e-3")
 REF_PERIOD = 20e-9
@@ -26,7 +27,7 @@ REF_PERIOD = 20e-9
 FIRST_COUNT = (105 * REF_PERIOD, 169 * REF_PERIOD)
 # the deck runs each ramp to 25 us after the release; the search ends within about 16 us of it
 SEARCH_END = 20e-6
-COLUMNS = ("time", "fix", "control", "supply_wave", "bypass_wave")
+COLUMNS = ("time", "fix", "control", "supply_wave", "bypass_wave", "bypass_n_wave")
 
 
 def ring_current(data):
@@ -39,6 +40,18 @@ def over_window(t, v, start, end):
     if np.count_nonzero(inside) < 3:
         raise MeasureError(f"fewer than three points from {start * 1e6:g} to {end * 1e6:g} us")
     return np.concatenate([np.interp([start], t, v), v[inside], np.interp([end], t, v)])
+
+
+def bypass_open(data, ramp):
+    """Time from reset's release until the vco's bypass opens for good: bypass_n, low while the
+    bypass is closed, stays above half the supply from then on."""
+    t = data["time"]
+    low = np.nonzero(data["bypass_n_wave"] < 0.5 * data["supply_wave"])[0]
+    if low.size == 0:
+        raise MeasureError(f"the bypass is never closed in the {ramp * 1e6:g} us ramp's run")
+    if low[-1] == t.size - 1:
+        raise MeasureError(f"the bypass is still closed at the end of the {ramp * 1e6:g} us ramp's run")
+    return float(t[low[-1] + 1] - ramp)
 
 
 def ramp_figures(data, settled, ramp):
@@ -59,7 +72,7 @@ def figures(folder):
     if not settled > 0:
         raise MeasureError(f"the ring's settled current reads {settled:g} A")
     result = {"settled_current_ua": 1e6 * settled}
-    worst = []
+    worst, at_search_end = [], []
     for name in RAMPS:
         ramp = float(name)
         data = load_columns(folder / f"ring_startup_{name}.txt", COLUMNS)
@@ -67,9 +80,12 @@ def figures(folder):
         label = f"{ramp * 1e6:g}us"
         result[f"first_count_error_pct_{label}"] = first_count
         result[f"search_end_error_pct_{label}"] = at_end
+        result[f"bypass_open_us_{label}"] = 1e6 * bypass_open(data, ramp)
         if name in ROW_RAMPS:
             worst.append(first_count)
+        at_search_end.append(at_end)
     result["first_count_error_pct"] = max(worst)
+    result["search_end_error_pct"] = max(at_search_end)
     return result
 
 

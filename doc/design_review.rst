@@ -196,3 +196,21 @@ Review of the second revision
      - CI refused on 2 cores
      - The split set from measured minutes, with lean block decks and no probes where the ring meets its table.
      - .ci/run's printed figure, and the CPU time notes.
+
+Faults found on the landed design
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - F1
+     - ring_bypass reached no circuit; slow supply ramps opened the ring's filter bypass early.
+     - lock from power-up fails
+     - ring_bypass wired to a new vco input; the timer only adds.
+     - ring_startup bench, rows ring_startup and ring_startup_search_end. Met.

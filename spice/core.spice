@@ -2,7 +2,7 @@
 
 .subckt rawtide_core ref_in clk_out div_out ref_clk bb_early
 + code0 code1 code2 code3 code4 code5 code6 coarse0 coarse1
-+ band0 band1 band2 band3 p0 p1 p2 p3 pump_enable hold
++ band0 band1 band2 band3 p0 p1 p2 p3 pump_enable hold ring_bypass
 + bbtrim0 bbtrim1 bbtrim2 bbtrim3 bbtrim4 bbtrim5 bbtrim6 vdd vss
 
 * reference path
@@ -17,8 +17,8 @@ xbbpd ref_dtc div_out ref_clk bbtrim0 bbtrim1 bbtrim2 bbtrim3 bbtrim4 bbtrim5 bb
 xcp up upb dn dnb ref_clk pump_enable ibias_cp vctrl vdd vss cp
 xlpf vctrl vtune hold vpreset vdd vss lpf
 
-* ring, divider and output
-xvco vtune band0 band1 band2 band3 ibias_vco vco_out vdd vss vco
+* ring, divider and output; ring_bypass closes the ring's gate-filter bypass from reset to the logic's release
+xvco vtune band0 band1 band2 band3 ibias_vco ring_bypass vco_out vdd vss vco
 xdivider vco_out p0 p1 p2 p3 div_out vdd vss divider
 xoutbuf vco_out clk_out vdd vss outbuf
 

@@ -2,12 +2,12 @@
 
 .subckt rawtide_top ref_in clk_out div_clk ref_clk_out bb_early_out
 + d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_code6 d_coarse0 d_coarse1
-+ d_band0 d_band1 d_band2 d_band3 d_p0 d_p1 d_p2 d_p3 d_pump_enable d_hold
++ d_band0 d_band1 d_band2 d_band3 d_p0 d_p1 d_p2 d_p3 d_pump_enable d_hold d_ring_bypass
 + d_bbtrim0 d_bbtrim1 d_bbtrim2 d_bbtrim3 d_bbtrim4 d_bbtrim5 d_bbtrim6 vdd vss
 
 xcore ref_in clk_out div_out ref_clk bb_early
 + code0 code1 code2 code3 code4 code5 code6 coarse0 coarse1
-+ band0 band1 band2 band3 p0 p1 p2 p3 pump_enable hold
++ band0 band1 band2 band3 p0 p1 p2 p3 pump_enable hold ring_bypass
 + bbtrim0 bbtrim1 bbtrim2 bbtrim3 bbtrim4 bbtrim5 bbtrim6 vdd vss rawtide_core
 
 * logic to analog
@@ -30,6 +30,7 @@ xbuf_p2 d_p2 vss vss vdd vdd p2 sky130_fd_sc_hd__buf_2
 xbuf_p3 d_p3 vss vss vdd vdd p3 sky130_fd_sc_hd__buf_2
 xbuf_pump_enable d_pump_enable vss vss vdd vdd pump_enable sky130_fd_sc_hd__buf_2
 xbuf_hold d_hold vss vss vdd vdd hold sky130_fd_sc_hd__buf_2
+xbuf_ring_bypass d_ring_bypass vss vss vdd vdd ring_bypass sky130_fd_sc_hd__buf_2
 xbuf_bbtrim0 d_bbtrim0 vss vss vdd vdd bbtrim0 sky130_fd_sc_hd__buf_2
 xbuf_bbtrim1 d_bbtrim1 vss vss vdd vdd bbtrim1 sky130_fd_sc_hd__buf_2
 xbuf_bbtrim2 d_bbtrim2 vss vss vdd vdd bbtrim2 sky130_fd_sc_hd__buf_2

@@ -435,7 +435,7 @@ def test_a_band_added_later_gets_its_own_curve(tmp_path, monkeypatch):
 
 
 # the ring's feed
-VCO_CELL = """.subckt vco vtune band0 band1 band2 band3 ibias vco_out vdd vss
+VCO_CELL = """.subckt vco vtune band0 band1 band2 band3 ibias bypass vco_out vdd vss
 xref ibias vdd vss pg vco_ref
 XMPFIX vring pg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=352 nf=44
 xstage1 ring3 vring vss ring1 vco_stage
@@ -472,6 +472,7 @@ INSTANCES = {"stages": ["xstage1", "xstage2", "xstage3"], "reference": ["xref"]}
     ("r.xvco.xrfilt7.rbody", "ring_fixed"),
     ("m.xvco.xmnbypass.msky130_fd_pr__nfet_01v8_lvt", "ring_fixed"),
     ("m.xvco.xmnleak.msky130_fd_pr__nfet_01v8", "ring_fixed"),
+    ("m.xvco.xmpnorb.msky130_fd_pr__pfet_01v8", "ring_fixed"),
     ("m.xvco.xmpbias.msky130_fd_pr__pfet_01v8_lvt", "bias"),
     ("c.xvco.xcdecode.cbody", "ring_other"),
     ("m.xvco.xmpctl.msky130_fd_pr__pfet_01v8_lvt", "ring_control"),

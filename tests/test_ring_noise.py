@@ -152,7 +152,7 @@ def write_ring_run(path, frequency, vring=1.1, vdd=1.8):
                        "ring_wave": np.full(time.size, vring)})
 
 
-VCO_CELL = """.subckt vco vtune band0 band1 band2 band3 ibias vco_out vdd vss
+VCO_CELL = """.subckt vco vtune band0 band1 band2 band3 ibias bypass vco_out vdd vss
 xref ibias vdd vss pg vco_ref
 xstage1 ring3 ring1 vring vss vco_stage
 xstage2 ring1 ring2 vring vss vco_stage

@@ -10,6 +10,7 @@ C {devices/ipin.sym} -1600 -860 0 0 {name=p3 lab=band1}
 C {devices/ipin.sym} -1600 -840 0 0 {name=p4 lab=band2}
 C {devices/ipin.sym} -1600 -820 0 0 {name=p5 lab=band3}
 C {devices/iopin.sym} -1600 -800 0 0 {name=p6 lab=ibias}
+C {devices/ipin.sym} -1500 -800 0 0 {name=p10 lab=bypass}
 C {devices/opin.sym} -1600 -780 0 0 {name=p7 lab=vco_out}
 C {devices/iopin.sym} -1600 -760 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} -1600 -740 0 0 {name=p9 lab=vss}
@@ -116,16 +117,16 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -1100 -1200 0 0 {name=CPG2 model=cap_mim_m3_1 
 T {as CPG1} -1075 -1210 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -1100 -1230 0 0 {name=l402 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -1100 -1170 0 0 {name=l403 sig_type=std_logic lab=pg}
-T {filter bypass at power-up} 500 -1560 0 0 0.4 0.4 {}
+T {filter bypass: closed while the logic's ring_bypass is high, from reset to its release, or while the supply-ramp timer runs} 500 -1560 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -1400 0 0 {name=CSTART model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
-T {2 pF; lifts start with a supply ramp, and with MNLEAK sets how long the bypass stays on} 625 -1410 0 0 0.2 0.2 {}
+T {2 pF; lifts start with a fast supply ramp, and with MNLEAK sets how long the timer holds the bypass closed} 625 -1410 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 600 -1430 0 0 {name=l226 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 600 -1370 0 0 {name=l227 sig_type=std_logic lab=start}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -1200 0 0 {name=MNLEAK W=1 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {long copy of the sink diode, a fraction of a uA; the bypass opens 10 to 14 us after a 1 us ramp} 645 -1210 0 0 0.2 0.2 {}
+T {long copy of the sink diode, a fraction of a uA; the timer runs out 10 to 14 us after a 1 us ramp, later than the logic's release, while the reference is still starting} 645 -1210 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 -1230 0 1 {name=l228 sig_type=std_logic lab=start}
 C {devices/lab_pin.sym} 580 -1200 0 0 {name=l229 sig_type=std_logic lab=sink_bias}
 C {devices/lab_pin.sym} 620 -1170 0 1 {name=l230 sig_type=std_logic lab=vss}
@@ -134,27 +135,45 @@ C {sky130_fd_pr/pfet_01v8.sym} 900 -1400 0 0 {name=MPSTARTN W=4 L=0.15 nf=1 mult
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {start inverter; a strong pull-up holds start_n high, so the bypass stays off while ngspice steps gmin towards the operating point} 945 -1410 0 0 0.2 0.2 {}
+T {NOR of start and bypass, start's pull-up; strong, so that bypass_n stays high, and the bypass off, while ngspice steps gmin towards the operating point} 945 -1410 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 920 -1430 0 1 {name=l232 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 880 -1400 0 0 {name=l233 sig_type=std_logic lab=start}
-C {devices/lab_pin.sym} 920 -1370 0 1 {name=l234 sig_type=std_logic lab=start_n}
+C {devices/lab_pin.sym} 920 -1370 0 1 {name=l234 sig_type=std_logic lab=nor_mid}
 C {devices/lab_pin.sym} 920 -1400 0 1 {name=l235 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -1200 0 0 {name=MNSTARTN W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {weak pull-down, so start_n falls only while start is near vdd} 945 -1210 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 920 -1230 0 1 {name=l236 sig_type=std_logic lab=start_n}
+T {weak pull-down, so bypass_n falls on start only while start is near vdd} 945 -1210 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 920 -1230 0 1 {name=l236 sig_type=std_logic lab=bypass_n}
 C {devices/lab_pin.sym} 880 -1200 0 0 {name=l237 sig_type=std_logic lab=start}
 C {devices/lab_pin.sym} 920 -1170 0 1 {name=l238 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 -1200 0 1 {name=l239 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -1800 0 0 {name=MPNORB W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {NOR's series pull-up on bypass; as strong as MPSTARTN, so the two in series still hold bypass_n high} 1245 -1810 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1220 -1830 0 1 {name=l520 sig_type=std_logic lab=nor_mid}
+C {devices/lab_pin.sym} 1180 -1800 0 0 {name=l521 sig_type=std_logic lab=bypass}
+C {devices/lab_pin.sym} 1220 -1770 0 1 {name=l522 sig_type=std_logic lab=bypass_n}
+C {devices/lab_pin.sym} 1220 -1800 0 1 {name=l523 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -1800 0 0 {name=MNNORB W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {NOR's pull-down on bypass; minimum, the logic's buffer drives it to a full level} 1545 -1810 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1520 -1830 0 1 {name=l524 sig_type=std_logic lab=bypass_n}
+C {devices/lab_pin.sym} 1480 -1800 0 0 {name=l525 sig_type=std_logic lab=bypass}
+C {devices/lab_pin.sym} 1520 -1770 0 1 {name=l526 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1520 -1800 0 1 {name=l527 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -1400 0 0 {name=MPSTARTB W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {second inverter, so the nfet half of the bypass sees a full vdd gate} 1545 -1410 0 0 0.2 0.2 {}
+T {inverter after the NOR, so the nfet half of the bypass sees a full vdd gate} 1545 -1410 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1520 -1430 0 1 {name=l501 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1480 -1400 0 0 {name=l502 sig_type=std_logic lab=start_n}
+C {devices/lab_pin.sym} 1480 -1400 0 0 {name=l502 sig_type=std_logic lab=bypass_n}
 C {devices/lab_pin.sym} 1520 -1370 0 1 {name=l503 sig_type=std_logic lab=bypass_on}
 C {devices/lab_pin.sym} 1520 -1400 0 1 {name=l504 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -1200 0 0 {name=MNSTARTB W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -163,7 +182,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {as MPSTARTB} 1545 -1210 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1520 -1230 0 1 {name=l505 sig_type=std_logic lab=bypass_on}
-C {devices/lab_pin.sym} 1480 -1200 0 0 {name=l506 sig_type=std_logic lab=start_n}
+C {devices/lab_pin.sym} 1480 -1200 0 0 {name=l506 sig_type=std_logic lab=bypass_n}
 C {devices/lab_pin.sym} 1520 -1170 0 1 {name=l507 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1520 -1200 0 1 {name=l508 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -1200 0 0 {name=MNBYPASS W=1 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
@@ -181,7 +200,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {pfet half of the bypass; lvt for overdrive at pg's level} 1245 -1410 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1220 -1430 0 1 {name=l240 sig_type=std_logic lab=pg_filtered}
-C {devices/lab_pin.sym} 1180 -1400 0 0 {name=l241 sig_type=std_logic lab=start_n}
+C {devices/lab_pin.sym} 1180 -1400 0 0 {name=l241 sig_type=std_logic lab=bypass_n}
 C {devices/lab_pin.sym} 1220 -1370 0 1 {name=l242 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 1220 -1400 0 1 {name=l243 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 -300 0 0 {name=MPFB W=6 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X

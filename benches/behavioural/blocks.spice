@@ -1,11 +1,13 @@
 * Behavioural stand-ins for the loop bench's swap runs; the product netlists never include this file
 
 * Ring: its control voltage goes out on the global node beh_vtune to an XSPICE oscillator that,
-* with the divider's stand-in in the logic image, gives div_out. vco_out is left idle.
-.subckt vco_beh vtune band0 band1 band2 band3 ibias vco_out vdd vss
+* with the divider's stand-in in the logic image, gives div_out. vco_out is left idle. The curve is
+* the settled ring's, so the gate filter's bypass input only takes a load.
+.subckt vco_beh vtune band0 band1 band2 band3 ibias bypass vco_out vdd vss
 etune beh_vtune 0 vtune vss 1
 rout vco_out vss 1meg
 rbias ibias vdd 60k
+rbypass bypass vss 1meg
 .ends
 
 * Charge pump: up/dn levels to a current, Icp from the corner's pump run

@@ -65,7 +65,7 @@ Both commands do their own set-up (Python packages from requirements.txt, netlis
 make lock-tt        # the closed loop at tt: presets from the model's calibration, both loop runs, and doc/plots/lock_transient.png
 make check          # unit tests, then `signoff run signoff/rawtide.toml` over every bench and corner, then signoff/pending
 make characterise   # the logic's tables and the logic bench's plant from one run at tt (about 11 CPU-minutes, outside CI)
-make ring-noise     # the ring's own noise and start-up decks at the three corners (outside CI)
+make ring-noise     # the ring's own noise deck at the three corners (outside CI)
 make whole-loop     # one whole-transistor settling run at tt with the extracted pump (about 1.8 CPU-hours, outside CI)
 make layout-plot    # doc/plots/cp_layout.png from the drawn pump
 ```

@@ -2,7 +2,7 @@
 
 The loop bench (`signoff sim signoff/rawtide.toml loop --corner tt`, command `python3 -m benches.loop`) closes the whole PLL in ngspice at N = 18, F = 0.25, which is 912.5 MHz from 50 MHz. At this word the accumulator runs 0.25, 0.5, 0.75, 0, so without the DTC the detector would see a sawtooth of 0.75 of a ring period (822 ps).
 
-The logic in the deck is rawtide_ctrl, the whole of it, in d_cosim (Icarus). Its p, code, coarse, band, bbtrim, pump_enable and hold reach the core through the kit's sky130_fd_sc_hd__buf_2 cells of the IP top (spice/top.spice), and ref_clk, div_clk and bb_early come back through the same cells. The deck builds its xtop line from the top's own port list and bridges every d_ pin the top has. The run's log must carry the image's start line, "rawtide_ctrl: Icarus image running", and the bench fails without it.
+The logic in the deck is rawtide_ctrl, the whole of it, in d_cosim (Icarus). Its p, code, coarse, band, bbtrim, pump_enable, hold and ring_bypass reach the core through the kit's sky130_fd_sc_hd__buf_2 cells of the IP top (spice/top.spice), and ref_clk, div_clk and bb_early come back through the same cells. The deck builds its xtop line from the top's own port list and bridges every d_ pin the top has. The run's log must carry the image's start line, "rawtide_ctrl: Icarus image running", and the bench fails without it.
 
 ## From block runs to presets
 

@@ -39,13 +39,18 @@ The filter trades two noises. Below its pole it passes the reference's noise, an
 
 ### Power-up bypass
 
-The filter's time constant is about 110 us, longer than the 40 us the specification allows for lock from power-up, so a transmission gate shorts the resistor chain while start_n is low. Its halves are MPBYPASS (lvt pfet, gate start_n) and MNBYPASS (lvt nfet, gate bypass_on), each 1 um by 0.5 um. The nfet half is needed at ss, -40 C and 1.71 V, where pg sits at 0.73 V and the pfet alone left MPFIX's current 20 % low at 40 us (see that failure note). At power-up CSTART (2 pF of MIM to vdd) lifts the node start with the supply, and MNLEAK, a 1 um by 16 um copy of the sink diode, slowly discharges it. Once start falls below the first inverter's threshold, start_n goes high, bypass_on goes low and the gate opens. The first inverter's pull-up is strong (4 um by 0.15 um) so that start_n stays high, and the bypass off, while ngspice steps gmin towards an operating point. With a weak pull-up the divider bench lost its operating point at ff_cold (see that failure note).
+The filter's time constant is about 110 us, longer than the 40 us the specification allows for lock from power-up, so a transmission gate shorts the resistor chain while bypass_n is low. Its halves are MPBYPASS (lvt pfet, gate bypass_n) and MNBYPASS (lvt nfet, gate bypass_on, bypass_n's inverse), each 1 um by 0.5 um. The nfet half is needed at ss, -40 C and 1.71 V, where pg sits at 0.73 V and the pfet alone left MPFIX's current 20 % low at 40 us (see that failure note).
 
-The bypass needs a supply ramp fast enough to lift start. The start-up deck covers 1 us and 10 us ramps. A ramp much slower than 10 us would leave the bypass off, and the ring would then take about 0.5 ms to reach its frequency.
+Two things close the bypass, joined by a NOR whose output is bypass_n:
+
+- The cell's input bypass, which rawtide_ctrl's ring_bypass drives through a sky130_fd_sc_hd__buf_2 in rawtide_top (pin d_ring_bypass) and the core's ring_bypass net. Reset sets ring_bypass, so the bypass is closed for as long as the supply is up and reset is held, and the logic opens it 164 reference cycles (3.28 us) after reset's release, 5 cycles before the band search's first count ends (Logic notes, The ring's gate-filter bypass). This holds whatever the supply ramp.
+- A supply-ramp timer, which only adds to that. At power-up CSTART (2 pF of MIM to vdd) lifts the node start with the supply, and MNLEAK, a 1 um by 16 um copy of the sink diode, slowly discharges it. While start is near vdd, bypass_n is held low. After a fast ramp the ring's reference is still starting when the logic releases the bypass (5 us after a 1 us ramp at ss_hot, Start-up below), and the timer keeps the bypass closed until 4.8 to 18 us after reset's release, so that the filter takes the settled pg. After a slow ramp the timer has run out before the supply is up, and the logic alone sets the release.
+
+The NOR's pull-ups on start and on bypass (MPSTARTN and MPNORB, 4 um by 0.15 um each, in series) are strong, so that bypass_n stays high, and the bypass off, while ngspice steps gmin towards an operating point. With a weak pull-up the divider bench lost its operating point at ff_cold (see that failure note). The pull-down on start is weak (MNSTARTN, 1 um by 1 um), so that start closes the bypass only while it is near vdd. Every bench that holds the vco cell without the logic ties bypass to vss.
 
 ### The reference loop
 
-MPFIX's gate used to load pg. Behind the filter it does not, and the reference loop oscillated after a supply ramp (failure note on the reference loop). pg now carries 8 pF of MIM to vdd (CPG1 and CPG2), and the error amplifier's compensation capacitor CC is 1 pF (22 um square) instead of 128 fF. The start-up deck shows no ripple on pg over its last 10 us at the three corners and at both crossings it runs, after either ramp.
+MPFIX's gate used to load pg. Behind the filter it does not, and the reference loop oscillated after a supply ramp (failure note on the reference loop). pg now carries 8 pF of MIM to vdd (CPG1 and CPG2), and the error amplifier's compensation capacitor CC is 1 pF (22 um square) instead of 128 fF. The start-up bench shows at most 0.03 mV of ripple on pg over its last 10 us at the three corners and the three crossings it was run at, after any of its ramps.
 
 ## Bands
 
@@ -95,7 +100,7 @@ The ring's frequency follows its current. Injecting 15 uA into vring and taking 
 
     sigma^2 = (k / 2 pi)^2 * integral over 10 kHz to 25 MHz of S_I(f) / I^2 / (f^2 + 1 MHz^2) df
 
-where k is the measured slope (0.79), I the current into vring and S_I its noise density. The ring's frequency cancels. This is our own estimate for sizing. `make ring-noise` runs the noise and start-up decks at the three corners, one ngspice at a time. The model bench gives the figure of record, with the loop's own transfer, the ring's stages, the pump and the reference path.
+where k is the measured slope (0.79), I the current into vring and S_I its noise density. The ring's frequency cancels. This is our own estimate for sizing. `make ring-noise` runs the noise deck at the three corners, one ngspice at a time. The model bench gives the figure of record, with the loop's own transfer, the ring's stages, the pump and the reference path.
 
 | Group | Devices |
 |---|---|
@@ -146,17 +151,17 @@ Kvco at 912.5 MHz is the middle band's Kvco/f at 0.85 V from the osc runs under 
 
 ## Start-up
 
-The reference's start-up kicks branch A from ibias until a copy of its mirror lifts the sense node, and the gate filter's bypass then carries pg onto pg_filtered until start_n rises. benches/ring_startup.sp ramps the fixture's supply from zero in 1 us and in 10 us and follows pg_filtered for 40 us against its operating point. The ring is held still through 1 Ohm on ring1 so that the run can take 20 ns steps, and its current still flows through stage 1's pfet. We give the gate's error as MPFIX's relative current, gm over I times the error, which moves the frequency by 0.79 of that. `python3 -m benches.ring_noise --corner CORNER --startup` runs it (schematic, 2026-12-21):
+The reference's start-up kicks branch A from ibias until a copy of its mirror lifts the sense node, and the gate filter's bypass carries pg onto pg_filtered until the logic's release or the timer's end, whichever is later (Power-up bypass, above). The ring_startup bench (benches/ring_startup.sp, benches/ring_startup_post.py) checks that the ring has its frequency when the band search counts it. Its deck holds the vco, bias and lpf cells, with hold high so that vctrl sits at vpreset, and band 8. The supply ramps from zero in 1 us, 100 us and 1 ms, reset is released as it reaches its value, and ring_bypass follows the supply until the logic's release. The stages are held still, vring comes from a source at its running level (1.1 V at 1.8 V), and the deck measures the drain currents of the ring's two shares, MPFIX and MPCTL. Their sum is compared with the operating point at full supply with the bypass open. The frequency moves by 0.79 of the current's relative change (Noise, above), so the current's error bounds the frequency's. Each ramp runs to 25 us after the release in steps of at most 100 ns, about 14 CPU-seconds a corner in all.
 
-| Figure, 1 us ramp / 10 us ramp | tt | ss_hot | ff_cold | ss, -40 C, 1.71 V | ff, 100 C, 1.71 V |
-|---|---|---|---|---|---|
-| current within 0.1 %, us from the ramp's start | 4.3 / 10.0 | 6.1 / 11.8 | 3.1 / 10.0 | 4.3 / 11.5 | 4.3 / 10.4 |
-| bypass open, us from the ramp's start | 12.2 / 17.0 | 14.2 / 19.1 | 10.1 / 14.8 | 19.6 / 24.9 | 6.7 / 11.7 |
-| current error at 40 us | -0.012 / -0.012 % | -0.006 / -0.006 % | -0.014 / -0.015 % | -0.019 / -0.020 % | +0.006 / +0.066 % |
-| pg's ripple over the last 10 us | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| CPU time of the deck | 8.9 s | 12.1 s | 8.2 s | 7.5 s | 99 s |
+The rows are ring_startup, the worst error over the first count (the 105th to the 169th reference edge after reset's release) after the 100 us and 1 ms ramps, and ring_startup_search_end, the error 20 us after the release, when the search has ended, after all three ramps. Each is at most 0.1 %. `signoff sim signoff/rawtide.toml ring_startup --corner CORNER` gave, on the schematic at this change's commit (the crossings with `--at temp=...` and `--at vdd=...`):
 
-The crossings are run with `--temp` and `--vdd` in place of the corner's own. What is left at 40 us is mostly the bypass's channel charge, and it decays with the filter's 110 us time constant. At ff, 100 C and 1.71 V the timer is shortest, and after a 10 us ramp the bypass opens 1.7 us after the ramp's end with 0.066 % still to settle. The ring's frequency itself is not measured in this deck.
+| Figure, 1 us / 100 us / 1 ms ramp | tt | ss_hot | ff_cold | ss, -40 C, 1.71 V | ff, 100 C, 1.89 V | ff, 100 C, 1.71 V |
+|---|---|---|---|---|---|---|
+| worst error over the first count (%) | 6.67 / 0.0056 / 0.0056 | 36.2 / 0.0043 / 0.0041 | 0.079 / 0.0093 / 0.0093 | 28.0 / 0.041 / 0.019 | 0.63 / 0.013 / 0.013 | 2.04 / 0.0081 / 0.0081 |
+| error 20 us after reset's release (%) | 0.011 / 0.0048 / 0.0048 | 0.0044 / 0.0000 / 0.0000 | 0.013 / 0.0055 / 0.0055 | 0.019 / 0.017 / 0.017 | 0.0037 / 0.011 / 0.011 | 0.0026 / 0.0069 / 0.0069 |
+| bypass open, us after reset's release | 10.2 / 3.28 / 3.28 | 12.1 / 3.28 / 3.28 | 8.2 / 3.28 / 3.28 | 18.1 / 3.28 / 3.28 | 4.9 / 3.28 / 3.28 | 4.8 / 3.28 / 3.28 |
+
+After the 100 us and 1 ms ramps the timer has run out during the ramp, the bypass opens at the logic's release, and the ring is within 0.041 % of its frequency through the first count at every point run. After the 1 us ramp the timer holds the bypass beyond the release, and the ring is within 0.02 % by the search's end. The first count after a 1 us ramp is not met: the ring's reference itself is still starting over that count at ss, and no bypass can help that. The row takes the 100 us and 1 ms ramps for that reason, and the 1 us figures are printed beside it. What the band search makes of such a count has not been simulated.
 
 ## The osc bench
 
