@@ -153,7 +153,7 @@ Kvco at 912.5 MHz is the middle band's Kvco/f at 0.85 V from the osc runs under 
 
 The reference's start-up kicks branch A from ibias until a copy of its mirror lifts the sense node, and the gate filter's bypass carries pg onto pg_filtered until the logic's release or the timer's end, whichever is later (Power-up bypass, above). The ring_startup bench (benches/ring_startup.sp, benches/ring_startup_post.py) checks that the ring has its frequency when the band search counts it. Its deck holds the vco, bias and lpf cells, with hold high so that vctrl sits at vpreset, and band 8. The supply ramps from zero in 1 us, 100 us and 1 ms, reset is released as it reaches its value, and ring_bypass follows the supply until the logic's release. The stages are held still, vring comes from a source at its running level (1.1 V at 1.8 V), and the deck measures the drain currents of the ring's two shares, MPFIX and MPCTL. Their sum is compared with the operating point at full supply with the bypass open. The frequency moves by 0.79 of the current's relative change (Noise, above), so the current's error bounds the frequency's. Each ramp runs to 25 us after the release in steps of at most 100 ns, about 14 CPU-seconds a corner in all.
 
-The rows are ring_startup, the worst error over the first count (the 105th to the 169th reference edge after reset's release) after the 100 us and 1 ms ramps, and ring_startup_search_end, the error 20 us after the release, when the search has ended, after all three ramps. Each is at most 0.1 %. `signoff sim signoff/rawtide.toml ring_startup --corner CORNER` gave, on the schematic at this change's commit (the crossings with `--at temp=...` and `--at vdd=...`):
+The rows are ring_startup, the worst error over the first count (the 105th to the 169th reference edge after reset's release) after the 100 us and 1 ms ramps, and ring_startup_search_end, the error 20 us after the release, when the search has ended, after all three ramps. Each is at most 0.1 %. `signoff sim signoff/rawtide.toml ring_startup --corner CORNER` gave, on the schematic at commit e012ca5 (the crossings with `--at temp=...` and `--at vdd=...`):
 
 | Figure, 1 us / 100 us / 1 ms ramp | tt | ss_hot | ff_cold | ss, -40 C, 1.71 V | ff, 100 C, 1.89 V | ff, 100 C, 1.71 V |
 |---|---|---|---|---|---|---|
@@ -162,6 +162,8 @@ The rows are ring_startup, the worst error over the first count (the 105th to th
 | bypass open, us after reset's release | 10.2 / 3.28 / 3.28 | 12.1 / 3.28 / 3.28 | 8.2 / 3.28 / 3.28 | 18.1 / 3.28 / 3.28 | 4.9 / 3.28 / 3.28 | 4.8 / 3.28 / 3.28 |
 
 After the 100 us and 1 ms ramps the timer has run out during the ramp, the bypass opens at the logic's release, and the ring is within 0.041 % of its frequency through the first count at every point run. After the 1 us ramp the timer holds the bypass beyond the release, and the ring is within 0.02 % by the search's end. The first count after a 1 us ramp is not met: the ring's reference itself is still starting over that count at ss, and no bypass can help that. The row takes the 100 us and 1 ms ramps for that reason, and the 1 us figures are printed beside it. What the band search makes of such a count has not been simulated.
+
+The planted fault vco_bypass_input_dropped (tests/faults/) puts the NOR's two bypass gates on vss, which leaves the timer alone on the bypass, and ring_startup then reads 49.6 % at tt (signoff sim on a copy with the patch, commit e012ca5).
 
 ## The osc bench
 
