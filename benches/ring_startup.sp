@@ -44,6 +44,7 @@ rstop xvco.ring1 0 1
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
+* Gear, as the bias bench's ramps use it
 option method=gear
 
 * the settled current: full supply, bypass open, hold high

@@ -23,9 +23,10 @@ RAMPS = ("1e-6", "100e-6", "1e-3")
 ROW_RAMPS = ("100e-6", "1e-3")
 REF_PERIOD = 20e-9
 # rawtide_ctrl's first binary step counts div_clk from the 105th to the 169th ref_clk edge after the
-# ref_clk domain leaves reset (logic notes, Sequencer); the deck releases reset as the ramp ends.
+# ref_clk domain leaves reset (logic notes, The ring's gate-filter bypass), the bypass's release
+# counted from the same edge; the deck releases reset as the ramp ends.
 FIRST_COUNT = (105 * REF_PERIOD, 169 * REF_PERIOD)
-# the deck runs each ramp to 25 us after the release; the search ends within about 16 us of it
+# the deck runs each ramp to 25 us after the release; the search ends about 18 us after it
 SEARCH_END = 20e-6
 COLUMNS = ("time", "fix", "control", "supply_wave", "bypass_wave", "bypass_n_wave")
 
