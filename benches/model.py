@@ -283,11 +283,11 @@ def other_chain(corner, locks_ready, ring, log, scope):
 # noise sources
 # The ring's devices outside its stages and reference, by the group of the feed they belong
 # to, matched by prefix. The gate filter's segments are numbered (xrfilt1, xcfilt1 and on), and
-# its bypass, the supply-ramp timer and the gate that joins the timer to the logic's ring_bypass
+# its two bypasses (the logic's and the supply-ramp timer's) with their inverters and the timer
 # belong to the fixed path. MPBIAS is the ibias diode whose copies
 # bias the follower and the sink, so its noise counts with the bias cell's.
 FIXED_PATH = ("xmpfix", "xrfilt", "xcfilt", "xmnbypass", "xmpbypass", "xmpstart", "xmnstart", "xmnleak",
-              "xmpnorb", "xmnnorb")
+              "xmplog", "xmnlog")
 CONTROL_PATH = ("xmpctl", "xmnfol", "xmpfbk", "xrc", "xmpfb", "xmpsk", "xmnskd", "xmnsink")
 BIAS_PATH = ("xmpbias",)
 FEED_NAMES = {"ring_fixed": "fixed share", "ring_control": "control share", "ring_reference": "ring's reference",

@@ -56,7 +56,7 @@ wrdata ring_startup_op.txt supply fix_final control_final
 set supply = "$&supply"
 destroy all
 
-save vdd bypass xvco.pg xvco.pg_filtered xvco.bypass_n
+save vdd bypass xvco.pg xvco.pg_filtered xvco.bypass_n xvco.start_n
 save @m.xvco.xmpfix.msky130_fd_pr__pfet_01v8_lvt[id] @m.xvco.xmpctl.msky130_fd_pr__pfet_01v8_lvt[id]
 
 * ramps of 1 us, 100 us and 1 ms, each run to 25 us after the release of reset
@@ -77,7 +77,8 @@ foreach ramp 1e-6 100e-6 1e-3
   let gate = v(xvco.pg_filtered)
   let reference_gate = v(xvco.pg)
   let bypass_n_wave = v(xvco.bypass_n)
-  wrdata ring_startup_{$ramp}.txt fix control supply_wave bypass_wave bypass_n_wave gate reference_gate
+  let start_n_wave = v(xvco.start_n)
+  wrdata ring_startup_{$ramp}.txt fix control supply_wave bypass_wave bypass_n_wave start_n_wave gate reference_gate
   destroy all
 end
 .endc

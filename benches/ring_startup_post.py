@@ -28,7 +28,7 @@ REF_PERIOD = 20e-9
 FIRST_COUNT = (105 * REF_PERIOD, 169 * REF_PERIOD)
 # the deck runs each ramp to 25 us after the release; the search ends about 18 us after it
 SEARCH_END = 20e-6
-COLUMNS = ("time", "fix", "control", "supply_wave", "bypass_wave", "bypass_n_wave")
+COLUMNS = ("time", "fix", "control", "supply_wave", "bypass_wave", "bypass_n_wave", "start_n_wave")
 
 
 def ring_current(data):
@@ -44,10 +44,12 @@ def over_window(t, v, start, end):
 
 
 def bypass_open(data, ramp):
-    """Time from reset's release until the vco's bypass opens for good: bypass_n, low while the
-    bypass is closed, stays above half the supply from then on."""
+    """Time from reset's release until both of the vco's bypasses are open for good: bypass_n (the
+    logic's) and start_n (the timer's), each low while its bypass is closed, stay above half the
+    supply from then on."""
     t = data["time"]
-    low = np.nonzero(data["bypass_n_wave"] < 0.5 * data["supply_wave"])[0]
+    half = 0.5 * data["supply_wave"]
+    low = np.nonzero((data["bypass_n_wave"] < half) | (data["start_n_wave"] < half))[0]
     if low.size == 0:
         raise MeasureError(f"the bypass is never closed in the {ramp * 1e6:g} us ramp's run")
     if low[-1] == t.size - 1:

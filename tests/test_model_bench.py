@@ -472,7 +472,7 @@ INSTANCES = {"stages": ["xstage1", "xstage2", "xstage3"], "reference": ["xref"]}
     ("r.xvco.xrfilt7.rbody", "ring_fixed"),
     ("m.xvco.xmnbypass.msky130_fd_pr__nfet_01v8_lvt", "ring_fixed"),
     ("m.xvco.xmnleak.msky130_fd_pr__nfet_01v8", "ring_fixed"),
-    ("m.xvco.xmpnorb.msky130_fd_pr__pfet_01v8", "ring_fixed"),
+    ("m.xvco.xmplogbyp.msky130_fd_pr__pfet_01v8_lvt", "ring_fixed"),
     ("m.xvco.xmpbias.msky130_fd_pr__pfet_01v8_lvt", "bias"),
     ("c.xvco.xcdecode.cbody", "ring_other"),
     ("m.xvco.xmpctl.msky130_fd_pr__pfet_01v8_lvt", "ring_control"),

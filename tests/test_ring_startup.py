@@ -30,7 +30,8 @@ def startup_runs(folder, error_at_release, time_constant=1e-6, stop_after=25e-6,
                      {"time": time, "fix": FIX * share, "control": CONTROL * share,
                       "supply_wave": np.minimum(time / ramp, 1) * 1.8,
                       "bypass_wave": np.where(time < ramp + 3.28e-6, 1.8, 0.0),
-                      "bypass_n_wave": np.where(time < ramp + open_after, 0.0, 1.8)})
+                      "bypass_n_wave": np.where(time < ramp + 3.28e-6, 0.0, 1.8),
+                      "start_n_wave": np.where(time < ramp + open_after, 0.0, 1.8)})
 
 
 def test_known_answer_takes_the_first_counts_start(tmp_path):
@@ -90,3 +91,8 @@ def test_a_bypass_that_never_opens_fails(tmp_path):
     startup_runs(tmp_path, {"1e-6": 0.0, "100e-6": 0.0, "1e-3": 0.0}, open_after=30e-6)
     with pytest.raises(MeasureError, match="still closed"):
         post.figures(tmp_path)
+
+
+def test_the_logics_release_counts_when_the_timer_has_run_out(tmp_path):
+    startup_runs(tmp_path, {"1e-6": 0.0, "100e-6": 0.0, "1e-3": 0.0}, open_after=-10e-6)
+    assert post.figures(tmp_path)["bypass_open_us_100us"] == pytest.approx(3.28, abs=0.011)

@@ -117,16 +117,53 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -1100 -1200 0 0 {name=CPG2 model=cap_mim_m3_1 
 T {as CPG1} -1075 -1210 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -1100 -1230 0 0 {name=l402 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -1100 -1170 0 0 {name=l403 sig_type=std_logic lab=pg}
-T {filter bypass: closed while the logic's ring_bypass is high, from reset to its release, or while the supply-ramp timer runs} 500 -1560 0 0 0.4 0.4 {}
+T {filter bypass, closed by the logic's ring_bypass from reset to its release} 500 -2160 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -2000 0 0 {name=MPLOGN W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {inverter for the pfet half's gate; minimum, it drives one small gate} 645 -2010 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 620 -2030 0 1 {name=l600 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 580 -2000 0 0 {name=l601 sig_type=std_logic lab=bypass}
+C {devices/lab_pin.sym} 620 -1970 0 1 {name=l602 sig_type=std_logic lab=bypass_n}
+C {devices/lab_pin.sym} 620 -2000 0 1 {name=l603 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -2000 0 0 {name=MNLOGN W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {as MPLOGN} 945 -2010 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 920 -2030 0 1 {name=l604 sig_type=std_logic lab=bypass_n}
+C {devices/lab_pin.sym} 880 -2000 0 0 {name=l605 sig_type=std_logic lab=bypass}
+C {devices/lab_pin.sym} 920 -1970 0 1 {name=l606 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 920 -2000 0 1 {name=l607 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -2000 0 0 {name=MNLOGBYP W=1 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {nfet half of the logic's bypass, as MNBYPASS} 1245 -2010 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1220 -2030 0 1 {name=l608 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 1180 -2000 0 0 {name=l609 sig_type=std_logic lab=bypass}
+C {devices/lab_pin.sym} 1220 -1970 0 1 {name=l610 sig_type=std_logic lab=pg_filtered}
+C {devices/lab_pin.sym} 1220 -2000 0 1 {name=l611 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -2000 0 0 {name=MPLOGBYP W=1 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {pfet half of the logic's bypass, as MPBYPASS} 1545 -2010 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1520 -2030 0 1 {name=l612 sig_type=std_logic lab=pg_filtered}
+C {devices/lab_pin.sym} 1480 -2000 0 0 {name=l613 sig_type=std_logic lab=bypass_n}
+C {devices/lab_pin.sym} 1520 -1970 0 1 {name=l614 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 1520 -2000 0 1 {name=l615 sig_type=std_logic lab=vdd}
+T {second filter bypass, closed by a supply-ramp timer: it keeps the filter shorted after a fast ramp while the reference is still starting} 500 -1560 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -1400 0 0 {name=CSTART model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
-T {2 pF; lifts start with a fast supply ramp, and with MNLEAK sets how long the timer holds the bypass closed} 625 -1410 0 0 0.2 0.2 {}
+T {2 pF; lifts start with a supply ramp, and with MNLEAK sets how long the timer's bypass stays on} 625 -1410 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 600 -1430 0 0 {name=l226 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 600 -1370 0 0 {name=l227 sig_type=std_logic lab=start}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -1200 0 0 {name=MNLEAK W=1 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {long copy of the sink diode, a fraction of a uA; the timer runs out 10 to 14 us after a 1 us ramp, later than the logic's release, while the reference is still starting} 645 -1210 0 0 0.2 0.2 {}
+T {long copy of the sink diode, a fraction of a uA; the timer's bypass opens 10 to 14 us after a 1 us ramp} 645 -1210 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 -1230 0 1 {name=l228 sig_type=std_logic lab=start}
 C {devices/lab_pin.sym} 580 -1200 0 0 {name=l229 sig_type=std_logic lab=sink_bias}
 C {devices/lab_pin.sym} 620 -1170 0 1 {name=l230 sig_type=std_logic lab=vss}
@@ -135,45 +172,27 @@ C {sky130_fd_pr/pfet_01v8.sym} 900 -1400 0 0 {name=MPSTARTN W=4 L=0.15 nf=1 mult
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {NOR of start and bypass, start's pull-up; strong, so that bypass_n stays high, and the bypass off, while ngspice steps gmin towards the operating point} 945 -1410 0 0 0.2 0.2 {}
+T {start inverter; a strong pull-up holds start_n high, so the timer's bypass stays off while ngspice steps gmin towards the operating point} 945 -1410 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 920 -1430 0 1 {name=l232 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 880 -1400 0 0 {name=l233 sig_type=std_logic lab=start}
-C {devices/lab_pin.sym} 920 -1370 0 1 {name=l234 sig_type=std_logic lab=nor_mid}
+C {devices/lab_pin.sym} 920 -1370 0 1 {name=l234 sig_type=std_logic lab=start_n}
 C {devices/lab_pin.sym} 920 -1400 0 1 {name=l235 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -1200 0 0 {name=MNSTARTN W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {weak pull-down, so bypass_n falls on start only while start is near vdd} 945 -1210 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 920 -1230 0 1 {name=l236 sig_type=std_logic lab=bypass_n}
+T {weak pull-down, so start_n falls only while start is near vdd} 945 -1210 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 920 -1230 0 1 {name=l236 sig_type=std_logic lab=start_n}
 C {devices/lab_pin.sym} 880 -1200 0 0 {name=l237 sig_type=std_logic lab=start}
 C {devices/lab_pin.sym} 920 -1170 0 1 {name=l238 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 -1200 0 1 {name=l239 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -1800 0 0 {name=MPNORB W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {NOR's series pull-up on bypass; as strong as MPSTARTN, so the two in series still hold bypass_n high} 1245 -1810 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1220 -1830 0 1 {name=l520 sig_type=std_logic lab=nor_mid}
-C {devices/lab_pin.sym} 1180 -1800 0 0 {name=l521 sig_type=std_logic lab=bypass}
-C {devices/lab_pin.sym} 1220 -1770 0 1 {name=l522 sig_type=std_logic lab=bypass_n}
-C {devices/lab_pin.sym} 1220 -1800 0 1 {name=l523 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -1800 0 0 {name=MNNORB W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {NOR's pull-down on bypass; minimum, the logic's buffer drives it to a full level} 1545 -1810 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1520 -1830 0 1 {name=l524 sig_type=std_logic lab=bypass_n}
-C {devices/lab_pin.sym} 1480 -1800 0 0 {name=l525 sig_type=std_logic lab=bypass}
-C {devices/lab_pin.sym} 1520 -1770 0 1 {name=l526 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1520 -1800 0 1 {name=l527 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -1400 0 0 {name=MPSTARTB W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {inverter after the NOR, so the nfet half of the bypass sees a full vdd gate} 1545 -1410 0 0 0.2 0.2 {}
+T {second inverter, so the nfet half of the timer's bypass sees a full vdd gate} 1545 -1410 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1520 -1430 0 1 {name=l501 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1480 -1400 0 0 {name=l502 sig_type=std_logic lab=bypass_n}
+C {devices/lab_pin.sym} 1480 -1400 0 0 {name=l502 sig_type=std_logic lab=start_n}
 C {devices/lab_pin.sym} 1520 -1370 0 1 {name=l503 sig_type=std_logic lab=bypass_on}
 C {devices/lab_pin.sym} 1520 -1400 0 1 {name=l504 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -1200 0 0 {name=MNSTARTB W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -182,14 +201,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {as MPSTARTB} 1545 -1210 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1520 -1230 0 1 {name=l505 sig_type=std_logic lab=bypass_on}
-C {devices/lab_pin.sym} 1480 -1200 0 0 {name=l506 sig_type=std_logic lab=bypass_n}
+C {devices/lab_pin.sym} 1480 -1200 0 0 {name=l506 sig_type=std_logic lab=start_n}
 C {devices/lab_pin.sym} 1520 -1170 0 1 {name=l507 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1520 -1200 0 1 {name=l508 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -1200 0 0 {name=MNBYPASS W=1 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {nfet half of the bypass; the pfet half alone barely conducts at ss, -40 C and 1.71 V, where pg sits at 0.73 V} 1245 -1210 0 0 0.2 0.2 {}
+T {nfet half of the timer's bypass; the pfet half alone barely conducts at ss, -40 C and 1.71 V, where pg sits at 0.73 V} 1245 -1210 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1220 -1230 0 1 {name=l509 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 1180 -1200 0 0 {name=l510 sig_type=std_logic lab=bypass_on}
 C {devices/lab_pin.sym} 1220 -1170 0 1 {name=l511 sig_type=std_logic lab=pg_filtered}
@@ -198,9 +217,9 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -1400 0 0 {name=MPBYPASS W=1 L=0.5 nf=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {pfet half of the bypass; lvt for overdrive at pg's level} 1245 -1410 0 0 0.2 0.2 {}
+T {pfet half of the timer's bypass; lvt for overdrive at pg's level} 1245 -1410 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1220 -1430 0 1 {name=l240 sig_type=std_logic lab=pg_filtered}
-C {devices/lab_pin.sym} 1180 -1400 0 0 {name=l241 sig_type=std_logic lab=bypass_n}
+C {devices/lab_pin.sym} 1180 -1400 0 0 {name=l241 sig_type=std_logic lab=start_n}
 C {devices/lab_pin.sym} 1220 -1370 0 1 {name=l242 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 1220 -1400 0 1 {name=l243 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 -300 0 0 {name=MPFB W=6 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X

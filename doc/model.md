@@ -166,7 +166,7 @@ Every block deck of the model, loop and reference spur benches goes through benc
 
 ## Lock time and the spur sweep
 
-The discrete path runs the plant around the logic's bit-exact reference from power-up, so lock_time holds the whole sequence: bias start-up, the band search, the loop's closing, calibration (for 18 + 2^-20 at 18.125 + 2^-20, then the move back) and the lock window. The reference opens the ring's gate-filter bypass at the RTL's count, 164 reference cycles (3.28 us) after reset, during the band search. The plant's band curves are those of the ring with its fixed share settled, which the bypass gives and the filter holds after it opens, so the release moves no curve, and the plant refuses a bypass that would open before the bias is up. The ring_startup bench holds the circuit to that: after supply ramps of 100 us and 1 ms, with reset released as the supply is up, the ring is within 0.041 % of its settled frequency over the search's first count at the corners and crossings it was run at (Ring oscillator notes, Start-up). After a 1 us ramp it is not, at ss, because the ring's reference is still starting, and the model does not cover that case.
+The discrete path runs the plant around the logic's bit-exact reference from power-up, so lock_time holds the whole sequence: bias start-up, the band search, the loop's closing, calibration (for 18 + 2^-20 at 18.125 + 2^-20, then the move back) and the lock window. The reference opens the ring's gate-filter bypass at the RTL's count, 164 reference cycles (3.28 us) after reset, during the band search. The plant's band curves are those of the ring with its fixed share settled, which the bypass gives and the filter holds after it opens, so the release moves no curve, and the plant refuses a bypass that would open before the bias is up. The ring_startup bench holds the circuit to that: after supply ramps of 100 us and 1 ms, with reset released as the supply is up, the ring is within 0.040 % of its settled frequency over the search's first count at the corners and crossings it was run at (Ring oscillator notes, Start-up). After a 1 us ramp it is not, at ss, because the ring's reference settles only as that count starts, and the model does not cover that case.
 
 The sweep holds 23 words. Eighteen are fractions j/4096, whose pattern repeats within the 4096-cycle record, so their spurs fall on whole bins of the Hann-windowed FFT: the ten first words, 3/4096 above and below every integer from 16 to 20 (16 + 3/4096 to 19 + 3/4096, and 16 + 4093/4096 to 19 + 4093/4096), and 16 + 2045/4096 and 18 + 2051/4096 near 1/2. The other five lie 2^-20 from an integer (16 + 2^-20 to 19 + 2^-20, and 20 - 2^-20), and their pattern repeats only every 2^20 reference cycles, 21 ms, which the discrete loop would take some six CPU-minutes a word to run.
 

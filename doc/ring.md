@@ -39,14 +39,12 @@ The filter trades two noises. Below its pole it passes the reference's noise, an
 
 ### Power-up bypass
 
-The filter's time constant is about 110 us, longer than the 40 us the specification allows for lock from power-up, so a transmission gate shorts the resistor chain while bypass_n is low. Its halves are MPBYPASS (lvt pfet, gate bypass_n) and MNBYPASS (lvt nfet, gate bypass_on, bypass_n's inverse), each 1 um by 0.5 um. The nfet half is needed at ss, -40 C and 1.71 V, where pg sits at 0.73 V and the pfet alone left MPFIX's current 20 % low at 40 us (see that failure note).
+The filter's time constant is about 110 us, longer than the 40 us the specification allows for lock from power-up, so two transmission gates in parallel short the resistor chain at power-up, each between pg and pg_filtered:
 
-Two things close the bypass, joined by a NOR whose output is bypass_n:
+- The logic's bypass, MNLOGBYP (lvt nfet, gate bypass) and MPLOGBYP (lvt pfet, gate bypass_n, from the inverter MPLOGN and MNLOGN), each 1 um by 0.5 um. The cell's input bypass comes from rawtide_ctrl's ring_bypass through a sky130_fd_sc_hd__buf_2 in rawtide_top (pin d_ring_bypass) and the core's ring_bypass net. Reset sets ring_bypass, so this gate is closed for as long as the supply is up and reset is held, and the logic opens it 164 reference cycles (3.28 us) after reset's release, 5 cycles before the band search's first count ends (Logic notes, The ring's gate-filter bypass). This holds whatever the supply ramp. Wider halves (2 and 4 um) left more charge on pg_filtered when they opened and did not help the first count after a fast ramp (Start-up, below).
+- The timer's bypass, MPBYPASS (lvt pfet, gate start_n) and MNBYPASS (lvt nfet, gate bypass_on), also 1 um by 0.5 um, which only adds to the logic's. At power-up CSTART (2 pF of MIM to vdd) lifts the node start with the supply, and MNLEAK, a 1 um by 16 um copy of the sink diode, slowly discharges it. Once start falls below the first inverter's threshold, start_n goes high, bypass_on goes low and the gate opens. After a 1 us ramp that is 4.7 to 17.8 us after reset's release, later than the logic's release, so the filter takes pg once the reference has settled. After a slow ramp the timer has run out before the supply is up, and the logic alone sets the release. The first inverter's pull-up is strong (4 um by 0.15 um) so that start_n stays high, and this gate off, while ngspice steps gmin towards an operating point. With a weak pull-up the divider bench lost its operating point at ff_cold, and so it did when the two inputs were joined in one NOR gate (see those failure notes).
 
-- The cell's input bypass, which rawtide_ctrl's ring_bypass drives through a sky130_fd_sc_hd__buf_2 in rawtide_top (pin d_ring_bypass) and the core's ring_bypass net. Reset sets ring_bypass, so the bypass is closed for as long as the supply is up and reset is held, and the logic opens it 164 reference cycles (3.28 us) after reset's release, 5 cycles before the band search's first count ends (Logic notes, The ring's gate-filter bypass). This holds whatever the supply ramp.
-- A supply-ramp timer, which only adds to that. At power-up CSTART (2 pF of MIM to vdd) lifts the node start with the supply, and MNLEAK, a 1 um by 16 um copy of the sink diode, slowly discharges it. While start is near vdd, bypass_n is held low. After a fast ramp the ring's reference is still starting when the logic releases the bypass (5 us after a 1 us ramp at ss_hot, Start-up below), and the timer keeps the bypass closed until 4.8 to 18 us after reset's release, so that the filter takes the settled pg. After a slow ramp the timer has run out before the supply is up, and the logic alone sets the release.
-
-The NOR's pull-ups on start and on bypass (MPSTARTN and MPNORB, 4 um by 0.15 um each, in series) are strong, so that bypass_n stays high, and the bypass off, while ngspice steps gmin towards an operating point. With a weak pull-up the divider bench lost its operating point at ff_cold (see that failure note). The pull-down on start is weak (MNSTARTN, 1 um by 1 um), so that start closes the bypass only while it is near vdd. Every bench that holds the vco cell without the logic ties bypass to vss.
+The nfet halves are needed at ss, -40 C and 1.71 V, where pg sits at 0.73 V and a pfet alone left MPFIX's current 20 % low at 40 us (see that failure note). Every bench that holds the vco cell without the logic ties bypass to vss.
 
 ### The reference loop
 
@@ -151,19 +149,19 @@ Kvco at 912.5 MHz is the middle band's Kvco/f at 0.85 V from the osc runs under 
 
 ## Start-up
 
-The reference's start-up kicks branch A from ibias until a copy of its mirror lifts the sense node, and the gate filter's bypass carries pg onto pg_filtered until the logic's release or the timer's end, whichever is later (Power-up bypass, above). The ring_startup bench (benches/ring_startup.sp, benches/ring_startup_post.py) checks that the ring has its frequency when the band search counts it. Its deck holds the vco, bias and lpf cells, with hold high so that vctrl sits at vpreset, and band 8. The supply ramps from zero in 1 us, 100 us and 1 ms, reset is released as it reaches its value, and ring_bypass follows the supply until the logic's release. The stages are held still, vring comes from a source at its running level (1.1 V at 1.8 V), and the deck measures the drain currents of the ring's two shares, MPFIX and MPCTL. Their sum is compared with the operating point at full supply with the bypass open. The frequency moves by 0.79 of the current's relative change (Noise, above), so the current's error bounds the frequency's. Each ramp runs to 25 us after the release in steps of at most 100 ns, about 14 CPU-seconds a corner in all.
+The reference's start-up kicks branch A from ibias until a copy of its mirror lifts the sense node, and the gate filter's two bypasses carry pg onto pg_filtered until the logic's release or the timer's end, whichever is later (Power-up bypass, above). The ring_startup bench (benches/ring_startup.sp, benches/ring_startup_post.py) checks that the ring has its frequency when the band search counts it. Its deck holds the vco, bias and lpf cells, with hold high so that vctrl sits at vpreset, and band 8. The supply ramps from zero in 1 us, 100 us and 1 ms, reset is released as it reaches its value, and ring_bypass follows the supply until the logic's release. The stages are held still, vring comes from a source at its running level (1.1 V at 1.8 V), and the deck measures the drain currents of the ring's two shares, MPFIX and MPCTL. Their sum is compared with the operating point at full supply with both bypasses open. The frequency moves by 0.79 of the current's relative change (Noise, above), so the current's error bounds the frequency's. Each ramp runs to 25 us after the release in steps of at most 100 ns, about 14 CPU-seconds a corner in all.
 
-The rows are ring_startup, the worst error over the first count (the 105th to the 169th reference edge after reset's release) after the 100 us and 1 ms ramps, and ring_startup_search_end, the error 20 us after the release, when the search has ended, after all three ramps. Each is at most 0.1 %. `signoff sim signoff/rawtide.toml ring_startup --corner CORNER` gave, on the schematic at commit e012ca5 (the crossings with `--at temp=...` and `--at vdd=...`):
+The rows are ring_startup, the worst error over the first count (the 105th to the 169th reference edge after reset's release) after the 100 us and 1 ms ramps, and ring_startup_search_end, the error 20 us after the release, when the search has ended, after all three ramps. Each is at most 0.1 %. `signoff sim signoff/rawtide.toml ring_startup --corner CORNER` gave, on the schematic at commit COMMIT (the crossings with `--at temp=...` and `--at vdd=...`):
 
 | Figure, 1 us / 100 us / 1 ms ramp | tt | ss_hot | ff_cold | ss, -40 C, 1.71 V | ff, 100 C, 1.89 V | ff, 100 C, 1.71 V |
 |---|---|---|---|---|---|---|
-| worst error over the first count (%) | 6.67 / 0.0056 / 0.0056 | 36.2 / 0.0043 / 0.0041 | 0.079 / 0.0093 / 0.0093 | 28.0 / 0.041 / 0.019 | 0.63 / 0.013 / 0.013 | 2.04 / 0.0081 / 0.0081 |
-| error 20 us after reset's release (%) | 0.011 / 0.0048 / 0.0048 | 0.0044 / 0.0000 / 0.0000 | 0.013 / 0.0055 / 0.0055 | 0.019 / 0.017 / 0.017 | 0.0037 / 0.011 / 0.011 | 0.0026 / 0.0069 / 0.0069 |
-| bypass open, us after reset's release | 10.2 / 3.28 / 3.28 | 12.1 / 3.28 / 3.28 | 8.2 / 3.28 / 3.28 | 18.1 / 3.28 / 3.28 | 4.9 / 3.28 / 3.28 | 4.8 / 3.28 / 3.28 |
+| worst error over the first count (%) | 0.31 / 0.0052 / 0.0052 | 18.0 / 0.0084 / 0.0082 | 0.12 / 0.0063 / 0.0063 | 5.8 / 0.040 / 0.020 | 0.13 / 0.017 / 0.017 | 0.21 / 0.011 / 0.011 |
+| error 20 us after reset's release (%) | 0.012 / 0.0046 / 0.0046 | 0.0018 / 0.0037 / 0.0037 | 0.015 / 0.0053 / 0.0053 | 0.020 / 0.018 / 0.018 | 0.0049 / 0.014 / 0.014 | 0.0019 / 0.0095 / 0.0095 |
+| both bypasses open, us after reset's release | 10.2 / 3.28 / 3.28 | 12.0 / 3.28 / 3.28 | 8.0 / 3.28 / 3.28 | 17.8 / 3.28 / 3.28 | 4.8 / 3.28 / 3.28 | 4.7 / 3.28 / 3.28 |
 
-After the 100 us and 1 ms ramps the timer has run out during the ramp, the bypass opens at the logic's release, and the ring is within 0.041 % of its frequency through the first count at every point run. After the 1 us ramp the timer holds the bypass beyond the release, and the ring is within 0.02 % by the search's end. The first count after a 1 us ramp is not met: the ring's reference itself is still starting over that count at ss, and no bypass can help that. The row takes the 100 us and 1 ms ramps for that reason, and the 1 us figures are printed beside it. What the band search makes of such a count has not been simulated.
+After the 100 us and 1 ms ramps the timer has run out during the ramp, the bypasses open at the logic's release, and the ring is within 0.040 % of its frequency through the first count at every point run. After the 1 us ramp the timer holds its bypass beyond the release, and the ring is within 0.02 % by the search's end. The first count after a 1 us ramp is not met at ss. At ss_hot pg itself comes within 0.4 mV of its final value only at the count's start, 2.1 us after the supply is up, and pg_filtered, which follows it through the bypasses, is then still 35 mV behind; it is within 0.1 mV 1.3 us later. The row takes the 100 us and 1 ms ramps for that reason, and the 1 us figures are printed beside it. What the band search makes of such a count has not been simulated.
 
-The planted fault vco_bypass_input_dropped (tests/faults/) puts the NOR's two bypass gates on vss, which leaves the timer alone on the bypass, and ring_startup then reads 49.6 % at tt (signoff sim on a copy with the patch, commit e012ca5).
+The planted fault vco_bypass_input_dropped (tests/faults/) ties off the gates of the logic's bypass, which leaves the timer's bypass alone, and ring_startup then reads 51.0 % at tt (signoff sim on a copy with the patch, commit COMMIT).
 
 ## The osc bench
 
