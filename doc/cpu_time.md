@@ -14,7 +14,7 @@ Each figure below is the user plus system time of one `signoff sim`, taken with 
 | dtc | 346 | 270 | 281 | 180 | 6c14d8a |
 | osc | 118 | 116 | 146 | 240 | the ring's gate filter, ff7cbc5 |
 | bbpd | 57 | 61 | 78 | | tt at 94c7a11, the others at 6c14d8a |
-| ring_startup | 14 | 14 | 15 | | e012ca5, with the machine otherwise loaded by two benches |
+| ring_startup | 14 | 15 | 15 | | 066e3f6, with the machine otherwise loaded by other benches |
 | logic (no corners) | 78 | | | 300 | b634b1a |
 | make characterise (model, osc, dtc and bbpd at tt, outside CI) | 677 | | | | 2e6a8ae |
 

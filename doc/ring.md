@@ -151,7 +151,7 @@ Kvco at 912.5 MHz is the middle band's Kvco/f at 0.85 V from the osc runs under 
 
 The reference's start-up kicks branch A from ibias until a copy of its mirror lifts the sense node, and the gate filter's two bypasses carry pg onto pg_filtered until the logic's release or the timer's end, whichever is later (Power-up bypass, above). The ring_startup bench (benches/ring_startup.sp, benches/ring_startup_post.py) checks that the ring has its frequency when the band search counts it. Its deck holds the vco, bias and lpf cells, with hold high so that vctrl sits at vpreset, and band 8. The supply ramps from zero in 1 us, 100 us and 1 ms, reset is released as it reaches its value, and ring_bypass follows the supply until the logic's release. The stages are held still, vring comes from a source at its running level (1.1 V at 1.8 V), and the deck measures the drain currents of the ring's two shares, MPFIX and MPCTL. Their sum is compared with the operating point at full supply with both bypasses open. The frequency moves by 0.79 of the current's relative change (Noise, above), so the current's error bounds the frequency's. Each ramp runs to 25 us after the release in steps of at most 100 ns, about 14 CPU-seconds a corner in all.
 
-The rows are ring_startup, the worst error over the first count (the 105th to the 169th reference edge after reset's release) after the 100 us and 1 ms ramps, and ring_startup_search_end, the error 20 us after the release, when the search has ended, after all three ramps. Each is at most 0.1 %. `signoff sim signoff/rawtide.toml ring_startup --corner CORNER` gave, on the schematic at commit COMMIT (the crossings with `--at temp=...` and `--at vdd=...`):
+The rows are ring_startup, the worst error over the first count (the 105th to the 169th reference edge after reset's release) after the 100 us and 1 ms ramps, and ring_startup_search_end, the error 20 us after the release, when the search has ended, after all three ramps. Each is at most 0.1 %. `signoff sim signoff/rawtide.toml ring_startup --corner CORNER` gave, on the schematic at commit 066e3f6 (the crossings with `--at temp=...` and `--at vdd=...`):
 
 | Figure, 1 us / 100 us / 1 ms ramp | tt | ss_hot | ff_cold | ss, -40 C, 1.71 V | ff, 100 C, 1.89 V | ff, 100 C, 1.71 V |
 |---|---|---|---|---|---|---|
@@ -161,7 +161,7 @@ The rows are ring_startup, the worst error over the first count (the 105th to th
 
 After the 100 us and 1 ms ramps the timer has run out during the ramp, the bypasses open at the logic's release, and the ring is within 0.040 % of its frequency through the first count at every point run. After the 1 us ramp the timer holds its bypass beyond the release, and the ring is within 0.02 % by the search's end. The first count after a 1 us ramp is not met at ss. At ss_hot pg itself comes within 0.4 mV of its final value only at the count's start, 2.1 us after the supply is up, and pg_filtered, which follows it through the bypasses, is then still 35 mV behind; it is within 0.1 mV 1.3 us later. The row takes the 100 us and 1 ms ramps for that reason, and the 1 us figures are printed beside it. What the band search makes of such a count has not been simulated.
 
-The planted fault vco_bypass_input_dropped (tests/faults/) ties off the gates of the logic's bypass, which leaves the timer's bypass alone, and ring_startup then reads 51.0 % at tt (signoff sim on a copy with the patch, commit COMMIT).
+The planted fault vco_bypass_input_dropped (tests/faults/) ties off the gates of the logic's bypass, which leaves the timer's bypass alone, and ring_startup then reads 51.0 % at tt (signoff sim on a copy with the patch, commit 066e3f6).
 
 ## The osc bench
 
