@@ -200,7 +200,7 @@ The move is a frequency step of 1/8 of the reference (6.25 MHz), and the loop's 
 
 ## The ring's gate-filter bypass
 
-ring_bypass closes the ring's gate-filter bypass, so that the ring's fixed share follows its reference at once while the supply and bias come up. It reaches the vco cell's bypass input through pin d_ring_bypass of rawtide_top and its sky130_fd_sc_hd__buf_2, as the other outputs reach the core. Inside the cell a supply-ramp timer can only keep the bypass closed longer, after a fast ramp (Ring oscillator notes, Power-up bypass). It is a ref_clk register, set by reset (asynchronously, with the other flops) and cleared at the 164th ref_clk edge after the ref_clk domain leaves reset (BYPASS_RELEASE_CYCLES = BIAS_CYCLES + SEARCH_CYCLES, 3.28 us), by a count of its own that runs whatever the sequencer does. Nothing but a reset sets it again: a FREQ write, a band retry, a loss of lock or enable cleared leaves it open, and a FREQ write before the release does not move the release. With the sequencer leaving OFF at the first edge, BIAS ends at the 101st, and the first binary step counts div_clk from the 105th to the 169th edge, so the bypass opens 5 cycles before the first count ends. The filter then holds the value that the bypass set, and the ring keeps its frequency.
+ring_bypass closes the ring's gate-filter bypass, so that the ring's fixed share follows its reference at once while the supply and bias come up. It reaches the vco cell's bypass input through pin d_ring_bypass of rawtide_top and its sky130_fd_sc_hd__buf_2, as the other outputs reach the core. Inside the cell a second bypass, on a supply-ramp timer, can only keep the filter shorted longer, after a fast ramp (Ring oscillator notes, Power-up bypass). It is a ref_clk register, set by reset (asynchronously, with the other flops) and cleared at the 164th ref_clk edge after the ref_clk domain leaves reset (BYPASS_RELEASE_CYCLES = BIAS_CYCLES + SEARCH_CYCLES, 3.28 us), by a count of its own that runs whatever the sequencer does. Nothing but a reset sets it again: a FREQ write, a band retry, a loss of lock or enable cleared leaves it open, and a FREQ write before the release does not move the release. With the sequencer leaving OFF at the first edge, BIAS ends at the 101st, and the first binary step counts div_clk from the 105th to the 169th edge, so the bypass opens 5 cycles before the first count ends. The filter then holds the value that the bypass set, and the ring keeps its frequency.
 
 ## Edge counter and lock
 

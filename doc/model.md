@@ -81,7 +81,7 @@ Random jitter is an estimate. ngspice has no periodic noise analysis and its dev
 
 For the ring stages, the kick shifts give h in rad/C. For each device we take the cycle mean of h^2 S for white noise, and the square of the cycle mean of h sqrt(S) for flicker, which is slow against the cycle and adds through the part of h that does not average out. The three stages are alike, so stage 1's devices count three times. The ring's nodes swing between ground and vring, so the edges of the kick run are read at half of vring (0.52 to 0.57 V).
 
-The ring's feed is split by the device's place in the vco cell (feed_category in benches/model.py, which the ring's own noise deck also uses). The fixed share is MPFIX, the filter on its gate (RFILT1 to RFILT8, CFILT1 to CFILT7) and the filter's power-up bypass with its timer. The control share is the V-to-I (MNFOL, MPFBK, RC, the sink MNSINK with MPSK and MNSKD, MPFB) with MPCTL. MPBIAS, the ibias diode whose copies bias the follower and the sink, counts with the bias cell, whose noise it carries. The reference is every device of the vco_ref instance. Any other device of the cell outside the stages counts as the ring's other devices (the band decoder and the restorer), which give no noise at vring. The stages' own devices are left out of the vring run, because the impulse sensitivity counts them, and so are the filter's, which its own run counts.
+The ring's feed is split by the device's place in the vco cell (feed_category in benches/model.py, which the ring's own noise deck also uses). The fixed share is MPFIX, the filter on its gate (RFILT1 to RFILT8, CFILT1 to CFILT7) and the filter's two power-up bypasses, the logic's and the timer's, with the timer. The control share is the V-to-I (MNFOL, MPFBK, RC, the sink MNSINK with MPSK and MNSKD, MPFB) with MPCTL. MPBIAS, the ibias diode whose copies bias the follower and the sink, counts with the bias cell, whose noise it carries. The reference is every device of the vco_ref instance. Any other device of the cell outside the stages counts as the ring's other devices (the band decoder and the restorer), which give no noise at vring. The stages' own devices are left out of the vring run, because the impulse sensitivity counts them, and so are the filter's, which its own run counts.
 
 | Corner, N = 16 | Total (ps) | Ring stages | Ring's reference | Fixed share | Control share | Bias cell | Pump | Filter | Reference path |
 |---|---|---|---|---|---|---|---|---|---|

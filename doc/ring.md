@@ -102,7 +102,7 @@ where k is the measured slope (0.79), I the current into vring and S_I its noise
 
 | Group | Devices |
 |---|---|
-| fixed share | MPFIX, the gate filter RFILT1 to RFILT8, the bypass and its timer |
+| fixed share | MPFIX, the gate filter RFILT1 to RFILT8, the two bypasses and the timer |
 | reference | everything in vco_ref |
 | control share | MNFOL, MPFBK, MPCTL, RC, MPFB, the sink MPSK, MNSKD and MNSINK |
 | bias cell | the bias cell and MPBIAS, reaching the ring through MPFB and MPSK, whose gates are on ibias |
