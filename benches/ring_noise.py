@@ -91,22 +91,21 @@ def cell_netlist(folder, cells=ROOT / "build/netlist"):
     return netlist
 
 
-def run(corner, folder, band=8, vtune=0.85, cells=ROOT / "build/netlist", deck=DECK, temp=None, vdd=None):
-    """Runs a deck at one corner and point; returns the ngspice CPU seconds."""
+def run(corner, folder, band=8, vtune=0.85, cells=ROOT / "build/netlist", temp=None, vdd=None):
+    """Runs the noise deck at one corner and point; returns the ngspice CPU seconds."""
     folder = folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header, _ = corner_header(corner, temp=temp, vdd=vdd)
     (folder / "header.spice").write_text(header)
     netlist = cell_netlist(folder, cells)
-    title, body = deck.read_text().split("\n", 1)
+    title, body = DECK.read_text().split("\n", 1)
     body = body.replace("$ROOT", str(ROOT))
-    if deck == DECK:
-        if POINT not in body:
-            raise NoiseError(f"{deck}: no band 8 point to replace")
-        bits = [(band >> bit) & 1 for bit in range(4)]
-        point = "".join(f"alter vselect{bit} dc = {value}\n" for bit, value in enumerate(bits))
-        body = body.replace(POINT, point + f"alter vtune_source dc = {vtune}\n")
-    stem = deck.stem
+    if POINT not in body:
+        raise NoiseError(f"{DECK}: no band 8 point to replace")
+    bits = [(band >> bit) & 1 for bit in range(4)]
+    point = "".join(f"alter vselect{bit} dc = {value}\n" for bit, value in enumerate(bits))
+    body = body.replace(POINT, point + f"alter vtune_source dc = {vtune}\n")
+    stem = DECK.stem
     (folder / f"{stem}.sp").write_text(f"{title} at {corner}, band {band}, vtune {vtune} V\n"
                                        f".include {folder / 'header.spice'}\n.include {netlist}\n{body}")
     (folder / "spice").mkdir(exist_ok=True)

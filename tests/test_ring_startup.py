@@ -1,18 +1,13 @@
 """The ring start-up bench's reader, on made-up runs."""
 
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from benches.measure import MeasureError
+from tests.test_posts import load_post
 from tests.wrdata import write_wrdata
 
-ROOT = Path(__file__).resolve().parents[1]
-spec = importlib.util.spec_from_file_location("ring_startup_post", ROOT / "benches/ring_startup_post.py")
-post = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(post)
+post = load_post("ring_startup")
 
 FIX = 600e-6
 CONTROL = 60e-6

@@ -4,6 +4,7 @@ ports and the vco cell's bypass input, read from the netlists themselves."""
 from pathlib import Path
 
 from benches import loop
+from benches.model_blocks import netlist_ports
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -16,12 +17,12 @@ def statements(path):
 
 def subckt(path, name):
     """Ports and instance lines of one subcircuit."""
-    ports, body, inside = None, [], False
+    body, inside = [], False
     for words in statements(path):
         if words[0].lower() == ".subckt" and words[1] == name:
-            ports, inside = words[2:], True
+            inside = True
         elif inside and words[0].lower() == ".ends":
-            return ports, body
+            return netlist_ports(path, name), body
         elif inside:
             body.append(words)
     raise AssertionError(f"{path} has no subcircuit {name}")

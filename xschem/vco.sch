@@ -163,7 +163,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 600 -1200 0 0 {name=MNLEAK W=1 L=16 nf=1 mult=1 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {long copy of the sink diode, a fraction of a uA; the timer's bypass opens 10 to 14 us after a 1 us ramp} 645 -1210 0 0 0.2 0.2 {}
+T {long copy of the sink diode, a fraction of a uA; the timer's bypass opens 9 to 13 us after a 1 us ramp at the three corners} 645 -1210 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 -1230 0 1 {name=l228 sig_type=std_logic lab=start}
 C {devices/lab_pin.sym} 580 -1200 0 0 {name=l229 sig_type=std_logic lab=sink_bias}
 C {devices/lab_pin.sym} 620 -1170 0 1 {name=l230 sig_type=std_logic lab=vss}
