@@ -69,6 +69,26 @@ def is_transistor(words):
     return len(words) >= 6 and words[0][0] in "Xx" and "fet_" in words[5]
 
 
+def is_capacitor(words):
+    return len(words) == 4 and words[0][0] in "Cc"
+
+
+def capacitors(lines):
+    """The coupling capacitors in one order whatever order Magic wrote them in, renumbered.
+
+    Magic lists them in a different order from one extraction of the same layout to the next, and
+    ngspice's results move in the third digit with the order of the elements, so the benches of
+    two builds of one layout would differ.
+    """
+    found = []
+    for line in lines:
+        words = line.split()
+        if is_capacitor(words):
+            first, second = sorted(words[1:3])
+            found.append((first, second, words[3]))
+    return [f"C{index} {first} {second} {value}" for index, (first, second, value) in enumerate(sorted(found))]
+
+
 def merge_fingers(text, ports, cell="cp"):
     """One device for each set of parallel fingers, with the width, finger count and junctions summed.
 
@@ -128,7 +148,8 @@ def merge_fingers(text, ports, cell="cp"):
         if line.lower().startswith(".subckt"):
             output.append(" ".join([".subckt", cell, *ports]))
             output.extend(devices)
-        elif line.startswith("*") or not line:
+            output.extend(capacitors(others))
+        elif line.startswith("*") or not line or is_capacitor(line.split()):
             continue
         else:
             output.append(line)

@@ -52,8 +52,14 @@ def test_ports_in_schematic_order_and_passives_kept():
     assert lines[0].startswith("* cp, extracted by Magic")
     assert lines[1] == ".subckt block vss out in vdd"
     assert "X4 out vss sky130_fd_pr__cap_mim_m3_1 l=7 w=7" in lines
-    assert "C0 out in 1.5f" in lines and "C1 out vss 2.5f" in lines
+    assert "C0 in out 1.5f" in lines and "C1 out vss 2.5f" in lines
     assert lines[-1] == ".ends"
+
+
+def test_coupling_capacitors_come_out_in_one_order_whatever_order_magic_wrote():
+    shuffled = FINGERS.replace("C0 out in 1.5f\nC1 out vss 2.5f", "C7 vss out 2.5f\nC3 in out 1.5f")
+    assert shuffled != FINGERS
+    assert cp_extract.merge_fingers(shuffled, PORTS) == cp_extract.merge_fingers(FINGERS, PORTS)
 
 
 @pytest.mark.parametrize("gates", [("in", "out"), ("out", "in")])

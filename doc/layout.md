@@ -56,7 +56,7 @@ signoff/cp.toml includes the locked signoff/cp.limits.toml and adds the cell, it
 
 ### The netlist the benches simulate
 
-Every bench of both configurations simulates build/layout/cp.spice, which `make layout` writes with layout/cp_extract.py (the `extracted` key in signoff/cp.toml and signoff/rawtide.toml). The script runs Magic's flat extraction with every coupling capacitor, as signoff's own does, and then merges each set of parallel fingers into one device with the summed width and junctions and the finger count as nf, which is how the schematic states its devices. signoff's lvs and pex check that netlist against the schematic and against Magic's capacitance. Magic's own netlist has 262 transistors, one per finger, and runs the pump bench about 2.5 times slower (failure note "Pump: the finger-by-finger extraction tripled the pump bench's time").
+Every bench of both configurations simulates build/layout/cp.spice, which `make layout` writes with layout/cp_extract.py (the `extracted` key in signoff/cp.toml and signoff/rawtide.toml). The script runs Magic's flat extraction with every coupling capacitor, as signoff's own does, and then merges each set of parallel fingers into one device with the summed width and junctions and the finger count as nf, which is how the schematic states its devices. It writes the coupling capacitors sorted by their two nets and renumbered, because Magic lists them in a different order at each extraction and ngspice's results follow the order (failure note "Pump: the extraction's capacitor order made two builds of one layout simulate differently"). signoff's lvs and pex check that netlist against the schematic and against Magic's capacitance. Magic's own netlist has 262 transistors, one per finger, and runs the pump bench about 2.5 times slower (failure note "Pump: the finger-by-finger extraction tripled the pump bench's time").
 
 The two forms gave the same pump at the corners on the layout before the comparator change (0.449 % trimmed at tt in both), but not the same mismatch draws, since the kit draws once per device. The ten-sample run on the finger-by-finger form of that layout gave 0.34 % to 1.97 % (pump bench, tt, 2026-12-21, a configuration without the `extracted` key), against 0.52 % to 4.41 % on its merged form. Neither comparison has been repeated on the present layout.
 
