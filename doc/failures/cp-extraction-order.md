@@ -4,4 +4,4 @@ Magic writes the extraction's 721 coupling capacitors in a different order at ea
 
 cp_extract.py now writes the capacitors sorted by their two nets and value and renumbers them, and a unit test gives it two orders of one extraction. Two fresh builds now write the same netlist and give the same refspur figures at ff_cold: band 2's drift is 14.7 uV against 49.5 uV and band 3's 38.8 against 51.5 uV (signoff sim, extracted pump, 2026-12-23).
 
-The window check itself still spans 4 reference cycles, about one period of the trim's dither, so its drift figure moves with the dither's phase at the window (4.9 to 48.9 uV for band 2 over the runs above). That is left as it stands.
+The window check itself still spans 4 reference cycles, about one period of the trim's dither, so its drift figure moves with the dither's phase at the window: for band 2 it was 4.9 uV on the parent design e32d902 in a fresh worktree, and 46.3 to 48.9 uV in the runs above. That is left as it stands.
