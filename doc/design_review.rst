@@ -79,7 +79,7 @@ Second review
      - With the bbpd's offset and the pump's static error making bb_early nearly constant, a DTC offset O stepped by sign-LMS has no equilibrium and winds to a clamp.
      - misses the fractional spur, G cannot converge
      - O leaves the code. The offset loop steps a 7-bit delay trim (bbtrim) on the bbpd's own ref_dtc input, after the PFD's branch, and the model carries the bbpd's offset and the static phase error.
-     - bbpd bench: trim span 74.1, 83.8 and 63.3 ps each way and largest step 1.29, 1.44 and 1.14 ps at the three corners, monotonic. Logic bench offset_and_jitter (30 ps offset, 10 ps jitter): G converges and bbtrim ends within a step of its balance. The model's spur sweep runs with the bbpd's offset from three mismatch seeds (frac_spur, pending at ss_hot and ff_cold, see the list).
+     - bbpd bench: trim span 74.1, 83.8 and 63.3 ps each way and largest step 1.29, 1.44 and 1.14 ps at the three corners, monotonic. Logic bench offset_and_jitter (30 ps offset, 10 ps jitter): G converges and bbtrim ends within a step of its balance. The model's spur sweep runs with the bbpd's offset from three mismatch seeds (frac_spur, met at the three corners, README results table).
    * - S2
      - A band chosen at start-up can't hold lock as temperature or supply moves.
      - loses lock in use
@@ -214,3 +214,8 @@ Faults found on the landed design
      - lock from power-up fails
      - ring_bypass wired to a new vco input; the timer only adds.
      - ring_startup bench, rows ring_startup and ring_startup_search_end. Met.
+   * - F2
+     - The README's results table and the vpreset failure note gave frac_spur from runs before the calibration merge.
+     - hard limit's standing unclear
+     - Both give the CI run of 1895ce7.
+     - frac_spur -33.7 dBc worst, ss_hot. Met.

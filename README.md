@@ -13,35 +13,42 @@ Every analog block is a transistor-level xschem schematic under xschem/, netlist
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-21 on commit 8ee102e (`make check`, which runs `signoff run` on signoff/cp.toml and signoff/rawtide.toml over tt, ss_hot and ff_cold), by the bench named beside it. The pump is simulated from its extraction in every bench (build/layout/cp.spice, Magic's extraction of the drawn cell with parallel fingers merged), and every other block from its schematic with junction areas and estimated wire loads. Rows marked extracted are the pump's own rows, measured on the extraction alone. Model figures take their parameters from block runs at the same corner, the pump's from its extraction, and the jitter is an estimate. Every row not met is in signoff/pending, which CI prints.
+Every figure below comes from the CI run of 2026-12-23 on commit 1895ce7 (`make check`, which runs `signoff run` on signoff/cp.toml and signoff/rawtide.toml over tt, ss_hot and ff_cold), by the bench named beside it. That commit holds the design as it stands here, because the commits after it change documents only. The pump is simulated from its extraction in every bench (build/layout/cp.spice, Magic's extraction of the drawn cell with parallel fingers merged), and every other block from its schematic with junction areas and estimated wire loads. Rows marked extracted are the pump's own rows, measured on the extraction alone. Model figures take their parameters from block runs at the same corner, the pump's from its extraction, and the jitter is an estimate. Every row not met is in signoff/pending, which CI prints.
 
 | Row | Limit | tt | Worst of the three corners | Bench |
 |---|---|---|---|---|
 | Lowest frequency, any band, 0.4 V (osc_low_end) | at most 0.8 GHz | 0.543 GHz | 0.756 GHz, ff_cold | osc |
 | Highest frequency, any band, 1.3 V (osc_high_end) | at least 1.0 GHz | 1.331 GHz | 1.057 GHz, ss_hot | osc |
 | Least band overlap (osc_band_overlap) | at least 10 % | 63.4 % | 60.3 %, ss_hot | osc |
-| Supply pushing, middle band (project row osc_supply_pushing) | at most 5 %/V | 0.72 %/V | 1.38 %/V, ff_cold | osc |
-| Band held from one temperature and supply end to the others (band_hold) | at least 0 V | 0.197 V | 0.005 V, ss_hot | drift |
-| G held from one end to the others (project row dtc_hold) | at least 0 codes | 14.7 | 13.5, ss_hot | drift |
-| Pump mismatch after trim (pump_mismatch, and cp_mismatch in signoff/cp.toml) | at most 2 % | 0.15 % | 0.21 %, ss_hot | pump, extracted |
-| Pump mismatch, 10 mismatch samples (pump_mismatch_mc) | at most 2 % | 0.97 % worst sample (0.12 % least) | tt only | pump, extracted, seeds 1 to 10 |
+| Supply pushing, middle band (project row osc_supply_pushing) | at most 5 %/V | 0.72 %/V | 1.41 %/V, ff_cold | osc |
+| Ring current over the band search's first count, after supply ramps of 100 us and 1 ms (project row ring_startup) | at most 0.1 % | 0.0052 % | 0.0084 %, ss_hot | ring_startup |
+| Ring current 20 us after reset's release (project row ring_startup_search_end) | at most 0.1 % | 0.012 % | 0.015 %, ff_cold | ring_startup |
+| Band held from one temperature and supply end to the others (band_hold) | at least 0 V | 0.190 V | 0.088 V, ss_hot | drift |
+| G held from one end to the others (project row dtc_hold) | at least 0 codes | 12.7 | 12.7, tt | drift |
+| Pump mismatch after trim (pump_mismatch, and cp_mismatch in signoff/cp.toml) | at most 2 % | 0.16 % | 0.21 %, ss_hot | pump, extracted |
+| Pump mismatch, 10 mismatch samples (pump_mismatch_mc) | at most 2 % | 0.97 % worst sample (0.13 % least) | tt only | pump, extracted, seeds 1 to 10 |
 | Pump mismatch with the trim held (printed) | none | 2.33 % | 4.32 %, ss_hot | pump, extracted |
-| Reference spur, worst of five harmonics (ref_spur, ref_spur_stretch) | at most -30 dBc (stretch -35) | -86.7 dBc | -86.7 dBc, tt | refspur: detector, extracted pump and filter in lock, ring's gain from its own run |
+| Reference spur, worst of five harmonics (ref_spur, ref_spur_stretch) | at most -30 dBc (stretch -35) | -81.9 dBc | -79.9 dBc, ff_cold | refspur: detector, extracted pump and filter in lock, ring's gain from its own run |
 | DTC range (dtc_range) | at least 1250 ps | 1366 ps (coarse 1, INL 2.1 ps) | 1366 ps, tt | dtc |
 | Divider count errors, ratios 16 to 20 (divider_counts) | 0 | 0 | 0 | divider |
-| Loop bandwidth, worst of N = 16, 18.25, 20 (loop_bandwidth) | 0.75 to 1.33 MHz | 0.944 MHz | 0.836 MHz, ff_cold; 1.117 MHz, ss_hot | model |
-| Phase margin, worst of the three N (phase_margin) | at least 55 deg | 61.1 deg | 57.3 deg, ss_hot | model |
-| Fractional spur after calibration, sweep of ten words (frac_spur) | at most -30 dBc | -41.1 dBc | -28.9 dBc, ff_cold (not met, pending); -30.6 dBc, ss_hot | model |
-| Jitter, 10 kHz to 25 MHz, estimate (jitter, jitter_stretch) | at most 15 ps (stretch 12) | 5.12 ps | 5.61 ps, ss_hot | model |
-| Power-up to lock, worst of 18.25 and 18 + 2^-20 (lock_time) | at most 40 us | 35.4 us | 38.7 us, ss_hot | model |
-| Output frequency error, last 40 cycles (lock_typical, lock) | at most 20 ppm | 3.0 ppm | 13.7 ppm, ff_cold | loop, settling run: stand-in ring, divider and output buffer, every other block as transistors |
-| Static phase error at 912.5 MHz (static_phase_error) | at most 40 ps | 21.8 ps | 31.7 ps, ss_hot | loop, settling run |
-| Step response against the model (model_agreement) | at most 20 % | 2.4 % | 5.8 %, ff_cold | loop, settling run and model |
+| Loop bandwidth, worst of N = 16, 18.25, 20 (loop_bandwidth) | 0.75 to 1.33 MHz | 1.044 MHz | 0.942 MHz, ss_hot; 1.047 MHz, ff_cold | model |
+| Phase margin, worst of the three N (phase_margin) | at least 55 deg | 63.9 deg | 62.8 deg, ss_hot | model |
+| Fractional spur after calibration, sweep of 23 words (frac_spur) | at most -30 dBc | -37.6 dBc at 18 + 2^-20 | -33.7 dBc, ss_hot, at 19 + 4093/4096 | model |
+| Jitter, 10 kHz to 25 MHz, estimate (jitter, jitter_stretch) | at most 15 ps (stretch 12) | 4.91 ps | 5.63 ps, ss_hot | model |
+| Power-up to lock, worst of 18.25 and 18 + 2^-20 (lock_time) | at most 40 us | 35.5 us | 37.7 us, ss_hot | model |
+| Output frequency error, last 40 cycles (lock_typical, lock) | at most 20 ppm | 3.9 ppm | 12.5 ppm, ss_hot | loop, settling run: stand-in ring, divider and output buffer, every other block as transistors |
+| Static phase error at 912.5 MHz (static_phase_error) | at most 40 ps | 24.3 ps | 36.5 ps, ss_hot | loop, settling run |
+| Step response against the model (model_agreement) | at most 20 % | 3.3 % | 7.8 %, ff_cold | loop, settling run and model |
 | Count errors and wrong-sign corrections in ten cycles (project rows loop_cycle_count, loop_correction_sign) | 0 | 0 and 0 | 0 and 0 | loop, transistor run: every block as transistors, rawtide_ctrl in d_cosim |
-| Supply power in lock, output buffer included (power) | at most 30 mW | 4.70 mW | tt only | loop, transistor run |
+| Supply power in lock, output buffer included (power) | at most 30 mW | 4.92 mW | tt only | loop, transistor run |
 | Logic bench failures and unknown outputs after reset (logic_bench, logic_reset) | 0 | 0 and 0 | no corners | logic |
+| Routing violations, and setup and hold slack at the slow and fast corners (logic_routed, logic_setup_slow, logic_hold_slow, logic_setup_fast, logic_hold_fast) | 0 violations, slack at least 0 ns | not measured | not measured | the logic's flow, not built yet (pending) |
 
-Three rows hold with little room or miss. frac_spur misses at ff_cold by 1.1 dB and has 0.6 dB at ss_hot. Each time a near-integer word sets it (16 + 3/4096 and 19 + 4093/4096), and those words' spurs moved with the pump's static charge a cycle when the comparator was enlarged against its offset (pending, with the figures). band_hold at ss_hot has 5 mV, because the top band drifts 2 % from -40 to 100 C there and vpreset follows the supply. phase_margin at ss_hot has 2.3 degrees. The extraction moves the pump's zero-charge offset, and the static phase error with it (9.4 ps at tt on the schematic pump, 21.8 ps now; Charge pump layout notes and Closed loop notes). The ten-sample mismatch run is met on the extraction since the comparator got more preamplifier gain, larger devices where its offset came from and an earlier sensing window (failure note Pump: the comparator's offset at low vctrl took two mismatch samples past 2 %).
+Every row that is built is met at the three corners. The five rows of the logic's flow are not measured, because the flow is not built, and they stand on signoff/pending with the parts not built yet (the flow, the whole-transistor lock run, the datasheet and the crossings).
+
+frac_spur is met at every corner. The worst word is 19 + 4093/4096 at ss_hot, -33.7 dBc at 36.6 kHz, which leaves 3.7 dB. At tt it is 18 + 2^-20 (-37.6 dBc at 47.7 Hz) and at ff_cold 20 - 2^-20 (-39.4 dBc at 4.2 kHz). The sweep holds 18 words whose pattern repeats within the 4096-cycle record and five that lie 2^-20 from an integer, whose spur the model reads from one whole period of the DTC's residual (Phase-domain model notes, Lock time and the spur sweep). The spur sweep plot further below gives every word at the three corners from the same run.
+
+The rows with the least room are at ss_hot. static_phase_error is 36.5 ps against 40 ps. There the pump leaves -3.20 fC a cycle at zero phase error, with its 398 ps reset pulse, and the loop cancels that charge with a phase error at the pump's lowest current, 82 uA (38.9 ps in the model bench's estimate, Closed loop notes, Loop gain: bias cell, filter and detector). lock_time is 37.7 us against 40 us, band_hold leaves 88 mV, and the top band reaches 1.057 GHz against 1.0 GHz. After a 1 us supply ramp the ring's current is still 18.0 % off over the band search's first count at ss_hot, a figure the ring_startup bench prints outside its row (Ring oscillator notes, Start-up). The ten-sample mismatch run is met on the extraction since the comparator got more preamplifier gain, larger devices where its offset came from and an earlier sensing window (failure note Pump: the comparator's offset at low vctrl took two mismatch samples past 2 %).
 
 ![Lock window and step at tt, schematic, loop bench settling run on 2026-12-21 at commit 5ec8f7f](doc/plots/lock_transient.png)
 
@@ -53,7 +60,7 @@ doc/ holds the Design review table, the notes on the ring, the reference path, t
 
 ![Output phase noise by source at ss_hot, N = 16, model estimate](doc/plots/phase_noise.png)
 
-![Worst fractional spur of each word of the sweep at the three corners, model](doc/plots/spur_sweep.png)
+![Worst fractional spur of each word of the sweep at the three corners, model, CI run of 2026-12-23 on 1895ce7](doc/plots/spur_sweep.png)
 
 ![The drawn pump, layout/cp.py, 272 by 151 um](doc/plots/cp_layout.png)
 
@@ -70,7 +77,7 @@ make whole-loop     # one whole-transistor settling run at tt with the extracted
 make layout-plot    # doc/plots/cp_layout.png from the drawn pump
 ```
 
-`make check` is the test command of CI (.ci/run). In the CI run of 2026-12-21 on commit 8ee102e it took 25 minutes on 8 cores and 106.5 CPU-minutes (.ci/run's figure), against the budget of 180, with nothing else running. The loop bench took 10 to 12 CPU-minutes a corner, and the CPU time notes give every bench's share and how much the figure moves when the machine is shared. Longer runs, such as `make loop-swaps` and `make whole-loop`, are make targets that record their results in doc/.
+`make check` is the test command of CI (.ci/run). In the CI run of 2026-12-23 on commit 1895ce7 it took 20 minutes on 8 cores and 103.9 CPU-minutes (.ci/run's figure), against the budget of 180. The loop bench took about 10 CPU-minutes a corner, and the CPU time notes give every bench's share and how much the figure moves when the machine is shared. Longer runs, such as `make loop-swaps` and `make whole-loop`, are make targets that record their results in doc/.
 
 ## Tools
 

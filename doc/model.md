@@ -180,13 +180,13 @@ For those five we measure one whole period of the DTC's residual. The loop runs 
 | worst of the 18 coherent words (dBc) | -44.0 at 18 + 4093/4096 | -36.6 at 16 + 4035/4096 | -40.2 at 18 + 2731/4096 |
 | 16 + 3/4096, the word that set the row before (dBc) | -49.4 | -46.7 | -53.5 |
 
-Both rows are met at every corner: lock_time with 2.85 us of room at ss_hot, and frac_spur with 5.9 dB. In the CI run of 4a089ac, before the move's rescaling and the schedule that balances the bbpd before gear B, they stood at 38.7 us at ss_hot and at -28.9 dBc at ff_cold (16 + 3/4096). The rescaling alone took that word to -31.2 dBc in the control reference around the same parameters, because calibration itself ended 3.3 codes short there (the failure note "Logic: calibration stalled on an unbalanced bbpd"). At ss_hot the worst words are still set by G, as scratch runs of the control reference around that run's parameters show: 17 + 2^-20 holds G 1.5 % over one period (93.56 against 92.18 codes), a sawtooth of 17.5 ps over its 21 ms, and 16 + 4035/4096 holds it 0.8 % over, whose 744.6 kHz fundamental sits near the loop's peaking. With the extracted pump the static phase error is 17.6, 37.9 and 20.2 ps at tt, ss_hot and ff_cold, and the bbpd balances 29, 46 and 32 trim steps from its preset, which is why the fast phase must come once G is near. A pump whose zero-charge offset were smaller would shorten that walk, though the rows do not need it now.
+In those runs both rows are met at every corner, lock_time with 2.85 us of room at ss_hot and frac_spur with 5.9 dB. The README's results table gives both rows for the design as it stands, with the worst word at each corner. In the CI run of 4a089ac, before the move's rescaling and the schedule that balances the bbpd before gear B, they stood at 38.7 us at ss_hot and at -28.9 dBc at ff_cold (16 + 3/4096). The rescaling alone took that word to -31.2 dBc in the control reference around the same parameters, because calibration itself ended 3.3 codes short there (the failure note "Logic: calibration stalled on an unbalanced bbpd"). At ss_hot the worst words are still set by G, as scratch runs of the control reference around that run's parameters show: 17 + 2^-20 holds G 1.5 % over one period (93.56 against 92.18 codes), a sawtooth of 17.5 ps over its 21 ms, and 16 + 4035/4096 holds it 0.8 % over, whose 744.6 kHz fundamental sits near the loop's peaking. With the extracted pump the static phase error is 17.6, 37.9 and 20.2 ps at tt, ss_hot and ff_cold, and the bbpd balances 29, 46 and 32 trim steps from its preset, which is why the fast phase must come once G is near. A pump whose zero-charge offset were smaller would shorten that walk, though the rows do not need it now.
 
-The plot below still shows the sweep of ten words from the runs at 0570c3b, before the extracted pump.
+The plot below shows the sweep of 23 words from the model bench's runs in the CI run of 2026-12-23 on 1895ce7. Each near-integer word sits at its integer's frequency, so each integer carries a column of up to five points.
 
-![Worst fractional spur of each word of the sweep, model with schematic parameters, signoff sim signoff/rawtide.toml model at tt, ss_hot and ff_cold on 2026-12-21 at 0570c3b](plots/spur_sweep.png)
+![Worst fractional spur of each word of the sweep, model from schematic decks and the extracted pump, CI run of 2026-12-23 on 1895ce7 at tt, ss_hot and ff_cold](plots/spur_sweep.png)
 
-doc/plots/spur_sweep.py draws it from the three run folders' logs.
+doc/plots/spur_sweep.py draws it from the three run folders' logs (build/signoff/rawtide/spec/model/CORNER after `make check`).
 
 | CPU seconds, user and system | tt | ss_hot | ff_cold |
 |---|---|---|---|
