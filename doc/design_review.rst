@@ -190,7 +190,7 @@ Review of the second revision
      - The DTC can't follow temperature after lock if its delay moves more than its coarse setting spans.
      - frac_spur misses in the field
      - A resistor-leg ramp whose delay hardly follows supply and temperature, and the project row dtc_hold.
-     - drift bench g_margin_codes 14.7, 13.5 and 16.2 at tt, ss_hot and ff_cold (row dtc_hold, at least 0). Met.
+     - drift bench g_margin_codes 12.7, 13.5 and 16.2 at tt, ss_hot and ff_cold in the CI run of 1895ce7, schematic (row dtc_hold, at least 0). Met.
    * - V4
      - The CPU split did not add up.
      - CI refused on 2 cores
@@ -218,4 +218,4 @@ Faults found on the landed design
      - The README's results table and the vpreset failure note gave frac_spur from runs before the calibration merge.
      - hard limit's standing unclear
      - Both give the CI run of 1895ce7.
-     - frac_spur -33.7 dBc worst, ss_hot. Met.
+     - frac_spur -33.7 dBc worst, ss_hot, model. Met.

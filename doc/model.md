@@ -168,7 +168,7 @@ Every block deck of the model, loop and reference spur benches goes through benc
 
 The discrete path runs the plant around the logic's bit-exact reference from power-up, so lock_time holds the whole sequence: bias start-up, the band search, the loop's closing, calibration (for 18 + 2^-20 at 18.125 + 2^-20, then the move back) and the lock window. The reference opens the ring's gate-filter bypass at the RTL's count, 164 reference cycles (3.28 us) after reset, during the band search. The plant's band curves are those of the ring with its fixed share settled, which the bypass gives and the filter holds after it opens, so the release moves no curve, and the plant refuses a bypass that would open before the bias is up. The ring_startup bench holds the circuit to that: after supply ramps of 100 us and 1 ms, with reset released as the supply is up, the ring is within 0.040 % of its settled frequency over the search's first count at the corners and crossings it was run at (Ring oscillator notes, Start-up). After a 1 us ramp it is not, at ss, because the ring's reference settles only as that count starts, and the model does not cover that case.
 
-The sweep holds 23 words. Eighteen are fractions j/4096, whose pattern repeats within the 4096-cycle record, so their spurs fall on whole bins of the Hann-windowed FFT: the ten first words, 3/4096 above and below every integer from 16 to 20 (16 + 3/4096 to 19 + 3/4096, and 16 + 4093/4096 to 19 + 4093/4096), and 16 + 2045/4096 and 18 + 2051/4096 near 1/2. The other five lie 2^-20 from an integer (16 + 2^-20 to 19 + 2^-20, and 20 - 2^-20), and their pattern repeats only every 2^20 reference cycles, 21 ms, which the discrete loop would take some six CPU-minutes a word to run.
+The sweep holds 23 words. Eighteen are fractions j/4096, whose pattern repeats within the 4096-cycle record, so their spurs fall on whole bins of the Hann-windowed FFT: the ten words of the first sweep (16 + 3/4096, 16 + 1365/4096, 17 + 61/4096, 17.5, 18.25, 18 + 2731/4096, 19 + 200/4096, 19 + 3500/4096, 19 + 4093/4096 and 16 + 4035/4096), the six other words 3/4096 from an integer (17, 18 and 19 + 3/4096, and 16, 17 and 18 + 4093/4096), and 16 + 2045/4096 and 18 + 2051/4096 near 1/2. The other five lie 2^-20 from an integer (16 + 2^-20 to 19 + 2^-20, and 20 - 2^-20), and their pattern repeats only every 2^20 reference cycles, 21 ms, which the discrete loop would take some six CPU-minutes a word to run.
 
 For those five we measure one whole period of the DTC's residual. The loop runs each of them from power-up to lock and on for the same 600 + 4096 cycles as the others, so calibration, the rescaling at the move and tracking are the logic's own. A pattern this slow lies almost wholly inside the loop's bandwidth, where the divider edge follows ref_dtc, so the output's timing error is the residual dtc(code) - (1 - a) T_out at each accumulator value a. The bench checks that first: over the loop's own 4096-cycle record, the output's error must follow the residual at the accumulator values the loop held within 1 ps rms, or the bench fails. It then takes the residual at all 2^20 accumulator values, from the coarse setting and G that the loop holds at the end of its record, shapes its spectrum by the closed loop's |H(f)| (the filter's ladder and the ring's gain at the lock point) and reads it with the same window, its bins falling at multiples of 47.7 Hz. Two patterns show there: a G error as a sawtooth of the whole period, with its fundamental at 47.7 Hz, and the code's rounding as a sawtooth of one LSB every 2^20 / G cycles, near 5 kHz, which gives about -40 dBc at 10 to 12 ps a code. The one tracking update at the carry inside the period is left out.
 

@@ -6,4 +6,4 @@ The word locks on band 15 and coarse 0 in both cases, and G at lock is 80.6 with
 
 No fix is made in the bias cell. The spur belongs to the near-integer calibration, and a vpreset chosen to suit one word's calibration would only move the problem. The fixed vpreset is kept because of band_hold, which has 88 mV at ss_hot in the CI run named below, against 5 mV in the CI run of 8ee102e with a vpreset that followed the supply (Reference path notes, Loop at the held lock points).
 
-The fix is the logic's, and the merge at e32d902 brought it: G rescaled at a near-integer word's move with coarser first tracking steps, and a calibration schedule that balances the bbpd before gear B (failure note Logic: calibration stalled on an unbalanced bbpd). In the CI run of 2026-12-23 on 1895ce7, with vpreset at 0.844 V at ss_hot, the same word still sets frac_spur there but at -33.7 dBc (36.6 kHz), so the row is met with 3.7 dB of room. The row's figures at the three corners from that run are in the README's results table.
+The fix is the logic's, and the merge at e32d902 brought it: G rescaled at a near-integer word's move with coarser first tracking steps, and a calibration schedule that balances the bbpd before gear B (failure note Logic: calibration stalled on an unbalanced bbpd). In the CI run of 2026-12-23 on 1895ce7 (model bench, schematic decks with the extracted pump), with vpreset at 0.844 V at ss_hot (as the refspur bench reads it in that run), the same word still sets frac_spur there but at -33.7 dBc (36.6 kHz), so the row is met with 3.7 dB of room. The row's figures at the three corners from that run are in the README's results table.
